@@ -1,0 +1,295 @@
+# lib.tcl: shared helpers for the project's Tcl benches and make targets.
+# Runs ngspice decks in their own run folders, with the corner header that signoff gives
+# ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) or, outside signoff, one written here from the locked
+# limits file's corner table. A failed simulation or measure raises an error: never a value.
+
+namespace eval nbm {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # Leaf blocks, one file each under spice/ (dline.sp and dll.sp are the levels above).
+    variable leaves {refbuf dstage tapbuf pfd cpump edac v2i combiner lockdet div4 outbuf refmon bias}
+}
+
+# The corners of the locked limits file, as a dict name -> {process vdd temp rfac cfac wfac}.
+proc nbm::corners {} {
+    variable root
+    set f [open [file join $root signoff newbandmultiplier.limits.toml]]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\[\[spec\]\]" \x01} $block] \x01] 0]
+        regexp {name\s*=\s*"([^"]+)"} $block -> name
+        regexp {process\s*=\s*"([^"]+)"} $block -> process
+        regexp {vdd\s*=\s*([0-9.]+)} $block -> vdd
+        regexp {temp\s*=\s*(-?[0-9.]+)} $block -> temp
+        regexp {rfac\s*=\s*([0-9.]+)} $block -> rfac
+        regexp {cfac\s*=\s*([0-9.]+)} $block -> cfac
+        regexp {wfac\s*=\s*([0-9.]+)} $block -> wfac
+        dict set out $name [dict create process $process vdd $vdd temp $temp rfac $rfac cfac $cfac wfac $wfac]
+    }
+    if {[dict size $out] == 0} { error "no corner found in the limits file" }
+    return $out
+}
+
+# The corner in force: signoff's environment, else the argument (default tt).
+proc nbm::corner {{name tt}} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} { set name $::env(SIGNOFF_CORNER) }
+    set all [nbm::corners]
+    if {![dict exists $all $name]} { error "unknown corner '$name' (known: [dict keys $all])" }
+    return [dict merge [dict get $all $name] [dict create name $name]]
+}
+
+# A run folder of one's own: $SIGNOFF_DIR/sub under signoff, else run/sub.
+proc nbm::rundir {sub} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set dir [file join $::env(SIGNOFF_DIR) $sub]
+    } else {
+        set dir [file join $root run $sub]
+    }
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# Writes header.spice and cells.spice into dir and returns the two paths. Under signoff they
+# include signoff's own files, so that the figures are of the circuit that signoff hands over.
+proc nbm::setup {dir cornername} {
+    variable root
+    variable leaves
+    set c [nbm::corner $cornername]
+    set hdr [file join $dir header.spice]
+    set cells [file join $dir cells.spice]
+    set fh [open $hdr w]
+    set fc [open $cells w]
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        puts $fh ".include $::env(SIGNOFF_HEADER)"
+        puts $fc ".include $::env(SIGNOFF_NETLIST)"
+    } else {
+        set proc [string toupper [dict get $c process]]
+        puts $fh "* corner [dict get $c name], written by scripts/lib.tcl"
+        puts $fh ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_${proc}.pm"
+        puts $fh ".temp [dict get $c temp]"
+        foreach p {vdd rfac cfac wfac} { puts $fh ".param $p=[dict get $c $p]" }
+        foreach leaf $leaves {
+            set f [file join $root spice $leaf.sp]
+            if {[file exists $f]} { puts $fc ".include $f" }
+        }
+    }
+    close $fh
+    close $fc
+    nbm::spiceinit
+    return [list $hdr $cells]
+}
+
+# ngspice's start-up file (OSDI model, one thread), unless signoff gave one.
+proc nbm::spiceinit {} {
+    variable root
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} { return }
+    set dir [file join $root run spiceinit]
+    file mkdir $dir
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    close $f
+    set ::env(SPICE_USERINIT_DIR) $dir
+}
+
+# Starts ngspice on a deck in the background; returns a handle for nbm::finish.
+proc nbm::start {deck} {
+    set dir [file dirname $deck]
+    set log [file join $dir [file rootname [file tail $deck]].log]
+    set pid [exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
+    return [list $pid $log]
+}
+
+# Waits for a run and returns its measures as a dict; raises on any sign of failure.
+proc nbm::finish {handle {expect {}}} {
+    lassign $handle pid log
+    while {![file exists $log.rc]} { after 200 }
+    after 50
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set rc [string trim [nbm::slurp $log.rc]]
+    foreach pat {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {Undefined parameter} {Unable to open}
+                 {no such vector} {failed!} {out of interval}} {
+        if {[regexp -line -- $pat $text line]} { error "ngspice failed in $log: $line" }
+    }
+    if {$rc ne "0"} { error "ngspice exited $rc in $log" }
+    if {![regexp {(Total analysis time|Simulation executed|elapsed time)} $text]} {
+        error "ngspice did not finish its analysis in $log"
+    }
+    set vals {}
+    foreach line [split $text \n] {
+        if {[regexp {bytes|MB|seconds} $line]} { continue }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> k v] && [string is double -strict $v]} {
+            dict set vals [string tolower $k] $v
+        }
+    }
+    foreach k $expect {
+        if {![dict exists $vals $k]} { error "measure $k missing from $log" }
+    }
+    return $vals
+}
+
+proc nbm::run {deck {expect {}}} { return [nbm::finish [nbm::start $deck] $expect] }
+
+proc nbm::slurp {path} {
+    set f [open $path]
+    set t [read $f]
+    close $f
+    return $t
+}
+
+proc nbm::write {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
+# The design values of spice/dll.sp (.param lines at its top), as a dict.
+proc nbm::dllparams {} {
+    variable root
+    set out {}
+    foreach line [split [nbm::slurp [file join $root spice dll.sp]] \n] {
+        if {[regexp {^\.param\s+(.*)$} $line -> rest]} {
+            foreach {- k v} [regexp -all -inline {(\w+)=(\S+)} $rest] { dict set out $k $v }
+        }
+    }
+    return $out
+}
+
+# SPICE number with a suffix (k, f, p, n, u, m) to a double.
+proc nbm::num {s} {
+    set m {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $s -> x u]} {
+        if {$u eq ""} { return [expr {double($x)}] }
+        return [expr {$x * [dict get $m [string tolower $u]]}]
+    }
+    error "not a number: $s"
+}
+
+# vstart at a supply: the divider of dll.sp (ratio only: rfac cancels).
+proc nbm::vstart {vdd} {
+    set p [nbm::dllparams]
+    set r1 [nbm::num [dict get $p rst1]]
+    set r2 [nbm::num [dict get $p rst2]]
+    return [expr {$vdd*$r2/($r1 + $r2)}]
+}
+
+# A deck of the whole dll at one operating point. Options:
+#   -period T      reference period (default 1n); -duty (0.5); -delay (0.3n) of the first edge
+#   -code k | -codeparam 1   band code, fixed or from .param code (for alterparam sweeps)
+#   -codepwl {t0 k0 t1 k1 ...}   band code stepped in transient
+#   -preset 0|1, -run 0|1, -rq 0|1, -en 0|1, -m4 0|1, -trim t (0-7), -rstn 0|1
+#   -patpwl {t v ...}  the search pattern (volts); -vc NAME forces vc from .param NAME
+#   -rqfall t      rq falls at t (PFD released); -ic vc0 starts vc there
+# The deck holds *CONTROL* where the caller puts its .control block, and ends in .end.
+proc nbm::dll_deck {dir name hdr cells args} {
+    variable root
+    set o [dict merge {-period 1n -duty 0.5 -delay 0.3n -code 8 -codeparam 0 -codepwl {} -preset 1
+        -run 1 -rq 1 -en 0 -m4 1 -trim 4 -rstn 1 -patpwl {} -vc {} -rqfall {} -ic {} -vdd {}} $args]
+    set T [nbm::num [dict get $o -period]]
+    set hi [expr {$T*[dict get $o -duty] - 30e-12}]
+    set d "* $name: the whole dll (spice/dll.sp) at one operating point, written by scripts/lib.tcl\n"
+    append d ".include $hdr\n.include $cells\n"
+    append d ".include [file join $root spice dline.sp]\n.include [file join $root spice dll.sp]\n"
+    append d ".param code=[dict get $o -code]\n"
+    if {[dict get $o -vc] ne ""} { append d ".param [dict get $o -vc]=0.33\n" }
+    append d "vdd vdd 0 {vdd}\n"
+    append d "vref ref 0 pulse(0 {vdd} [dict get $o -delay] 30p 30p $hi $T)\n"
+    # code bits
+    set pwl [dict get $o -codepwl]
+    for {set b 0} {$b < 4} {incr b} {
+        set w [expr {1 << $b}]
+        if {[llength $pwl]} {
+            set pts {}
+            set prev {}
+            foreach {t k} $pwl {
+                set v [expr {(($k >> $b) & 1) ? "{vdd}" : "0"}]
+                if {$prev ne ""} { lappend pts [expr {[nbm::num $t] - 20e-12}] $prev }
+                lappend pts [nbm::num $t] $v
+                set prev $v
+            }
+            append d "vc$b c$b 0 pwl([join $pts { }])\n"
+        } elseif {[dict get $o -codeparam]} {
+            append d "vc$b c$b 0 {vdd*(floor(code/$w)-2*floor(code/[expr {2*$w}]))}\n"
+        } else {
+            set k [dict get $o -code]
+            append d "vc$b c$b 0 [expr {(($k >> $b) & 1) ? "{vdd}" : "0"}]\n"
+        }
+    }
+    set t [dict get $o -trim]
+    for {set b 0} {$b < 3} {incr b} {
+        append d "vtrim$b trim$b 0 [expr {(($t >> $b) & 1) ? "{vdd}" : "0"}]\n"
+    }
+    foreach {sig key} {preset -preset run -run en -en m4 -m4 rst_n -rstn} {
+        append d "v$sig $sig 0 [expr {[dict get $o $key] ? "{vdd}" : "0"}]\n"
+    }
+    if {[dict get $o -rqfall] ne ""} {
+        set tf [nbm::num [dict get $o -rqfall]]
+        append d "vrq rq 0 pwl(0 {vdd} $tf {vdd} [expr {$tf + 20e-12}] 0)\n"
+    } else {
+        append d "vrq rq 0 [expr {[dict get $o -rq] ? "{vdd}" : "0"}]\n"
+    }
+    if {[llength [dict get $o -patpwl]]} {
+        append d "vpat pat 0 pwl([join [dict get $o -patpwl] { }])\n"
+    } else {
+        append d "vpat pat 0 0\n"
+    }
+    if {[dict get $o -vc] ne ""} { append d "vvc vc 0 {[dict get $o -vc]}\n" }
+    append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n\n"
+    append d "+ clk_out clk_lgc early late srch ref_lost vc vdd 0 dll\n"
+    append d "* the serializer's clock input (assumed, architecture section 2: outbuf)\ncser clk_out 0 20f\n"
+    if {[dict get $o -ic] ne ""} { append d ".ic v(vc)=[dict get $o -ic]\n" }
+    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error)\n.options method=trap rshunt=1e9\n*CONTROL*\n.end\n"
+    return [nbm::write [file join $dir $name.sp] $d]
+}
+
+# The search replayed at one reference in a background process (scripts/search.tcl).
+proc nbm::search_start {dir hdr cells fmhz} {
+    variable root
+    set out [file join $dir search_$fmhz.result]
+    file delete -force $out
+    set pid [exec tclsh [file join $root scripts search.tcl] $dir $hdr $cells $fmhz > $out.log 2>@1 &]
+    return [list $pid $out]
+}
+
+proc nbm::search_finish {h} {
+    lassign $h pid out
+    while {[catch {exec kill -0 $pid}] == 0} { after 500 }
+    if {![file exists $out]} { error "the search replay wrote no result: see $out.log" }
+    return [string trim [nbm::slurp $out]]
+}
+
+# Line delays D = tb8 - tb0 of the first reference edge (0.3 ns) after the operating point, one
+# transient for each value of .param PARAM, in one ngspice run. Returns a list of D in seconds.
+# dllopts are nbm::dll_deck options (the reference period is set long: one edge).
+proc nbm::delay_control {vdd param values tstops} {
+    set ctl ".control\n"
+    set i 0
+    foreach v $values ts $tstops {
+        append ctl "alterparam $param=$v\nreset\ntran 1p $ts\n"
+        append ctl "meas tran d_$i trig v(xdll.tb0) val=[expr {$vdd/2}] rise=1 targ v(xdll.tb8) val=[expr {$vdd/2}] rise=1\n"
+        incr i
+    }
+    return "$ctl.endc\n"
+}
+
+proc nbm::delay_start {dir name hdr cells vdd param values tstops dllopts} {
+    set deck [nbm::dll_deck $dir $name $hdr $cells -period 100n {*}$dllopts]
+    nbm::write $deck [string map [list "*CONTROL*" [nbm::delay_control $vdd $param $values $tstops]] [nbm::slurp $deck]]
+    return [list [nbm::start $deck] [llength $values]]
+}
+
+proc nbm::delay_finish {h} {
+    lassign $h handle n
+    set keys {}
+    for {set i 0} {$i < $n} {incr i} { lappend keys d_$i }
+    set v [nbm::finish $handle $keys]
+    set out {}
+    foreach k $keys { lappend out [dict get $v $k] }
+    return $out
+}

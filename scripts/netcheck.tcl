@@ -1,0 +1,118 @@
+# netcheck.tcl: the top netlist's port check (design review F14).
+# In every subcircuit of spice/dll.sp and spice/dline.sp: each port of each block instance lies on
+# a net that something else also uses (another instance, a device, or a port of the level), and
+# no net is driven by two block outputs. Block outputs are listed below from doc/interfaces.md.
+# Prints "netcheck_failures = N" and exits 1 when N > 0 or when anything can't be read.
+source [file join [file dirname [info script]] lib.tcl]
+
+set outputs {
+    refbuf {stb ckr ckrb lin linb}  dstage {out outb}  tapbuf {out}  pfd {up upb dn dnb}
+    cpump {vc}  edac {vk}  v2i {vbn vbp icp}  combiner {clk rst}  lockdet {early late srch}
+    div4 {q}  outbuf {out}  refmon {ref_lost}  bias {ibn ibp}
+    dline {t0 t1 t2 t3 t4 t5 t6 t7 t8}
+    dcore {icp tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8}
+}
+
+# Dummy loads whose outputs drive only their wire load, by design: level/instance -> ports.
+set dummies {
+    dcore/xs1r {out outb}
+    dline/xs9 {out outb}
+}
+
+# Reads a SPICE file into a list of logical lines (continuations joined, comments dropped).
+proc lines_of {path} {
+    set out {}
+    foreach raw [split [nbm::slurp $path] \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} { continue }
+        if {[string index $line 0] eq "+"} {
+            lset out end "[lindex $out end] [string range $line 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# subckt name -> {ports body}
+set subckts {}
+set files [glob -nocomplain [file join $nbm::root spice *.sp]]
+if {[llength $files] == 0} { error "no spice files" }
+foreach f $files {
+    set cur ""
+    foreach line [lines_of $f] {
+        set w [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt"} {
+            set cur [string tolower [lindex $w 1]]
+            set ports {}
+            foreach p [lrange $w 2 end] {
+                if {[string match *=* $p] || $p eq "params:"} { break }
+                lappend ports [string tolower $p]
+            }
+            dict set subckts $cur [list $ports {}]
+        } elseif {[string match .ends* $key]} {
+            set cur ""
+        } elseif {$cur ne ""} {
+            set entry [dict get $subckts $cur]
+            dict set subckts $cur [list [lindex $entry 0] [concat [lindex $entry 1] [list $line]]]
+        }
+    }
+}
+
+set failures 0
+set checked 0
+foreach top {dll dcore dline} {
+    if {![dict exists $subckts $top]} { puts "netcheck: subcircuit $top not found"; incr failures; continue }
+    lassign [dict get $subckts $top] ports body
+    set uses {}
+    set drivers {}
+    set insts {}
+    foreach line $body {
+        set w [string tolower [regexp -all -inline {\S+} $line]]
+        set name [lindex $w 0]
+        set kind [string index $name 0]
+        if {$kind eq "."} { continue }
+        if {$kind eq "x"} {
+            set nodes {}
+            foreach t [lrange $w 1 end] { if {[string match *=* $t]} break; lappend nodes $t }
+            set cell [lindex $nodes end]
+            set nodes [lrange $nodes 0 end-1]
+            if {![dict exists $subckts $cell]} { puts "netcheck: $top/$name: unknown block $cell"; incr failures; continue }
+            set cports [lindex [dict get $subckts $cell] 0]
+            if {[llength $cports] != [llength $nodes]} {
+                puts "netcheck: $top/$name: $cell has [llength $cports] ports, the instance gives [llength $nodes]"
+                incr failures
+                continue
+            }
+            lappend insts [list $name $cell $nodes $cports]
+            foreach n $nodes p $cports {
+                dict lappend uses $n "$name.$p"
+                if {[dict exists $outputs $cell] && $p in [dict get $outputs $cell]} { dict lappend drivers $n "$name.$p" }
+            }
+        } else {
+            # a device or passive: its first two (or more) nodes use the net
+            foreach n [lrange $w 1 2] { dict lappend uses $n $name }
+        }
+    }
+    foreach inst $insts {
+        lassign $inst name cell nodes cports
+        foreach n $nodes p $cports {
+            incr checked
+            if {$n in {vdd vss 0}} { continue }
+            if {[dict exists $dummies $top/$name] && $p in [dict get $dummies $top/$name]} { continue }
+            # wire-load capacitors do not count as a use
+            set real [llength [lsearch -all -inline -not -glob [dict get $uses $n] cw_*]]
+            if {$real < 2 && $n ni $ports} {
+                puts "netcheck: $top/$name.$p: net $n is used by nothing else"
+                incr failures
+            }
+        }
+    }
+    dict for {n d} $drivers {
+        if {[llength $d] > 1} { puts "netcheck: $top: net $n has two block outputs: $d"; incr failures }
+    }
+}
+puts "netcheck_ports = $checked"
+puts "netcheck_failures = $failures"
+exit [expr {$failures > 0}]

@@ -1,0 +1,92 @@
+# plots.tcl [lock] [tuning]: small PNG plots for the docs, drawn by gnuplot from run/ data.
+#   lock    doc/plots/lock_transient_tt.png: phase error tb8(n) - tb0(n+1) and vc against the
+#           reference cycle, from run/loop/loop_lag.dat and loop_lead.dat (make sim)
+#   tuning  doc/plots/tuning_tt.png: D(k)/T at the preset for 600, 1000, 1200 MHz against the
+#           band code, from the line bench's log run/line.log (tclsh scripts/line.tcl tt)
+# The PNGs are generated files: this script is their generator.
+source [file join [file dirname [info script]] lib.tcl]
+cd $nbm::root
+set what [expr {[llength $argv] ? $argv : {lock tuning}}]
+file mkdir doc/plots run/plots
+
+proc edges {dat col lv} {
+    set out {}
+    set f [open $dat]
+    gets $f
+    set pt ""; set pv ""
+    while {[gets $f line] >= 0} {
+        set w [regexp -all -inline {\S+} $line]
+        set t [lindex $w 0]; set v [lindex $w $col]
+        if {$pv ne "" && $pv < $lv && $v >= $lv} { lappend out [expr {$pt + ($lv-$pv)*($t-$pt)/($v-$pv)}] }
+        set pt $t; set pv $v
+    }
+    close $f
+    return $out
+}
+
+if {"lock" in $what} {
+    set vdd [dict get [nbm::corner tt] vdd]
+    set series {}
+    foreach k {lag lead} {
+        set dat run/loop/loop_$k.dat
+        if {![file exists $dat]} { error "$dat is missing: run make sim first" }
+        set f [open $dat]; gets $f hdr; close $f
+        set names [string tolower [regexp -all -inline {\S+} $hdr]]
+        set c0 [lsearch $names v(xdll.tb0)]; set c8 [lsearch $names v(xdll.tb8)]; set cv [lsearch $names v(vc)]
+        set t0 [edges $dat $c0 [expr {$vdd/2}]]
+        set t8 [edges $dat $c8 [expr {$vdd/2}]]
+        set out [open run/plots/lock_$k.txt w]
+        # vc sampled at each tb0 edge: read the file once more
+        set f [open $dat]; gets $f
+        set j 0; set vcs {}
+        while {[gets $f line] >= 0 && $j < [llength $t0]} {
+            set w [regexp -all -inline {\S+} $line]
+            if {[lindex $w 0] >= [lindex $t0 $j]} { lappend vcs [lindex $w $cv]; incr j }
+        }
+        close $f
+        for {set i 0} {$i < [llength $t8] && $i + 1 < [llength $t0]} {incr i} {
+            puts $out "[expr {$i+1}] [expr {([lindex $t8 $i] - [lindex $t0 [expr {$i+1}]])*1e12}] [lindex $vcs $i]"
+        }
+        close $out
+    }
+    set g [open run/plots/lock.gp w]
+    puts $g "set terminal pngcairo size 640,420 font ',9'
+set output 'doc/plots/lock_transient_tt.png'
+set multiplot layout 2,1 title 'Lock transient, tt, 1.0 GHz in, x4 (make sim; scripts/plots.tcl)'
+set ylabel 'tb8(n) - tb0(n+1) / ps'
+set grid
+plot 'run/plots/lock_lag.txt' u 1:2 w l t 'from 90 deg lag', 'run/plots/lock_lead.txt' u 1:2 w l t 'from 90 deg lead'
+set xlabel 'reference cycle n'
+set ylabel 'vc / V'
+plot 'run/plots/lock_lag.txt' u 1:3 w l t 'lag', 'run/plots/lock_lead.txt' u 1:3 w l t 'lead'
+unset multiplot"
+    close $g
+    exec gnuplot run/plots/lock.gp
+    puts "wrote doc/plots/lock_transient_tt.png"
+}
+
+if {"tuning" in $what} {
+    set log run/line.log
+    if {![file exists $log]} { error "$log is missing: run tclsh scripts/line.tcl tt > run/line.log" }
+    set out [open run/plots/tuning.txt w]
+    foreach line [split [nbm::slurp $log] \n] {
+        if {[regexp {^d_code(\d+)_ps = ([-0-9.eE+]+)} $line -> k d]} {
+            puts $out "$k [expr {$d/1666.67}] [expr {$d/1000.0}] [expr {$d/833.33}]"
+        }
+    }
+    close $out
+    set g [open run/plots/tuning.gp w]
+    puts $g "set terminal pngcairo size 640,360 font ',9'
+set output 'doc/plots/tuning_tt.png'
+set title 'Line delay at the preset against the band code, tt (scripts/line.tcl tt; scripts/plots.tcl)'
+set xlabel 'band code k'
+set ylabel 'D(k) / T'
+set logscale y
+set grid
+set xrange \[0:15\]
+set object 1 rect from 0,0.67 to 15,1.0 fc rgb '#ddeeff' fs solid 0.5 behind
+plot 'run/plots/tuning.txt' u 1:2 w lp t '600 MHz', '' u 1:3 w lp t '1000 MHz', '' u 1:4 w lp t '1200 MHz'"
+    close $g
+    exec gnuplot run/plots/tuning.gp
+    puts "wrote doc/plots/tuning_tt.png"
+}

@@ -1,0 +1,28 @@
+# Design failures
+
+Each failure met while building the design: what was seen, its cause, and the fix.
+
+## Behavioural loop never moved (bench/loop_behav.sp, first two runs)
+Seen: the phase error stayed at its start value (+-250 ps) for 200 cycles.
+Cause: the PFD release flop had its asynchronous set tied high, then its data inverted, so the
+PFD was held in reset for the whole run.
+Fix: the release flop takes the reset request as data and as asynchronous set, clocked by tb4:
+reset at once, released at the first tb4 edge after the request falls (architecture 3.2).
+Both starts then lock, to a 2 ps residue set by the behavioural line's time step.
+
+## Whole-loop operating point did not converge (first integration, tt)
+Seen: ngspice's operating point of the whole dll failed (NaN on every node; gmin and source
+stepping failed); later one run of a sweep failed the same way after alterparam and reset.
+Cause: the OSDI BSIM-CMG models with minimum inverters and latches sitting at the rails leave
+nodes whose conductance to anything is near zero, and the matrix goes singular.
+Fix: `.options rshunt=1e9` in every whole-dll deck (scripts/lib.tcl): 1 nS from each node to
+ground, 0.35 nA at mid-supply, far below any current here (6 fs of static error on the loop
+capacitor). 1e10 was not enough for every operating point.
+
+## Loop rang at beta 0.5 (loop bench, tt, Cloop 350 fF)
+Seen: from both 90 degree starts the phase error overshot by 70-90 ps and rang with a period of
+about 14 cycles; settling took 33-34 cycles (run/loop, first whole loop).
+Cause: the pump current is 4 Iline (57 uA at lock) and kappa measured 3.1 /V, so beta = Icp kappa
+T / Cloop was 0.5 with 350 fF, not the 0.25 planned; with the v2i and bias-line poles (300 fF on
+vbn and vbp) and the PFD's one-cycle delay inside the loop, the loop is then underdamped.
+Fix: Cloop 700 fF (beta 0.25, about 40 MHz at 1.0 GHz).
