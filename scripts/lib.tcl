@@ -111,6 +111,17 @@ proc nbm::finish {handle {expect {}}} {
     set f [open $log]
     set text [read $f]
     close $f
+    # An operating point that did not converge is run once more with 10 nS (not 1 nS) from every
+    # node to ground: 3.5 nA at mid-supply, 60 fs of static error on the loop capacitor. The log
+    # of the first try is kept beside it.
+    set deck [file rootname $log].sp
+    if {[regexp {could not be simulated} $text] && [file exists $deck]
+        && [regexp {rshunt=1e9} [nbm::slurp $deck]] && ![file exists $log.first]} {
+        file rename -force $log $log.first
+        file delete -force $log.rc
+        nbm::write $deck [string map {rshunt=1e9 rshunt=1e8} [nbm::slurp $deck]]
+        return [nbm::finish [nbm::start $deck] $expect]
+    }
     set rc [string trim [nbm::slurp $log.rc]]
     foreach pat {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {Undefined parameter} {Unable to open}
                  {no such vector} {failed!} {out of interval}} {
@@ -244,6 +255,9 @@ proc nbm::dll_deck {dir name hdr cells args} {
     append d "+ clk_out clk_lgc early late srch ref_lost vc vdd 0 dll\n"
     append d "* the serializer's clock input (assumed, architecture section 2: outbuf)\ncser clk_out 0 20f\n"
     if {[dict get $o -ic] ne ""} { append d ".ic v(vc)=[dict get $o -ic]\n" }
+    # The reference is low at t = 0: its first inverter's output is high (the operating point
+    # failed on these two nodes at ff_cold and ss_hot without the hint; doc/failures.md).
+    append d ".nodeset v(xdll.xrefbuf.ck1)={vdd} v(xdll.xrefbuf.ck)=0\n"
     append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error)\n.options method=trap rshunt=1e9\n*CONTROL*\n.end\n"
     return [nbm::write [file join $dir $name.sp] $d]
 }

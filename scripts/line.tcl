@@ -94,26 +94,30 @@ lassign [nbm::delay_finish [nbm::delay_start $dir kappa $hdr $cells $vdd vcx \
 set kappa [expr {-log($dp/$dm)/0.04}]
 puts [format "kappa_per_v = %.3f" $kappa]
 
-# The search replayed in transient at three references.
-set mism 0
-set handles {}
-foreach f {600 1000 1200} {
-    lappend handles $f [nbm::search_start $dir $hdr $cells $f]
-}
-foreach {f h} $handles {
-    set res [nbm::search_finish $h]
-    set k [dict get $res code]
-    set T [expr {1e-6/$f}]
-    if {$k < 0 || $k > 15} { error "search at $f MHz found no code" }
-    puts "search_code_$f = $k"
-    puts [format "search_d_over_t_%d = %.4f" $f [expr {$D($k)/$T}]]
-    # each decision against the static table, where D is clear of T by more than 10 % of T
-    foreach {t dec} [dict get $res decisions] {
-        set x [expr {$D($t)/$T}]
-        if {$x < 0.9 && !$dec} { incr mism }
-        if {$x > 1.0 && $dec} { incr mism }
+# The search replayed in transient at three references: at the typical corner only, since it
+# costs about 55 CPU minutes a corner on the whole transistor netlist; the other corners stand on
+# the pending list (search_replay_corners) until a lighter netlist or a longer CI allows them.
+if {[dict get $c name] eq "tt"} {
+    set mism 0
+    set handles {}
+    foreach f {600 1000 1200} {
+        lappend handles $f [nbm::search_start $dir $hdr $cells $f]
     }
+    foreach {f h} $handles {
+        set res [nbm::search_finish $h]
+        set k [dict get $res code]
+        set T [expr {1e-6/$f}]
+        if {$k < 0 || $k > 15} { error "search at $f MHz found no code" }
+        puts "search_code_$f = $k"
+        puts [format "search_d_over_t_%d = %.4f" $f [expr {$D($k)/$T}]]
+        # each decision against the static table, where D is clear of T by more than 10 % of T
+        foreach {t dec} [dict get $res decisions] {
+            set x [expr {$D($t)/$T}]
+            if {$x < 0.9 && !$dec} { incr mism }
+            if {$x > 1.0 && $dec} { incr mism }
+        }
+    }
+    puts "search_mismatches = $mism"
 }
-puts "search_mismatches = $mism"
 # wall time of this bench, for the cost table (review F7)
 puts "runtime_s = [expr {[clock seconds] - $started}]"

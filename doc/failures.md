@@ -26,3 +26,11 @@ Cause: the pump current is 4 Iline (57 uA at lock) and kappa measured 3.1 /V, so
 T / Cloop was 0.5 with 350 fF, not the 0.25 planned; with the v2i and bias-line poles (300 fF on
 vbn and vbp) and the PFD's one-cycle delay inside the loop, the loop is then underdamped.
 Fix: Cloop 700 fF (beta 0.25, about 40 MHz at 1.0 GHz).
+
+## Operating point failed at ff_cold and ss_hot in the first sign-off run
+Seen: "trouble with node xdll.xrefbuf.ck1" (ff_cold, code 0) and "... ck" (ss_hot, a fine-range
+run): the operating point failed even with rshunt = 1e9, and the line bench stopped.
+Cause: the reference is exactly at 0 V at t = 0 and gmin stepping did not find the state of the
+reference buffer's first inverters.
+Fix: a .nodeset of that state (ck1 high, ck low) in every whole-dll deck; and, should an operating
+point still fail, the run is repeated once with rshunt = 1e8 (scripts/lib.tcl, nbm::finish).
