@@ -76,9 +76,10 @@ proc loop_run {dir hdr cells name vc0 ncyc} {
 
 source [file join [file dirname [info script]] loopan.tcl]
 
-set ncyc 80
+set ncyc 95
 set results {}
 set todo [dict keys $starts]
+set longer 0
 while {[llength $todo]} {
     set handles {}
     foreach k $todo { lappend handles $k [loop_run $dir $hdr $cells loop_$k [dict get $starts $k] $ncyc] }
@@ -89,12 +90,13 @@ while {[llength $todo]} {
         if {[dict get $r settle] + 50 > [dict get $r cycles]} {
             if {$ncyc >= 300} { error "loop_$k: not settled with 50 cycles to spare in $ncyc cycles" }
             lappend again $k
+            set longer [expr {min(300, max($longer, [dict get $r settle] + 60))}]
         } else {
             dict set results $k $r
         }
     }
     set todo $again
-    set ncyc 300
+    set ncyc [expr {max($longer, $ncyc + 1)}]
 }
 
 set settle 0; set static 0; set spur -1e9; set power 0; set inwin 1e9; set spacing 0

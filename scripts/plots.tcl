@@ -1,12 +1,16 @@
-# plots.tcl [lock] [tuning]: small PNG plots for the docs, drawn by gnuplot from run/ data.
+# plots.tcl [lock [DIR]] [tuning [LOG]]: small PNG plots for the docs, drawn by gnuplot.
 #   lock    doc/plots/lock_transient_tt.png: phase error tb8(n) - tb0(n+1) and vc against the
-#           reference cycle, from run/loop/loop_lag.dat and loop_lead.dat (make sim)
+#           reference cycle, from DIR/loop_lag.dat and DIR/loop_lead.dat (default run/loop, as
+#           make sim leaves it; or a sign-off run's loop folder at tt)
 #   tuning  doc/plots/tuning_tt.png: D(k)/T at the preset for 600, 1000, 1200 MHz against the
-#           band code, from the line bench's log run/line.log (tclsh scripts/line.tcl tt)
+#           band code, from the line bench's printed figures LOG (default run/line.log; or a
+#           sign-off run's command.log of the line bench at tt)
 # The PNGs are generated files: this script is their generator.
 source [file join [file dirname [info script]] lib.tcl]
 cd $nbm::root
 set what [expr {[llength $argv] ? $argv : {lock tuning}}]
+set src [dict create lock run/loop tuning run/line.log]
+foreach {k v} $what { if {$k in {lock tuning} && $v ne "" && $v ni {lock tuning}} { dict set src $k $v } }
 file mkdir doc/plots run/plots
 
 proc edges {dat col lv} {
@@ -28,7 +32,7 @@ if {"lock" in $what} {
     set vdd [dict get [nbm::corner tt] vdd]
     set series {}
     foreach k {lag lead} {
-        set dat run/loop/loop_$k.dat
+        set dat [file join [dict get $src lock] loop_$k.dat]
         if {![file exists $dat]} { error "$dat is missing: run make sim first" }
         set f [open $dat]; gets $f hdr; close $f
         set names [string tolower [regexp -all -inline {\S+} $hdr]]
@@ -66,7 +70,7 @@ unset multiplot"
 }
 
 if {"tuning" in $what} {
-    set log run/line.log
+    set log [dict get $src tuning]
     if {![file exists $log]} { error "$log is missing: run tclsh scripts/line.tcl tt > run/line.log" }
     set out [open run/plots/tuning.txt w]
     foreach line [split [nbm::slurp $log] \n] {

@@ -32,7 +32,37 @@ contracts; doc/review.md answers the design review; doc/failures.md keeps the de
 
 ## Results
 
-RESULTS_TABLE
+Figures of the transistor netlist at commit 3a3c218, 2026-12-20. The line bench's figures come from
+the sign-off run of that commit on a clean clone (`bash .ci/run`, started 17:36); in that run the
+loop bench hit its 60-minute limit at tt, ss_hot and ss_cold on the loaded machine, so those three
+corners' loop figures come from `signoff sim signoff/newbandmultiplier.toml loop --corner C` runs
+of the same netlist started at 18:45 (the limit is now 100 minutes); ff_hot and ff_cold come from
+the sign-off run. All are transistor figures; no row here comes from a model.
+
+| row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| band window (>= 0 UI) | line.window_margin_ui | 0.0857 | 0.0885 | 0.0911 | 0.0832 | 0.0845 |
+| | line.step_ratio_max (D(k-1)/D(k), ideal 1.2) | 1.216 | 1.207 | 1.211 | 1.222 | 1.216 |
+| | line.kappa_per_v | 3.07 | 2.67 | 3.05 | 3.09 | 3.34 |
+| | line.headroom_up_pct / down_pct (plan: 15 / 15) | 14.7 / 1.6 | 16.8 / -7.5 | 18.4 / -7.5 | 9.1 / 9.0 | 10.2 / 7.5 |
+| loop settles (<= 300 cycles) | loop.settle_cycles | TT_SETTLE | SSH_SETTLE | SSC_SETTLE | 31 | 18 |
+| static error (<= 4 ps) | loop.static_error_ps | TT_STATIC | SSH_STATIC | SSC_STATIC | 1.02 | 1.62 |
+| reference spur (<= -30 dBc) | loop.spur_dbc | TT_SPUR | SSH_SPUR | SSC_SPUR | -40.8 | -38.7 |
+| power at 4 GHz, tt (<= 12 mW) | loop.power_mw | TT_POWER | SSH_POWER | SSC_POWER | 0.48 | 0.44 |
+| lock detect, samples in window of 31 | loop.lockdet_in_window | TT_LD | SSH_LD | SSC_LD | 31 | 31 |
+| systematic tap spacing (plan: 0.8 ps) | loop.spacing_systematic_ps | TT_SP | SSH_SP | SSC_SP | 1.05 | 1.12 |
+
+The band found at 1.0 GHz is code 8 at tt, 10 at ss_hot and ss_cold, 7 at ff_hot and ff_cold.
+ff_hot's figures are from the 80 cycles of its sign-off run before the rerun was stopped (read
+with scripts/loopan.tcl): the lag start settled at cycle 16, the lead at 31.
+
+Line delay at the preset against the band code, tt: doc/plots/tuning_tt.png. Lock transient at
+tt from a 90 degree lag and lead: doc/plots/lock_transient_tt.png.
+
+Not yet built (each stands on signoff/pending with its reason): the spacing bench (mismatch), the
+behavioural model and its benches (lock time, bandwidth, random jitter, cold start, mode switch,
+model tracking), the sequencer dll_ctrl and the logic's flow, the blocks bench, the ripple and
+wire-load stretch benches, and the datasheet.
 
 ## Commands
 
@@ -56,4 +86,14 @@ that failed stands on the pending list, signoff/pending, which CI prints.
 
 ## Cost of the benches
 
-COST_TABLE
+Wall time of each bench at each corner (runtime_s, printed by the bench) in the sign-off run of
+3a3c218, where ten benches shared eight cores; the loop bench's own CPU time is about 6 minutes
+for the band and D(vc) runs plus about 27 CPU minutes for each of its two loop runs (80 cycles).
+
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| line (search replay at tt only) | over 60 min (stopped) | 36.7 min | 26.0 min | 31.8 min | 25.2 min |
+| loop | over 60 min (stopped) | over 60 min (stopped) | over 60 min (stopped) | over 60 min (rerun stopped) | 53.1 min |
+
+Estimated CI run: about 85-90 minutes for the whole sign-off run on eight cores (the tt line
+bench, with the 600 MHz search replay, is the longest path), against the 120 minutes that CI has.

@@ -34,3 +34,14 @@ Cause: the reference is exactly at 0 V at t = 0 and gmin stepping did not find t
 reference buffer's first inverters.
 Fix: a .nodeset of that state (ck1 high, ck low) in every whole-dll deck; and, should an operating
 point still fail, the run is repeated once with rshunt = 1e8 (scripts/lib.tcl, nbm::finish).
+
+## Sign-off run of 3a3c218 ran out of time
+Seen: on a clean clone (`bash .ci/run`, started 17:36) the loop bench at tt, ss_hot and ss_cold and
+the line bench at tt were stopped at their 60-minute limit; the loop at ff_hot then did not
+settle with 50 cycles to spare in 80 (lead start: settled at cycle 31) and began a 300-cycle rerun.
+Cause: the ten benches share eight cores (load 12-23), so a loop run of 80 cycles took about 35
+minutes instead of 20, on top of the band search and D(vc) runs; the 300-cycle rerun was sized for
+a loop far slower than this one.
+Fix: the benches' limit is 100 minutes; the loop runs 95 cycles, and a rerun is only as long as
+the settling it found needs (settle + 60 cycles). The loop figures of tt, ss_hot and ss_cold were
+taken from `signoff sim` runs of the same netlist (README, results).
