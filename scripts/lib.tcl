@@ -99,6 +99,8 @@ proc nbm::spiceinit {} {
 proc nbm::start {deck} {
     set dir [file dirname $deck]
     set log [file join $dir [file rootname [file tail $deck]].log]
+    # a rerun of the same deck must not find the last run's exit status
+    file delete -force $log.rc
     set pid [exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
     return [list $pid $log]
 }

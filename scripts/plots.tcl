@@ -82,7 +82,7 @@ if {"tuning" in $what} {
     set g [open run/plots/tuning.gp w]
     puts $g "set terminal pngcairo size 640,360 font ',9'
 set output 'doc/plots/tuning_tt.png'
-set title 'Line delay at the preset against the band code, tt (scripts/line.tcl tt; scripts/plots.tcl)'
+set title 'Line delay at the preset against the band code, tt (line bench; scripts/plots.tcl)'
 set xlabel 'band code k'
 set ylabel 'D(k) / T'
 set logscale y

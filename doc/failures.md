@@ -45,3 +45,16 @@ a loop far slower than this one.
 Fix: the benches' limit is 100 minutes; the loop runs 95 cycles, and a rerun is only as long as
 the settling it found needs (settle + 60 cycles). The loop figures of tt, ss_hot and ss_cold were
 taken from `signoff sim` runs of the same netlist (README, results).
+
+## A rerun of a loop deck read the last run's exit status
+Seen: `signoff sim ... loop --corner ss_hot` (and ss_cold) stopped with "ngspice did not finish its
+analysis" seconds after a longer rerun of the lag start began.
+Cause: nbm::start did not remove the earlier run's exit-status file, so nbm::finish took the rerun
+as ended and read its fresh log.
+Fix: nbm::start deletes DECK.log.rc before it starts ngspice.
+
+## Static error and spur at the slow corners (open)
+Seen: the loop locks at every corner, but its static error is 13.9 ps at ss_hot and 4.15 ps at
+ss_cold, and the spur at ss_hot is -24.1 dBc (README).
+Cause: not yet found (see signoff/pending).
+Fix: open.
