@@ -56,7 +56,7 @@ if {"lock" in $what} {
     set g [open run/plots/lock.gp w]
     puts $g "set terminal pngcairo size 640,420 font ',9'
 set output 'doc/plots/lock_transient_tt.png'
-set multiplot layout 2,1 title 'Lock transient, tt, 1.0 GHz in, x4 (make sim; scripts/plots.tcl)'
+set multiplot layout 2,1 title 'Lock transient, tt, 1.0 GHz in, x4 (loop bench; scripts/plots.tcl)'
 set ylabel 'tb8(n) - tb0(n+1) / ps'
 set grid
 plot 'run/plots/lock_lag.txt' u 1:2 w l t 'from 90 deg lag', 'run/plots/lock_lead.txt' u 1:2 w l t 'from 90 deg lead'

@@ -45,12 +45,12 @@ the sign-off run. All are transistor figures; no row here comes from a model.
 | | line.step_ratio_max (D(k-1)/D(k), ideal 1.2) | 1.216 | 1.207 | 1.211 | 1.222 | 1.216 |
 | | line.kappa_per_v | 3.07 | 2.67 | 3.05 | 3.09 | 3.34 |
 | | line.headroom_up_pct / down_pct (plan: 15 / 15) | 14.7 / 1.6 | 16.8 / -7.5 | 18.4 / -7.5 | 9.1 / 9.0 | 10.2 / 7.5 |
-| loop settles (<= 300 cycles) | loop.settle_cycles | TT_SETTLE | 34 | 34 | 31 | 18 |
-| static error (<= 4 ps) | loop.static_error_ps | TT_STATIC | **13.88** (unmet) | **4.15** (unmet) | 1.02 | 1.62 |
-| reference spur (<= -30 dBc) | loop.spur_dbc | TT_SPUR | **-24.1** (unmet) | -34.2 | -40.8 | -38.7 |
-| power at 4 GHz, tt (<= 12 mW) | loop.power_mw | TT_POWER | 0.35 | 0.34 | 0.48 | 0.44 |
-| lock detect, samples in window of 31 | loop.lockdet_in_window | TT_LD | 31 | 31 | 31 | 31 |
-| systematic tap spacing (plan: 0.8 ps) | loop.spacing_systematic_ps | TT_SP | 2.30 | 0.95 | 1.05 | 1.12 |
+| loop settles (<= 300 cycles) | loop.settle_cycles | 27 | 34 | 34 | 31 | 18 |
+| static error (<= 4 ps) | loop.static_error_ps | 1.16 | **13.88** (unmet) | **4.15** (unmet) | 1.02 | 1.62 |
+| reference spur (<= -30 dBc) | loop.spur_dbc | -42.7 | **-24.1** (unmet) | -34.2 | -40.8 | -38.7 |
+| power at 4 GHz, tt (<= 12 mW) | loop.power_mw | 0.39 | 0.35 | 0.34 | 0.48 | 0.44 |
+| lock detect, samples in window of 31 | loop.lockdet_in_window | 31 | 31 | 31 | 31 | 31 |
+| systematic tap spacing (plan: 0.8 ps) | loop.spacing_systematic_ps | 0.84 | 2.30 | 0.95 | 1.05 | 1.12 |
 
 The band found at 1.0 GHz is code 8 at tt, 10 at ss_hot and ss_cold, 7 at ff_hot and ff_cold.
 ff_hot's figures (sign-off run) and ss_hot's and ss_cold's (`signoff sim` runs) are from the 80
@@ -60,8 +60,10 @@ status (ss, doc/failures.md) cut short. Settling: ff_hot 16 (lag) / 31 (lead), s
 ss_cold 34 / 19 cycles. The static error at ss_hot (13.9 ps) and ss_cold (4.2 ps) and the spur at
 ss_hot (-24.1 dBc) are unmet and stand on signoff/pending.
 
-Line delay at the preset against the band code, tt: doc/plots/tuning_tt.png. Lock transient at
-tt from a 90 degree lag and lead: doc/plots/lock_transient_tt.png.
+Line delay at the preset against the band code, tt (from the line bench of the sign-off run of
+3a3c218): doc/plots/tuning_tt.png. Lock transient at tt from a 90 degree lag and lead (from the
+`signoff sim ... loop --corner tt` run of the same netlist): doc/plots/lock_transient_tt.png. Both
+are drawn by scripts/plots.tcl, their generator.
 
 Not yet built (each stands on signoff/pending with its reason): the spacing bench (mismatch), the
 behavioural model and its benches (lock time, bandwidth, random jitter, cold start, mode switch,
@@ -97,7 +99,7 @@ for the band and D(vc) runs plus about 27 CPU minutes for each of its two loop r
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | line (search replay at tt only) | over 60 min (stopped) | 36.7 min | 26.0 min | 31.8 min | 25.2 min |
-| loop | over 60 min (stopped) | over 60 min (stopped) | over 60 min (stopped) | over 60 min (rerun stopped) | 53.1 min |
+| loop | over 60 min (stopped); 37.8 min alone with 5 other runs (signoff sim) | over 60 min (stopped) | over 60 min (stopped) | over 60 min (rerun stopped) | 53.1 min |
 
 Estimated CI run: about 85-90 minutes for the whole sign-off run on eight cores (the tt line
 bench, with the 600 MHz search replay, is the longest path), against the 120 minutes that CI has.
