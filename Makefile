@@ -1,15 +1,19 @@
-# newbandmultiplier: make targets (each runs a Tcl script; see README).
-#   make sim    the whole transistor loop at the typical corner, 1.0 GHz, x4: figures and plots
-#   make test   the netlist check, then the sign-off run; prints the pending list
-#   make plots  the tuning curve and lock transient plots from the last sim (doc/plots/)
-#   make clean  removes run/ and build/
-.PHONY: sim test plots clean
+# Makefile  newbandmultiplier make targets
+# ==============================================================================
+#   make sim     whole transistor loop at tt, 1.0 GHz, x4
+#   make test    project tests, netlist check, sign-off run
+#   make replay  band search replayed on transistors, every corner
+#   make plots   tuning curve and lock transient plots
+.PHONY: sim test replay plots clean
 
 sim:
 	tclsh scripts/sim.tcl
 
 test:
 	tclsh scripts/test.tcl
+
+replay:
+	tclsh scripts/replay.tcl
 
 plots:
 	tclsh scripts/plots.tcl

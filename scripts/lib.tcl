@@ -199,20 +199,28 @@ proc nbm::vstart {vdd} {
 #   -preset 0|1, -run 0|1, -rq 0|1, -en 0|1, -m4 0|1, -trim t (0-7), -rstn 0|1
 #   -patpwl {t v ...}  the search pattern (volts); -vc NAME forces vc from .param NAME
 #   -rqfall t      rq falls at t (PFD released); -ic vc0 starts vc there
+#   -refsrc SPEC   the ideal source behind the reference driver (default: pulse at -period)
+#   -top dll|core  the whole dll, or the line and band chain alone (nbm::core_top), named xdll too
 # The deck holds *CONTROL* where the caller puts its .control block, and ends in .end.
 proc nbm::dll_deck {dir name hdr cells args} {
     variable root
     set o [dict merge {-period 1n -duty 0.5 -delay 0.3n -code 8 -codeparam 0 -codepwl {} -preset 1
-        -run 1 -rq 1 -en 0 -m4 1 -trim 4 -rstn 1 -patpwl {} -vc {} -rqfall {} -ic {} -vdd {}} $args]
+        -run 1 -rq 1 -en 0 -m4 1 -trim 4 -rstn 1 -patpwl {} -vc {} -rqfall {} -ic {} -vdd {} -refsrc {} -top dll} $args]
     set T [nbm::num [dict get $o -period]]
     set hi [expr {$T*[dict get $o -duty] - 30e-12}]
     set d "* $name: the whole dll (spice/dll.sp) at one operating point, written by scripts/lib.tcl\n"
     append d ".include $hdr\n.include $cells\n"
     append d ".include [file join $root spice dline.sp]\n.include [file join $root spice dll.sp]\n"
+    append d ".include [file join $root bench refdrv.sp]\n"
     append d ".param code=[dict get $o -code]\n"
     if {[dict get $o -vc] ne ""} { append d ".param [dict get $o -vc]=0.33\n" }
     append d "vdd vdd 0 {vdd}\n"
-    append d "vref ref 0 pulse(0 {vdd} [dict get $o -delay] 30p 30p $hi $T)\n"
+    if {[dict get $o -refsrc] ne ""} {
+        append d "vsrc refsrc 0 [dict get $o -refsrc]\n"
+    } else {
+        append d "vsrc refsrc 0 pulse(0 {vdd} [dict get $o -delay] 30p 30p $hi $T)\n"
+    }
+    append d "xdrv refsrc ref vdd 0 refdrv\n"
     # code bits
     set pwl [dict get $o -codepwl]
     for {set b 0} {$b < 4} {incr b} {
@@ -253,15 +261,42 @@ proc nbm::dll_deck {dir name hdr cells args} {
         append d "vpat pat 0 0\n"
     }
     if {[dict get $o -vc] ne ""} { append d "vvc vc 0 {[dict get $o -vc]}\n" }
-    append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n\n"
-    append d "+ clk_out clk_lgc early late srch ref_lost vc vdd 0 dll\n"
-    append d "* the serializer's clock input (assumed, architecture section 2: outbuf)\ncser clk_out 0 20f\n"
+    if {[dict get $o -top] eq "core"} {
+        append d [nbm::core_top]
+    } else {
+        append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n\n"
+        append d "+ clk_out clk_lgc early late srch ref_lost vc vdd 0 dll\n"
+        append d "* the serializer's clock input (assumed, architecture section 2: outbuf)\ncser clk_out 0 20f\n"
+    }
     if {[dict get $o -ic] ne ""} { append d ".ic v(vc)=[dict get $o -ic]\n" }
     # The reference is low at t = 0: its first inverter's output is high (the operating point
     # failed on these two nodes at ff_cold and ss_hot without the hint; doc/failures.md).
-    append d ".nodeset v(xdll.xrefbuf.ck1)={vdd} v(xdll.xrefbuf.ck)=0\n"
+    append d ".nodeset v(xdrv.s2)={vdd} v(xdll.xrefbuf.ck1)={vdd} v(xdll.xrefbuf.ck)=0\n"
     append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error)\n.options method=trap rshunt=1e9\n*CONTROL*\n.end\n"
     return [nbm::write [file join $dir $name.sp] $d]
+}
+
+# The line and band chain alone, for figures of the line (D against code and vc): reference
+# buffer, line with its replica and tap buffers, band selection, and the pump (idle, or holding
+# the preset) with the loop capacitor. Each tap buffer output carries the gates of its next stage
+# as 0.85 fF (the load the line's dummy tap buffers carry) and 1 fF of wire. Wired as in
+# spice/dll.sp and instantiated as xdll, so that probes read v(xdll.tb8) in both decks.
+proc nbm::core_top {} {
+    set d "*---- line and band chain ----\n"
+    append d ".subckt linechain ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat vc vdd vss\n"
+    append d "xrefbuf ref pat run stb ckr ckrb lin linb vdd vss refbuf\n"
+    append d "xcore lin linb ckr ckrb c0 c1 c2 c3 vc icp tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 vdd vss dcore\n"
+    append d "rst1 vdd vstart {rst1*rfac}\nrst2 vstart vss {rst2*rfac}\n"
+    append d "xcp vss vdd vss vdd trim0 trim1 trim2 icp preset vstart vc vdd vss cpump\n"
+    append d "cloop vc vss {cloop*cfac}\n"
+    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} {
+        append d "cg_$n $n vss {0.85f*cfac}\ncw_$n $n vss {1f*wfac}\n"
+    }
+    foreach n {ckr ckrb lin linb stb vstart} { append d "cw_$n $n vss {0.15f*wfac}\n" }
+    append d "cw_vc vc vss {1f*wfac}\ncw_icp icp vss {1f*wfac}\n"
+    append d ".ends linechain\n"
+    append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat vc vdd 0 linechain\n"
+    return $d
 }
 
 # The search replayed at one reference in a background process (scripts/search.tcl).
@@ -308,4 +343,64 @@ proc nbm::delay_finish {h} {
     set out {}
     foreach k $keys { lappend out [dict get $v $k] }
     return $out
+}
+
+# What a written deck holds, read back from the deck and its header (never from the caller's
+# variables): corner process, temperature, supply and factors, band code (-1: swept or stepped),
+# trim, preset, vc start or forced vc, reference period. Prints one line of it all and
+# "deck_NAME_KEY = value" lines of the numbers, and returns the dict.
+proc nbm::readback {deck} {
+    set name [file rootname [file tail $deck]]
+    set text [nbm::slurp $deck]
+    set hdr ""
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S*header\S*)$} $text] {
+        set hdr [nbm::include_text $inc 3]
+    }
+    if {$hdr eq ""} { error "readback: no header include in $deck" }
+    set out {}
+    if {![regexp -nocase {7nm_(TT|SS|FF)\.pm} $hdr -> proc]} { error "readback: no process in the header of $deck" }
+    dict set out process [string toupper $proc]
+    foreach {key pat} {temp {(?:^|\n)\s*\.temp\s+(-?[0-9.eE+]+)} vdd {\mvdd\s*=\s*([0-9.]+)}
+                       rfac {\mrfac\s*=\s*([0-9.]+)} cfac {\mcfac\s*=\s*([0-9.]+)} wfac {\mwfac\s*=\s*([0-9.]+)}} {
+        if {![regexp -nocase $pat $hdr -> v]} { error "readback: no $key in the header of $deck" }
+        dict set out $key $v
+    }
+    set code 0
+    for {set b 0} {$b < 4} {incr b} {
+        if {![regexp -line "^vc$b c$b 0 (.*)$" $text -> v]} { error "readback: no code bit $b in $deck" }
+        if {[regexp {pwl|code} $v]} { set code -1; break }
+        if {$v eq "{vdd}"} { incr code [expr {1 << $b}] }
+    }
+    dict set out code $code
+    set trim 0
+    for {set b 0} {$b < 3} {incr b} {
+        if {![regexp -line "^vtrim$b trim$b 0 (.*)$" $text -> v]} { error "readback: no trim bit $b in $deck" }
+        if {$v eq "{vdd}"} { incr trim [expr {1 << $b}] }
+    }
+    dict set out trim $trim
+    if {![regexp -line {^vpreset preset 0 (.*)$} $text -> v]} { error "readback: no preset source in $deck" }
+    dict set out preset [expr {$v eq "{vdd}"}]
+    if {[regexp -line {^\.ic v\(vc\)=(\S+)} $text -> v]} { dict set out vc_start $v }
+    if {[regexp -line {^vvc vc 0 } $text]} { dict set out vc_forced 1 }
+    if {[regexp -line {^vsrc refsrc 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $text -> per]} {
+        dict set out period_ps [format %.1f [expr {[nbm::num $per]*1e12}]]
+    }
+    puts "deck $name: [join [lmap {k v} $out {list $k $v}] {, }]"
+    foreach k {code trim vc_start period_ps} {
+        if {[dict exists $out $k]} { puts "deck_${name}_$k = [dict get $out $k]" }
+    }
+    return $out
+}
+
+# The text of an included file and of what it includes, to a depth.
+proc nbm::include_text {path depth} {
+    if {![file exists $path]} { error "readback: $path is missing" }
+    set text [nbm::slurp $path]
+    if {$depth > 0} {
+        foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S+)$} $text] {
+            if {[regexp {\.pm$} $inc]} { append text "\n$inc\n"; continue }
+            append text "\n" [nbm::include_text $inc [expr {$depth - 1}]]
+        }
+    }
+    return $text
 }

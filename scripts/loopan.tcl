@@ -1,123 +1,239 @@
-# loopan.tcl: the loop bench's analysis of a run's waveforms (edge times by linear
-# interpolation at vdd/2): phase error per cycle, settling, static error, reference spur,
-# power, lock-detect samples and systematic tap spacing. Sourced by scripts/loop.tcl.
+# loopan.tcl  Loop waveform analysis: phase error, spur, power
+# ==============================================================================
+# Edge times are linear interpolations at vdd/2. The phase error of cycle n is
+# e(n) = tb8(n) - tb0(n+1): positive when the line is slow.
 
-# rising (dir 1) or falling (-1) crossings of column col at level lv
-proc crossings {data col lv dirn} {
+namespace eval loopan {}
+
+# ---- edges ----
+# Rising (direction 1) or falling (-1) crossings of one column at a level.
+proc loopan::crossings {data column level direction} {
     set out {}
-    set pt ""; set pv ""
+    set previous_t ""
+    set previous_v ""
     foreach row $data {
-        set t [lindex $row 0]; set v [lindex $row $col]
-        if {$pv ne ""} {
-            if {($dirn > 0 && $pv < $lv && $v >= $lv) || ($dirn < 0 && $pv > $lv && $v <= $lv)} {
-                lappend out [expr {$pt + ($lv - $pv)*($t - $pt)/($v - $pv)}]
+        set t [lindex $row 0]
+        set v [lindex $row $column]
+        if {$previous_v ne ""} {
+            set up [expr {$previous_v < $level && $v >= $level}]
+            set down [expr {$previous_v > $level && $v <= $level}]
+            if {($direction > 0 && $up) || ($direction < 0 && $down)} {
+                lappend out [expr {$previous_t + ($level - $previous_v)*($t - $previous_t)/($v - $previous_v)}]
             }
         }
-        set pt $t; set pv $v
+        set previous_t $t
+        set previous_v $v
     }
     return $out
 }
 
-# |c(f)| of a 0/1 square wave given as pulses {a b ...} over a window of length W
-proc coef {pulses f W} {
-    set re 0.0; set im 0.0
+# ---- waveform file ----
+# Reads a wrdata file with vector names (wr_vecnames, wr_singlescale). Returns a dict of the
+# column index of each name (lower case) and the rows. Every row must hold numbers only.
+proc loopan::read {path needed} {
+    if {![file exists $path]} { error "$path is missing" }
+    set f [open $path]
+    gets $f header
+    set data {}
+    set width [llength [regexp -all -inline {\S+} $header]]
+    while {[gets $f line] >= 0} {
+        if {[string trim $line] eq ""} { continue }
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != $width} { close $f; error "$path: a row of [llength $row] fields, header has $width" }
+        foreach x $row {
+            if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} {
+                close $f
+                error "$path: not a number: $x"
+            }
+        }
+        lappend data $row
+    }
+    close $f
+    set columns {}
+    set i 0
+    foreach name [regexp -all -inline {\S+} $header] {
+        dict set columns [string tolower $name] $i
+        incr i
+    }
+    foreach name $needed {
+        if {![dict exists $columns $name]} { error "$path lacks $name" }
+    }
+    if {[llength $data] < 2} { error "$path holds no waveform" }
+    return [dict create columns $columns data $data]
+}
+
+# ---- Fourier coefficient ----
+# |c(f)| of a 0/1 wave given as pulses {a b ...} over a window of length W.
+proc loopan::coefficient {pulses f W} {
+    set w [expr {2*acos(-1)*$f}]
+    set re 0.0
+    set im 0.0
     foreach {a b} $pulses {
-        # integral of exp(-j 2 pi f t) from a to b
-        set w [expr {2*acos(-1)*$f}]
         set re [expr {$re + (sin($w*$b) - sin($w*$a))/$w}]
         set im [expr {$im + (cos($w*$b) - cos($w*$a))/$w}]
     }
     return [expr {hypot($re, $im)/$W}]
 }
 
-proc analyse {dat ncyc} {
-    global T vdd
-    set f [open $dat]
-    gets $f header
-    set data {}
-    while {[gets $f line] >= 0} { lappend data [regexp -all -inline {\S+} $line] }
-    close $f
-    set names [regexp -all -inline {\S+} $header]
-    set col {}
-    set i 0
-    foreach n $names { dict set col [string tolower $n] $i; incr i }
-    foreach need {v(xdll.tb0r) v(xdll.tb0) v(xdll.tb8) v(clk_out) i(vdd)} {
-        if {![dict exists $col $need]} { error "$dat lacks $need" }
-    }
-    set lv [expr {$vdd/2}]
-    for {set k 0} {$k <= 8} {incr k} { set tb($k) [crossings $data [dict get $col v(xdll.tb$k)] $lv 1] }
-    set tbr [crossings $data [dict get $col v(xdll.tb0r)] $lv 1]
-    # phase error e(n) = tb8(n) - tb0(n+1)
-    set n [expr {min([llength $tb(8)], [llength $tb(0)] - 1)}]
-    if {$n < 60} { error "$dat: only $n cycles of tb8 and tb0" }
-    set e {}
-    for {set i 0} {$i < $n} {incr i} { lappend e [expr {[lindex $tb(8) $i] - [lindex $tb(0) [expr {$i+1}]]}] }
-    set last [lrange $e end-31 end]
-    set fin 0.0
-    foreach x $last { set fin [expr {$fin + $x/32.0}] }
-    set settle 0
-    for {set i 0} {$i < $n} {incr i} {
-        if {abs([lindex $e $i] - $fin) > 2e-12} { set settle [expr {$i + 1}] }
-    }
-    # window of the last 32 reference cycles, on tb0's edges
-    set w1 [lindex $tb(0) end]
-    set w0 [lindex $tb(0) end-32]
-    # spur: Fourier coefficients of the ideal square wave with clk_out's edges
-    set rise [crossings $data [dict get $col v(clk_out)] $lv 1]
-    set fall [crossings $data [dict get $col v(clk_out)] $lv -1]
+# ---- spur ----
+# Largest sideband at (mult + m) fref, m = -3..3 but 0, against the carrier at mult fref, in dBc,
+# from the rising and falling edges of the output inside the window w0..w1 (whole reference
+# periods, so every sideband falls on a bin).
+proc loopan::spur {rise fall w0 w1 cycles mult} {
     set pulses {}
     foreach r $rise {
-        set fl ""
-        foreach x $fall { if {$x > $r} { set fl $x; break } }
-        if {$fl eq ""} { continue }
-        set a [expr {max($r, $w0)}]; set b [expr {min($fl, $w1)}]
+        set end ""
+        foreach x $fall { if {$x > $r} { set end $x; break } }
+        if {$end eq ""} { continue }
+        set a [expr {max($r, $w0)}]
+        set b [expr {min($end, $w1)}]
         if {$b > $a} { lappend pulses $a $b }
     }
     set W [expr {$w1 - $w0}]
-    set fref [expr {32.0/$W}]
-    set car [coef $pulses [expr {4*$fref}] $W]
-    if {$car <= 0} { error "$dat: no carrier at 4 fref" }
+    set fref [expr {$cycles/$W}]
+    set carrier [loopan::coefficient $pulses [expr {$mult*$fref}] $W]
+    if {$carrier <= 0} { error "no carrier at $mult fref" }
     set worst -1e9
     foreach m {-3 -2 -1 1 2 3} {
-        set s [coef $pulses [expr {(4 + $m)*$fref}] $W]
-        set db [expr {$s > 0 ? 20*log10($s/$car) : -300}]
+        set s [loopan::coefficient $pulses [expr {($mult + $m)*$fref}] $W]
+        set db [expr {$s > 0 ? 20*log10($s/$carrier) : -300}]
         if {$db > $worst} { set worst $db }
     }
+    return $worst
+}
+
+# ---- settling ----
+# Final value: mean of the last `window` errors. Settled from the cycle after the last one that
+# lies more than `band` from it.
+proc loopan::settling {errors window band} {
+    if {[llength $errors] < $window} { error "only [llength $errors] cycles for a window of $window" }
+    set final 0.0
+    foreach x [lrange $errors end-[expr {$window - 1}] end] { set final [expr {$final + $x/$window}] }
+    set settle 0
+    set i 0
+    foreach x $errors {
+        incr i
+        if {abs($x - $final) > $band} { set settle $i }
+    }
+    return [list $settle $final]
+}
+
+# Final value of a short run that converges geometrically: e(n) = e_inf + A r^n, least squares
+# over r in 0.30..0.95 (e_inf and A linear for each r). Returns {e_inf r}.
+proc loopan::converged {errors} {
+    set n [llength $errors]
+    if {$n < 4} { error "only $n cycles to extrapolate from" }
+    set best {}
+    for {set k 0} {$k <= 65} {incr k} {
+        set r [expr {0.30 + 0.01*$k}]
+        set s1 0.0; set sx 0.0; set sxx 0.0; set sy 0.0; set sxy 0.0
+        set i 0
+        foreach y $errors {
+            set x [expr {pow($r, $i)}]
+            set s1 [expr {$s1 + 1}]
+            set sx [expr {$sx + $x}]
+            set sxx [expr {$sxx + $x*$x}]
+            set sy [expr {$sy + $y}]
+            set sxy [expr {$sxy + $x*$y}]
+            incr i
+        }
+        set det [expr {$s1*$sxx - $sx*$sx}]
+        if {abs($det) < 1e-30} { continue }
+        set c [expr {($sxx*$sy - $sx*$sxy)/$det}]
+        set a [expr {($s1*$sxy - $sx*$sy)/$det}]
+        set sse 0.0
+        set i 0
+        foreach y $errors {
+            set sse [expr {$sse + pow($y - $c - $a*pow($r, $i), 2)}]
+            incr i
+        }
+        if {![llength $best] || $sse < [lindex $best 0]} { set best [list $sse $c $r] }
+    }
+    if {![llength $best]} { error "no convergence fit" }
+    return [lrange $best 1 2]
+}
+
+# ---- one run ----
+# Analyses a loop run's wrdata file. window: reference cycles at the end for the final value,
+# spur, power, lock-detect samples and spacing. Returns a dict: errors, settle, static, spur,
+# power (mW), inwin, samples, spacing (s), edges (clk_out rising edges per reference cycle),
+# vc_first, vc_last, cycles.
+proc loopan::analyse {path T vdd window {mult 4}} {
+    set needed {v(xdll.tb0r) v(xdll.tb0) v(xdll.tb8) v(clk_out) i(vdd) v(vc) v(early) v(late)}
+    for {set k 1} {$k < 8} {incr k} { lappend needed v(xdll.tb$k) }
+    set w [loopan::read $path $needed]
+    set data [dict get $w data]
+    set column [dict get $w columns]
+    set level [expr {$vdd/2}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set tb($k) [loopan::crossings $data [dict get $column v(xdll.tb$k)] $level 1]
+    }
+    set tbr [loopan::crossings $data [dict get $column v(xdll.tb0r)] $level 1]
+
+    # phase error, tb8(n) against tb0(n+1)
+    set n [expr {min([llength $tb(8)], [llength $tb(0)] - 1)}]
+    if {$n < $window + 1} { error "$path: only $n cycles of tb8 and tb0 for a window of $window" }
+    set errors {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend errors [expr {[lindex $tb(8) $i] - [lindex $tb(0) [expr {$i + 1}]]}]
+    }
+    lassign [loopan::settling $errors $window 2e-12] settle final
+
+    # window of the last reference cycles, on tb0's edges
+    set w1 [lindex $tb(0) end]
+    set w0 [lindex $tb(0) end-$window]
+    set rise [loopan::crossings $data [dict get $column v(clk_out)] $level 1]
+    set fall [loopan::crossings $data [dict get $column v(clk_out)] $level -1]
+    set spur [loopan::spur $rise $fall $w0 $w1 $window $mult]
+    set edges 0
+    foreach r $rise { if {$r >= $w0 && $r < $w1} { incr edges } }
+
     # power over the window
-    set ci [dict get $col i(vdd)]
-    set acc 0.0; set pt ""; set pi ""
+    set ci [dict get $column i(vdd)]
+    set charge 0.0
+    set pt ""
     foreach row $data {
         set t [lindex $row 0]
         if {$t < $w0 || $t > $w1} { set pt ""; continue }
         set iv [lindex $row $ci]
-        if {$pt ne ""} { set acc [expr {$acc + 0.5*($iv + $pi)*($t - $pt)}] }
-        set pt $t; set pi $iv
+        if {$pt ne ""} { set charge [expr {$charge + 0.5*($iv + $pi)*($t - $pt)}] }
+        set pt $t
+        set pi $iv
     }
-    set pw [expr {-$vdd*$acc/$W*1e3}]
-    # lock detect: early and late half a period after each tb0r edge in the window
-    set inwin 0; set samples 0
-    set ce [dict get $col v(early)]; set cl [dict get $col v(late)]
+    set power [expr {-$vdd*$charge/($w1 - $w0)*1e3}]
+
+    # lock detect, early and late half a period after each tb0r edge
+    set inwin 0
+    set samples 0
+    set ce [dict get $column v(early)]
+    set cl [dict get $column v(late)]
     set j 0
     foreach t $tbr {
         if {$t < $w0 || $t > $w1 - $T} { continue }
         set ts [expr {$t + $T/2}]
         while {$j < [llength $data] - 1 && [lindex $data $j 0] < $ts} { incr j }
         incr samples
-        if {[lindex $data $j $ce] < $lv && [lindex $data $j $cl] < $lv} { incr inwin }
+        if {[lindex $data $j $ce] < $level && [lindex $data $j $cl] < $level} { incr inwin }
     }
-    # systematic spacing: mean of each gap tb(k+1) - tb(k) over the window, against T/8
-    set sp 0.0
-    for {set k 0} {$k < 8} {incr k} {
-        set acc 0.0; set cnt 0
-        set k1 [expr {$k + 1}]
-        foreach a $tb($k) b $tb($k1) {
-            if {$a eq "" || $b eq ""} { break }
-            if {$a >= $w0 && $a < $w1} { set acc [expr {$acc + $b - $a}]; incr cnt }
-        }
-        if {$cnt == 0} { error "$dat: no gap $k in the window" }
-        set sp [expr {max($sp, abs($acc/$cnt - $T/8))}]
-    }
-    return [dict create settle $settle static $fin spur $worst power $pw inwin $inwin samples $samples \
-        spacing $sp cycles $n]
-}
 
+    # systematic spacing, each gap's mean over the window against T/8
+    set spacing 0.0
+    for {set k 0} {$k < 8} {incr k} {
+        set sum 0.0
+        set count 0
+        foreach a $tb($k) b $tb([expr {$k + 1}]) {
+            if {$a eq "" || $b eq ""} { break }
+            if {$a >= $w0 && $a < $w1} { set sum [expr {$sum + $b - $a}]; incr count }
+        }
+        if {$count == 0} { error "$path: no gap $k in the window" }
+        set spacing [expr {max($spacing, abs($sum/$count - $T/8))}]
+    }
+
+    # vc at the first and last reference edge
+    set cv [dict get $column v(vc)]
+    set vc_first [lindex $data 0 $cv]
+    set vc_last [lindex $data end $cv]
+    return [dict create errors $errors settle $settle static $final spur $spur power $power \
+        inwin $inwin samples $samples spacing $spacing edges [expr {double($edges)/$window}] \
+        vc_first $vc_first vc_last $vc_last cycles $n]
+}

@@ -1,0 +1,150 @@
+# test_loopan.tcl  Known-answer tests of the loop analysis
+# ==============================================================================
+# Waveforms with known edges are written to a scratch folder; garbled inputs come from
+# tests/cases/. Ends with "N passed, N failed" and exits 1 on a failure.
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts loopan.tcl]
+set scratch [file join $here .. run tests loopan]
+file delete -force $scratch
+file mkdir $scratch
+
+set passed 0
+set failed 0
+proc check {name ok {detail ""}} {
+    global passed failed
+    if {$ok} { incr passed } else { incr failed; puts "FAIL $name $detail" }
+}
+proc near {a b tol} { return [expr {abs($a - $b) <= $tol}] }
+
+# ---- synthetic loop run ----
+# tb0(n) rises at 0.5 ns + n T; tap k at tb0(n) + k (T + e(n))/8 (+ shift(k)); clk_out sets on
+# even taps and resets on odd ones, its first set edge late by lag; ramps of 10 ps, 2 ps grid.
+proc wave {path T errors args} {
+    set o [dict merge {lag 0 shift {} early {} vdd 0.7 current -1e-3} $args]
+    set vdd [dict get $o vdd]
+    set n [llength $errors]
+    for {set k 0} {$k <= 8} {incr k} { set rise($k) {} }
+    for {set i 0} {$i <= $n} {incr i} {
+        set e [expr {$i < $n ? [lindex $errors $i] : [lindex $errors end]}]
+        set t0 [expr {0.5e-9 + $i*$T}]
+        for {set k 0} {$k <= 8} {incr k} {
+            set s [expr {[dict exists [dict get $o shift] $k] ? [dict get [dict get $o shift] $k] : 0}]
+            lappend rise($k) [expr {$t0 + $k*($T + $e)/8 + $s}]
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        foreach k {0 2 4 6} {
+            set r [lindex $rise($k) $i]
+            if {$k == 0} { set r [expr {$r + [dict get $o lag]}] }
+            lappend out $r [lindex $rise([expr {$k + 1}]) $i]
+        }
+    }
+    set tend [expr {0.5e-9 + ($n + 1.6)*$T}]
+    set f [open $path w]
+    puts $f "time v(xdll.tb0r) v(xdll.tb0) v(xdll.tb1) v(xdll.tb2) v(xdll.tb3) v(xdll.tb4) v(xdll.tb5) v(xdll.tb6) v(xdll.tb7) v(xdll.tb8) v(clk_out) v(early) v(late) v(vc) i(vdd)"
+    set ramp 10e-12
+    set index 0
+    set earlyset [dict get $o early]
+    for {set t 0.0} {$t < $tend} {set t [expr {$t + 2e-12}]} {
+        set row [list $t]
+        # taps: high from each rise for T/2
+        set taps {}
+        for {set k 0} {$k <= 8} {incr k} {
+            set v 0.0
+            foreach r $rise($k) {
+                if {$t > $r - $ramp && $t < $r + $T/2 + $ramp} {
+                    set up [expr {min(1.0, max(0.0, ($t - $r)/$ramp + 0.5))}]
+                    set down [expr {min(1.0, max(0.0, ($r + $T/2 - $t)/$ramp + 0.5))}]
+                    set v [expr {$vdd*min($up, $down)}]
+                    break
+                }
+            }
+            lappend taps $v
+        }
+        lappend row [lindex $taps 0] {*}$taps
+        set v 0.0
+        foreach {a b} $out {
+            if {$t > $a - $ramp && $t < $b + $ramp} {
+                set v [expr {$vdd*min(1.0, max(0.0, ($t - $a)/$ramp + 0.5), ($b - $t)/$ramp + 0.5)}]
+                break
+            }
+        }
+        lappend row $v
+        set cycle [expr {int(floor(($t - 0.5e-9)/$T))}]
+        lappend row [expr {[lsearch -exact $earlyset $cycle] >= 0 ? $vdd : 0.0}] 0.0
+        lappend row [expr {0.30 + 0.02*$t/$tend}] [dict get $o current]
+        puts $f [join $row " "]
+    }
+    close $f
+    return $path
+}
+
+set T 1e-9
+
+# ---- static error and its sign ----
+set errors [lrepeat 12 3e-12]
+set r [loopan::analyse [wave [file join $scratch static.txt] $T $errors] $T 0.7 8]
+check "static error 3 ps" [near [dict get $r static] 3e-12 0.02e-12] [dict get $r static]
+check "settled at once" [expr {[dict get $r settle] == 0}] [dict get $r settle]
+check "power 0.7 mW" [near [dict get $r power] 0.7 0.001] [dict get $r power]
+check "four edges a cycle" [near [dict get $r edges] 4.0 1e-9] [dict get $r edges]
+check "vc read" [expr {[dict get $r vc_last] > [dict get $r vc_first]}]
+set r [loopan::analyse [wave [file join $scratch lead.txt] $T [lrepeat 12 -3e-12]] $T 0.7 8]
+check "static error -3 ps (sign)" [near [dict get $r static] -3e-12 0.02e-12] [dict get $r static]
+
+# ---- settling ----
+set errors {}
+for {set i 0} {$i < 60} {incr i} { lappend errors [expr {1e-12 + 40e-12*pow(0.8, $i)}] }
+lassign [loopan::settling $errors 32 2e-12] settle final
+check "settling of 40 ps at 0.8 a cycle" [expr {$settle == 14}] $settle
+set expect 1e-12
+foreach x [lrange $errors end-31 end] { set expect [expr {$expect + ($x - 1e-12)/32}] }
+check "final value of the last 32" [near $final $expect 1e-16] "$final against $expect"
+# one excursion early, then one late: the later one decides
+set early_first [lreplace [lrepeat 60 0.0] 5 5 5e-12]
+set late_first [lreplace [lrepeat 60 0.0] 20 20 5e-12]
+check "excursion at cycle 6" [expr {[lindex [loopan::settling $early_first 32 2e-12] 0] == 6}]
+check "excursion at cycle 21" [expr {[lindex [loopan::settling $late_first 32 2e-12] 0] == 21}]
+check "window longer than the run fails" [catch {loopan::settling [lrepeat 10 0.0] 32 2e-12}]
+set errors {}
+for {set i 0} {$i < 24} {incr i} { lappend errors [expr {1e-12 + 40e-12*pow(0.6, $i)}] }
+set r [loopan::analyse [wave [file join $scratch settle.txt] $T $errors] $T 0.7 8]
+check "settling from a waveform, 0.6 a cycle" [expr {[dict get $r settle] == 6}] [dict get $r settle]
+
+# ---- converged value of a short run ----
+set errors {}
+for {set i 0} {$i < 13} {incr i} { lappend errors [expr {2e-12 + 10e-12*pow(0.7, $i)}] }
+lassign [loopan::converged $errors] final ratio
+check "converged value 2 ps" [near $final 2e-12 0.02e-12] $final
+check "convergence ratio 0.7" [near $ratio 0.70 0.005] $ratio
+set errors {}
+for {set i 0} {$i < 13} {incr i} { lappend errors [expr {-1e-12 - 10e-12*pow(0.5, $i)}] }
+check "converged value -1 ps" [near [lindex [loopan::converged $errors] 0] -1e-12 0.02e-12]
+
+# ---- spur ----
+# one set edge of four late by lag: sidebands of pi lag / T against the carrier
+foreach lag {10e-12 20e-12} {
+    set r [loopan::analyse [wave [file join $scratch spur.txt] $T [lrepeat 10 0.0] lag $lag] $T 0.7 8]
+    set expect [expr {20*log10(acos(-1)*$lag/$T)}]
+    check "spur for a $lag s lag" [near [dict get $r spur] $expect 0.2] "[dict get $r spur] against $expect"
+}
+set r [loopan::analyse [wave [file join $scratch clean.txt] $T [lrepeat 10 0.0]] $T 0.7 8]
+check "no spur on even edges" [expr {[dict get $r spur] < -80}] [dict get $r spur]
+
+# ---- spacing and lock detect ----
+set r [loopan::analyse [wave [file join $scratch spacing.txt] $T [lrepeat 10 0.0] shift {3 1.5e-12}] $T 0.7 8]
+check "systematic spacing 1.5 ps" [near [dict get $r spacing] 1.5e-12 0.02e-12] [dict get $r spacing]
+set r [loopan::analyse [wave [file join $scratch early.txt] $T [lrepeat 12 0.0] early {5 6 7}] $T 0.7 8]
+check "three early samples" [expr {[dict get $r samples] - [dict get $r inwin] == 3}] \
+    "[dict get $r inwin] of [dict get $r samples]"
+
+# ---- inputs that must fail ----
+set cases [file join $here cases]
+foreach f {loop_missing_column.txt loop_nan.txt loop_short_row.txt no_such_file.txt} {
+    check "$f fails" [catch {loopan::analyse [file join $cases $f] $T 0.7 32}]
+}
+check "too few cycles fails" [catch {loopan::analyse [wave [file join $scratch short.txt] $T [lrepeat 6 0.0]] $T 0.7 8}]
+
+puts "loopan: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -53,8 +53,12 @@ Cause: nbm::start did not remove the earlier run's exit-status file, so nbm::fin
 as ended and read its fresh log.
 Fix: nbm::start deletes DECK.log.rc before it starts ngspice.
 
-## Static error and spur at the slow corners (open)
-Seen: the loop locks at every corner, but its static error is 13.9 ps at ss_hot and 4.15 ps at
-ss_cold, and the spur at ss_hot is -24.1 dBc (README).
-Cause: not yet found (see signoff/pending).
-Fix: open.
+## Static error and spur at the slow corners
+Seen: the loop locked at every corner, but its static error was 13.9 ps at ss_hot and 4.15 ps at
+ss_cold, and the spur at ss_hot -24.1 dBc (loop bench on the netlist of 3a3c218).
+Cause: the loop bench found the band (10 at ss_hot and ss_cold, 7 at ff_hot and ff_cold) but
+wrote its loop decks without the code, so every corner ran at the deck writer's default, code 8.
+At ss_hot code 8 starts at 1.38 T; the loop pulled vc to about 0.49 V, past the pump's 0.44 V
+compliance, where up and down currents no longer match.
+Fix: the loop decks take the searched code, and every bench reads the code, trim, preset, vc and
+corner back from the deck it wrote and prints them beside its figures (nbm::readback).
