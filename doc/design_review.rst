@@ -1,23 +1,150 @@
-Second review of the plan: cases
-================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (a second review, after the first one's
-findings F1-F15). Each case that held for the plan is entered here in the project's words, with
-what answers it.
+Every case found by the reviews of the plan and of the first transistor loop, with its
+severity, what answers it, and the test or run that covers it. Results name their run; the
+runs are listed in README (section Results). Severity: high (a binding row or lock fails),
+medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
-Case 1: the enable and mode flops switched during the pulses they gate
------------------------------------------------------------------------
-The plan retimed the output enable on tb6 and the mode on tb7. In x4, t6 is a set tap, so the tb6
-edge that starts a set pulse also clocked the enable flop, whose output then changed inside that
-pulse: at start or stop the latch saw a cut set pulse and could set late or not at all. Likewise
-the mode flop on tb7 changed during t7's reset pulse on a switch from x4 to x2; a missed reset
-leaves clk_out high from t6 to the next t2 (417 ps instead of 104 ps at 1.2 GHz). No locked row
-would see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 27 20 18
 
-Fix: the enable flop is clocked by tb7 and the mode flop by tb0 (spice/combiner.sp). The enable
-then changes after t7's reset pulse and before t0's set pulse; the mode changes after t0's pulse
-(t0 sets in both modes) and before t1's. Every tap still carries one flop clock, real or dummy.
-
-Test: the combiner's unit bench (bench/unit/combiner*.sp) switches the mode x4 -> x2 -> x4 and the
-enable 0 -> 1 -> 0 in one transient and prints the shortest high or low time of clk against 45 %
-of the output period. Result: see doc/review.md.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - F1
+     - The search read the wrong reference cycle and could lock at 3 T
+     - high
+     - refbuf strobe one period after the pattern; lockdet samples once and holds srch
+     - ``make replay`` (search replayed on the transistor dll); model bench cold starts check D/T at lock
+     - see doc/replay.md and the model bench's coldstart_failures
+   * - F2
+     - Lock window eaten by flop setup; early clock could not exist
+     - high
+     - replica lead stage s0r, window at tb0r -/+ tau, tau 25-50 ps; leaky loss-of-lock count
+     - lockdet unit bench at five corners; loop bench lockdet_in_window
+     - see doc/review.md
+   * - F3
+     - Taps not alike (t0 sharp, t8 unloaded, odd taps from the falling edge)
+     - high
+     - lead stage s0, dummy s9, identical tap buffers, rising taps only
+     - loop bench spacing_systematic_ps; spacing bench (not built)
+     - tt 0.85 ps in the whole loop; mismatch run pending
+   * - F4
+     - No headroom to speed the line up after lock
+     - high
+     - preset at g 1.1-1.2, kappa 2.5-3 /V, 15 % both ways at both window ends of every band
+     - line bench headroom_up_pct, headroom_down_pct
+     - see signoff/pending (headroom_f4) and README
+   * - F5
+     - Code applied with less settling time than v2i needs
+     - medium
+     - next code applied as soon as a bit resolves, 12 T to settle; the model gives v2i its pole
+     - v2i unit bench; ``make replay``; logic bench checks the 12 T hold
+     - logic bench 0 failures; replay see doc/replay.md
+   * - F6
+     - Spacing budget cannot close with single devices
+     - high
+     - matched devices written m = N, budget in worst-of-80 terms
+     - spacing bench (not built)
+     - pending (spacing_error)
+   * - F7
+     - Benches would not fit the sign-off run
+     - medium
+     - smallest deck for each figure, one loop start at tt, two-run scheme elsewhere
+     - README cost table
+     - see README
+   * - F8
+     - A band-indexed trim cannot hold 15-60 MHz
+     - high
+     - Icp copies the line's full current, tap nodes dominated by ideal C, per-band trim
+     - model bench bw_min_mhz, bw_max_mhz
+     - see README
+   * - F9
+     - PFD release at the falling edge could pair the wrong edges; FINE could hang
+     - high
+     - release from a flop on tb4; FINE time-out of 64 logic cycles
+     - pfd_rst unit bench; loop bench; logic bench time-out cases; model cold starts at 40 and 60 % duty
+     - logic bench 0 failures; tt loop settles in 21 cycles
+   * - F10
+     - Retime flops broke tap balance; output gate could cut a pulse
+     - medium
+     - out_en gates set pulses only; every tap carries one flop clock
+     - combiner unit bench
+     - shortest pulse 98.5-102.2 ps against 93.75 ps at five corners
+   * - F11
+     - Op-amp offset as large as the lowest taps
+     - medium
+     - v2i input pair and load m = 64
+     - v2i unit bench; spacing bench low_step_max (not built)
+     - unit bench met; low_step_max pending
+   * - F12
+     - vhi from the bias would spread and drift the bands
+     - high
+     - vhi and vstart as VDD fractions
+     - line bench band window at five corners
+     - see README
+   * - F13
+     - Absent or out-of-band reference left the IP undefined
+     - high
+     - refmon clears out_en and holds the sequencer; div4 rated 250-2500 MHz; search_failed
+     - logic bench (reference stop, below and above every band); model cold-start checks; blocks bench (not built)
+     - logic bench 0 failures; refmon at 250 MHz at ss pending
+   * - F14
+     - Ports did not close
+     - medium
+     - port table as built
+     - scripts/netcheck.tcl in ``make test``
+     - netcheck_failures = 0
+   * - F15
+     - Budget arithmetic (pump mismatch, lock time, bandwidth cap)
+     - low
+     - budget table corrected
+     - model bench lock_cycles and bandwidth rows
+     - see README
+   * - Second review, case 1
+     - Enable and mode flops switched during the pulses they gate
+     - high
+     - enable flop on tb7, mode flop on tb0
+     - combiner unit bench, mode and enable switched in one transient
+     - shortest pulse 98.5-102.2 ps against 93.75 ps at five corners
+   * - R1
+     - Loop bench ran every corner at code 8
+     - high
+     - loop decks take the searched code; every bench reads its decks back
+     - loop bench at five corners (deck_*_code lines)
+     - see README
+   * - R2
+     - The sign-off did not fit CI
+     - high
+     - smallest decks, one whole loop at tt, two-run scheme elsewhere, replay as ``make replay``
+     - README cost table from the CI run
+     - see README
+   * - R3
+     - Reference from an ideal pulse source
+     - medium
+     - bench/refdrv.sp: 30 ps source edges behind 1 kohm, 2 fF and two kit inverters, in every deck
+     - every bench deck includes it (scripts/lib.tcl)
+     - in use
+   * - R4
+     - Review table lacked severity and fix columns
+     - low
+     - this table
+     - none needed
+     - done
+   * - R5
+     - Own measurement code had no known-answer tests
+     - medium
+     - short tests of loop analysis, line margins, fits, model measurements and the jitter budget
+     - tests/test_*.tcl, tests/test_*.py in ``make test``
+     - see the CI run
+   * - R6
+     - Pending list lacked the four planted faults
+     - low
+     - one row each until its fault entry lands
+     - signoff/pending
+     - logic fault landed; the others listed

@@ -98,7 +98,7 @@ if {$name eq "tt"} {
         set cycles [expr {min(300, [dict get $result settle] + $window + 8)}]
         puts "loop_lag: settled at cycle [dict get $result settle], rerun with $cycles cycles"
     }
-    puts "settle_run = whole transistor loop, 90 degree lag"
+    puts "settle_run: whole transistor loop, 90 degree lag"
     report $result ""
     puts [format "power_mw = %.4f" [dict get $result power]]
 } else {
@@ -107,7 +107,7 @@ if {$name eq "tt"} {
     source [file join [file dirname [info script]] modellib.tcl]
     set fit [nbm::fit $dir $hdr $cells $name]
     set settle [nbm::model_settle $dir [file join $dir fit.spice] $code $T 0.25]
-    puts "settle_run = behavioural loop (model/dll_model.sp, fitted in this run), 90 degree lag"
+    puts "settle_run: behavioural loop (model/dll_model.sp, fitted in this run), 90 degree lag"
     puts "settle_cycles = $settle"
 
     # ---- transistor run from near lock ----
@@ -120,7 +120,7 @@ if {$name eq "tt"} {
     set result [loopan::analyse [file join $dir loop_lock.dat] $T $vdd $window]
     lassign [loopan::converged [lrange [dict get $result errors] 1 end]] static ratio
     dict set result static $static
-    puts "static_run = whole transistor loop, 10 cycles from near lock"
+    puts "static_run: whole transistor loop, 10 cycles from near lock"
     report $result "_lock"
     puts [format "static_error_ps = %.3f" [expr {$static*1e12}]]
     puts [format "spur_dbc = %.2f" [dict get $result spur]]

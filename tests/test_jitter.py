@@ -1,0 +1,173 @@
+# test_jitter.py  Short tests of the random-jitter budget
+# ==============================================================================
+
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import jitter_budget as jb  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+results = []
+
+
+def check(name, condition):
+    results.append((name, bool(condition)))
+    print(f"{'pass' if condition else 'FAIL'}  {name}")
+
+
+def fails(name, action):
+    try:
+        action()
+    except jb.BudgetError:
+        check(name, True)
+        return
+    check(name, False)
+
+
+def close(a, b, tolerance):
+    return abs(a - b) <= tolerance * abs(b)
+
+
+# ---- integration ----------------------------------------------------------------------
+
+f = jb.grid()
+check("flat density integrates to c (high - low)",
+      close(jb.integrate(f, np.full_like(f, 3e-30)), 3e-30 * (jb.F_HIGH - jb.F_LOW), 1e-3))
+check("1/f density integrates to K ln(high/low)",
+      close(jb.integrate(f, 2e-20 / f), 2e-20 * np.log(jb.F_HIGH / jb.F_LOW), 5e-3))
+fails("a grid short of the band fails", lambda: jb.integrate(f[:400], np.ones(400)))
+
+# ---- loop transfer --------------------------------------------------------------------
+
+beta, fref = 0.25, 1e9
+half_rate = jb.closed_loop(np.array([fref / 2]), beta, fref)[0]
+check("|1 - H| at fref/2 is 2 (1 - beta) / (2 - beta)",
+      close(abs(1 - half_rate), 2 * (1 - beta) / (2 - beta), 1e-9))
+check("H is 1 at low frequency", close(abs(jb.closed_loop(np.array([1.0]), beta, fref)[0]), 1.0, 1e-6))
+fine = np.logspace(5, 9, 40001)
+small_beta = 0.05
+gain = np.abs(jb.closed_loop(fine, small_beta, fref)) ** 2
+corner = fine[np.argmin(np.abs(gain - 0.5))]
+check("H's corner is beta fref / 2 pi (beta 0.05, within 5 %)",
+      close(corner, small_beta * fref / (2 * np.pi), 0.05))
+
+# ---- sampling and spectra -------------------------------------------------------------
+
+period, window = 1e-9, 0.125e-9
+check("white noise seen over T/8 aliases 8x",
+      close(jb.sampled(np.array([2e-14]), 2e-14, period, window)[0], 8 * 2e-14, 1e-12))
+check("flicker above the floor passes unchanged",
+      close(jb.sampled(np.array([5e-14]), 2e-14, period, window)[0], 3e-14 + 8 * 2e-14, 1e-12))
+fails("a window longer than the period fails", lambda: jb.sampled(np.ones(2), 1.0, period, 2 * period))
+spectrum = jb.read_spectrum(CASES / "jitter_flicker.txt")
+check("log-log interpolation of 1/f is exact between points",
+      close(jb.psd(spectrum, np.array([3.3e5]))[0], 1e-12 / 3.3e5, 1e-6))
+fails("a spectrum short of the band fails",
+      lambda: jb.psd(jb.read_spectrum(CASES / "jitter_short_spectrum.txt"), f))
+fails("a garbled spectrum fails", lambda: jb.read_spectrum(CASES / "jitter_garbled_spectrum.txt"))
+fails("a missing spectrum fails", lambda: jb.read_spectrum(CASES / "jitter_nonexistent.txt"))
+
+# ---- inputs ---------------------------------------------------------------------------
+
+fails("a missing input fails", lambda: jb.read_inputs(CASES / "jitter_missing_key.txt"))
+fails("a garbled input line fails", lambda: jb.read_inputs(CASES / "jitter_garbled_inputs.txt"))
+fails("inputs naming a missing spectrum fail", lambda: jb.read_inputs(CASES / "jitter_missing_spectrum.txt"))
+fails("inputs with a spectrum short of the band fail",
+      lambda: jb.budget(jb.read_inputs(CASES / "jitter_short.txt")))
+fails("inputs with a garbled spectrum fail", lambda: jb.read_inputs(CASES / "jitter_garbled.txt"))
+fails("a missing inputs file fails", lambda: jb.read_inputs(CASES / "jitter_nonexistent.txt"))
+
+# ---- shaping --------------------------------------------------------------------------
+
+direct, m = jb.tap_weights()
+check("x4 taps: direct weights of s0..s8",
+      np.allclose(direct, [1, 0.75, 0.75, 0.5, 0.5, 0.25, 0.25, 0, 0]))
+check("x4 taps: the loop's share of the mean set edge is 1/2", close(m, 0.5, 1e-12))
+
+
+def theta(freq):
+    return 2 * np.pi * freq / fref
+
+
+# |1 - H|^2 written out in cosines
+def error_gain(freq, b):
+    c = np.cos(theta(freq))
+    return (1 - b) ** 2 * 2 * (1 - c) / (1 + (1 - b) ** 2 - 2 * (1 - b) * c)
+
+
+# |H|^2 written out in cosines
+def loop_gain(freq, b):
+    c = np.cos(theta(freq))
+    return b ** 2 / (1 + (1 - b) ** 2 - 2 * (1 - b) * c)
+
+
+dense = np.logspace(4, 8, 20001)
+
+# common rail: 4 d (1 - H) a dv, a = s_n gm_n / i_n, dv flat at 1e-18 V^2/Hz
+inputs = jb.read_inputs(CASES / "jitter_common.txt")
+grid_f, out = jb.budget(inputs)
+a = inputs["s_n"] * inputs["gm_n"] / inputs["i_n"]
+expected = np.trapezoid((4 * inputs["stage_delay"] * a) ** 2 * 1e-18 * error_gain(dense, 0.25), dense)
+got = jb.integrate(grid_f, out["v2i_bias"])
+check("rail noise is high-passed: 4 d a (1 - H), integrated (1 %)", close(got, expected, 0.01))
+others = sum(jb.integrate(grid_f, v) for k, v in out.items() if k != "v2i_bias")
+check("rail noise reaches no other source", others < 1e-9 * got)
+
+# pump: m H (t_on / Icp) with white current aliased by T / t_on
+inputs = jb.read_inputs(CASES / "jitter_pump.txt")
+grid_f, out = jb.budget(inputs)
+timing = (inputs["t_on"] / inputs["icp"]) ** 2 * 1e-18 * (1e-9 / inputs["t_on"])
+expected = np.trapezoid(0.25 * timing * loop_gain(dense, 0.25), dense)
+check("pump noise is low-passed: m H t_on / Icp, integrated (1 %)",
+      close(jb.integrate(grid_f, out["pump"]), expected, 0.01))
+result = jb.summarize(grid_f, out)
+check("pump alone: its share is 100 %", close(result["share_pump_pct"], 100, 1e-9))
+check("pump alone: rj_ps is the root of its integral",
+      close(result["rj_ps"], np.sqrt(expected) * 1e12, 0.01))
+
+# line stages at low offset: the loop leaves sum (w - m)^2 + m^2 = 1.25 of a stage's variance
+inputs = jb.read_inputs(CASES / "jitter_line.txt")
+grid_f, out = jb.budget(inputs)
+stage = inputs["stage_delay"] ** 2 * 0.25 * (1e-12 / grid_f[0]) / (1.5e-5) ** 2
+check("independent stage noise keeps 1.25 stage variances in band", close(out["line"][0] / stage, 1.25, 0.01))
+
+# ---- the whole run ---------------------------------------------------------------------
+
+import subprocess  # noqa: E402
+
+script = ROOT / "model" / "jitter_budget.py"
+run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_missing_key.txt"), "/dev/null"],
+                     capture_output=True, text=True)
+check("the command exits non-zero on a bad input", run.returncode != 0)
+
+# ---- the Tcl side: band table, lock current and crossing --------------------------------
+
+tcl = f"""
+source {ROOT / 'scripts' / 'jitter.tcl'}
+lassign [nbm::jit::read_table {CASES / 'jitter_band_table.txt'}] xs ys
+puts "rows [llength $xs]"
+puts "cross [nbm::jit::cross $xs $ys 1.0e-5]"
+puts "interp [nbm::jit::interp $xs $ys 0.15]"
+puts "garbled [catch {{nbm::jit::read_table {CASES / 'jitter_band_garbled.txt'}}}]"
+puts "missing [catch {{nbm::jit::read_table {CASES / 'jitter_nonexistent.txt'}}}]"
+puts "above [catch {{nbm::jit::cross $xs $ys 2e-5}}]"
+puts "below [catch {{nbm::jit::interp $xs $ys 0.05}}]"
+"""
+run = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True)
+answers = dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+check("tcl: the band table reads three rows", answers.get("rows") == "3")
+check("tcl: vc at 10 uA lies between 0.2 and 0.3 V (0.25)", close(float(answers.get("cross", "nan")), 0.25, 1e-9))
+check("tcl: current at 0.15 V interpolates to 7 uA", close(float(answers.get("interp", "nan")), 7e-6, 1e-9))
+check("tcl: a garbled band table fails", answers.get("garbled") == "1")
+check("tcl: a missing band table fails", answers.get("missing") == "1")
+check("tcl: a current above the table fails", answers.get("above") == "1")
+check("tcl: a voltage below the table fails", answers.get("below") == "1")
+
+passed = sum(1 for _, ok in results if ok)
+failed = len(results) - passed
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
