@@ -6,6 +6,7 @@
 # lag, and the whole transistor loop runs a few cycles from near lock.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
+source [file join [file dirname [info script]] modellib.tcl]
 set started [clock seconds]
 
 set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
@@ -31,6 +32,8 @@ foreach b {3 2 1 0} {
 set code [expr {$r + 1}]
 if {$code < 1 || $code > 14} { error "the search at 1000 MHz found code $code, a guard band or none" }
 puts "band_code = $code"
+set trim [lindex [nbm::model_trim_table] $code]
+puts "band_trim = $trim"
 
 # ---- line delay against vc at the band ----
 set vstart [nbm::vstart $vdd]
@@ -57,10 +60,10 @@ proc vc_for {target points delays} {
 # PFD released through the tb4 flop (at the first tb4 edge after `release`), output enabled,
 # x4, 1 ps steps.
 proc loop_run {dir hdr cells name code vc0 cycles {release 2n}} {
-    global T
+    global T trim
     set tstop [expr {0.3e-9 + $cycles*$T + 0.2e-9}]
-    set deck [nbm::dll_deck $dir $name $hdr $cells -period $T -code $code -preset 0 -run 1 -en 1 \
-        -m4 1 -rqfall $release -ic $vc0]
+    set deck [nbm::dll_deck $dir $name $hdr $cells -period $T -code $code -trim $trim -preset 0 \
+        -run 1 -en 1 -m4 1 -rqfall $release -ic $vc0]
     set control ".control\ntran 1p $tstop 0 1p\n"
     append control "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append control "wrdata $name.dat v(xdll.tb0r) v(xdll.tb0) v(xdll.tb1) v(xdll.tb2) v(xdll.tb3) v(xdll.tb4)"
@@ -103,12 +106,27 @@ if {$name eq "tt"} {
     puts [format "power_mw = %.4f" [dict get $result power]]
 } else {
     # ---- settling run: the behavioural loop fitted at this corner ----
+    # The same start as the whole loop at the typical corner: the searched band, a 90 degree
+    # lag on the fitted line, PFD released at 2 ns; 80 cycles, the last 32 for the final value.
     source [file join [file dirname [info script]] fit.tcl]
-    source [file join [file dirname [info script]] modellib.tcl]
     set fit [nbm::fit $dir $hdr $cells $name]
-    set settle [nbm::model_settle $dir [file join $dir fit.spice] $code $T 0.25]
+    set fitfile [file join $dir fit.spice]
+    set dk [dict get $fit dk$code]
+    set vc0 [expr {[dict get $fit vst] + [nbm::fit_vlock $dk [dict get $fit kap1] [dict get $fit kap2] [expr {1.25*$T}]]}]
+    set cycles 80
+    set deck [nbm::model_deck $dir settle_model $hdr $fitfile -period $T -tstop [expr {0.5e-9 + $cycles*$T}] \
+        -logic fixed -code $code -trim $trim -preset 0 -run 1 -rq 1 -rqfall 2n -en 1 -m4 1 -ic $vc0]
+    nbm::readback $deck
+    set events [dict get [nbm::model_run $deck] events]
+    puts [format "model_vc_start_lag = %.4f" $vc0]
+    set errors {}
+    foreach {t e} [nbm::model_phase_errors [nbm::model_edges [dict get $events xdll.tb8]] \
+        [nbm::model_edges [dict get $events xdll.tb0r]]] { lappend errors $e }
+    lassign [loopan::settling $errors 32 2e-12] settle final
+    if {$settle + 32 > [llength $errors]} { error "settle_model: not settled with 32 cycles to spare" }
     puts "settle_run: behavioural loop (model/dll_model.sp, fitted in this run), 90 degree lag"
     puts "settle_cycles = $settle"
+    puts [format "model_final_error_ps = %.3f" [expr {$final*1e12}]]
 
     # ---- transistor run from near lock ----
     # Started 4 ps late, so that the first cycles show the correction's sign; the static error
