@@ -36,11 +36,12 @@ module dll_ctrl (
   localparam logic [5:0] FINE_CYCLES  = 6'd63;   // time-out on the 64th cycle
   localparam logic [3:0] LOCK_SAMPLES = 4'd15;   // locked on the 16th sample in window
   localparam logic [4:0] LOSS_COUNT   = 5'd31;   // unlocked when the count reaches 32
+  localparam int         DROP_BIT     = 3;       // failed on the 8th ref_lost rise
 
   // Pump trim by band, three bits a band, code 15 first
   localparam logic [47:0] TRIM_TABLE = {
-      3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4,
-      3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4, 3'd4
+      3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd2, 3'd2,
+      3'd1, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2
   };
 
   typedef enum logic [2:0] {
@@ -57,11 +58,13 @@ module dll_ctrl (
   // ref_lost resets the sequence but not the status counters. The logic clock
   // stops with the reference, so the flag must act without a clock edge. The
   // sequence is released two cycles after the system reset, once the register
-  // synchronisers hold data.
+  // synchronisers hold data. Once repeated drop-outs have failed the search,
+  // ref_lost no longer resets the sequence, so that FAILED holds through them.
   logic [1:0] system_sync, sequence_sync;
   logic       hold_n, system_rst_n, sequence_rst_n;
+  logic       dropped;
 
-  assign hold_n = rst_n & ~ref_lost;
+  assign hold_n = rst_n & ~(ref_lost & ~dropped);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) system_sync <= 2'b00;
@@ -211,6 +214,7 @@ module dll_ctrl (
       default: state_d = RESET;
     endcase
 
+    if (dropped) state_d = FAILED;
     if (restart) begin
       state_d       = RESET;
       fine_failed_d = 1'b0;
@@ -259,6 +263,35 @@ module dll_ctrl (
       search_failed <= state_d == FAILED;
       busy          <= state_d == SEARCH || state_d == CHECK || state_d == TRIM || state_d == FINE;
     end
+
+  //---- reference drop-outs --------------------------------------------------
+  // A reference below every band can have a period longer than the monitor's
+  // time-out. ref_lost then rises before each of its edges and the search never
+  // runs. The rises are counted on ref_lost itself because its pulses are
+  // shorter than a logic cycle. Lock, cfg_restart and rst_n clear the count,
+  // and the sequence reset does not.
+  logic [DROP_BIT:0] drop_count;
+  logic [1:0]        drop_sync;
+  logic              drop_clear, drop_clear_n;
+
+  // The clear is released on a logic clock edge, just after a reference edge.
+  // ref_lost rises a time-out after the last reference edge, so the two never
+  // meet at the counter.
+  always_ff @(posedge clk or negedge system_rst_n)
+    if (!system_rst_n) drop_clear <= 1'b0;
+    else               drop_clear <= restart || state_d == LOCKED;
+
+  assign drop_clear_n = rst_n & ~drop_clear;
+
+  always_ff @(posedge ref_lost or negedge drop_clear_n)
+    if (!drop_clear_n)              drop_count <= '0;
+    else if (!drop_count[DROP_BIT]) drop_count <= drop_count + 1'b1;
+
+  always_ff @(posedge clk or negedge drop_clear_n)
+    if (!drop_clear_n) drop_sync <= 2'b00;
+    else               drop_sync <= {drop_sync[0], drop_count[DROP_BIT]};
+
+  assign dropped = drop_sync[1];
 
   //---- status ---------------------------------------------------------------
   always_ff @(posedge clk or negedge system_rst_n)

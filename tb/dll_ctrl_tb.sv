@@ -46,8 +46,18 @@ module dll_ctrl_tb;
   localparam real RATIO_LOW   = 0.67;   // band delay over period at lock
   localparam real RATIO_HIGH  = 1.0;
   localparam int  FINE_CYCLES = 64;     // logic cycles before a FINE time-out
-  localparam int  TABLE_TRIM  = 4;
+  localparam int  DROP_LIMIT  = 8;      // ref_lost rises that fail the search
   localparam real RUN_LIMIT   = 60.0e6;  // ps, the whole bench
+
+  // Pump trim by band, code 0 first
+  localparam logic [47:0] TRIM_TABLE = {
+      3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd1, 3'd1,
+      3'd2, 3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1
+  };
+
+  function automatic int table_trim(input int band);
+    return TRIM_TABLE[3 * (15 - band) +: 3];
+  endfunction
 
   //---- results --------------------------------------------------------------
   int    failures = 0;
@@ -232,7 +242,8 @@ module dll_ctrl_tb;
     check(lock_time - release_time <= LOCK_LIMIT * model.period,
           $sformatf("lock after %0.0f reference cycles", (lock_time - release_time) / model.period));
     check_locked(expected_band());
-    check(trim == TABLE_TRIM, $sformatf("trim %0d, table gives %0d", trim, TABLE_TRIM));
+    check(trim == table_trim(code),
+          $sformatf("trim %0d, table gives %0d", trim, table_trim(code)));
     check(pattern_rises == 6, $sformatf("%0d pattern pulses, 6 expected", pattern_rises));
     check(fine_entries == 1 && en_rises == 1, "more than one fine start");
     logic_cycles(100);
@@ -257,7 +268,7 @@ module dll_ctrl_tb;
     #1;
     watch = 1'b1;
     check(!$isunknown(all_outputs), "output x or z in reset");
-    check(code == 4'd8 && trim == TABLE_TRIM && preset && rq && run && !pat && m4 && !en &&
+    check(code == 4'd8 && trim == table_trim(8) && preset && rq && run && !pat && m4 && !en &&
           state == 3'd0 && !locked && !search_failed && !busy && lol_count == 0,
           "reset values");
 
@@ -269,6 +280,43 @@ module dll_ctrl_tb;
 
     // References outside every band
     out_of_band("below_band", 280.0, 780.0);
+
+    // A reference slower than the monitor's time-out: ref_lost rises every period
+    begin_case("below_band_dropout", 200.0, 930.0);
+    release_reset();
+    while (!search_failed && $realtime - release_time < 100.0 * model.period) cycles(1.0);
+    check(search_failed, "search_failed not raised");
+    if (search_failed)
+      $display("INFO %s: search_failed after %0.0f reference cycles", case_name,
+               ($realtime - release_time) / model.period);
+    for (int i = 0; i < 2 * DROP_LIMIT; i++) begin
+      @(posedge ref_lost);
+      #1;
+      check(search_failed && state == 3'd6, "search_failed low while ref_lost is high");
+    end
+    check(state == 3'd6 && preset && rq && run && !pat && !busy, "not held in preset");
+    check(lock_rises == 0 && en_rises == 0 && fine_entries == 0 && pattern_rises == 0,
+          "calibration ran");
+
+    // A restart clears it, and the reference raises it again
+    cfg_restart = 1'b1;
+    logic_cycles(4);
+    check(!search_failed && state != 3'd6, "search_failed not cleared by restart");
+    cfg_restart = 1'b0;
+    logic_cycles(12);
+    check(search_failed && state == 3'd6, "search_failed not raised again after a restart");
+
+    // Held when a reference inside a band returns, until a restart
+    model.period = 1000.0;
+    cycles(400.0);
+    check(search_failed && lock_rises == 0 && en_rises == 0, "failure not held");
+    cfg_restart = 1'b1;
+    logic_cycles(4);
+    cfg_restart = 1'b0;
+    clear_log();
+    wait_lock("relock after restart", $realtime, LOCK_LIMIT);
+    check_locked(8);
+
     out_of_band("above_band_guard", 3000.0, 930.0);
     out_of_band("above_band_none", 4000.0, 930.0);
 
@@ -361,6 +409,27 @@ module dll_ctrl_tb;
     cycles(2.0);
     wait_lock("relock after return", return_time, LOCK_LIMIT);
     check_locked(8);
+
+    // Repeated stops, twice: one while locked, then one under the limit in
+    // the search
+    cold_start("ref_stops", 1000.0);
+    for (int round = 0; round < 2; round++) begin
+      model.ref_on = 1'b0;
+      #(8000.0);
+      model.ref_on = 1'b1;
+      for (int i = 1; i < DROP_LIMIT; i++) begin
+        cycles(30.0);
+        check(state == 3'd1, "not searching");
+        model.ref_on = 1'b0;
+        #(8000.0);
+        check(ref_lost, "refmon did not fire");
+        model.ref_on = 1'b1;
+      end
+      clear_log();
+      wait_lock("relock after stops", return_time, LOCK_LIMIT);
+      check_locked(8);
+      check(lol_count == 0, "reference loss counted as loss of lock");
+    end
 
     // Code and trim overrides
     begin_case("code_override", 1000.0, 930.0);

@@ -35,8 +35,9 @@ before the synchroniser's first flop takes it.
 
 The search fails when its result is band 15 (a guard band) or no band at all. The check fails
 when the code below the band is fast or the band is slow, and a reference below every band
-fails there. A fine loop that does not lock within 64 logic cycles restarts the search, and a
-second consecutive time-out fails. On a failure the sequencer holds the loop at its preset in
+fails there if its period is shorter than the reference monitor's time-out. A fine loop that
+does not lock within 64 logic cycles restarts the search, and a second consecutive time-out
+fails. On a failure the sequencer holds the loop at its preset in
 state FAILED, with search_failed high and locked and en low, until reset or cfg_restart.
 
 In LOCKED an out-of-window sample adds one to a leaky count and an in-window sample takes one
@@ -48,6 +49,18 @@ the reference. The loop is then held at its preset in state RESET with en, locke
 search_failed low. The calibration restarts from the search two logic cycles after ref_lost
 falls. A reference loss is not counted in lol_count, and lol_count and the register
 synchronisers keep their state through it.
+
+The slowest band has a delay of about 4.4 ns at the typical corner, so a reference below every
+band can have a period longer than the reference monitor's time-out of about 4 ns. ref_lost then
+rises before each of its edges and the search never runs. The sequencer
+counts the rises of ref_lost on ref_lost itself, and the eighth rise without a lock in between
+fails the search. The count is synchronised into the logic clock domain and moves the sequencer
+to FAILED, after which ref_lost no longer resets the sequence, so search_failed stays high
+through the following drop-outs. rst_n, cfg_restart and lock clear the count, and the sequence
+reset does not. A rise while locked is not counted. A reference that stops and returns up to
+seven times before a lock relocks as after a single stop. In the logic bench a 200 MHz
+reference, with a line of 4.0 ns at code 0, raised search_failed 22 reference periods after the
+reset release and never started the search.
 
 ## 3 Registers
 
@@ -66,22 +79,29 @@ set or a calibration starts.
 | cfg_restart | 1 | a rising edge restarts the calibration from RESET and clears search_failed |
 
 The register block outside dll_ctrl holds the registers and their reset values. Under cfg_code_ovr the sequencer waits four logic
-cycles in RESET for the code to settle, then goes to TRIM. The trim table is an RTL constant
-and gives trim 4 for every band.
+cycles in RESET for the code to settle, then goes to TRIM.
+
+The trim table (Table 3) is an RTL constant. It holds the closed-loop bandwidth of the
+behavioural model between 15 and 60 MHz at three corners, where trim 4 in every band gave 64 to
+82 MHz at the fast corners.
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| trim | 2 | 2 | 2 | 2 | 2 | 2 | 1 | 1 | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 1 |
 
 ## 4 Status
 
-Table 3 lists the status outputs. Every status output is a flop output with a reset value.
+Table 4 lists the status outputs. Every status output is a flop output with a reset value.
 
 | output | bits | reset | meaning |
 |---|---|---|---|
-| state | 3 | 0 | sequencer state (Table 4) |
+| state | 3 | 0 | sequencer state (Table 5) |
 | locked | 1 | 0 | lock declared and held |
-| search_failed | 1 | 0 | calibration failed. It stays high until reset, cfg_restart or a reference loss |
+| search_failed | 1 | 0 | calibration failed. It stays high until reset or cfg_restart. A reference loss also clears it, unless it was raised by repeated reference loss |
 | busy | 1 | 0 | calibrating (SEARCH, CHECK, TRIM or FINE) |
 | lol_count | 8 | 0 | losses of lock since reset, saturating at 255 |
 
-Table 4 gives the state encoding.
+Table 5 gives the state encoding.
 
 | state | code | preset, rq | run |
 |---|---|---|---|
