@@ -129,24 +129,28 @@ if {$name eq "tt"} {
     puts [format "model_final_error_ps = %.3f" [expr {$final*1e12}]]
 
     # ---- transistor run from near lock ----
-    # Started 4 ps late, so that the first cycles show the correction's sign; the static error
-    # is the converged value of the phase error fitted over the run.
+    # Started 4 ps slow. The static error is the phase error at which the pump's net charge in
+    # a cycle is zero, from the line through each cycle's error and vc step: the v2i pole makes
+    # the error overshoot, so the run's last errors are not yet the final value.
     set vc0 [vc_for [expr {$T + 4e-12}] $points $delays]
     puts [format "vc_start_near_lock = %.4f" $vc0]
     set window 6
     loop_run $dir $hdr $cells loop_lock $code $vc0 10 0.2n
     set result [loopan::analyse [file join $dir loop_lock.dat] $T $vdd $window]
-    lassign [loopan::converged [lrange [dict get $result errors] 1 end]] static ratio
+    lassign [loopan::balance [lrange [dict get $result errors] 1 end] [lrange [dict get $result vc_steps] 1 end]] \
+        static slope
+    foreach e [dict get $result errors] v [dict get $result vc_steps] {
+        if {$v eq ""} { set v 0 }
+        puts [format "cycle error %.3f ps, vc step %.4f mV" [expr {$e*1e12}] [expr {$v*1e3}]]
+    }
     dict set result static $static
     puts "static_run: whole transistor loop, 10 cycles from near lock"
     report $result "_lock"
     puts [format "static_error_ps = %.3f" [expr {$static*1e12}]]
     puts [format "spur_dbc = %.2f" [dict get $result spur]]
-    puts [format "convergence_ratio = %.3f" $ratio]
-    # The line starts slow: the pump must raise vc.
-    set correction [expr {[dict get $result vc_last] > [dict get $result vc_first] ? 1 : 0}]
-    puts "correction_sign_ok = $correction"
-    if {!$correction} { error "loop_lock: vc fell although the line started slow" }
+    puts [format "pump_gain_mv_per_ps = %.4f" [expr {$slope*1e-9}]]
+    # loopan::balance stops the bench when a late line does not raise vc
+    puts "correction_sign_ok = 1"
     if {abs([dict get $result edges] - 4.0) > 1e-9} {
         error "loop_lock: [dict get $result edges] output edges per reference cycle, not 4"
     }

@@ -118,46 +118,52 @@ proc loopan::settling {errors window band} {
     return [list $settle $final]
 }
 
-# Final value of a short run that converges geometrically: e(n) = e_inf + A r^n, least squares
-# over r in 0.30..0.95 (e_inf and A linear for each r). Returns {e_inf r}.
-proc loopan::converged {errors} {
-    set n [llength $errors]
-    if {$n < 4} { error "only $n cycles to extrapolate from" }
-    set best {}
-    for {set k 0} {$k <= 65} {incr k} {
-        set r [expr {0.30 + 0.01*$k}]
-        set s1 0.0; set sx 0.0; set sxx 0.0; set sy 0.0; set sxy 0.0
-        set i 0
-        foreach y $errors {
-            set x [expr {pow($r, $i)}]
-            set s1 [expr {$s1 + 1}]
-            set sx [expr {$sx + $x}]
-            set sxx [expr {$sxx + $x*$x}]
-            set sy [expr {$sy + $y}]
-            set sxy [expr {$sxy + $x*$y}]
-            incr i
+# Value of a column at time t, linear between samples.
+proc loopan::at {data column t} {
+    set previous {}
+    foreach row $data {
+        if {[lindex $row 0] >= $t} {
+            if {![llength $previous]} { return [lindex $row $column] }
+            set t0 [lindex $previous 0]
+            set t1 [lindex $row 0]
+            set v0 [lindex $previous $column]
+            set v1 [lindex $row $column]
+            return [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0)*($t - $t0)/($t1 - $t0)}]
         }
-        set det [expr {$s1*$sxx - $sx*$sx}]
-        if {abs($det) < 1e-30} { continue }
-        set c [expr {($sxx*$sy - $sx*$sxy)/$det}]
-        set a [expr {($s1*$sxy - $sx*$sy)/$det}]
-        set sse 0.0
-        set i 0
-        foreach y $errors {
-            set sse [expr {$sse + pow($y - $c - $a*pow($r, $i), 2)}]
-            incr i
-        }
-        if {![llength $best] || $sse < [lindex $best 0]} { set best [list $sse $c $r] }
+        set previous $row
     }
-    if {![llength $best]} { error "no convergence fit" }
-    return [lrange $best 1 2]
+    error "time $t lies past the waveform"
+}
+
+# ---- pump balance ----
+# The static error as the phase error at which the pump's net charge in a cycle is zero: a
+# least-squares line through (e(n), vc step of cycle n), its zero. The slope must be positive
+# (a late line raises vc) and the errors must spread over at least 0.5 ps. Returns {e0 slope}.
+proc loopan::balance {errors steps} {
+    set n [expr {min([llength $errors], [llength $steps])}]
+    if {$n < 4} { error "only $n cycles for the pump balance" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set lo 1e9; set hi -1e9
+    foreach x [lrange $errors 0 [expr {$n - 1}]] y [lrange $steps 0 [expr {$n - 1}]] {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x*$x}]
+        set sxy [expr {$sxy + $x*$y}]
+        set lo [expr {min($lo, $x)}]
+        set hi [expr {max($hi, $x)}]
+    }
+    if {$hi - $lo < 0.5e-12} { error "the phase errors spread over [expr {($hi - $lo)*1e12}] ps only" }
+    set slope [expr {($n*$sxy - $sx*$sy)/($n*$sxx - $sx*$sx)}]
+    set offset [expr {($sy - $slope*$sx)/$n}]
+    if {$slope <= 0} { error "the pump corrects with the wrong sign (slope $slope V/s)" }
+    return [list [expr {-$offset/$slope}] $slope]
 }
 
 # ---- one run ----
 # Analyses a loop run's wrdata file. window: reference cycles at the end for the final value,
 # spur, power, lock-detect samples and spacing. Returns a dict: errors, settle, static, spur,
 # power (mW), inwin, samples, spacing (s), edges (clk_out rising edges per reference cycle),
-# vc_first, vc_last, cycles.
+# vc_first, vc_last, vc_steps (vc step across each PFD pulse), cycles.
 proc loopan::analyse {path T vdd window {mult 4}} {
     set needed {v(xdll.tb0r) v(xdll.tb0) v(xdll.tb8) v(clk_out) i(vdd) v(vc) v(early) v(late)}
     for {set k 1} {$k < 8} {incr k} { lappend needed v(xdll.tb$k) }
@@ -229,11 +235,18 @@ proc loopan::analyse {path T vdd window {mult 4}} {
         set spacing [expr {max($spacing, abs($sum/$count - $T/8))}]
     }
 
-    # vc at the first and last reference edge
+    # vc at the first and last sample, and its step across each PFD pulse: from half a period
+    # before tb0(n+1), which the pulse of e(n) straddles, to half a period after
     set cv [dict get $column v(vc)]
     set vc_first [lindex $data 0 $cv]
     set vc_last [lindex $data end $cv]
+    set steps {}
+    for {set i 0} {$i < $n} {incr i} {
+        set t [lindex $tb(0) [expr {$i + 1}]]
+        if {$t + $T/2 > [lindex $data end 0]} { break }
+        lappend steps [expr {[loopan::at $data $cv [expr {$t + $T/2}]] - [loopan::at $data $cv [expr {$t - $T/2}]]}]
+    }
     return [dict create errors $errors settle $settle static $final spur $spur power $power \
         inwin $inwin samples $samples spacing $spacing edges [expr {double($edges)/$window}] \
-        vc_first $vc_first vc_last $vc_last cycles $n]
+        vc_first $vc_first vc_last $vc_last vc_steps $steps cycles $n]
 }

@@ -112,15 +112,25 @@ for {set i 0} {$i < 24} {incr i} { lappend errors [expr {1e-12 + 40e-12*pow(0.6,
 set r [loopan::analyse [wave [file join $scratch settle.txt] $T $errors] $T 0.7 8]
 check "settling from a waveform, 0.6 a cycle" [expr {[dict get $r settle] == 6}] [dict get $r settle]
 
-# ---- converged value of a short run ----
-set errors {}
-for {set i 0} {$i < 13} {incr i} { lappend errors [expr {2e-12 + 10e-12*pow(0.7, $i)}] }
-lassign [loopan::converged $errors] final ratio
-check "converged value 2 ps" [near $final 2e-12 0.02e-12] $final
-check "convergence ratio 0.7" [near $ratio 0.70 0.005] $ratio
-set errors {}
-for {set i 0} {$i < 13} {incr i} { lappend errors [expr {-1e-12 - 10e-12*pow(0.5, $i)}] }
-check "converged value -1 ps" [near [lindex [loopan::converged $errors] 0] -1e-12 0.02e-12]
+# ---- pump balance ----
+set errors {-1.4e-12 0.0 1.2e-12 2.0e-12 2.7e-12 3.1e-12}
+set steps {}
+foreach e $errors { lappend steps [expr {6.5e7*($e - 1.3e-12)}] }
+lassign [loopan::balance $errors $steps] zero slope
+check "balance at 1.3 ps" [near $zero 1.3e-12 0.001e-12] $zero
+check "balance slope" [near $slope 6.5e7 1e3] $slope
+set reversed [lreverse $errors]
+set steps {}
+foreach e $reversed { lappend steps [expr {6.5e7*($e + 0.7e-12)}] }
+check "balance at -0.7 ps, other order" [near [lindex [loopan::balance $reversed $steps] 0] -0.7e-12 0.001e-12]
+set steps {}
+foreach e $errors { lappend steps [expr {-6.5e7*($e - 1.3e-12)}] }
+check "wrong correction sign fails" [catch {loopan::balance $errors $steps}]
+check "no spread fails" [catch {loopan::balance {1e-12 1.1e-12 1.2e-12 1.0e-12} {1 2 3 4}}]
+check "too few cycles fails" [catch {loopan::balance {1e-12 2e-12} {1 2}}]
+set r [loopan::analyse [file join $scratch static.txt] $T 0.7 8]
+check "vc steps from a waveform" [near [lindex [dict get $r vc_steps] 3] [expr {0.02*1e-9/(0.5e-9 + 13.6e-9)}] 1e-7] \
+    [lindex [dict get $r vc_steps] 3]
 
 # ---- spur ----
 # one set edge of four late by lag: sidebands of pi lag / T against the carrier
