@@ -1,123 +1,131 @@
-# line.tcl: the line bench (architecture section 7), on the transistor netlist of the corner.
-# 1. D(k) = tb8 - tb0 at the preset for every code 0-15, and the step ratios D(k-1)/D(k).
-# 2. window_margin_ui: for references 600-1200 MHz (5 MHz grid) the best code's margin inside
-#    0.67-1.0 T, worst over the grid (>= 0 means every reference has a code in the window).
-# 3. Fine range at the window edges (review F4): D at the pump's vc limits for the codes that
-#    serve 600 and 1200 MHz: headroom_up_pct, headroom_down_pct; kappa at the preset.
-# 4. The search replayed at 600, 1000 and 1200 MHz on the transistor line (reviews F1, F5): the
-#    code stepped in transient as the logic does (a bit resolved, the next code applied, 12 T to
-#    settle, pattern, strobe), each decision read from lockdet's srch; the chosen D/T and the
-#    count of decisions that differ from the static D(k) table where the table is clear.
+# line.tcl  Line bench: band delays, band window, fine range
+# ==============================================================================
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] linean.tcl]
 set started [clock seconds]
 
-set c [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
-set vdd [dict get $c vdd]
+set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
+set vdd [dict get $corner vdd]
 set dir [nbm::rundir line]
-lassign [nbm::setup $dir [dict get $c name]] hdr cells
+lassign [nbm::setup $dir [dict get $corner name]] hdr cells
 
-# The pump's compliance limits on vc (doc/interfaces.md): the fine range is judged inside them.
-set vc_lo 0.25
-set vc_hi 0.44
+# ---- pump compliance ----
+# The vc range where the pump's up and down currents match within 4 % at trim 4 with 20 uA
+# into icp, the line current at lock at 1.2 GHz (vclo_t4, vchi_t4 of bench/unit/cpump.sp on a
+# 10 mV grid).
+set compliance {
+    tt       {0.17 0.52}
+    ss_hot   {0.21 0.43}
+    ss_cold  {0.17 0.49}
+    ff_hot   {0.19 0.54}
+    ff_cold  {0.15 0.59}
+}
+if {![dict exists $compliance [dict get $corner name]]} { error "no pump compliance for corner [dict get $corner name]" }
+lassign [dict get $compliance [dict get $corner name]] vclo vchi
 
-# D(8) first, to size the other runs; then codes 0-15 in four runs side by side.
-set d8 [lindex [nbm::delay_finish [nbm::delay_start $dir d8 $hdr $cells $vdd code {8} {6n} {-preset 1 -codeparam 1}]] 0]
-proc tstop_for {k d8} { return [expr {0.5e-9 + 1.6*$d8*pow(1.2, 8 - $k)}] }
-set runs {}
-foreach group {{0 7 8 15} {1 6 9 14} {2 5 10 13} {3 4 11 12}} {
-    set ts {}
-    foreach k $group { lappend ts [tstop_for $k $d8] }
-    lappend runs $group [nbm::delay_start $dir dk_[lindex $group 0] $hdr $cells $vdd code $group $ts {-preset 1 -codeparam 1}]
-}
-foreach {group r} $runs {
-    foreach k $group d [nbm::delay_finish $r] { set D($k) $d }
-}
+# lock window of the search and of lockdet
+set tau 35e-12
+
+set setup [list $dir $hdr $cells $vdd]
+
+# ---- D(k) at the preset ----
+set decks {}
 for {set k 0} {$k < 16} {incr k} {
-    puts [format "d_code%d_ps = %.2f" $k [expr {$D($k)*1e12}]]
+    lappend decks [linean::delay_deck $setup [format dk_%02d $k] 15n [list -code $k -preset 1]]
 }
-set worst_step 0
-for {set k 1} {$k < 16} {incr k} {
-    set r [expr {$D([expr {$k-1}])/$D($k)}]
-    if {$r > $worst_step} { set worst_step $r }
+set table {}
+dict for {deck vals} [linean::run_decks $decks] {
+    set f [linean::show_deck $deck $vals]
+    if {![dict get $f preset]} { error "$deck: not at the preset" }
+    dict set table [dict get $f code] [dict get $vals d]
+    dict set vstart [dict get $f code] [dict get $vals vc_v]
 }
-puts [format "step_ratio_max = %.4f" $worst_step]
-
-# Window margin over 600-1200 MHz: best code's margin, worst over the grid.
-set margin 1e9
-for {set f 600} {$f <= 1200} {incr f 5} {
-    set T [expr {1e-6/$f}]
-    set best -1e9
-    for {set k 0} {$k < 16} {incr k} {
-        set x [expr {$D($k)/$T}]
-        set m [expr {min($x - 0.67, 1.0 - $x)}]
-        if {$m > $best} { set best $m; set bestk($f) $k }
-    }
-    if {$best < $margin} { set margin $best; set worstf $f }
+set delays {}
+for {set k 0} {$k < 16} {incr k} {
+    if {![dict exists $table $k]} { error "no deck measured code $k" }
+    lappend delays [dict get $table $k]
+    puts [format "d_code%d_ps = %.2f" $k [expr {[dict get $table $k]*1e12}]]
 }
+linean::check_table $delays
+puts [format "step_ratio_max = %.4f" [linean::step_ratio_max $delays]]
+lassign [linean::window_margin $delays] margin worst_mhz
 puts [format "window_margin_ui = %.4f" $margin]
-puts "window_worst_ref_mhz = $worstf"
+puts "window_worst_ref_mhz = $worst_mhz"
 
-# Fine range at the window edges: the codes that serve 600 and 1200 MHz, vc at both limits and
-# at the preset +-20 mV (kappa).
-set runs {}
-set edge {}
-foreach f {600 1200} {
-    set k $bestk($f)
-    dict set edge $f $k
-    set ts [expr {0.5e-9 + 2.5*$D($k)}]
-    lappend runs $f [nbm::delay_start $dir fine_$f $hdr $cells $vdd vcx [list $vc_lo $vc_hi] [list $ts $ts] \
-        [list -preset 0 -code $k -vc vcx]]
+# ---- D(vc) of every band that serves 600-1200 MHz, and kappa ----
+# The band of 1000 MHz (the search's choice there) gives kappa at the preset, from vc 20 mV
+# either side of vstart.
+set bands [linean::bands $delays $tau]
+set band1000 {}
+for {set k 0} {$k < 16} {incr k} {
+    if {[lindex $delays $k] < 1e-9 - $tau} { set band1000 $k; break }
 }
-set up 1e9
-set down 1e9
-foreach {f r} $runs {
-    lassign [nbm::delay_finish $r] dlo dhi
-    set k [dict get $edge $f]
-    # At the top window edge the band locks near its preset and must still speed up; at the
-    # bottom edge it must slow down 1/0.67 = 1.5x from its preset and have room beyond that.
-    set u [expr {($D($k)/$dhi - 1.0)*100}]
-    set d [expr {($dlo/($D($k)*1.5) - 1.0)*100}]
-    puts [format "headroom_up_%d_pct = %.1f" $f $u]
-    puts [format "headroom_down_%d_pct = %.1f" $f $d]
-    set up [expr {min($up, $u)}]
-    set down [expr {min($down, $d)}]
+if {$band1000 eq ""} { error "no band serves 1000 MHz" }
+set vst [dict get $vstart $band1000]
+set decks {}
+dict for {k window} $bands {
+    set tstop [expr {0.5e-9 + 3.0*[lindex $delays $k]}]
+    lappend decks [linean::delay_deck $setup [format lo_%02d $k] $tstop [list -code $k -preset 0 -vc vcx] $vclo]
+    lappend decks [linean::delay_deck $setup [format hi_%02d $k] $tstop [list -code $k -preset 0 -vc vcx] $vchi]
 }
-puts [format "headroom_up_pct = %.1f" $up]
-puts [format "headroom_down_pct = %.1f" $down]
+set tstop [expr {0.5e-9 + 2.0*[lindex $delays $band1000]}]
+set vminus [format %.4f [expr {$vst - 0.02}]]
+set vplus [format %.4f [expr {$vst + 0.02}]]
+lappend decks [linean::delay_deck $setup kappa_lo $tstop [list -code $band1000 -preset 0 -vc vcx] $vminus]
+lappend decks [linean::delay_deck $setup kappa_hi $tstop [list -code $band1000 -preset 0 -vc vcx] $vplus]
 
-# kappa at the preset of the 1000 MHz band
-set k1 $bestk(1000)
-set vst [nbm::vstart $vdd]
-set ts [expr {0.5e-9 + 2.0*$D($k1)}]
-lassign [nbm::delay_finish [nbm::delay_start $dir kappa $hdr $cells $vdd vcx \
-    [list [expr {$vst - 0.02}] [expr {$vst + 0.02}]] [list $ts $ts] [list -preset 0 -code $k1 -vc vcx]]] dm dp
-set kappa [expr {-log($dp/$dm)/0.04}]
-puts [format "kappa_per_v = %.3f" $kappa]
-
-# The search replayed in transient at three references: at the typical corner only, since it
-# costs about 55 CPU minutes a corner on the whole transistor netlist; the other corners stand on
-# the pending list (search_replay_corners) until a lighter netlist or a longer CI allows them.
-if {[dict get $c name] eq "tt"} {
-    set mism 0
-    set handles {}
-    foreach f {600 1000 1200} {
-        lappend handles $f [nbm::search_start $dir $hdr $cells $f]
+set curves {}
+dict for {k window} $bands { dict set curves $k [list [dict get $vstart $k] [lindex $delays $k]] }
+set kappa_points {}
+dict for {deck vals} [linean::run_decks $decks] {
+    set f [linean::show_deck $deck $vals]
+    set k [dict get $f code]
+    set vc [dict get $f vc]
+    if {[string match kappa_* [file rootname [file tail $deck]]]} {
+        if {$k != $band1000} { error "$deck: code $k, not the 1000 MHz band $band1000" }
+        lappend kappa_points $vc [dict get $vals d]
+    } else {
+        if {![dict exists $curves $k]} { error "$deck: code $k serves no reference" }
+        dict lappend curves $k $vc [dict get $vals d]
     }
-    foreach {f h} $handles {
-        set res [nbm::search_finish $h]
-        set k [dict get $res code]
-        set T [expr {1e-6/$f}]
-        if {$k < 0 || $k > 15} { error "search at $f MHz found no code" }
-        puts "search_code_$f = $k"
-        puts [format "search_d_over_t_%d = %.4f" $f [expr {$D($k)/$T}]]
-        # each decision against the static table, where D is clear of T by more than 10 % of T
-        foreach {t dec} [dict get $res decisions] {
-            set x [expr {$D($t)/$T}]
-            if {$x < 0.9 && !$dec} { incr mism }
-            if {$x > 1.0 && $dec} { incr mism }
-        }
-    }
-    puts "search_mismatches = $mism"
 }
-# wall time of this bench, for the cost table (review F7)
+dict for {k pts} $curves {
+    foreach {vc d} [lsort -real -stride 2 -index 0 $pts] {
+        puts [format "d_code%d_vc%03.0f_ps = %.2f" $k [expr {$vc*1000}] [expr {$d*1e12}]]
+    }
+}
+lassign [lsort -real -stride 2 -index 0 $kappa_points] vm dm vp dp
+if {$vp - $vm < 0.039} { error "kappa points $vm and $vp V are not 40 mV apart" }
+puts "kappa_band = $band1000"
+puts [format "kappa_per_v = %.3f" [expr {-log($dp/$dm)/($vp - $vm)}]]
+
+# chord kappa of every band, vclo to vstart and vstart to vchi
+set chords {}
+dict for {k pts} $curves {
+    lassign [lsort -real -stride 2 -index 0 $pts] v0 d0 v1 d1 v2 d2
+    lappend chords [expr {-log($d1/$d0)/($v1 - $v0)}] [expr {-log($d2/$d1)/($v2 - $v1)}]
+}
+puts [format "kappa_chord_min_per_v = %.3f" [tcl::mathfunc::min {*}$chords]]
+puts [format "kappa_chord_max_per_v = %.3f" [tcl::mathfunc::max {*}$chords]]
+
+# ---- fine range at both ends of every band's window ----
+set h [linean::headroom $delays $curves $tau $vclo $vchi]
+foreach {k mhz vc up down} [dict get $h points] {
+    puts [format "# band %2d at %7.1f MHz: vc at lock %.4f V, up %5.1f %%, down %5.1f %%" \
+        $k $mhz $vc [expr {$up*100}] [expr {$down*100}]]
+}
+puts [format "vclo_v = %.3f" $vclo]
+puts [format "vchi_v = %.3f" $vchi]
+puts [format "headroom_up_pct = %.1f" [expr {[dict get $h up]*100}]]
+puts "headroom_up_band = [dict get $h up_band]"
+puts [format "headroom_up_ref_mhz = %.1f" [dict get $h up_mhz]]
+puts [format "headroom_down_pct = %.1f" [expr {[dict get $h down]*100}]]
+puts "headroom_down_band = [dict get $h down_band]"
+puts [format "headroom_down_ref_mhz = %.1f" [dict get $h down_mhz]]
+puts [format "vc_lock_min_v = %.4f" [dict get $h vc_min]]
+puts [format "vc_lock_max_v = %.4f" [dict get $h vc_max]]
+puts [format "vc_lock_edge_v = %.4f" [dict get $h vc_edge]]
+puts "vc_lock_edge_band = [dict get $h vc_edge_band]"
+
+puts "reruns_1ps = $linean::reruns"
 puts "runtime_s = [expr {[clock seconds] - $started}]"

@@ -1,6 +1,6 @@
 # plots.tcl [lock [DIR]] [tuning [LOG]]: small PNG plots for the docs, drawn by gnuplot.
 #   lock    doc/plots/lock_transient_tt.png: phase error tb8(n) - tb0(n+1) and vc against the
-#           reference cycle, from DIR/loop_lag.dat and DIR/loop_lead.dat (default run/loop, as
+#           reference cycle, from DIR/loop_lag.dat (default run/loop, as
 #           make sim leaves it; or a sign-off run's loop folder at tt)
 #   tuning  doc/plots/tuning_tt.png: D(k)/T at the preset for 600, 1000, 1200 MHz against the
 #           band code, from the line bench's printed figures LOG (default run/line.log; or a
@@ -31,7 +31,7 @@ proc edges {dat col lv} {
 if {"lock" in $what} {
     set vdd [dict get [nbm::corner tt] vdd]
     set series {}
-    foreach k {lag lead} {
+    foreach k {lag} {
         set dat [file join [dict get $src lock] loop_$k.dat]
         if {![file exists $dat]} { error "$dat is missing: run make sim first" }
         set f [open $dat]; gets $f hdr; close $f
@@ -59,10 +59,10 @@ set output 'doc/plots/lock_transient_tt.png'
 set multiplot layout 2,1 title 'Lock transient, tt, 1.0 GHz in, x4 (loop bench; scripts/plots.tcl)'
 set ylabel 'tb8(n) - tb0(n+1) / ps'
 set grid
-plot 'run/plots/lock_lag.txt' u 1:2 w l t 'from 90 deg lag', 'run/plots/lock_lead.txt' u 1:2 w l t 'from 90 deg lead'
+plot 'run/plots/lock_lag.txt' u 1:2 w l t 'from 90 deg lag'
 set xlabel 'reference cycle n'
 set ylabel 'vc / V'
-plot 'run/plots/lock_lag.txt' u 1:3 w l t 'lag', 'run/plots/lock_lead.txt' u 1:3 w l t 'lead'
+plot 'run/plots/lock_lag.txt' u 1:3 w l t 'lag'
 unset multiplot"
     close $g
     exec gnuplot run/plots/lock.gp

@@ -1,31 +1,54 @@
-# search.tcl DIR HEADER CELLS FMHZ: the band search replayed on the transistor dll at one
-# reference (architecture 3.1; reviews F1, F5). Finds the largest code m whose srch sample says
-# "slow" (D >= T - tau); the band is m + 1. Each trial is a transient that starts at the code
-# the logic left, steps to the trial code at 1 ns, leaves 12 T to settle, raises the pattern
-# and reads srch after the strobe. Writes "code K decisions {t d ...}" to DIR/search_FMHZ.result.
-source [file join [file dirname [info script]] lib.tcl]
-lassign $argv dir hdr cells f
-set T [expr {1e-6/$f}]
-set vdd [dict get [nbm::corner] vdd]
-set r 0
-set prev 0
-set decisions {}
-foreach b {3 2 1 0} {
-    set t [expr {$r | (1 << $b)}]
-    set tstep 0.2e-9
-    set tpat [expr {$tstep + 12*$T}]
-    set tread [expr {$tpat + 3*$T}]
-    set deck [nbm::dll_deck $dir search_${f}_$b $hdr $cells -period [expr {$T}] -preset 1 -run 0 \
-        -codepwl [list 0 $prev $tstep $t] -patpwl [list 0 0 $tpat 0 [expr {$tpat + 20e-12}] "{vdd}"]]
-    set ctl ".control\ntran 1p [expr {$tread + 20e-12}]\nmeas tran srch_v find v(srch) at=$tread\n.endc\n"
-    nbm::write $deck [string map [list "*CONTROL*" $ctl] [nbm::slurp $deck]]
-    set v [nbm::run $deck {srch_v}]
-    set early [expr {[dict get $v srch_v] > $vdd/2}]
-    lappend decisions $t $early
-    # early: D < T - tau, the trial code is fast enough; not early: keep the bit
-    if {!$early} { set r $t }
-    set prev $t
-}
-set code [expr {$r + 1}]
-nbm::write [file join $dir search_$f.result] "code $code decisions {$decisions}\n"
+# search.tcl  Band search replayed at one reference
+# ==============================================================================
+# Usage: tclsh scripts/search.tcl DIR HEADER CELLS FMHZ
+# Writes "code K decisions {trial early ...}" to DIR/search_FMHZ.result.
 
+source [file join [file dirname [info script]] lib.tcl]
+lassign $argv dir hdr cells fmhz
+if {![string is integer -strict $fmhz]} { error "usage: search.tcl DIR HEADER CELLS FMHZ" }
+set period [expr {1e-6/$fmhz}]
+
+# The search needs the line and band chain, the strobe from refbuf, and lockdet's srch; the
+# PFD, combiner, output, divider and monitor play no part and are left out. lockdet's inputs
+# sit on tb0r and tb8 beside their next-stage load, as in the dll.
+proc search_deck {name trial previous} {
+    global dir hdr cells period
+    set step_at 0.2e-9
+    set pattern_at [expr {$step_at + 12*$period}]
+    set read_at [expr {$pattern_at + 3*$period}]
+    set deck [nbm::dll_deck $dir $name $hdr $cells -top core -period $period -preset 1 -run 0 \
+        -codepwl [list 0 $previous $step_at $trial] \
+        -patpwl [list 0 0 $pattern_at 0 [expr {$pattern_at + 20e-12}] "{vdd}"]]
+    set lockdet "xld tb0r tb8 stb early late srch vdd vss lockdet\n"
+    append lockdet "cw_early early vss {0.15f*wfac}\ncw_late late vss {0.15f*wfac}\ncw_srch srch vss {0.15f*wfac}\n"
+    set text [nbm::slurp $deck]
+    if {![regsub {\.ends linechain\n} $text "$lockdet.ends linechain\n" text]} { error "$name: no line chain" }
+    set ctl ".control\ntran 1p [expr {$read_at + 20e-12}] 0 2p\nmeas tran srch_v find v(xdll.srch) at=$read_at\nmeas tran vdd_v find v(vdd) at=$read_at\n.endc\n"
+    return [nbm::write $deck [string map [list "*CONTROL*" $ctl] $text]]
+}
+
+# A run that stops with "Timestep too small" at the 2 ps maximum step is run again at 1 ps.
+proc run_deck {deck} {
+    if {[catch {nbm::run $deck {srch_v vdd_v}} vals]} {
+        if {![regexp {Timestep too small} $vals]} { error $vals }
+        nbm::write $deck [string map {" 0 2p\n" " 0 1p\n"} [nbm::slurp $deck]]
+        set vals [nbm::run $deck {srch_v vdd_v}]
+    }
+    return $vals
+}
+
+# ---- binary search, MSB first ----
+# Each trial starts at the code the logic left and steps to the trial code; early (D < T - tau)
+# clears the trial bit, late keeps it. The band is the largest late code plus one.
+set kept 0
+set previous 0
+set decisions {}
+foreach bit {3 2 1 0} {
+    set trial [expr {$kept | (1 << $bit)}]
+    set vals [run_deck [search_deck search_${fmhz}_$bit $trial $previous]]
+    set early [expr {[dict get $vals srch_v] > [dict get $vals vdd_v]/2}]
+    lappend decisions $trial $early
+    if {!$early} { set kept $trial }
+    set previous $trial
+}
+nbm::write [file join $dir search_$fmhz.result] "code [expr {$kept + 1}] decisions {$decisions}\n"

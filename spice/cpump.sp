@@ -1,16 +1,16 @@
-* cpump: cascoded current-steering charge pump onto the loop capacitor (newbandmultiplier).
-* Icp (up and down alike) = Iicp (4 + trim)/2, trim = 4 trim2 + 2 trim1 + trim0: the trim is made
+* cpump.sp  Cascoded current-steering charge pump
+*==============================================================================
+* Icp (up and down alike) = Iicp (4 + trim)/2, trim = 4 trim2 + 2 trim1 + trim0. The trim is made
 * once, in the nmos mirror that feeds the pmos reference, so up and dn each need one fixed source.
-* Each source is a composite: an rvt device (l=42n) under a self-biased slvt cascode on the same
-* gate (the Vt step, about 0.13 V at tt, holds the rvt device's drain); every reference is the same
-* composite, diode-connected. The cascode's drain (su, sd) goes through one of two transmission
-* gates, into vc or into dump; dump is held at vc by a unity-gain one-stage op-amp and 50 fF, so su
-* and sd stay at vc in both states and share little charge when the current changes path (an off
-* gate has about 0 V across it, so vc leaks little). What is left is the follower's error (dump - vc,
-* up to about 8 mV at the ends of the vc range at ss_hot) on the capacitance of su and sd. The pmos
-* composites are wider than the nmos ones (lower density, lower saturation voltage) because up has
-* the least headroom: vdd - vc = 0.225 V at vc = 0.44 V at ss. preset = 1 ties vc to vstart through
-* a transmission gate.
+* Each source is an rvt device (l=42n) under a self-biased slvt cascode on the same gate (the Vt
+* step, about 0.13 V at tt, holds the rvt device's drain); every reference is the same composite,
+* diode-connected. The cascode's drain (su, sd) goes through one of two transmission gates, into
+* vc or into dump. dump is held at vc by a unity-gain one-stage op-amp and 50 fF, so su and sd
+* stay at vc in both states and share little charge when the current changes path.
+* The composites are sized for Iicp up to 20 uA (the line current at lock at 1.2 GHz, ss_hot):
+* wide devices keep the sources in weak inversion, which keeps up and down within 4 % over the
+* widest vc range. The pmos side is wider still, because up has the least headroom.
+* preset = 1 ties vc to vstart through a transmission gate.
 .subckt cpump up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd vss
 * ---- input and trim: It = Iicp (8 + 2 trim0 + 4 trim1 + 8 trim2)/4 into the pmos reference ----
 Nicp icp icp vss vss nmos_rvt nfin=2 l=42n m=4       $ input diode (contract): takes Iicp from v2i
@@ -23,24 +23,24 @@ Ns1 pref trim0 tm1 vss nmos_lvt nfin=2 l=21n m=2     $ trim0 switch (at most 2 I
 Ns2 pref trim1 tm2 vss nmos_lvt nfin=2 l=21n m=2     $ trim1 switch
 Ns3 pref trim2 tm3 vss nmos_lvt nfin=2 l=21n m=2     $ trim2 switch
 * ---- pmos reference composite (diode on pref), carries It ----
-Nprs prs pref vdd vdd pmos_rvt nfin=2 l=42n m=40     $ source: about 1 uA a device at trim 7 (headroom)
-Nprc pref pref prs vdd pmos_slvt nfin=2 l=42n m=80   $ cascode: slvt on the same gate, 2x wide
+Nprs prs pref vdd vdd pmos_rvt nfin=2 l=42n m=100    $ source: about 1.1 uA a device at trim 7, 20 uA in (headroom)
+Nprc pref pref prs vdd pmos_slvt nfin=2 l=42n m=200  $ cascode: slvt on the same gate, 2x wide
 * ---- pmos copy of It into the nmos reference ----
-Npns pns pref vdd vdd pmos_rvt nfin=2 l=42n m=40     $ as Nprs
-Npnc nref pref pns vdd pmos_slvt nfin=2 l=42n m=80   $ as Nprc
+Npns pns pref vdd vdd pmos_rvt nfin=2 l=42n m=100    $ as Nprs
+Npnc nref pref pns vdd pmos_slvt nfin=2 l=42n m=200  $ as Nprc
 * ---- nmos reference composite (diode on nref), carries It ----
-Nnrc nref nref nrs vss nmos_slvt nfin=2 l=42n m=48   $ cascode: slvt on the same gate, 2x wide
-Nnrs nrs nref vss vss nmos_rvt nfin=2 l=42n m=24     $ source: about 1.6 uA a device at trim 7
+Nnrc nref nref nrs vss nmos_slvt nfin=2 l=42n m=120  $ cascode: slvt on the same gate, 2x wide
+Nnrs nrs nref vss vss nmos_rvt nfin=2 l=42n m=60     $ source: about 1.8 uA a device at trim 7, 20 uA in
 * ---- up: composite source, then the steering pair of transmission gates ----
-Nus us pref vdd vdd pmos_rvt nfin=2 l=42n m=40       $ up source, copy of Nprs: Icp
-Nuc su pref us vdd pmos_slvt nfin=2 l=42n m=80       $ up cascode, copy of Nprc
+Nus us pref vdd vdd pmos_rvt nfin=2 l=42n m=100      $ up source, copy of Nprs: Icp
+Nuc su pref us vdd pmos_slvt nfin=2 l=42n m=200      $ up cascode, copy of Nprc
 Nuvp vc upb su vdd pmos_slvt nfin=2 l=21n m=6        $ su -> vc while up: pmos half (strong at high vc)
 Nuvn vc up su vss nmos_slvt nfin=2 l=21n m=6         $ su -> vc while up: nmos half (strong at low vc)
 Nudp dump up su vdd pmos_slvt nfin=2 l=21n m=6       $ su -> dump while not up
 Nudn dump upb su vss nmos_slvt nfin=2 l=21n m=6      $ su -> dump while not up
 * ---- dn: the same in nmos ----
-Nds ds nref vss vss nmos_rvt nfin=2 l=42n m=24       $ dn source, copy of Nnrs: Icp
-Ndc sd nref ds vss nmos_slvt nfin=2 l=42n m=48       $ dn cascode, copy of Nnrc
+Nds ds nref vss vss nmos_rvt nfin=2 l=42n m=60       $ dn source, copy of Nnrs: Icp
+Ndc sd nref ds vss nmos_slvt nfin=2 l=42n m=120      $ dn cascode, copy of Nnrc
 Ndvn vc dn sd vss nmos_slvt nfin=2 l=21n m=6         $ vc -> sd while dn: nmos half
 Ndvp vc dnb sd vdd pmos_slvt nfin=2 l=21n m=6        $ vc -> sd while dn: pmos half
 Nddn dump dnb sd vss nmos_slvt nfin=2 l=21n m=6      $ dump -> sd while not dn

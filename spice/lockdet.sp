@@ -1,23 +1,32 @@
-* lockdet: lock-window and search sampler (design review F1, F2).
+* lockdet.sp  Lock-window and search sampler
+*==============================================================================
 * tb0r and tb8 each run through an identical chain with points at 0, tau and 2 tau. Three flops
 * are clocked at tb0r + tau (a1): early samples tb8 + 2 tau (b2), late samples tb8 + 0 (b0), and
 * the search flop samples b2 when stb is high and otherwise recirculates srch, so srch holds the
-* sample of the one edge that stb selects. Window: tb8 - tb0r within +-tau gives early = late = 0.
-* Flops are TSPC (9 devices): one clock phase, four clock gates a flop (so the load on a1 stays
-* small), and the clock runs whenever the outputs matter, so every dynamic node is refreshed at
-* least once a reference period (hold at most 0.83 ns at 600 MHz).
+* sample of the one edge that stb selects. tb8 - tb0r within +-tau gives early = late = 0.
+* Each tau element is an ideal resistor into the gate capacitance of a dummy inverter, which
+* spreads over the corners with rfac alone (gate capacitance does not follow cfac): less than a
+* gate delay spreads with process, supply and temperature.
+* Flops are TSPC: one clock phase, and the clock runs whenever the outputs matter, so every
+* dynamic node is refreshed at least once a reference period (hold at most 0.83 ns at 600 MHz).
 .subckt lockdet tb0r tb8 stb early late srch vdd vss
 * ---- chain a (tb0r) ----
 Nai0p ai tb0r vdd vdd pmos_rvt nfin=1 l=21n   $ smallest gate: the load on tb0r is one gate input
 Nai0n ai tb0r vss vss nmos_rvt nfin=1 l=21n   $ smallest gate
 Na0p a0 ai vdd vdd pmos_rvt nfin=2 l=21n      $ point 0: 2 fins restore a sharp edge
 Na0n a0 ai vss vss nmos_rvt nfin=2 l=21n      $ 2 fins
-Na1ip a1i a0 vdd vdd pmos_rvt nfin=1 l=132n     $ tau element, first half: long, narrow (sets tau)
-Na1in a1i a0 vss vss nmos_rvt nfin=1 l=132n     $ as its pmos
+Na1dp a1d a0 vdd vdd pmos_rvt nfin=2 l=21n     $ tau element driver: stiff beside Ra1
+Na1dn a1d a0 vss vss nmos_rvt nfin=2 l=21n
+Ra1 a1d a1i {18k*rfac}                          $ tau element: R into gate capacitance
+Na1cn vss a1i vss vss nmos_rvt nfin=2 l=21n m=4 $ gate load of the tau element
+Na1cp vdd a1i vdd vdd pmos_rvt nfin=2 l=21n m=4
 Na1p a1 a1i vdd vdd pmos_rvt nfin=3 l=21n     $ point tau: 3 fins drive three flop clocks
-Na1n a1 a1i vss vss nmos_rvt nfin=3 l=21n     $ 3 fins
-Na2ip a2i a1 vdd vdd pmos_rvt nfin=1 l=132n     $ tau element (loads a1 as b2's element loads b1)
-Na2in a2i a1 vss vss nmos_rvt nfin=1 l=132n
+Na1n a1 a1i vss vss nmos_rvt nfin=3 l=21n
+Na2dp a2d a1 vdd vdd pmos_rvt nfin=2 l=21n     $ second tau element, as the first
+Na2dn a2d a1 vss vss nmos_rvt nfin=2 l=21n
+Ra2 a2d a2i {18k*rfac}
+Na2cn vss a2i vss vss nmos_rvt nfin=2 l=21n m=4
+Na2cp vdd a2i vdd vdd pmos_rvt nfin=2 l=21n m=4
 Na2p a2 a2i vdd vdd pmos_rvt nfin=3 l=21n     $ point 2 tau, as b2
 Na2n a2 a2i vss vss nmos_rvt nfin=3 l=21n
 * ---- chain b (tb8), identical ----
@@ -25,19 +34,25 @@ Nbi0p bi tb8 vdd vdd pmos_rvt nfin=1 l=21n    $ smallest gate: the load on tb8 i
 Nbi0n bi tb8 vss vss nmos_rvt nfin=1 l=21n
 Nb0p b0 bi vdd vdd pmos_rvt nfin=2 l=21n      $ as a0
 Nb0n b0 bi vss vss nmos_rvt nfin=2 l=21n
-Nb1ip b1i b0 vdd vdd pmos_rvt nfin=1 l=132n     $ as a1's element
-Nb1in b1i b0 vss vss nmos_rvt nfin=1 l=132n
+Nb1dp b1d b0 vdd vdd pmos_rvt nfin=2 l=21n     $ as a1's element
+Nb1dn b1d b0 vss vss nmos_rvt nfin=2 l=21n
+Rb1 b1d b1i {18k*rfac}
+Nb1cn vss b1i vss vss nmos_rvt nfin=2 l=21n m=4
+Nb1cp vdd b1i vdd vdd pmos_rvt nfin=2 l=21n m=4
 Nb1p b1 b1i vdd vdd pmos_rvt nfin=3 l=21n     $ as a1
 Nb1n b1 b1i vss vss nmos_rvt nfin=3 l=21n
-Nb2ip b2i b1 vdd vdd pmos_rvt nfin=1 l=132n     $ as a2's element
-Nb2in b2i b1 vss vss nmos_rvt nfin=1 l=132n
+Nb2dp b2d b1 vdd vdd pmos_rvt nfin=2 l=21n     $ as a2's element
+Nb2dn b2d b1 vss vss nmos_rvt nfin=2 l=21n
+Rb2 b2d b2i {18k*rfac}
+Nb2cn vss b2i vss vss nmos_rvt nfin=2 l=21n m=4
+Nb2cp vdd b2i vdd vdd pmos_rvt nfin=2 l=21n m=4
 Nb2p b2 b2i vdd vdd pmos_rvt nfin=3 l=21n     $ as a2
 Nb2n b2 b2i vss vss nmos_rvt nfin=3 l=21n
 * ---- load balance: each point carries what its twin carries ----
 Nda0p da0 a0 vdd vdd pmos_rvt nfin=1 l=21n    $ dummy inverter: a0's twin of the late flop's D input on b0
 Nda0n da0 a0 vss vss nmos_rvt nfin=1 l=21n
-Ndb0p db0 b0 vdd vdd pmos_rvt nfin=3 l=21n    $ aperture trim, on b0 only: delays tb8's chain about 5 ps so that the
-Ndb0n db0 b0 vss vss nmos_rvt nfin=3 l=21n    $ window is centred (the TSPC samples about 5 ps after its clock's mid-swing)
+Ndb0p db0 b0 vdd vdd pmos_rvt nfin=6 l=21n    $ aperture trim, on b0 only: delays tb8's chain so that the window
+Ndb0n db0 b0 vss vss nmos_rvt nfin=6 l=21n    $ is centred (the TSPC samples after its clock's mid-swing)
 Ndb1p db1 b1 vdd vdd pmos_rvt nfin=6 l=21n    $ dummy inverter: b1's twin of the three flop clocks on a1 (2 p + 3 n fins each)
 Ndb1n db1 b1 vss vss nmos_rvt nfin=9 l=21n
 Nda2p da2 a2 vdd vdd pmos_rvt nfin=1 l=21n    $ dummy inverter: a2's twin of the early flop's D input on b2
@@ -112,6 +127,10 @@ Cw2 a0 vss {0.15f*wfac}
 Cw3 a1i vss {0.15f*wfac}
 Cw4 a1 vss {0.15f*wfac}
 Cw5 a2i vss {0.15f*wfac}
+Cw23 a1d vss {0.15f*wfac}
+Cw24 a2d vss {0.15f*wfac}
+Cw25 b1d vss {0.15f*wfac}
+Cw26 b2d vss {0.15f*wfac}
 Cw6 a2 vss {0.15f*wfac}
 Cw7 bi vss {0.15f*wfac}
 Cw8 b0 vss {0.15f*wfac}

@@ -1,20 +1,21 @@
-* lockdet unit deck: the lock window and the search strobe at 1 GHz.
-* tb0r runs at 1 GHz; tb8 at a period 5 ps longer, starting 100 ps ahead, so that at the k-th
-* edge (k = 0..40) tb8 - tb0r = -100 + 5 k ps: the sweep of the window in one run. stb is high for
-* one period around edges 4 and 16 (as refbuf makes it: from half a period before to half after,
-* with the replica stage's delay between ckr and tb0r).
+* lockdet.sp  Unit testbench of the lock-window sampler
+*==============================================================================
 .include header.spice
 .include cells.spice
+
+* tb0r runs at 1 GHz and tb8 at a period 2 ps longer, starting 66 ps ahead, so that at the k-th
+* edge (k = 0..66) tb8 - tb0r = -66 + 2k ps. stb is high for one period around edges 4 (tb8
+* early) and 30 (inside the window).
 .options method=trap rshunt=1e10 minbreak=1e-15
 vdd vdd 0 {vdd}
 vr tb0r 0 pulse(0 {vdd} 1n 12p 12p 488p 1n)
-v8 tb8 0 pulse(0 {vdd} 0.9n 12p 12p 490.5p 1.005n)
-vs stb 0 pwl(0 0 4.38n 0 4.4n {vdd} 5.38n {vdd} 5.4n 0 16.38n 0 16.4n {vdd} 17.38n {vdd} 17.4n 0)
+v8 tb8 0 pulse(0 {vdd} 0.934n 12p 12p 489p 1.002n)
+vs stb 0 pwl(0 0 4.38n 0 4.4n {vdd} 5.38n {vdd} 5.4n 0 30.38n 0 30.4n {vdd} 31.38n {vdd} 31.4n 0)
 x1 tb0r tb8 stb early late srch vdd 0 lockdet
 Ce early 0 0.5f
 Cl late 0 0.5f
 Cs srch 0 0.5f
-.tran 1p 42n
+.tran 1p 69n
 .control
 run
 * read each flop output 600 ps after the k-th tb0r edge, when the sample of that edge is out
@@ -30,40 +31,40 @@ let nflip_e = 0
 let nflip_l = 0
 let eprev = 1
 let lprev = 0
-while k < 41
+while k < 67
   let t = 1.6e-9 + k*1e-9
   meas tran ev find v(early) at=$&t
   meas tran lv find v(late) at=$&t
   let ee = ev gt half
   let ll = lv gt half
-  let d = -100 + 5*k
+  let d = -66 + 2*k
   if ee ne eprev
     let nflip_e = nflip_e + 1
     if we eq 1000
-      let we = d - 2.5
+      let we = d - 1
     end
   end
   if ll ne lprev
     let nflip_l = nflip_l + 1
     if wl eq 1000
-      let wl = d - 2.5
+      let wl = d - 1
     end
   end
-  echo "k $&k delta $&d early $&ee late $&ll"
   let eprev = ee
   let lprev = ll
   let k = k + 1
 end
 meas tran e4 find v(early) at=5.6n
 meas tran s5 find v(srch) at=5.6n
-meas tran s16 find v(srch) at=16.6n
-meas tran e16 find v(early) at=17.6n
-meas tran s17 find v(srch) at=17.6n
-meas tran s40 find v(srch) at=40.6n
+meas tran s29 find v(srch) at=29.6n
+meas tran e30 find v(early) at=31.6n
+meas tran s31 find v(srch) at=31.6n
+meas tran s66 find v(srch) at=66.6n
 let srch1_ok = (s5 gt half) eq (e4 gt half)
-let hold_ok = (s16 gt half) eq (e4 gt half)
-let srch2_ok = (s17 gt half) eq (e16 gt half)
-let hold2_ok = (s40 gt half) eq (e16 gt half)
+let hold_ok = (s29 gt half) eq (e4 gt half)
+let srch2_ok = (s31 gt half) eq (e30 gt half)
+let hold2_ok = (s66 gt half) eq (e30 gt half)
+let flip_ok = (e4 gt half) ne (e30 gt half)
 let p_uw = -ivdd*vddv[5]*1e6
 let taua_ps = tau_a*1e12
 let taub_ps = tau_b*1e12
@@ -78,5 +79,6 @@ echo "lockdet_srch1_ok = $&srch1_ok"
 echo "lockdet_srch_hold_ok = $&hold_ok"
 echo "lockdet_srch2_ok = $&srch2_ok"
 echo "lockdet_srch_hold2_ok = $&hold2_ok"
+echo "lockdet_srch_flip_ok = $&flip_ok"
 .endc
 .end

@@ -1,24 +1,26 @@
-* v2i unit bench: edac + v2i + bias as in the loop. vhi = fhi VDD (an ideal fraction here; a
-* divider in dll.sp), vc from a source. vbn and vbp each carry 40 starving gates of the line
-* (one m=160 device, source and drain at the rail) and 1 fF; icp sinks into an nmos_rvt m=4 diode.
-* Prints: Iline(k) at vc = vstart, its step ratios (also with +-3 mV at the op-amp input), g and
-* kappa over vc 0.2-0.5 V, vc at g = 0.4 and 1.5, icp/Iline, settling of code steps, power.
+* v2i.sp  Unit testbench of the band current chain
+*==============================================================================
 .include header.spice
 .include cells.spice
+
+* edac, v2i and bias as in the dll. vhi is an ideal fraction fhi of VDD (the loaded divider of
+* dll.sp gives the same), vc a source at vstart = 0.56 VDD (the divider rst1, rst2 of dll.sp).
+* vbn and vbp each carry 40 starving gates of the line (one m=160 device, source and drain at
+* the rail) and 1 fF; icp sinks into an nmos_rvt m=4 diode.
 .options method=trap
 .param fhi=0.357
 vdd vdd 0 {vdd}
 ehi vhi 0 vdd 0 {fhi}
-vc vc 0 {0.47*vdd}
+vc vc 0 {0.56*vdd}
 * band code from one swept source: code = 8 c3 + 4 c2 + 2 c1 + c0
 vcode code 0 dc 8 pwl(0 8 2n 8 2.02n 4 12n 4 12.02n 12)
 bb0 c0 0 v = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))
 bb1 c1 0 v = {vdd}*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))
 bb2 c2 0 v = {vdd}*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))
 bb3 c3 0 v = {vdd}*floor(v(code)/8+0.01)
-xb ibn ibp vdd 0 bias
+xb ibn vdd 0 bias
 * the beta multiplier has a zero-current state; the dc sweeps start from the running one
-.nodeset v(ibn)=0.38 v(ibp)=0.3
+.nodeset v(ibn)=0.38 v(xb.ibp)=0.3
 xe c0 c1 c2 c3 vhi vke vdd 0 edac
 * input offset of the op-amp, set from the control block
 vos vk vke 0
@@ -100,7 +102,7 @@ foreach cd 2 8 13
   echo "kavg_c$cd = $&kav"
   meas dc g020_c$cd find g at=0.2
   meas dc g050_c$cd find g at=0.5
-  let vs = v(vdd)[0]*0.47
+  let vs = v(vdd)[0]*0.56
   meas dc gstart_c$cd find g at=$&vs
   meas dc vc_g115_c$cd when g=1.15
   if $cd = 8

@@ -62,3 +62,63 @@ At ss_hot code 8 starts at 1.38 T; the loop pulled vc to about 0.49 V, past the 
 compliance, where up and down currents no longer match.
 Fix: the loop decks take the searched code, and every bench reads the code, trim, preset, vc and
 corner back from the deck it wrote and prints them beside its figures (nbm::readback).
+
+## Line bench headroom judged on the wrong window
+Seen: headroom_down_pct 1.6 / -7.5 / -7.5 / 9.0 / 7.5 % and headroom_up_pct 9.1-18.4 % over the
+corners (sign-off run of 3a3c218).
+Cause: the bench asked every band to slow 1.5x from its preset (the 0.67-1.0 T window) and
+judged against fixed vc limits of 0.25 and 0.44 V, while the search picks the smallest k with
+D(k) < T - tau, so band k only ever locks between D(k) + tau and D(k-1) + tau; and the pump's
+limits were not measured at the current it carries at lock.
+Fix: the bench now finds vc at lock at both ends of every band's window and judges it against
+the pump's measured compliance at each corner (scripts/line.tcl, scripts/linean.tcl).
+
+## Pump compliance at the lock current (cpump unit bench, ss_hot)
+Seen: at 20 uA into icp (the line current at lock at 1.2 GHz, ss_hot) up and down matched within
+4 % only over vc 0.24-0.41 V at trim 4 and 0.28-0.38 V at trim 7; down mismatch -7.9 % at 0.44 V,
+trim 4. The unit bench had only tested 7 uA in, where the range was 0.18-0.47 V.
+Cause: the source and cascode composites were sized for about 1 uA a device; at 2.75 uA a device
+they leave weak inversion and lose headroom at both ends of the vc range.
+Fix: every source and reference composite 2.5x wider (pmos m=100/200, nmos m=60/120); at 20 uA,
+ss_hot, trim 4 the range is now 0.21-0.43 V (trim 7: 0.24-0.40 V).
+
+## Headroom attempts (review F4)
+1. Exact criterion, pump as it was, compliance at 20 uA and trim 4 (ss_hot 0.24-0.41 V):
+   interpolated from the ss_hot line bench's D(vc) points (ln D linear between 0.21, 0.372 and
+   0.43 V): up 14.7 % (band 11 at 1177 MHz), down 19.1 % (band 12 at 1177 MHz). Up unmet.
+   Not a bench run at those limits.
+2. Pump composites 2.5x wider, compliance remeasured at every corner (trim 4, 20 uA): line bench
+   at all five corners meets both limits (figures in the report). No change to v2i or vstart.
+
+## Lock-detect window at the corners
+Seen: bench/unit/lockdet.sp gave window edges -22.5/+27.5 ps at ff_cold and -47.5/+52.5 ps at
+ss_hot (5 ps grid), outside 25-50 ps at both.
+Cause: tau came from long-channel (l=132n) inverters, whose delay spreads about 2x between
+ss_hot and ff_cold.
+Fix: each tau element is a 2-fin inverter driving 18k x rfac into the gate capacitance of an m=4
+dummy inverter; the aperture trim on b0 is 6 fins (was 3) to centre the window. The bench now
+sweeps on a 2 ps grid: edges -37/+39 (tt), -45/+45 (ss_hot), -43/+45 (ss_cold), -33/+33 (ff_hot),
+-31/+33 ps (ff_cold).
+
+## Larger time steps stop the line decks
+Seen: the core deck at 3, 4, 6, 8 and 10 ps maximum step stopped with "Timestep too small" at
+xdrv.s1 (the reference driver's RC input) shortly after the reference edge; at ff_cold 15 of 26
+decks at 4 ps did, and their 1 ps reruns cost 731 CPU-s for the bench.
+Cause: the 1 kohm and 2 fF input of the reference driver (2 ps) with trap integration and steps
+above 2 ps after the source's corner.
+Fix: the line decks' reference source holds breakpoints every 2 ps up to 0.3 ns, past its
+edge, and the maximum step is 4 ps; a deck that still stops is run again at 1 ps (none did in
+the final line bench runs). D agrees with a plain 2 ps run within 0.36 ps at ff_cold.
+
+## stop when in a second transient of one ngspice run
+Seen: with `stop when v(xdll.tb8) > ...` before each of several `tran` runs separated by
+alterparam and reset, the second transient stopped at 0.16 ns and its measure failed (also after
+`destroy all` and `delete all`).
+Fix: each line delay is its own ngspice run, which costs the same parse and operating point as
+a reset.
+
+## v2i unit bench did not run
+Seen: "Too many parameters for subcircuit type bias" in bench/unit/v2i.sp.
+Cause: the bench still gave bias an ibp port, which the block no longer has.
+Fix: the bench instantiates bias with ibn only and sets the nodeset on xb.ibp; vc at vstart is
+0.56 VDD, the divider of dll.sp (it was 0.47 VDD).
