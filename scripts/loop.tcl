@@ -1,12 +1,13 @@
 # loop.tcl  Loop bench at 1.0 GHz, x4
 # ==============================================================================
-# The band is found as the search finds it, on the line and band chain. At the typical
-# corner the whole transistor loop then settles from a 90 degree lag. At the other corners
-# two runs take its place: the behavioural loop fitted at the corner settles from the same
-# lag, and the whole transistor loop runs a few cycles from near lock.
+# The band is found as the search finds it. At the typical corner the whole transistor loop
+# then settles from a 90 degree lag. At the other corners two runs take its place: the
+# behavioural loop fitted at the corner settles from the same lag, and the whole transistor
+# loop runs ten cycles from near lock.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] modellib.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 set started [clock seconds]
 
 set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
@@ -15,35 +16,6 @@ set vdd [dict get $corner vdd]
 set T 1e-9
 set dir [nbm::rundir loop]
 lassign [nbm::setup $dir $name] hdr cells
-
-# ---- band search ----
-# The smallest code with D(k) < T - tau, MSB first, each D(k) on the line at the preset. tau is
-# the lock window's nominal half width.
-set tau 35e-12
-set r 0
-foreach b {3 2 1 0} {
-    set trial [expr {$r | (1 << $b)}]
-    set tstop [expr {0.5e-9 + 1.5*1.5e-9*pow(1.2, 8 - $trial)}]
-    set d [lindex [nbm::delay_finish [nbm::delay_start $dir search_$b $hdr $cells $vdd code \
-        [list $trial] [list $tstop] {-preset 1 -codeparam 1 -top core}]] 0]
-    puts [format "search_code%d_d_ps = %.2f" $trial [expr {$d*1e12}]]
-    if {$d >= $T - $tau} { set r $trial }
-}
-set code [expr {$r + 1}]
-if {$code < 1 || $code > 14} { error "the search at 1000 MHz found code $code, a guard band or none" }
-puts "band_code = $code"
-set trim [lindex [nbm::model_trim_table] $code]
-puts "band_trim = $trim"
-
-# ---- line delay against vc at the band ----
-set vstart [nbm::vstart $vdd]
-set points [list [expr {$vstart - 0.08}] $vstart [expr {$vstart + 0.08}]]
-set tstop [expr {0.5e-9 + 2.2*$T}]
-set handle [nbm::delay_start $dir dvc $hdr $cells $vdd vcx $points [list $tstop $tstop $tstop] \
-    [list -preset 0 -code $code -vc vcx -top core]]
-nbm::readback [file join $dir dvc.sp]
-set delays [nbm::delay_finish $handle]
-foreach v $points d $delays { puts [format "d_vc%.3f_ps = %.2f" $v [expr {$d*1e12}]] }
 
 # vc for a line delay: ln D piecewise linear in vc, extrapolated at the ends
 proc vc_for {target points delays} {
@@ -86,6 +58,36 @@ proc report {result suffix} {
 }
 
 if {$name eq "tt"} {
+    # ---- band search ----
+    # The smallest code with D(k) < T - tau, MSB first, each D(k) on the line at the preset;
+    # tau is lockdet's early window edge, measured here.
+    set tau [lindex [nbm::fit_lockwindow $dir $hdr $cells [expr {$vdd/2}]] 0]
+    puts [format "lock_window_early_ps = %.2f" [expr {$tau*1e12}]]
+    set r 0
+    foreach b {3 2 1 0} {
+        set trial [expr {$r | (1 << $b)}]
+        set tstop [expr {0.5e-9 + 1.5*1.5e-9*pow(1.2, 8 - $trial)}]
+        set d [lindex [nbm::delay_finish [nbm::delay_start $dir search_$b $hdr $cells $vdd code \
+            [list $trial] [list $tstop] {-preset 1 -codeparam 1 -top core}]] 0]
+        puts [format "search_code%d_d_ps = %.2f" $trial [expr {$d*1e12}]]
+        if {$d >= $T - $tau} { set r $trial }
+    }
+    set code [expr {$r + 1}]
+    if {$code < 1 || $code > 14} { error "the search at 1000 MHz found code $code, a guard band or none" }
+    puts "band_code = $code"
+    set trim [lindex [nbm::model_trim_table] $code]
+    puts "band_trim = $trim"
+
+    # ---- line delay against vc at the band ----
+    set vstart [nbm::vstart $vdd]
+    set points [list [expr {$vstart - 0.08}] $vstart [expr {$vstart + 0.08}]]
+    set tstop [expr {0.5e-9 + 2.2*$T}]
+    set handle [nbm::delay_start $dir dvc $hdr $cells $vdd vcx $points [list $tstop $tstop $tstop] \
+        [list -preset 0 -code $code -trim $trim -vc vcx -top core]]
+    nbm::readback [file join $dir dvc.sp]
+    set delays [nbm::delay_finish $handle]
+    foreach v $points d $delays { puts [format "d_vc%.3f_ps = %.2f" $v [expr {$d*1e12}]] }
+
     # ---- whole transistor loop from a 90 degree lag ----
     # The last 16 cycles give the final error, spur and power, so the run is 16 cycles longer
     # than the settling; a longer rerun is made only when that is not so.
@@ -105,14 +107,24 @@ if {$name eq "tt"} {
     report $result ""
     puts [format "power_mw = %.4f" [dict get $result power]]
 } else {
+    # ---- fit at the corner ----
+    # The band as the search finds it (the smallest code with D(k) < T - tau, tau lockdet's
+    # measured early edge) and the line, pump and detector figures of the behavioural loop.
+    set fit [nbm::fit $dir $hdr $cells $name]
+    set fitfile [file join $dir fit.spice]
+    set code [dict get $fit kband]
+    puts "band_code = $code"
+    set trim [lindex [nbm::model_trim_table] $code]
+    puts "band_trim = $trim"
+    set dk [dict get $fit dk$code]
+    proc vc_fit {fit dk target} {
+        return [expr {[dict get $fit vst] + [nbm::fit_vlock $dk [dict get $fit kap1] [dict get $fit kap2] $target]}]
+    }
+
     # ---- settling run: the behavioural loop fitted at this corner ----
     # The same start as the whole loop at the typical corner: the searched band, a 90 degree
     # lag on the fitted line, PFD released at 2 ns; 80 cycles, the last 32 for the final value.
-    source [file join [file dirname [info script]] fit.tcl]
-    set fit [nbm::fit $dir $hdr $cells $name]
-    set fitfile [file join $dir fit.spice]
-    set dk [dict get $fit dk$code]
-    set vc0 [expr {[dict get $fit vst] + [nbm::fit_vlock $dk [dict get $fit kap1] [dict get $fit kap2] [expr {1.25*$T}]]}]
+    set vc0 [vc_fit $fit $dk [expr {1.25*$T}]]
     set cycles 80
     set deck [nbm::model_deck $dir settle_model $hdr $fitfile -period $T -tstop [expr {0.5e-9 + $cycles*$T}] \
         -logic fixed -code $code -trim $trim -preset 0 -run 1 -rq 1 -rqfall 2n -en 1 -m4 1 -ic $vc0]
@@ -132,7 +144,7 @@ if {$name eq "tt"} {
     # Started 4 ps slow. The static error is the phase error at which the pump's net charge in
     # a cycle is zero, from the line through each cycle's error and vc step: the v2i pole makes
     # the error overshoot, so the run's last errors are not yet the final value.
-    set vc0 [vc_for [expr {$T + 4e-12}] $points $delays]
+    set vc0 [vc_fit $fit $dk [expr {$T + 4e-12}]]
     puts [format "vc_start_near_lock = %.4f" $vc0]
     set window 6
     loop_run $dir $hdr $cells loop_lock $code $vc0 10 0.2n

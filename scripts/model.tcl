@@ -21,13 +21,10 @@ set fit_script [file join $nbm::root scripts fit.tcl]
 if {[dict get $options -fit] ne "" && ![info exists ::env(SIGNOFF_DIR)]} {
     set fitfile [file normalize [dict get $options -fit]]
     puts stderr "model: the run uses the stored fit $fitfile"
-} elseif {[file exists $fit_script]} {
+} else {
     source $fit_script
     nbm::fit $dir $hdr $cells $name
     set fitfile [file join $dir fit.spice]
-} else {
-    puts stderr "model: scripts/fit.tcl is missing; the run uses model/fit_default.spice, a hand estimate for tt"
-    set fitfile [file join $nbm::root model fit_default.spice]
 }
 set fit [nbm::model_fitvalues $fitfile]
 set tau [dict get $fit twe]

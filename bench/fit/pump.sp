@@ -1,0 +1,65 @@
+* pump.sp  Pump up and down currents against vc, trims 0-7
+*==============================================================================
+* The band chain (edac, bias, v2i) feeds the pump's icp input as in the dll, so the currents
+* follow the line current of the code. Each switch pair is held steered (up into vc, or vc into
+* dn) and vc is swept by a source: the source current is the pump current.
+* scripts/fit.tcl points the includes at the run's files and sets code.
+.include header.spice
+.include cells.spice
+.include dll.sp
+.param code=8 trim=4 upon=1
+
+*---- supply and logic levels ----
+vdd    vdd    0    {vdd}
+vc0    c0     0    {vdd*(code-2*floor(code/2))}
+vc1    c1     0    {vdd*(floor(code/2)-2*floor(code/4))}
+vc2    c2     0    {vdd*(floor(code/4)-2*floor(code/8))}
+vc3    c3     0    {vdd*floor(code/8)}
+vt0    trim0  0    {vdd*(trim-2*floor(trim/2))}
+vt1    trim1  0    {vdd*(floor(trim/2)-2*floor(trim/4))}
+vt2    trim2  0    {vdd*floor(trim/4)}
+vup    up     0    {vdd*upon}
+vupb   upb    0    {vdd*(1-upon)}
+vdn    dn     0    {vdd*(1-upon)}
+vdnb   dnb    0    {vdd*upon}
+vpre   preset 0    0
+vvc    vc     0    0.35
+
+*---- band chain ----
+rhi1   vdd    vhi     {rhi1*rfac}
+rhi2   vhi    0       {rhi2*rfac}
+rst1   vdd    vstart  {rst1*rfac}
+rst2   vstart 0       {rst2*rfac}
+xedac  c0 c1 c2 c3 vhi vk vdd 0 edac
+xbias  ibn vdd 0 bias
+xv2i   vk vc ibn vbn vbp icp vdd 0 v2i
+
+*---- pump ----
+xcp    up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump
+
+*---- wire loads ----
+cw_vbn vbn    0    {1f*wfac}
+cw_vbp vbp    0    {1f*wfac}
+cw_vk  vk     0    {1f*wfac}
+cw_ibn ibn    0    {1f*wfac}
+cw_icp icp    0    {1f*wfac}
+cw_vhi vhi    0    {0.15f*wfac}
+
+.options method=trap rshunt=1e9
+.control
+set wr_singlescale
+set wr_vecnames
+foreach t 0 1 2 3 4 5 6 7
+  alterparam trim=$t
+  alterparam upon=1
+  reset
+  dc vvc 0.05 0.65 0.01
+  wrdata pump_t{$t}_up.dat i(vvc)
+  alterparam upon=0
+  reset
+  dc vvc 0.05 0.65 0.01
+  wrdata pump_t{$t}_dn.dat i(vvc)
+end
+echo "pump_done = 1"
+.endc
+.end
