@@ -4,14 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts linean.tcl]
 set cases [file join $here cases]
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAIL $name $detail" }
-}
-proc near {a b tol} { return [expr {abs($a - $b) <= $tol}] }
-proc fails {script} { return [catch {uplevel 1 $script}] }
+source [file join $here testlib.tcl]
 proc table {name} { global cases; return [linean::read_table [file join $cases line_$name.txt]] }
 
 # ---- window margin ----
@@ -117,5 +110,4 @@ check limits_swapped [fails { linean::headroom $geometric [curves $geometric {0.
 check no_curve [fails { linean::headroom $geometric [dict remove [curves $geometric {0.20 0.33 0.46}] 7] 35e-12 0.20 0.46 }]
 check vc_at_one_point [fails { linean::vc_at {0.3 1e-9} 1e-9 }]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish linean

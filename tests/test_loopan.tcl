@@ -8,13 +8,7 @@ set scratch [file join $here .. run tests loopan]
 file delete -force $scratch
 file mkdir $scratch
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAIL $name $detail" }
-}
-proc near {a b tol} { return [expr {abs($a - $b) <= $tol}] }
+source [file join $here testlib.tcl]
 
 # ---- synthetic loop run ----
 # tb0(n) rises at 0.5 ns + n T; tap k at tb0(n) + k (T + e(n))/8 (+ shift(k)); clk_out sets on
@@ -156,5 +150,4 @@ foreach f {loop_missing_column.txt loop_nan.txt loop_short_row.txt no_such_file.
 }
 check "too few cycles fails" [catch {loopan::analyse [wave [file join $scratch short.txt] $T [lrepeat 6 0.0]] $T 0.7 8}]
 
-puts "loopan: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish loopan

@@ -4,14 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts modellib.tcl]
 set cases [file join $here cases]
 
-set passed 0
-set failed 0
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} { incr passed } else { incr failed; puts "FAIL $name $detail" }
-}
-proc near {a b tol} { return [expr {$a ne "" && abs($a - $b) <= $tol}] }
-proc fails {script} { return [catch {uplevel 1 $script}] }
+source [file join $here testlib.tcl]
 
 # ---- events ----
 set ev [nbm::model_vcd [file join $cases model_events.vcd]]
@@ -107,5 +100,4 @@ check deck_rtl_without_vvp [fails {nbm::model_deck $scratch bad $hdr $fitfile -l
 check deck_missing_fit [fails {nbm::model_deck $scratch bad $hdr [file join $cases model_fit_absent.spice]}]
 check deck_stop_fixed [fails {nbm::model_deck $scratch bad $hdr $fitfile -stop_on locked}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish model

@@ -122,3 +122,81 @@ Seen: "Too many parameters for subcircuit type bias" in bench/unit/v2i.sp.
 Cause: the bench still gave bias an ibp port, which the block no longer has.
 Fix: the bench instantiates bias with ibn only and sets the nodeset on xb.ibp; vc at vstart is
 0.56 VDD, the divider of dll.sp (it was 0.47 VDD).
+
+## Code override lost after power-on reset (logic bench)
+Seen: with cfg_code_ovr set before reset, the first calibration still ran the search.
+Cause: the register synchronisers left reset together with the sequencer, so RESET read a zero
+override on its first cycle.
+Fix: the sequence reset is released two logic cycles after the system reset.
+
+## $isunknown reports an unknown on known bits (Icarus 13, logic bench)
+Seen: the reset test failed on outputs whose every bit was 0 or 1.
+Cause: $isunknown returned 1 on a concatenation holding a one-bit variable.
+Fix: the bench checks one wire vector that carries every output.
+
+## A slip hung the logic bench
+Seen: with a planted slip the bench never ended.
+Cause: waits on rq and ref_lost edges had no bound.
+Fix: every wait is bounded by a cycle count, and a watchdog counts a hang as a failure.
+
+## A reference below every band never raised search_failed (model, tt, 206 MHz)
+Seen: the model's cold-start check at 206 MHz failed: no search_failed, no lock.
+Cause: the slowest band is about 4.4 ns, longer than refmon's 4 ns time-out, so ref_lost rose
+before every reference edge and held the sequencer in reset; the search that would have failed
+never ran.
+Fix: the sequencer counts ref_lost rises on ref_lost itself and fails on the eighth without a
+lock, reset or restart in between; after that ref_lost no longer resets the sequence. The count's
+clear is registered from the next state, so that a stop just after lock is not counted.
+
+## Bandwidth over 60 MHz at the fast corners (model, trim 4 in every band)
+Seen: 33-64 MHz at tt and 37-82 MHz at ff_cold in the model's sweep over the window ends.
+Cause: one trim for every band; the band that serves a reference moves by two codes between
+corners, and Icp = 4 Iline with the fitted 2.4 ns v2i pole raises the response above beta fref / 2 pi.
+Fix: a trim table by band (2 2 2 2 2 2 1 1 2 2 2 1 1 1 1 1 for codes 0-15) chosen from the
+model's sweep at tt, ss_hot and ff_cold.
+
+## The sequencer under cosimulation never ran (model)
+Seen: the model run hung at its first logic clock edge.
+Cause: ngspice lower-cases the netlist, so the path of the compiled RTL in a folder with a
+capital letter was not found.
+Fix: the compiled RTL sits in the run folder under a lower-case name, named relative to it.
+
+## XSPICE refused delays under 1 ps (model)
+Fix: 1 ps on every wiring gate; tb0r passes an idle copy of the line's input select, so that tb0
+and tb0r keep equal delays.
+
+## The model's loss-of-lock step kept lock
+Seen: a 1.0 GHz to 769 MHz reference step stayed locked.
+Cause: the step lay inside the band's fine range.
+Fix: the step goes 10 % past the line's delay at the pump's compliance edge, from the fit.
+
+## Bandwidth jumped between trims (model)
+Cause: dividing by the measured H(0) amplified 1 ps of quantisation in the settled error.
+Fix: H(0) taken as 1, the settled error averaged over 16 samples, a step of 15 % of T.
+
+## The lock-window fit deck stopped at 2 ps steps
+Seen: "Timestep too small" on the strobe source's branch in the 1 GHz sweep.
+Fix: the strobe is tied to ground in the deck, and the sweep runs at 2 GHz in 4 ps steps.
+
+## dout read -154 ps at ss_hot (fit)
+Cause: a fixed measurement delay caught the clk_out edge of the previous set pulse.
+Fix: each output edge is read after its own tap edge, and the fit rejects a dout outside 0 to T/8.
+
+## The whole dll at a 2 ps step
+Seen: "Timestep too small" at the reference driver's input node (2 ps and 3 ps steps, tt) and at
+tstop (2 ps, ss_hot), after minutes of run.
+Fix: the whole-dll decks keep a 1 ps maximum step.
+
+## Static error of a short run from near lock (loop bench, ss_hot)
+Seen: ten cycles from near lock gave errors of -1.4 to 3.3 ps still rising; a geometric fit of
+their final value read 3.94 ps.
+Cause: the 3 ns v2i pole makes the error overshoot, so the error does not converge
+geometrically within ten cycles.
+Fix: the static error is taken where the pump's net charge in a cycle is zero, from a line
+through each cycle's error and vc step (1.29 ps on the same run).
+
+## Jitter budget: control-block traps
+Seen: `meas ... deriv` is not supported in a .control block; values made with `let` vanish at the
+next op; .noise leaves the integrated plot current; `{vdd/2}` failed inside trig and targ.
+Fix: slews from 30 % and 70 % crossing times, each value echoed after its op, `setplot previous`
+before writing the spectrum, levels written as numbers.
