@@ -7,6 +7,8 @@ namespace eval nbm {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # Leaf blocks, one file each under spice/ (dline.sp and dll.sp are the levels above).
     variable leaves {refbuf dstage tapbuf pfd cpump edac v2i combiner lockdet div4 outbuf refmon bias}
+    # logs of the ngspice runs this process started and has not seen end
+    variable running {}
 }
 
 # The corners of the locked limits file, as a dict name -> {process vdd temp rfac cfac wfac}.
@@ -95,13 +97,22 @@ proc nbm::spiceinit {} {
     set ::env(SPICE_USERINIT_DIR) $dir
 }
 
-# Starts ngspice on a deck in the background; returns a handle for nbm::finish.
+# Starts ngspice on a deck in the background; returns a handle for nbm::finish. Under signoff a
+# bench runs one ngspice at a time, since signoff runs eight benches side by side; elsewhere two.
 proc nbm::start {deck} {
+    variable running
+    set limit [expr {[info exists ::env(SIGNOFF_DIR)] ? 1 : 2}]
+    while 1 {
+        set running [lmap log $running { expr {[file exists $log.rc] ? [continue] : $log} }]
+        if {[llength $running] < $limit} { break }
+        after 200
+    }
     set dir [file dirname $deck]
     set log [file join $dir [file rootname [file tail $deck]].log]
     # a rerun of the same deck must not find the last run's exit status
     file delete -force $log.rc
     set pid [exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
+    lappend running $log
     return [list $pid $log]
 }
 
