@@ -32,7 +32,7 @@ set vlock [format %.5f $vlock]
 # ---- reference with a phase step ----
 # Edges every T from 0.3 ns; from edge nstep on, each comes step later (a lag of the input).
 set nstep 5
-set nedges 16
+set nedges 14
 set step 40e-12
 set edges {}
 for {set n 0} {$n < $nedges} {incr n} {
