@@ -141,10 +141,24 @@ if {$name eq "tt"} {
     puts [format "model_final_error_ps = %.3f" [expr {$final*1e12}]]
 
     # ---- transistor run from near lock ----
-    # Started 4 ps slow. The static error is the phase error at which the pump's net charge in
-    # a cycle is zero, from the line through each cycle's error and vc step: the v2i pole makes
-    # the error overshoot, so the run's last errors are not yet the final value.
-    set vc0 [vc_fit $fit $dk [expr {$T + 4e-12}]]
+    # The running line of the whole dll differs from the fit's D(vc) by up to 1 %, and its bias
+    # lines move the first few delays after the start by up to 9 ps: a start from the fit alone
+    # would leave the run's error far from lock and its spur that of a transient. The whole dll
+    # at the fit's vc, run at the reference for six edges with vc forced, corrects the start,
+    # which lies 3 ps slow of D = T. The static error is the phase error at which the pump's net
+    # charge in a cycle is zero, from the line through each cycle's error and vc step: the v2i
+    # pole makes the error overshoot, so the run's last errors are not yet the final value.
+    set vc_est [vc_fit $fit $dk $T]
+    set deck [nbm::dll_deck $dir drun $hdr $cells -period $T -code $code -trim $trim -preset 0 -vc vcx]
+    set level [expr {$vdd/2}]
+    set control ".control\nalterparam vcx=$vc_est\nreset\ntran 1p [expr {0.5e-9 + 7*$T}] 0 1p\n"
+    append control "meas tran d_run trig v(xdll.tb0) val=$level rise=6 targ v(xdll.tb8) val=$level rise=6\n.endc\n"
+    nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
+    nbm::readback $deck
+    set d_whole [dict get [nbm::run $deck {d_run}] d_run]
+    puts [format "vc_fit_lock = %.4f" $vc_est]
+    puts [format "d_running_at_fit_lock_ps = %.2f" [expr {$d_whole*1e12}]]
+    set vc0 [expr {$vc_est + log($d_whole/($T + 3e-12))/[dict get $fit kap1]}]
     puts [format "vc_start_near_lock = %.4f" $vc0]
     set window 6
     loop_run $dir $hdr $cells loop_lock $code $vc0 10 0.2n
