@@ -200,3 +200,28 @@ Seen: `meas ... deriv` is not supported in a .control block; values made with `l
 next op; .noise leaves the integrated plot current; `{vdd/2}` failed inside trig and targ.
 Fix: slews from 30 % and 70 % crossing times, each value echoed after its op, `setplot previous`
 before writing the spectrum, levels written as numbers.
+
+## Reference spur of the short run at the fast corners (loop bench, ff_hot)
+Seen: -29.15 dBc at ff_hot and -30.17 dBc at ff_cold from the ten cycles near lock, with the
+phase error between 6 and 9 ps over the spur's window (clean-clone run of 798cb6c).
+Cause: the run started from the fit's D(vc), and the whole dll's running line lay about 7 ps
+from it; the bias lines also move the first few delays after the start by up to 9 ps. The window
+then held a transient, not the locked loop.
+Fix: the start comes from six edges of the whole dll run at the fit's lock point with vc forced;
+at ff_hot the error over the window is then 2-5.5 ps and the spur -34.31 dBc (`tclsh
+scripts/loop.tcl ff_hot` of 4ce17dd).
+
+## Bandwidth after trim over the corners (model bench; attempts)
+1. Trim 4 in every band: 33-64 MHz at tt, 37-82 MHz at ff_cold (model sweep on the stored fits).
+2. A table flat at tt (7 7 7 6 5 4 3 2 1 0 0 0 0 0 0 0): 28.3-33.3 MHz at tt, but 14.0 MHz at
+   ss_hot and 63 MHz at ff_cold (the same sweep).
+3. The table chosen over tt, ss_hot and ff_cold (2 2 2 2 2 2 1 1 2 2 2 1 1 1 1 1): 19.1-50.0 MHz at
+   tt, 18.8-33.5 at ss_hot, 26.6-59.1 at ff_cold, but 13.04 MHz at ss_cold (band 7, 600 MHz) and
+   67.59 MHz at ff_hot (band 8, 1200 MHz) (clean-clone run of 798cb6c).
+Cause: the loop capacitor follows cfac while the pump current, a copy of the line current, barely
+does, since the tap nodes are not dominated by their ideal capacitors (Icp x D is 51.7-56.7 fC at
+all five corners). beta then moves 1.5x with cfac, on top of the 2x of the reference, and one band
+sees both ends: band 7 spans 13.0 MHz (ss_cold, 600 MHz) to 50.3 MHz (ff_cold, 1.16 GHz) at one
+trim, 3.9x, which the trim steps cannot place inside 15-60 MHz.
+Fix: open. The loop gain must track cfac: tap nodes dominated by ideal capacitance as planned, or
+a loop capacitor that does not follow cfac.
