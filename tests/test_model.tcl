@@ -7,16 +7,16 @@ set cases [file join $here cases]
 source [file join $here testlib.tcl]
 
 # ---- events ----
-set ev [nbm::model_vcd [file join $cases model_events.vcd]]
+set ev [nbm::model_vcd [file join $cases model_events_vcd.txt]]
 set ref [nbm::model_edges [dict get $ev xdll.tb0r]]
 set fb [nbm::model_edges [dict get $ev xdll.tb8]]
 check vcd_edges_ref [expr {[llength $ref] == 4 && [near [lindex $ref 0] 1e-9 1e-15] && [near [lindex $ref 3] 4e-9 1e-15]}] $ref
 check vcd_edges_fb [expr {[llength $fb] == 2 && [near [lindex $fb 1] 3.015e-9 1e-15]}] $fb
 check vcd_edges_falling [near [lindex [nbm::model_edges [dict get $ev xdll.tb8] -1] 0] 2.49e-9 1e-15]
 check vcd_missing [fails {nbm::model_vcd [file join $cases model_absent.vcd]}]
-check vcd_garbled [fails {nbm::model_vcd [file join $cases model_garbled.vcd]}]
-check vcd_unknown_value [fails {nbm::model_vcd [file join $cases model_unknown.vcd]}]
-check vcd_no_timescale [fails {nbm::model_vcd [file join $cases model_notimescale.vcd]}]
+check vcd_garbled [fails {nbm::model_vcd [file join $cases model_garbled_vcd.txt]}]
+check vcd_unknown_value [fails {nbm::model_vcd [file join $cases model_unknown_vcd.txt]}]
+check vcd_no_timescale [fails {nbm::model_vcd [file join $cases model_notimescale_vcd.txt]}]
 check edges_not_events [fails {nbm::model_edges {1e-9 1 2e-9 x}}]
 
 # ---- phase error: tb8 early by 10 ps, then late by 15 ps ----

@@ -127,9 +127,9 @@ The project needs ngspice (45, with OSDI and XSPICE, whose d_cosim runs the sequ
 Verilog), the ASAP7 kit under `$PDK_ROOT`, Tcl 8.6, Icarus Verilog, Python 3 with NumPy and
 SciPy (the jitter budget), gnuplot (the plots) and the sign-off command `signoff`, which is the
 project's sign-off: its configuration is signoff/newbandmultiplier.toml, which includes the
-specification's locked limits. The last line of `signoff run` is its verdict, and only SIGNOFF
-PASS is signed off; SIGNOFF OPEN means that all that failed stands on the pending list,
-signoff/pending, which CI prints. .ci/run installs the Debian and PyPI packages and checks the
+specification's locked limits. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the pending
+list, signoff/pending, which CI prints. .ci/run installs the Debian and PyPI packages and checks the
 rest.
 
 ## Cost of the benches
