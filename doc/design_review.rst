@@ -27,7 +27,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - replica lead stage s0r, window at tb0r -/+ tau, tau 25-50 ps; leaky loss-of-lock count
      - lockdet unit bench at five corners; loop bench lockdet_in_window
-     - see doc/review.md
+     - met: window edges 31-45 ps at five corners (lockdet unit bench, be71a17)
    * - F3
      - Taps not alike (t0 sharp, t8 unloaded, odd taps from the falling edge)
      - high
@@ -39,7 +39,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - preset at g 1.1-1.2, kappa 2.5-3 /V, 15 % both ways at both window ends of every band
      - line bench headroom_up_pct, headroom_down_pct
-     - see signoff/pending (headroom_f4) and README
+     - met at five corners after the pump was sized for its lock current: up 20.8-73.3 %, down 29.6-72.8 % (CI run of 798cb6c)
    * - F5
      - Code applied with less settling time than v2i needs
      - medium
@@ -57,13 +57,13 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - smallest deck for each figure, one loop start at tt, two-run scheme elsewhere
      - README cost table
-     - see README
+     - not met: over 317 CPU-minutes in the loaded CI run of 798cb6c (signoff_cost pending)
    * - F8
      - A band-indexed trim cannot hold 15-60 MHz
      - high
      - Icp copies the line's full current, tap nodes dominated by ideal C, per-band trim
      - model bench bw_min_mhz, bw_max_mhz
-     - see README
+     - not met at ss_cold (13.04 MHz) and ff_hot (67.59 MHz) after three table attempts; pending
    * - F9
      - PFD release at the falling edge could pair the wrong edges; FINE could hang
      - high
@@ -87,7 +87,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - vhi and vstart as VDD fractions
      - line bench band window at five corners
-     - see README
+     - band window 0.082-0.091 UI at five corners (CI run of 798cb6c)
    * - F13
      - Absent or out-of-band reference left the IP undefined
      - high
@@ -105,7 +105,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - low
      - budget table corrected
      - model bench lock_cycles and bandwidth rows
-     - see README
+     - lock 239-243 cycles at five corners (model, CI run of 798cb6c)
    * - Second review, case 1
      - Enable and mode flops switched during the pulses they gate
      - high
@@ -117,13 +117,13 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - loop decks take the searched code; every bench reads its decks back
      - loop bench at five corners (deck_*_code lines)
-     - see README
+     - bands 8, 11, 10, 7, 7 read back; static error 0.77-1.50 ps and spur -34.3 to -42.2 dBc at five corners (README)
    * - R2
      - The sign-off did not fit CI
      - high
      - smallest decks, one whole loop at tt, two-run scheme elsewhere, replay as ``make replay``
      - README cost table from the CI run
-     - see README
+     - the run fits CI's 120 minutes (57) but not 240 CPU-minutes or 45 minutes; pending (signoff_cost)
    * - R3
      - Reference from an ideal pulse source
      - medium
@@ -141,7 +141,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - short tests of loop analysis, line margins, fits, model measurements and the jitter budget
      - tests/test_*.tcl, tests/test_*.py in ``make test``
-     - see the CI run
+     - 201 cases pass in the CI run of 798cb6c
    * - R6
      - Pending list lacked the four planted faults
      - low
