@@ -7,12 +7,8 @@ source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] modellib.tcl]
 set started [clock seconds]
 
-set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
-set name [dict get $corner name]
-set vdd [dict get $corner vdd]
+lassign [nbm::bench $argv compare] corner name vdd dir hdr cells
 set vh [expr {$vdd/2.0}]
-set dir [nbm::rundir compare]
-lassign [nbm::setup $dir $name] hdr cells
 
 # ---- the fit of this corner ----
 set fit [nbm::fit $dir $hdr $cells $name]

@@ -3,6 +3,7 @@
 # tclsh scripts/fit.tcl CORNER [OUTFILE]
 
 if {[info commands nbm::setup] eq ""} { source [file join [file dirname [info script]] lib.tcl] }
+if {[info commands loopan::crossings] eq ""} { source [file join [file dirname [info script]] loopan.tcl] }
 
 # ==============================================================================
 # Measurement helpers
@@ -39,20 +40,11 @@ proc nbm::fit_column {table name} {
 }
 
 # ---- edges ----
-# Crossings of level by values (dir 1 rising, -1 falling), linearly interpolated in time.
+# Crossings of level by values (dir 1 rising, -1 falling), linearly interpolated in time
+# (loopan::crossings on the two columns).
 proc nbm::fit_edges {times values level dir} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} { error "edges: times and values differ in length" }
-    set out {}
-    set pt [lindex $times 0]
-    set pv [lindex $values 0]
-    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
-        if {($dir > 0 && $pv < $level && $v >= $level) || ($dir < 0 && $pv > $level && $v <= $level)} {
-            lappend out [expr {$pt + ($level - $pv)*($t - $pt)/($v - $pv)}]
-        }
-        set pt $t
-        set pv $v
-    }
-    return $out
+    return [loopan::crossings [lmap t $times v $values { list $t $v }] 1 $level $dir]
 }
 
 # Phase error e(n) = tb8(n) - tb0r(n+1), tb8(n) being the edge launched with tb0r(n).
@@ -302,7 +294,7 @@ proc nbm::fit_deck {dir name hdr cells params} {
 }
 
 # Runs a deck; a run that stopped on "Timestep too small" at a relaxed maximum step is run
-# once more at the 1 ps step.
+# once more at a 2 ps step.
 proc nbm::fit_start {deck} { return [list $deck [nbm::start $deck]] }
 
 proc nbm::fit_finish {h {expect {}}} {
@@ -310,7 +302,7 @@ proc nbm::fit_finish {h {expect {}}} {
     if {[catch {nbm::finish $handle $expect} vals]} {
         set text [nbm::slurp $deck]
         if {![string match "*Timestep too small*" $vals]
-            || ![regsub -all {(tran 1p \S+) 0 [0-9]+p} $text {\1} text]} { error $vals }
+            || ![regsub -all {(tran 1p \S+) 0 [0-9]+p} $text {\1 0 2p} text]} { error $vals }
         file rename -force [lindex $handle 1] [lindex $handle 1].relaxed
         nbm::write $deck $text
         return [nbm::finish [nbm::start $deck] $expect]
@@ -324,7 +316,7 @@ proc nbm::fit_finish {h {expect {}}} {
 proc nbm::fit_band_control {vh codes} {
     set c ".control\nlet tstop = 1.2e-9\n"
     foreach k $codes {
-        append c "alterparam code=$k\nreset\ntran 1p \$&tstop 0 2p\n"
+        append c "alterparam code=$k\nreset\ntran 1p \$&tstop 0 $nbm::edge_step\n"
         append c "meas tran h_$k trig v(xdll.tb0) val=$vh rise=1 targ v(xdll.tb4) val=$vh rise=1\n"
         append c "meas tran r_$k trig v(ref) val=$vh rise=1 targ v(xdll.tb0r) val=$vh rise=1\n"
         append c "meas tran z_$k trig v(ref) val=$vh rise=1 targ v(xdll.tb0) val=$vh rise=1\n"
@@ -346,7 +338,7 @@ proc nbm::fit_dvc_control {vh vst dvs tfirst} {
             set f [expr {exp(5.0*($prev - $dv))}]
             append c "let tstop = 0.1e-9 + $f*(e_[expr {$i - 1}] - 0.1e-9) + 30e-12\n"
         }
-        append c "alterparam vcx=[expr {$vst + $dv}]\nreset\ntran 1p \$&tstop 0 2p\n"
+        append c "alterparam vcx=[expr {$vst + $dv}]\nreset\ntran 1p \$&tstop 0 $nbm::edge_step\n"
         append c "meas tran h_$i trig v(xdll.tb0) val=$vh rise=1 targ v(xdll.tb4) val=$vh rise=1\n"
         append c "meas tran e_$i when v(xdll.tb4)=$vh rise=1\n"
         set prev $dv
@@ -396,7 +388,7 @@ proc nbm::fit {dir hdr cells corner} {
     set codes {15 14 13 12 11 10 9 8 7 6 5 4}
 
     # ---- band run (core deck) beside the lockdet, refmon and output decks ----
-    set deck [nbm::dll_deck $dir fit_band $hdr $cells -period 100n -delay 0.1n -preset 1 -codeparam 1 -top core]
+    set deck [nbm::dll_deck $dir fit_band $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -codeparam 1 -top core]
     nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_band_control $vh $codes]] [nbm::slurp $deck]]
     set hband [nbm::fit_start $deck]
 
@@ -435,12 +427,12 @@ proc nbm::fit {dir hdr cells corner} {
     set deck [nbm::dll_deck $dir fit_pole $hdr $cells -period $T -delay 0.3n -preset 0 -code $kb -vc vcx -top core]
     set text [nbm::slurp $deck]
     if {![regsub -line {^vvc vc 0 .*$} $text "vvc vc 0 pwl(0 $vst $ts $vst [expr {$ts + 10e-12}] $v1)" text]} { error "pole deck: no vc source" }
-    set ctl ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 2p\n"
+    set ctl ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 $nbm::edge_step\n"
     append ctl "wrdata fit_pole.dat v(xdll.tb0) v(xdll.tb8)\necho \"pole_done = 1\"\n.endc\n"
     nbm::write $deck [string map [list "*CONTROL*" $ctl] $text]
     set hpole [nbm::fit_start $deck]
 
-    set deck [nbm::dll_deck $dir fit_dvc $hdr $cells -period 100n -delay 0.1n -preset 0 -code $kb -vc vcx -top core]
+    set deck [nbm::dll_deck $dir fit_dvc $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 0 -code $kb -vc vcx -top core]
     set tfirst [expr {0.1e-9 + 1.2*($m(z,$kb) + 0.5*$d0) + 30e-12}]
     nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_dvc_control $vh $vst $dvs $tfirst]] [nbm::slurp $deck]]
     nbm::fit_finish [nbm::fit_start [nbm::fit_deck $dir pump $hdr $cells [dict create code $kb]]] {pump_done}

@@ -9,6 +9,9 @@ namespace eval nbm {
     variable leaves {refbuf dstage tapbuf pfd cpump edac v2i combiner lockdet div4 outbuf refmon bias}
     # logs of the ngspice runs this process started and has not seen end
     variable running {}
+    # maximum step of the decks that time single edges through the line and band chain (their
+    # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md)
+    variable edge_step 4p
 }
 
 # The corners of the locked limits file, as a dict name -> {process vdd temp rfac cfac wfac}.
@@ -52,6 +55,16 @@ proc nbm::rundir {sub} {
     file delete -force $dir
     file mkdir $dir
     return $dir
+}
+
+# A bench's corner (its first argument, tt by default), run folder (sub, with the corner's name
+# for %c) and decks' header and cells: returns {corner name vdd dir hdr cells}.
+proc nbm::bench {argv sub} {
+    set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
+    set name [dict get $corner name]
+    set dir [nbm::rundir [string map [list %c $name] $sub]]
+    lassign [nbm::setup $dir $name] hdr cells
+    return [list $corner $name [dict get $corner vdd] $dir $hdr $cells]
 }
 
 # Writes header.spice and cells.spice into dir and returns the two paths. Under signoff they
@@ -283,7 +296,7 @@ proc nbm::dll_deck {dir name hdr cells args} {
     # The reference is low at t = 0: its first inverter's output is high (the operating point
     # failed on these two nodes at ff_cold and ss_hot without the hint; doc/failures.md).
     append d ".nodeset v(xdrv.s2)={vdd} v(xdll.xrefbuf.ck1)={vdd} v(xdll.xrefbuf.ck)=0\n"
-    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error)\n.options method=trap rshunt=1e9\n*CONTROL*\n.end\n"
+    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error). abstol 0.1 nA: under reltol of the 10-50 uA\n* branch currents, a third fewer iterations on the line decks\n.options method=trap rshunt=1e9 abstol=1e-10\n*CONTROL*\n.end\n"
     return [nbm::write [file join $dir $name.sp] $d]
 }
 
@@ -333,15 +346,23 @@ proc nbm::delay_control {vdd param values tstops} {
     set ctl ".control\n"
     set i 0
     foreach v $values ts $tstops {
-        append ctl "alterparam $param=$v\nreset\ntran 1p $ts\n"
+        append ctl "alterparam $param=$v\nreset\ntran 1p $ts 0 $nbm::edge_step\n"
         append ctl "meas tran d_$i trig v(xdll.tb0) val=[expr {$vdd/2}] rise=1 targ v(xdll.tb8) val=[expr {$vdd/2}] rise=1\n"
         incr i
     }
     return "$ctl.endc\n"
 }
 
+# The ideal source of a one-edge deck: rises at 100-130 ps and holds breakpoints every 2 ps to
+# 300 ps, so that the reference driver's 2 ps input settles before the step grows past it.
+proc nbm::edge_refsrc {} {
+    set edge "0 0 100p 0 130p {vdd}"
+    for {set t 132} {$t <= 300} {incr t 2} { append edge " ${t}p {vdd}" }
+    return "pwl($edge)"
+}
+
 proc nbm::delay_start {dir name hdr cells vdd param values tstops dllopts} {
-    set deck [nbm::dll_deck $dir $name $hdr $cells -period 100n {*}$dllopts]
+    set deck [nbm::dll_deck $dir $name $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] {*}$dllopts]
     nbm::write $deck [string map [list "*CONTROL*" [nbm::delay_control $vdd $param $values $tstops]] [nbm::slurp $deck]]
     return [list [nbm::start $deck] [llength $values]]
 }
@@ -350,7 +371,13 @@ proc nbm::delay_finish {h} {
     lassign $h handle n
     set keys {}
     for {set i 0} {$i < $n} {incr i} { lappend keys d_$i }
-    set v [nbm::finish $handle $keys]
+    if {[catch {nbm::finish $handle $keys} v]} {
+        # a run stopped at the edge step is run once more at 1 ps
+        set deck [file rootname [lindex $handle 1]].sp
+        if {![regexp {Timestep too small} $v]} { error $v }
+        nbm::write $deck [string map [list " 0 $nbm::edge_step\n" " 0 1p\n"] [nbm::slurp $deck]]
+        set v [nbm::run $deck $keys]
+    }
     set out {}
     foreach k $keys { lappend out [dict get $v $k] }
     return $out

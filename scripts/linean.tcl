@@ -182,15 +182,13 @@ namespace eval linean { variable reruns 0 }
 
 proc linean::delay_deck {setup name tstop options {vcvalue {}}} {
     lassign $setup dir hdr cells vdd
-    set edge "0 0 100p 0 130p {vdd}"
-    for {set t 132} {$t <= 300} {incr t 2} { append edge " ${t}p {vdd}" }
-    set deck [nbm::dll_deck $dir $name $hdr $cells -top core -refsrc "pwl($edge)" {*}$options]
+    set deck [nbm::dll_deck $dir $name $hdr $cells -top core -refsrc [nbm::edge_refsrc] {*}$options]
     set text [nbm::slurp $deck]
     if {$vcvalue ne ""} {
         if {![regsub {\.param vcx=0\.33\n} $text ".param vcx=$vcvalue\n" text]} { error "$name: no vcx parameter" }
     }
     set half [expr {$vdd/2}]
-    set ctl ".control\nstop when v(xdll.tb8) > [expr {0.9*$vdd}]\ntran 1p $tstop 0 4p\n"
+    set ctl ".control\nstop when v(xdll.tb8) > [expr {0.9*$vdd}]\ntran 1p $tstop 0 $nbm::edge_step\n"
     append ctl "meas tran d trig v(xdll.tb0) val=$half rise=1 targ v(xdll.tb8) val=$half rise=1\n"
     append ctl "meas tran vc_v find v(vc) at=50p\n.endc\n"
     return [nbm::write $deck [string map [list "*CONTROL*" $ctl] $text]]
@@ -201,7 +199,7 @@ proc linean::finish_deck {handle deck} {
     if {[catch {nbm::finish $handle {d vc_v}} vals]} {
         if {![regexp {Timestep too small} $vals]} { error $vals }
         incr reruns
-        nbm::write $deck [string map {" 0 4p\n" " 0 1p\n"} [nbm::slurp $deck]]
+        nbm::write $deck [string map [list " 0 $nbm::edge_step\n" " 0 1p\n"] [nbm::slurp $deck]]
         set vals [nbm::run $deck {d vc_v}]
     }
     return $vals

@@ -10,12 +10,8 @@ source [file join [file dirname [info script]] modellib.tcl]
 source [file join [file dirname [info script]] fit.tcl]
 set started [clock seconds]
 
-set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
-set name [dict get $corner name]
-set vdd [dict get $corner vdd]
+lassign [nbm::bench $argv loop] corner name vdd dir hdr cells
 set T 1e-9
-set dir [nbm::rundir loop]
-lassign [nbm::setup $dir $name] hdr cells
 
 # vc for a line delay: ln D piecewise linear in vc, extrapolated at the ends
 proc vc_for {target points delays} {
@@ -94,7 +90,7 @@ if {$name eq "tt"} {
     set vc0 [vc_for [expr {1.25*$T}] $points $delays]
     puts [format "vc_start_lag = %.4f" $vc0]
     set window 16
-    set cycles 48
+    set cycles 44
     while 1 {
         loop_run $dir $hdr $cells loop_lag $code $vc0 $cycles
         set result [loopan::analyse [file join $dir loop_lag.dat] $T $vdd $window]
@@ -124,9 +120,11 @@ if {$name eq "tt"} {
     # ---- settling run: the behavioural loop fitted at this corner ----
     # The same start as the whole loop at the typical corner: the searched band, a 90 degree
     # lag on the fitted line, PFD released at 2 ns; 80 cycles, the last 32 for the final value.
+    # A 0.5 ps step sets the model line's delay resolution: at 1 ps its lock dithers by up to
+    # 2.7 ps, past the 2 ps band of the settling count.
     set vc0 [vc_fit $fit $dk [expr {1.25*$T}]]
     set cycles 80
-    set deck [nbm::model_deck $dir settle_model $hdr $fitfile -period $T -tstop [expr {0.5e-9 + $cycles*$T}] \
+    set deck [nbm::model_deck $dir settle_model $hdr $fitfile -period $T -tstep 0.5p -tstop [expr {0.5e-9 + $cycles*$T}] \
         -logic fixed -code $code -trim $trim -preset 0 -run 1 -rq 1 -rqfall 2n -en 1 -m4 1 -ic $vc0]
     nbm::readback $deck
     set events [dict get [nbm::model_run $deck] events]
@@ -141,24 +139,26 @@ if {$name eq "tt"} {
     puts [format "model_final_error_ps = %.3f" [expr {$final*1e12}]]
 
     # ---- transistor run from near lock ----
-    # The running line of the whole dll differs from the fit's D(vc) by up to 1 %, and its bias
-    # lines move the first few delays after the start by up to 9 ps: a start from the fit alone
-    # would leave the run's error far from lock and its spur that of a transient. The whole dll
-    # at the fit's vc, run at the reference for six edges with vc forced, corrects the start,
-    # which lies 3 ps slow of D = T. The static error is the phase error at which the pump's net
-    # charge in a cycle is zero, from the line through each cycle's error and vc step: the v2i
-    # pole makes the error overshoot, so the run's last errors are not yet the final value.
+    # The running line differs from the fit's one-edge D(vc) by up to 1 %, and its bias lines
+    # move the first few delays after the start by up to 9 ps: a start from the fit alone would
+    # leave the run's error far from lock and its spur that of a transient. The line and band
+    # chain at the fit's vc, run at the reference for six edges with vc forced, corrects the
+    # start, which lies 3 ps slow of D = T (doc/failures.md: the start of the short run). The
+    # static error is the phase error at which the pump's net charge in a cycle is zero, from the
+    # line through each cycle's error and vc step: the v2i pole makes the error overshoot, so the
+    # run's last errors are not yet the final value.
     set vc_est [vc_fit $fit $dk $T]
-    set deck [nbm::dll_deck $dir drun $hdr $cells -period $T -code $code -trim $trim -preset 0 -vc vcx]
+    set deck [nbm::dll_deck $dir drun $hdr $cells -period $T -code $code -trim $trim -preset 0 -vc vcx -top core]
     set level [expr {$vdd/2}]
-    set control ".control\nalterparam vcx=$vc_est\nreset\ntran 1p [expr {0.5e-9 + 7*$T}] 0 1p\n"
+    set control ".control\nalterparam vcx=$vc_est\nreset\ntran 1p [expr {0.5e-9 + 7*$T}] 0 $nbm::edge_step\n"
     append control "meas tran d_run trig v(xdll.tb0) val=$level rise=6 targ v(xdll.tb8) val=$level rise=6\n.endc\n"
     nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
     nbm::readback $deck
-    set d_whole [dict get [nbm::run $deck {d_run}] d_run]
+    set d_run [dict get [nbm::fit_finish [nbm::fit_start $deck] {d_run}] d_run]
     puts [format "vc_fit_lock = %.4f" $vc_est]
-    puts [format "d_running_at_fit_lock_ps = %.2f" [expr {$d_whole*1e12}]]
-    set vc0 [expr {$vc_est + log($d_whole/($T + 3e-12))/[dict get $fit kap1]}]
+    puts [format "d_running_at_fit_lock_ps = %.2f" [expr {$d_run*1e12}]]
+    puts "d_running_deck: line and band chain, six edges at the reference, vc forced"
+    set vc0 [expr {$vc_est + log($d_run/($T + 3e-12))/[dict get $fit kap1]}]
     puts [format "vc_start_near_lock = %.4f" $vc0]
     set window 6
     loop_run $dir $hdr $cells loop_lock $code $vc0 10 0.2n

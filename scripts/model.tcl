@@ -7,10 +7,7 @@ source [file join [file dirname [info script]] modellib.tcl]
 
 set started [clock seconds]
 set options [dict merge {-fit {}} [lrange $argv 1 end]]
-set corner [nbm::corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]]
-set name [dict get $corner name]
-set dir [nbm::rundir model/$name]
-lassign [nbm::setup $dir $name] hdr cells
+lassign [nbm::bench $argv model/%c] corner name vdd dir hdr cells
 set failures {}
 set missing {}
 

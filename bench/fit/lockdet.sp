@@ -33,11 +33,11 @@ cl     late   0    {0.15f*wfac}
 cs     srch   0    {0.15f*wfac}
 
 .nodeset v(xdr.s2)={vdd} v(xd8.s2)={vdd}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 19n 0 2p
+tran 1p 19n 0 4p
 wrdata lockdet.dat v(tb0r) v(tb8) v(early) v(late)
 echo "lockdet_done = 1"
 .endc

@@ -62,7 +62,7 @@ cw_icp icp    0    {1f*wfac}
 cw_vhi vhi    0    {0.15f*wfac}
 
 .nodeset v(xdr.s2)={vdd} v(xdf.s2)={vdd}
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e9 abstol=1e-10
 .control
 * the third cycle after release (ref edge at t0 + 3 per): its pulses, and the charge of one
 * whole cycle around them

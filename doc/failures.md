@@ -225,3 +225,36 @@ sees both ends: band 7 spans 13.0 MHz (ss_cold, 600 MHz) to 50.3 MHz (ff_cold, 1
 trim, 3.9x, which the trim steps cannot place inside 15-60 MHz.
 Fix: open. The loop gain must track cfac: tap nodes dominated by ideal capacitance as planned, or
 a loop capacitor that does not follow cfac.
+
+## The behavioural settling run did not settle at ss_cold (loop bench)
+Seen: "settle_model: not settled with 32 cycles to spare" at ss_cold (`signoff sim` of the loop
+bench, working tree after b91bfc7); the phase error reached lock by cycle 23, then dithered
+between -2.67 and +2.00 ps to the end of the 80 cycles.
+Cause: the model line's delay resolution is its time step, 1 ps; at lock the error steps between
+neighbouring grid values, and the dither's span touches the 2 ps band of the settling count.
+Fix: the settling run takes a 0.5 ps step; the same deck then comes within 2 ps by cycle 22 and
+holds 0.00 ps from cycle 37 on, for 8 s of run.
+
+## Sign-off cost (attempts)
+Seen: over 317 CPU-minutes of bench runtime in the clean-clone run of 798cb6c (budget 240).
+Measured per part, tt, with up to eight simulations on the eight cores: the whole dll costs 31-43
+CPU-seconds a nanosecond at its 1 ps maximum step (10.4 ms a Newton iteration, three iterations
+a point); the line and band chain 4.5-6.3 ms an iteration; every operating point 730 iterations
+(direct Newton fails, gmin stepping converges), a third of a one-edge deck.
+1. Larger steps on the whole dll: 2, 3, 4, 5 and 10 ps stopped with "Timestep too small" at the
+   reference driver's input or output node, or at the reference buffer's first inverter, within
+   0.4-2.9 ns, with gear integration, xmu 0.3, chgtol 1e-16 and 1e-17, vntol 1e-4 and 1e-3,
+   abstol 1e-9, itl4 50, gmin 1e-15, KLU, pivtol 1e-10, a 20 fF source capacitor, a smooth
+   (tanh) source and a source 10 mV beyond the rails. Kept at 1 ps.
+2. The one-edge decks of the fit (band and D(vc) runs) at a 4 ps step behind the 2 ps source
+   grid of the line decks, the v2i pole run and the lock-window sweep at 4 ps: fit delays within
+   0.16 % and the window within 0.36 ps of the 2 ps fit at tt; the fit took 245-332 s at the five
+   corners beside nine other simulations, against 444 s. The loop bench's band search and D(vc)
+   runs moved from 1 ps to the same 4 ps decks. At 10 ps the line's short delays read 1.5 ps
+   (0.4 %) long; chgtol 1e-17 brings that to 0.25 ps but saves little time.
+3. abstol 0.1 nA: a third fewer iterations on the line and band chain, no change on the whole dll.
+4. The short run's start (loop bench away from tt) from the line and band chain run at the
+   reference with vc forced, in place of the whole dll: at tt its sixth delay read 1006.81 ps
+   against the whole dll's 1005.96 ps, in 64 s against 296 s.
+5. The whole loop at tt in 44 cycles (settling 25 and the 16-cycle window, with three to spare).
+
