@@ -65,25 +65,26 @@ bline   dline  vss  v = 1n*exp(v(logd))
 *---- line: taps tb0 .. tb8 spaced D/8 -------------------------------------------
 * Each tap is a delay element of k D/8 from the line input, so the edges in
 * flight keep their launch delay only roughly. Delays longer than 8 ns clip.
+* Taps 4 and 8 follow taps 3 and 7 by D/8: a delay element whose delay is a
+* multiple of T/2 sees an input edge in the step of an output edge once D = T,
+* and then gave a false tb8 edge (a cold start at ff_cold read D = 1.09 T).
 bctl    ctl    vss  v = min(1, v(dline)/8n)
 alina   [lin ckrl]  [lina ckra]  m_tap_out
 .model  m_tap_out dac_bridge(out_low=0 out_high=1 t_rise=2p t_fall=2p)
 adl1    lina  ta1  ctl  m_del1
 adl2    lina  ta2  ctl  m_del2
 adl3    lina  ta3  ctl  m_del3
-adl4    lina  ta4  ctl  m_del4
+adl4    ta3   ta4  ctl  m_del1
 adl5    lina  ta5  ctl  m_del5
 adl6    lina  ta6  ctl  m_del6
 adl7    lina  ta7  ctl  m_del7
-adl8    lina  ta8  ctl  m_del8
+adl8    ta7   ta8  ctl  m_del1
 .model  m_del1 delay(delmin=0 delmax=1n has_delay_cnt=TRUE)
 .model  m_del2 delay(delmin=0 delmax=2n has_delay_cnt=TRUE)
 .model  m_del3 delay(delmin=0 delmax=3n has_delay_cnt=TRUE)
-.model  m_del4 delay(delmin=0 delmax=4n has_delay_cnt=TRUE)
 .model  m_del5 delay(delmin=0 delmax=5n has_delay_cnt=TRUE)
 .model  m_del6 delay(delmin=0 delmax=6n has_delay_cnt=TRUE)
 .model  m_del7 delay(delmin=0 delmax=7n has_delay_cnt=TRUE)
-.model  m_del8 delay(delmin=0 delmax=8n has_delay_cnt=TRUE)
 atap    [ckra lina ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8]
 +       [tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8]  m_tap_in
 .model  m_tap_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)

@@ -11,7 +11,8 @@ lassign [nbm::bench $argv compare] corner name vdd dir hdr cells
 set vh [expr {$vdd/2.0}]
 
 # ---- the fit of this corner ----
-set fit [nbm::fit $dir $hdr $cells $name]
+# The model holds one code here: the band run times the search's four codes at 1.0 GHz.
+set fit [nbm::fit $dir $hdr $cells $name search]
 set fitfile [file join $dir fit.spice]
 
 # ---- band and lock point at 1.0 GHz ----

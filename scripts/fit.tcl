@@ -326,6 +326,34 @@ proc nbm::fit_band_control {vh codes} {
     return "$c.endc\n"
 }
 
+# Control of a one-code band run: the edge from tb0 to tb4, the run stopped past tb4.
+proc nbm::fit_code_control {vh vdd k} {
+    set c ".control\nstop when v(xdll.tb4) > [expr {0.9*$vdd}]\ntran 1p 8n 0 $nbm::edge_step\n"
+    append c "meas tran h_$k trig v(xdll.tb0) val=$vh rise=1 targ v(xdll.tb4) val=$vh rise=1\n"
+    append c "meas tran r_$k trig v(ref) val=$vh rise=1 targ v(xdll.tb0r) val=$vh rise=1\n"
+    append c "meas tran z_$k trig v(ref) val=$vh rise=1 targ v(xdll.tb0) val=$vh rise=1\n"
+    return "$c.endc\n"
+}
+
+# ln D of every code from the measured codes: linear in the code between measured neighbours,
+# extended from the two nearest measured codes beyond them. measured: dict code -> D.
+proc nbm::fit_fill_codes {measured} {
+    set ks [lsort -integer [dict keys $measured]]
+    if {[llength $ks] < 2} { error "fill: fewer than two measured codes" }
+    set out {}
+    for {set k 0} {$k < 16} {incr k} {
+        if {[dict exists $measured $k]} { lappend out [dict get $measured $k]; continue }
+        set i 0
+        while {$i < [llength $ks] - 2 && [lindex $ks [expr {$i + 1}]] < $k} { incr i }
+        set a [lindex $ks $i]
+        set b [lindex $ks [expr {$i + 1}]]
+        set ya [expr {log([dict get $measured $a])}]
+        set yb [expr {log([dict get $measured $b])}]
+        lappend out [expr {exp($ya + ($yb - $ya)*($k - $a)/double($b - $a))}]
+    }
+    return $out
+}
+
 # Control of the D(vc) run: one edge a point, tb0 to tb4 as in the band run, points ordered
 # from the fastest; each run ends past the last one's tb4 edge by exp(5 /V dv) (kappa stays
 # below 5 /V).
@@ -378,7 +406,10 @@ proc nbm::fit_lockwindow {dir hdr cells vh} {
 # ==============================================================================
 # Measures the corner's transistor blocks through the header and cells that nbm::setup wrote
 # (under signoff, signoff's own netlist), writes dir/fit.spice and returns its values as a dict.
-proc nbm::fit {dir hdr cells corner} {
+# bands all: the band run times codes 4-15 (codes 0-3 extended); bands search: only the four codes
+# that the binary search at 1.0 GHz tries, which hold the searched band and the code below it,
+# for benches whose model holds one code (the others are filled in ln D between them).
+proc nbm::fit {dir hdr cells corner {bands all}} {
     set started [clock seconds]
     set c [nbm::corner $corner]
     set vdd [dict get $c vdd]
@@ -386,11 +417,14 @@ proc nbm::fit {dir hdr cells corner} {
     set vst [nbm::vstart $vdd]
     set T 1e-9
     set codes {15 14 13 12 11 10 9 8 7 6 5 4}
+    if {$bands ni {all search}} { error "fit: bands '$bands', not all or search" }
 
     # ---- band run (core deck) beside the lockdet, refmon and output decks ----
-    set deck [nbm::dll_deck $dir fit_band $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -codeparam 1 -top core]
-    nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_band_control $vh $codes]] [nbm::slurp $deck]]
-    set hband [nbm::fit_start $deck]
+    if {$bands eq "all"} {
+        set deck [nbm::dll_deck $dir fit_band $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -codeparam 1 -top core]
+        nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_band_control $vh $codes]] [nbm::slurp $deck]]
+        set hband [nbm::fit_start $deck]
+    }
 
     lassign [nbm::fit_lockwindow $dir $hdr $cells $vh] twe twl
 
@@ -401,22 +435,41 @@ proc nbm::fit {dir hdr cells corner} {
     set dout [dict get $op dout]
     if {$dout <= 0 || $dout > $T/8 || [dict get $op dout_fall] <= 0} { error "outpath: dout $dout s" }
 
-    set band [nbm::fit_finish $hband]
-    foreach k $codes {
-        foreach p {h r z} {
-            if {![dict exists $band ${p}_$k]} { error "band run: measure ${p}_$k missing" }
-            set m($p,$k) [dict get $band ${p}_$k]
+    if {$bands eq "all"} {
+        set band [nbm::fit_finish $hband]
+        foreach k $codes {
+            foreach p {h r z} {
+                if {![dict exists $band ${p}_$k]} { error "band run: measure ${p}_$k missing" }
+                set m($p,$k) [dict get $band ${p}_$k]
+            }
         }
+        # half-line delays, doubled; the full line at the band's code corrects them below
+        for {set k 4} {$k < 16} {incr k} { set dh($k) [expr {2.0*$m(h,$k)}] }
+        set rho [expr {pow($dh(4)/$dh(8), 0.25)}]
+        for {set k 0} {$k < 4} {incr k} { set dh($k) [expr {$dh(4)*pow($rho, 4 - $k)}] }
+        set dlist {}
+        for {set k 0} {$k < 16} {incr k} { lappend dlist $dh($k) }
+        set dnote "Line delays are tb0 to tb4 at the preset for codes 4-15, doubled and scaled by the full\n* line at code KB (ratio CORR). Codes 0-3 are extended with the mean step of codes 4-8\n* ([format %.4f $rho])."
+    } else {
+        # the search's trials, MSB first: the smallest code with D(k) < T - tau
+        set measured {}
+        set r 0
+        foreach b {3 2 1 0} {
+            set k [expr {$r | (1 << $b)}]
+            set deck [nbm::dll_deck $dir fit_code$k $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -code $k -top core]
+            nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_code_control $vh $vdd $k]] [nbm::slurp $deck]]
+            set v [nbm::fit_finish [nbm::fit_start $deck] [list h_$k r_$k z_$k]]
+            foreach p {h r z} { set m($p,$k) [dict get $v ${p}_$k] }
+            dict set measured $k [expr {2.0*$m(h,$k)}]
+            if {[dict get $measured $k] >= $T - $twe} { set r $k }
+        }
+        set dlist [nbm::fit_fill_codes $measured]
+        for {set k 0} {$k < 16} {incr k} { set dh($k) [lindex $dlist $k] }
+        set dnote "Line delays are tb0 to tb4 at the preset, doubled, at codes [join [lsort -integer [dict keys $measured]] {, }] (the\n* search's trials at 1.0 GHz), scaled by the full line at code KB (ratio CORR); the other\n* codes are filled in ln D, linear in the code, from their measured neighbours."
     }
-
-    # half-line delays, doubled; the full line at the band's code corrects them below
-    for {set k 4} {$k < 16} {incr k} { set dh($k) [expr {2.0*$m(h,$k)}] }
-    set rho [expr {pow($dh(4)/$dh(8), 0.25)}]
-    for {set k 0} {$k < 4} {incr k} { set dh($k) [expr {$dh(4)*pow($rho, 4 - $k)}] }
-    set dlist {}
-    for {set k 0} {$k < 16} {incr k} { lappend dlist $dh($k) }
     set kb [nbm::fit_band $dlist $T $twe]
     if {$kb < 4 || $kb > 14} { error "band at 1.0 GHz: code $kb" }
+    if {![info exists m(z,$kb)]} { error "band at 1.0 GHz: code $kb was not measured" }
 
     # ---- step of vc (pole) beside the D(vc) points and the pump, at the band's code ----
     set dvs {0.06 -0.05 -0.10 -0.15}
@@ -541,9 +594,8 @@ proc nbm::fit {dir hdr cells corner} {
     if {[string first $rootdir/ $folder] == 0} { set folder [string range $folder [string length $rootdir/] end] }
     append f "* Written by scripts/fit.tcl from the transistor blocks of the corner, run folder\n"
     append f "* $folder.\n"
-    append f "* Line delays are tb0 to tb4 at the preset for codes 4-15, doubled and scaled by the full\n"
-    append f "* line at code $kb (ratio [format %.4f $corr]). Codes 0-3 are extrapolated with the mean step of\n"
-    append f "* codes 4-8 ([format %.4f $rho]). kap1 and kap2 come from code $kb at vc - vst = [join $dvs {, }] V\n"
+    append f "* [string map [list KB $kb CORR [format %.4f $corr]] $dnote]\n"
+    append f "* kap1 and kap2 come from code $kb at vc - vst = [join $dvs {, }] V\n"
     append f "* on the half line, scaled alike (worst residual [format %.2f [expr {100*$kresid}]] % of D). tv2i is fitted\n"
     append f "* to the delays of [llength $delays] edges after vc stepped from vst to vst - 0.1 V.\n"
     append f "* qcp is Icp at trim 4 times D at the lock vc, code $kb. Icp D over qcp at vclo, vst - 0.1 V\n"

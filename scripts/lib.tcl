@@ -145,6 +145,9 @@ proc nbm::finish {handle {expect {}}} {
         && [regexp {rshunt=1e9} [nbm::slurp $deck]] && ![file exists $log.first]} {
         file rename -force $log $log.first
         file delete -force $log.rc
+        # the first try has ended: drop it from the runs that nbm::start waits for
+        variable running
+        set running [lsearch -all -inline -not -exact $running $log]
         nbm::write $deck [string map {rshunt=1e9 rshunt=1e8} [nbm::slurp $deck]]
         return [nbm::finish [nbm::start $deck] $expect]
     }

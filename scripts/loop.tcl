@@ -105,8 +105,9 @@ if {$name eq "tt"} {
 } else {
     # ---- fit at the corner ----
     # The band as the search finds it (the smallest code with D(k) < T - tau, tau lockdet's
-    # measured early edge) and the line, pump and detector figures of the behavioural loop.
-    set fit [nbm::fit $dir $hdr $cells $name]
+    # measured early edge; the band run times the search's four codes) and the line, pump and
+    # detector figures of the behavioural loop.
+    set fit [nbm::fit $dir $hdr $cells $name search]
     set fitfile [file join $dir fit.spice]
     set code [dict get $fit kband]
     puts "band_code = $code"

@@ -7,26 +7,12 @@
 #           sign-off run's command.log of the line bench at tt)
 # The PNGs are generated files: this script is their generator.
 source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] loopan.tcl]
 cd $nbm::root
 set what [expr {[llength $argv] ? $argv : {lock tuning}}]
 set src [dict create lock run/loop tuning run/line.log]
 foreach {k v} $what { if {$k in {lock tuning} && $v ne "" && $v ni {lock tuning}} { dict set src $k $v } }
 file mkdir doc/plots run/plots
-
-proc edges {dat col lv} {
-    set out {}
-    set f [open $dat]
-    gets $f
-    set pt ""; set pv ""
-    while {[gets $f line] >= 0} {
-        set w [regexp -all -inline {\S+} $line]
-        set t [lindex $w 0]; set v [lindex $w $col]
-        if {$pv ne "" && $pv < $lv && $v >= $lv} { lappend out [expr {$pt + ($lv-$pv)*($t-$pt)/($v-$pv)}] }
-        set pt $t; set pv $v
-    }
-    close $f
-    return $out
-}
 
 if {"lock" in $what} {
     set vdd [dict get [nbm::corner tt] vdd]
@@ -34,20 +20,18 @@ if {"lock" in $what} {
     foreach k {lag} {
         set dat [file join [dict get $src lock] loop_$k.dat]
         if {![file exists $dat]} { error "$dat is missing: run make sim first" }
-        set f [open $dat]; gets $f hdr; close $f
-        set names [string tolower [regexp -all -inline {\S+} $hdr]]
-        set c0 [lsearch $names v(xdll.tb0)]; set c8 [lsearch $names v(xdll.tb8)]; set cv [lsearch $names v(vc)]
-        set t0 [edges $dat $c0 [expr {$vdd/2}]]
-        set t8 [edges $dat $c8 [expr {$vdd/2}]]
+        set w [loopan::read $dat {v(xdll.tb0) v(xdll.tb8) v(vc)}]
+        set columns [dict get $w columns]
+        set rows [dict get $w data]
+        set t0 [loopan::crossings $rows [dict get $columns v(xdll.tb0)] [expr {$vdd/2}] 1]
+        set t8 [loopan::crossings $rows [dict get $columns v(xdll.tb8)] [expr {$vdd/2}] 1]
         set out [open run/plots/lock_$k.txt w]
-        # vc sampled at each tb0 edge: read the file once more
-        set f [open $dat]; gets $f
+        # vc sampled at each tb0 edge
+        set cv [dict get $columns v(vc)]
         set j 0; set vcs {}
-        while {[gets $f line] >= 0 && $j < [llength $t0]} {
-            set w [regexp -all -inline {\S+} $line]
-            if {[lindex $w 0] >= [lindex $t0 $j]} { lappend vcs [lindex $w $cv]; incr j }
+        foreach row $rows {
+            if {$j < [llength $t0] && [lindex $row 0] >= [lindex $t0 $j]} { lappend vcs [lindex $row $cv]; incr j }
         }
-        close $f
         for {set i 0} {$i < [llength $t8] && $i + 1 < [llength $t0]} {incr i} {
             puts $out "[expr {$i+1}] [expr {([lindex $t8 $i] - [lindex $t0 [expr {$i+1}]])*1e12}] [lindex $vcs $i]"
         }

@@ -62,10 +62,12 @@ if {[catch {exec tclsh scripts/netcheck.tcl 2>@1} out]} {
 }
 
 # ---- sign-off run ----
-puts "== sign-off run (signoff run signoff/newbandmultiplier.toml)"
+# Six benches side by side: with eight on the eight cores every simulation ran about 1.3 times
+# slower (the whole dll 40-45 CPU-seconds a nanosecond, against 31 with two beside it).
+puts "== sign-off run (signoff run signoff/newbandmultiplier.toml -j 6)"
 file mkdir build
 set log [file join build signoff-run.log]
-set rc [catch {exec signoff run signoff/newbandmultiplier.toml -v > $log 2>@1}]
+set rc [catch {exec signoff run signoff/newbandmultiplier.toml -j 6 -v > $log 2>@1}]
 set text [nbm::slurp $log]
 puts $text
 set verdict [lindex [split [string trim $text] \n] end]

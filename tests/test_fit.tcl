@@ -163,5 +163,19 @@ set deck [nbm::fit_deck $tmp pump header.spice cells.spice {code 5 trim 3}]
 check "deck params set" [regexp -line {^\.param code=5 trim=3 upon=1$} [nbm::slurp $deck]]
 check_error "deck without the param" { nbm::fit_deck $tmp pump header.spice cells.spice {nosuch 1} }
 
+# ---- codes filled from the search's trials ----
+# D = 4 ns x 0.8^k measured at 8, 12, 10, 9 (geometric: every fill exact, below and above too)
+set measured {}
+foreach k {8 12 10 9} { dict set measured $k [expr {4e-9*pow(0.8, $k)}] }
+set filled [nbm::fit_fill_codes $measured]
+check "fill: sixteen codes" [expr {[llength $filled] == 16}]
+foreach k {0 5 11 15} { check_close "fill: code $k" [lindex $filled $k] [expr {4e-9*pow(0.8, $k)}] 1e-20 }
+# unequal steps, given out of order: code 11 between 10 (1.0 ns) and 12 (0.64 ns) is 0.8 ns
+set filled [nbm::fit_fill_codes {12 0.64e-9 8 2.0e-9 10 1.0e-9 9 1.5e-9}]
+check_close "fill: between unequal neighbours" [lindex $filled 11] 0.8e-9 1e-18
+check_close "fill: measured kept" [lindex $filled 9] 1.5e-9 1e-21
+check_close "fill: below from the two lowest" [lindex $filled 7] [expr {2.0e-9*2.0e-9/1.5e-9}] 1e-18
+check_error "fill: one code" { nbm::fit_fill_codes {8 1e-9} }
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed ? 1 : 0}]

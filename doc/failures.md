@@ -258,3 +258,24 @@ a point); the line and band chain 4.5-6.3 ms an iteration; every operating point
    against the whole dll's 1005.96 ps, in 64 s against 296 s.
 5. The whole loop at tt in 44 cycles (settling 25 and the 16-cycle window, with three to spare).
 
+## The model bench stopped at ss_cold: a rerun that waited for itself
+Seen: the model bench at ss_cold ran no simulation after 07:33 in the clean-clone run of 6a52a16;
+the jitter budget's band deck had failed its operating point (log kept as jitter_band.log.first).
+Cause: the rerun with 10 nS to ground renamed the first log and deleted its exit status, but
+left it on the list of runs that nbm::start waits for: under signoff, one run at a time, the
+rerun waited for a run that could no longer end.
+Fix: the rerun takes the first try off that list before it starts.
+
+## A false tb8 edge in the model at lock (cold start, ff_cold)
+Seen: coldstart_failures = 2 at ff_cold in the clean-clone run of 6a52a16: the cold starts at
+683.36 MHz (band 5, both modes) locked with D = 1.0912 T and were counted as harmonic locks.
+Three cycles before lock, tb8 rose again 0.73 ns (T/2) after its edge, the phase detector took it
+for a feedback edge and the pump pulled vc 36 mV down in 0.8 ns.
+Cause: tb8 was one delay element of D from the line input; once D = T, the input's falling edge
+lands in the step of the output's falling edge, and the delay element briefly gave out the new
+input value. Tap 4 (D/2 = T/2) has the same coincidence with the other edge.
+Fix: taps 4 and 8 follow taps 3 and 7 by D/8. The same deck then locks in the same cycle with
+D = 1.0009 T, and the phase errors at lock stay within -3.2 to 3.4 ps as before. A chain of eight
+D/8 elements also removed the edge but spread the errors at lock to -23 to 9 ps (one sample of
+the 4 ps step lost or gained at each element).
+
