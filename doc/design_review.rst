@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Every case found by the reviews of the plan and of the first transistor loop, with its
-severity, what answers it, and the test or run that covers it. Results name their run; the
+Every case found by the reviews of the plan, of the first transistor loop and of the sequencer
+and model work (S1), with its severity, what answers it, and the test or run that covers it. Results name their run; the
 runs are listed in README (section Results). Severity: high (a binding row or lock fails),
 medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
@@ -39,7 +39,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - preset at g 1.1-1.2, kappa 2.5-3 /V, 15 % both ways at both window ends of every band
      - line bench headroom_up_pct, headroom_down_pct
-     - met at five corners after the pump was sized for its lock current: up 20.8-73.3 %, down 29.6-72.8 % (CI run of 798cb6c)
+     - met at five corners after the pump was sized for its lock current: up 20.8-73.3 %, down 29.6-72.8 % (CI run of c935a0e)
    * - F5
      - Code applied with less settling time than v2i needs
      - medium
@@ -57,13 +57,13 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - smallest deck for each figure, one loop start at tt, two-run scheme elsewhere
      - README cost table
-     - not met: over 317 CPU-minutes in the loaded CI run of 798cb6c (signoff_cost pending)
+     - met: 205.7 CPU-minutes of bench runtime and 39.4 minutes of wall time (CI run of c935a0e)
    * - F8
      - A band-indexed trim cannot hold 15-60 MHz
      - high
      - Icp copies the line's full current, tap nodes dominated by ideal C, per-band trim
      - model bench bw_min_mhz, bw_max_mhz
-     - not met at ss_cold (13.04 MHz) and ff_hot (67.59 MHz) after three table attempts; pending
+     - not met at ss_cold (13.04 MHz) and ff_hot (70.04 MHz) after three table attempts; pending (CI run of c935a0e)
    * - F9
      - PFD release at the falling edge could pair the wrong edges; FINE could hang
      - high
@@ -87,7 +87,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - vhi and vstart as VDD fractions
      - line bench band window at five corners
-     - band window 0.082-0.091 UI at five corners (CI run of 798cb6c)
+     - band window 0.082-0.091 UI at five corners (CI run of c935a0e)
    * - F13
      - Absent or out-of-band reference left the IP undefined
      - high
@@ -105,7 +105,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - low
      - budget table corrected
      - model bench lock_cycles and bandwidth rows
-     - lock 239-243 cycles at five corners (model, CI run of 798cb6c)
+     - lock 239-243 cycles at five corners (model, CI run of c935a0e)
    * - Second review, case 1
      - Enable and mode flops switched during the pulses they gate
      - high
@@ -117,13 +117,13 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - loop decks take the searched code; every bench reads its decks back
      - loop bench at five corners (deck_*_code lines)
-     - bands 8, 11, 10, 7, 7 read back; static error 0.77-1.50 ps and spur -34.3 to -42.2 dBc at five corners (README)
+     - bands 8, 11, 10, 7, 7 read back; static error 0.78-1.50 ps and spur -34.8 to -42.4 dBc at five corners (CI run of c935a0e)
    * - R2
      - The sign-off did not fit CI
      - high
      - smallest decks, one whole loop at tt, two-run scheme elsewhere, replay as ``make replay``
      - README cost table from the CI run
-     - the run fits CI's 120 minutes (57) but not 240 CPU-minutes or 45 minutes; pending (signoff_cost)
+     - met: 205.7 CPU-minutes, 39.4 minutes of wall time (CI run of c935a0e)
    * - R3
      - Reference from an ideal pulse source
      - medium
@@ -141,10 +141,16 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - short tests of loop analysis, line margins, fits, model measurements and the jitter budget
      - tests/test_*.tcl, tests/test_*.py in ``make test``
-     - 201 cases pass in the CI run of 798cb6c
+     - 210 cases pass in the CI run of c935a0e
    * - R6
      - Pending list lacked the four planted faults
      - low
      - one row each until its fault entry lands
      - signoff/pending
      - logic fault landed; the others listed
+   * - S1
+     - Measurement code written twice: deck read-back (nbm::readback, nbm::fit_readback) and edge crossings (three procs)
+     - low
+     - crossings: loopan::crossings serves the fit and the plots; read-back: not merged yet (compare.tcl still reads its decks with nbm::fit_readback)
+     - tests/test_fit.tcl, tests/test_loopan.tcl; plots redrawn from the CI run of c935a0e
+     - crossings one proc; read-back open

@@ -38,19 +38,12 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
-Figures of the netlist, sequencer and model at commit 798cb6c at the five corners of the locked
-limits file. Each figure names its run and whether it comes from the transistors (T) or from the
-behavioural model fitted to the corner's transistor blocks in the same run (M):
-
-- CI: the sign-off run on a clean clone of 798cb6c (`bash .ci/run`, empty HOME, started 03:31,
-  8 cores, with other simulations beside it). Its verdict was SIGNOFF FAIL, for the reasons
-  below the table.
-- CI1: the sign-off run on a clean clone of 03b1215 (started 02:58), stopped at 03:31; its model
-  bench is the same as 798cb6c's. It gives the model figures at ss_cold, where the CI run's model
-  bench reached its 40-minute limit before its last figures.
-- sim: `signoff sim signoff/newbandmultiplier.toml loop --corner C` (ss_hot, ss_cold, ff_cold) and
-  `tclsh scripts/loop.tcl ff_hot`, of commit 4ce17dd, whose loop bench starts its short transistor
-  run from the running line (doc/failures.md, reference spur of the short run).
+Figures of the netlist, sequencer and model at commit c935a0e at the five corners of the locked
+limits file, all from one run: the sign-off run on a clean clone of c935a0e (`bash .ci/run`, empty
+HOME, started 08:09, 8 cores, six benches side by side), here "CI". Its verdict was SIGNOFF OPEN:
+everything that failed stands on signoff/pending. Each figure says whether it comes from the
+transistors (T) or from the behavioural model fitted to the corner's transistor blocks in the same
+bench run (M).
 
 At tt the loop figures come from the whole transistor loop, started at its searched band with a
 90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
@@ -62,30 +55,26 @@ four output edges a cycle and a correction of the right sign (T).
 |---|---|---|---|---|---|---|---|
 | band_window (>= 0 UI) | line.window_margin_ui | 0.0852 | 0.0892 | 0.0905 | 0.0822 | 0.0847 | CI, T |
 | (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.7 / 65.4 | 20.8 / 29.6 | 46.8 / 53.6 | 49.8 / 59.4 | 73.3 / 72.8 | CI, T |
-| | line.kappa_per_v | 3.18 | 2.86 | 3.04 | 3.09 | 3.34 | CI, T |
-| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | CI, sim |
-| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 23 | 22 | 23 | 22 | CI (tt), sim, M elsewhere |
-| static_error (<= 4 ps) | loop.static_error_ps | 1.35 | 0.77 | 1.50 | 1.02 | 1.01 | CI (tt), sim, T |
-| ref_spur (<= -30 dBc) | loop.spur_dbc | -42.2 | -36.9 | -36.7 | -34.3 | -34.3 | CI (tt), sim, T |
+| | line.kappa_per_v | 3.18 | 2.86 | 3.04 | 3.08 | 3.33 | CI, T |
+| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | CI |
+| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 38 | 21 | 24 | 22 | CI, T at tt, M elsewhere |
+| static_error (<= 4 ps) | loop.static_error_ps | 1.26 | 0.78 | 1.50 | 1.01 | 1.01 | CI, T |
+| ref_spur (<= -30 dBc) | loop.spur_dbc | -42.42 | -39.82 | -38.15 | -35.39 | -34.80 | CI, T |
 | power (<= 12 mW, tt) | loop.power_mw | 0.367 | | | | | CI, T |
-| | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | CI (tt), sim, T |
-| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.0 | 239.1 | CI (CI1 at ss_cold), M |
-| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | CI (CI1 at ss_cold), M |
-| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 19.14 | 18.79 | **13.04** | 31.87 | 26.57 | CI, M |
-| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 50.02 | 33.48 | 32.00 | **67.59** | 59.13 | CI, M |
+| | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | CI, T |
+| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.0 | 239.1 | CI, M |
+| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | CI, M |
+| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 20.10 | 19.24 | **13.04** | 32.09 | 27.26 | CI, M |
+| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 51.55 | 36.99 | 31.50 | **70.04** | 59.54 | CI, M |
 | mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | CI, M |
-| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.69 | 1.28 | 1.24 | 2.06 | 1.72 | CI (CI1 at ss_cold), M |
-| model_tracks (<= 20 %) | compare.step_error_pct | 9.26 | 13.34 | 11.13 | 11.89 | 13.11 | CI, M and T |
+| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.69 | 1.27 | 1.24 | 2.06 | 1.72 | CI, M |
+| model_tracks (<= 20 %) | compare.step_error_pct | 8.14 | 13.30 | 11.75 | 15.07 | 11.48 | CI, M and T |
 | logic_bench (0) | logic.failures | 0 | | | | | CI |
 | area (stretch) | model.area_est_um2 (an estimate) | 552.5 | | | | | CI, M |
 
-The CI run's verdict was SIGNOFF FAIL: the loop bench at ss_hot and ss_cold was stopped from
-outside the run (its figures above come from sim runs), the model bench at ss_cold reached its
-40-minute limit under the load of the other simulations (now 60 minutes), power was flagged as
-perhaps not in mW (0.37 mW is right: the bench now states it), and the short transistor run at the
-fast corners gave -29.15 dBc (ff_hot) and -30.17 dBc (ff_cold) from a start far from lock, which
-4ce17dd mends. Unmet after three recorded attempts (doc/failures.md, signoff/pending): the
-bandwidth after trim at ss_cold (13.04 MHz) and ff_hot (67.59 MHz).
+Unmet after three recorded attempts (doc/failures.md, signoff/pending): the bandwidth after trim
+at ss_cold (13.04 MHz at 620 MHz, band 7) and at ff_hot (70.04 MHz at 1200 MHz, band 8). The
+logic fault logic_settle_short was caught by the logic bench in the same run.
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop (model/jitter_budget.py, doc/jitter.md), not a transient noise
@@ -98,7 +87,8 @@ The transistor replay of the search (`make replay`, doc/replay.md) ran at tt: ba
 600, 1000 and 1200 MHz, every clear decision equal to the static table. Line delay at the preset
 against the code, tt: doc/plots/tuning_tt.png (from the CI run's line bench). Lock transient at
 tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop bench). Both are
-drawn by scripts/plots.tcl, their generator.
+drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR tuning LOG` on the
+CI run's loop folder and line log at tt).
 
 Not yet built (each stands on signoff/pending): the spacing bench under mismatch, the
 sequencer's OpenROAD flow, the blocks bench, the crossings, the ripple and wire-load stretch
@@ -134,23 +124,20 @@ rest.
 
 ## Cost of the benches
 
-Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time and
-signoff runs eight benches side by side, so a bench's runtime_s is close to its CPU time when the
-machine is not overloaded. The figures below come from the CI run of 798cb6c, which shared the
-eight cores with up to four other simulations (load 10-13), so they are high.
+Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
+make test runs six benches side by side (`signoff run ... -j 6`) on the eight cores, so a bench's
+runtime_s is close to its CPU time. The figures come from the CI run of c935a0e.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 717 s | 873 s | 892 s | 803 s | 721 s | 66.8 min |
-| loop | 2815 s | stopped | stopped | 1124 s | 1118 s | 84.3 min and two corners |
-| model | 1112 s | 1184 s | over 2400 s (limit) | 1135 s | 1088 s | 75.3 min and one corner |
-| compare | 1107 s | 1110 s | 1126 s | 1041 s | 1077 s | 91.0 min |
-| logic | 3.4 s | | | | | 0.1 min |
+| line | 383 s | 408 s | 470 s | 383 s | 413 s | 34.3 min |
+| loop | 1490 s | 555 s | 627 s | 637 s | 658 s | 66.1 min |
+| model | 631 s | 549 s | 725 s | 595 s | 651 s | 52.5 min |
+| compare | 608 s | 623 s | 654 s | 624 s | 654 s | 52.7 min |
+| logic | 2.1 s | | | | | 0.0 min |
 
-The sum is over 317 CPU-minutes with three bench corners missing, against the budget of 240, and
-the sign-off took 53 minutes of wall time (57 for the whole of .ci/run) against 45. The budget is
-not met and stands on signoff/pending (signoff_cost). The loop bench at a corner other than tt now
-also runs six edges of the whole dll to start near lock: its sim runs of 4ce17dd took 1471 s
-(ss_hot), 1457 s (ss_cold) and 1508 s (ff_cold) of wall time beside the CI run, and `tclsh
-scripts/loop.tcl ff_hot` 1057 CPU-seconds. The block fit, about 6 CPU-minutes, runs in three benches
-at every corner, and is the first thing to make cheaper.
+The benches sum to 205.7 CPU-minutes against the budget of 240; the sign-off's checks took 39.4
+minutes of wall time (2364 s) and the whole of .ci/run 39.9 minutes, against 45. The whole dll
+costs 31-43 CPU-seconds a nanosecond at its 1 ps step and runs 44 ns at tt (the loop), 10.5 ns
+at each other corner (the loop's short run) and 14.8 ns at every corner (compare): about half
+of the total. doc/failures.md (sign-off cost) lists what was tried.

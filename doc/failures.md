@@ -257,6 +257,12 @@ a point); the line and band chain 4.5-6.3 ms an iteration; every operating point
    reference with vc forced, in place of the whole dll: at tt its sixth delay read 1006.81 ps
    against the whole dll's 1005.96 ps, in 64 s against 296 s.
 5. The whole loop at tt in 44 cycles (settling 25 and the 16-cycle window, with three to spare).
+6. The loop and compare benches time only the search's four band codes (their model holds one
+   code): their fits took 132-266 s in the CI run of c935a0e, the model bench's full fits 193-301
+   s in the same run and 355-512 s in the run of 6a52a16 (eight benches side by side).
+7. Six benches side by side rather than eight.
+Result: 205.7 CPU-minutes of bench runtime and 39.4 minutes of wall time for the sign-off (CI run
+of c935a0e), against 240 and 45.
 
 ## The model bench stopped at ss_cold: a rerun that waited for itself
 Seen: the model bench at ss_cold ran no simulation after 07:33 in the clean-clone run of 6a52a16;

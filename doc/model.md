@@ -16,7 +16,7 @@ Table 1 lists the blocks and how each is modelled.
 |---|---|
 | reference buffer | adc_bridge at vdd/2, then a fixed delay dref, so that tb0r, and tb0 with run = 1, follow ref by dref |
 | search pattern | pat sampled on the rising ckr, and stb high from the ckr fall after that to the next fall (around the ckr rise one period after pat's) |
-| line | D(k, vc) = dk_k exp(-kap1 x - kap2 x^2) with x = vc - vst, through one pole tv2i on log D; taps tb1 .. tb8 are `delay` elements of k D/8 from the line input |
+| line | D(k, vc) = dk_k exp(-kap1 x - kap2 x^2) with x = vc - vst, through one pole tv2i on log D; taps tb1 .. tb8 are `delay` elements of k D/8 from the line input, but tb4 and tb8 follow tb3 and tb7 by D/8 (an element of delay T/2 or T saw an input edge in the step of its output edge at lock) |
 | phase detector | two d_dff clocked by tb0r and tb8, cleared tpr after both are high or while rst is high; tofs delays the side that makes tb8 late at lock |
 | pump and filter | Icp = qcp rt_trim / D(k, vc) into {cloop*cfac}; up current stops at vchi and down current at vclo (5 mV ramps); preset ties vc to vst through 5 kohm |
 | lock detect | flops clocked at tb0r + twl: early when tb8 leads tb0r by more than twe, late when it lags by more than twl; srch holds the early sample of the edge that stb selects |
@@ -86,6 +86,11 @@ Table 3 lists the parameters.
 | dref | s | ref to tb0r, and ref to tb0 with run = 1 |
 | dout | s | tap to clk_out (combiner and output buffer) |
 | vclo, vchi | V | pump compliance: up and down currents match within 4 % |
+
+The model bench times the line at codes 4-15 and extends codes 0-3 with their mean step. The
+loop and compare benches, whose model holds one code, time only the four codes that the binary
+search tries at 1.0 GHz (they hold the searched band and the code below it) and fill the others
+in ln D, linear in the code; the fit file's header says which.
 
 model/fit_default.spice is a hand estimate for tt, kept for model development only.
 
