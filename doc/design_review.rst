@@ -57,7 +57,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - smallest deck for each figure, one loop start at tt, two-run scheme elsewhere
      - README cost table
-     - met: 205.7 CPU-minutes of bench runtime and 39.4 minutes of wall time (CI run of c935a0e)
+     - met in the CI run of c935a0e (205.7 CPU-minutes, 39.4 minutes), not in that of 1f81ef2 (268.6, 51.4) with the same benches; pending (signoff_cost)
    * - F8
      - A band-indexed trim cannot hold 15-60 MHz
      - high
@@ -123,7 +123,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - smallest decks, one whole loop at tt, two-run scheme elsewhere, replay as ``make replay``
      - README cost table from the CI run
-     - met: 205.7 CPU-minutes, 39.4 minutes of wall time (CI run of c935a0e)
+     - met in the CI run of c935a0e (205.7 CPU-minutes, 39.4 minutes), not in that of 1f81ef2 (268.6, 51.4); pending (signoff_cost)
    * - R3
      - Reference from an ideal pulse source
      - medium

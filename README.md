@@ -41,9 +41,10 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 Figures of the netlist, sequencer and model at commit c935a0e at the five corners of the locked
 limits file, all from one run: the sign-off run on a clean clone of c935a0e (`bash .ci/run`, empty
 HOME, started 08:09, 8 cores, six benches side by side), here "CI". Its verdict was SIGNOFF OPEN:
-everything that failed stands on signoff/pending. Each figure says whether it comes from the
-transistors (T) or from the behavioural model fitted to the corner's transistor blocks in the same
-bench run (M).
+everything that failed stands on signoff/pending. The clean-clone run of 1f81ef2 (started 08:52),
+which changes only documents and a comment, gave the same verdict and every figure below again.
+Each figure says whether it comes from the transistors (T) or from the behavioural model fitted to
+the corner's transistor blocks in the same bench run (M).
 
 At tt the loop figures come from the whole transistor loop, started at its searched band with a
 90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
@@ -125,19 +126,29 @@ rest.
 ## Cost of the benches
 
 Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
-make test runs six benches side by side (`signoff run ... -j 6`) on the eight cores, so a bench's
-runtime_s is close to its CPU time. The figures come from the CI run of c935a0e.
+make test runs six benches side by side (`signoff run ... -j 6`) on the eight cores. Two clean-clone
+runs of the same benches on this machine, with the same figures to the last digit, give:
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 383 s | 408 s | 470 s | 383 s | 413 s | 34.3 min |
+| line, CI of c935a0e | 383 s | 408 s | 470 s | 383 s | 413 s | 34.3 min |
 | loop | 1490 s | 555 s | 627 s | 637 s | 658 s | 66.1 min |
 | model | 631 s | 549 s | 725 s | 595 s | 651 s | 52.5 min |
 | compare | 608 s | 623 s | 654 s | 624 s | 654 s | 52.7 min |
 | logic | 2.1 s | | | | | 0.0 min |
+| line, CI of 1f81ef2 | 421 s | 453 s | 494 s | 405 s | 422 s | 36.6 min |
+| loop | 1650 s | 579 s | 589 s | 597 s | 721 s | 68.9 min |
+| model | 644 s | 1012 s | 1339 s | 1196 s | 1397 s | 93.1 min |
+| compare | 803 s | 861 s | 852 s | 815 s | 866 s | 70.0 min |
+| logic | 2.8 s | | | | | 0.0 min |
 
-The benches sum to 205.7 CPU-minutes against the budget of 240; the sign-off's checks took 39.4
-minutes of wall time (2364 s) and the whole of .ci/run 39.9 minutes, against 45. The whole dll
-costs 31-43 CPU-seconds a nanosecond at its 1 ps step and runs 44 ns at tt (the loop), 10.5 ns
-at each other corner (the loop's short run) and 14.8 ns at every corner (compare): about half
-of the total. doc/failures.md (sign-off cost) lists what was tried.
+The run of c935a0e (started 08:09) summed to 205.7 CPU-minutes, and its sign-off checks took 39.4
+minutes of wall time (39.9 for the whole of .ci/run): within the budget of 240 and 45. The run of
+1f81ef2 (started 08:52, which changes only documents and a comment) summed to 268.6 CPU-minutes
+and 51.4 minutes (51.8): over it. Its benches ran 1.0-1.45 times slower, and the model bench's
+long runs with the sequencer in Icarus (loss of lock, reference stop, mode switch) 3.9-5.4 times
+slower at ss_hot and ss_cold, with the same decks. The budget is met with no margin against this spread
+and stands on signoff/pending (signoff_cost). The whole dll costs 31-43 CPU-seconds a nanosecond
+at its 1 ps step and runs 44 ns at tt (the loop), 10.5 ns at each other corner (the loop's short
+run) and 14.8 ns at every corner (compare): about half of the total. doc/failures.md (sign-off
+cost) lists what was tried.

@@ -262,7 +262,9 @@ a point); the line and band chain 4.5-6.3 ms an iteration; every operating point
    s in the same run and 355-512 s in the run of 6a52a16 (eight benches side by side).
 7. Six benches side by side rather than eight.
 Result: 205.7 CPU-minutes of bench runtime and 39.4 minutes of wall time for the sign-off (CI run
-of c935a0e), against 240 and 45.
+of c935a0e), against 240 and 45; the next clean-clone run (1f81ef2, same benches, same figures)
+took 268.6 and 51.4, its model bench's long Icarus runs 3.9-5.4 times slower. Open: a margin
+against that spread.
 
 ## The model bench stopped at ss_cold: a rerun that waited for itself
 Seen: the model bench at ss_cold ran no simulation after 07:33 in the clean-clone run of 6a52a16;
