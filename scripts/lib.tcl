@@ -10,7 +10,8 @@ namespace eval nbm {
     # logs of the ngspice runs this process started and has not seen end
     variable running {}
     # maximum step of the decks that time single edges through the line and band chain (their
-    # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md)
+    # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md, larger
+    # time steps stop the line decks; sign-off cost)
     variable edge_step 4p
 }
 

@@ -144,7 +144,7 @@ if {$name eq "tt"} {
     # move the first few delays after the start by up to 9 ps: a start from the fit alone would
     # leave the run's error far from lock and its spur that of a transient. The line and band
     # chain at the fit's vc, run at the reference for six edges with vc forced, corrects the
-    # start, which lies 3 ps slow of D = T (doc/failures.md: the start of the short run). The
+    # start, which lies 3 ps slow of D = T (doc/failures.md, sign-off cost, attempt 4). The
     # static error is the phase error at which the pump's net charge in a cycle is zero, from the
     # line through each cycle's error and vc step: the v2i pole makes the error overshoot, so the
     # run's last errors are not yet the final value.
