@@ -14,12 +14,11 @@ set missing {}
 proc figure {key value {format %.4g}} { puts "$key = [format $format $value]" }
 
 # ---- fit ----
-set fit_script [file join $nbm::root scripts fit.tcl]
+source [file join $nbm::root scripts fit.tcl]
 if {[dict get $options -fit] ne "" && ![info exists ::env(SIGNOFF_DIR)]} {
     set fitfile [file normalize [dict get $options -fit]]
     puts stderr "model: the run uses the stored fit $fitfile"
 } else {
-    source $fit_script
     nbm::fit $dir $hdr $cells $name
     set fitfile [file join $dir fit.spice]
 }
@@ -55,8 +54,10 @@ foreach point $grid {
 }
 
 # ---- runs, two at a time ----
+# An 8 ps step for the runs with the sequencer: they count cycles and check codes, and each step
+# is a hand-off to Icarus. The bandwidth runs below keep 1 ps.
 set vvp [nbm::model_compile $dir]
-set rtl [list -logic rtl -vvp $vvp -rst_release 2n -tstep 4p]
+set rtl [list -logic rtl -vvp $vvp -rst_release 2n -tstep 8p]
 set release 2e-9
 
 proc run_all {dir hdr fit jobs} {
@@ -169,7 +170,7 @@ foreach point $grid {
         check [expr {$trim == [lindex $table $code]}] ${tag}_wrong_trim
         check [expr {abs($ratio - 1) < 0.06}] ${tag}_harmonic
         dict set lock_cycles $tag $cycles
-        if {$mode == 1} { dict set locked_at $i [list $code $trim [dict get $runs $tag vc_end]] }
+        if {$mode == 1} { dict set locked_at $i [list $code $trim] }
     }
     incr i
 }
@@ -237,14 +238,17 @@ if {[llength $lock_edges] && [lindex $lock_edges 0] < $tx2} {
     puts stderr "model: the mode-switch run did not lock before the switch"
 }
 
-# ---- bandwidth after trim: a phase step of 8 % of T at every grid point ----
+# ---- bandwidth after trim: a phase step of 15 % of T at every grid point ----
 set jobs {}
 set steps {}
 set i 0
 foreach point $grid {
     lassign $point k T
     if {![dict exists $locked_at $i]} { incr i; continue }
-    lassign [dict get $locked_at $i] code trim vc
+    lassign [dict get $locked_at $i] code trim
+    # start at the fitted lock point of the band that the sequencer chose
+    set vc [format %.5f [expr {[dict get $fit vst] + [nbm::fit_vlock [dict get $fit dk$code] \
+        [dict get $fit kap1] [dict get $fit kap2] [expr {$T + [dict get $fit tofs]}]]}]]
     set delta [expr {0.15*$T}]
     set tstep_ref [expr {0.3e-9 + 40*$T}]
     set edges [concat [nbm::model_clock 0.3e-9 $T 40] [nbm::model_clock [expr {$tstep_ref + $delta}] $T 72]]
