@@ -4,7 +4,8 @@
 #   make test    project tests, netlist check, sign-off run
 #   make replay  band search replayed on transistors, every corner
 #   make plots   tuning curve and lock transient plots
-.PHONY: sim test replay plots clean
+#   make ripple  whole loop at tt under 10 mV, 10 MHz supply ripple
+.PHONY: sim test replay plots ripple clean
 
 sim:
 	tclsh scripts/sim.tcl
@@ -17,6 +18,9 @@ replay:
 
 plots:
 	tclsh scripts/plots.tcl
+
+ripple:
+	tclsh scripts/ripple.tcl
 
 clean:
 	tclsh scripts/clean.tcl

@@ -149,8 +149,8 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - signoff/pending
      - logic fault landed; the others listed
    * - S1
-     - Measurement code written twice: deck read-back (nbm::readback, nbm::fit_readback) and edge crossings (three procs)
+     - Measurement code written twice: deck read-back (nbm::readback, nbm::fit_readback), edge crossings (three procs) and the band search (loop bench and fit)
      - low
-     - crossings: loopan::crossings serves the fit and the plots; read-back: not merged yet (compare.tcl still reads its decks with nbm::fit_readback)
-     - tests/test_fit.tcl, tests/test_loopan.tcl; plots redrawn from the CI run of c935a0e
-     - crossings one proc; read-back open
+     - one proc each: nbm::readback for every bench, compare included; loopan::crossings for the fit and the plots; nbm::band_search for the loop bench and the fit
+     - tests/test_fit.tcl (read-back, band search), tests/test_loopan.tcl; plots redrawn from the CI run of c935a0e
+     - merged

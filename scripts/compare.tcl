@@ -54,9 +54,12 @@ set model [nbm::model_run $mdeck]
 nbm::finish $htr {compare_done}
 
 # ---- operating point read back from the decks ----
-set op_tr [nbm::fit_readback $deck]
-set op_model [nbm::fit_readback $mdeck]
-foreach key {code trim vc} {
+set op_tr [nbm::readback $deck]
+set op_model [nbm::readback $mdeck]
+foreach key {code trim vc_start} {
+    foreach op [list $op_tr $op_model] {
+        if {![dict exists $op $key]} { error "a compare deck holds no $key" }
+    }
     if {[dict get $op_tr $key] != [dict get $op_model $key]} {
         error "the decks differ in $key: [dict get $op_tr $key] (transistors), [dict get $op_model $key] (model)"
     }
@@ -96,10 +99,10 @@ if {$kick > -0.5 || $kick < -1.5} { error "transistors: the step cycle moved [fo
 # ---- figures ----
 puts "code = [dict get $op_tr code]"
 puts "trim = [dict get $op_tr trim]"
-puts "vc_start = [dict get $op_tr vc]"
+puts "vc_start = [dict get $op_tr vc_start]"
 puts "model_code = [dict get $op_model code]"
 puts "model_trim = [dict get $op_model trim]"
-puts "model_vc_start = [dict get $op_model vc]"
+puts "model_vc_start = [dict get $op_model vc_start]"
 puts [format "vc_in_compliance = %d" [expr {$vlock >= [dict get $fit vclo] && $vlock <= [dict get $fit vchi]}]]
 puts [format "step_ps = %.1f" [expr {$step*1e12}]]
 puts [format "e_tr_before_ps = %.3f" [expr {$e_tr_pre*1e12}]]

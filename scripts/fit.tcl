@@ -73,35 +73,6 @@ proc nbm::fit_worst_diff {a b} {
     return [list $worst $at]
 }
 
-# ---- operating point of a written deck ----
-# code, trim and the starting vc as the deck's sources hold them
-proc nbm::fit_readback {deck} {
-    if {![file exists $deck]} { error "$deck is missing" }
-    set text [nbm::slurp $deck]
-    set out {}
-    foreach {key pins} {code {c0 c1 c2 c3} trim {trim0 trim1 trim2}} {
-        set value 0
-        set b 0
-        foreach pin $pins {
-            set lines [regexp -all -inline -line "^v$pin\\s+$pin\\s+0\\s+\\S+\\s*$" $text]
-            if {[llength $lines] != 1} { error "$deck: [llength $lines] sources on $pin" }
-            set level [lindex [regexp -all -inline {\S+} [lindex $lines 0]] 3]
-            switch -- $level {
-                "{vdd}" { set value [expr {$value | (1 << $b)}] }
-                "0" {}
-                default { error "$deck: $pin is driven by '$level', not a logic level" }
-            }
-            incr b
-        }
-        dict set out $key $value
-    }
-    if {![regexp -line {^\.ic v\(vc\)=(\S+)\s*$} $text -> vc] || ![string is double -strict $vc]} {
-        error "$deck: no starting vc"
-    }
-    dict set out vc $vc
-    return $out
-}
-
 # ---- line delay ----
 proc nbm::fit_delay {dk kap1 kap2 dv} { return [expr {$dk*exp(-$kap1*$dv - $kap2*$dv*$dv)}] }
 
@@ -293,17 +264,18 @@ proc nbm::fit_deck {dir name hdr cells params} {
     return [nbm::write [file join $dir $name.sp] $text]
 }
 
-# Runs a deck; a run that stopped on "Timestep too small" at a relaxed maximum step is run
-# once more at a 2 ps step.
+# Runs a deck in the background; fit_finish waits for it.
 proc nbm::fit_start {deck} { return [list $deck [nbm::start $deck]] }
 
 proc nbm::fit_finish {h {expect {}}} {
     lassign $h deck handle
     if {[catch {nbm::finish $handle $expect} vals]} {
+        # a run stopped on "Timestep too small" is run once more at half its maximum step
         set text [nbm::slurp $deck]
         if {![string match "*Timestep too small*" $vals]
-            || ![regsub -all {(tran 1p \S+) 0 [0-9]+p} $text {\1 0 2p} text]} { error $vals }
-        file rename -force [lindex $handle 1] [lindex $handle 1].relaxed
+            || ![regexp {tran 1p \S+ 0 ([0-9]+)p} $text -> step] || $step < 2} { error $vals }
+        regsub -all {(tran 1p \S+) 0 [0-9]+p} $text "\\1 0 [expr {$step/2}]p" text
+        file rename -force [lindex $handle 1] [lindex $handle 1].first
         nbm::write $deck $text
         return [nbm::finish [nbm::start $deck] $expect]
     }
@@ -451,18 +423,15 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
         for {set k 0} {$k < 16} {incr k} { lappend dlist $dh($k) }
         set dnote "Line delays are tb0 to tb4 at the preset for codes 4-15, doubled and scaled by the full\n* line at code KB (ratio CORR). Codes 0-3 are extended with the mean step of codes 4-8\n* ([format %.4f $rho])."
     } else {
-        # the search's trials, MSB first: the smallest code with D(k) < T - tau
-        set measured {}
-        set r 0
-        foreach b {3 2 1 0} {
-            set k [expr {$r | (1 << $b)}]
+        # the search's trials at 1.0 GHz, each on its own one-edge deck
+        lassign [nbm::band_search $T $twe [list apply {{dir hdr cells vh vdd k} {
+            upvar 1 m m
             set deck [nbm::dll_deck $dir fit_code$k $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -code $k -top core]
             nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_code_control $vh $vdd $k]] [nbm::slurp $deck]]
             set v [nbm::fit_finish [nbm::fit_start $deck] [list h_$k r_$k z_$k]]
             foreach p {h r z} { set m($p,$k) [dict get $v ${p}_$k] }
-            dict set measured $k [expr {2.0*$m(h,$k)}]
-            if {[dict get $measured $k] >= $T - $twe} { set r $k }
-        }
+            return [expr {2.0*$m(h,$k)}]
+        }} $dir $hdr $cells $vh $vdd]] - measured
         set dlist [nbm::fit_fill_codes $measured]
         for {set k 0} {$k < 16} {incr k} { set dh($k) [lindex $dlist $k] }
         set dnote "Line delays are tb0 to tb4 at the preset, doubled, at codes [join [lsort -integer [dict keys $measured]] {, }] (the\n* search's trials at 1.0 GHz), scaled by the full line at code KB (ratio CORR); the other\n* codes are filled in ln D, linear in the code, from their measured neighbours."

@@ -327,6 +327,23 @@ proc nbm::core_top {} {
     return $d
 }
 
+# The sequencer's band search: four trials MSB first, each keeping the code when its line
+# delay is at least T - tau. measure is a command prefix run in the caller's frame with the
+# trial code, returning its delay. Returns {band trials}: the band is one above the largest
+# slow code (the smallest code with D < T - tau), trials a dict code -> delay.
+proc nbm::band_search {T tau measure} {
+    set slow 0
+    set trials {}
+    foreach b {3 2 1 0} {
+        set k [expr {$slow | (1 << $b)}]
+        set d [uplevel 1 [linsert $measure end $k]]
+        if {![string is double -strict $d] || $d <= 0} { error "band search: code $k gave a delay of '$d'" }
+        dict set trials $k $d
+        if {$d >= $T - $tau} { set slow $k }
+    }
+    return [list [expr {$slow + 1}] $trials]
+}
+
 # The search replayed at one reference in a background process (scripts/search.tcl).
 proc nbm::search_start {dir hdr cells fmhz} {
     variable root
@@ -392,6 +409,7 @@ proc nbm::delay_finish {h} {
 # trim, preset, vc start or forced vc, reference period. Prints one line of it all and
 # "deck_NAME_KEY = value" lines of the numbers, and returns the dict.
 proc nbm::readback {deck} {
+    if {![file exists $deck]} { error "readback: $deck is missing" }
     set name [file rootname [file tail $deck]]
     set text [nbm::slurp $deck]
     set hdr ""
@@ -407,22 +425,28 @@ proc nbm::readback {deck} {
         if {![regexp -nocase $pat $hdr -> v]} { error "readback: no $key in the header of $deck" }
         dict set out $key $v
     }
-    set code 0
-    for {set b 0} {$b < 4} {incr b} {
-        if {![regexp -line "^vc$b c$b 0 (.*)$" $text -> v]} { error "readback: no code bit $b in $deck" }
-        if {[regexp {pwl|code} $v]} { set code -1; break }
-        if {$v eq "{vdd}"} { incr code [expr {1 << $b}] }
+    # code and trim bits: one source each, at a logic level (-1: a swept code)
+    foreach {key prefix bits} {code c 4 trim trim 3} {
+        set value 0
+        for {set b 0} {$b < $bits} {incr b} {
+            set lines [regexp -all -inline -line "^v$prefix$b $prefix$b 0 .*$" $text]
+            if {[llength $lines] != 1} { error "readback: [llength $lines] sources on $prefix$b in $deck" }
+            set level [join [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 3 end]]
+            if {$key eq "code" && [regexp {pwl|code} $level]} { set value -1; break }
+            switch -- $level {
+                "{vdd}" { incr value [expr {1 << $b}] }
+                "0" {}
+                default { error "readback: $prefix$b is driven by '$level' in $deck, not a logic level" }
+            }
+        }
+        dict set out $key $value
     }
-    dict set out code $code
-    set trim 0
-    for {set b 0} {$b < 3} {incr b} {
-        if {![regexp -line "^vtrim$b trim$b 0 (.*)$" $text -> v]} { error "readback: no trim bit $b in $deck" }
-        if {$v eq "{vdd}"} { incr trim [expr {1 << $b}] }
-    }
-    dict set out trim $trim
     if {![regexp -line {^vpreset preset 0 (.*)$} $text -> v]} { error "readback: no preset source in $deck" }
     dict set out preset [expr {$v eq "{vdd}"}]
-    if {[regexp -line {^\.ic v\(vc\)=(\S+)} $text -> v]} { dict set out vc_start $v }
+    if {[regexp -line {^\.ic v\(vc\)=(\S+)\s*$} $text -> v]} {
+        if {![string is double -strict $v]} { error "readback: starting vc '$v' in $deck" }
+        dict set out vc_start $v
+    }
     if {[regexp -line {^vvc vc 0 } $text]} { dict set out vc_forced 1 }
     if {[regexp -line {^vsrc refsrc 0 pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)\)} $text -> per]} {
         dict set out period_ps [format %.1f [expr {[nbm::num $per]*1e12}]]

@@ -59,16 +59,13 @@ if {$name eq "tt"} {
     # tau is lockdet's early window edge, measured here.
     set tau [lindex [nbm::fit_lockwindow $dir $hdr $cells [expr {$vdd/2}]] 0]
     puts [format "lock_window_early_ps = %.2f" [expr {$tau*1e12}]]
-    set r 0
-    foreach b {3 2 1 0} {
-        set trial [expr {$r | (1 << $b)}]
-        set tstop [expr {0.5e-9 + 1.5*1.5e-9*pow(1.2, 8 - $trial)}]
-        set d [lindex [nbm::delay_finish [nbm::delay_start $dir search_$b $hdr $cells $vdd code \
-            [list $trial] [list $tstop] {-preset 1 -codeparam 1 -top core}]] 0]
-        puts [format "search_code%d_d_ps = %.2f" $trial [expr {$d*1e12}]]
-        if {$d >= $T - $tau} { set r $trial }
-    }
-    set code [expr {$r + 1}]
+    lassign [nbm::band_search $T $tau [list apply {{dir hdr cells vdd k} {
+        set tstop [expr {0.5e-9 + 1.5*1.5e-9*pow(1.2, 8 - $k)}]
+        set d [lindex [nbm::delay_finish [nbm::delay_start $dir search_$k $hdr $cells $vdd code \
+            [list $k] [list $tstop] {-preset 1 -codeparam 1 -top core}]] 0]
+        puts [format "search_code%d_d_ps = %.2f" $k [expr {$d*1e12}]]
+        return $d
+    }} $dir $hdr $cells $vdd]] code trials
     if {$code < 1 || $code > 14} { error "the search at 1000 MHz found code $code, a guard band or none" }
     puts "band_code = $code"
     set trim [lindex [nbm::model_trim_table] $code]

@@ -159,6 +159,28 @@ proc loopan::balance {errors steps} {
     return [list [expr {-$offset/$slope}] $slope]
 }
 
+# ---- edges against an ideal grid ----
+# Peak-to-peak deviation of edges from a grid of the given period, its offset fitted (the
+# deviation's range does not depend on it). Each edge must take the next slot of the grid:
+# a missing or extra edge is an error.
+proc loopan::grid_pp {edges period} {
+    if {$period <= 0} { error "grid period $period" }
+    if {[llength $edges] < 2} { error "only [llength $edges] edges for a grid" }
+    set t0 [lindex $edges 0]
+    set lo 1e9
+    set hi -1e9
+    set i 0
+    foreach t $edges {
+        set slot [expr {round(($t - $t0)/$period)}]
+        if {$slot != $i} { error "edge $i at [expr {($t - $t0)*1e12}] ps lies in grid slot $slot" }
+        set r [expr {$t - $t0 - $i*$period}]
+        set lo [expr {min($lo, $r)}]
+        set hi [expr {max($hi, $r)}]
+        incr i
+    }
+    return [expr {$hi - $lo}]
+}
+
 # ---- one run ----
 # Analyses a loop run's wrdata file. window: reference cycles at the end for the final value,
 # spur, power, lock-detect samples and spacing. Returns a dict: errors, settle, static, spur,

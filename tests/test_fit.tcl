@@ -149,16 +149,36 @@ check_error "negative current" { nbm::fit_compliance $vcs $neg $id 0.35 4.0 }
 check_close "interpolation" [nbm::fit_interp {0 1 2} {0 10 30} 1.5] 20.0 1e-12
 check_error "interpolation outside" { nbm::fit_interp {0 1 2} {0 10 30} 2.5 }
 
+# ---- band search ----
+# D(k) = 2 ns / 1.2^k, T = 1 ns, tau = 50 ps: code 4 is the largest slow one (0.965 ns)
+proc geometric {k} { return [expr {2e-9*pow(1.2, -$k)}] }
+lassign [nbm::band_search 1e-9 50e-12 geometric] band trials
+check "search band 5" [expr {$band == 5}]
+check "search trials MSB first" [expr {[dict keys $trials] eq {8 4 6 5}}]
+lassign [nbm::band_search 1e-9 50e-12 [list apply {{k} { return [expr {0.5e-9*pow(1.2, -$k)}] }}]] band
+check "search with every code fast gives band 1" [expr {$band == 1}]
+lassign [nbm::band_search 1e-9 50e-12 [list apply {{k} { return 5e-9 }}]] band
+check "search with every code slow gives band 16" [expr {$band == 16}]
+check_error "search on a missing delay" { nbm::band_search 1e-9 50e-12 [list apply {{k} { return "" }}] }
+check_error "search on a negative delay" { nbm::band_search 1e-9 50e-12 [list apply {{k} { return -1e-9 }}] }
+
 # ---- decks ----
-set op [nbm::fit_readback [file join $cases fit_deck_ok.sp]]
+set op [nbm::readback [file join $cases fit_deck_ok.sp]]
 check "read back code" [expr {[dict get $op code] == 5}]
 check "read back trim" [expr {[dict get $op trim] == 6}]
-check_close "read back vc" [dict get $op vc] 0.36512 1e-12
-check_error "trim source missing" { nbm::fit_readback [file join $cases fit_deck_notrim.sp] }
-check_error "code bit at mid-supply" { nbm::fit_readback [file join $cases fit_deck_midlevel.sp] }
-check_error "deck missing" { nbm::fit_readback [file join $cases fit_deck_none.sp] }
+check_close "read back vc" [dict get $op vc_start] 0.36512 1e-12
+check "read back corner" [expr {[dict get $op process] eq "TT" && [dict get $op vdd] == 0.7 && [dict get $op temp] == 25}]
+check_error "trim source missing" { nbm::readback [file join $cases fit_deck_notrim.sp] }
+check_error "code bit at mid-supply" { nbm::readback [file join $cases fit_deck_midlevel.sp] }
+check_error "deck missing" { nbm::readback [file join $cases fit_deck_none.sp] }
 set tmp [file join [pwd] run tests fit]
 file mkdir $tmp
+set swept [file join $tmp swept.sp]
+nbm::write $swept [string map [list "vc2 c2 0 {vdd}" "vc2 c2 0 pwl(0 0 1n {vdd})"] [nbm::slurp [file join $cases fit_deck_ok.sp]]]
+check "a swept code reads -1" [expr {[dict get [nbm::readback $swept] code] == -1}]
+set bare [file join $tmp bare.sp]
+nbm::write $bare [string map [list ".include tests/cases/readback_header.spice\n" ""] [nbm::slurp [file join $cases fit_deck_ok.sp]]]
+check_error "no header include" { nbm::readback $bare }
 set deck [nbm::fit_deck $tmp pump header.spice cells.spice {code 5 trim 3}]
 check "deck params set" [regexp -line {^\.param code=5 trim=3 upon=1$} [nbm::slurp $deck]]
 check_error "deck without the param" { nbm::fit_deck $tmp pump header.spice cells.spice {nosuch 1} }

@@ -143,6 +143,26 @@ set r [loopan::analyse [wave [file join $scratch early.txt] $T [lrepeat 12 0.0] 
 check "three early samples" [expr {[dict get $r samples] - [dict get $r inwin] == 3}] \
     "[dict get $r inwin] of [dict get $r samples]"
 
+# ---- edges against a grid ----
+# 4.0 GHz edges with one edge 1.5 ps late and another 0.5 ps early: 2.0 ps peak to peak
+set P 250e-12
+set edges {}
+for {set i 0} {$i < 40} {incr i} {
+    set t [expr {1e-9 + $i*$P}]
+    if {$i == 7} { set t [expr {$t + 1.5e-12}] }
+    if {$i == 31} { set t [expr {$t - 0.5e-12}] }
+    lappend edges $t
+}
+check "grid pp 2.0 ps" [near [loopan::grid_pp $edges $P] 2.0e-12 1e-15] [loopan::grid_pp $edges $P]
+set swapped [lreplace $edges 7 7 [expr {[lindex $edges 7] - 3.0e-12}]]
+set swapped [lreplace $swapped 31 31 [expr {[lindex $swapped 31] + 1.0e-12}]]
+check "grid pp with the two deviations swapped in sign" [near [loopan::grid_pp $swapped $P] 2.0e-12 1e-15] [loopan::grid_pp $swapped $P]
+check "grid pp of the first edge moved" [near [loopan::grid_pp [lreplace $edges 0 0 [expr {1e-9 - 1e-12}]] $P] 2.5e-12 1e-15]
+check "grid pp at half the period fails" [catch {loopan::grid_pp $edges [expr {$P/2}]}]
+check "grid pp at twice the period fails" [catch {loopan::grid_pp $edges [expr {2*$P}]}]
+check "grid pp with a missing edge fails" [catch {loopan::grid_pp [lreplace $edges 12 12] $P}]
+check "grid pp of one edge fails" [catch {loopan::grid_pp [lrange $edges 0 0] $P}]
+
 # ---- inputs that must fail ----
 set cases [file join $here cases]
 foreach f {loop_missing_column.txt loop_nan.txt loop_short_row.txt no_such_file.txt} {
