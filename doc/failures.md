@@ -263,8 +263,26 @@ a point); the line and band chain 4.5-6.3 ms an iteration; every operating point
 7. Six benches side by side rather than eight.
 Result: 205.7 CPU-minutes of bench runtime and 39.4 minutes of wall time for the sign-off (CI run
 of c935a0e), against 240 and 45; the next clean-clone run (1f81ef2, same benches, same figures)
-took 268.6 and 51.4, its model bench's long Icarus runs 3.9-5.4 times slower. Open: a margin
-against that spread.
+took 268.6 and 51.4, its model bench's long Icarus runs 3.9-5.4 times slower.
+8. The model bench's runs with the sequencer (cold starts, duty, out of band, loss of lock,
+   reference stop, mode switch) at an 8 ps step in place of 4 ps: every step is a hand-off to
+   Icarus. At ss_cold the loss-of-lock run took 28 s against 51 s, a cold start 6-8 s against
+   10-13 s; every check gave the same verdict, lock cycles moved by at most one logic cycle
+   (242.9 to 238.9 at one grid point) and D/T at lock by under 0.9 %. The bandwidth runs keep
+   their 1 ps step but now start at the fitted lock point of the band that the sequencer chose,
+   not at the cold start's last vc (which moved 0.4 mV with the step): bw_min at ss_cold 12.88
+   MHz against 13.04, bw_max at tt 52.43 against 51.55 (runs of 41f20a9 beside other work).
+9. The whole dll at a 2 ps maximum step behind a 2 ps source grid for 170 ps past each reference
+   edge (compare deck, ss_cold): it ran through, but 515 s against 555 s at 1 ps; it held 15651
+   time points in 14.84 ns, so the step is set by the truncation error of a line that always
+   switches somewhere, not by the maximum step. At 3 ps it stopped at 0.68 ns on the reference
+   driver's first inverter. Kept at 1 ps.
+10. The operating point: a full nodeset of the named nodes from a converged solution of the same
+   deck converges in 4 iterations against 996, but the solution of a neighbouring code did not
+   help (still gmin stepping), nor did a nodeset of the logic nodes or of the bias nodes, a
+   transient operating point (optran, whose state at the reference buffer differed and whose
+   run then failed its measures), gminfactor 3-1000, itl1 up to 400, or gmin stepping off
+   (source stepping failed). Not used.
 
 ## The model bench stopped at ss_cold: a rerun that waited for itself
 Seen: the model bench at ss_cold ran no simulation after 07:33 in the clean-clone run of 6a52a16;
