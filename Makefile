@@ -5,7 +5,9 @@
 #   make replay  band search replayed on transistors, every corner
 #   make plots   tuning curve and lock transient plots
 #   make ripple  whole loop at tt under 10 mV, 10 MHz supply ripple
-.PHONY: sim test replay plots ripple clean
+#   make blocks  blocks bench at the four corners beside tt
+#   make crossings  each block's shortest bench at the range crossings
+.PHONY: sim test replay plots ripple blocks crossings clean
 
 sim:
 	tclsh scripts/sim.tcl
@@ -21,6 +23,15 @@ plots:
 
 ripple:
 	tclsh scripts/ripple.tcl
+
+blocks:
+	tclsh scripts/blocks.tcl ss_hot
+	tclsh scripts/blocks.tcl ss_cold
+	tclsh scripts/blocks.tcl ff_hot
+	tclsh scripts/blocks.tcl ff_cold
+
+crossings:
+	tclsh scripts/crossings.tcl
 
 clean:
 	tclsh scripts/clean.tcl

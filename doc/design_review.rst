@@ -1,8 +1,8 @@
 Design review table
 ===================
 
-Every case found by the reviews of the plan, of the first transistor loop and of the sequencer
-and model work (S1), with its severity, what answers it, and the test or run that covers it. Results name their run; the
+Every case found by the reviews of the plan, of the first transistor loop, of the sequencer
+and model work (S1) and of the blocks bench and crossings (B1, B2), with its severity, what answers it, and the test or run that covers it. Results name their run; the
 runs are listed in README (section Results). Severity: high (a binding row or lock fails),
 medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
@@ -32,8 +32,8 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Taps not alike (t0 sharp, t8 unloaded, odd taps from the falling edge)
      - high
      - lead stage s0, dummy s9, identical tap buffers, rising taps only
-     - loop bench spacing_systematic_ps; spacing bench (not built)
-     - tt 0.85 ps in the whole loop; mismatch run pending
+     - loop bench spacing_systematic_ps; blocks bench duty_spacing_ps at 40 and 60 % duty; spacing bench (not built)
+     - tt 0.85 ps in the whole loop; 1.29 (tt) and 1.46 ps (ss_cold) at 40 and 60 % duty against 0.8 ps, 0.86-2.57 ps at the crossings, pending (blocks bench); mismatch run pending
    * - F4
      - No headroom to speed the line up after lock
      - high
@@ -74,8 +74,8 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Retime flops broke tap balance; output gate could cut a pulse
      - medium
      - out_en gates set pulses only; every tap carries one flop clock
-     - combiner unit bench
-     - shortest pulse 98.5-102.2 ps against 93.75 ps at five corners
+     - combiner unit bench; blocks bench (enable and an x4 to x2 switch at 600 and 1200 MHz)
+     - shortest pulse 98.5-102.2 ps against 93.75 ps at five corners; blocks bench: shortest high or low time 49.2 % of the x4 period at tt and ss_cold, 48.7-49.2 % at the crossings
    * - F11
      - Op-amp offset as large as the lowest taps
      - medium
@@ -92,8 +92,8 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Absent or out-of-band reference left the IP undefined
      - high
      - refmon clears out_en and holds the sequencer; div4 rated 250-2500 MHz; search_failed
-     - logic bench (reference stop, below and above every band); model cold-start checks; blocks bench (not built)
-     - logic bench 0 failures; refmon at 250 MHz at ss pending
+     - logic bench (reference stop, below and above every band); model cold-start checks; blocks bench: refmon time-out, div4 at 250-2500 MHz from four start states and at the time-out's own period
+     - logic bench 0 failures; refmon fires 3.88 (tt) and 4.80 ns (ss_cold) and never at 600 MHz; at ss_cold a 250 MHz reference raises no ref_lost, and div4 divides at 208 MHz, so every slower reference is flagged or divided (blocks bench); 2.48 ns, under the 3 ns budget, with the passives low against slow transistors (doc/crossings.md)
    * - F14
      - Ports did not close
      - medium
@@ -154,3 +154,15 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - one proc each: nbm::readback for every bench, compare included; loopan::crossings for the fit and the plots; nbm::band_search for the loop bench and the fit
      - tests/test_fit.tcl (read-back, band search), tests/test_loopan.tcl; plots redrawn from the CI run of c935a0e
      - merged
+   * - B1
+     - Schematics simulated with no junction capacitance, where the specification asks for junction areas
+     - medium
+     - none yet: no device gives asej, adej, psej or pdej, which default to 0, and the kit's cards carry no junction values (BSIM-CMG's defaults apply once areas are given)
+     - bench/unit/junction.sp (one 2-fin device with and without areas)
+     - drain junction 0 aF without areas, 62 aF with them (tt, ss_cold, ff_hot), a 2-fin drain's 22.6 aF becoming 84.9 aF; pending (junction_areas)
+   * - B2
+     - Bias reaches its running current 32 ns after a fast supply ramp at ss_cold, beyond the lock-time budget's 20 reference cycles
+     - medium
+     - none yet (see doc/failures.md, bias start-up late at the slow, cold corner)
+     - blocks bench bias_start_ns; crossings
+     - 2.6 (tt) and 32.4 ns (ss_cold) against 16.7 ns, 16.4 ns at ss and -40 C with 0.735 V; starts on both ramps everywhere; pending

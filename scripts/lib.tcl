@@ -9,6 +9,15 @@ namespace eval nbm {
     variable leaves {refbuf dstage tapbuf pfd cpump edac v2i combiner lockdet div4 outbuf refmon bias}
     # logs of the ngspice runs this process started and has not seen end
     variable running {}
+    # Crossings of the specification's ranges beside the locked corners, run outside signoff by
+    # make crossings: supply against process and temperature with the process corner's
+    # passives, and the passives' spread against the other process corner.
+    variable crossings {
+        ss_cold_hv    {process ss vdd 0.735 temp -40 rfac 1.2 cfac 1.2 wfac 1.0}
+        ff_hot_lv     {process ff vdd 0.665 temp 125 rfac 0.8 cfac 0.8 wfac 1.0}
+        ff_cold_rc12  {process ff vdd 0.735 temp -40 rfac 1.2 cfac 1.2 wfac 1.0}
+        ss_hot_rc08   {process ss vdd 0.665 temp 125 rfac 0.8 cfac 0.8 wfac 1.0}
+    }
     # maximum step of the decks that time single edges through the line and band chain (their
     # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md, larger
     # time steps stop the line decks; sign-off cost)
@@ -37,10 +46,16 @@ proc nbm::corners {} {
     return $out
 }
 
-# The corner in force: signoff's environment, else the argument (default tt).
+# The corner in force: signoff's environment, else the argument (default tt), which outside
+# signoff may also name a crossing.
 proc nbm::corner {{name tt}} {
-    if {[info exists ::env(SIGNOFF_CORNER)]} { set name $::env(SIGNOFF_CORNER) }
+    variable crossings
     set all [nbm::corners]
+    if {[info exists ::env(SIGNOFF_CORNER)]} {
+        set name $::env(SIGNOFF_CORNER)
+    } else {
+        set all [dict merge $all $crossings]
+    }
     if {![dict exists $all $name]} { error "unknown corner '$name' (known: [dict keys $all])" }
     return [dict merge [dict get $all $name] [dict create name $name]]
 }

@@ -91,9 +91,20 @@ tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop
 drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR tuning LOG` on the
 CI run's loop folder and line log at tt).
 
+The blocks bench (scripts/blocks.tcl) ran at tt and ss_cold by `signoff sim` on the working tree
+over bbca856, not yet in a clean-clone run. The combiner and output buffer at 600 and 1200 MHz in
+both modes, div4 from four start states at 250-2500 MHz, refmon and the bias meet their rows at
+both corners, with two exceptions that stand on signoff/pending: the spacing of clk_out's edges
+against a 40 or 60 % reference duty (1.29 ps at tt and 1.46 ps at ss_cold, against 0.8 ps) and
+the bias start at ss_cold (32.4 ns, against 16.7 ns). At the crossings of the ranges (`make
+crossings`, doc/crossings.md) every block works; the duty spacing misses there too, and so does
+refmon's time-out with the passives low against slow transistors (2.48 ns, against 3 ns). No
+device in the netlists carries junction areas, so no junction capacitance is simulated
+(doc/crossings.md, section 6).
+
 Not yet built (each stands on signoff/pending): the spacing bench under mismatch, the
-sequencer's OpenROAD flow, the blocks bench, the crossings, the ripple and wire-load stretch
-benches, the two circuit faults and the layout fault, and the datasheet.
+sequencer's OpenROAD flow, the ripple and wire-load stretch benches, the two circuit faults and
+the layout fault, the junction areas, and the datasheet.
 
 ## Commands
 
@@ -105,7 +116,8 @@ On a fresh machine:
                  # run; prints signoff/pending
 
 `make replay` replays the band search on the transistors and writes doc/replay.md; `make plots`
-redraws the plots from the last runs. `tclsh scripts/logic.tcl` runs the sequencer's bench,
+redraws the plots from the last runs; `make crossings` runs each block's shortest bench at the
+crossings of the ranges and prints its figures (doc/crossings.md). `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
 block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors, and
 `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
@@ -152,3 +164,7 @@ and stands on signoff/pending (signoff_cost). The whole dll costs 31-43 CPU-seco
 at its 1 ps step and runs 44 ns at tt (the loop), 10.5 ns at each other corner (the loop's short
 run) and 14.8 ns at every corner (compare): about half of the total. doc/failures.md (sign-off
 cost) lists what was tried.
+
+The blocks bench, in no clean-clone run yet, took 276.7 s at tt and 272.3 s at ss_cold under
+`signoff sim`, one ngspice at a time beside other work, against the 90 s aimed at: its two
+combiner decks took 110-115 s, the search and the two running-line decks 95-105 s, div4 43-52 s.

@@ -305,3 +305,55 @@ D = 1.0009 T, and the phase errors at lock stay within -3.2 to 3.4 ps as before.
 D/8 elements also removed the edge but spread the errors at lock to -23 to 9 ps (one sample of
 the 4 ps step lost or gained at each element).
 
+
+## Block decks stopped at steps above 1 ps (blocks bench)
+Seen: "Timestep too small" with the step collapsing to 1e-22 s: the combiner deck at a 2 ps step
+at a0, the node between a tap source's 5 kohm and its tap buffer (trap at tt; gear at the slow,
+cold, high-supply crossing); div4 decks at T/20 at xdrv.s1 of the reference driver, 20 ps into
+the run and before any edge; the running-line deck at 2 ps (gear) at xdrv.s1; the refmon deck at
+50 ps as ref_lost switched; the bias deck at 2 ns at ibn1, 36 ns after the ramp (ss_cold). A
+rerun at 1 ps cost up to 130 s (div4 at 250 MHz).
+Cause: not found. Every failing node is fed through a resistor or a weak device into BSIM-CMG
+gates; trap and gear fail alike, and itl4, trtol, gmin, vntol, reltol and KLU did not help.
+Fix: chgtol 1e-18 (trap) in every block deck that steps above 1 ps, which keeps the steps short
+near each edge and lets the flat stretches take long ones, with these maximum steps: combiner 4
+ps (each tap-to-clk_out delay within 0.1 ps of a plain 1 ps run), running line 2 ps (tap pattern
+within 0.03 ps), div4 T/20 up to 50 ps, refmon 10 ps, bias 200 ps. The longer steps first tried
+(refmon 20 ps, div4 at 207 and 166 MHz T/20, bias 0.5-2 ns) still stopped at some crossings. A
+deck that stops is run once more at a short step (1 ps, or 50 ps for the bias).
+
+## The combiner's first set pulse came early (blocks bench, tt)
+Seen: the spacing against the reference duty read 3.2 ps at 40 % and 3.5 ps at 60 %, edge 0
+alone 3.2-3.5 ps early.
+Cause: the tap-to-clk_out delays were taken in the first enabled cycle, in which each set slice
+fires for the first time: t0's set came about 2.6 ps early and those of t2, t4 and t6 about 1 ps
+late against the next cycle. The x4 to x2 switch moves its own set edge by 0.2 ps only.
+Fix: x4 is timed on the second enabled cycle and x2 on the cycle that opens with the switch.
+
+## Spacing against the reference duty over its budget (blocks bench)
+Seen: duty_spacing_ps 1.29 (tt, 40 % duty) and 1.46 ps (ss_cold, 60 %) against the 0.8 ps that
+the spacing budget gives the systematic part; 0.86-2.57 ps at the four crossings. At tt and 40 %
+edge 7 is 1.29 ps late and edge 0 0.84 ps early against the rest, and the line's own taps, their
+lock error taken back, give 1.22 ps of it.
+Cause: the reference's falling edge runs in the line half a period behind the rising edge and
+moves the late taps through the coupling pairs and the bias lines; the combiner adds its own
+slice offsets (tap-to-clk_out delays 68.8-69.3 ps at tt, set slices 0.4 ps faster than reset).
+Fix: open. It goes with the line's resizing for matching (spacing bench).
+
+## Bias start read ten times too long at 2 ns steps (blocks bench, tt)
+Seen: bias_start_ns 28.5 at tt, with the current at 76 % 2.5 ns after the ramp and a tail of
+about 18 ns; the same deck at 50 ps steps gave 2.6 ns.
+Cause: plain trap at a 2 ns maximum step; the tail was numerical.
+Fix: chgtol 1e-18 and a 200 ps maximum step: 2.59 ns at tt, within 0.1 ns of 50 ps and 20 ps
+runs at tt and at the slow, cold, high-supply crossing.
+
+## Bias start-up late at the slow, cold corner (blocks bench)
+Seen: bias_start_ns 32.4 at ss_cold and 16.4 at the same process and temperature at 0.735 V,
+against 16.7 ns (the lock-time budget's 20 reference cycles at 1.2 GHz); 0.4-7.2 ns elsewhere.
+The current stays near zero for most of that time and then rises to 90 % and 95 % within
+0.2 ns of each other.
+Cause: the start-up branch, two minimum diodes in series from ibp to ibn, sees the supply across
+two thresholds; with slow devices at -40 C and 0.665 V that leaves it in weak inversion, and it
+charges the core's gates slowly until the core's own loop takes over.
+Fix: open. A start-up branch that injects more current (a lower-threshold or a single diode), or
+a reset that waits for the bias, would meet it.

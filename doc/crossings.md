@@ -1,0 +1,159 @@
+# Crossings of the operating ranges
+
+## 1. Conditions
+
+The locked corners pair the slow process with the low supply and the passives at +20 %, and the
+fast process with the high supply and the passives at -20 %. The ranges of the specification also
+allow the combinations in Table 1, which no locked corner holds. Each crossing changes one pairing
+and keeps the rest of its process corner. The passives are set against the transistors at the
+temperature where the most sensitive timing sits nearest its limit: refmon's time-out is longest
+at the cold end and shortest at the hot end (4.80 against 4.53 ns between ss_cold and ss_hot), and
+the bias starts slowest cold.
+
+Table 1 lists the crossings, named as in scripts/lib.tcl.
+
+| crossing | process | supply | temperature | rfac, cfac | pairing changed |
+|---|---|---|---|---|---|
+| ss_cold_hv | SS | 0.735 V | -40 C | 1.2 | slow and cold at the high supply |
+| ff_hot_lv | FF | 0.665 V | 125 C | 0.8 | fast and hot at the low supply |
+| ff_cold_rc12 | FF | 0.735 V | -40 C | 1.2 | passives high against fast transistors |
+| ss_hot_rc08 | SS | 0.665 V | 125 C | 0.8 | passives low against slow transistors |
+
+Wire loads stay at wfac 1.0.
+
+## 2. Benches
+
+`make crossings` (scripts/crossings.tcl) runs each block's shortest bench once at every crossing,
+outside signoff, with the corner header that scripts/lib.tcl writes. The blocks bench
+(scripts/blocks.tcl) covers the reference buffer, the line with its replica, tap buffers and band
+chain (edac, v2i, bias), the combiner, the output buffer, div4, refmon and the bias start-up. Three
+fit decks cover the rest, each at the band that the blocks bench finds for 1.2 GHz and at its lock
+point:
+
+- bench/fit/lockdet.sp: the lock-detect window, from the sweep of tb8 against tb0r;
+- bench/fit/pump.sp: the pump's up and down currents against vc at trim 4, with the band
+  chain's current into icp;
+- bench/fit/pfd.sp: the phase detector's reset pulse at zero phase error.
+
+The blocks figures are judged against the blocks rows of signoff/newbandmultiplier.toml, the rest
+against the architecture's block table: lock window 25-50 ps, reset pulse 25-50 ps, pump mismatch
+at most 4 %.
+
+## 3. Run
+
+The results below come from one run on the working tree over commit bbca856 (uncommitted blocks
+bench and crossings script), started on 21 December 2026 at 14:01 UTC beside other simulations on
+the eight cores:
+
+    make crossings
+
+It took 872 s, two ngspice runs at a time, and no deck had to be repeated at a shorter step.
+
+## 4. Results
+
+Table 2 gives every figure at every crossing. Entries marked "miss" fail their row or budget.
+
+| figure | limit | ss_cold_hv | ff_hot_lv | ff_cold_rc12 | ss_hot_rc08 |
+|---|---|---|---|---|---|
+| clk_out mean period error (%) | <= 0.5 | 0.025 | 0.050 | 0.018 | 0.076 |
+| clk_out duty, lowest (%) | >= 45 | 49.82 | 50.11 | 49.80 | 50.41 |
+| clk_out duty, highest (%) | <= 55 | 50.66 | 50.81 | 50.44 | 51.61 |
+| combiner pulse, shortest (ps) | >= 20 | 36.04 | 36.50 | 25.28 | 53.06 |
+| combiner pulse, longest (ps) | <= 60 | 36.54 | 36.99 | 25.72 | 53.64 |
+| clk_out shortest half period (% of x4 period) | >= 45 | 48.81 | 49.17 | 49.08 | 48.69 |
+| spacing against the reference duty (ps) | <= 0.8 | 0.864 (miss) | 1.411 (miss) | 0.858 (miss) | 2.572 (miss) |
+| div4 at 250-2500 MHz from four start states | 1 | 1 | 1 | 1 | 1 |
+| refmon time-out (ns) | 3-6 | 4.814 | 3.098 | 5.991 | 2.482 (miss) |
+| ref_lost while 600 MHz runs | 0 | 0 | 0 | 0 | 0 |
+| ref_lost while 250 MHz runs | | 0 | 1 | 0 | 1 |
+| every slower reference flagged or divided | 1 | 1 | 1 | 1 | 1 |
+| bias start (ns) | <= 16.7 | 16.39 | 0.36 | 7.18 | 0.80 |
+| bias current (uA) | | 3.35 | 7.47 | 2.93 | 6.83 |
+| bias starts on both ramps | 1 | 1 | 1 | 1 | 1 |
+| band at 1.2 GHz | | 11 | 8 | 11 | 8 |
+| lock window, early edge (ps) | 25-50 | 38.4 | 34.0 | 38.0 | 37.9 |
+| lock window, late edge (ps) | 25-50 | 42.2 | 34.0 | 42.0 | 37.9 |
+| vc at lock, 1.2 GHz (V) | | 0.3595 | 0.3365 | 0.3831 | 0.3091 |
+| pump mismatch at lock (%) | <= 4 | 0.01 | 0.18 | 0.07 | 0.12 |
+| pump vc span within 4 % (V) | | 0.136-0.536 | 0.155-0.469 | 0.126-0.561 | 0.165-0.447 |
+| PFD reset pulse (ps) | 25-50 | 36.9 | 37.0 | 29.5 | 48.4 |
+| blocks bench runtime (s) | | 172.3 | 160.7 | 174.9 | 158.3 |
+
+Every block works at every crossing: the combiner gives four or two whole pulses a reference
+cycle, div4 divides from every start state, refmon flags a stopped reference and never a running
+one, the bias starts on both ramps, and the pump stays within 0.2 % at the lock point with at
+least 0.13 V of vc either side of it.
+
+## 5. Misses
+
+The spacing against the reference duty misses its 0.8 ps budget at every crossing, as it does at
+tt (1.29 ps) and ss_cold (1.46 ps). It is worst with the passives low against slow transistors
+(2.57 ps at 60 % duty), where the tap capacitors carry the least of each tap's load and the
+devices the most. The pattern is the line's: the reference's falling edge runs half a period behind
+the rising one and moves the last taps through the coupling pairs and the bias lines. The entry
+stands on signoff/pending with the line's resizing for matching.
+
+refmon fires 2.48 ns after the last edge with the passives low against slow transistors, under the
+3 ns that the block table gives. The time-out follows R x C of its ideal passives (0.64 of nominal
+here), with only part of the charge on the MOS capacitor, which does not follow cfac. The monitor
+still holds low through a 600 MHz reference (1.67 ns between edges), so nothing fails in use. The
+3-6 ns window cannot hold across the passives' full spread, which moves the ideal RC 2.25x, while
+the time-out already spans 3.2-4.8 ns over the five corners (refmon's unit bench). A time-out made
+of parts that track each other (a MOS capacitor for the whole charge, or R against a bias current)
+would narrow it. No fix is made here, and the case stands on signoff/pending (crossings).
+
+The bias start of 16.39 ns at ss_cold_hv meets its 16.7 ns row by 0.3 ns, and at ss_cold, the
+same devices and temperature at 0.665 V, it misses (32.4 ns, section 7). Its current stays near
+zero for most of that time and then rises within 0.2 ns: the start-up branch, two minimum diodes
+in series, has little current to give with slow devices at -40 C. The entry stands on
+signoff/pending.
+
+## 6. Junction capacitance
+
+The kit's BSIM-CMG cards (7nm_TT.pm, 7nm_SS.pm, 7nm_FF.pm) leave their junction section empty, so
+BSIM-CMG's defaults apply: cjs = cjd = 5e-4 F/m2, cjsws = cjswd = 5e-10 F/m, cjswgs = cjswgd = 0,
+with bulkmod = 1. The junction areas and perimeters are instance parameters (asej, adej, psej,
+pdej), and in this OSDI build they default to 0. No device in spice/ or bench/ gives them, so the
+schematics are simulated with no junction capacitance at all, where the specification asks for
+junction areas.
+
+bench/unit/junction.sp shows it on one nmos_rvt and one pmos_rvt of 2 fins, drain at vdd/2 and
+gate off, with and without areas of one fin pitch (27 nm) by one diffusion length (34 nm) a fin.
+Table 3 gives its figures (`tclsh scripts/unit.tcl bench/unit/junction.sp CORNER`).
+
+| corner | junction, no areas | junction, with areas | drain capacitance at 1 GHz, no areas | with areas |
+|---|---|---|---|---|
+| tt | 0 aF | 62.4 aF | 22.6 aF | 84.9 aF |
+| ss_cold | 0 aF | 62.6 aF | 21.1 aF | 83.8 aF |
+| ff_hot | 0 aF | 62.1 aF | 24.0 aF | 86.1 aF |
+
+With areas the drain of a 2-fin device carries 3.8 times its present capacitance. Scaled by fins
+from these figures, a tap node of the line (two 4-fin switch drains and two 1-fin coupling drains)
+would gain about 0.3 fF, some 9 % of its load, slowing every band alike; the combiner's node xb,
+which joins sixteen 2-fin stack drains, would gain about 1 fF, as much again as it carries now.
+The areas are not added here, and the gap stands on signoff/pending (junction_areas).
+
+## 7. The locked corners
+
+For comparison, the blocks bench at two locked corners (`signoff sim signoff/newbandmultiplier.toml
+blocks --corner C`, same working tree, one ngspice at a time) gave the figures of Table 4.
+
+| figure | limit | tt | ss_cold |
+|---|---|---|---|
+| clk_out mean period error (%) | <= 0.5 | 0.024 | 0.032 |
+| clk_out duty, lowest (%) | >= 45 | 50.11 | 50.13 |
+| clk_out duty, highest (%) | <= 55 | 50.84 | 51.15 |
+| combiner pulse, shortest (ps) | >= 20 | 36.18 | 42.74 |
+| combiner pulse, longest (ps) | <= 60 | 36.65 | 43.33 |
+| clk_out shortest half period (% of x4 period) | >= 45 | 49.19 | 49.21 |
+| spacing against the reference duty (ps) | <= 0.8 | 1.293 (miss) | 1.459 (miss) |
+| div4 at 250-2500 MHz from four start states | 1 | 1 | 1 |
+| refmon time-out (ns) | 3-6 | 3.881 | 4.795 |
+| ref_lost while 600 MHz runs | 0 | 0 | 0 |
+| ref_lost while 250 MHz runs | | 1 | 0 |
+| every slower reference flagged or divided | 1 | 1 | 1 (div4 at 208 MHz) |
+| bias start (ns) | <= 16.7 | 2.59 | 32.41 (miss) |
+| bias current (uA) | | 4.80 | 3.05 |
+| bias starts on both ramps | 1 | 1 | 1 |
+| band at 1.2 GHz | | 9 | 11 |
+| blocks bench runtime (s) | | 276.7 | 272.3 |
