@@ -5,9 +5,10 @@
 #   make replay  band search replayed on transistors, every corner
 #   make plots   tuning curve and lock transient plots
 #   make ripple  whole loop at tt under 10 mV, 10 MHz supply ripple
+#   make spacing spacing bench under mismatch at tt, ten seeds
 #   make blocks  blocks bench at the four corners beside tt
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: sim test replay plots ripple blocks crossings clean
+.PHONY: sim test replay plots ripple spacing blocks crossings clean
 
 sim:
 	tclsh scripts/sim.tcl
@@ -23,6 +24,9 @@ plots:
 
 ripple:
 	tclsh scripts/ripple.tcl
+
+spacing:
+	tclsh scripts/spacing.tcl
 
 blocks:
 	tclsh scripts/blocks.tcl ss_hot

@@ -243,7 +243,8 @@ proc nbm::vstart {vdd} {
 #   -patpwl {t v ...}  the search pattern (volts); -vc NAME forces vc from .param NAME
 #   -rqfall t      rq falls at t (PFD released); -ic vc0 starts vc there
 #   -refsrc SPEC   the ideal source behind the reference driver (default: pulse at -period)
-#   -top dll|core  the whole dll, or the line and band chain alone (nbm::core_top), named xdll too
+#   -top dll|core|comb  the whole dll, the line and band chain alone (nbm::core_top), or that
+#                  chain with the combiner and output buffer (nbm::comb_top), named xdll too
 # The deck holds *CONTROL* where the caller puts its .control block, and ends in .end.
 proc nbm::dll_deck {dir name hdr cells args} {
     variable root
@@ -306,6 +307,8 @@ proc nbm::dll_deck {dir name hdr cells args} {
     if {[dict get $o -vc] ne ""} { append d "vvc vc 0 {[dict get $o -vc]}\n" }
     if {[dict get $o -top] eq "core"} {
         append d [nbm::core_top]
+    } elseif {[dict get $o -top] eq "comb"} {
+        append d [nbm::comb_top]
     } else {
         append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n\n"
         append d "+ clk_out clk_lgc early late srch ref_lost vc vdd 0 dll\n"
@@ -339,6 +342,30 @@ proc nbm::core_top {} {
     append d "cw_vc vc vss {1f*wfac}\ncw_icp icp vss {1f*wfac}\n"
     append d ".ends linechain\n"
     append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat vc vdd 0 linechain\n"
+    return $d
+}
+
+# The line and band chain with the combiner, the output buffer and the serializer's 20 fF, as
+# in spice/dll.sp, for the spacing of clk_out. tb0r and tb8 carry the gates of the PFD and lock
+# detector as 0.85 fF and 1 fF of wire; rst carries its wire. The pump idles (it holds the
+# preset, and its input diode is icp's load).
+proc nbm::comb_top {} {
+    set d "*---- line and band chain, combiner, output buffer ----\n"
+    append d ".subckt combchain ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en clk_out vc vdd vss\n"
+    append d "xrefbuf ref pat run stb ckr ckrb lin linb vdd vss refbuf\n"
+    append d "xcore lin linb ckr ckrb c0 c1 c2 c3 vc icp tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 vdd vss dcore\n"
+    append d "rst1 vdd vstart {rst1*rfac}\nrst2 vstart vss {rst2*rfac}\n"
+    append d "xcp vss vdd vss vdd trim0 trim1 trim2 icp preset vstart vc vdd vss cpump\n"
+    append d "cloop vc vss {cloop*cfac}\n"
+    append d "xcomb tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss combiner\n"
+    append d "xob clk clk_out vdd vss outbuf\n"
+    foreach n {tb0r tb8} { append d "cg_$n $n vss {0.85f*cfac}\n" }
+    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n vss {1f*wfac}\n" }
+    foreach n {ckr ckrb lin linb stb vstart rst clk} { append d "cw_$n $n vss {0.15f*wfac}\n" }
+    append d "cw_vc vc vss {1f*wfac}\ncw_icp icp vss {1f*wfac}\n"
+    append d ".ends combchain\n"
+    append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en clk_out vc vdd 0 combchain\n"
+    append d "* the serializer's clock input (assumed, as in the whole-dll decks)\ncser clk_out 0 20f\n"
     return $d
 }
 

@@ -124,4 +124,15 @@ Cw10 g1 vss {0.15f*wfac}
 Cw11 xb vss {0.15f*wfac}
 Cw12 kn vss {0.15f*wfac}
 Cw13 kp vss {0.15f*wfac}
+* dummy flops' outputs, local nets as the rest
+Cw14 nc1 vss {0.15f*wfac}
+Cw15 ncb1 vss {0.15f*wfac}
+Cw16 nc2 vss {0.15f*wfac}
+Cw17 ncb2 vss {0.15f*wfac}
+Cw18 nc3 vss {0.15f*wfac}
+Cw19 ncb3 vss {0.15f*wfac}
+Cw20 nc5 vss {0.15f*wfac}
+Cw21 ncb5 vss {0.15f*wfac}
+Cw22 nc6 vss {0.15f*wfac}
+Cw23 ncb6 vss {0.15f*wfac}
 .ends combiner

@@ -50,6 +50,15 @@ cw_r0 r0 vss {0.15f*wfac}
 cw_r0b r0b vss {0.15f*wfac}
 cw_r1 r1 vss {0.15f*wfac}
 cw_r1b r1b vss {0.15f*wfac}
+cw_t0 t0 vss {0.15f*wfac}
+cw_t1 t1 vss {0.15f*wfac}
+cw_t2 t2 vss {0.15f*wfac}
+cw_t3 t3 vss {0.15f*wfac}
+cw_t4 t4 vss {0.15f*wfac}
+cw_t5 t5 vss {0.15f*wfac}
+cw_t6 t6 vss {0.15f*wfac}
+cw_t7 t7 vss {0.15f*wfac}
+cw_t8 t8 vss {0.15f*wfac}
 .ends dcore
 
 .subckt dll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n

@@ -4,7 +4,7 @@
 * Every tap drives a tap buffer loaded as in dll.sp (0.85 fF of gates, 0.15 fF of wire).
 .include header.spice
 .include cells.spice
-.include /work/main/spice/dline.sp
+.include levels.spice
 .param il=10u
 vdd vdd 0 {vdd}
 vh vh 0 {vdd/2}

@@ -4,7 +4,7 @@
 * on the tap buffer outputs tb0..tb8, on the fourth reference edge (three periods of history).
 .include header.spice
 .include cells.spice
-.include /work/main/spice/dline.sp
+.include levels.spice
 .param il=14u tp=833.333p dty=0.5
 vh vh 0 {vdd/2}
 * separate supplies: the line (with its dummy buffers), the tap buffers, the bias diodes

@@ -1,0 +1,251 @@
+# test_spacing.tcl  Known-answer tests of the spacing measure and the mismatch draws
+# ==============================================================================
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts loopan.tcl]
+source [file join $here .. scripts spacingan.tcl]
+source [file join $here .. scripts mismatch.tcl]
+source [file join $here testlib.tcl]
+set cases [file join $here cases]
+set scratch [file join $here .. run tests spacing]
+file delete -force $scratch
+file mkdir $scratch
+
+set T [expr {1.0/1.2e9}]
+set ps 1e-12
+
+# ---- synthetic cycle ----
+# Anchor at 1.0 ns; edge k at anchor + k T/8 + error(k), rising on even k; a cycle before it
+# and tb0's edge 60 ps ahead of the anchor.
+proc synthetic {errors {falllate 0.0}} {
+    global T
+    set anchor 1.0e-9
+    set rise {}
+    set fall {}
+    foreach base [list [expr {$anchor - $T}] $anchor] first [list 1 0] {
+        for {set k 0} {$k <= 8} {incr k} {
+            if {!$first && $k == 8} { continue }
+            set e [expr {$first ? 0.0 : [lindex $errors $k]}]
+            set t [expr {$base + $k*$T/8.0 + $e}]
+            if {$k % 2} { lappend fall [expr {$t + $falllate}] } elseif {$first || $k < 8} { lappend rise $t }
+        }
+    }
+    lappend rise [expr {$anchor + $T + [lindex $errors 8]}]
+    set rise [lsort -real -unique $rise]
+    set fall [lsort -real -unique $fall]
+    return [list $rise $fall [expr {$anchor - 60e-12}]]
+}
+
+set errors [lmap e {0 1.5 -2.0 0.5 3.0 -1.0 2.5 -4.0 0.2} {expr {$e*1e-12}}]
+lassign [synthetic $errors] rise fall tap0
+if {[catch {spacingan::phase_errors [spacingan::cycle_edges $rise $fall $tap0 $T] $T} got]} { set got [lrepeat 9 1.0] }
+set ok 1
+foreach a $got b $errors { if {abs($a - $b) > 0.001e-12} { set ok 0 } }
+check "phase errors of a known cycle" $ok [lmap e $got {format %.3f [expr {$e/$ps}]}]
+lassign [spacingan::worst_phase $got] worst signed edge
+check "worst edge is 7" [expr {$edge == 7}] $edge
+check "worst 4.0 ps" [near $worst 4.0e-12 0.001e-12] $worst
+check "worst keeps its sign" [near $signed -4.0e-12 0.001e-12] $signed
+
+# falling edges 2 ps late: the odd edges carry it, the even ones do not
+lassign [synthetic [lrepeat 9 0.0] 2e-12] rise fall tap0
+if {[catch {spacingan::phase_errors [spacingan::cycle_edges $rise $fall $tap0 $T] $T} got]} { set got [lrepeat 9 1.0] }
+set ok 1
+for {set k 1} {$k <= 8} {incr k} {
+    set expect [expr {$k % 2 ? 2e-12 : 0.0}]
+    if {abs([lindex $got $k] - $expect) > 0.001e-12} { set ok 0 }
+}
+check "late falling edges on odd edges only" $ok [lmap e $got {format %.3f [expr {$e/$ps}]}]
+check "rising and falling lists swapped fail" [fails {spacingan::cycle_edges $fall $rise $tap0 $T}]
+
+lassign [synthetic [lrepeat 9 0.0]] rise fall tap0
+check "a missing falling edge fails" [fails {spacingan::cycle_edges $rise [lreplace $fall 5 5] $tap0 $T}]
+check "a missing rising edge fails" [fails {spacingan::cycle_edges [lreplace $rise 6 6] $fall $tap0 $T}]
+check "no edge after tb0 fails" [fails {spacingan::cycle_edges $rise $fall 5e-9 $T}]
+check "edges out of order fail" [fails {spacingan::cycle_edges [lreverse $rise] $fall $tap0 $T}]
+check "a garbled edge fails" [fails {spacingan::cycle_edges [lreplace $rise 3 3 x] $fall $tap0 $T}]
+check "eight errors fail" [fails {spacingan::worst_phase [lrange $errors 0 7]}]
+
+# ---- worst of several, both orders ----
+check "worst phase, large error late" [expr {[lindex [spacingan::worst_phase {0 1e-12 -2e-12 0 0 0 3e-12 0 0}] 2] == 6}]
+check "worst phase, large error early" [expr {[lindex [spacingan::worst_phase {0 1e-12 -3e-12 0 0 0 2e-12 0 0}] 2] == 2}]
+check "worst seed, negative last" [expr {[spacingan::worst {1 3.0e-12 2 -4.5e-12}] eq {2 -4.5e-12}}]
+check "worst seed, negative first" [expr {[spacingan::worst {2 -4.5e-12 1 3.0e-12}] eq {2 -4.5e-12}}]
+check "worst seed, positive" [expr {[lindex [spacingan::worst {4 -1e-12 9 2e-12 3 0.5e-12}] 0] == 9}]
+check "worst of nothing fails" [fails {spacingan::worst {}}]
+check "worst of a garbled value fails" [fails {spacingan::worst {1 nan}}]
+
+# ---- taps and lock residual ----
+set taps {}
+set shifts {0 0.4 -0.6 1.0 0.2 -1.2 0.8 0.0 2.5}
+for {set k 0} {$k <= 8} {incr k} {
+    set t [expr {1.0e-9 + $k*$T/8.0 + [lindex $shifts $k]*1e-12}]
+    lappend taps [list [expr {$t - $T}] $t [expr {$t + $T}]]
+}
+set got [spacingan::tap_errors $taps 1.0e-9 $T]
+set ok 1
+foreach a $got b $shifts { if {abs($a - $b*1e-12) > 0.001e-12} { set ok 0 } }
+check "tap errors" $ok [lmap e $got {format %.3f [expr {$e/$ps}]}]
+set tb8 [list [expr {1.0e-9 + 2.5e-12}] [expr {1.0e-9 + $T + 2.5e-12}]]
+set tb0r [list [expr {1.0e-9 + 3.0e-12}] [expr {1.0e-9 + $T + 3.0e-12}] [expr {1.0e-9 + 2*$T + 3.0e-12}]]
+set r [spacingan::residual $tb8 $tb0r [expr {1.0e-9 - 10e-12}] $T]
+check "residual -0.5 ps (line fast)" [near $r -0.5e-12 0.001e-12] $r
+set tb8 [list [expr {1.0e-9 + $T + 4.0e-12}]]
+set r [spacingan::residual $tb8 $tb0r [expr {1.0e-9 - 10e-12}] $T]
+check "residual +1 ps (line slow)" [near $r 1.0e-12 0.001e-12] $r
+check "no tb8 edge in the cycle fails" [fails {spacingan::residual {0.2e-9} $tb0r 1.0e-9 $T}]
+
+# ---- low step ----
+check "low step 1.2" [near [spacingan::low_step 4.2e-9 3.5e-9] 1.2 1e-12]
+check "low step of a zero delay fails" [fails {spacingan::low_step 4.2e-9 0}]
+check "low step of a garbled delay fails" [fails {spacingan::low_step x 3.5e-9}]
+
+# ---- waveform file ----
+# Taps every T/8 with tap 3 late by 1.5 ps and clk_out's edges 30 ps after their taps, falls
+# 2 ps later still; tb8 lands 0.8 ps after the next tb0r. 10 ps ramps on a 1 ps grid.
+proc ramp {t edges T vdd} {
+    set v 0.0
+    foreach r $edges {
+        if {$t > $r - 5e-12 && $t < $r + $T/2 + 5e-12} {
+            set up [expr {min(1.0, max(0.0, ($t - $r)/10e-12 + 0.5))}]
+            set down [expr {min(1.0, max(0.0, ($r + $T/2 - $t)/10e-12 + 0.5))}]
+            return [expr {$vdd*min($up, $down)}]
+        }
+    }
+    return $v
+}
+set vdd 0.7
+set start 0.2e-9
+set rises {}
+for {set k 0} {$k <= 8} {incr k} {
+    set list {}
+    for {set n 0} {$n < 4} {incr n} {
+        set t [expr {$start + $n*$T + $k*$T/8.0 + ($k == 3 ? 1.5e-12 : 0.0) + ($k == 8 ? 0.8e-12 : 0.0)}]
+        lappend list $t
+    }
+    dict set rises $k $list
+}
+set refs [lmap t [dict get $rises 0] {expr {$t - 0.0}}]
+set f [open [file join $scratch run.dat] w]
+puts $f "time v(xdll.tb0r) v(xdll.tb0) v(xdll.tb1) v(xdll.tb2) v(xdll.tb3) v(xdll.tb4) v(xdll.tb5) v(xdll.tb6) v(xdll.tb7) v(xdll.tb8) v(clk_out)"
+set clkrise {}
+set clkfall {}
+for {set n 0} {$n < 4} {incr n} {
+    foreach k {0 2 4 6} {
+        lappend clkrise [expr {[lindex [dict get $rises $k] $n] + 30e-12}]
+        lappend clkfall [expr {[lindex [dict get $rises [expr {$k + 1}]] $n] + 32e-12}]
+    }
+}
+for {set i 0} {$i < 3600} {incr i} {
+    set t [expr {$i*1e-12}]
+    set row [list $t [ramp $t $refs $T $vdd]]
+    for {set k 0} {$k <= 8} {incr k} { lappend row [ramp $t [dict get $rises $k] $T $vdd] }
+    set v 0.0
+    foreach a $clkrise b $clkfall {
+        if {$t > $a - 5e-12 && $t < $b + 5e-12} {
+            set v [expr {$vdd*min(1.0, max(0.0, ($t - $a)/10e-12 + 0.5), ($b - $t)/10e-12 + 0.5)}]
+        }
+    }
+    lappend row $v
+    puts $f [join $row " "]
+}
+close $f
+if {[catch {spacingan::cycle [spacingan::read_run [file join $scratch run.dat] $vdd] [expr {$start + 2*$T - 10e-12}] $T} fig]} {
+    set fig [dict create phase [lrepeat 9 1.0] residual 1.0 taps [lrepeat 9 1.0] worst {1.0 1.0 0}]
+}
+set expect {0 2 0 3.5 0 2 0 2 0}
+set ok 1
+foreach a [dict get $fig phase] b $expect { if {abs($a - $b*1e-12) > 0.02e-12} { set ok 0 } }
+check "phase errors from a waveform" $ok [lmap e [dict get $fig phase] {format %.3f [expr {$e/$ps}]}]
+check "residual from a waveform" [near [dict get $fig residual] 0.8e-12 0.02e-12] [dict get $fig residual]
+check "tap 3 from a waveform" [near [lindex [dict get $fig taps] 3] 1.5e-12 0.02e-12] [dict get $fig taps]
+check "worst from a waveform is edge 3" [expr {[lindex [dict get $fig worst] 2] == 3}] [dict get $fig worst]
+foreach file {spacing_no_clk.txt spacing_nan.txt no_such_file.txt} {
+    check "$file fails" [fails {spacingan::read_run [file join $cases $file] 0.7}]
+}
+
+# ---- generator ----
+# FNV-1a and SplitMix64 against their published values
+check "fnv1a64 of nothing" [expr {[mismatch::fnv1a64 ""] == 0xcbf29ce484222325}]
+check "fnv1a64 of a" [expr {[mismatch::fnv1a64 a] == 0xaf63dc4c8601ec8c}]
+check "fnv1a64 of foobar" [expr {[mismatch::fnv1a64 foobar] == 0x85944171f73967e8}]
+check "splitmix64 of 0" [expr {[mismatch::splitmix64 0] == 0xe220a8397b1dcdaf}]
+# draws of an independent implementation of the same definition
+check "draw of seed 1, xdll.xcore.xline.xs3.npo" [near [mismatch::normal 1 xdll.xcore.xline.xs3.npo 0] -1.1650863075135889 1e-12]
+check "draw of seed 7, x1.xi1.nn, index 2" [near [mismatch::normal 7 x1.xi1.nn 2] 0.3402875346562114 1e-12]
+check "offset of an m=4 device" [near [mismatch::offset 3 x1.xi1.nn 4 0.01] 0.0002766268272380945 1e-15]
+check "same seed, same draw" [expr {[mismatch::normal 4 a.b 0] == [mismatch::normal 4 a.b 0]}]
+check "name case does not matter" [expr {[mismatch::normal 4 A.B 0] == [mismatch::normal 4 a.b 0]}]
+check "another seed, another draw" [expr {[mismatch::normal 4 a.b 0] != [mismatch::normal 5 a.b 0]}]
+check "another name, another draw" [expr {[mismatch::normal 4 a.b 0] != [mismatch::normal 4 a.c 0]}]
+check "bad seed fails" [fails {mismatch::normal x a.b 0}]
+check "name with a blank fails" [fails {mismatch::normal 1 "a b" 0}]
+check "m=0 fails" [fails {mismatch::offset 1 a.b 0 0.01}]
+set n 20000
+set sum 0.0
+set sumsq 0.0
+for {set i 0} {$i < $n} {incr i} {
+    set z [mismatch::normal 1 d$i 0]
+    set sum [expr {$sum + $z}]
+    set sumsq [expr {$sumsq + $z*$z}]
+}
+set mean [expr {$sum/$n}]
+set sd [expr {sqrt($sumsq/$n - $mean*$mean)}]
+check "mean of $n draws within 0.03" [expr {abs($mean) < 0.03}] $mean
+check "sigma of $n draws within 2 %" [expr {abs($sd - 1.0) < 0.02}] $sd
+set n 3000
+set sumsq 0.0
+for {set i 0} {$i < $n} {incr i} {
+    set x [mismatch::offset 2 m$i 16 0.01]
+    set sumsq [expr {$sumsq + $x*$x}]
+}
+set sd [expr {sqrt($sumsq/$n)}]
+check "m=16 devices: sigma/4 within 6 %" [expr {abs($sd/0.0025 - 1.0) < 0.06}] $sd
+
+# ---- flattening ----
+set deck [file join $cases spacing_netlist.sp]
+lassign [mismatch::flatten $deck 3 0.01] text table
+set names [lsort [dict keys $table]]
+check "five devices by full name" [expr {$names eq [lsort {x1.xi1.nn x1.xi1.np x1.xi2.nn x1.xi2.np n9}]}] $names
+check "m read across a continuation line" [expr {[lindex [dict get $table x1.xi1.np] 0] == 2}] [dict get $table x1.xi1.np]
+check "m=4 kept" [expr {[lindex [dict get $table x1.xi2.nn] 0] == 4}]
+check "offset is the mean of the m draws" [near [lindex [dict get $table x1.xi1.nn] 1] 0.0002766268272380945 1e-15]
+check "device line, nodes named by path" [regexp -line {^n\.x1\.xi1\.nn x1\.mid a 0 0 nmos_rvt nfin=2 l=42n m=4 delvtrand=2\.766268e-04$} $text]
+check "inner instance, ports mapped" [regexp -line {^n\.x1\.xi2\.np b x1\.mid vdd vdd pmos_rvt nfin=2 l=42n m=2 delvtrand=\S+$} $text]
+check "passive at its path" [regexp -line {^r\.x1\.r1 x1\.mid 0 1k$} $text]
+check "wire load expression kept" [regexp -line {^c\.x1\.xi1\.cw x1\.mid 0 \{0\.15f\*wfac\}$} $text]
+check "control block kept as written" [regexp -line {^echo \$&x ; n this line starts with n inside a control block$} $text]
+check "no subcircuit left" [expr {![regexp -nocase {\.subckt|^x} $text]}]
+# a device added elsewhere does not move the others
+set f [open [file join $scratch added.sp] w]
+puts -nonewline $f [string map [list ".include spacing_cells.sp" ".include [file join $cases spacing_cells.sp]\nn0 c d 0 0 nmos_rvt nfin=2 l=21n"] [read [set g [open $deck]]]]
+close $g
+close $f
+lassign [mismatch::flatten [file join $scratch added.sp] 3 0.01] - added
+set same 1
+dict for {k v} $table { if {[dict get $added $k] ne $v} { set same 0 } }
+check "an added device leaves the other draws alone" [expr {$same && [dict exists $added n0]}]
+lassign [mismatch::flatten $deck 3 0.01 {x1.xi1.*}] text table
+check "partial draw: others at zero" [expr {[lindex [dict get $table x1.xi2.nn] 1] == 0.0 && [lindex [dict get $table x1.xi1.nn] 1] != 0.0}]
+lassign [mismatch::flatten $deck "" 0.01] text table
+check "no seed: no delvtrand" [expr {![regexp {delvtrand} $text]}]
+foreach file {spacing_badports.sp spacing_unknown.sp no_such_deck.sp} {
+    check "$file fails" [fails {mismatch::flatten [file join $cases $file] 1 0.01}]
+}
+
+# ---- readback ----
+mismatch::write $deck [file join $scratch flat.sp] 5 0.01
+set back [mismatch::readback [file join $scratch flat.sp]]
+check "readback: seed" [expr {[dict get $back seed] == 5}] $back
+check "readback: five devices, all drawn" [expr {[dict get $back devices] == 5 && [dict get $back drawn] == 5}] $back
+mismatch::write $deck [file join $scratch part.sp] 5 0.01 {x1.xi1.*}
+set back [mismatch::readback [file join $scratch part.sp]]
+check "readback: partial draw" [expr {[dict get $back drawn] == 2 && [dict get $back only] eq "x1.xi1.*"}] $back
+set f [open [file join $scratch flat.sp]]
+set text [read $f]
+close $f
+set f [open [file join $scratch bare.sp] w]
+puts -nonewline $f [regsub { delvtrand=\S+} $text ""]
+close $f
+check "readback: a device without an offset fails" [fails {mismatch::readback [file join $scratch bare.sp]}]
+
+finish spacing

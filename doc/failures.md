@@ -357,3 +357,32 @@ two thresholds; with slow devices at -40 C and 0.665 V that leaves it in weak in
 charges the core's gates slowly until the core's own loop takes over.
 Fix: open. A start-up branch that injects more current (a lower-threshold or a single diode), or
 a reset that waits for the bias, would meet it.
+
+## Wire loads missing on the taps and the combiner's dummy flops
+Seen: the line's taps t0-t8 carried no wire load, while their complements u0-u8 and the replica's
+r0 and r1 carry 0.15 fF; the outputs of the combiner's five dummy flops (nc1-nc6, ncb1-ncb6)
+carried none either. The spacing bench found the second: one of those outputs swung 0.5 V in a
+single 4 ps step, and its decks stopped with "Timestep too small" above 1 ps.
+Cause: spice/dline.sp leaves the taps' wire to the level above, and spice/dll.sp never added it;
+the dummy flops' outputs drive nothing and were left out of the combiner's wire list.
+Fix: 0.15 fF on each of t0-t8 in dcore and on each dummy flop output in the combiner, as on every
+other local net. Every figure after this fix comes from the netlist with them.
+
+## Running spacing decks at 2 to 4 ps steps (spacing bench)
+Seen: the deck of the line, combiner and output buffer at 1.2 GHz stopped with "Timestep too
+small" (reported at xdrv.s1 or xdrv.s2) in three of seven runs at a 2 ps maximum step and in every
+run at 3 and 4 ps, 0.5-1.3 ns into the run, each time at a switching edge of the combiner.
+Cause: the unloaded outputs of the combiner's dummy flops (the entry above). With 0.15 fF on each
+of those nets the same deck ran at 4 ps.
+Fix: the spacing bench runs these decks at 1 ps (about 95 s each at tt), measured before the
+dummy flops' wire loads were added; its one-edge decks keep 4 ps behind the 2 ps source grid.
+
+## Bias current under mismatch (spacing bench, seed 1)
+Seen: with seed 1 the search at 1.2 GHz found code 12 against 9 without mismatch, and D(code 0)
+/ D(code 1) read 1.375 against 1.19. ibn sat at 0.270 V against 0.393 V, and v2i's vx at 53.9 mV
+against vk = 100.4 mV at code 10. With offsets on v2i, edac and bias alone the same seed found
+code 13, with no effect on the spacing (0.89 ps).
+Cause: the beta multiplier's mirror device Np2, a single device, drew -32 mV (3.2 sigma). ibn
+fell by 123 mV, and v2i's op-amp tail, a single-device copy of ibn, starved the op-amp, which no
+longer held vx at vk.
+Fix: open. The bias core and the tail mirror need the averaging given to the line.
