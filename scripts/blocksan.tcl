@@ -190,19 +190,7 @@ proc blocksan::settle_time {wave name final tol tstart} {
 # vc. Keys whose source the deck lacks are absent.
 proc blocksan::readback {deck {source vsrc}} {
     set text [nbm::slurp $deck]
-    set hdr ""
-    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S*header\S*)$} $text] {
-        set hdr [nbm::include_text $inc 3]
-    }
-    if {$hdr eq ""} { error "readback: no header include in $deck" }
-    set out {}
-    if {![regexp -nocase {7nm_(TT|SS|FF)\.pm} $hdr -> process]} { error "readback: no process in the header of $deck" }
-    dict set out process [string toupper $process]
-    foreach {key pattern} {temp {(?:^|\n)\s*\.temp\s+(-?[0-9.eE+]+)} vdd {\mvdd\s*=\s*([0-9.]+)}
-                           rfac {\mrfac\s*=\s*([0-9.]+)} cfac {\mcfac\s*=\s*([0-9.]+)} wfac {\mwfac\s*=\s*([0-9.]+)}} {
-        if {![regexp -nocase $pattern $hdr -> v]} { error "readback: no $key in the header of $deck" }
-        dict set out $key $v
-    }
+    set out [nbm::deck_corner $deck $text]
     if {[regexp -line "^$source \\S+ \\S+ pulse\\((\[^)\]*)\\)" $text -> args]} {
         lassign $args v0 v1 delay rise fall width period
         set period [nbm::num $period]

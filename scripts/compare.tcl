@@ -42,16 +42,15 @@ set rqfall 0.5n
 # ---- transistors and model, side by side ----
 set deck [nbm::dll_deck $dir compare_tr $hdr $cells -period $T -code $code -trim $trim -preset 0 -run 1 \
     -rq 1 -rqfall $rqfall -en 1 -m4 1 -ic $vlock -refsrc $refsrc]
-# A 1 ps maximum step. At 2 ps the ss_hot run stopped on "Timestep too small" at its very end.
-set ctl ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 1p\n"
+set ctl ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 $nbm::dll_step\n"
 append ctl "wrdata compare_tr.dat v(xdll.tb0r) v(xdll.tb8) v(vc)\necho \"compare_done = 1\"\n.endc\n"
 nbm::write $deck [string map [list "*CONTROL*" $ctl] [nbm::slurp $deck]]
-set htr [nbm::start $deck]
+set htr [nbm::fit_start $deck]
 
 set mdeck [nbm::model_deck $dir compare_model $hdr $fitfile -refsrc $refsrc -tstop $tstop -logic fixed \
     -code $code -trim $trim -preset 0 -run 1 -rq 1 -rqfall $rqfall -en 1 -m4 1 -ic $vlock]
 set model [nbm::model_run $mdeck]
-nbm::finish $htr {compare_done}
+nbm::fit_finish $htr {compare_done}
 
 # ---- operating point read back from the decks ----
 set op_tr [nbm::readback $deck]

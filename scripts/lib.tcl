@@ -22,6 +22,9 @@ namespace eval nbm {
     # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md, larger
     # time steps stop the line decks; sign-off cost)
     variable edge_step 4p
+    # maximum step of the whole-dll decks: at 2 ps they agree with 1 ps within 0.03 ps of phase
+    # error (doc/failures.md, sign-off cost); fit_finish reruns a stopped run at 1 ps
+    variable dll_step 2p
 }
 
 # The corners of the locked limits file, as a dict name -> {process vdd temp rfac cfac wfac}.
@@ -454,19 +457,7 @@ proc nbm::readback {deck} {
     if {![file exists $deck]} { error "readback: $deck is missing" }
     set name [file rootname [file tail $deck]]
     set text [nbm::slurp $deck]
-    set hdr ""
-    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S*header\S*)$} $text] {
-        set hdr [nbm::include_text $inc 3]
-    }
-    if {$hdr eq ""} { error "readback: no header include in $deck" }
-    set out {}
-    if {![regexp -nocase {7nm_(TT|SS|FF)\.pm} $hdr -> proc]} { error "readback: no process in the header of $deck" }
-    dict set out process [string toupper $proc]
-    foreach {key pat} {temp {(?:^|\n)\s*\.temp\s+(-?[0-9.eE+]+)} vdd {\mvdd\s*=\s*([0-9.]+)}
-                       rfac {\mrfac\s*=\s*([0-9.]+)} cfac {\mcfac\s*=\s*([0-9.]+)} wfac {\mwfac\s*=\s*([0-9.]+)}} {
-        if {![regexp -nocase $pat $hdr -> v]} { error "readback: no $key in the header of $deck" }
-        dict set out $key $v
-    }
+    set out [nbm::deck_corner $deck $text]
     # code and trim bits: one source each, at a logic level (-1: a swept code)
     foreach {key prefix bits} {code c 4 trim trim 3} {
         set value 0
@@ -496,6 +487,24 @@ proc nbm::readback {deck} {
     puts "deck $name: [join [lmap {k v} $out {list $k $v}] {, }]"
     foreach k {code trim vc_start period_ps} {
         if {[dict exists $out $k]} { puts "deck_${name}_$k = [dict get $out $k]" }
+    }
+    return $out
+}
+
+# The corner a deck holds, from its header include: process, temp, vdd, rfac, cfac, wfac.
+proc nbm::deck_corner {deck text} {
+    set hdr ""
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S*header\S*)$} $text] {
+        set hdr [nbm::include_text $inc 3]
+    }
+    if {$hdr eq ""} { error "readback: no header include in $deck" }
+    set out {}
+    if {![regexp -nocase {7nm_(TT|SS|FF)\.pm} $hdr -> proc]} { error "readback: no process in the header of $deck" }
+    dict set out process [string toupper $proc]
+    foreach {key pat} {temp {(?:^|\n)\s*\.temp\s+(-?[0-9.eE+]+)} vdd {\mvdd\s*=\s*([0-9.]+)}
+                       rfac {\mrfac\s*=\s*([0-9.]+)} cfac {\mcfac\s*=\s*([0-9.]+)} wfac {\mwfac\s*=\s*([0-9.]+)}} {
+        if {![regexp -nocase $pat $hdr -> v]} { error "readback: no $key in the header of $deck" }
+        dict set out $key $v
     }
     return $out
 }

@@ -26,20 +26,20 @@ proc vc_for {target points delays} {
 
 # ---- transistor loop run ----
 # PFD released through the tb4 flop (at the first tb4 edge after `release`), output enabled,
-# x4, 1 ps steps.
+# x4, at the whole dll's maximum step.
 proc loop_run {dir hdr cells name code vc0 cycles {release 2n}} {
     global T trim
     set tstop [expr {0.3e-9 + $cycles*$T + 0.2e-9}]
     set deck [nbm::dll_deck $dir $name $hdr $cells -period $T -code $code -trim $trim -preset 0 \
         -run 1 -en 1 -m4 1 -rqfall $release -ic $vc0]
-    set control ".control\ntran 1p $tstop 0 1p\n"
+    set control ".control\ntran 1p $tstop 0 $nbm::dll_step\n"
     append control "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append control "wrdata $name.dat v(xdll.tb0r) v(xdll.tb0) v(xdll.tb1) v(xdll.tb2) v(xdll.tb3) v(xdll.tb4)"
     append control " v(xdll.tb5) v(xdll.tb6) v(xdll.tb7) v(xdll.tb8) v(clk_out) v(early) v(late) v(vc) i(vdd)\n"
     append control "echo loop_done = 1\n.endc\n"
     nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
     nbm::readback $deck
-    return [nbm::finish [nbm::start $deck] {loop_done}]
+    return [nbm::fit_finish [nbm::fit_start $deck] {loop_done}]
 }
 
 proc report {result suffix} {

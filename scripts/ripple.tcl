@@ -42,11 +42,11 @@ set text [nbm::slurp $deck]
 set supply "vsup sup 0 sin({vdd} $ripple_v $ripple_f)\nrgrid sup vdd $grid_ohm\nvref vref 0 {vdd}\n"
 if {![regsub -line {^vdd vdd 0 \{vdd\}$} $text [string trimright $supply \n] text]} { error "ripple deck: no supply source" }
 if {![regsub -line {^xdrv refsrc ref vdd 0 refdrv$} $text "xdrv refsrc ref vref 0 refdrv" text]} { error "ripple deck: no reference driver" }
-set control ".control\ntran 1p $tstop 0 1p\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+set control ".control\ntran 1p $tstop 0 $nbm::dll_step\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
 append control "wrdata ripple.dat v(clk_out) v(xdll.tb0r) v(xdll.tb8) v(vdd)\necho ripple_done = 1\n.endc\n"
 nbm::write $deck [string map [list "*CONTROL*" $control] $text]
 nbm::readback $deck
-nbm::finish [nbm::start $deck] {ripple_done}
+nbm::fit_finish [nbm::fit_start $deck] {ripple_done}
 
 # ---- edges of one ripple period after the settling cycles ----
 set w [loopan::read [file join $dir ripple.dat] {v(clk_out) v(xdll.tb0r) v(xdll.tb8) v(vdd)}]

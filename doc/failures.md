@@ -185,7 +185,8 @@ Fix: each output edge is read after its own tap edge, and the fit rejects a dout
 ## The whole dll at a 2 ps step
 Seen: "Timestep too small" at the reference driver's input node (2 ps and 3 ps steps, tt) and at
 tstop (2 ps, ss_hot), after minutes of run.
-Fix: the whole-dll decks keep a 1 ps maximum step.
+Fix: the whole-dll decks kept a 1 ps maximum step until the combiner's dummy flops got their wire
+loads; since then they run at 2 ps (sign-off cost, attempt 11).
 
 ## Static error of a short run from near lock (loop bench, ss_hot)
 Seen: ten cycles from near lock gave errors of -1.4 to 3.3 ps still rising; a geometric fit of
@@ -283,6 +284,12 @@ took 268.6 and 51.4, its model bench's long Icarus runs 3.9-5.4 times slower.
    transient operating point (optran, whose state at the reference buffer differed and whose
    run then failed its measures), gminfactor 3-1000, itl1 up to 400, or gmin stepping off
    (source stepping failed). Not used.
+11. Once the combiner's dummy flops carried their wire loads (entry below), the same compare deck
+   at ss_cold ran at a 2 ps maximum step with no source grid: 7602 time points in 14.84 ns
+   against 15022 at 1 ps, 327 s against 551 s, the phase errors of its 13 cycles within 0.031 ps
+   and the final vc within 0.03 mV of the 1 ps run. The unloaded outputs had held the step near
+   1 ps whatever its maximum. The whole-dll decks (loop, compare, ripple) now run at 2 ps, and a
+   run stopped on its step reruns at 1 ps.
 
 ## The model bench stopped at ss_cold: a rerun that waited for itself
 Seen: the model bench at ss_cold ran no simulation after 07:33 in the clean-clone run of 6a52a16;
