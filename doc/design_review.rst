@@ -32,14 +32,14 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Taps not alike (t0 sharp, t8 unloaded, odd taps from the falling edge)
      - high
      - lead stage s0, dummy s9, identical tap buffers, rising taps only
-     - loop bench spacing_systematic_ps; blocks bench duty_spacing_ps at 40 and 60 % duty; spacing bench (not built)
-     - tt 0.85 ps in the whole loop; 1.29 (tt) and 1.46 ps (ss_cold) at 40 and 60 % duty against 0.8 ps, 0.86-2.57 ps at the crossings, pending (blocks bench); mismatch run pending
+     - loop bench spacing_systematic_ps; blocks bench duty_spacing_ps at 40 and 60 % duty; ``make spacing``
+     - tt 1.27 ps in the whole loop (CI run of bfe4cbd); 1.29 (tt) and 1.46 ps (ss_cold) at 40 and 60 % duty against 0.8 ps, 0.86-2.57 ps at the crossings, pending (blocks bench); under mismatch 27.18 ps at tt (make spacing), pending
    * - F4
      - No headroom to speed the line up after lock
      - high
      - preset at g 1.1-1.2, kappa 2.5-3 /V, 15 % both ways at both window ends of every band
      - line bench headroom_up_pct, headroom_down_pct
-     - met at five corners after the pump was sized for its lock current: up 20.8-73.3 %, down 29.6-72.8 % (CI run of c935a0e)
+     - met at five corners after the pump was sized for its lock current: up 20.7-73.3 %, down 29.7-73.1 % (CI run of bfe4cbd)
    * - F5
      - Code applied with less settling time than v2i needs
      - medium
@@ -50,20 +50,20 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Spacing budget cannot close with single devices
      - high
      - matched devices written m = N, budget in worst-of-80 terms
-     - spacing bench (not built)
-     - pending (spacing_error)
+     - ``make spacing`` (ten seeds, tt)
+     - 27.18 ps against 5 ps with the line's single starving devices; a stacked line gave 6.7-10.8 ps on six seeds, not adopted; pending (spacing_error)
    * - F7
      - Benches would not fit the sign-off run
      - medium
      - smallest deck for each figure, one loop start at tt, two-run scheme elsewhere
      - README cost table
-     - met in the CI run of c935a0e (205.7 CPU-minutes, 39.4 minutes), not in that of 1f81ef2 (268.6, 51.4) with the same benches; pending (signoff_cost)
+     - CPU budget met in the CI run of bfe4cbd (224.4 CPU-minutes, blocks bench and two faults added), wall time not (46.5 minutes against 45); pending (signoff_cost)
    * - F8
      - A band-indexed trim cannot hold 15-60 MHz
      - high
      - Icp copies the line's full current, tap nodes dominated by ideal C, per-band trim
      - model bench bw_min_mhz, bw_max_mhz
-     - not met at ss_cold (13.04 MHz) and ff_hot (70.04 MHz) after three table attempts; pending (CI run of c935a0e)
+     - not met at ss_cold (13.94 MHz), ff_hot (68.80 MHz) and ff_cold (65.91 MHz) after three table attempts; pending (CI run of bfe4cbd)
    * - F9
      - PFD release at the falling edge could pair the wrong edges; FINE could hang
      - high
@@ -80,14 +80,14 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Op-amp offset as large as the lowest taps
      - medium
      - v2i input pair and load m = 64
-     - v2i unit bench; spacing bench low_step_max (not built)
-     - unit bench met; low_step_max pending
+     - v2i unit bench; ``make spacing`` low_step_max
+     - unit bench met; low_step_max 1.375 over the ten seeds (make spacing), under 1.4
    * - F12
      - vhi from the bias would spread and drift the bands
      - high
      - vhi and vstart as VDD fractions
      - line bench band window at five corners
-     - band window 0.082-0.091 UI at five corners (CI run of c935a0e)
+     - band window 0.084-0.092 UI at five corners (CI run of bfe4cbd)
    * - F13
      - Absent or out-of-band reference left the IP undefined
      - high
@@ -105,7 +105,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - low
      - budget table corrected
      - model bench lock_cycles and bandwidth rows
-     - lock 239-243 cycles at five corners (model, CI run of c935a0e)
+     - lock 239-243 cycles at five corners (model, CI run of bfe4cbd)
    * - Second review, case 1
      - Enable and mode flops switched during the pulses they gate
      - high
@@ -117,13 +117,13 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - loop decks take the searched code; every bench reads its decks back
      - loop bench at five corners (deck_*_code lines)
-     - bands 8, 11, 10, 7, 7 read back; static error 0.78-1.50 ps and spur -34.8 to -42.4 dBc at five corners (CI run of c935a0e)
+     - bands 8, 11, 10, 7, 7 read back; static error -2.28 to -3.11 ps and spur -38.4 to -43.3 dBc at five corners (CI run of bfe4cbd)
    * - R2
      - The sign-off did not fit CI
      - high
      - smallest decks, one whole loop at tt, two-run scheme elsewhere, replay as ``make replay``
      - README cost table from the CI run
-     - met in the CI run of c935a0e (205.7 CPU-minutes, 39.4 minutes), not in that of 1f81ef2 (268.6, 51.4); pending (signoff_cost)
+     - CPU budget met in the CI run of bfe4cbd (224.4 CPU-minutes), wall time not (46.5 minutes against 45); pending (signoff_cost)
    * - R3
      - Reference from an ideal pulse source
      - medium
@@ -141,7 +141,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - short tests of loop analysis, line margins, fits, model measurements and the jitter budget
      - tests/test_*.tcl, tests/test_*.py in ``make test``
-     - 210 cases pass in the CI run of c935a0e
+     - 376 cases pass in the CI run of bfe4cbd
    * - R6
      - Pending list lacked the four planted faults
      - low
@@ -152,7 +152,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - Measurement code written twice: deck read-back (nbm::readback, nbm::fit_readback), edge crossings (three procs) and the band search (loop bench and fit)
      - low
      - one proc each: nbm::readback for every bench, compare included; loopan::crossings for the fit and the plots; nbm::band_search for the loop bench and the fit
-     - tests/test_fit.tcl (read-back, band search), tests/test_loopan.tcl; plots redrawn from the CI run of c935a0e
+     - tests/test_fit.tcl (read-back, band search), tests/test_loopan.tcl; plots redrawn from the CI run of bfe4cbd
      - merged
    * - B1
      - Schematics simulated with no junction capacitance, where the specification asks for junction areas

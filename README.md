@@ -38,13 +38,11 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
-Figures of the netlist, sequencer and model at commit c935a0e at the five corners of the locked
-limits file, all from one run: the sign-off run on a clean clone of c935a0e (`bash .ci/run`, empty
-HOME, started 08:09, 8 cores, six benches side by side), here "CI". Its verdict was SIGNOFF OPEN:
-everything that failed stands on signoff/pending. The clean-clone run of 1f81ef2 (started 08:52),
-which changes only documents and a comment, gave the same verdict and every figure below again.
-Each figure says whether it comes from the transistors (T) or from the behavioural model fitted to
-the corner's transistor blocks in the same bench run (M).
+Figures of the netlist, sequencer and model at commit bfe4cbd at the five corners of the locked
+limits file, all from one run: the sign-off run on a clean clone of bfe4cbd (`bash .ci/run`, empty
+HOME, started 15:27, 8 cores, six benches side by side), here "CI". Its verdict is given below the
+table. Each figure says whether it comes from the transistors (T) or from the behavioural model
+fitted to the corner's transistor blocks in the same bench run (M).
 
 At tt the loop figures come from the whole transistor loop, started at its searched band with a
 90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
@@ -54,28 +52,34 @@ four output edges a cycle and a correction of the right sign (T).
 
 | row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
-| band_window (>= 0 UI) | line.window_margin_ui | 0.0852 | 0.0892 | 0.0905 | 0.0822 | 0.0847 | CI, T |
-| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.7 / 65.4 | 20.8 / 29.6 | 46.8 / 53.6 | 49.8 / 59.4 | 73.3 / 72.8 | CI, T |
-| | line.kappa_per_v | 3.18 | 2.86 | 3.04 | 3.08 | 3.33 | CI, T |
+| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0924 | 0.0835 | 0.0840 | CI, T |
+| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.7 / 59.5 | 73.3 / 73.1 | CI, T |
+| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.09 | 3.34 | CI, T |
 | | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | CI |
-| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 38 | 21 | 24 | 22 | CI, T at tt, M elsewhere |
-| static_error (<= 4 ps) | loop.static_error_ps | 1.26 | 0.78 | 1.50 | 1.01 | 1.01 | CI, T |
-| ref_spur (<= -30 dBc) | loop.spur_dbc | -42.42 | -39.82 | -38.15 | -35.39 | -34.80 | CI, T |
-| power (<= 12 mW, tt) | loop.power_mw | 0.367 | | | | | CI, T |
+| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 37 | 20 | 24 | 21 | CI, T at tt, M elsewhere |
+| static_error (<= 4 ps) | loop.static_error_ps | -2.50 | -2.76 | -2.28 | -2.97 | -3.11 | CI, T |
+| ref_spur (<= -30 dBc) | loop.spur_dbc | -41.90 | -43.34 | -42.65 | -38.86 | -38.41 | CI, T |
+| power (<= 12 mW, tt) | loop.power_mw | 0.371 | | | | | CI, T |
 | | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | CI, T |
-| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.0 | 239.1 | CI, M |
+| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | CI, M |
 | cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | CI, M |
-| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 20.10 | 19.24 | **13.04** | 32.09 | 27.26 | CI, M |
-| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 51.55 | 36.99 | 31.50 | **70.04** | 59.54 | CI, M |
+| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 19.81 | 19.68 | **13.94** | 32.95 | 28.13 | CI, M |
+| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 51.21 | 36.04 | 33.43 | **68.80** | **65.91** | CI, M |
 | mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | CI, M |
-| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.69 | 1.27 | 1.24 | 2.06 | 1.72 | CI, M |
-| model_tracks (<= 20 %) | compare.step_error_pct | 8.14 | 13.30 | 11.75 | 15.07 | 11.48 | CI, M and T |
+| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | CI, M |
+| model_tracks (<= 20 %) | compare.step_error_pct | 7.54 | 8.35 | 2.70 | 9.63 | 11.12 | CI, M and T |
 | logic_bench (0) | logic.failures | 0 | | | | | CI |
 | area (stretch) | model.area_est_um2 (an estimate) | 552.5 | | | | | CI, M |
 
+The static error changed sign and grew from 0.8-1.5 ps when the line's taps got the 0.15 fF of
+wire load that the replica's taps already had (doc/failures.md): the lead stage and its replica
+are now loaded alike, and the offset that remains is not traced yet.
 Unmet after three recorded attempts (doc/failures.md, signoff/pending): the bandwidth after trim
-at ss_cold (13.04 MHz at 620 MHz, band 7) and at ff_hot (70.04 MHz at 1200 MHz, band 8). The
-logic fault logic_settle_short was caught by the logic bench in the same run.
+at ss_cold (13.94 MHz at 600 MHz, band 7) and at ff_hot and ff_cold (68.80 and 65.91 MHz at 1200
+MHz, band 8). The verdict was SIGNOFF OPEN (everything that failed stands on signoff/pending), with "test: 376
+passed, 0 failed", and the three planted faults were caught: the logic's by the logic bench, the
+slipped zero in the band ladder by the band window at tt (-0.2595 UI), the dropped zero in the
+reference monitor's resistor by refmon_false at tt.
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop (model/jitter_budget.py, doc/jitter.md), not a transient noise
@@ -91,20 +95,28 @@ tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop
 drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR tuning LOG` on the
 CI run's loop folder and line log at tt).
 
-The blocks bench (scripts/blocks.tcl) ran at tt and ss_cold by `signoff sim` on the working tree
-over bbca856, not yet in a clean-clone run. The combiner and output buffer at 600 and 1200 MHz in
-both modes, div4 from four start states at 250-2500 MHz, refmon and the bias meet their rows at
-both corners, with two exceptions that stand on signoff/pending: the spacing of clk_out's edges
-against a 40 or 60 % reference duty (1.29 ps at tt and 1.46 ps at ss_cold, against 0.8 ps) and
-the bias start at ss_cold (32.4 ns, against 16.7 ns). At the crossings of the ranges (`make
-crossings`, doc/crossings.md) every block works; the duty spacing misses there too, and so does
-refmon's time-out with the passives low against slow transistors (2.48 ns, against 3 ns). No
-device in the netlists carries junction areas, so no junction capacitance is simulated
-(doc/crossings.md, section 6).
+The blocks bench (scripts/blocks.tcl) runs at tt in the sign-off and at the other corners by `make
+blocks`: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
+states at 250-2500 MHz, refmon and the bias start-up meet their rows at tt (CI) and at ss_cold
+(`signoff sim` on the working tree over bbca856), except the spacing of clk_out's edges against a
+40 or 60 % reference duty (1.29 ps at tt and 1.46 ps at ss_cold, against 0.8 ps) and the bias start
+at ss_cold (32.4 ns, against 16.7 ns); ss_hot, ff_hot and ff_cold have not run. At the crossings
+of the ranges (`make crossings`, doc/crossings.md) every block works; the duty spacing misses there
+too, and so does refmon's time-out with the passives low against slow transistors (2.48 ns,
+against 3 ns). No device in the netlists carries junction areas, so no junction capacitance is
+simulated (doc/crossings.md, section 6).
 
-Not yet built (each stands on signoff/pending): the spacing bench under mismatch, the
-sequencer's OpenROAD flow, the ripple and wire-load stretch benches, the two circuit faults and
-the layout fault, the junction areas, and the datasheet.
+The spacing under mismatch (`make spacing`, doc/spacing.md) is 27.18 ps at tt, worst of the ten
+seeds, against 5 ps (on the netlist before the taps' wire loads were added); the line's starving devices carry nearly all of it. The bench costs 46
+CPU-minutes and runs outside the sign-off for now. Under 10 mV of 10 MHz supply ripple the whole
+loop's output edges deviate 10.93 ps peak to peak from a 4.0 GHz grid over one ripple period,
+against the stretch row's 2 ps (`make ripple`, 78 minutes, doc/stretch.md). Two circuit faults are
+planted as patches applied to a copy: a slipped zero in the band ladder, caught by the band
+window at tt, and a dropped zero in the reference monitor's timing resistor, caught by the blocks
+bench at tt.
+
+Not yet built (each stands on signoff/pending): the sequencer's OpenROAD flow and the layout
+fault, the wire-load stretch bench, the junction areas, and the datasheet.
 
 ## Commands
 
@@ -117,7 +129,9 @@ On a fresh machine:
 
 `make replay` replays the band search on the transistors and writes doc/replay.md; `make plots`
 redraws the plots from the last runs; `make crossings` runs each block's shortest bench at the
-crossings of the ranges and prints its figures (doc/crossings.md). `tclsh scripts/logic.tcl` runs the sequencer's bench,
+crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make ripple`
+and `make blocks` run the benches that are too long for the sign-off (the spacing under mismatch,
+the supply ripple, the blocks bench at the four corners beside tt). `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
 block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors, and
 `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
@@ -138,33 +152,31 @@ rest.
 ## Cost of the benches
 
 Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
-make test runs six benches side by side (`signoff run ... -j 6`) on the eight cores. Two clean-clone
-runs of the same benches on this machine, with the same figures to the last digit, give:
+make test runs six benches side by side (`signoff run ... -j 6`) on the eight cores. The
+clean-clone run of bfe4cbd gives the table below; a spacing study of another worktree ran one
+ngspice beside it for most of its length.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line, CI of c935a0e | 383 s | 408 s | 470 s | 383 s | 413 s | 34.3 min |
-| loop | 1490 s | 555 s | 627 s | 637 s | 658 s | 66.1 min |
-| model | 631 s | 549 s | 725 s | 595 s | 651 s | 52.5 min |
-| compare | 608 s | 623 s | 654 s | 624 s | 654 s | 52.7 min |
-| logic | 2.1 s | | | | | 0.0 min |
-| line, CI of 1f81ef2 | 421 s | 453 s | 494 s | 405 s | 422 s | 36.6 min |
-| loop | 1650 s | 579 s | 589 s | 597 s | 721 s | 68.9 min |
-| model | 644 s | 1012 s | 1339 s | 1196 s | 1397 s | 93.1 min |
-| compare | 803 s | 861 s | 852 s | 815 s | 866 s | 70.0 min |
-| logic | 2.8 s | | | | | 0.0 min |
+| line | 473 s | 523 s | 591 s | 459 s | 480 s | 42.1 min |
+| loop | 1143 s | 457 s | 513 s | 515 s | 829 s | 57.6 min |
+| model | 658 s | 717 s | 954 s | 691 s | 750 s | 62.8 min |
+| compare | 543 s | 510 s | 598 s | 541 s | 622 s | 46.9 min |
+| blocks | 269 s | | | | | 4.5 min |
+| logic | 2.7 s | | | | | 0.0 min |
+| faults: line (edac_ladder_typo) | 375 s | | | | | 6.3 min |
+| faults: blocks (refmon_resistor_typo) | 251 s | | | | | 4.2 min |
+| faults: logic (logic_settle_short) | 2.7 s | | | | | 0.0 min |
 
-The run of c935a0e (started 08:09) summed to 205.7 CPU-minutes, and its sign-off checks took 39.4
-minutes of wall time (39.9 for the whole of .ci/run): within the budget of 240 and 45. The run of
-1f81ef2 (started 08:52, which changes only documents and a comment) summed to 268.6 CPU-minutes
-and 51.4 minutes (51.8): over it. Its benches ran 1.0-1.45 times slower, and the model bench's
-long runs with the sequencer in Icarus (loss of lock, reference stop, mode switch) 3.9-5.4 times
-slower at ss_hot and ss_cold, with the same decks. The budget is met with no margin against this spread
-and stands on signoff/pending (signoff_cost). The whole dll costs 31-43 CPU-seconds a nanosecond
-at its 1 ps step and runs 44 ns at tt (the loop), 10.5 ns at each other corner (the loop's short
-run) and 14.8 ns at every corner (compare): about half of the total. doc/failures.md (sign-off
-cost) lists what was tried.
+The benches and faults summed to 224.4 CPU-minutes, within the budget of 240. The sign-off's checks
+took 46.5 minutes of wall time (2414 s for the rows, then 377 s for the three faults, which signoff
+runs after the benches), and the whole of .ci/run 47.5 minutes, from 15:27: over the 45 minutes of
+the budget, so signoff_cost stays on signoff/pending.
 
-The blocks bench, in no clean-clone run yet, took 276.7 s at tt and 272.3 s at ss_cold under
-`signoff sim`, one ngspice at a time beside other work, against the 90 s aimed at: its two
-combiner decks took 110-115 s, the search and the two running-line decks 95-105 s, div4 43-52 s.
+The whole-dll decks now run at a 2 ps maximum step: the combiner's dummy flops had no wire load
+on their outputs, and those nets held the step near 1 ps whatever its maximum (doc/failures.md,
+sign-off cost, attempt 11). The loop at tt took 1143 s against 1490 s in the run of c935a0e. The
+model bench's runs with the sequencer run at 8 ps (attempt 8). The loop bench at ff_cold reran
+five decks at half their step after "Timestep too small" (829 s). The spacing bench (46 minutes),
+the ripple run (78 minutes) and the blocks bench at the four corners beside tt (270-280 s each)
+run outside the sign-off as make targets.
