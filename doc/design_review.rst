@@ -51,7 +51,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - matched devices written m = N, budget in worst-of-80 terms
      - ``make spacing`` (ten seeds, tt)
-     - 27.18 ps against 5 ps with the line's single starving devices; a stacked line gave 6.7-10.8 ps on six seeds, not adopted; pending (spacing_error)
+     - 27.18 ps against 5 ps with the line's single starving devices; a stacked line gave 14.15 ps over the ten seeds, not adopted; pending (spacing_error)
    * - F7
      - Benches would not fit the sign-off run
      - medium

@@ -34,11 +34,18 @@ about 19.6 /V at 14 uA, so 5 mV of averaged offset moves a stage's current by ab
 104 ps delay by about 10 ps, against a budget of about 0.55 ps a stage. Without mismatch the same
 bench gives 1.18 ps.
 
-A second attempt replaces each starving position by eight units in series, each m=8 (64 units at a
-quarter of the W/L), with v2i's replica diodes built the same way: gm/Id 10.2 /V (nmos) and
-7.9 /V (pmos), 1.3 % and 1.0 % of current a sigma. On the six seeds run so far it gives 6.7-10.8
-ps, still over the limit, with eight instances in place of each starving device, which every
-whole-dll run of the sign-off would pay for. It is not adopted.
+The largest single term is the lead stage s0 against its replica s0r: at seed 2 it moved the lock
+point by 31 ps, 7/8 of which lands on the last edge of the grid.
+
+A second attempt replaced each starving position by eight units in series, each m=8 (64 units at
+a quarter of the W/L), with v2i's vbn, vbp and icp replicas built the same way: gm/Id 10.2 /V
+(nmos) and 7.9 /V (pmos), 1.3 % and 1.0 % of current a sigma. Over the ten seeds it gave 14.15 ps
+(seeds 1-10: 9.90, 6.69, 10.79, 12.68, 8.61, 8.64, 8.99, 8.18, 8.74, 14.15 ps; low_step_max 1.38),
+still over the limit: with offsets on the composites alone seed 10 read 5.74 ps, and the rest
+comes from the switches, tap buffers and combiner. It also moved the one-edge line delay at the
+preset (code 0 -7 %, code 8 -29 %, code 15 +20 %), because the stacks' inner nodes fall to the rail
+between edges and give their charge back at each edge, and at code 15 the copy of vbn into v2i's
+vbp diode left saturation. It is not adopted; the netlists were put back.
 
 The bench costs 46 CPU-minutes for its ten seeds, so it runs outside the sign-off for now and
 spacing_error stands on signoff/pending with the figure of attempt 1.
