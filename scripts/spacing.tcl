@@ -106,7 +106,8 @@ proc edge_deck {name seed code vc tstop {step 4p}} {
 
 # The line, combiner and output buffer at the reference, vc forced, to the tb0 edge of cycle
 # cycle + 1, at a 1 ps maximum step: at 2 ps three runs in seven, and at 3 and 4 ps every run,
-# stopped with "Timestep too small" at a switching edge of the combiner's dummy flops.
+# stopped with "Timestep too small" at a switching edge of the combiner's dummy flops, before
+# their outputs carried wire loads (a larger step is untried since).
 proc run_deck {name seed code vc} {
     global dir hdr cells sigma only T delay cycle
     set tstop [expr {$delay + ($cycle + 1)*$T + 0.35e-9}]
