@@ -124,5 +124,5 @@ puts [format "vc_lock_max_v = %.4f" [dict get $h vc_max]]
 puts [format "vc_lock_edge_v = %.4f" [dict get $h vc_edge]]
 puts "vc_lock_edge_band = [dict get $h vc_edge_band]"
 
-puts "reruns_1ps = $linean::reruns"
+puts "reruns_quarter_step = $linean::reruns"
 puts "runtime_s = [expr {[clock seconds] - $started}]"

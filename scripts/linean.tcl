@@ -176,19 +176,31 @@ proc linean::headroom {delays curves tau vclo vchi {fmin 600} {fmax 1200}} {
 # 0.1 ns, and the run stops once tb8 has risen. The source holds breakpoints every 2 ps up to
 # 0.3 ns and the maximum step is 4 ps after that: without them the reference driver's input
 # (1 kohm, 2 fF) stopped 3 and 4 ps runs with "Timestep too small" just after the edge. A run
-# that stops so all the same is run again at 1 ps. D lies within 0.4 ps of a 2 ps run.
+# that stops so all the same is run again at a quarter of its step (1 ps from 4 ps). D lies
+# within 0.4 ps of a 2 ps run.
 # These procs need scripts/lib.tcl.
 namespace eval linean { variable reruns 0 }
 
+# The slow bands' edges last hundreds of picoseconds, so their decks take a longer maximum
+# step: against 4 ps, codes 0-7 at tt moved by at most 1.4 ps (0.06 %) at half the cost.
+proc linean::step {code} {
+    if {$code < 4} { return 16p }
+    if {$code < 8} { return 8p }
+    return $nbm::edge_step
+}
+
 proc linean::delay_deck {setup name tstop options {vcvalue {}}} {
     lassign $setup dir hdr cells vdd
+    set at [lsearch -exact $options -code]
+    if {$at < 0 || ![string is integer -strict [lindex $options $at+1]]} { error "$name: no band code" }
+    set step [linean::step [lindex $options $at+1]]
     set deck [nbm::dll_deck $dir $name $hdr $cells -top core -refsrc [nbm::edge_refsrc] {*}$options]
     set text [nbm::slurp $deck]
     if {$vcvalue ne ""} {
         if {![regsub {\.param vcx=0\.33\n} $text ".param vcx=$vcvalue\n" text]} { error "$name: no vcx parameter" }
     }
     set half [expr {$vdd/2}]
-    set ctl ".control\nstop when v(xdll.tb8) > [expr {0.9*$vdd}]\ntran 1p $tstop 0 $nbm::edge_step\n"
+    set ctl ".control\nstop when v(xdll.tb8) > [expr {0.9*$vdd}]\ntran 1p $tstop 0 $step\n"
     append ctl "meas tran d trig v(xdll.tb0) val=$half rise=1 targ v(xdll.tb8) val=$half rise=1\n"
     append ctl "meas tran vc_v find v(vc) at=50p\n.endc\n"
     return [nbm::write $deck [string map [list "*CONTROL*" $ctl] $text]]
@@ -199,7 +211,11 @@ proc linean::finish_deck {handle deck} {
     if {[catch {nbm::finish $handle {d vc_v}} vals]} {
         if {![regexp {Timestep too small} $vals]} { error $vals }
         incr reruns
-        nbm::write $deck [string map [list " 0 $nbm::edge_step\n" " 0 1p\n"] [nbm::slurp $deck]]
+        set text [nbm::slurp $deck]
+        if {![regexp -line {^tran 1p (\S+) 0 (\d+)p$} $text -> tstop step]} { error "$deck: no tran line" }
+        set step [expr {max(1, $step/4)}]
+        regsub -line {^tran 1p \S+ 0 \d+p$} $text "tran 1p $tstop 0 ${step}p" text
+        nbm::write $deck $text
         set vals [nbm::run $deck {d vc_v}]
     }
     return $vals

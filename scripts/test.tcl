@@ -62,12 +62,13 @@ if {[catch {exec tclsh scripts/netcheck.tcl 2>@1} out]} {
 }
 
 # ---- sign-off run ----
-# Six benches side by side: with eight on the eight cores every simulation ran about 1.3 times
-# slower (the whole dll 40-45 CPU-seconds a nanosecond, against 31 with two beside it).
-puts "== sign-off run (signoff run signoff/newbandmultiplier.toml -j 6)"
+# Seven benches side by side: with eight on the eight cores every simulation ran about 1.3 times
+# slower (the whole dll 40-45 CPU-seconds a nanosecond, against 31 with two beside it); with six
+# the faults, which signoff runs after the benches, ended past the 45-minute budget.
+puts "== sign-off run (signoff run signoff/newbandmultiplier.toml -j 7)"
 file mkdir build
 set log [file join build signoff-run.log]
-set rc [catch {exec signoff run signoff/newbandmultiplier.toml -j 6 -v > $log 2>@1}]
+set rc [catch {exec signoff run signoff/newbandmultiplier.toml -j 7 -v > $log 2>@1}]
 set text [nbm::slurp $log]
 puts $text
 set verdict [lindex [split [string trim $text] \n] end]

@@ -362,8 +362,20 @@ The current stays near zero for most of that time and then rises to 90 % and 95 
 Cause: the start-up branch, two minimum diodes in series from ibp to ibn, sees the supply across
 two thresholds; with slow devices at -40 C and 0.665 V that leaves it in weak inversion, and it
 charges the core's gates slowly until the core's own loop takes over.
-Fix: open. A start-up branch that injects more current (a lower-threshold or a single diode), or
-a reset that waits for the bias, would meet it.
+Fix: a single minimum rvt diode from ibp to ibn. The bias deck of the blocks bench, run alone on
+the netlists of the clean-clone run of bfe4cbd with only the start-up branch changed, gave these
+start times (1 ns ramp) and running currents:
+
+| start-up branch | ss_cold | ss_hot | tt | ff_hot | ff_cold | running current, ff_hot |
+|---|---|---|---|---|---|---|
+| none | 75.2 ns | 1.5 ns | 6.4 ns | 0.4 ns | 22.7 ns | 8.381 uA |
+| two rvt diodes (before) | 32.4 ns | 0.8 ns | 2.6 ns | 0.2 ns | 7.2 ns | 8.380 uA |
+| two lvt diodes | 23.1 ns | 0.5 ns | 1.7 ns | 0.1 ns | 4.3 ns | 8.366 uA |
+| two slvt diodes | 8.4 ns | 0.4 ns | 0.7 ns | 0.0 ns | 1.5 ns | 8.293 uA |
+| one rvt diode (adopted) | 11.6 ns | 0.5 ns | 0.9 ns | 0.1 ns | 1.7 ns | 8.378 uA |
+
+One rvt diode starts the core within 11.6 ns at every corner and moves the running current by
+0.04 % at most; the slvt pair starts faster but its leakage takes 1 % at ff_hot.
 
 ## Wire loads missing on the taps and the combiner's dummy flops
 Seen: the line's taps t0-t8 carried no wire load, while their complements u0-u8 and the replica's
