@@ -89,7 +89,10 @@ densities; the routed logic is not laid out yet. The five fits shipped for the c
 model/fit_CORNER.spice, written by `tclsh scripts/fit.tcl CORNER model/fit_CORNER.spice`.
 
 The transistor replay of the search (`make replay`, doc/replay.md) ran at tt: bands 6, 8 and 10 at
-600, 1000 and 1200 MHz, every clear decision equal to the static table. Line delay at the preset
+600, 1000 and 1200 MHz, every clear decision equal to the static table. At 1200 MHz the line
+bench's rule (the smallest code with D < T - 35 ps) gives band 9 instead: code 9's delay at the
+preset (0.928 T in the replay's deck, 0.948 T in the line bench) lies within 5 % of T of
+T - 35 ps = 0.958 T, where lockdet's decision is not checked, and lockdet read it late. Line delay at the preset
 against the code, tt: doc/plots/tuning_tt.png (from the CI run's line bench). Lock transient at
 tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop bench). Both are
 drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR tuning LOG` on the

@@ -41,13 +41,15 @@ at most 4 %.
 
 ## 3. Run
 
-The results below come from one run on the working tree over commit bbca856 (uncommitted blocks
-bench and crossings script), started on 21 December 2026 at 14:01 UTC beside other simulations on
-the eight cores:
+The results below come from one run on commit 6bc4d4a (the start-up branch of the bias as one
+diode), started on 21 December 2026 at 17:44 UTC beside other simulations on the eight cores:
 
     make crossings
 
-It took 872 s, two ngspice runs at a time, and no deck had to be repeated at a shorter step.
+It took 995 s, two ngspice runs at a time. An earlier run on the working tree over bbca856, with
+the start-up branch as two diodes in series, gave the same figures within 0.5 ps and 0.02 ns except
+the bias start (16.39, 0.36, 7.18 and 0.80 ns) and the spacing against the reference duty (0.864,
+1.411, 0.858 and 2.572 ps), which changed with the taps' wire loads.
 
 ## 4. Results
 
@@ -55,58 +57,52 @@ Table 2 gives every figure at every crossing. Entries marked "miss" fail their r
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ff_cold_rc12 | ss_hot_rc08 |
 |---|---|---|---|---|---|
-| clk_out mean period error (%) | <= 0.5 | 0.025 | 0.050 | 0.018 | 0.076 |
-| clk_out duty, lowest (%) | >= 45 | 49.82 | 50.11 | 49.80 | 50.41 |
-| clk_out duty, highest (%) | <= 55 | 50.66 | 50.81 | 50.44 | 51.61 |
-| combiner pulse, shortest (ps) | >= 20 | 36.04 | 36.50 | 25.28 | 53.06 |
-| combiner pulse, longest (ps) | <= 60 | 36.54 | 36.99 | 25.72 | 53.64 |
-| clk_out shortest half period (% of x4 period) | >= 45 | 48.81 | 49.17 | 49.08 | 48.69 |
-| spacing against the reference duty (ps) | <= 0.8 | 0.864 (miss) | 1.411 (miss) | 0.858 (miss) | 2.572 (miss) |
+| clk_out mean period error (%) | <= 0.5 | 0.013 | 0.043 | 0.008 | 0.075 |
+| clk_out duty, lowest (%) | >= 45 | 49.80 | 50.11 | 49.79 | 50.40 |
+| clk_out duty, highest (%) | <= 55 | 50.65 | 50.80 | 50.43 | 51.60 |
+| combiner pulse, shortest (ps) | >= 20 | 36.04 | 36.50 | 25.28 | 53.05 |
+| combiner pulse, longest (ps) | <= 60 | 36.55 | 37.00 | 25.71 | 53.65 |
+| clk_out shortest half period (% of x4 period) | >= 45 | 48.83 | 49.19 | 49.10 | 48.71 |
+| spacing against the reference duty (ps) | <= 0.8 | 0.902 (miss) | 1.211 (miss) | 1.284 (miss) | 1.849 (miss) |
 | div4 at 250-2500 MHz from four start states | 1 | 1 | 1 | 1 | 1 |
 | refmon time-out (ns) | 3-6 | 4.814 | 3.098 | 5.991 | 2.482 (miss) |
 | ref_lost while 600 MHz runs | 0 | 0 | 0 | 0 | 0 |
 | ref_lost while 250 MHz runs | | 0 | 1 | 0 | 1 |
 | every slower reference flagged or divided | 1 | 1 | 1 | 1 | 1 |
-| bias start (ns) | <= 16.7 | 16.39 | 0.36 | 7.18 | 0.80 |
-| bias current (uA) | | 3.35 | 7.47 | 2.93 | 6.83 |
+| bias start (ns) | <= 16.7 | 4.04 | 0.20 | 1.89 | 0.42 |
+| bias current (uA) | | 3.34 | 7.47 | 2.93 | 6.83 |
 | bias starts on both ramps | 1 | 1 | 1 | 1 | 1 |
 | band at 1.2 GHz | | 11 | 8 | 11 | 8 |
 | lock window, early edge (ps) | 25-50 | 38.4 | 34.0 | 38.0 | 37.9 |
 | lock window, late edge (ps) | 25-50 | 42.2 | 34.0 | 42.0 | 37.9 |
-| vc at lock, 1.2 GHz (V) | | 0.3595 | 0.3365 | 0.3831 | 0.3091 |
-| pump mismatch at lock (%) | <= 4 | 0.01 | 0.18 | 0.07 | 0.12 |
+| vc at lock, 1.2 GHz (V) | | 0.3681 | 0.3452 | 0.3907 | 0.3192 |
+| pump mismatch at lock (%) | <= 4 | 0.01 | 0.23 | 0.18 | 0.05 |
 | pump vc span within 4 % (V) | | 0.136-0.536 | 0.155-0.469 | 0.126-0.561 | 0.165-0.447 |
-| PFD reset pulse (ps) | 25-50 | 36.9 | 37.0 | 29.5 | 48.4 |
-| blocks bench runtime (s) | | 172.3 | 160.7 | 174.9 | 158.3 |
+| PFD reset pulse (ps) | 25-50 | 36.8 | 37.0 | 29.4 | 48.3 |
+| blocks bench runtime (s) | | 187.5 | 144.6 | 198.4 | 192.8 |
 
 Every block works at every crossing: the combiner gives four or two whole pulses a reference
 cycle, div4 divides from every start state, refmon flags a stopped reference and never a running
-one, the bias starts on both ramps, and the pump stays within 0.2 % at the lock point with at
-least 0.13 V of vc either side of it.
+one, the bias starts on both ramps within 4.1 ns, and the pump stays within 0.25 % at the lock
+point with at least 0.12 V of vc either side of it.
 
 ## 5. Misses
 
 The spacing against the reference duty misses its 0.8 ps budget at every crossing, as it does at
-tt (1.29 ps) and ss_cold (1.46 ps). It is worst with the passives low against slow transistors
-(2.57 ps at 60 % duty), where the tap capacitors carry the least of each tap's load and the
-devices the most. The pattern is the line's: the reference's falling edge runs half a period behind
-the rising one and moves the last taps through the coupling pairs and the bias lines. The entry
-stands on signoff/pending with the line's resizing for matching.
+four of the five locked corners (section 7). It is worst with the passives low against slow
+transistors (1.85 ps), where the tap capacitors carry the least of each tap's load and the devices
+the most. The pattern is the line's: the reference's falling edge runs half a period behind the
+rising one and moves the last taps through the coupling pairs and the bias lines. The entry stands
+on signoff/pending with the line's resizing for matching.
 
 refmon fires 2.48 ns after the last edge with the passives low against slow transistors, under the
 3 ns that the block table gives. The time-out follows R x C of its ideal passives (0.64 of nominal
 here), with only part of the charge on the MOS capacitor, which does not follow cfac. The monitor
 still holds low through a 600 MHz reference (1.67 ns between edges), so nothing fails in use. The
 3-6 ns window cannot hold across the passives' full spread, which moves the ideal RC 2.25x, while
-the time-out already spans 3.2-4.8 ns over the five corners (refmon's unit bench). A time-out made
-of parts that track each other (a MOS capacitor for the whole charge, or R against a bias current)
-would narrow it. No fix is made here, and the case stands on signoff/pending (crossings).
-
-The bias start of 16.39 ns at ss_cold_hv meets its 16.7 ns row by 0.3 ns, and at ss_cold, the
-same devices and temperature at 0.665 V, it misses (32.4 ns, section 7). Its current stays near
-zero for most of that time and then rises within 0.2 ns: the start-up branch, two minimum diodes
-in series, has little current to give with slow devices at -40 C. The entry stands on
-signoff/pending.
+the time-out already spans 3.2-4.8 ns over the five corners. A time-out made of parts that track
+each other (a MOS capacitor for the whole charge, or R against a bias current) would narrow it. No
+fix is made here, and the case stands on signoff/pending (crossings).
 
 ## 6. Junction capacitance
 
@@ -135,25 +131,27 @@ The areas are not added here, and the gap stands on signoff/pending (junction_ar
 
 ## 7. The locked corners
 
-For comparison, the blocks bench at two locked corners (`signoff sim signoff/newbandmultiplier.toml
-blocks --corner C`, same working tree, one ngspice at a time) gave the figures of Table 4.
+For comparison, Table 4 gives the blocks bench at the four locked corners beside tt (`make
+blocks` on commit 6bc4d4a, started 21 December 2026 at 17:25 UTC, two ngspice runs at a time, no
+deck repeated at a shorter step). The blocks bench at tt runs in the sign-off (README).
 
-| figure | limit | tt | ss_cold |
-|---|---|---|---|
-| clk_out mean period error (%) | <= 0.5 | 0.024 | 0.032 |
-| clk_out duty, lowest (%) | >= 45 | 50.11 | 50.13 |
-| clk_out duty, highest (%) | <= 55 | 50.84 | 51.15 |
-| combiner pulse, shortest (ps) | >= 20 | 36.18 | 42.74 |
-| combiner pulse, longest (ps) | <= 60 | 36.65 | 43.33 |
-| clk_out shortest half period (% of x4 period) | >= 45 | 49.19 | 49.21 |
-| spacing against the reference duty (ps) | <= 0.8 | 1.293 (miss) | 1.459 (miss) |
-| div4 at 250-2500 MHz from four start states | 1 | 1 | 1 |
-| refmon time-out (ns) | 3-6 | 3.881 | 4.795 |
-| ref_lost while 600 MHz runs | 0 | 0 | 0 |
-| ref_lost while 250 MHz runs | | 1 | 0 |
-| every slower reference flagged or divided | 1 | 1 | 1 (div4 at 208 MHz) |
-| bias start (ns) | <= 16.7 | 2.59 | 32.41 (miss) |
-| bias current (uA) | | 4.80 | 3.05 |
-| bias starts on both ramps | 1 | 1 | 1 |
-| band at 1.2 GHz | | 9 | 11 |
-| blocks bench runtime (s) | | 276.7 | 272.3 |
+| figure | limit | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| clk_out mean period error (%) | <= 0.5 | 0.077 | 0.031 | 0.044 | 0.008 |
+| clk_out duty, lowest (%) | >= 45 | 50.39 | 50.13 | 49.97 | 49.79 |
+| clk_out duty, highest (%) | <= 55 | 51.60 | 51.13 | 50.60 | 50.43 |
+| combiner pulse, shortest (ps) | >= 20 | 53.06 | 42.74 | 31.76 | 25.28 |
+| combiner pulse, longest (ps) | <= 60 | 53.65 | 43.34 | 32.25 | 25.69 |
+| clk_out shortest half period (% of x4 period) | >= 45 | 48.69 | 49.24 | 49.02 | 49.11 |
+| spacing against the reference duty (ps) | <= 0.8 | 1.616 (miss) | 0.739 | 1.211 (miss) | 1.697 (miss) |
+| div4 at 250-2500 MHz from four start states | 1 | 1 | 1 | 1 | 1 |
+| refmon time-out (ns) | 3-6 | 4.529 | 4.795 | 3.237 | 3.409 |
+| ref_lost while 600 MHz runs | 0 | 0 | 0 | 0 | 0 |
+| every slower reference flagged or divided | 1 | 1 | 1 | 1 | 1 |
+| bias start (ns) | <= 16.7 | 0.46 | 11.63 | 0.10 | 1.69 |
+| bias starts on both ramps | 1 | 1 | 1 | 1 | 1 |
+| band at 1.2 GHz | | 12 | 11 | 8 | 8 |
+| blocks bench runtime (s) | | 235.5 | 212.7 | 177.8 | 191.2 |
+
+With two diodes in series in the bias start-up branch, the same bench gave 32.41 ns at ss_cold
+(doc/failures.md); one diode starts it in 11.63 ns.
