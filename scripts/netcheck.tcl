@@ -1,4 +1,5 @@
-# netcheck.tcl: the top netlist's port check (design review F14).
+# netcheck.tcl  Top netlist port check
+# ==============================================================================
 # In every subcircuit of spice/dll.sp and spice/dline.sp: each port of each block instance lies on
 # a net that something else also uses (another instance, a device, or a port of the level), and
 # no net is driven by two block outputs. Block outputs are listed below from doc/interfaces.md.

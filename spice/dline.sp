@@ -2,7 +2,7 @@
 * dstage and tapbuf (include it after them). s0 is the lead stage, driven by lin/linb; s1..s8
 * make the taps t1..t8; s9 is a dummy so that t8 sees the same next stage as every other tap.
 * tk = out of stage k: rising in phase with lin's rising edge. D = t8 - t0 is locked to one period.
-* Loads alike on every line node (design review F3): the taps t0..t8 each drive one tap buffer
+* Loads alike on every line node: the taps t0..t8 each drive one tap buffer
 * (placed in dll.sp); each complementary output u0..u8, and both outputs of s9, drive a dummy tap
 * buffer here, loaded as a real one (1 fF: 0.85 fF of gates plus 0.15 fF of wire).
 * Bias decoupling: 40 starving devices (120 unit gates) hang on vbn and on vbp; their drain swings

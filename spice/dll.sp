@@ -7,7 +7,7 @@
 * too, as the analog test pin of the loop.
 * .include spice/dline.sp and this file; the leaf blocks come from the cells netlist.
 
-* Design values (first cut): vhi and vstart as VDD fractions (review F12), the loop capacitor:
+* Design values: vhi and vstart as VDD fractions, so that they track the supply; the loop capacitor:
 * beta = Icp kappa T / Cloop = 57 uA x 3.1 /V x 1 ns / 700 fF = 0.25 at 1.0 GHz, tt (Icp = 4 Iline at
 * trim 4, Iline 14.2 uA at lock; kappa from the loop bench's D(vc)); 350 fF (beta 0.5) rang, see
 * doc/failures.md.

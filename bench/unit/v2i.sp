@@ -35,7 +35,7 @@ vicp icp icpd 0
 Nicp icpd icpd 0 0 nmos_rvt nfin=2 l=42n m=4
 .control
 save all @n.xv.nbn[ids] @r.xv.rvi[i] @n.xv.nbp[ids] i(vdd) i(ehi)
-* ---- codes 0..15 at vc = vstart, op-amp input offset 0, -3 mV, +3 mV (F11)
+* ---- codes 0..15 at vc = vstart, op-amp input offset 0, -3 mV, +3 mV
 alter vos dc = 0
 dc vcode 0 15 1
 let il = 4*@n.xv.nbn[ids]
