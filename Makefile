@@ -6,9 +6,10 @@
 #   make plots   tuning curve and lock transient plots
 #   make ripple  whole loop at tt under 10 mV, 10 MHz supply ripple
 #   make spacing spacing bench under mismatch at tt, ten seeds
+#   make wires   spacing and static error with doubled wire loads, tt
 #   make blocks  blocks bench at the four corners beside tt
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: sim test replay plots ripple spacing blocks crossings clean
+.PHONY: sim test replay plots ripple spacing wires blocks crossings clean
 
 sim:
 	tclsh scripts/sim.tcl
@@ -27,6 +28,9 @@ ripple:
 
 spacing:
 	tclsh scripts/spacing.tcl
+
+wires:
+	tclsh scripts/wires.tcl
 
 blocks:
 	tclsh scripts/blocks.tcl ss_hot

@@ -256,7 +256,7 @@ proc nbm::fit_deck {dir name hdr cells params} {
     set text [string map [list \
         ".include header.spice" ".include $hdr" \
         ".include cells.spice" ".include $cells" \
-        ".include dll.sp" ".include [file join $root spice dll.sp]" \
+        ".include dll.sp" ".include [file join $nbm::spice dll.sp]" \
         ".include refdrv.sp" ".include [file join $root bench refdrv.sp]"] $text]
     dict for {k v} $params {
         if {![regsub -line "^(\\.param\[^\n\]*\\m$k=)\\S+" $text "\\1$v" text]} { error "deck $name has no .param $k" }

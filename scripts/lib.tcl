@@ -18,6 +18,13 @@ namespace eval nbm {
         ff_cold_rc12  {process ff vdd 0.735 temp -40 rfac 1.2 cfac 1.2 wfac 1.0}
         ss_hot_rc08   {process ss vdd 0.665 temp 125 rfac 0.8 cfac 0.8 wfac 1.0}
     }
+    # folder of the netlists that setup and the decks include; a breakdown bench points it at
+    # altered copies in its run folder (scripts/wires.tcl)
+    variable spice [file join $root spice]
+    # parameters of the line decks' own wire loads (nbm::core_top, nbm::comb_top) on the tap
+    # nets and on the other nets of dll.sp that they copy
+    variable tapwire wfac
+    variable netwire wfac
     # maximum step of the decks that time single edges through the line and band chain (their
     # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md, larger
     # time steps stop the line decks; sign-off cost)
@@ -88,10 +95,19 @@ proc nbm::bench {argv sub} {
 
 # Writes header.spice and cells.spice into dir and returns the two paths. Under signoff they
 # include signoff's own files, so that the figures are of the circuit that signoff hands over.
-proc nbm::setup {dir cornername} {
+# override: corner values put in place of the corner's own (e.g. wfac 2), outside signoff only.
+proc nbm::setup {dir cornername {override {}}} {
     variable root
     variable leaves
     set c [nbm::corner $cornername]
+    if {[dict size $override]} {
+        if {[info exists ::env(SIGNOFF_HEADER)]} { error "setup: no corner override under signoff" }
+        dict for {k v} $override {
+            if {$k ni {vdd temp rfac cfac wfac}} { error "setup: '$k' is not a corner value" }
+            if {![string is double -strict $v]} { error "setup: $k '$v' is not a number" }
+            dict set c $k $v
+        }
+    }
     set hdr [file join $dir header.spice]
     set cells [file join $dir cells.spice]
     set fh [open $hdr w]
@@ -102,11 +118,12 @@ proc nbm::setup {dir cornername} {
     } else {
         set proc [string toupper [dict get $c process]]
         puts $fh "* corner [dict get $c name], written by scripts/lib.tcl"
+        dict for {k v} $override { puts $fh "* $k $v in place of the corner's own" }
         puts $fh ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_${proc}.pm"
         puts $fh ".temp [dict get $c temp]"
         foreach p {vdd rfac cfac wfac} { puts $fh ".param $p=[dict get $c $p]" }
         foreach leaf $leaves {
-            set f [file join $root spice $leaf.sp]
+            set f [file join $nbm::spice $leaf.sp]
             if {[file exists $f]} { puts $fc ".include $f" }
         }
     }
@@ -130,10 +147,15 @@ proc nbm::spiceinit {} {
 }
 
 # Starts ngspice on a deck in the background; returns a handle for nbm::finish. Under signoff a
-# bench runs one ngspice at a time, since signoff runs eight benches side by side; elsewhere two.
+# bench runs one ngspice at a time, since signoff runs eight benches side by side; elsewhere two,
+# or fewer by $NBM_RUNS (set by a bench that runs two processes side by side).
 proc nbm::start {deck} {
     variable running
     set limit [expr {[info exists ::env(SIGNOFF_DIR)] ? 1 : 2}]
+    if {[info exists ::env(NBM_RUNS)]} {
+        if {![string is integer -strict $::env(NBM_RUNS)] || $::env(NBM_RUNS) < 1} { error "NBM_RUNS '$::env(NBM_RUNS)' is not a count" }
+        set limit [expr {min($limit, $::env(NBM_RUNS))}]
+    }
     while 1 {
         set running [lmap log $running { expr {[file exists $log.rc] ? [continue] : $log} }]
         if {[llength $running] < $limit} { break }
@@ -257,7 +279,7 @@ proc nbm::dll_deck {dir name hdr cells args} {
     set hi [expr {$T*[dict get $o -duty] - 30e-12}]
     set d "* $name: the whole dll (spice/dll.sp) at one operating point, written by scripts/lib.tcl\n"
     append d ".include $hdr\n.include $cells\n"
-    append d ".include [file join $root spice dline.sp]\n.include [file join $root spice dll.sp]\n"
+    append d ".include [file join $nbm::spice dline.sp]\n.include [file join $nbm::spice dll.sp]\n"
     append d ".include [file join $root bench refdrv.sp]\n"
     append d ".param code=[dict get $o -code]\n"
     if {[dict get $o -vc] ne ""} { append d ".param [dict get $o -vc]=0.33\n" }
@@ -339,10 +361,10 @@ proc nbm::core_top {} {
     append d "xcp vss vdd vss vdd trim0 trim1 trim2 icp preset vstart vc vdd vss cpump\n"
     append d "cloop vc vss {cloop*cfac}\n"
     foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} {
-        append d "cg_$n $n vss {0.85f*cfac}\ncw_$n $n vss {1f*wfac}\n"
+        append d "cg_$n $n vss {0.85f*cfac}\ncw_$n $n vss {1f*$nbm::tapwire}\n"
     }
-    foreach n {ckr ckrb lin linb stb vstart} { append d "cw_$n $n vss {0.15f*wfac}\n" }
-    append d "cw_vc vc vss {1f*wfac}\ncw_icp icp vss {1f*wfac}\n"
+    foreach n {ckr ckrb lin linb stb vstart} { append d "cw_$n $n vss {0.15f*$nbm::netwire}\n" }
+    append d "cw_vc vc vss {1f*$nbm::netwire}\ncw_icp icp vss {1f*$nbm::netwire}\n"
     append d ".ends linechain\n"
     append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat vc vdd 0 linechain\n"
     return $d
@@ -363,9 +385,9 @@ proc nbm::comb_top {} {
     append d "xcomb tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss combiner\n"
     append d "xob clk clk_out vdd vss outbuf\n"
     foreach n {tb0r tb8} { append d "cg_$n $n vss {0.85f*cfac}\n" }
-    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n vss {1f*wfac}\n" }
-    foreach n {ckr ckrb lin linb stb vstart rst clk} { append d "cw_$n $n vss {0.15f*wfac}\n" }
-    append d "cw_vc vc vss {1f*wfac}\ncw_icp icp vss {1f*wfac}\n"
+    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n vss {1f*$nbm::tapwire}\n" }
+    foreach n {ckr ckrb lin linb stb vstart rst clk} { append d "cw_$n $n vss {0.15f*$nbm::netwire}\n" }
+    append d "cw_vc vc vss {1f*$nbm::netwire}\ncw_icp icp vss {1f*$nbm::netwire}\n"
     append d ".ends combchain\n"
     append d "xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en clk_out vc vdd 0 combchain\n"
     append d "* the serializer's clock input (assumed, as in the whole-dll decks)\ncser clk_out 0 20f\n"
@@ -489,6 +511,44 @@ proc nbm::readback {deck} {
         if {[dict exists $out $k]} { puts "deck_${name}_$k = [dict get $out $k]" }
     }
     return $out
+}
+
+# What every deck that ran in a folder (a deck with its log) holds, read from the deck: corner
+# and wfac from its header, band code from its code sources, vc forced (vcx) or started (.ic).
+# Prints a line a deck and raises if any deck holds another corner than `corner` (a dict of
+# process, temp, vdd, rfac, cfac, wfac). Returns the number of decks.
+proc nbm::readback_runs {dir corner} {
+    set count 0
+    foreach log [lsort [glob -nocomplain -directory $dir *.log]] {
+        set deck [file rootname $log].sp
+        if {![file exists $deck]} { continue }
+        set text [nbm::slurp $deck]
+        set facts [nbm::deck_corner $deck $text]
+        if {![string equal -nocase [dict get $facts process] [dict get $corner process]]} {
+            error "$deck holds process [dict get $facts process], not [dict get $corner process]"
+        }
+        foreach key {temp vdd rfac cfac wfac} {
+            if {[dict get $facts $key] != [dict get $corner $key]} {
+                error "$deck holds $key [dict get $facts $key], not [dict get $corner $key]"
+            }
+        }
+        set code -
+        set bits [regexp -all -inline -line {^vc([0-3]) c[0-3] 0 (\S+)\s*$} $text]
+        if {[llength $bits] == 12} {
+            set code 0
+            foreach {- b level} $bits {
+                if {$level eq "{vdd}"} { incr code [expr {1 << $b}] } elseif {$level ne "0"} { set code -; break }
+            }
+        }
+        set vc -
+        if {[regexp -line {^\.param vcx=(\S+)$} $text -> v]} { set vc $v }
+        if {[regexp -line {^\.ic v\(vc\)=(\S+)\s*$} $text -> v]} { set vc "$v (start)" }
+        puts "deck [file tail $deck]: wfac [dict get $facts wfac], code $code, vc $vc, [dict get $facts process]\
+            [dict get $facts temp] C [dict get $facts vdd] V, rfac [dict get $facts rfac], cfac [dict get $facts cfac]"
+        incr count
+    }
+    if {$count == 0} { error "no deck ran in $dir" }
+    return $count
 }
 
 # The corner a deck holds, from its header include: process, temp, vdd, rfac, cfac, wfac.

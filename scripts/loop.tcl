@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] modellib.tcl]
 source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] lockrun.tcl]
 set started [clock seconds]
 
 lassign [nbm::bench $argv loop] corner name vdd dir hdr cells
@@ -22,24 +23,6 @@ proc vc_for {target points delays} {
     set y0 [expr {log([lindex $delays $segment])}]
     set y1 [expr {log([lindex $delays [expr {$segment + 1}]])}]
     return [expr {$x0 + ($y - $y0)*($x1 - $x0)/($y1 - $y0)}]
-}
-
-# ---- transistor loop run ----
-# PFD released through the tb4 flop (at the first tb4 edge after `release`), output enabled,
-# x4, at the whole dll's maximum step.
-proc loop_run {dir hdr cells name code vc0 cycles {release 2n}} {
-    global T trim
-    set tstop [expr {0.3e-9 + $cycles*$T + 0.2e-9}]
-    set deck [nbm::dll_deck $dir $name $hdr $cells -period $T -code $code -trim $trim -preset 0 \
-        -run 1 -en 1 -m4 1 -rqfall $release -ic $vc0]
-    set control ".control\ntran 1p $tstop 0 $nbm::dll_step\n"
-    append control "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-    append control "wrdata $name.dat v(xdll.tb0r) v(xdll.tb0) v(xdll.tb1) v(xdll.tb2) v(xdll.tb3) v(xdll.tb4)"
-    append control " v(xdll.tb5) v(xdll.tb6) v(xdll.tb7) v(xdll.tb8) v(clk_out) v(early) v(late) v(vc) i(vdd)\n"
-    append control "echo loop_done = 1\n.endc\n"
-    nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
-    nbm::readback $deck
-    return [nbm::fit_finish [nbm::fit_start $deck] {loop_done}]
 }
 
 proc report {result suffix} {
@@ -89,7 +72,7 @@ if {$name eq "tt"} {
     set window 16
     set cycles 44
     while 1 {
-        loop_run $dir $hdr $cells loop_lag $code $vc0 $cycles
+        nbm::loop_run $dir $hdr $cells loop_lag $T $code $trim $vc0 $cycles
         set result [loopan::analyse [file join $dir loop_lag.dat] $T $vdd $window]
         if {[dict get $result settle] + $window <= [dict get $result cycles]} { break }
         if {$cycles >= 300} { error "loop_lag: not settled with $window cycles to spare in $cycles" }
@@ -111,16 +94,13 @@ if {$name eq "tt"} {
     set trim [lindex [nbm::model_trim_table] $code]
     puts "band_trim = $trim"
     set dk [dict get $fit dk$code]
-    proc vc_fit {fit dk target} {
-        return [expr {[dict get $fit vst] + [nbm::fit_vlock $dk [dict get $fit kap1] [dict get $fit kap2] $target]}]
-    }
 
     # ---- settling run: the behavioural loop fitted at this corner ----
     # The same start as the whole loop at the typical corner: the searched band, a 90 degree
     # lag on the fitted line, PFD released at 2 ns; 80 cycles, the last 32 for the final value.
     # A 0.5 ps step sets the model line's delay resolution: at 1 ps its lock dithers by up to
     # 2.7 ps, past the 2 ps band of the settling count.
-    set vc0 [vc_fit $fit $dk [expr {1.25*$T}]]
+    set vc0 [nbm::fit_lock_vc $fit $dk [expr {1.25*$T}]]
     set cycles 80
     set deck [nbm::model_deck $dir settle_model $hdr $fitfile -period $T -tstep 0.5p -tstop [expr {0.5e-9 + $cycles*$T}] \
         -logic fixed -code $code -trim $trim -preset 0 -run 1 -rq 1 -rqfall 2n -en 1 -m4 1 -ic $vc0]
@@ -137,37 +117,18 @@ if {$name eq "tt"} {
     puts [format "model_final_error_ps = %.3f" [expr {$final*1e12}]]
 
     # ---- transistor run from near lock ----
-    # The running line differs from the fit's one-edge D(vc) by up to 1 %, and its bias lines
-    # move the first few delays after the start by up to 9 ps: a start from the fit alone would
-    # leave the run's error far from lock and its spur that of a transient. The line and band
-    # chain at the fit's vc, run at the reference for six edges with vc forced, corrects the
-    # start, which lies 3 ps slow of D = T (doc/failures.md, sign-off cost, attempt 4). The
-    # static error is the phase error at which the pump's net charge in a cycle is zero, from the
-    # line through each cycle's error and vc step: the v2i pole makes the error overshoot, so the
-    # run's last errors are not yet the final value.
-    set vc_est [vc_fit $fit $dk $T]
-    set deck [nbm::dll_deck $dir drun $hdr $cells -period $T -code $code -trim $trim -preset 0 -vc vcx -top core]
-    set level [expr {$vdd/2}]
-    set control ".control\nalterparam vcx=$vc_est\nreset\ntran 1p [expr {0.5e-9 + 7*$T}] 0 $nbm::edge_step\n"
-    append control "meas tran d_run trig v(xdll.tb0) val=$level rise=6 targ v(xdll.tb8) val=$level rise=6\n.endc\n"
-    nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
-    nbm::readback $deck
-    set d_run [dict get [nbm::fit_finish [nbm::fit_start $deck] {d_run}] d_run]
-    puts [format "vc_fit_lock = %.4f" $vc_est]
-    puts [format "d_running_at_fit_lock_ps = %.2f" [expr {$d_run*1e12}]]
+    # ten cycles from the fit's lock point, corrected on the running line (scripts/lockrun.tcl)
+    set result [nbm::near_lock $dir $hdr $cells $vdd $fit]
+    set static [dict get $result static]
+    set slope [dict get $result slope]
+    puts [format "vc_fit_lock = %.4f" [dict get $result vc_est]]
+    puts [format "d_running_at_fit_lock_ps = %.2f" [expr {[dict get $result d_run]*1e12}]]
     puts "d_running_deck: line and band chain, six edges at the reference, vc forced"
-    set vc0 [expr {$vc_est + log($d_run/($T + 3e-12))/[dict get $fit kap1]}]
-    puts [format "vc_start_near_lock = %.4f" $vc0]
-    set window 6
-    loop_run $dir $hdr $cells loop_lock $code $vc0 10 0.2n
-    set result [loopan::analyse [file join $dir loop_lock.dat] $T $vdd $window]
-    lassign [loopan::balance [lrange [dict get $result errors] 1 end] [lrange [dict get $result vc_steps] 1 end]] \
-        static slope
+    puts [format "vc_start_near_lock = %.4f" [dict get $result vc0]]
     foreach e [dict get $result errors] v [dict get $result vc_steps] {
         if {$v eq ""} { set v 0 }
         puts [format "cycle error %.3f ps, vc step %.4f mV" [expr {$e*1e12}] [expr {$v*1e3}]]
     }
-    dict set result static $static
     puts "static_run: whole transistor loop, 10 cycles from near lock"
     report $result "_lock"
     puts [format "static_error_ps = %.3f" [expr {$static*1e12}]]

@@ -124,6 +124,15 @@ proc spacingan::low_step {d0 d1} {
     return [expr {double($d0)/$d1}]
 }
 
+# The move of a figure from x1 to x2 in percent of |x1|.
+proc spacingan::move_pct {x1 x2} {
+    foreach x [list $x1 $x2] {
+        if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} { error "move: '$x' is not a number" }
+    }
+    if {$x1 == 0} { error "move: the first figure is zero" }
+    return [expr {100.0*abs($x2 - $x1)/abs($x1)}]
+}
+
 # ---- waveform file ----
 # Edge lists of a wrdata file (scripts/loopan.tcl's reader) at vdd/2: clk_out rising and
 # falling, and tb0r, tb0..tb8 rising. Needs loopan.tcl.

@@ -4,6 +4,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts loopan.tcl]
 source [file join $here .. scripts spacingan.tcl]
 source [file join $here .. scripts mismatch.tcl]
+source [file join $here .. scripts lib.tcl]
+source [file join $here .. scripts spacinglib.tcl]
 source [file join $here testlib.tcl]
 set cases [file join $here cases]
 set scratch [file join $here .. run tests spacing]
@@ -247,5 +249,112 @@ set f [open [file join $scratch bare.sp] w]
 puts -nonewline $f [regsub { delvtrand=\S+} $text ""]
 close $f
 check "readback: a device without an offset fails" [fails {mismatch::readback [file join $scratch bare.sp]}]
+
+# ---- band search of the bench ----
+# Line delays on a geometric ladder stand in for the one-edge decks: D(k) = scale D9 r^(9 - k).
+# The answer is the smallest code with D(k) < T - tau, found here by brute force.
+set target [expr {$spacing::T - $spacing::tau}]
+check "bounds, slow and fast" [expr {[spacing::bounds {8 {900e-12} 9 {790e-12}} $target] eq {8 9}}]
+check "bounds, fast listed first" [expr {[spacing::bounds {9 {790e-12} 8 {900e-12}} $target] eq {8 9}}]
+check "bounds, nothing fast" [expr {[spacing::bounds {3 {2e-9} 2 {3e-9}} $target] eq {3 16}}]
+check "bounds, a slow code above a fast one fails" [fails {spacing::bounds {9 {700e-12} 10 {850e-12}} $target}]
+check "bounds, the same in the other order fails" [fails {spacing::bounds {10 {850e-12} 9 {700e-12}} $target}]
+check "aim up from a slow code" [expr {[spacing::aim {9 {1264e-12}} 9 16 $target] == 12}]
+check "aim down from a fast code" [expr {[spacing::aim {8 {400e-12}} -1 8 $target] == 5}]
+check "aim up at the measured step" [expr {[spacing::aim {8 {2238e-12} 9 {1683e-12}} 9 16 $target] == 12}]
+check "aim down at the measured step" [expr {[spacing::aim {9 {500e-12} 8 {700e-12}} -1 8 $target] == 8}]
+check "aim kept below the fast bound" [expr {[spacing::aim {9 {5e-9} 11 {700e-12}} 9 11 $target] == 11}]
+
+rename spacing::edge_deck real_edge_deck
+rename spacing::start_flat real_start_flat
+rename spacing::finish_flat real_finish_flat
+set ladder {790e-12 1.19 1.0}
+set started_decks 0
+proc spacing::edge_deck {name seed code vc tstop {step 4p}} { return $code }
+proc spacing::start_flat {code keys} { incr ::started_decks; return $code }
+proc spacing::finish_flat {code} {
+    lassign $::ladder d9 ratio scale
+    set d [expr {$scale*$d9*pow($ratio, 9 - $code)}]
+    return [dict create t_tb0 100e-12 t_tb0r 98e-12 t_tb8 [expr {100e-12 + $d}] vc_v 0.33]
+}
+proc brute {} {
+    lassign $::ladder d9 ratio scale
+    for {set k 0} {$k < 16} {incr k} {
+        if {$scale*$d9*pow($ratio, 9 - $k) < $::target} { return $k }
+    }
+    return 16
+}
+foreach {scale ratio start} {1.0 1.19 9  1.6 1.19 9  0.55 1.19 9  1.0 1.19 2  1.0 1.19 14  1.3 1.32 9  0.8 1.1 9} {
+    set ladder [list 790e-12 $ratio $scale]
+    set started_decks 0
+    if {[catch {spacing::search test 1 $start} got]} { set got [list error $got] }
+    set expect [brute]
+    lassign $got code measured
+    check "search, scale $scale, ratio $ratio, from $start: code $expect" [expr {$code == $expect}] $got
+    check "search, scale $scale, ratio $ratio, from $start: measured its code and the one below" \
+        [expr {[string is integer -strict $code] && [dict exists $measured $code] && [dict exists $measured [expr {$code - 1}]]}]
+    check "search, scale $scale, ratio $ratio, from $start: each deck run once" [expr {$started_decks == [dict size $measured]}] $started_decks
+}
+set ladder {790e-12 1.19 1.0}
+set started_decks 0
+spacing::search test 1 9
+check "search from the nominal code runs two decks" [expr {$started_decks == 2}] $started_decks
+set ladder {790e-12 1.19 1.6}
+set started_decks 0
+spacing::search test 1 9
+check "search of a slow line runs four decks" [expr {$started_decks == 4}] $started_decks
+set ladder {1683e-12 1.33 1.0}
+set started_decks 0
+spacing::search test 1 9
+check "search of a line with a steep step runs four decks" [expr {$started_decks == 4}] $started_decks
+set ladder {790e-12 1.19 100.0}
+check "search of a line slow at every code fails" [fails {spacing::search test 1 9}]
+set ladder {790e-12 1.19 0.01}
+check "search that ends in code 0 fails" [fails {spacing::search test 1 9}]
+rename spacing::edge_deck {}
+rename spacing::start_flat {}
+rename spacing::finish_flat {}
+rename real_edge_deck spacing::edge_deck
+rename real_start_flat spacing::start_flat
+rename real_finish_flat spacing::finish_flat
+
+# ---- edge figures, secant, run time ----
+lassign [spacing::edge_figures {t_tb0 1.0e-10 t_tb0r 0.9e-10 t_tb8 9.0e-10 vc_v 0.35}] d l v
+check "edge figures: D = tb8 - tb0" [near $d 800e-12 1e-18] $d
+check "edge figures: L = tb8 - tb0r" [near $l 810e-12 1e-18] $l
+check "edge figures: vc" [near $v 0.35 1e-12] $v
+check "edge figures without tb8 fail" [fails {spacing::edge_figures {t_tb0 1.0e-10 t_tb0r 0.9e-10 vc_v 0.35}}]
+check "secant of two points" [near [spacing::secant {0.37 2e-12 0.38 -0.5e-12} -1] -2.5e-10 1e-18]
+check "secant of one point keeps its slope" [expr {[spacing::secant {0.37 2e-12} -7] == -7}]
+check "secant of a repeated vc keeps its slope" [expr {[spacing::secant {0.37 2e-12 0.37 1e-12} -7] == -7}]
+check "run time read from ngspice" [near [spacing::elapsed "x\nTotal analysis time (seconds) = 41.25\n"] 41.25 1e-9]
+check "run time missing fails" [fails {spacing::elapsed "Total elapsed time (seconds) = 4"}]
+check "run time garbled fails" [fails {spacing::elapsed "Total analysis time (seconds) = nan"}]
+
+# ---- what a flat deck holds ----
+set text [string map [list CASES $cases] [nbm::slurp [file join $cases spacing_deck.sp]]]
+nbm::write [file join $scratch deck.sp] $text
+mismatch::write [file join $scratch deck.sp] [file join $scratch deck_flat.sp] 4 0.01
+if {[catch {spacing::deck_facts [file join $scratch deck_flat.sp]} facts]} { set facts {} }
+foreach {key value} {wfac 2.0 code 9 vc 0.371234 seed 4 process TT vdd 0.7 devices 4} {
+    check "deck facts: $key $value" [expr {[dict exists $facts $key] && [dict get $facts $key] == $value}] $facts
+}
+nbm::write [file join $scratch deck_novc.sp] [regsub -line {^\.param vcx=.*$} [nbm::slurp [file join $scratch deck_flat.sp]] ""]
+check "deck facts without vc fail" [fails {spacing::deck_facts [file join $scratch deck_novc.sp]}]
+nbm::write [file join $scratch deck_badvc.sp] [regsub -line {^\.param vcx=.*$} [nbm::slurp [file join $scratch deck_flat.sp]] ".param vcx=abc"]
+check "deck facts with a garbled vc fail" [fails {spacing::deck_facts [file join $scratch deck_badvc.sp]}]
+nbm::write [file join $scratch deck_nohdr.sp] [regsub -line {^\.include \S*header\S*$} [nbm::slurp [file join $scratch deck_flat.sp]] ""]
+check "deck facts without a header fail" [fails {spacing::deck_facts [file join $scratch deck_nohdr.sp]}]
+nbm::write [file join $scratch deck_noseed.sp] [regsub -line {^\* mismatch: .*$} [nbm::slurp [file join $scratch deck_flat.sp]] ""]
+check "deck facts without a seed note fail" [fails {spacing::deck_facts [file join $scratch deck_noseed.sp]}]
+
+# ---- operating point as .nodeset ----
+set ic "* Intermediate Transient Solution\n.ic v(vdd) = 0.7\n.ic v(xdll.xcore.t3) = 1.5e-09\n.ic v(xdll.n1#int) = 0.2\n"
+set lines [spacing::nodeset_lines $ic]
+check "nodeset: two node voltages" [expr {[llength [split [string trim $lines] \n]] == 2}] $lines
+check "nodeset: hierarchical node kept" [regexp -line {^\.nodeset v\(xdll\.xcore\.t3\)=1\.5e-09$} $lines] $lines
+check "nodeset: device-internal node left out" [expr {![regexp {#} $lines]}] $lines
+check "nodeset of a garbled value fails" [fails {spacing::nodeset_lines ".ic v(a) = x1\n"}]
+check "nodeset of no node fails" [fails {spacing::nodeset_lines "* nothing\n"}]
 
 finish spacing

@@ -106,9 +106,11 @@ too, and so does refmon's time-out with the passives low against slow transistor
 against 3 ns). No device in the netlists carries junction areas, so no junction capacitance is
 simulated (doc/crossings.md, section 6).
 
-The spacing under mismatch (`make spacing`, doc/spacing.md) is 27.18 ps at tt, worst of the ten
-seeds, against 5 ps (on the netlist before the taps' wire loads were added); the line's starving devices carry nearly all of it. The bench costs 46
-CPU-minutes and runs outside the sign-off for now. Under 10 mV of 10 MHz supply ripple the whole
+The spacing under mismatch (`make spacing`, doc/spacing.md) is 29.48 ps at tt, worst of the ten
+seeds, against 5 ps; the line's starving devices carry nearly all of it. The bench costs 31
+CPU-minutes and runs outside the sign-off. With every wire load doubled (`make wires`,
+doc/stretch.md) the spacing error moves by 0.9 % and the static error at 1.0 GHz by 13.4 %, under
+the stretch rows' 30 %. Under 10 mV of 10 MHz supply ripple the whole
 loop's output edges deviate 10.93 ps peak to peak from a 4.0 GHz grid over one ripple period,
 against the stretch row's 2 ps (`make ripple`, 78 minutes, doc/stretch.md). Two circuit faults are
 planted as patches applied to a copy: a slipped zero in the band ladder, caught by the band
@@ -116,7 +118,7 @@ window at tt, and a dropped zero in the reference monitor's timing resistor, cau
 bench at tt.
 
 Not yet built (each stands on signoff/pending): the sequencer's OpenROAD flow and the layout
-fault, the wire-load stretch bench, the junction areas, and the datasheet.
+fault, the junction areas, and the datasheet.
 
 ## Commands
 
@@ -129,9 +131,10 @@ On a fresh machine:
 
 `make replay` replays the band search on the transistors and writes doc/replay.md; `make plots`
 redraws the plots from the last runs; `make crossings` runs each block's shortest bench at the
-crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make ripple`
-and `make blocks` run the benches that are too long for the sign-off (the spacing under mismatch,
-the supply ripple, the blocks bench at the four corners beside tt). `tclsh scripts/logic.tcl` runs the sequencer's bench,
+crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make wires`,
+`make ripple` and `make blocks` run the benches that are too long for the sign-off (the spacing
+under mismatch, the doubled wire loads, the supply ripple, the blocks bench at the four corners
+beside tt). `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
 block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors, and
 `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
@@ -177,6 +180,7 @@ The whole-dll decks now run at a 2 ps maximum step: the combiner's dummy flops h
 on their outputs, and those nets held the step near 1 ps whatever its maximum (doc/failures.md,
 sign-off cost, attempt 11). The loop at tt took 1143 s against 1490 s in the run of c935a0e. The
 model bench's runs with the sequencer run at 8 ps (attempt 8). The loop bench at ff_cold reran
-five decks at half their step after "Timestep too small" (829 s). The spacing bench (46 minutes),
-the ripple run (78 minutes) and the blocks bench at the four corners beside tt (270-280 s each)
-run outside the sign-off as make targets.
+five decks at half their step after "Timestep too small" (829 s). The spacing bench (31
+CPU-minutes, 28 minutes), the wire-load bench (51 CPU-minutes, 30 minutes), the ripple run (78
+minutes) and the blocks bench at the four corners beside tt (270-280 s each) run outside the
+sign-off as make targets.

@@ -381,8 +381,15 @@ small" (reported at xdrv.s1 or xdrv.s2) in three of seven runs at a 2 ps maximum
 run at 3 and 4 ps, 0.5-1.3 ns into the run, each time at a switching edge of the combiner.
 Cause: the unloaded outputs of the combiner's dummy flops (the entry above). With 0.15 fF on each
 of those nets the same deck ran at 4 ps.
-Fix: the spacing bench runs these decks at 1 ps (about 95 s each at tt), measured before the
-dummy flops' wire loads were added; its one-edge decks keep 4 ps behind the 2 ps source grid.
+Fix: the running decks run at a 2 ps maximum step since the dummy flops carry their wire loads. At
+the same vc as a 1 ps run they move the phase errors of the nominal line and of seeds 1 and 2 by
+at most 0.07 ps and cost 65-71 CPU-s against 102 s. At 3 and 4 ps every deck ran, but the errors
+moved by up to 0.22 and 0.35 ps (clk_out's falling edges first, with the line's taps within 0.13
+ps), and neither a tighter trtol nor chgtol (1e-16 to 1e-18) bought the accuracy back for less
+than the 1 ps cost: the BSIM-CMG devices add nothing to the step control at the default chgtol,
+and at 1e-18 the run took 2436 steps. Gear integration and trap with xmu 0.3 stopped at xdrv.s1,
+and xmu 0.4 moved the residual by 2.9 ps. The one-edge decks keep 4 ps behind the 2 ps source
+grid, and the low-band decks 20 ps (at 40 ps the code 1 deck of seed 1 stopped at xdrv.s1).
 
 ## Bias current under mismatch (spacing bench, seed 1)
 Seen: with seed 1 the search at 1.2 GHz found code 12 against 9 without mismatch, and D(code 0)
@@ -393,3 +400,17 @@ Cause: the beta multiplier's mirror device Np2, a single device, drew -32 mV (3.
 fell by 123 mV, and v2i's op-amp tail, a single-device copy of ibn, starved the op-amp, which no
 longer held vx at vk.
 Fix: open. The bias core and the tail mirror need the averaging given to the line.
+
+## Static error against the lead stage's wire loads (wire-load bench)
+Seen: at 1.0 GHz, x4, tt the static error moved from -2.550 ps to -4.629 ps (82 %) with the wire
+loads of spice/dline.sp alone doubled, and to -0.986 ps (61 %) with those of dll.sp's nets other
+than the taps alone doubled; with every wire load doubled it moved 13.4 % (doc/stretch.md,
+section 2).
+Cause: the static error read on tb0 carries dskew, tb0 - tb0r, the lead stage s0 with its tap
+buffer against the replica s0r that feeds the phase detector. The wire on s0's complementary
+output u0, and on the dummy tap buffer it drives, is in dline.sp, while the wire on the replica's
+r0 and r0b is in dll.sp. Doubling one file's loads alone loads one side of the pair: dskew rose
+from 2.91 to 3.89 ps (dline.sp) or fell to 1.12 ps (dll.sp), and the static error followed it.
+Fix: none for the row, which is met with every load doubled. The layout must give u0 and r0b the
+same wire and the same load: 0.15 fF more on one side, with the rest of its file, moved the static
+error by 1.6 to 2.1 ps.

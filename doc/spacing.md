@@ -14,10 +14,83 @@ on the next tb0r edge (open loop, vc forced, residual within 0.5 ps), then takes
 first rising edge, so that the seed's lock error shows on the last edges. It also prints the delay
 ratio of the two lowest bands (D(code 0)/D(code 1)) for each seed.
 
-## 2. Results
+The procedure lives in scripts/spacinglib.tcl, which the wire-load bench (scripts/wires.tcl)
+shares. The nominal line takes the sequencer's binary search, then running decks from a first vc
+guess until the residual is within 0.5 ps, and one more one-edge deck at the lock point. For each
+seed the band search runs the nominal code and the code below it side by side and, if neither
+closes the band, aims at the next pair from the measured step between codes. A one-edge deck at a
+first guess gives the seed's own kappa, and the running decks follow by secant steps (at most
+three, the last accepted within 1 ps). The low-band decks run beside the search.
 
-Table 1 gives the runs on the working tree over bbca856, before the taps' wire loads were added
-(doc/failures.md). The breakdown runs put offsets on one group of devices only, for seeds 1 and 2.
+## 2. Cost of the bench
+
+The running decks (line, combiner and output buffer, 2.9 ns) run at a 2 ps maximum step. Table 1
+compares them with 1 ps runs of the same decks at the same vc: the nominal line at its lock point
+and the final decks of seeds 1 and 2. The 3 and 4 ps rows are the nominal deck alone.
+
+| maximum step | deck | largest change of a phase error | worst error, against 1 ps | residual, against 1 ps | CPU time |
+|---|---|---|---|---|---|
+| 2 ps | nominal | 0.068 ps (edge 1) | 2.291 / 2.266 ps | -0.459 / -0.481 ps | 71 s / 102 s |
+| 2 ps | seed 1 | 0.067 ps (edge 7) | 16.267 / 16.216 ps | -0.074 / -0.084 ps | 67 s |
+| 2 ps | seed 2 | 0.058 ps (edge 7) | 19.641 / 19.699 ps | -0.040 / -0.047 ps | 65 s |
+| 3 ps | nominal | 0.221 ps (edge 3) | 2.289 / 2.266 ps | -0.516 / -0.481 ps | about 50 s (wall) |
+| 4 ps | nominal | 0.349 ps (edge 1) | 2.472 / 2.266 ps | -0.233 / -0.481 ps | about 39 s (wall) |
+
+The line's taps move by at most 0.02 ps at 2 and 3 ps and 0.13 ps at 4 ps, so the larger steps
+lose their accuracy in the combiner and output buffer, on clk_out's falling edges first. Tighter
+step control did not buy it back for less than the 1 ps cost (doc/failures.md).
+
+A seed's one-edge decks at the preset start Newton from the nominal line's operating point at the
+same code, written once per code by an op-only deck. The operating point then takes about ten
+iterations instead of some 1200, half the cost of such a deck; the delays move by less than
+0.1 ps. A seed's running deck started from the nominal operating point of another code gained
+nothing, and its phase errors moved by 0.006 ps at most.
+
+The run of section 3 made 90 ngspice runs, which summed to 1876 s of ngspice analysis time
+(31.3 CPU-minutes) in 1653 s of wall time, against 46 CPU-minutes for attempt 1 at 1 ps. Table 2
+splits the sum.
+
+| decks | runs | time |
+|---|---|---|
+| running decks (nominal and seeds) | 17 | 999 s |
+| one-edge band decks | 34 | 398 s |
+| low-band decks (20 ps step) | 20 | 290 s |
+| one-edge decks at the first vc guess | 10 | 139 s |
+| one-edge deck at the nominal lock point | 1 | 16 s |
+| op-only decks | 8 | 34 s |
+
+One running deck a seed at the 4 ps cost (about 40 s) would bring the ten seeds near 12
+CPU-minutes, but 4 ps moves the phase errors by up to 0.35 ps. The first running deck of six seeds missed
+the 0.5 ps residual (it read -1.55 to 1.81 ps), because the one-edge delay predicts the running
+line's lock point only to about 2 ps under mismatch. The low-band decks stop when tb8
+has risen; they cost most where the line is slowest (88 s for seed 1, whose code 0 delay is 46 ns).
+
+## 3. Results
+
+Table 3 gives the run of `make spacing` on the working tree over 5455eef, with the bench as
+described above (the procedure in scripts/spacinglib.tcl, running decks at 2 ps). It is the
+figure of the present netlist, with the taps' and dummy flops' wire loads. Each deck's seed,
+code, vc and corner were read back from the deck (TT, 25 C, 0.70 V, wfac 1.0, offsets on all 735
+devices). Without mismatch the same bench gives 2.291 ps at code 9, vc 0.375181 V.
+
+| seed | code | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) | running decks | D(0)/D(1) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 12 | 0.371035 | -0.087 | 16.269 | 1 | 17.042 | 2 | 1.3744 |
+| 2 | 10 | 0.305552 | -0.043 | 19.638 | 7 | 27.406 | 2 | 1.1953 |
+| 3 | 11 | 0.312912 | 0.037 | 7.473 | 1 | 7.841 | 1 | 1.2279 |
+| 4 | 8 | 0.331004 | 0.012 | 10.167 | 4 | 9.689 | 2 | 1.1739 |
+| 5 | 9 | 0.342013 | 0.049 | 16.195 | 7 | 15.510 | 2 | 1.2229 |
+| 6 | 9 | 0.344201 | -0.459 | 13.702 | 7 | 16.473 | 1 | 1.1885 |
+| 7 | 8 | 0.359960 | -0.266 | 10.115 | 7 | 12.197 | 1 | 1.1487 |
+| 8 | 10 | 0.335383 | -0.020 | 23.204 | 4 | 22.107 | 2 | 1.2136 |
+| 9 | 10 | 0.343868 | -0.473 | 29.479 | 6 | 27.731 | 1 | 1.1858 |
+| 10 | 10 | 0.311861 | -0.219 | 12.117 | 5 | 12.922 | 2 | 1.2217 |
+
+spacing_error_ps is 29.48 (seed 9, limit 5) and low_step_max 1.3744 (seed 1). No deck stopped.
+
+Table 4 gives the earlier runs on the working tree over bbca856, before the taps' wire loads were
+added (doc/failures.md). The breakdown runs put offsets on one group of devices only, for seeds 1
+and 2.
 
 | run | devices with offsets | spacing_error_ps (limit 5) | runtime |
 |---|---|---|---|
@@ -31,8 +104,8 @@ Table 1 gives the runs on the working tree over bbca856, before the taps' wire l
 
 The starving devices carry the error. Each is one rvt device of 2 fins, written m=4, at a gm/Id of
 about 19.6 /V at 14 uA, so 5 mV of averaged offset moves a stage's current by about 10 % and its
-104 ps delay by about 10 ps, against a budget of about 0.55 ps a stage. Without mismatch the same
-bench gives 1.18 ps.
+104 ps delay by about 10 ps, against a budget of about 0.55 ps a stage. Without mismatch the
+bench then gave 1.18 ps.
 
 The largest single term is the lead stage s0 against its replica s0r: at seed 2 it moved the lock
 point by 31 ps, 7/8 of which lands on the last edge of the grid.
@@ -47,5 +120,5 @@ preset (code 0 -7 %, code 8 -29 %, code 15 +20 %), because the stacks' inner nod
 between edges and give their charge back at each edge, and at code 15 the copy of vbn into v2i's
 vbp diode left saturation. It is not adopted; the netlists were put back.
 
-The bench costs 46 CPU-minutes for its ten seeds, so it runs outside the sign-off for now and
-spacing_error stands on signoff/pending with the figure of attempt 1.
+The bench costs 31 CPU-minutes for its ten seeds, more than the sign-off's budget can take beside
+the other benches, so it runs outside the sign-off.

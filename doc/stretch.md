@@ -35,5 +35,86 @@ measurement.
 
 ## 2. Doubled wire loads
 
-Not built yet: the spacing and static-error runs with every wire load doubled against the same
-runs at the nominal loads need the spacing bench, which costs 46 minutes for its ten seeds.
+Every wire capacitor in the netlists scales with the corner parameter wfac: {0.15f*wfac} on local
+nets and {1f*wfac} on the nets that run the length of the line (bias, control, taps to the
+combiner), and the line decks' own tops copy those of spice/dll.sp. `make wires`
+(scripts/wires.tcl) measures two figures at tt, each at wfac = 1 and at wfac = 2 in the same run.
+
+- The spacing error is the spacing bench's procedure over its ten seeds (scripts/spacinglib.tcl,
+  doc/spacing.md), without the low-band delays.
+- The static error is the loop bench's run from near lock at 1.0 GHz, x4: the corner's fit with
+  the search's four band decks, then ten cycles of the whole transistor loop from the fitted lock
+  point corrected on the running line (scripts/lockrun.tcl, as the loop bench at the corners
+  beside tt).
+
+The two factors run side by side, one ngspice each, in run/wires/wfac1 and run/wires/wfac2, and
+every figure is printed with its factor (wfac1_..., wfac2_...). Before a factor's figures are
+taken, each deck that ran is read back for its corner, wfac, band code and vc, and a deck of
+another wfac stops the bench. The rows' figures are spacing_move_pct and static_move_pct,
+100 |x2 - x1| / |x1| of the figure at wfac = 2 against wfac = 1 (limit 30 %).
+
+Table 2 gives the run of `make wires` on the working tree over 5455eef (started 18:12, 1813 s of
+wall time, 50.8 CPU-minutes; 81 decks read back at each factor).
+
+| figure | wfac = 1 | wfac = 2 | move |
+|---|---|---|---|
+| spacing_error_ps, worst of ten seeds | 29.479 (seed 9) | 29.753 (seed 9) | 0.9 % |
+| static_error_ps, 1.0 GHz, x4 | -2.550 | -2.892 | 13.4 % |
+| band and trim at 1.0 GHz | 8, 2 | 9, 2 | |
+| vc at the start near lock | 0.3762 V | 0.3198 V | |
+| pump gain at lock | 0.0584 mV/ps | 0.0583 mV/ps | |
+| band of the line without mismatch at 1.2 GHz | 9 | 10 | |
+| spacing of the line without mismatch | 2.291 ps | 3.235 ps | |
+
+Both rows are met. The doubled loads slow the line by about 2 % at a given code (D at code 8 and
+the preset, 952.2 and 970.6 ps). At wfac = 1 the fitted delay of code 8 lies 1.3 % under the
+search's threshold at 1.0 GHz (948.8 ps against T - twe = 961.6 ps), so at wfac = 2 the band
+moves to 9 and the loop locks at 0.32 V instead of 0.38 V; the static error moves by 0.34 ps with
+it. At 1.2 GHz the line without mismatch moves from band 9 to 10 in the same way, and its
+spacing from 2.29 to 3.24 ps. Under mismatch every seed keeps its band (Table 3), its vc rises
+by 6-8 mV, and its spacing moves by -1.69 to +1.41 ps.
+
+Table 3 gives the seeds of the same run.
+
+| seed | code | spacing at wfac = 1 (ps) | spacing at wfac = 2 (ps) | worst edge |
+|---|---|---|---|---|
+| 1 | 12 | 16.269 | 17.674 | 1, 1 |
+| 2 | 10 | 19.638 | 18.315 | 7, 7 |
+| 3 | 11 | 7.473 | 6.288 | 1, 1 |
+| 4 | 8 | 10.167 | 10.311 | 4, 4 |
+| 5 | 9 | 16.195 | 14.504 | 7, 7 |
+| 6 | 9 | 13.702 | 12.752 | 7, 4 |
+| 7 | 8 | 10.115 | 9.143 | 7, 6 |
+| 8 | 10 | 23.204 | 23.452 | 4, 4 |
+| 9 | 10 | 29.479 | 29.753 | 6, 6 |
+| 10 | 10 | 12.117 | 12.786 | 5, 5 |
+
+Table 4 breaks the static error down by the netlist that holds the wire loads: the same run from
+near lock with only one group doubled (`tclsh scripts/wires.tcl -one 2 -only GROUP -parts
+static`, where the group's capacitors take wfacg = 2 and the rest keep wfac = 1). The counts are
+capacitor lines in the netlists, and dskew is the fit's tb0 - tb0r at the preset and the band's
+code. The row of the line's three files is one run with dline.sp, dstage.sp and tapbuf.sp
+doubled together. The group runs took 414-470 s each, two side by side.
+
+| wire loads doubled | capacitors | band | dskew | static_error_ps | move |
+|---|---|---|---|---|---|
+| none | 0 | 8 | 2.91 ps | -2.550 | |
+| every one | 313 | 9 | 2.61 ps | -2.892 | 13.4 % |
+| tap nets of dll.sp (taps) | 10 | 8 | 2.88 ps | -2.542 | 0.3 % |
+| the other nets of dll.sp (dll) | 32 | 9 | 1.12 ps | -0.986 | 61.3 % |
+| dline.sp (dline) | 22 | 9 | 3.89 ps | -4.629 | 81.5 % |
+| dstage.sp and tapbuf.sp (stage) | 9 | 8 | 2.94 ps | -2.709 | 6.2 % |
+| dline.sp, dstage.sp and tapbuf.sp | 31 | 8 | 4.68 ps | -4.472 | 75.4 % |
+| combiner, output buffer and the other leaves | 240 | 8 | 2.85 ps | -2.630 | 3.1 % |
+
+The static error follows dskew (it stays within 0.75 ps of -dskew in every run), and dskew
+follows the balance between the lead stage s0 and its replica s0r. The wire on s0's complementary
+output u0 and on the dummy tap buffer it drives is in dline.sp, the wire on the replica's r0 and r0b
+in dll.sp, so each file doubled alone loads one side: dskew rises from 2.91 to 3.89 ps with
+dline.sp and falls to 1.12 ps with dll.sp, against 2.61 ps with every load doubled at the same
+band (9). With every load doubled the two sides move together and the row is met, but 0.15 fF
+more on one side of the pair, with the rest of its file, moves the static error by 1.6 to 2.1 ps
+(doc/failures.md).
+
+The bench costs about 51 CPU-minutes, well past the sign-off's budget, so it runs outside the
+sign-off.
