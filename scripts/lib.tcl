@@ -26,11 +26,10 @@ namespace eval nbm {
     variable tapwire wfac
     variable netwire wfac
     # maximum step of the decks that time single edges through the line and band chain (their
-    # source holds a 2 ps grid past its edge); the whole dll keeps 1 ps (doc/failures.md, larger
-    # time steps stop the line decks; sign-off cost)
+    # source holds a 2 ps grid past its edge; doc/failures.md, sign-off cost)
     variable edge_step 4p
     # maximum step of the whole-dll decks: at 2 ps they agree with 1 ps within 0.03 ps of phase
-    # error (doc/failures.md, sign-off cost); fit_finish reruns a stopped run at 1 ps
+    # error (doc/failures.md, sign-off cost); fit_finish reruns a stopped run at half its step
     variable dll_step 2p
 }
 

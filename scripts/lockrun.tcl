@@ -29,13 +29,9 @@ proc nbm::fit_lock_vc {fit dk target} {
 # move the first few delays after the start by up to 9 ps: a start from the fit alone would
 # leave the run's error far from lock and its spur that of a transient. The line and band
 # chain at the fit's vc, run at the reference for six edges with vc forced, corrects the start,
-# which lies 3 ps slow of D = T (doc/failures.md, sign-off cost, attempt 4). The static error
-# is the phase error at which the pump's net charge in a cycle is zero, from the line through
-# each cycle's error and vc step: the v2i pole makes the error overshoot, so the run's last
-# errors are not yet the final value. Runs `cycles` cycles at 1.0 GHz, x4, from the fit's band
-# (names prefixed by `prefix`); returns loopan::analyse's dict with static, slope, vc_est,
-# d_run and vc0 added.
-proc nbm::near_lock {dir hdr cells vdd fit {prefix ""} {cycles 10} {window 6}} {
+# which lies 3 ps slow of D = T (doc/failures.md, sign-off cost, attempt 4). Returns the
+# start at 1.0 GHz, x4, in the fit's band: code, trim, vc_est, d_run and vc0.
+proc nbm::lock_start {dir hdr cells vdd fit {prefix ""}} {
     set T 1e-9
     set code [dict get $fit kband]
     set trim [lindex [nbm::model_trim_table] $code]
@@ -49,16 +45,23 @@ proc nbm::near_lock {dir hdr cells vdd fit {prefix ""} {cycles 10} {window 6}} {
     nbm::readback $deck
     set d_run [dict get [nbm::fit_finish [nbm::fit_start $deck] {d_run}] d_run]
     set vc0 [expr {$vc_est + log($d_run/($T + 3e-12))/[dict get $fit kap1]}]
+    return [dict create code $code trim $trim vc_est $vc_est d_run $d_run vc0 $vc0]
+}
+
+# The static error is the phase error at which the pump's net charge in a cycle is zero, from
+# the line through each cycle's error and vc step: the v2i pole makes the error overshoot, so the
+# run's last errors are not yet the final value. Runs `cycles` cycles from nbm::lock_start's
+# start (names prefixed by `prefix`); returns loopan::analyse's dict with static and slope and
+# the start's keys added.
+proc nbm::near_lock {dir hdr cells vdd fit {prefix ""} {cycles 10} {window 6}} {
+    set T 1e-9
+    set start [nbm::lock_start $dir $hdr $cells $vdd $fit $prefix]
+    dict with start {}
     nbm::loop_run $dir $hdr $cells ${prefix}loop_lock $T $code $trim $vc0 $cycles 0.2n
     set result [loopan::analyse [file join $dir ${prefix}loop_lock.dat] $T $vdd $window]
     lassign [loopan::balance [lrange [dict get $result errors] 1 end] [lrange [dict get $result vc_steps] 1 end]] \
         static slope
     dict set result static $static
     dict set result slope $slope
-    dict set result vc_est $vc_est
-    dict set result d_run $d_run
-    dict set result vc0 $vc0
-    dict set result code $code
-    dict set result trim $trim
-    return $result
+    return [dict merge $result $start]
 }

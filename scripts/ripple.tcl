@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] modellib.tcl]
 source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] lockrun.tcl]
 set started [clock seconds]
 
 lassign [nbm::bench $argv ripple] corner name vdd dir hdr cells
@@ -20,19 +21,12 @@ set cycles      100
 
 # ---- band and lock point, as the loop bench finds them ----
 set fit [nbm::fit $dir $hdr $cells $name search]
-set code [dict get $fit kband]
-set trim [lindex [nbm::model_trim_table] $code]
-set dk [dict get $fit dk$code]
-set vc_est [expr {[dict get $fit vst] + [nbm::fit_vlock $dk [dict get $fit kap1] [dict get $fit kap2] $T]}]
-
-# running line at the fitted lock point: six edges on the line and band chain, vc forced
-set deck [nbm::dll_deck $dir drun $hdr $cells -period $T -code $code -trim $trim -preset 0 -vc vcx -top core]
+set start [nbm::lock_start $dir $hdr $cells $vdd $fit]
+set code [dict get $start code]
+set trim [dict get $start trim]
+set d_run [dict get $start d_run]
+set vc0 [format %.5f [dict get $start vc0]]
 set level [expr {$vdd/2}]
-set control ".control\nalterparam vcx=$vc_est\nreset\ntran 1p [expr {0.5e-9 + 7*$T}] 0 $nbm::edge_step\n"
-append control "meas tran d_run trig v(xdll.tb0) val=$level rise=6 targ v(xdll.tb8) val=$level rise=6\n.endc\n"
-nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
-set d_run [dict get [nbm::fit_finish [nbm::fit_start $deck] {d_run}] d_run]
-set vc0 [format %.5f [expr {$vc_est + log($d_run/$T)/[dict get $fit kap1]}]]
 
 # ---- whole loop on a rippling supply ----
 set tstop [expr {0.3e-9 + ($settle + $cycles + 1)*$T}]

@@ -25,6 +25,10 @@ xs0r ckr ckrb vbn vbp r0 r0b vdd vss dstage
 xs1r r0 r0b vbn vbp r1 r1b vdd vss dstage
 * tap buffers: one on every tap, each driving one pulse generator or PFD input plus one flop clock
 xtbr r0 tb0r vdd vss tapbuf
+* dummy tap buffer on r0b, as on the line's u0: the two lead stages see the same load
+xtbrd r0b dr0b vdd vss tapbuf
+cg_dr0b dr0b vss {0.85f*cfac}
+cw_dr0b dr0b vss {0.15f*wfac}
 xtb0 t0 tb0 vdd vss tapbuf
 xtb1 t1 tb1 vdd vss tapbuf
 xtb2 t2 tb2 vdd vss tapbuf

@@ -423,6 +423,9 @@ buffer against the replica s0r that feeds the phase detector. The wire on s0's c
 output u0, and on the dummy tap buffer it drives, is in dline.sp, while the wire on the replica's
 r0 and r0b is in dll.sp. Doubling one file's loads alone loads one side of the pair: dskew rose
 from 2.91 to 3.89 ps (dline.sp) or fell to 1.12 ps (dll.sp), and the static error followed it.
-Fix: none for the row, which is met with every load doubled. The layout must give u0 and r0b the
-same wire and the same load: 0.15 fF more on one side, with the rest of its file, moved the static
-error by 1.6 to 2.1 ps.
+The pair was also unequal at nominal loads: u0 drives s1 and a dummy tap buffer with its 1 fF
+load, while r0b drove s1r alone.
+Fix: a dummy tap buffer on r0b with the same 1 fF load (spice/dll.sp). The fit at tt (`tclsh
+scripts/fit.tcl tt` on the working tree over 69de417) then read dskew 0.81 ps, against 2.91 ps.
+The layout must still give u0 and r0b the same wire: 0.15 fF more on one side, with the rest of
+its file, moved the static error by 1.6 to 2.1 ps.
