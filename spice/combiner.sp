@@ -1,7 +1,7 @@
 * combiner: pulsed set-reset edge combiner on rising taps only (the reference's duty never
 * reaches clk). Each tap tb0..tb7 drives one pulse generator (an active-high pulse p and its
 * complement pn, 3 long inverters wide) and one flop clock input (real or dummy), so that the
-* taps are loaded alike (design review F10). The output node xb (clk inverted) is pulled down by
+* taps are loaded alike. The output node xb (clk inverted) is pulled down by
 * a set stack (nmos, pulse p in series with a static enable) and pulled up by a reset stack
 * (pmos, pulse pn in series with a static enable); a weak keeper holds it between pulses.
 *   x4 (m4 = 1): set t0 t2 t4 t6, reset t1 t3 t5 t7.   x2 (m4 = 0): set t0 t4, reset t2 t6.
@@ -20,7 +20,7 @@ Nd2n d2 d1 vss vss nmos_rvt nfin=1 l=42n   $ delay chain
 Nd2p d2 d1 vdd vdd pmos_rvt nfin=1 l=42n   $ delay chain
 Nd3n c d2 vss vss nmos_rvt nfin=1 l=42n    $ delay chain, c = tb delayed and inverted
 Nd3p c d2 vdd vdd pmos_rvt nfin=1 l=42n    $ delay chain
-Nan1 pn tb m vss vss nmos_rvt nfin=2 l=21n $ nand: series pair 2 fins, sharp falling pn
+Nan1 pn tb m vss nmos_rvt nfin=2 l=21n $ nand: series pair 2 fins, sharp falling pn
 Nan2 m c vss vss nmos_rvt nfin=2 l=21n     $ nand: c near the rail (it arrives first)
 Nap1 pn tb vdd vdd pmos_rvt nfin=1 l=21n   $ nand pull-up: ends the pulse, 1 fin suffices
 Nap2 pn c vdd vdd pmos_rvt nfin=1 l=21n    $ nand pull-up
@@ -81,7 +81,7 @@ Nm4p m4b m4 vdd vdd pmos_rvt nfin=1 l=21n  $ static
 Xfen en tb7 rq en_q en_qb vdd vss cmb_ff     $ enable, cleared to off
 Xfmd m4b tb0 rq m4_qb m4_q vdd vss cmb_ff    $ mode, cleared to x4 (m4_q = 1)
 Xfrs rqb tb4 rq rsq rsqb vdd vss cmb_ff      $ PFD reset release, set to 1 by rq
-Xfd1 vss tb1 vss nc1 ncb1 vdd vss cmb_ff     $ dummy flop: tap load (F10)
+Xfd1 vss tb1 vss nc1 ncb1 vdd vss cmb_ff     $ dummy flop: tap load
 Xfd2 vss tb2 vss nc2 ncb2 vdd vss cmb_ff     $ dummy flop
 Xfd3 vss tb3 vss nc3 ncb3 vdd vss cmb_ff     $ dummy flop
 Xfd5 vss tb5 vss nc5 ncb5 vdd vss cmb_ff     $ dummy flop

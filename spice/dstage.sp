@@ -7,7 +7,7 @@
 * Each output carries an ideal tap capacitor of 2.5 fF, about 2.5x the device and wire load on a
 * tap in the line (own drains, next stage, coupling pair, one tap buffer, 0.15 fF wire: about
 * 1.0 fF at tt, from the growth of the line delay between 2 and 3 fF of tap C), so that the delay
-* is set by ideal C and current (design review F8).
+* is set by ideal C and current.
 * Switches are lvt with 4 fins: a slow input edge turns a weak switch on late and the current
 * through it lags Iline, a delay that does not scale with 1/Iline. At ss_hot, D(14 uA)/D(20 uA)
 * was 1.26 with rvt 2-fin switches, 1.38 with rvt 6 fins, 1.39 with lvt 4 fins (2 fF taps; 1.43

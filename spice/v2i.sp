@@ -17,7 +17,7 @@ Nntb ptd ibn vss vss nmos_rvt nfin=2 l=42n
 * tail mirror 1:1 at m=4: weak inversion, saturated with 0.1 V across it
 Nptd ptd ptd vdd vdd pmos_rvt nfin=2 l=42n m=4
 Nptl tl ptd vdd vdd pmos_rvt nfin=2 l=42n m=4
-* input pair: m=64 for offset (10 mV/sqrt(64) a device; design review F11); rvt: the largest
+* input pair: m=64 for offset (10 mV/sqrt(64) a device); rvt: the largest
 * Vsg, which lets the output (vx + Vgs of the follower) stay below the tail node
 Nin1 o1 vk tl vdd pmos_rvt nfin=2 l=42n m=64
 Nin2 vgn vx tl vdd pmos_rvt nfin=2 l=42n m=64

@@ -411,7 +411,9 @@ code 13, with no effect on the spacing (0.89 ps).
 Cause: the beta multiplier's mirror device Np2, a single device, drew -32 mV (3.2 sigma). ibn
 fell by 123 mV, and v2i's op-amp tail, a single-device copy of ibn, starved the op-amp, which no
 longer held vx at vk.
-Fix: open. The bias core and the tail mirror need the averaging given to the line.
+Fix: open. The bias core and the tail mirror need the averaging given to the line. In the third
+sizing (doc/spacing.md) both are 16 single fins, and seed 1 then found code 10 with a low step
+of 1.223.
 
 ## Static error against the lead stage's wire loads (wire-load bench)
 Seen: at 1.0 GHz, x4, tt the static error moved from -2.550 ps to -4.629 ps (82 %) with the wire
@@ -429,3 +431,20 @@ Fix: a dummy tap buffer on r0b with the same 1 fF load (spice/dll.sp). The fit a
 scripts/fit.tcl tt` on the working tree over 69de417) then read dskew 0.81 ps, against 2.91 ps.
 The layout must still give u0 and r0b the same wire: 0.15 fF more on one side, with the rest of
 its file, moved the static error by 1.6 to 2.1 ps.
+
+## Spacing over its limit after the third sizing (spacing bench)
+Seen: spacing_error_ps 15.93 at tt over the ten seeds (seed 4, with 15.16 at seed 8), against the
+5 ps limit, with the starving positions as stacks of three minimum gates of 18 single fins and the
+other groups written as single fins (doc/spacing.md). Single stages ran 9-11 ps off T/8, and the
+bench gave 2.64 ps without mismatch.
+Cause: the stage delay still follows the current of its starving stacks, which stay in moderate
+inversion because vbn at code 15 must stay below about 0.465 V for v2i's vbp copy to
+stay saturated. More area at that W/L adds drain charge at the switch end, and the line then runs
+up to 8 % fast at codes 10-15 (14 % with four gates of 24 fins).
+Fix: open. The breakdown points next at the switches, the 1-fin coupling switches first, and at
+the tap buffers' inputs (2 single fins), whose larger gate load must come out of the tap
+capacitors. Coupling sources of 48 draws instead of 12 did not help (seeds 4 and 8). The kit
+allows no gate longer than 20 nm, so a lower gm/Id means longer stacks, and their charge moves the
+band delays further. A stage whose starving stack keeps conducting between edges, or a trim of
+each stage, may be needed for 5 ps.
+It is not adopted: the netlists stay as they were.

@@ -120,5 +120,58 @@ preset (code 0 -7 %, code 8 -29 %, code 15 +20 %), because the stacks' inner nod
 between edges and give their charge back at each edge, and at code 15 the copy of vbn into v2i's
 vbp diode left saturation. It is not adopted; the netlists were put back.
 
+A third attempt ran on the working tree over 5455eef with spice/dstage.sp, v2i.sp, bias.sp,
+tapbuf.sp, combiner.sp, outbuf.sp and refbuf.sp resized (and dline.sp's comment and the bias
+mirrors of scripts/blocks.tcl and bench/unit/ to match). It buys matching with area at about the
+first cut's W/L, because the supply leaves no headroom for a lower gm/Id at code 15. The kit's DRC
+deck allows a single drawn gate length (GATE.W.1, exactly 20 nm, at a fixed 54 nm pitch) while its
+BSIM-CMG cards take any L, so a longer channel can only be a stack of minimum gates, each with its
+own draw. The changes were these:
+
+- Each starving position is three nmos_rvt or pmos_rvt gates of nfin=1 l=21n m=18 in series (54
+  draws, about 1.4 mV of averaged offset against 5 mV), each coupling source two gates of m=6,
+  and v2i's vbn, vbp and icp replicas the same stacks.
+- The line's switches and the tap buffers keep their widths, written as single fins (m=4 and
+  m=2). The combiner's pulse path, its output inverter and the output buffer's first two stages
+  have twice their widths in single fins, and the reference buffer's twin paths are written as
+  single fins.
+- The bias core and v2i's op-amp tail are 16 single fins, with Rb 8.2 kohm for 5 uA (12 kohm gave
+  3.5 uA), and the tap capacitors are 2.6 fF.
+
+Writing an N-fin device as N single fins leaves the circuit as it was (the line bench gave the
+same delays) but gives it N draws here, which is the matching of its area. The bench's rule gives
+a multi-fin device the sigma of one fin.
+
+Over the ten seeds attempt 3 gave 15.93 ps (seeds 1-10: 4.63, 3.85, 9.80, 15.93, 4.62, 3.39, 11.02,
+15.16, 2.79, 5.37 ps, low_step_max 1.227). Without mismatch the same bench gave 2.64 ps against
+1.18 ps for attempt 1 (measured on bbca856, before the taps' wire loads), and the taps (tb0-tb8)
+already carry 2.57 ps of it. The worst seeds come from single stages that run 9-11 ps (about 10 %)
+off T/8, for example s2 at seed 8 and s1, s2 and s5 at seed 4. Every breakdown figure of attempt 3
+includes the 2.64 ps without mismatch. The starving group alone gave 11.00 ps at seed 8 and 8.53 ps
+at seed 4, so it still carries most of the error. At seed 4 the tap buffers alone put 4.1 ps on
+tb8, a lock offset between xtb0 and xtbr, and the switches added 2-5 ps to single taps. The
+reference buffer, pump and driver left the figure at the systematic value. At seed 8, s2 runs 11 ps
+slow with every offset and 3.3 ps slow with the starving devices alone. Tap buffer offsets do not
+carry on to the next tap, so the rest of that step comes from the switches group, in which the
+coupling switches are single 1-fin devices (10 mV a sigma). Coupling sources of four gates of 12
+fins (48 draws against 12) left seeds 4 and 8 at 16.38 and 14.35 ps, so they are not the lever.
+Table 5 compares the band delays at the preset with those of 5455eef (line bench decks, tt).
+
+| code | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| 5455eef, ps | 4327 | 3021 | 2068 | 1401 | 952 | 660 | 474 | 357 | 317 |
+| attempt 3, ps | 4380 | 3044 | 2063 | 1375 | 916 | 623 | 440 | 328 | 291 |
+| change | +1.2 % | +0.7 % | -0.3 % | -1.9 % | -3.8 % | -5.7 % | -7.2 % | -8.2 % | -8.1 % |
+
+Codes 0-9 stay within 5 %, and codes 10-15 run 5.7-8.2 % fast. Part of that is a correction,
+because at 5455eef v2i's vbp copy (gm/gds 10.9) lost 10 % of Iline at code 15, against 4.5 % with
+the stacks. At codes 0 and 15 every v2i and bias device that carries a mirror current has gm/gds of
+7 or more (icp's copy 7.1 at code 15, against 8.8 at 5455eef), except the op-amp input Nin2 at code
+15 (3.8, against 3.4 at 5455eef). A stack's inner gates run in triode, as the segments of one long
+channel would. A whole-dll deck (1 GHz, code 8, loop released, 4 ns at a 2 ps maximum step) took
+23.9 CPU-s a simulated ns against 22.0 for 5455eef, run side by side (1066 devices against 914),
+and the bench's running decks took 106 s each. It is not adopted; the netlists stay as they were, and the bench's figure of the present
+netlist is that of section 3.
+
 The bench costs 31 CPU-minutes for its ten seeds, more than the sign-off's budget can take beside
 the other benches, so it runs outside the sign-off.
