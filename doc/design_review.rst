@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Every case found by the reviews of the plan, of the first transistor loop, of the sequencer
-and model work (S1) and of the blocks bench and crossings (B1, B2), with its severity, what answers it, and the test or run that covers it. Results name their run; the
+and model work (S1), of the blocks bench and crossings (B1, B2) and of the corners work (S2-S7),
+with its severity, what answers it, and the test or run that covers it. Results name their run; the
 runs are listed in README (section Results). Severity: high (a binding row or lock fails),
 medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
@@ -33,7 +34,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - lead stage s0, dummy s9, identical tap buffers, rising taps only
      - loop bench spacing_systematic_ps; blocks bench duty_spacing_ps at 40 and 60 % duty; ``make spacing``
-     - tt 1.27 ps in the whole loop (CI run of bfe4cbd); 1.29 (tt) and 1.46 ps (ss_cold) at 40 and 60 % duty against 0.8 ps, 0.86-2.57 ps at the crossings, pending (blocks bench); under mismatch 27.18 ps at tt (make spacing), pending
+     - tt 1.27 ps in the whole loop (CI run of bfe4cbd); 1.29 (tt) and 1.46 ps (ss_cold) at 40 and 60 % duty against 0.8 ps, 0.86-2.57 ps at the crossings, pending (blocks bench); 0.74-1.70 ps at the other four corners and 0.90-1.85 ps at the crossings (make blocks, make crossings on 6bc4d4a); under mismatch 29.48 ps at tt (make spacing), pending
    * - F4
      - No headroom to speed the line up after lock
      - high
@@ -51,7 +52,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - matched devices written m = N, budget in worst-of-80 terms
      - ``make spacing`` (ten seeds, tt)
-     - 27.18 ps against 5 ps with the line's single starving devices; a stacked line gave 14.15 ps over the ten seeds, not adopted; pending (spacing_error)
+     - 29.48 ps against 5 ps on the present netlist (make spacing over 5455eef; 27.18 ps on the older netlist); stacked lines gave 14.15 and 15.93 ps over the ten seeds, neither adopted; pending (spacing_error)
    * - F7
      - Benches would not fit the sign-off run
      - medium
@@ -81,7 +82,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - v2i input pair and load m = 64
      - v2i unit bench; ``make spacing`` low_step_max
-     - unit bench met; low_step_max 1.375 over the ten seeds (make spacing), under 1.4
+     - unit bench met; low_step_max 1.374 over the ten seeds (make spacing over 5455eef), under 1.4
    * - F12
      - vhi from the bias would spread and drift the bands
      - high
@@ -163,6 +164,42 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
    * - B2
      - Bias reaches its running current 32 ns after a fast supply ramp at ss_cold, beyond the lock-time budget's 20 reference cycles
      - medium
-     - none yet (see doc/failures.md, bias start-up late at the slow, cold corner)
-     - blocks bench bias_start_ns; crossings
-     - 2.6 (tt) and 32.4 ns (ss_cold) against 16.7 ns, 16.4 ns at ss and -40 C with 0.735 V; starts on both ramps everywhere; pending
+     - the start-up branch is one minimum diode instead of two in series; its leakage moves the running current by under 0.05 %
+     - blocks bench bias_start_ns (make blocks, make crossings on 6bc4d4a)
+     - 11.63 ns at ss_cold, 0.10-1.69 ns at the other locked corners, 0.20-4.04 ns at the crossings, against 16.7 ns; met
+   * - S2
+     - The supply ripple run repeated the loop bench's start near lock
+     - low
+     - one start (nbm::lock_start in scripts/lockrun.tcl) for the loop, wire-load and ripple benches
+     - scripts/ripple.tcl, scripts/loop.tcl, scripts/wires.tcl
+     - merged; the ripple run of 5455eef predates it
+   * - S3
+     - The unit line decks were said to lack the taps' 0.15 fF
+     - low
+     - none needed: their tap loads (tapld) carry 0.15 fF of wire on every tap, as dcore does
+     - bench/unit/dline.sp, bench/unit/dline_spacing.sp
+     - no change
+   * - S4
+     - The ripple figure was made before the 2 ps step of the whole dll and the taps' wire loads
+     - low
+     - rerun on 5455eef
+     - make ripple (doc/stretch.md)
+     - 10.82 ps against 10.93 ps; the path traced to the line's delay against its supply; pending
+   * - S5
+     - The replica lead stage s0r drove a lighter load than the line's s0 (no dummy tap buffer on r0b), a static offset between tb0 and tb0r
+     - medium
+     - a dummy tap buffer with 1 fF on r0b, as on u0
+     - fit at tt (dskew); loop bench static error
+     - dskew 0.81 ps against 2.91 ps at tt; static error in the README's results
+   * - S6
+     - Devices of 42 nm gate length, which the kit's DRC deck (one 20 nm gate length) cannot draw
+     - medium
+     - none yet: each becomes a stack of minimum gates with the line's resizing for matching, which moves the band delays and every fit
+     - none yet
+     - pending (gate_length)
+   * - S7
+     - The combiner's nand device Nan1 was written with five terminals
+     - low
+     - four terminals; the fifth was BSIM-CMG's thermal node, inactive with shmod = 0
+     - blocks bench at tt in CI
+     - see the README's results
