@@ -38,11 +38,11 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
-Figures of the netlist, sequencer and model at commit bfe4cbd at the five corners of the locked
-limits file, all from one run: the sign-off run on a clean clone of bfe4cbd (`bash .ci/run`, empty
-HOME, started 15:27, 8 cores, six benches side by side), here "CI". Its verdict is given below the
-table. Each figure says whether it comes from the transistors (T) or from the behavioural model
-fitted to the corner's transistor blocks in the same bench run (M).
+Figures of the netlist, sequencer and model at commit aa99925 at the five corners of the locked
+limits file, all from one run: the sign-off run on a clean clone of aa99925 (`bash .ci/run`, empty
+HOME, started 19:35, 8 cores, seven benches side by side), here "CI". Each figure says whether it
+comes from the transistors (T) or from the behavioural model fitted to the corner's transistor
+blocks in the same bench run (M).
 
 At tt the loop figures come from the whole transistor loop, started at its searched band with a
 90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
@@ -52,76 +52,82 @@ four output edges a cycle and a correction of the right sign (T).
 
 | row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
-| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0924 | 0.0835 | 0.0840 | CI, T |
-| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.7 / 59.5 | 73.3 / 73.1 | CI, T |
-| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.09 | 3.34 | CI, T |
+| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | CI, T |
+| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.8 / 59.4 | 73.2 / 73.0 | CI, T |
+| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.08 | 3.34 | CI, T |
 | | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | CI |
-| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 37 | 20 | 24 | 21 | CI, T at tt, M elsewhere |
-| static_error (<= 4 ps) | loop.static_error_ps | -2.50 | -2.76 | -2.28 | -2.97 | -3.11 | CI, T |
-| ref_spur (<= -30 dBc) | loop.spur_dbc | -41.90 | -43.34 | -42.65 | -38.86 | -38.41 | CI, T |
-| power (<= 12 mW, tt) | loop.power_mw | 0.371 | | | | | CI, T |
+| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 36 | 21 | 24 | 21 | CI, T at tt, M elsewhere |
+| static_error (<= 4 ps) | loop.static_error_ps | -0.24 | -1.25 | -0.81 | -0.17 | -0.02 | CI, T |
+| ref_spur (<= -30 dBc) | loop.spur_dbc | -46.69 | -41.16 | -40.22 | -35.88 | -35.70 | CI, T |
+| power (<= 12 mW, tt) | loop.power_mw | 0.372 | | | | | CI, T |
 | | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | CI, T |
 | lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | CI, M |
 | cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | CI, M |
-| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 19.81 | 19.68 | **13.94** | 32.95 | 28.13 | CI, M |
-| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 51.21 | 36.04 | 33.43 | **68.80** | **65.91** | CI, M |
+| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | CI, M |
+| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | CI, M |
 | mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | CI, M |
 | random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | CI, M |
-| model_tracks (<= 20 %) | compare.step_error_pct | 7.54 | 8.35 | 2.70 | 9.63 | 11.12 | CI, M and T |
+| model_tracks (<= 20 %) | compare.step_error_pct | 6.09 | 9.48 | 6.55 | 11.58 | 12.85 | CI, M and T |
 | logic_bench (0) | logic.failures | 0 | | | | | CI |
-| area (stretch) | model.area_est_um2 (an estimate) | 552.5 | | | | | CI, M |
+| area (stretch) | model.area_est_um2 (an estimate) | 552.7 | | | | | CI, M |
 
-The static error changed sign and grew from 0.8-1.5 ps when the line's taps got the 0.15 fF of
-wire load that the replica's taps already had (doc/failures.md): the lead stage and its replica
-are now loaded alike, and the offset that remains is not traced yet.
+The static error fell from -2.3 to -3.1 ps (run of bfe4cbd) to -1.25 to -0.02 ps once the replica
+lead stage s0r drove the same load as the line's s0: its complementary output r0b lacked the dummy
+tap buffer that u0 drives (doc/failures.md, static error against the lead stage's wire loads).
 Unmet after three recorded attempts (doc/failures.md, signoff/pending): the bandwidth after trim
-at ss_cold (13.94 MHz at 600 MHz, band 7) and at ff_hot and ff_cold (68.80 and 65.91 MHz at 1200
-MHz, band 8). The verdict was SIGNOFF OPEN (everything that failed stands on signoff/pending), with "test: 376
-passed, 0 failed", and the three planted faults were caught: the logic's by the logic bench, the
-slipped zero in the band ladder by the band window at tt (-0.2595 UI), the dropped zero in the
-reference monitor's resistor by refmon_false at tt.
+at ss_cold (13.94 MHz at 600 MHz, band 7) and at ff_hot and ff_cold (68.58 and 62.36 MHz at 1200
+MHz, band 8). The verdict was SIGNOFF FAIL for one bookkeeping reason: the spacing against the
+reference duty at tt now met its row (0.767 ps against 0.8), so its pending row had to go. With the
+row removed (commit 61813ea), a second clean-clone run gave the verdict below. Both runs caught the
+three planted faults: the logic's by the logic bench, the slipped zero in the band ladder by the
+band window at tt (-0.2595 UI), the dropped zero in the reference monitor's resistor by
+refmon_false at tt.
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop (model/jitter_budget.py, doc/jitter.md), not a transient noise
 run; the noise of the line's bias rails from v2i and bias is 85-94 % of it. The area counts the
-analog blocks' devices (3247, 11384 fin units), resistors and the loop capacitor at stated
-densities; the routed logic is not laid out yet. The five fits shipped for the chip team are
-model/fit_CORNER.spice, written by `tclsh scripts/fit.tcl CORNER model/fit_CORNER.spice`.
+analog blocks' devices, resistors and the loop capacitor at stated densities; the routed logic is
+not laid out yet. The five fits shipped for the chip team are model/fit_CORNER.spice, written by
+`tclsh scripts/fit.tcl CORNER model/fit_CORNER.spice`, on the netlist of 61813ea.
 
 The transistor replay of the search (`make replay`, doc/replay.md) ran at tt: bands 6, 8 and 10 at
 600, 1000 and 1200 MHz, every clear decision equal to the static table. At 1200 MHz the line
 bench's rule (the smallest code with D < T - 35 ps) gives band 9 instead: code 9's delay at the
 preset (0.928 T in the replay's deck, 0.948 T in the line bench) lies within 5 % of T of
-T - 35 ps = 0.958 T, where lockdet's decision is not checked, and lockdet read it late. Line delay at the preset
-against the code, tt: doc/plots/tuning_tt.png (from the CI run's line bench). Lock transient at
-tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop bench). Both are
-drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR tuning LOG` on the
-CI run's loop folder and line log at tt).
+T - 35 ps = 0.958 T, where lockdet's decision is not checked, and lockdet read it late. Line delay
+at the preset against the code, tt: doc/plots/tuning_tt.png (from the CI run's line bench). Lock
+transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop
+bench). Both are drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR
+tuning LOG` on the CI run's loop folder and line log at tt).
 
-The blocks bench (scripts/blocks.tcl) runs at tt in the sign-off and at the other corners by `make
-blocks`: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
-states at 250-2500 MHz, refmon and the bias start-up meet their rows at tt (CI) and at ss_cold
-(`signoff sim` on the working tree over bbca856), except the spacing of clk_out's edges against a
-40 or 60 % reference duty (1.29 ps at tt and 1.46 ps at ss_cold, against 0.8 ps) and the bias start
-at ss_cold (32.4 ns, against 16.7 ns); ss_hot, ff_hot and ff_cold have not run. At the crossings
-of the ranges (`make crossings`, doc/crossings.md) every block works; the duty spacing misses there
+The blocks bench (scripts/blocks.tcl) runs at tt in the sign-off, where every row is met (the
+spacing against the reference duty 0.767 ps, the bias start 0.91 ns), and at the other corners by
+`make blocks` (commit 6bc4d4a, doc/crossings.md section 7): the combiner and output buffer at 600
+and 1200 MHz in both modes, div4 from four start states at 250-2500 MHz, refmon and the bias
+start-up meet their rows there, except the spacing against a 40 or 60 % reference duty (1.62,
+1.21 and 1.70 ps at ss_hot, ff_hot and ff_cold; 0.74 ps at ss_cold). With one diode in its start-up
+branch the bias starts within 11.6 ns at ss_cold (32.4 ns with two in series). At the crossings of
+the ranges (`make crossings`, doc/crossings.md) every block works; the duty spacing misses there
 too, and so does refmon's time-out with the passives low against slow transistors (2.48 ns,
 against 3 ns). No device in the netlists carries junction areas, so no junction capacitance is
 simulated (doc/crossings.md, section 6).
 
-The spacing under mismatch (`make spacing`, doc/spacing.md) is 29.48 ps at tt, worst of the ten
-seeds, against 5 ps; the line's starving devices carry nearly all of it. The bench costs 31
-CPU-minutes and runs outside the sign-off. With every wire load doubled (`make wires`,
-doc/stretch.md) the spacing error moves by 0.9 % and the static error at 1.0 GHz by 13.4 %, under
-the stretch rows' 30 %. Under 10 mV of 10 MHz supply ripple the whole
-loop's output edges deviate 10.93 ps peak to peak from a 4.0 GHz grid over one ripple period,
-against the stretch row's 2 ps (`make ripple`, 78 minutes, doc/stretch.md). Two circuit faults are
-planted as patches applied to a copy: a slipped zero in the band ladder, caught by the band
-window at tt, and a dropped zero in the reference monitor's timing resistor, caught by the blocks
-bench at tt.
+The spacing under mismatch (`make spacing`, doc/spacing.md) is 29.48 ps at tt on the netlist of
+5455eef, worst of the ten seeds, against 5 ps; the line's starving devices carry most of it. Two
+resized lines gave 14.15 and 15.93 ps and were not adopted. The bench costs 31 CPU-minutes and
+runs outside the sign-off. With every wire load doubled (`make wires`, doc/stretch.md) the spacing
+error moves by 0.9 % and the static error at 1.0 GHz by 13.4 %, under the stretch rows' 30 %.
+Under 10 mV of 10 MHz supply ripple the whole loop's output edges deviate 10.82 ps peak to peak
+from a 4.0 GHz grid over one ripple period, against the stretch row's 2 ps (`make ripple` on
+5455eef, 49 minutes, doc/stretch.md); the line's delay rises 1.6 ps/mV with its supply, half of
+what it would without vhi's division of the supply. Two circuit faults are planted as patches
+applied to a copy: a slipped zero in the band ladder, caught by the band window at tt, and a
+dropped zero in the reference monitor's timing resistor, caught by the blocks bench at tt.
 
-Not yet built (each stands on signoff/pending): the sequencer's OpenROAD flow and the layout
-fault, the junction areas, and the datasheet.
+The kit's DRC deck draws a single 20 nm gate length, while several blocks use l=42n devices
+that simulate but could not be drawn; they stand on signoff/pending (gate_length). Not yet built
+(each stands on signoff/pending): the sequencer's OpenROAD flow and the layout fault, the junction
+areas, and the datasheet.
 
 ## Commands
 
@@ -158,32 +164,30 @@ rest.
 ## Cost of the benches
 
 Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
-make test runs six benches side by side (`signoff run ... -j 6`) on the eight cores. The
-clean-clone run of bfe4cbd gives the table below; a spacing study of another worktree ran one
-ngspice beside it for most of its length.
+make test runs seven benches side by side (`signoff run ... -j 7`) on the eight cores. The
+clean-clone run of aa99925 gives the table below, with nothing else on the machine.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 473 s | 523 s | 591 s | 459 s | 480 s | 42.1 min |
-| loop | 1143 s | 457 s | 513 s | 515 s | 829 s | 57.6 min |
-| model | 658 s | 717 s | 954 s | 691 s | 750 s | 62.8 min |
-| compare | 543 s | 510 s | 598 s | 541 s | 622 s | 46.9 min |
-| blocks | 269 s | | | | | 4.5 min |
+| line | 289 s | 340 s | 395 s | 284 s | 348 s | 27.6 min |
+| loop | 924 s | 390 s | 424 s | 427 s | 524 s | 44.8 min |
+| model | 564 s | 602 s | 701 s | 586 s | 620 s | 51.2 min |
+| compare | 471 s | 435 s | 482 s | 443 s | 499 s | 38.8 min |
+| blocks | 189 s | | | | | 3.2 min |
 | logic | 2.7 s | | | | | 0.0 min |
-| faults: line (edac_ladder_typo) | 375 s | | | | | 6.3 min |
-| faults: blocks (refmon_resistor_typo) | 251 s | | | | | 4.2 min |
-| faults: logic (logic_settle_short) | 2.7 s | | | | | 0.0 min |
+| faults: line (edac_ladder_typo) | 212 s | | | | | 3.5 min |
+| faults: blocks (refmon_resistor_typo) | 174 s | | | | | 2.9 min |
+| faults: logic (logic_settle_short) | 2.4 s | | | | | 0.0 min |
 
-The benches and faults summed to 224.4 CPU-minutes, within the budget of 240. The sign-off's checks
-took 46.5 minutes of wall time (2414 s for the rows, then 377 s for the three faults, which signoff
-runs after the benches), and the whole of .ci/run 47.5 minutes, from 15:27: over the 45 minutes of
-the budget, so signoff_cost stays on signoff/pending.
+The benches and faults summed to 172.1 CPU-minutes, within the budget of 240. The sign-off's
+checks took 30.1 minutes of wall time (1595 s for the rows, then 213 s for the three faults, which
+signoff runs after the benches), and the whole of .ci/run 35.5 minutes, from 19:35: within the 45
+minutes of the budget. The run of bfe4cbd, with six benches side by side and a spacing study
+beside it, took 224.4 CPU-minutes and 46.5 minutes.
 
-The whole-dll decks now run at a 2 ps maximum step: the combiner's dummy flops had no wire load
-on their outputs, and those nets held the step near 1 ps whatever its maximum (doc/failures.md,
-sign-off cost, attempt 11). The loop at tt took 1143 s against 1490 s in the run of c935a0e. The
-model bench's runs with the sequencer run at 8 ps (attempt 8). The loop bench at ff_cold reran
-five decks at half their step after "Timestep too small" (829 s). The spacing bench (31
-CPU-minutes, 28 minutes), the wire-load bench (51 CPU-minutes, 30 minutes), the ripple run (78
-minutes) and the blocks bench at the four corners beside tt (270-280 s each) run outside the
-sign-off as make targets.
+The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
+edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The
+whole-dll decks run at a 2 ps maximum step, the model bench's runs with the sequencer at 8 ps. The
+spacing bench (31 CPU-minutes, 28 minutes), the wire-load bench (51 CPU-minutes, 30 minutes), the
+ripple run (49 minutes) and the blocks bench at the four corners beside tt (178-236 s each) run
+outside the sign-off as make targets.
