@@ -34,7 +34,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - high
      - lead stage s0, dummy s9, identical tap buffers, rising taps only
      - loop bench spacing_systematic_ps; blocks bench duty_spacing_ps at 40 and 60 % duty; ``make spacing``
-     - tt 1.27 ps in the whole loop (CI run of bfe4cbd); 1.29 (tt) and 1.46 ps (ss_cold) at 40 and 60 % duty against 0.8 ps, 0.86-2.57 ps at the crossings, pending (blocks bench); 0.74-1.70 ps at the other four corners and 0.90-1.85 ps at the crossings (make blocks, make crossings on 6bc4d4a); under mismatch 29.48 ps at tt (make spacing), pending
+     - tt 0.99 ps in the whole loop (CI run of aa99925); at 40 and 60 % duty 0.767 (tt), 1.547 (ss_hot), 0.670 (ss_cold), 0.857 (ff_hot) and 1.058 ps (ff_cold) against 0.8 ps (CI run of a5be9f0), 0.90-1.85 ps at the crossings, pending (blocks_duty_spacing); under mismatch 29.48 ps at tt (make spacing), pending
    * - F4
      - No headroom to speed the line up after lock
      - high
@@ -190,7 +190,7 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - medium
      - a dummy tap buffer with 1 fF on r0b, as on u0
      - fit at tt (dskew); loop bench static error
-     - dskew 0.81 ps against 2.91 ps at tt; static error in the README's results
+     - dskew 0.81 ps against 2.91 ps at tt; static error -1.25 to -0.02 ps at the five corners (CI run of aa99925), against -2.3 to -3.1 ps
    * - S6
      - Devices of 42 nm gate length, which the kit's DRC deck (one 20 nm gate length) cannot draw
      - medium
@@ -201,5 +201,5 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - The combiner's nand device Nan1 was written with five terminals
      - low
      - four terminals; the fifth was BSIM-CMG's thermal node, inactive with shmod = 0
-     - blocks bench at tt in CI
-     - see the README's results
+     - blocks bench at every corner (CI run of a5be9f0)
+     - every combiner row met at the five corners

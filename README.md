@@ -40,9 +40,10 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 Figures of the netlist, sequencer and model at commit aa99925 at the five corners of the locked
 limits file, all from one run: the sign-off run on a clean clone of aa99925 (`bash .ci/run`, empty
-HOME, started 19:35, 8 cores, seven benches side by side), here "CI". Each figure says whether it
-comes from the transistors (T) or from the behavioural model fitted to the corner's transistor
-blocks in the same bench run (M).
+HOME, started 19:35, 8 cores, seven benches side by side), here "CI". The clean-clone run of
+a5be9f0 (started 20:47), whose netlists and benches are the same and which adds the blocks bench
+at every corner, gave the same figures. Each figure says whether it comes from the transistors (T)
+or from the behavioural model fitted to the corner's transistor blocks in the same bench run (M).
 
 At tt the loop figures come from the whole transistor loop, started at its searched band with a
 90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
@@ -76,12 +77,12 @@ lead stage s0r drove the same load as the line's s0: its complementary output r0
 tap buffer that u0 drives (doc/failures.md, static error against the lead stage's wire loads).
 Unmet after three recorded attempts (doc/failures.md, signoff/pending): the bandwidth after trim
 at ss_cold (13.94 MHz at 600 MHz, band 7) and at ff_hot and ff_cold (68.58 and 62.36 MHz at 1200
-MHz, band 8). The verdict was SIGNOFF FAIL for one bookkeeping reason: the spacing against the
-reference duty at tt now met its row (0.767 ps against 0.8), so its pending row had to go. With the
-row removed (commit 61813ea), a second clean-clone run gave the verdict below. Both runs caught the
-three planted faults: the logic's by the logic bench, the slipped zero in the band ladder by the
-band window at tt (-0.2595 UI), the dropped zero in the reference monitor's resistor by
-refmon_false at tt.
+MHz, band 8). The run of aa99925 ended SIGNOFF FAIL for one bookkeeping reason: the spacing against
+the reference duty at tt now met its row (0.767 ps against 0.8), so its pending row had to go. The
+run of a5be9f0 ended SIGNOFF OPEN (everything that failed stands on signoff/pending), with "test:
+476 passed, 0 failed". Both caught the three planted faults: the logic's by the logic bench, the
+slipped zero in the band ladder by the band window at tt (-0.2595 UI), the dropped zero in the
+reference monitor's resistor by refmon_false (at every corner in the run of a5be9f0).
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop (model/jitter_budget.py, doc/jitter.md), not a transient noise
@@ -100,17 +101,29 @@ transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the 
 bench). Both are drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR
 tuning LOG` on the CI run's loop folder and line log at tt).
 
-The blocks bench (scripts/blocks.tcl) runs at tt in the sign-off, where every row is met (the
-spacing against the reference duty 0.767 ps, the bias start 0.91 ns), and at the other corners by
-`make blocks` (commit 6bc4d4a, doc/crossings.md section 7): the combiner and output buffer at 600
-and 1200 MHz in both modes, div4 from four start states at 250-2500 MHz, refmon and the bias
-start-up meet their rows there, except the spacing against a 40 or 60 % reference duty (1.62,
-1.21 and 1.70 ps at ss_hot, ff_hot and ff_cold; 0.74 ps at ss_cold). With one diode in its start-up
-branch the bias starts within 11.6 ns at ss_cold (32.4 ns with two in series). At the crossings of
-the ranges (`make crossings`, doc/crossings.md) every block works; the duty spacing misses there
-too, and so does refmon's time-out with the passives low against slow transistors (2.48 ns,
-against 3 ns). No device in the netlists carries junction areas, so no junction capacitance is
-simulated (doc/crossings.md, section 6).
+The blocks bench (scripts/blocks.tcl) runs at every corner in the sign-off. The table below gives the
+run of a5be9f0: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
+states at 250-2500 MHz, refmon and the bias start-up meet their rows everywhere; the spacing of
+clk_out's edges against a 40 or 60 % reference duty misses at ss_hot, ff_hot and ff_cold.
+
+| row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| blocks_comb_period (<= 0.5 %) | comb_period_err_pct | 0.018 | 0.077 | 0.031 | 0.044 | 0.008 |
+| blocks_comb_duty_low, _high (45-55 %) | comb_duty_min/max_pct | 50.10 / 50.84 | 50.39 / 51.60 | 50.13 / 51.13 | 49.97 / 50.60 | 49.79 / 50.43 |
+| blocks_comb_pulse_short, _long (20-60 ps) | comb_pulse_min/max_ps | 36.18 / 36.67 | 53.06 / 53.65 | 42.74 / 43.34 | 31.76 / 32.25 | 25.28 / 25.69 |
+| blocks_clk_half (>= 45 %) | clk_min_half_pct | 49.21 | 48.69 | 49.24 | 49.02 | 49.11 |
+| blocks_duty_spacing (<= 0.8 ps) | duty_spacing_ps | 0.767 | **1.547** | 0.670 | **0.857** | **1.058** |
+| blocks_div4 (1) | div4_ok | 1 | 1 | 1 | 1 | 1 |
+| blocks_refmon_fire (3-6 ns) | refmon_fire_ns | 3.881 | 4.529 | 4.795 | 3.237 | 3.409 |
+| blocks_refmon_false, _cover (0, 1) | refmon_false, refmon_cover_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| blocks_bias_start (<= 16.7 ns) | bias_start_ns | 0.91 | 0.46 | 11.63 | 0.10 | 1.69 |
+| blocks_bias_ok (1) | bias_ok | 1 | 1 | 1 | 1 | 1 |
+
+With one diode in its start-up branch the bias starts within 11.6 ns at ss_cold (32.4 ns with two
+in series). At the crossings of the ranges (`make crossings`, doc/crossings.md) every block works;
+the duty spacing misses there too, and so does refmon's time-out with the passives low against
+slow transistors (2.48 ns, against 3 ns). No device in the netlists carries junction areas, so no
+junction capacitance is simulated (doc/crossings.md, section 6).
 
 The spacing under mismatch (`make spacing`, doc/spacing.md) is 29.48 ps at tt on the netlist of
 5455eef, worst of the ten seeds, against 5 ps; the line's starving devices carry most of it. Two
@@ -140,10 +153,10 @@ On a fresh machine:
 
 `make replay` replays the band search on the transistors and writes doc/replay.md; `make plots`
 redraws the plots from the last runs; `make crossings` runs each block's shortest bench at the
-crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make wires`,
-`make ripple` and `make blocks` run the benches that are too long for the sign-off (the spacing
-under mismatch, the doubled wire loads, the supply ripple, the blocks bench at the four corners
-beside tt). `tclsh scripts/logic.tcl` runs the sequencer's bench,
+crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make wires`
+and `make ripple` run the benches that are too long for the sign-off (the spacing under
+mismatch, the doubled wire loads, the supply ripple), and `make blocks` the blocks bench at the
+four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
 block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors, and
 `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
@@ -165,29 +178,30 @@ rest.
 
 Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
 make test runs seven benches side by side (`signoff run ... -j 7`) on the eight cores. The
-clean-clone run of aa99925 gives the table below, with nothing else on the machine.
+clean-clone run of a5be9f0 gives the table below, with nothing else on the machine.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 289 s | 340 s | 395 s | 284 s | 348 s | 27.6 min |
-| loop | 924 s | 390 s | 424 s | 427 s | 524 s | 44.8 min |
-| model | 564 s | 602 s | 701 s | 586 s | 620 s | 51.2 min |
-| compare | 471 s | 435 s | 482 s | 443 s | 499 s | 38.8 min |
-| blocks | 189 s | | | | | 3.2 min |
-| logic | 2.7 s | | | | | 0.0 min |
-| faults: line (edac_ladder_typo) | 212 s | | | | | 3.5 min |
-| faults: blocks (refmon_resistor_typo) | 174 s | | | | | 2.9 min |
-| faults: logic (logic_settle_short) | 2.4 s | | | | | 0.0 min |
+| line | 293 s | 349 s | 371 s | 299 s | 346 s | 27.6 min |
+| loop | 950 s | 405 s | 463 s | 454 s | 551 s | 47.1 min |
+| model | 587 s | 608 s | 721 s | 542 s | 576 s | 50.6 min |
+| compare | 392 s | 367 s | 410 s | 409 s | 471 s | 34.2 min |
+| blocks | 167 s | 159 s | 167 s | 162 s | 177 s | 13.9 min |
+| logic | 1.5 s | | | | | 0.0 min |
+| faults: line (edac_ladder_typo) | 214 s | | | | | 3.6 min |
+| faults: blocks (refmon_resistor_typo) | 163 s | 149 s | 194 s | 208 s | 205 s | 15.3 min |
+| faults: logic (logic_settle_short) | 1.9 s | | | | | 0.0 min |
 
-The benches and faults summed to 172.1 CPU-minutes, within the budget of 240. The sign-off's
-checks took 30.1 minutes of wall time (1595 s for the rows, then 213 s for the three faults, which
-signoff runs after the benches), and the whole of .ci/run 35.5 minutes, from 19:35: within the 45
-minutes of the budget. The run of bfe4cbd, with six benches side by side and a spacing study
-beside it, took 224.4 CPU-minutes and 46.5 minutes.
+The benches and faults summed to 192.2 CPU-minutes, within the budget of 240. The sign-off's
+checks took 35.8 minutes of wall time (1596 s for the rows, then 550 s for the three faults, which
+signoff runs after the benches; the reference monitor's fault reruns the blocks bench at every
+corner), and the whole of .ci/run 36.2 minutes, from 20:47: within the 45 minutes of the budget.
+The run of aa99925, with the blocks bench at tt only, took 172.1 CPU-minutes and 30.1 minutes;
+that of bfe4cbd, with six benches side by side and a spacing study beside it, 224.4 and 46.5.
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The
 whole-dll decks run at a 2 ps maximum step, the model bench's runs with the sequencer at 8 ps. The
-spacing bench (31 CPU-minutes, 28 minutes), the wire-load bench (51 CPU-minutes, 30 minutes), the
-ripple run (49 minutes) and the blocks bench at the four corners beside tt (178-236 s each) run
-outside the sign-off as make targets.
+spacing bench (31 CPU-minutes, 28 minutes), the wire-load bench (51 CPU-minutes, 30 minutes) and
+the ripple run (49 minutes) run outside the sign-off as make targets; `make blocks` repeats the
+blocks bench at the four corners beside tt outside signoff.

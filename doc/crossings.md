@@ -133,7 +133,9 @@ The areas are not added here, and the gap stands on signoff/pending (junction_ar
 
 For comparison, Table 4 gives the blocks bench at the four locked corners beside tt (`make
 blocks` on commit 6bc4d4a, started 21 December 2026 at 17:25 UTC, two ngspice runs at a time, no
-deck repeated at a shorter step). The blocks bench at tt runs in the sign-off (README).
+deck repeated at a shorter step). Since a5be9f0 the blocks bench runs at every corner in the
+sign-off (README); its run there, with the replica's dummy tap buffer, moved the spacing against
+the reference duty to 1.547, 0.670, 0.857 and 1.058 ps and left every other figure within 0.01.
 
 | figure | limit | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
