@@ -20,7 +20,7 @@ Nd2n d2 d1 vss vss nmos_rvt nfin=1 l=42n   $ delay chain
 Nd2p d2 d1 vdd vdd pmos_rvt nfin=1 l=42n   $ delay chain
 Nd3n c d2 vss vss nmos_rvt nfin=1 l=42n    $ delay chain, c = tb delayed and inverted
 Nd3p c d2 vdd vdd pmos_rvt nfin=1 l=42n    $ delay chain
-Nan1 pn tb m vss nmos_rvt nfin=2 l=21n $ nand: series pair 2 fins, sharp falling pn
+Nan1 pn tb m vss nmos_rvt nfin=2 l=21n     $ nand: series pair 2 fins, sharp falling pn
 Nan2 m c vss vss nmos_rvt nfin=2 l=21n     $ nand: c near the rail (it arrives first)
 Nap1 pn tb vdd vdd pmos_rvt nfin=1 l=21n   $ nand pull-up: ends the pulse, 1 fin suffices
 Nap2 pn c vdd vdd pmos_rvt nfin=1 l=21n    $ nand pull-up
