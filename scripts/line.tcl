@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] linean.tcl]
 set started [clock seconds]
 
-lassign [nbm::bench $argv line] corner name vdd dir hdr cells
+lassign [nbm::bench $argv line/%c] corner name vdd dir hdr cells
 
 # ---- pump compliance ----
 # The vc range where the pump's up and down currents match within 4 % at trim 4 with 20 uA
