@@ -2,8 +2,8 @@ Design review table
 ===================
 
 Every case found by the reviews of the plan, of the first transistor loop, of the sequencer
-and model work (S1), of the blocks bench and crossings (B1, B2) and of the corners work (S2-S7),
-with its severity, what answers it, and the test or run that covers it. Results name their run; the
+and model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7)
+and of the sequencer, model and corners (V1-V15), with its severity, what answers it, and the test or run that covers it. Results name their run; the
 runs are listed in README (section Results). Severity: high (a binding row or lock fails),
 medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
@@ -203,3 +203,93 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - four terminals; the fifth was BSIM-CMG's thermal node, inactive with shmod = 0
      - blocks bench at every corner (CI run of a5be9f0)
      - every combiner row met at the five corners
+   * - V1
+     - Transistor lock judged on the model at four corners; at ss_hot the whole transistor loop from the lag still rises 0.14 ps a cycle at cycle 42, which the settling test lets through
+     - high
+     - not made yet: the whole transistor loop from the lag at every corner, run until the error's slope is small
+     - loop bench at five corners; a settling test on a slow exponential tail
+     - open
+   * - V2
+     - The model comparison could not fail: a model with no loop scored 12.5 % against the 20 % limit
+     - high
+     - the compare bench is out of the sign-off; the row now reads loop.model_error_pct, the fitted model against the loop bench's own transistor run
+     - loop bench (not built yet); known-answer tests with no-loop, half-gain and double-gain responses
+     - pending (model_tracks, not built)
+   * - V3
+     - The jitter budget's loop has no one-cycle delay and no v2i pole; the rail term is 1.5-3.2x low
+     - medium
+     - not made yet: the loop with its delay and the fitted pole, and the test at fref/2 corrected
+     - tests/test_jitter.py; model bench rj_ps
+     - open; rj_ps (1.23-2.05 ps) stands as the present estimate
+   * - V4
+     - The logic bench passes off-by-one lock, loss-of-lock and drop-out counts
+     - medium
+     - not made yet: exact counts, cases at 31 and 32 samples and at seven and eight stops
+     - logic bench on patched copies of the RTL
+     - open
+   * - V5
+     - CHECK fails an in-band reference at a band edge (1035.4-1037.2 MHz with the bench's model)
+     - high
+     - not made yet
+     - those references in the logic and model benches
+     - open
+   * - V6
+     - mode_switch reads only the status, not clk_out
+     - medium
+     - not made yet: count clk_out's rises a period and its shortest half period around each switch
+     - model bench
+     - open; the combiner's own transistor switch is met in the blocks bench (blocks_clk_half)
+   * - V7
+     - No circuit fault moves a model row
+     - low
+     - not made yet
+     - a circuit fault caught by a model row at tt
+     - open
+   * - V8
+     - Spacing and duty-spacing benches take tau = 35 ps and band 9 at 1.2 GHz
+     - medium
+     - not made yet: the corner's measured tau, both bands where the decision is not checked
+     - spacing and blocks benches
+     - open
+   * - V9
+     - loopan's balance test cannot see a one-cycle mispairing
+     - low
+     - not made yet: a waveform with one vc step at a known cycle
+     - tests/test_loopan.tcl
+     - open
+   * - V10
+     - Records made on older netlists shown as current (wires_static predates the replica's dummy tap buffer)
+     - low
+     - the datasheet and pending name the commit of each record; the rerun goes with the netlist's next change
+     - make wires, make spacing, make ripple on the new netlist
+     - open
+   * - V11
+     - v2i's op-amp leaves saturation at 125 C: vx 24 % under vk at ss_hot, code 8
+     - high
+     - not made yet: an output stage that stacks no Vgs under the input pair
+     - vx/vk at every code and corner; a row on the worst adjacent band ratio
+     - open
+   * - V12
+     - Gate lengths the kit cannot draw (l=21n, l=42n, l=210n)
+     - medium
+     - not made yet: l=20n, long devices as series stacks
+     - the netlist check rejects any other length
+     - pending (gate_length)
+   * - V13
+     - The pump's current copy has no cascode: Icp/Iline 1.05 to 0.76 over the codes at ss_hot
+     - medium
+     - not made yet: a Vds-matched copy, pump charge fitted per band
+     - cpump and fit benches over codes and corners
+     - open
+   * - V14
+     - v2i's unit bench lacks the line's 300 fF; with it a code step settles in 14.3-22.4 ns at ss_hot
+     - medium
+     - not made yet: the load in the bench, the pole fitted at the lowest band, the loop's phase margin with it
+     - v2i unit bench; model and whole loop at the highest-bandwidth corner
+     - open
+   * - V15
+     - No junction capacitance is simulated
+     - medium
+     - not made yet (case B1)
+     - bench/unit/junction.sp
+     - pending (junction_areas)

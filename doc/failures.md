@@ -188,6 +188,14 @@ tstop (2 ps, ss_hot), after minutes of run.
 Fix: the whole-dll decks kept a 1 ps maximum step until the combiner's dummy flops got their wire
 loads; since then they run at 2 ps (sign-off cost, attempt 11).
 
+## Whole-dll decks stopped at the fast corners (loop, compare and model benches)
+Seen: at the fast corners, whole-dll decks at the 2 ps step stopped with "Timestep too small" at
+the reference driver's nodes; at ff_cold the loop, compare and model benches reran such decks at
+half the step (clean-clone runs of aa99925 and a5be9f0). Option changes, shifted source edges and a stiffer source did not cure it.
+Cause: not found.
+Fix: none yet. A deck that stops on its step is rerun at half of it, so the figures stand, at
+the cost of the rerun's time.
+
 ## Static error of a short run from near lock (loop bench, ss_hot)
 Seen: ten cycles from near lock gave errors of -1.4 to 3.3 ps still rising; a geometric fit of
 their final value read 3.94 ps.

@@ -1,0 +1,273 @@
+# newbandmultiplier  Delay-locked clock multiplier, datasheet
+# ==============================================================================
+
+## 1 Description
+
+newbandmultiplier is a delay-locked clock multiplier, hard IP for the transmit clock of a
+serial-link PHY on ASAP7 (7 nm FinFET predictive models). It takes a 600-1200 MHz reference and
+gives 2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential
+current-starved delay line is locked to one reference period by a TSPC phase detector and a
+cascoded charge pump. A pulsed set-reset combiner builds the output from the rising edges of the
+eight taps only, so the duty cycle of the reference never reaches the output.
+
+The coarse range comes from 16 exponential bands. A resistor-ladder DAC with series R1,
+termination R2 and shunts R3 = R2 (1 + R2/R1), R1 = R2/5, gives taps that fall by 1.2x each
+(after the thesis "Fully Integrated High-Frequency Clock Generation and Synchronization
+Techniques", S. Park, 2020, sections 3.2 and 3.3.1). The selected tap sets the line's starving
+current through a V-to-I converter, so adjacent bands step the line delay by about 1.2x. The
+loop's control voltage adds a fine current in proportion to the band current.
+
+The sequencer dll_ctrl (SystemVerilog, clocked at a quarter of the reference) finds the band by
+a binary search, loads a pump trim for it, releases the fine loop and watches lock. A behavioural
+model of the whole loop runs the same sequencer in ngspice for the chip team.
+
+This is a pre-layout design. The analog blocks are schematics on the kit's device models, and
+the logic is placed and routed by the kit's OpenROAD flow. Every figure below names the run that
+made it and whether it comes from the transistors (T) or from the behavioural model fitted to
+the transistor blocks of the same corner (M).
+
+## 2 Block diagram
+
+```
+ref -> refbuf -+- ckr/ckrb -> s0r (replica lead stage) -> tapbuf -> tb0r ----------> pfd.ref, lockdet
+               |                                                                    pfd -up/dn-> cpump -> vc (Cloop)
+               +- lin/linb (ref, or the search pattern) -> dline: s0 > s1 > ... > s8 > s9 (dummy)
+               |        t0..t8 -> tapbuf -> tb0..tb8: tb0..tb7 -> combiner (x4|x2, en) -> outbuf -> clk_out
+               |                                      tb8 -> pfd.fb, lockdet (early, late, srch)
+               +- div4 -> clk_lgc -> dll_ctrl (search, trim, fine lock, lock detect)
+               +- refmon -> ref_lost -> dll_ctrl
+code[3:0] -> edac (ladder, 16:1) -> vk -> v2i -> vbn/vbp (line), icp (pump)
+vc -> v2i (fine current, proportional to the band's);  bias -> v2i op-amp
+```
+
+Table 2.1 lists the blocks. Each is one hand-written SPICE subcircuit under spice/.
+
+| block | function |
+|---|---|
+| refbuf | reference buffer; gives the line either the reference or the search pattern, and a strobe one period after the pattern's rise |
+| dstage, dline | differential current-starved stage; lead stage, eight stages and a dummy |
+| tapbuf | squaring buffer on every tap, the replica's included |
+| pfd | TSPC three-state phase detector with a delayed reset |
+| cpump | cascoded current-steering charge pump with a 3-bit trim and a preset |
+| edac | exponential resistor-ladder DAC with a 16:1 selector |
+| v2i | one-stage op-amp V-to-I converter with the fine-current pair |
+| combiner | pulsed set-reset edge combiner with mode, enable and PFD-release flops |
+| lockdet | early and late samplers around the replica edge, and the search sample |
+| div4 | TSPC divide-by-four for the logic clock |
+| outbuf | tapered inverter output buffer |
+| refmon | retriggerable one-shot that flags a lost reference |
+| bias | beta-multiplier bias with a start-up branch |
+
+## 3 Pins
+
+Table 3.1 lists the pins of the IP (the analog macro and the sequencer together).
+
+| pin | direction | function |
+|---|---|---|
+| ref | input | reference clock, 600-1200 MHz, 40-60 % duty |
+| clk_out | output | 2.4-4.8 GHz (x4) or 1.2-2.4 GHz (x2), into 20 fF |
+| rst_n | input | asynchronous reset, active low, released through two flops |
+| cfg_* | input | registers (Table 4.1), quasi-static |
+| locked, search_failed, busy, state[2:0], lol_count[7:0] | output | status (Table 4.2) |
+| vdd, vss | supply | 0.70 V +-5 % |
+
+Table 3.2 lists the signals between the analog macro (spice/dll.sp) and the sequencer. Logic
+levels are 0 and vdd.
+
+| signal | from | to | function |
+|---|---|---|---|
+| c0..c3 | dll_ctrl | edac | band code, c3 the MSB |
+| trim0..trim2 | dll_ctrl | cpump | pump trim, Icp = Iline (4 + trim)/2 |
+| preset | dll_ctrl | cpump | 1 ties vc to vstart |
+| run, pat | dll_ctrl | refbuf | 1 feeds the reference to the line, 0 the search pattern pat |
+| rq | dll_ctrl | combiner | 1 holds the PFD in reset; release is retimed on tb4 |
+| m4, en | dll_ctrl | combiner | mode (1: x4) and output enable, retimed on tb0 and tb7 |
+| clk_lgc | div4 | dll_ctrl | logic clock, a quarter of the reference |
+| early, late, srch | lockdet | dll_ctrl | lock-window samples and the held search sample |
+| ref_lost | refmon | dll_ctrl | no reference edge for about 4 ns |
+| vc | cpump | observation | loop control voltage |
+
+## 4 Registers and status
+
+Table 4.1 lists the registers. Each passes a two-flop synchroniser, so a change acts two to three
+logic cycles later.
+
+| register | bits | function |
+|---|---|---|
+| cfg_mode | 1 | 1 selects x4, 0 selects x2; a switch holds lock |
+| cfg_out_en | 1 | output enable; en follows it in LOCKED and is low in every other state |
+| cfg_code_ovr | 1 | 1 skips the search and uses cfg_code |
+| cfg_code | 4 | band code under cfg_code_ovr |
+| cfg_trim_ovr | 1 | 1 uses cfg_trim in place of the trim table |
+| cfg_trim | 3 | pump trim under cfg_trim_ovr |
+| cfg_restart | 1 | a rising edge restarts the calibration and clears search_failed |
+
+Table 4.2 lists the status outputs. Every one is a flop output with a reset value of 0.
+
+| output | bits | meaning |
+|---|---|---|
+| state | 3 | RESET 0, SEARCH 1, CHECK 2, TRIM 3, FINE 4, LOCKED 5, FAILED 6 |
+| locked | 1 | lock declared and held |
+| search_failed | 1 | calibration failed; held until reset or cfg_restart |
+| busy | 1 | calibrating (SEARCH, CHECK, TRIM or FINE) |
+| lol_count | 8 | losses of lock since reset, saturating at 255 |
+
+The sequence, its cycle counts and the failure cases are given in doc/interfaces.md, sections
+Sequencer and Failure and recovery.
+
+## 5 Operating conditions
+
+The IP is specified over the five corners of Table 5.1. rfac and cfac scale every ideal resistor
+and capacitor, and wfac every wire load (0.15 fF on a local net, 1 fF on a net along the line).
+
+| corner | process | vdd | temperature | rfac, cfac | wfac |
+|---|---|---|---|---|---|
+| tt | TT | 0.700 V | 25 C | 1.0 | 1.0 |
+| ss_hot | SS | 0.665 V | 125 C | 1.2 | 1.0 |
+| ss_cold | SS | 0.665 V | -40 C | 1.2 | 1.0 |
+| ff_hot | FF | 0.735 V | 125 C | 0.8 | 1.0 |
+| ff_cold | FF | 0.735 V | -40 C | 0.8 | 1.0 |
+
+## 6 Operation
+
+After reset the sequencer holds the fine loop at its preset and runs a 4-bit binary search, MSB
+first, for the smallest band whose line delay is shorter than the reference period less the lock
+window. It checks the band and the one below it, loads the band's pump trim, releases the phase
+detector on a tap-4 edge and declares lock on the 16th consecutive sample in the window. A leaky
+count of 32 out-of-window samples restarts the search. A cold start enters the fine loop on the
+40th logic clock edge after reset.
+
+Figure 6.1 shows a cold start of the behavioural model at 1.0 GHz, tt, with the sequencer in
+Icarus (`make quick`).
+
+![cold start](plots/coldstart_tt.png)
+
+Figure 6.2 shows the line delay at the preset against the band code at the five corners, from
+the line bench.
+
+![tuning curves](plots/tuning.png)
+
+Figure 6.3 shows the lock transient at tt from a 90 degree lag at the searched band, the whole
+transistor loop and the behavioural model from the same start.
+
+![lock transient](plots/lock_transient_tt.png)
+
+## 7 Performance
+
+Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
+sign-off run on a clean clone of commit a5be9f0 (`bash .ci/run`, empty HOME, eight cores),
+whose netlists are those of this release. At tt the loop figures come from the whole transistor
+loop started at its searched band with a 90 degree lag. At the other corners the behavioural loop
+settles from the same lag (M), and ten reference cycles of the whole transistor loop from near
+lock give the static error and the spur (T). Figures in bold miss their limit.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
+|---|---|---|---|---|---|---|---|
+| band window margin (UI) | >= 0 | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | T |
+| band at 1.0 GHz, trim | | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | T |
+| settling from 90 degrees (cycles) | <= 300 | 25 | 36 | 21 | 24 | 21 | T at tt, M elsewhere |
+| static phase error (ps) | <= 4 | -0.24 | -1.25 | -0.81 | -0.17 | -0.02 | T |
+| reference spur at 4.0 GHz (dBc) | <= -30 | -46.69 | -41.16 | -40.22 | -35.88 | -35.70 | T |
+| power at 4.0 GHz (mW) | <= 12 | 0.372 | | | | | T |
+| cold start to lock (cycles) | <= 300 | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | M |
+| cold-start failures | 0 | 0 | 0 | 0 | 0 | 0 | M |
+| lowest bandwidth after trim (MHz) | >= 15 | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | M |
+| highest bandwidth after trim (MHz) | <= 60 | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | M |
+| unlocks on a mode switch | 0 | 0 | 0 | 0 | 0 | 0 | M |
+| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | M |
+| logic bench failures | 0 | 0 | | | | | RTL |
+
+The spacing error of the eight output phases under mismatch (worst of ten fixed seeds, 1.2 GHz,
+tt) is 29.48 ps against 5 ps (`make spacing` on the working tree over 5455eef, doc/spacing.md);
+it misses its row (section 12).
+
+Random jitter is an estimate from .noise at the blocks' bias points and their delay
+sensitivities, shaped by the loop, not a transient noise run. Figure 7.1 shows its spectrum by
+source at tt. The noise of the line's bias rails from v2i and bias is 85-94 % of the variance
+(doc/jitter.md).
+
+![phase noise by source](plots/phase_noise_tt.png)
+
+Table 7.2 gives the blocks bench at the five corners, from the same run.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| clk_out period error (%) | <= 0.5 | 0.018 | 0.077 | 0.031 | 0.044 | 0.008 |
+| clk_out duty, lowest / highest (%) | 45-55 | 50.10 / 50.84 | 50.39 / 51.60 | 50.13 / 51.13 | 49.97 / 50.60 | 49.79 / 50.43 |
+| combiner pulse, shortest / longest (ps) | 20-60 | 36.18 / 36.67 | 53.06 / 53.65 | 42.74 / 43.34 | 31.76 / 32.25 | 25.28 / 25.69 |
+| shortest clk_out half period over enable and mode switch (%) | >= 45 | 49.21 | 48.69 | 49.24 | 49.02 | 49.11 |
+| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | 0.767 | **1.547** | 0.670 | **0.857** | **1.058** |
+| div4 from four start states, 250-2500 MHz | works | yes | yes | yes | yes | yes |
+| reference monitor time-out (ns) | 3-6 | 3.881 | 4.529 | 4.795 | 3.237 | 3.409 |
+| bias start-up (ns) | <= 16.7 | 0.91 | 0.46 | 11.63 | 0.10 | 1.69 |
+
+The stretch rows were measured outside the sign-off. With every wire load doubled the spacing
+error moves 0.9 % and the static error 13.4 % (`make wires` over 5455eef, limit 30 %; the static
+figure predates the replica's dummy tap buffer and is to be rerun). Under 10 mV of 10 MHz supply
+ripple the output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid (`make ripple` on
+5455eef, limit 2 ps), because the line's delay rises 1.6 ps/mV with its supply (doc/stretch.md).
+
+## 8 Power and area
+
+The whole transistor loop draws 0.372 mW at 4.0 GHz out, tt (loop bench, run of a5be9f0).
+
+Table 8.1 gives the area. Both parts are estimates: the analog blocks are not drawn.
+
+| part | area (um2) | source |
+|---|---|---|
+| analog blocks and loop capacitor | 552.7 | devices, resistors and Cloop at stated densities (model bench, run of a5be9f0) |
+| sequencer, placed and routed | LOGIC_AREA | standard-cell area of the routed logic (flow bench, FLOW_RUN) |
+| total | TOTAL_AREA | |
+
+## 9 Logic layout
+
+FLOW_SECTION
+
+## 10 Behavioural model
+
+The chip team simulates with `dll_model` (model/dll_model.sp), which has exactly the ports of the
+transistor `dll` and is swapped for it by the subcircuit name. Its line delay, pump charge,
+detector offsets and v2i pole come from a fit file per corner, model/fit_CORNER.spice, written by
+`tclsh scripts/fit.tcl CORNER model/fit_CORNER.spice` on the netlists of this release. A deck
+includes the corner header, a fit file and the model:
+
+    .include header.spice
+    .include model/fit_tt.spice
+    .param cloop=700f
+    .include model/dll_model.sp
+    xdll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n
+    + clk_out clk_lgc early late srch ref_lost vc vdd 0 dll_model
+    .tran 1p 300n 0 1p
+
+The transient must run with its maximum step equal to its print step, because the line's delay
+elements store their input once a step: 1 ps for phase error and bandwidth, 4-8 ps for cold
+starts and lock detect. The sequencer runs in Icarus through d_cosim (model/dll_ctrl_cosim.sv).
+doc/model.md describes the model and its fit.
+
+## 11 Verification
+
+`make test` runs the measurement tests, the netlist check and the sign-off run
+(`signoff run signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every check that failed stands on the pending list, signoff/pending. The
+release check is given in section 13.
+
+## 12 Unmet rows
+
+Table 12.1 lists every row that is not met, with its best figure. The reasons and the recorded
+attempts are on signoff/pending and in doc/failures.md.
+
+| row | limit | best figure | run |
+|---|---|---|---|
+| spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line, not adopted); 29.48 ps on this netlist | make spacing over 0d2e873 and 5455eef |
+| bandwidth after trim, lowest | >= 15 MHz | 13.94 MHz at ss_cold, 600 MHz | model bench, run of a5be9f0 |
+| bandwidth after trim, highest | <= 60 MHz | 68.58 MHz at ff_hot, 1200 MHz | model bench, run of a5be9f0 |
+| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.857-1.547 ps at ss_hot, ff_hot, ff_cold | blocks bench, run of a5be9f0 |
+| model tracks the transistors | <= 20 % | not measured on the loop bench's own run yet | |
+| supply ripple (stretch) | <= 2 ps pp | 10.82 ps | make ripple on 5455eef |
+
+The netlists also carry devices that the kit cannot draw (gate lengths other than 20 nm) and no
+junction areas, so no junction capacitance is simulated. Both stand on the pending list.
+
+## 13 Release check
+
+RELEASE_SECTION
