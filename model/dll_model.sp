@@ -11,7 +11,7 @@
 .subckt dll_model ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n
 + clk_out clk_lgc early late srch ref_lost vc vdd vss
 
-*---- logic levels in ----------------------------------------------------------
+*---- logic levels in ----
 ain     [ref pat run rq m4 en rst_n]  [refd patd rund rqd m4d end rstnd]  m_in
 .model  m_in   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 ahi     one    m_one
@@ -19,7 +19,7 @@ alo     zero   m_zero
 .model  m_one  d_pullup(load=0)
 .model  m_zero d_pulldown(load=0)
 
-*---- reference buffer ----------------------------------------------------------
+*---- reference buffer ----
 * ckr carries the whole fixed path dref (buffer, lead stage, tap buffer), so
 * that tb0r = ckr and, with run = 1, tb0 = ckr.
 abuf    refd   ckr    m_dref
@@ -46,7 +46,7 @@ asel    [lsel1 lsel2] lin   m_or
 arep1   [ckr one]     rsel1  m_and
 arep    [rsel1 zero]  ckrl   m_or
 
-*---- tuning: D(k, vc) through the v2i pole --------------------------------------
+*---- tuning: D(k, vc) through the v2i pole ----
 bcode   code   vss  v = bit(v(c0)) + 2*bit(v(c1)) + 4*bit(v(c2)) + 8*bit(v(c3))
 adk     code   dk   m_dk
 .model  m_dk   pwl(x_array=[0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15]
@@ -62,12 +62,12 @@ rpole   logt   logd  1k
 cpole   logd   vss   {tv2i/1k}
 bline   dline  vss  v = 1n*exp(v(logd))
 
-*---- line: taps tb0 .. tb8 spaced D/8 -------------------------------------------
+*---- line: taps tb0 .. tb8 spaced D/8 ----
 * Each tap is a delay element of k D/8 from the line input, so the edges in
 * flight keep their launch delay only roughly. Delays longer than 8 ns clip.
-* Taps 4 and 8 follow taps 3 and 7 by D/8: a delay element whose delay is a
+* Taps 4 and 8 follow taps 3 and 7 by D/8. A delay element whose delay is a
 * multiple of T/2 sees an input edge in the step of an output edge once D = T,
-* and then gave a false tb8 edge (a cold start at ff_cold read D = 1.09 T).
+* and gives a false edge.
 bctl    ctl    vss  v = min(1, v(dline)/8n)
 alina   [lin ckrl]  [lina ckra]  m_tap_out
 .model  m_tap_out dac_bridge(out_low=0 out_high=1 t_rise=2p t_fall=2p)
@@ -89,7 +89,7 @@ atap    [ckra lina ta1 ta2 ta3 ta4 ta5 ta6 ta7 ta8]
 +       [tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8]  m_tap_in
 .model  m_tap_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 
-*---- phase detector -----------------------------------------------------------
+*---- phase detector ----
 * Three-state: up on tb0r, dn on tb8, both cleared tpr after they overlap or
 * while rst is high. The static offset tofs delays the side that makes tb8
 * late at lock.
@@ -105,7 +105,7 @@ aclr    [both rst]     pfdrst  m_or
 aupa    [up dn]  [upa dna]  m_pump_in
 .model  m_pump_in dac_bridge(out_low=0 out_high=1 t_rise=5p t_fall=5p)
 
-*---- charge pump and loop capacitor --------------------------------------------
+*---- charge pump and loop capacitor ----
 * Icp follows the line current: qcp rt / D. Each current falls to zero over
 * the last 5 mV before its compliance edge (vchi for up, vclo for down).
 btrim   trim   vss  v = bit(v(trim0)) + 2*bit(v(trim1)) + 4*bit(v(trim2))
@@ -121,7 +121,7 @@ cloop   vc     vss  {cloop*cfac}
 bpre    vc     vss  i = bit(v(preset))*(v(vc) - vst)/5k
 rkeep   vc     vss  1e12
 
-*---- lock detect --------------------------------------------------------------
+*---- lock detect ----
 * Flops clocked at tb0r + twl: early = tb8 + twe + twl already high,
 * late = tb8 still low; srch holds the early sample of the edge stb selects.
 awin    tb0r  sclk   m_twl
@@ -136,7 +136,7 @@ amx2    [stbb srchd]  md2   m_and
 amx     [md1 md2]     md    m_or
 asd     md    sclk  zero  zero  srchd   srchb   m_ff
 
-*---- combiner -----------------------------------------------------------------
+*---- combiner ----
 * Retime flops: mode on tb0 (set to x4 by rq), enable on tb7 (cleared by rq),
 * PFD release on tb4 (rst high with rq, low at the first tb4 rise after).
 ainv4   rqd    rqb   m_gate
@@ -183,7 +183,7 @@ alatch  cset  cres  one  zero  zero  clk  clkb  m_latch
 aout    clk   clkd   m_dout
 .model  m_dout d_buffer(rise_delay={max(dout, 1p)} fall_delay={max(dout, 1p)})
 
-*---- logic clock and reference monitor -----------------------------------------
+*---- logic clock and reference monitor ----
 adiv1   one   ckr    zero  zero  half   halfb  m_tff
 adiv2   one   half   zero  zero  quart  quartb m_tff
 .model  m_tff  d_tff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
@@ -202,7 +202,7 @@ aramp   [ramp]  [stale]  m_ramp
 ainv5   rstnd  rstb  m_gate
 alost   [stale rstb]  lostd  m_or
 
-*---- outputs ------------------------------------------------------------------
+*---- outputs ----
 aouts   [clkd quart earlyd lated srchd lostd]  [clk_out clk_lgc early late srch ref_lost]  m_out
 .model  m_out  dac_bridge(out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .ends dll_model

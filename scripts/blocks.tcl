@@ -9,18 +9,17 @@ set vh [expr {$vdd/2.0}]
 set root $nbm::root
 
 namespace eval blocks {
-    # the search's lock-window tau, as in the line bench
+    # lock-window tau of the search
     variable tau 35e-12
-    # line gain assumed for the first vc step (measured 2.9-3.3 /V over the corners)
+    # assumed line gain for the first vc step, 1/V
     variable kappa 3.0
-    # tap edge: a ramp of 1.6 T/8 (0-100 %) behind 5 kohm gives the 10-90 % rise of about
-    # 1.35 T/8 that a tap of the locked line shows at 1.2 GHz, tt
+    # A ramp of 1.6 T/8 behind 5 kohm gives the 10-90 % rise of about 1.35 T/8 that a tap
+    # of the locked line shows at 1.2 GHz, tt.
     variable tap_ramp 1.6
     variable tap_r 5k
-    # full reference cycles ahead of the edge that the spacing is timed on: the pattern after one
-    # lies within 0.05 ps of that after two (tt, 40 %)
+    # full reference cycles ahead of the timed edge
     variable history 1
-    # runs repeated at a shorter maximum step
+    # reruns at a shorter maximum step
     variable reruns 0
 }
 
@@ -37,13 +36,12 @@ proc blocks::control {tran data vectors done} {
     return $c
 }
 
-# Options of the decks that take steps above 1 ps. Without chgtol 1e-18 such runs stopped on
-# "Timestep too small" at a node fed through a resistor (xdrv.s1 of the reference driver, a
-# tap source's node) or at the bias core's ibn, with trap and with gear alike; chgtol 1e-18
-# holds the steps short near each edge, and the flat stretches still take long ones.
+# Give chgtol 1e-18 to every deck that takes steps above 1 ps. Without it such runs stop on
+# "Timestep too small" at a node fed through a resistor or at the bias core's ibn, with trap
+# and gear alike. It holds the steps short near each edge only.
 proc blocks::long_step_options {} { return ".options method=trap rshunt=1e9 chgtol=1e-18\n" }
 
-# A run, once more at a maximum step of `step` if it stopped on "Timestep too small".
+# run, rerun at `step` on "Timestep too small"
 proc blocks::finish {handle expect {step 1p}} {
     if {[catch {nbm::finish $handle $expect} vals]} {
         set deck [file rootname [lindex $handle 1]].sp
@@ -86,7 +84,7 @@ proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options 
     return [nbm::write [file join $dir $name.sp] $d]
 }
 
-# D = tb8 - tb0 of one reference edge at a code, vc at vstart (the search's preset).
+# D = tb8 - tb0 of one edge at a code, vc at vstart
 proc blocks::edge_start {dir hdr cells vdd code} {
     set name [format edge_code%02d $code]
     set tran "stop when v(tb8) > [expr {0.9*$vdd}]\ntran 1p 6n 0 $nbm::edge_step"
@@ -147,7 +145,7 @@ proc blocks::line_run {dir hdr cells vdd code vc duty period} {
     set tstop [expr {100e-12 + ($history + 1)*$period + 0.35e-9}]
     set vectors {v(tb0r)}
     for {set k 0} {$k <= 8} {incr k} { lappend vectors v(tb$k) }
-    # chgtol 1e-18 at 2 ps: the tap pattern lies within 0.03 ps of a plain 1 ps run (tt, 40 %)
+    # chgtol 1e-18 at 2 ps, within 0.03 ps of a 1 ps run
     set deck [blocks::line_deck $dir $name $hdr $cells $code $vc $source "tran 1p [format %.4e $tstop] 0 2p" $vectors " chgtol=1e-18"]
     return [list $deck [nbm::start $deck]]
 }
@@ -375,9 +373,7 @@ proc blocks::bias_finish {h} {
     return [list [expr {max($fast, $slow)}] $ok [expr {abs($run)}]]
 }
 
-# ==============================================================================
-# The bench
-# ==============================================================================
+# ---- the bench ----
 set period12 [expr {1e-6/1200}]
 
 # ---- decks that need no other result ----
@@ -389,10 +385,8 @@ set hdiv {}
 foreach f {250 600 1200 2500} { lappend hdiv [blocks::div4_deck $dir $hdr $cells $f 13] }
 
 # ---- the search's band at 1.2 GHz, then the line at 40 and 60 % duty ----
-# vc for the first run from D at the preset and the assumed line gain; the second run's vc
-# corrects it by the first run's lock error. What lock error is left is taken back from the
-# edges (blocksan::phase_error): at tt and 40 % the pattern so found moved 0.04 ps between
-# lock errors of -4 and +13 ps.
+# The second run corrects vc by the first run's lock error, and blocksan::phase_error takes
+# back what is left.
 lassign [blocks::search $dir $hdr $cells $vdd $period12 10] code delays
 dict for {k d} $delays { puts [format "search_d_code%02d_ps = %.2f" $k [expr {$d*1e12}]] }
 puts "search_code_1200 = $code"

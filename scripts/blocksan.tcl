@@ -1,21 +1,21 @@
 # blocksan.tcl  Block bench measurements: clocks, pulses, phases
 # ==============================================================================
-# Edge times come from loopan::crossings (linear interpolation at a level). Every procedure
-# raises an error on an input it cannot measure: a failed measure is never a value.
+# Every procedure raises an error on an input it cannot measure, so that a failed measure is
+# not read as a value.
 
 source [file join [file dirname [info script]] loopan.tcl]
 
 namespace eval blocksan {}
 
 # ---- waveforms ----
-# Crossings of one named column of a waveform read by loopan::read.
+# crossings of one named column
 proc blocksan::edges {wave name level direction} {
     set columns [dict get $wave columns]
     if {![dict exists $columns $name]} { error "no column $name in the waveform" }
     return [loopan::crossings [dict get $wave data] [dict get $columns $name] $level $direction]
 }
 
-# Largest value of a named column between w0 and w1.
+# largest value of a column in w0..w1
 proc blocksan::peak {wave name w0 w1} {
     set columns [dict get $wave columns]
     if {![dict exists $columns $name]} { error "no column $name in the waveform" }
@@ -71,7 +71,7 @@ proc blocksan::widths {rise fall w0 w1} {
     return $out
 }
 
-# The nth edge (0-based) of a list, or an error naming what is missing.
+# nth edge of a list, 0-based
 proc blocksan::nth {edges n what} {
     if {$n < 0 || $n >= [llength $edges]} { error "$what: edge $n missing ([llength $edges] found)" }
     return [lindex $edges $n]
@@ -120,7 +120,7 @@ proc blocksan::phase_error {edges period {residual 0.0}} {
     return [list $worst $deviations]
 }
 
-# The largest magnitude of a list of numbers.
+# largest magnitude
 proc blocksan::worst {values} {
     if {![llength $values]} { error "no value to take the worst of" }
     set out 0.0

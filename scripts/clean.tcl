@@ -1,3 +1,4 @@
-# clean.tcl: removes the run and build folders (waveforms, decks, sign-off reports).
+# clean.tcl  Removal of the run and build folders
+# ==============================================================================
 source [file join [file dirname [info script]] lib.tcl]
 foreach d {run build} { file delete -force [file join $nbm::root $d] }

@@ -5,9 +5,7 @@
 if {[info commands nbm::setup] eq ""} { source [file join [file dirname [info script]] lib.tcl] }
 if {[info commands loopan::crossings] eq ""} { source [file join [file dirname [info script]] loopan.tcl] }
 
-# ==============================================================================
-# Measurement helpers
-# ==============================================================================
+# ---- measurement helpers ----
 
 # ---- waveform and table files ----
 # A wrdata file with wr_singlescale and wr_vecnames: one header row of names, then rows of
@@ -59,7 +57,7 @@ proc nbm::fit_phase_errors {tb0r tb8} {
     return $e
 }
 
-# The largest |a(n) - b(n)| and its index.
+# largest |a(n) - b(n)| and its index
 proc nbm::fit_worst_diff {a b} {
     if {[llength $a] != [llength $b] || [llength $a] == 0} { error "worst difference: lists differ in length or are empty" }
     set worst -1.0
@@ -193,7 +191,7 @@ proc nbm::fit_window {samples} {
 }
 
 # ---- pump ----
-# Linear interpolation of ys at x (xs ascending).
+# linear interpolation, xs ascending
 proc nbm::fit_interp {xs ys x} {
     if {$x < [lindex $xs 0] || $x > [lindex $xs end]} { error "interpolation: $x outside [lindex $xs 0] .. [lindex $xs end]" }
     for {set i 1} {$i < [llength $xs]} {incr i} {
@@ -244,9 +242,7 @@ proc nbm::fit_compliance {vcs iup idn seed limit} {
     return [list $lo $hi $mm]
 }
 
-# ==============================================================================
-# Decks
-# ==============================================================================
+# ---- decks ----
 
 # A copy of bench/fit/NAME.sp in dir, its includes pointed at the run's files and its .param
 # values set from params.
@@ -264,7 +260,7 @@ proc nbm::fit_deck {dir name hdr cells params} {
     return [nbm::write [file join $dir $name.sp] $text]
 }
 
-# Runs a deck in the background; fit_finish waits for it.
+# background run, fit_finish waits for it
 proc nbm::fit_start {deck} { return [list $deck [nbm::start $deck]] }
 
 proc nbm::fit_finish {h {expect {}}} {
@@ -373,9 +369,7 @@ proc nbm::fit_lockwindow {dir hdr cells vh} {
     return [list $twe $twl]
 }
 
-# ==============================================================================
-# The fit
-# ==============================================================================
+# ---- the fit ----
 # Measures the corner's transistor blocks through the header and cells that nbm::setup wrote
 # (under signoff, signoff's own netlist), writes dir/fit.spice and returns its values as a dict.
 # bands all: the band run times codes 4-15 (codes 0-3 extended); bands search: only the four codes
@@ -582,9 +576,7 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     return $vals
 }
 
-# ==============================================================================
-# Standalone
-# ==============================================================================
+# ---- standalone ----
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
     set c [nbm::corner $corner]

@@ -43,7 +43,7 @@ proc linean::read_table {path} {
     return [linean::check_table $delays]
 }
 
-# Largest D(k-1)/D(k) over the table.
+# largest D(k-1)/D(k)
 proc linean::step_ratio_max {delays} {
     linean::check_table $delays
     set worst 0.0
@@ -172,17 +172,14 @@ proc linean::headroom {delays curves tau vclo vchi {fmin 600} {fmax 1200}} {
 }
 
 # ---- delay decks ----
-# One ngspice run a deck: the line and band chain (-top core) takes one reference edge at
-# 0.1 ns, and the run stops once tb8 has risen. The source holds breakpoints every 2 ps up to
-# 0.3 ns and the maximum step is 4 ps after that: without them the reference driver's input
-# (1 kohm, 2 fF) stopped 3 and 4 ps runs with "Timestep too small" just after the edge. A run
-# that stops so all the same is run again at a quarter of its step (1 ps from 4 ps). D lies
-# within 0.4 ps of a 2 ps run.
-# These procs need scripts/lib.tcl.
+# The source holds breakpoints every 2 ps up to 0.3 ns and the maximum step is 4 ps after
+# that, because the reference driver's input (1 kohm, 2 fF) stops longer steps just after the
+# edge. A run that stops all the same is run again at a quarter of its step.
+# Needs scripts/lib.tcl.
 namespace eval linean { variable reruns 0 }
 
 # The slow bands' edges last hundreds of picoseconds, so their decks take a longer maximum
-# step: against 4 ps, codes 0-7 at tt moved by at most 1.4 ps (0.06 %) at half the cost.
+# step.
 proc linean::step {code} {
     if {$code < 4} { return 16p }
     if {$code < 8} { return 8p }
@@ -221,7 +218,7 @@ proc linean::finish_deck {handle deck} {
     return $vals
 }
 
-# Runs the decks two at a time; returns deck -> measures.
+# decks two at a time, deck -> measures
 proc linean::run_decks {decks} {
     set results {}
     set running {}

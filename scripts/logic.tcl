@@ -10,7 +10,7 @@ proc fail {message} {
     exit 1
 }
 
-# Runs a tool in dir, keeps its output in log, and returns the output
+# one tool run in dir, output kept in log
 proc run_tool {dir log args} {
     set tool [lindex $args 0]
     if {[auto_execok $tool] eq ""} { fail "$tool not found" }

@@ -1,7 +1,6 @@
 # loopan.tcl  Loop waveform analysis: phase error, spur, power
 # ==============================================================================
-# Edge times are linear interpolations at vdd/2. The phase error of cycle n is
-# e(n) = tb8(n) - tb0(n+1): positive when the line is slow.
+# The phase error of cycle n is e(n) = tb8(n) - tb0(n+1), positive when the line is slow.
 
 namespace eval loopan {}
 
@@ -118,7 +117,7 @@ proc loopan::settling {errors window band} {
     return [list $settle $final]
 }
 
-# Value of a column at time t, linear between samples.
+# column value at t, linear between samples
 proc loopan::at {data column t} {
     set previous {}
     foreach row $data {

@@ -37,7 +37,7 @@ proc mismatch::splitmix64 {x} {
     return [expr {$z ^ ($z >> 31)}]
 }
 
-# One standard normal draw for a seed, a device name and an index.
+# standard normal draw of seed, name, index
 proc mismatch::normal {seed name index} {
     if {![string is integer -strict $seed]} { error "mismatch: seed '$seed' is not an integer" }
     if {![string is integer -strict $index] || $index < 0} { error "mismatch: bad index '$index'" }
@@ -83,7 +83,7 @@ proc mismatch::lines {text} {
     return $out
 }
 
-# Whether a file, or one that it includes, defines a subcircuit.
+# subcircuit in a file or its includes
 proc mismatch::structural {path text {depth 0}} {
     if {[regexp -nocase -line {^\s*\.subckt\s} $text]} { return 1 }
     if {$depth > 4} { return 0 }

@@ -21,7 +21,7 @@ namespace eval nbm::model {
 
 # ---- reference waveforms ----------------------------------------------------
 
-# Rising edges of a clock: n edges from t0 at period T.
+# n rising clock edges from t0
 proc nbm::model_clock {t0 period n} {
     set out {}
     for {set i 0} {$i < $n} {incr i} { lappend out [expr {$t0 + $i*$period}] }
@@ -48,7 +48,7 @@ proc nbm::model_refpwl {edges duty} {
 
 # ---- deck ---------------------------------------------------------------------
 
-# The RTL compiled for d_cosim, in dir.
+# RTL compiled for d_cosim
 proc nbm::model_compile {dir} {
     variable root
     set vvp [file join $dir dll_ctrl.vvp]
@@ -282,7 +282,7 @@ proc nbm::model_edges {events {direction 1}} {
     return $out
 }
 
-# Value of an event list at time t.
+# event list value at t
 proc nbm::model_level {events t} {
     set value ""
     foreach {te v} $events {
@@ -293,7 +293,7 @@ proc nbm::model_level {events t} {
     return $value
 }
 
-# Integer on a bus of event lists (bit 0 first) at time t.
+# bus value at t, bit 0 first
 proc nbm::model_bus {events names t} {
     set value 0
     set b 0
@@ -399,7 +399,7 @@ proc nbm::model_worst {figures {sense max}} {
 
 # ---- fit file -----------------------------------------------------------------
 
-# The .param values of a fit file as a dict (numbers with SPICE suffixes).
+# .param values of a fit file
 proc nbm::model_fitvalues {path} {
     if {![file exists $path]} { error "fit file $path is missing" }
     set out {}
@@ -489,7 +489,7 @@ proc nbm::model::value {field params} {
     return [nbm::num $x]
 }
 
-# Totals of one subckt and everything below it: {devices fin_units ohms farads}.
+# totals below a subckt: {devices fin_units ohms farads}
 proc nbm::model::totals {name subckts params {memo {}}} {
     if {![dict exists $subckts $name]} { error "area: no subckt $name in spice/" }
     set devices 0

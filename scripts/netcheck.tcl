@@ -1,9 +1,7 @@
 # netcheck.tcl  Top netlist port check
 # ==============================================================================
-# In every subcircuit of spice/dll.sp and spice/dline.sp: each port of each block instance lies on
-# a net that something else also uses (another instance, a device, or a port of the level), and
-# no net is driven by two block outputs. Block outputs are listed below from doc/interfaces.md.
-# Prints "netcheck_failures = N" and exits 1 when N > 0 or when anything can't be read.
+# A block port on a net that nothing else uses, or a net driven by two block outputs, is a
+# failure. The block outputs below follow doc/interfaces.md.
 source [file join [file dirname [info script]] lib.tcl]
 
 set outputs {
@@ -20,7 +18,7 @@ set dummies {
     dline/xs9 {out outb}
 }
 
-# Reads a SPICE file into a list of logical lines (continuations joined, comments dropped).
+# logical lines of a SPICE file
 proc lines_of {path} {
     set out {}
     foreach raw [split [nbm::slurp $path] \n] {

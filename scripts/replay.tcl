@@ -1,7 +1,6 @@
 # replay.tcl  Band search replayed in transient at every corner
 # ==============================================================================
 # Usage: tclsh scripts/replay.tcl [CORNER ...]   (default: all five corners)
-# Writes doc/replay.md; exits 1 if a replay failed or a decision disagrees with the table.
 
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] linean.tcl]

@@ -1,9 +1,8 @@
 # ripple.tcl  Output jitter under supply ripple, whole loop
 # ==============================================================================
 # tclsh scripts/ripple.tcl [CORNER]     (make ripple; tt by default)
-# The whole transistor loop at 1.0 GHz, x4, started near lock, with 10 mV of 10 MHz sine on the
-# IP's supply behind a 1 ohm grid; the reference driver keeps a clean supply. jitter_pp_ps is the
-# peak-to-peak deviation of clk_out's rising edges from a 4.0 GHz grid over one ripple period.
+# The reference driver keeps a clean supply. jitter_pp_ps is the peak-to-peak deviation of
+# clk_out's rising edges from a 4.0 GHz grid over one ripple period.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] modellib.tcl]

@@ -1,10 +1,6 @@
 # spacing.tcl  Spacing bench: clk_out phases under mismatch at 1.2 GHz
 # ==============================================================================
-# Every transistor of the deck takes a seeded threshold offset (delvtrand, 10 mV sigma) from
-# scripts/mismatch.tcl, for each of the seeds 1 to 10. The line locks open loop: vc is forced
-# where tb8's edge lands on the next tb0r edge. Optional arguments after the corner, for a
-# breakdown by block: -only GROUP (offsets on one group of devices only), -seeds LIST, -low no
-# (no low-band delays).
+# tclsh scripts/spacing.tcl [CORNER] [-only GROUP] [-seeds LIST] [-low no]
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] spacingan.tcl]

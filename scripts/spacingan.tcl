@@ -1,10 +1,8 @@
 # spacingan.tcl  Spacing of clk_out's edges and the line's lock point
 # ==============================================================================
-# Edge lists are rising or falling crossing times in seconds, in increasing order.
-# The ideal grid is anchored on clk_out's rising edge set by tb0 in the measured cycle. Edge k
-# (k = 1..7, falling on odd k) and the next cycle's tb0 edge (k = 8) are held to anchor + k T/8,
-# so a line delay D off T by e puts about 7e/8 on edge 7, and the static error of the lock point
-# shows in the figure.
+# The grid is anchored on the clk_out rise set by tb0. Edge k (k = 1..7, falling on odd k) and
+# the next cycle's tb0 edge (k = 8) are held to anchor + k T/8, so a line delay off T by e puts
+# about 7e/8 on edge 7 and the static error shows in the figure.
 
 namespace eval spacingan {}
 
@@ -124,7 +122,7 @@ proc spacingan::low_step {d0 d1} {
     return [expr {double($d0)/$d1}]
 }
 
-# The move of a figure from x1 to x2 in percent of |x1|.
+# move from x1 to x2, percent of |x1|
 proc spacingan::move_pct {x1 x2} {
     foreach x [list $x1 $x2] {
         if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} { error "move: '$x' is not a number" }

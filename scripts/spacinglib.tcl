@@ -1,9 +1,6 @@
 # spacinglib.tcl  Spacing procedure: band, lock point, clk_out phases
 # ==============================================================================
-# The line, combiner and output buffer at a 1.2 GHz reference with vc forced where tb8's edge
-# lands on the next tb0r edge. spacing::use names the run folder, header, cells, supply and the
-# devices that take offsets; spacing::measure runs the nominal line and then every seed. Needs
-# lib.tcl, loopan.tcl, spacingan.tcl and mismatch.tcl.
+# Needs lib.tcl, loopan.tcl, spacingan.tcl and mismatch.tcl.
 
 namespace eval spacing {
     # T is the exact period; tau is the search's lock window (the line bench's); vc is held until
@@ -39,7 +36,7 @@ proc spacing::use {dir hdr cells vdd {only {}}} {
     set spacing::nodesets {}
 }
 
-# The bench's own description, printed ahead of its figures.
+# bench description ahead of its figures
 proc spacing::describe {corner seeds} {
     variable sigma
     variable cycle
@@ -196,7 +193,7 @@ proc spacing::count {log started} {
     set seconds [expr {$seconds + $s}]
 }
 
-# The elapsed time that ngspice reports in a log (rusage time), in seconds.
+# ngspice elapsed time from a log, s
 proc spacing::elapsed {text} {
     if {![regexp {Total analysis time \(seconds\) = ([0-9.]+)} $text -> s]} { error "no elapsed time in the log" }
     return [expr {double($s)}]
@@ -233,7 +230,8 @@ proc spacing::run_figures {name} {
 # ---- band search at the preset ----
 # The search's rule: the smallest code with D(k) < T - tau, for D(k) falling with k. Each step
 # runs a code and the one below it side by side; the next code is aimed from the measured
-# delays, between the largest code known slow and the smallest known fast. Returns the code and a dict code -> {D L vcpre} of what it measured.
+# delays, between the largest code known slow and the smallest known fast. Returns the code
+# and a dict code -> {D L vcpre} of what it measured.
 proc spacing::search {label seed start} {
     variable T
     variable tau
@@ -437,7 +435,7 @@ proc spacing::low_start {prefix seed} {
     return $handles
 }
 
-# Returns D(code 0)/D(code 1) and prints the two delays.
+# D(code 0)/D(code 1), delays printed
 proc spacing::low_finish {prefix seed handles} {
     set delays {}
     foreach handle $handles k {0 1} {

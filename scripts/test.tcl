@@ -1,7 +1,6 @@
 # test.tcl  The project's tests and sign-off run
 # ==============================================================================
-# Only the sign-off run's last line says what is signed off (SIGNOFF PASS). SIGNOFF OPEN means
-# that all that failed stands on signoff/pending, which is printed at the end.
+# Only the last line of the sign-off run, SIGNOFF PASS, signs off.
 source [file join [file dirname [info script]] lib.tcl]
 cd $nbm::root
 set passed 0
@@ -62,9 +61,8 @@ if {[catch {exec tclsh scripts/netcheck.tcl 2>@1} out]} {
 }
 
 # ---- sign-off run ----
-# Seven benches side by side: with eight on the eight cores every simulation ran about 1.3 times
-# slower (the whole dll 40-45 CPU-seconds a nanosecond, against 31 with two beside it); with six
-# the faults, which signoff runs after the benches, ended past the 45-minute budget.
+# Seven benches run side by side. Eight slow every simulation down by about 1.3x, and six push
+# the faults, which signoff runs after the benches, past the time budget.
 puts "== sign-off run (signoff run signoff/newbandmultiplier.toml -j 7)"
 file mkdir build
 set log [file join build signoff-run.log]

@@ -1,7 +1,6 @@
 # unit.tcl  One block's unit deck at a corner
 # ==============================================================================
-# tclsh scripts/unit.tcl DECK [CORNER]: runs bench/unit/NAME.sp in run/unit/NAME_CORNER/, with
-# header.spice, cells.spice and levels.spice beside it, and prints its measures.
+# tclsh scripts/unit.tcl DECK [CORNER]
 source [file join [file dirname [info script]] lib.tcl]
 lassign $argv deck corner
 if {$corner eq ""} { set corner tt }

@@ -1,10 +1,7 @@
 # wires.tcl  Spacing and static error with every wire load doubled
 # ==============================================================================
 # tclsh scripts/wires.tcl      (make wires; tt)
-# The spacing bench's procedure over its ten seeds and the loop bench's run from near lock at
-# 1.0 GHz, x4, each at wfac = 1 and wfac = 2 (the header's .param wfac scales every wire
-# capacitor, {0.15f*wfac} and {1f*wfac}). Each factor runs as its own process in its own run
-# folder (run/wires/wfacN), and every figure it prints is named with its factor here.
+# Every figure is named with its wire factor.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] spacingan.tcl]
@@ -70,9 +67,7 @@ proc group_netlists {dir list} {
     return $moved
 }
 
-# ==============================================================================
-# Standalone
-# ==============================================================================
+# ---- standalone ----
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     # ---- one wire-load factor ----
     # -one WFAC [-only GROUPS] [-seeds LIST] [-parts spacing|static|both]: with -only, wfac stays

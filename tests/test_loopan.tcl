@@ -1,7 +1,5 @@
 # test_loopan.tcl  Known-answer tests of the loop analysis
 # ==============================================================================
-# Waveforms with known edges are written to a scratch folder; garbled inputs come from
-# tests/cases/. Ends with "N passed, N failed" and exits 1 on a failure.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts loopan.tcl]
 set scratch [file join $here .. run tests loopan]

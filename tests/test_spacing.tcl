@@ -1,4 +1,4 @@
-# test_spacing.tcl  Known-answer tests of the spacing measure and the mismatch draws
+# test_spacing.tcl  Known-answer tests of the spacing measure and mismatch draws
 # ==============================================================================
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts loopan.tcl]

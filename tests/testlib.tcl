@@ -12,7 +12,7 @@ proc near {a b tol} { return [expr {$a ne "" && abs($a - $b) <= $tol}] }
 
 proc fails {script} { return [catch {uplevel 1 $script}] }
 
-# Prints the closing count and exits 1 on a failure.
+# closing count, exit 1 on a failure
 proc finish {label} {
     global passed failed
     puts "$label: $passed passed, $failed failed"

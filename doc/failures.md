@@ -456,3 +456,27 @@ allows no gate longer than 20 nm, so a lower gm/Id means longer stacks, and thei
 band delays further. A stage whose starving stack keeps conducting between edges, or a trim of
 each stage, may be needed for 5 ps.
 It is not adopted: the netlists stay as they were.
+
+## Sizing trials kept from the netlists' comments
+These figures stood beside the devices they sized and were moved here.
+- dstage switches: at ss_hot D(14 uA)/D(20 uA) was 1.26 with rvt 2-fin switches, 1.38 with rvt
+  6 fins and 1.39 with lvt 4 fins (2 fF taps, against 1.43 for 1/Iline); 1.39 with 2.5 fF taps.
+  The parasitic tap load, about 1.0 fF at tt, was read from the growth of the line delay between
+  2 and 3 fF.
+- dline bias lines: on the first cut (rvt 2-fin switches, 2 fF taps, tt, 1.2 GHz) the worst tap
+  gap was 1.6, 0.6 and 0.2 ps off the mean with 1, 40 and 200 fF on each bias line; on the present
+  cut at ff_cold 0.73 ps with 100 fF and 0.33 ps with 300 fF. The 300 fF loads v2i's diodes.
+- outbuf: a last stage of 28 fins gave 22 ps edges at ss_hot.
+- combiner: with Nrp at 2 fins the falling clk edge is within 1 ps of the rising one at tt (3 fins
+  were tried).
+- Line decks: a 4 ps step gives D within 0.4 ps of a 2 ps run; without the 2 ps breakpoints, 3
+  and 4 ps runs stopped just after the edge; 8 and 16 ps steps moved codes 0-7 by at most 1.4 ps.
+- Blocks bench: the line gain was 2.9-3.3 /V over the corners; one cycle of history gives the tap
+  pattern within 0.05 ps of two cycles (tt, 40 % duty); the spacing pattern moved 0.04 ps between
+  lock errors of -4 and +13 ps.
+
+## The bias unit deck read a device that no longer existed
+Seen: bench/unit/bias.sp saved and measured the start-up current of xb1.nsu1, a device of the
+two-diode start-up branch, after the branch became the single diode Nsu.
+Fix: the deck reads xb1.nsu (isu 10.9 pA once running at tt, `tclsh scripts/unit.tcl
+bench/unit/bias.sp tt` on the working tree over 5be27de).
