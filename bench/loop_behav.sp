@@ -1,39 +1,41 @@
-* loop_behav: the loop at 1.0 GHz on behavioural blocks (x4 line of architecture section 3)
-* A check of polarities, edge pairing (PFD released by a flop on the half-line tap tb4) and the
-* preset headroom, before any transistor. Line: XSPICE analog delay controlled by vc with
-* D(vc) = Dp exp(-kappa (vc - vstart)); PFD: two XSPICE flip-flops with a delayed AND reset;
-* pump: +-Icp into Cloop. Run twice: from a 90 degree lag (D = 1.25 T) and lead (D = 0.75 T).
+* loop_behav.sp  Behavioural loop at 1.0 GHz, x4
+*==============================================================================
+* The line is an XSPICE analog delay with D(vc) = Dp exp(-kappa (vc - vstart)), the PFD two
+* XSPICE flip-flops with a delayed AND reset, and the pump +-Icp into Cloop.
+
+*---- loop values ----
 .param T=1n vdd=0.7 vstart=0.329
-* Line at the preset: D/T = 0.83 (mid-window); kappa = 2.75 /V (architecture 3.3)
+* line at the preset: D/T = 0.83, kappa = 2.75 /V
 .param dp={0.83*T} kap=2.75
-* Pump and loop capacitor: beta = Icp kappa T / Cloop = 0.25 (architecture 3.4)
+* pump and loop capacitor: beta = 0.25
 .param icp=30u cloop={icp*kap*T/0.25}
-* Start: phase error of +-90 degrees, D0 = T (1 +- 0.25)
+* start at +-90 degrees, D0 = T (1 +- 0.25)
 .param phase=0.25
 .param dstart={(1+phase)*T}
 .param vc0={vstart - ln(dstart/dp)/kap}
 .param dmin=0.2n dmax=3n
 
-vref ref 0 pulse(0 {vdd} {T} 20p 20p {T/2-20p} {T})
-* line: control 0..1 maps dmin..dmax
-bctl ctl 0 v = max(0, min(1, ({dp}*exp(-{kap}*(v(vc)-{vstart})) - {dmin})/({dmax}-{dmin})))
-bctlh ctlh 0 v = max(0, min(1, (0.5*{dp}*exp(-{kap}*(v(vc)-{vstart})) - {dmin})/({dmax}-{dmin})))
+*---- reference and line ----
+vref   ref   0   pulse(0 {vdd} {T} 20p 20p {T/2-20p} {T})
+* control 0..1 maps dmin..dmax
+bctl   ctl   0   v = max(0, min(1, ({dp}*exp(-{kap}*(v(vc)-{vstart})) - {dmin})/({dmax}-{dmin})))
+bctlh  ctlh  0   v = max(0, min(1, (0.5*{dp}*exp(-{kap}*(v(vc)-{vstart})) - {dmin})/({dmax}-{dmin})))
 aline ref t8 ctl linedel
 atap4 ref t4 ctlh linedel
 .model linedel delay(delmin={dmin} delmax={dmax} has_delay_cnt=TRUE)
 
-* to digital
+*---- PFD ----
 abr [ref t8 t4] [refd t8d t4d] abridge
 .model abridge adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p)
-* PFD release: rq falls at 5 ns, retimed on tb4
-vrq rq 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)
+* release: rq falls at 5 ns, retimed on tb4
+vrq    rq    0   pwl(0 {vdd} 5n {vdd} 5.02n 0)
 abr2 [rq] [rqd] abridge
 ahi one pull1
 .model pull1 d_pullup(load=0)
 alo zero pull0
 .model pull0 d_pulldown(load=0)
 arel rqd t4d rqd zero rstpd nrstpd dff1
-* PFD: up on ref, dn on fb, reset by (up and dn) after 30 ps, or by the release flop
+* up on ref, dn on fb, reset 30 ps after both
 aup one refd zero rpfd up nup dff1
 adn one t8d zero rpfd dn ndn dff1
 .model dff1 d_dff(clk_delay=5p set_delay=5p reset_delay=5p rise_delay=1p fall_delay=1p ic=0)
@@ -44,13 +46,13 @@ aor [both rstpd] rpfd or1
 adac [up dn] [upa dna] dbridge
 .model dbridge dac_bridge(out_low=0 out_high={vdd} t_rise=5p t_fall=5p)
 
-* pump into Cloop
-bcp 0 vc i = {icp}*(v(upa)-v(dna))/{vdd}
-cloop vc 0 {cloop}
+*---- pump into Cloop ----
+bcp    0     vc  i = {icp}*(v(upa)-v(dna))/{vdd}
+cloop  vc    0   {cloop}
 .ic v(vc)={vc0}
 
 .options method=trap
-* phase error of the line, fb(n) against ref(n+1): D - T, early in the run and at the end
+*---- phase error D - T, start and end ----
 .meas tran d_start trig v(ref) val={vdd/2} rise=6 targ v(t8) val={vdd/2} rise=6
 .meas tran d_end trig v(ref) val={vdd/2} rise=190 targ v(t8) val={vdd/2} rise=190
 .meas tran vc_end find v(vc) at=199n

@@ -2,7 +2,6 @@
 *==============================================================================
 * The reference reaches the IP from the chip's clock buffer: an ideal source with
 * 30 ps edges, 1 kohm and 2 fF (a short on-chip route), then two kit inverters.
-* src is the ideal waveform (pulse or pwl, 0 to vdd), out is ref.
 .subckt refdrv src out vdd vss
 Rsrc    src   s1    1k                                          $ source impedance
 Csrc    s1    vss   2f                                          $ route, rounds the source corners

@@ -1,151 +1,158 @@
 * lockdet.sp  Lock-window and search sampler
 *==============================================================================
 * tb0r and tb8 each run through an identical chain with points at 0, tau and 2 tau. Three flops
-* are clocked at tb0r + tau (a1): early samples tb8 + 2 tau (b2), late samples tb8 + 0 (b0), and
-* the search flop samples b2 when stb is high and otherwise recirculates srch, so srch holds the
-* sample of the one edge that stb selects. tb8 - tb0r within +-tau gives early = late = 0.
-* Each tau element is an ideal resistor into the gate capacitance of a dummy inverter, which
-* spreads over the corners with rfac alone (gate capacitance does not follow cfac): less than a
-* gate delay spreads with process, supply and temperature.
-* Flops are TSPC: one clock phase, and the clock runs whenever the outputs matter, so every
-* dynamic node is refreshed at least once a reference period (hold at most 0.83 ns at 600 MHz).
+* are clocked at a1 (tb0r + tau): early samples b2 (tb8 + 2 tau), late samples b0, and the
+* search flop samples b2 while stb is high and otherwise holds srch. With tb8 - tb0r within
+* +-tau, early = late = 0.
+* Each tau element is an ideal resistor into the gate capacitance of a dummy inverter, so it
+* spreads over the corners with rfac alone, less than a gate delay would.
+* Every dynamic node of the TSPC flops is refreshed at least once a reference period (a hold
+* of at most 0.83 ns at 600 MHz).
+* The aperture trim on b0 delays tb8's chain alone so that the window is centred, because a
+* TSPC flop samples after its clock's mid-swing.
 .subckt lockdet tb0r tb8 stb early late srch vdd vss
-* ---- chain a (tb0r) ----
-Nai0p ai tb0r vdd vdd pmos_rvt nfin=1 l=21n   $ smallest gate: the load on tb0r is one gate input
-Nai0n ai tb0r vss vss nmos_rvt nfin=1 l=21n   $ smallest gate
-Na0p a0 ai vdd vdd pmos_rvt nfin=2 l=21n      $ point 0: 2 fins restore a sharp edge
-Na0n a0 ai vss vss nmos_rvt nfin=2 l=21n      $ 2 fins
-Na1dp a1d a0 vdd vdd pmos_rvt nfin=2 l=21n     $ tau element driver: stiff beside Ra1
-Na1dn a1d a0 vss vss nmos_rvt nfin=2 l=21n
-Ra1 a1d a1i {18k*rfac}                          $ tau element: R into gate capacitance
-Na1cn vss a1i vss vss nmos_rvt nfin=2 l=21n m=4 $ gate load of the tau element
-Na1cp vdd a1i vdd vdd pmos_rvt nfin=2 l=21n m=4
-Na1p a1 a1i vdd vdd pmos_rvt nfin=3 l=21n     $ point tau: 3 fins drive three flop clocks
-Na1n a1 a1i vss vss nmos_rvt nfin=3 l=21n
-Na2dp a2d a1 vdd vdd pmos_rvt nfin=2 l=21n     $ second tau element, as the first
-Na2dn a2d a1 vss vss nmos_rvt nfin=2 l=21n
-Ra2 a2d a2i {18k*rfac}
-Na2cn vss a2i vss vss nmos_rvt nfin=2 l=21n m=4
-Na2cp vdd a2i vdd vdd pmos_rvt nfin=2 l=21n m=4
-Na2p a2 a2i vdd vdd pmos_rvt nfin=3 l=21n     $ point 2 tau, as b2
-Na2n a2 a2i vss vss nmos_rvt nfin=3 l=21n
-* ---- chain b (tb8), identical ----
-Nbi0p bi tb8 vdd vdd pmos_rvt nfin=1 l=21n    $ smallest gate: the load on tb8 is one gate input
-Nbi0n bi tb8 vss vss nmos_rvt nfin=1 l=21n
-Nb0p b0 bi vdd vdd pmos_rvt nfin=2 l=21n      $ as a0
-Nb0n b0 bi vss vss nmos_rvt nfin=2 l=21n
-Nb1dp b1d b0 vdd vdd pmos_rvt nfin=2 l=21n     $ as a1's element
-Nb1dn b1d b0 vss vss nmos_rvt nfin=2 l=21n
-Rb1 b1d b1i {18k*rfac}
-Nb1cn vss b1i vss vss nmos_rvt nfin=2 l=21n m=4
-Nb1cp vdd b1i vdd vdd pmos_rvt nfin=2 l=21n m=4
-Nb1p b1 b1i vdd vdd pmos_rvt nfin=3 l=21n     $ as a1
-Nb1n b1 b1i vss vss nmos_rvt nfin=3 l=21n
-Nb2dp b2d b1 vdd vdd pmos_rvt nfin=2 l=21n     $ as a2's element
-Nb2dn b2d b1 vss vss nmos_rvt nfin=2 l=21n
-Rb2 b2d b2i {18k*rfac}
-Nb2cn vss b2i vss vss nmos_rvt nfin=2 l=21n m=4
-Nb2cp vdd b2i vdd vdd pmos_rvt nfin=2 l=21n m=4
-Nb2p b2 b2i vdd vdd pmos_rvt nfin=3 l=21n     $ as a2
-Nb2n b2 b2i vss vss nmos_rvt nfin=3 l=21n
-* ---- load balance: each point carries what its twin carries ----
-Nda0p da0 a0 vdd vdd pmos_rvt nfin=1 l=21n    $ dummy inverter: a0's twin of the late flop's D input on b0
-Nda0n da0 a0 vss vss nmos_rvt nfin=1 l=21n
-Ndb0p db0 b0 vdd vdd pmos_rvt nfin=6 l=21n    $ aperture trim, on b0 only: delays tb8's chain so that the window
-Ndb0n db0 b0 vss vss nmos_rvt nfin=6 l=21n    $ is centred (the TSPC samples after its clock's mid-swing)
-Ndb1p db1 b1 vdd vdd pmos_rvt nfin=6 l=21n    $ dummy inverter: b1's twin of the three flop clocks on a1 (2 p + 3 n fins each)
-Ndb1n db1 b1 vss vss nmos_rvt nfin=9 l=21n
-Nda2p da2 a2 vdd vdd pmos_rvt nfin=1 l=21n    $ dummy inverter: a2's twin of the early flop's D input on b2
-Nda2n da2 a2 vss vss nmos_rvt nfin=1 l=21n
-Nda2tn a2 vss vss vss nmos_rvt nfin=1 l=21n   $ a2 twin of the mux switch's diffusion on b2 (off devices)
-Nda2tp a2 vdd vdd vdd pmos_rvt nfin=1 l=21n
-* ---- early flop: D = b2, clock a1 ----
-* TSPC positive-edge flop (Yuan-Svensson, 9 devices), inverting: qe = not b2 at a1's rise
-Net1 ex1 b2 vdd vdd pmos_rvt nfin=1 l=21n     $ stage 1, p-latch: x = not D while the clock is low
-Net2 ex a1 ex1 vdd pmos_rvt nfin=1 l=21n
-Net3 ex b2 vss vss nmos_rvt nfin=1 l=21n
-Net4 ey a1 vdd vdd pmos_rvt nfin=1 l=21n      $ stage 2: y precharged while the clock is low
-Net5 ey ex ey1 vss nmos_rvt nfin=2 l=21n      $ 2 fins: y falls fast once the clock rises
-Net6 ey1 a1 vss vss nmos_rvt nfin=2 l=21n
-Net7 qe ey vdd vdd pmos_rvt nfin=1 l=21n      $ stage 3: output = not y while the clock is high
-Net8 qe a1 eq1 vss nmos_rvt nfin=1 l=21n
-Net9 eq1 ey vss vss nmos_rvt nfin=1 l=21n
-Cwe1 ex1 vss {0.15f*wfac}
-Cwe2 ex vss {0.15f*wfac}
-Cwe3 ey vss {0.15f*wfac}
-Cwe4 ey1 vss {0.15f*wfac}
-Cwe5 eq1 vss {0.15f*wfac}
-Neop early qe vdd vdd pmos_rvt nfin=1 l=21n   $ output to the logic: 1 fin is plenty
-Neon early qe vss vss nmos_rvt nfin=1 l=21n
-* ---- late flop: D = b0; ql = not b0 sampled = late ----
-* TSPC flop as above: ql = not b0 at a1's rise
-Nlt1 lx1 b0 vdd vdd pmos_rvt nfin=1 l=21n     $ stage 1, p-latch: x = not D while the clock is low
-Nlt2 lx a1 lx1 vdd pmos_rvt nfin=1 l=21n
-Nlt3 lx b0 vss vss nmos_rvt nfin=1 l=21n
-Nlt4 ly a1 vdd vdd pmos_rvt nfin=1 l=21n      $ stage 2: y precharged while the clock is low
-Nlt5 ly lx ly1 vss nmos_rvt nfin=2 l=21n      $ 2 fins: y falls fast once the clock rises
-Nlt6 ly1 a1 vss vss nmos_rvt nfin=2 l=21n
-Nlt7 ql ly vdd vdd pmos_rvt nfin=1 l=21n      $ stage 3: output = not y while the clock is high
-Nlt8 ql a1 lq1 vss nmos_rvt nfin=1 l=21n
-Nlt9 lq1 ly vss vss nmos_rvt nfin=1 l=21n
-Cwl1 lx1 vss {0.15f*wfac}
-Cwl2 lx vss {0.15f*wfac}
-Cwl3 ly vss {0.15f*wfac}
-Cwl4 ly1 vss {0.15f*wfac}
-Cwl5 lq1 vss {0.15f*wfac}
-Nl1p lq ql vdd vdd pmos_rvt nfin=1 l=21n      $ isolates the dynamic node
-Nl1n lq ql vss vss nmos_rvt nfin=1 l=21n
-Nl2p late lq vdd vdd pmos_rvt nfin=1 l=21n    $ output to the logic
-Nl2n late lq vss vss nmos_rvt nfin=1 l=21n
-* ---- search flop: D = stb ? b2 : srch ----
-Nsip stbb stb vdd vdd pmos_rvt nfin=1 l=21n   $ select complement, minimum
-Nsin stbb stb vss vss nmos_rvt nfin=1 l=21n
-Nm1n md stb b2 vss nmos_rvt nfin=1 l=21n      $ transmission gate, b2 -> md when stb = 1
-Nm1p md stbb b2 vdd pmos_rvt nfin=1 l=21n
-Nm2n md stbb srch vss nmos_rvt nfin=1 l=21n   $ transmission gate, srch -> md when stb = 0
-Nm2p md stb srch vdd pmos_rvt nfin=1 l=21n
-* TSPC flop as above: qs = not md at a1's rise
-Nst1 sx1 md vdd vdd pmos_rvt nfin=1 l=21n     $ stage 1, p-latch: x = not D while the clock is low
-Nst2 sx a1 sx1 vdd pmos_rvt nfin=1 l=21n
-Nst3 sx md vss vss nmos_rvt nfin=1 l=21n
-Nst4 sy a1 vdd vdd pmos_rvt nfin=1 l=21n      $ stage 2: y precharged while the clock is low
-Nst5 sy sx sy1 vss nmos_rvt nfin=2 l=21n      $ 2 fins: y falls fast once the clock rises
-Nst6 sy1 a1 vss vss nmos_rvt nfin=2 l=21n
-Nst7 qs sy vdd vdd pmos_rvt nfin=1 l=21n      $ stage 3: output = not y while the clock is high
-Nst8 qs a1 sq1 vss nmos_rvt nfin=1 l=21n
-Nst9 sq1 sy vss vss nmos_rvt nfin=1 l=21n
-Cws1 sx1 vss {0.15f*wfac}
-Cws2 sx vss {0.15f*wfac}
-Cws3 sy vss {0.15f*wfac}
-Cws4 sy1 vss {0.15f*wfac}
-Cws5 sq1 vss {0.15f*wfac}
-Nsop srch qs vdd vdd pmos_rvt nfin=1 l=21n    $ output to the logic and the recirculation
-Nson srch qs vss vss nmos_rvt nfin=1 l=21n
-* wire load on every internal net
-Cw1 ai vss {0.15f*wfac}
-Cw2 a0 vss {0.15f*wfac}
-Cw3 a1i vss {0.15f*wfac}
-Cw4 a1 vss {0.15f*wfac}
-Cw5 a2i vss {0.15f*wfac}
-Cw23 a1d vss {0.15f*wfac}
-Cw24 a2d vss {0.15f*wfac}
-Cw25 b1d vss {0.15f*wfac}
-Cw26 b2d vss {0.15f*wfac}
-Cw6 a2 vss {0.15f*wfac}
-Cw7 bi vss {0.15f*wfac}
-Cw8 b0 vss {0.15f*wfac}
-Cw9 b1i vss {0.15f*wfac}
-Cw10 b1 vss {0.15f*wfac}
-Cw11 b2i vss {0.15f*wfac}
-Cw12 b2 vss {0.15f*wfac}
-Cw13 qe vss {0.15f*wfac}
-Cw14 ql vss {0.15f*wfac}
-Cw15 lq vss {0.15f*wfac}
-Cw16 stbb vss {0.15f*wfac}
-Cw17 md vss {0.15f*wfac}
-Cw18 qs vss {0.15f*wfac}
-Cw19 da0 vss {0.15f*wfac}
-Cw20 db1 vss {0.15f*wfac}
-Cw21 da2 vss {0.15f*wfac}
-Cw22 db0 vss {0.15f*wfac}
+
+*---- chain a (tb0r) ----
+Nai0p   ai     tb0r  vdd   vdd  pmos_rvt  nfin=1  l=21n        $ smallest: one gate on tb0r
+Nai0n   ai     tb0r  vss   vss  nmos_rvt  nfin=1  l=21n        $ smallest gate
+Na0p    a0     ai    vdd   vdd  pmos_rvt  nfin=2  l=21n        $ 2 fins: sharp edge
+Na0n    a0     ai    vss   vss  nmos_rvt  nfin=2  l=21n        $ 2 fins
+Na1dp   a1d    a0    vdd   vdd  pmos_rvt  nfin=2  l=21n        $ stiff beside Ra1
+Na1dn   a1d    a0    vss   vss  nmos_rvt  nfin=2  l=21n
+Ra1     a1d    a1i   {18k*rfac}                                $ tau: R into gate capacitance
+Na1cn   vss    a1i   vss   vss  nmos_rvt  nfin=2  l=21n  m=4   $ gate load of the tau element
+Na1cp   vdd    a1i   vdd   vdd  pmos_rvt  nfin=2  l=21n  m=4
+Na1p    a1     a1i   vdd   vdd  pmos_rvt  nfin=3  l=21n        $ 3 fins: three flop clocks
+Na1n    a1     a1i   vss   vss  nmos_rvt  nfin=3  l=21n
+Na2dp   a2d    a1    vdd   vdd  pmos_rvt  nfin=2  l=21n        $ as Na1dp
+Na2dn   a2d    a1    vss   vss  nmos_rvt  nfin=2  l=21n
+Ra2     a2d    a2i   {18k*rfac}
+Na2cn   vss    a2i   vss   vss  nmos_rvt  nfin=2  l=21n  m=4
+Na2cp   vdd    a2i   vdd   vdd  pmos_rvt  nfin=2  l=21n  m=4
+Na2p    a2     a2i   vdd   vdd  pmos_rvt  nfin=3  l=21n        $ point 2 tau
+Na2n    a2     a2i   vss   vss  nmos_rvt  nfin=3  l=21n
+
+*---- chain b (tb8), identical ----
+Nbi0p   bi     tb8   vdd   vdd  pmos_rvt  nfin=1  l=21n        $ smallest: one gate on tb8
+Nbi0n   bi     tb8   vss   vss  nmos_rvt  nfin=1  l=21n
+Nb0p    b0     bi    vdd   vdd  pmos_rvt  nfin=2  l=21n        $ as a0
+Nb0n    b0     bi    vss   vss  nmos_rvt  nfin=2  l=21n
+Nb1dp   b1d    b0    vdd   vdd  pmos_rvt  nfin=2  l=21n        $ as a1's element
+Nb1dn   b1d    b0    vss   vss  nmos_rvt  nfin=2  l=21n
+Rb1     b1d    b1i   {18k*rfac}
+Nb1cn   vss    b1i   vss   vss  nmos_rvt  nfin=2  l=21n  m=4
+Nb1cp   vdd    b1i   vdd   vdd  pmos_rvt  nfin=2  l=21n  m=4
+Nb1p    b1     b1i   vdd   vdd  pmos_rvt  nfin=3  l=21n        $ as a1
+Nb1n    b1     b1i   vss   vss  nmos_rvt  nfin=3  l=21n
+Nb2dp   b2d    b1    vdd   vdd  pmos_rvt  nfin=2  l=21n        $ as a2's element
+Nb2dn   b2d    b1    vss   vss  nmos_rvt  nfin=2  l=21n
+Rb2     b2d    b2i   {18k*rfac}
+Nb2cn   vss    b2i   vss   vss  nmos_rvt  nfin=2  l=21n  m=4
+Nb2cp   vdd    b2i   vdd   vdd  pmos_rvt  nfin=2  l=21n  m=4
+Nb2p    b2     b2i   vdd   vdd  pmos_rvt  nfin=3  l=21n        $ as a2
+Nb2n    b2     b2i   vss   vss  nmos_rvt  nfin=3  l=21n
+
+*---- load balance between the chains ----
+Nda0p   da0    a0    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ twin of the late flop input
+Nda0n   da0    a0    vss   vss  nmos_rvt  nfin=1  l=21n
+Ndb0p   db0    b0    vdd   vdd  pmos_rvt  nfin=6  l=21n        $ aperture trim: centres the window
+Ndb0n   db0    b0    vss   vss  nmos_rvt  nfin=6  l=21n        $ aperture trim
+Ndb1p   db1    b1    vdd   vdd  pmos_rvt  nfin=6  l=21n        $ twin of three flop clocks
+Ndb1n   db1    b1    vss   vss  nmos_rvt  nfin=9  l=21n
+Nda2p   da2    a2    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ twin of the early flop input
+Nda2n   da2    a2    vss   vss  nmos_rvt  nfin=1  l=21n
+Nda2tn  a2     vss   vss   vss  nmos_rvt  nfin=1  l=21n        $ twin of the mux diffusion
+Nda2tp  a2     vdd   vdd   vdd  pmos_rvt  nfin=1  l=21n
+
+*---- early flop: D = b2, clock a1 ----
+* TSPC flop (Yuan-Svensson), qe = not b2
+Net1    ex1    b2    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 1, p latch
+Net2    ex     a1    ex1   vdd  pmos_rvt  nfin=1  l=21n
+Net3    ex     b2    vss   vss  nmos_rvt  nfin=1  l=21n
+Net4    ey     a1    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 2, precharge
+Net5    ey     ex    ey1   vss  nmos_rvt  nfin=2  l=21n        $ 2 fins: fast fall
+Net6    ey1    a1    vss   vss  nmos_rvt  nfin=2  l=21n
+Net7    qe     ey    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 3, n latch
+Net8    qe     a1    eq1   vss  nmos_rvt  nfin=1  l=21n
+Net9    eq1    ey    vss   vss  nmos_rvt  nfin=1  l=21n
+Cwe1    ex1    vss   {0.15f*wfac}
+Cwe2    ex     vss   {0.15f*wfac}
+Cwe3    ey     vss   {0.15f*wfac}
+Cwe4    ey1    vss   {0.15f*wfac}
+Cwe5    eq1    vss   {0.15f*wfac}
+Neop    early  qe    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ to the logic, 1 fin
+Neon    early  qe    vss   vss  nmos_rvt  nfin=1  l=21n
+
+*---- late flop: D = b0 ----
+Nlt1    lx1    b0    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 1, p latch
+Nlt2    lx     a1    lx1   vdd  pmos_rvt  nfin=1  l=21n
+Nlt3    lx     b0    vss   vss  nmos_rvt  nfin=1  l=21n
+Nlt4    ly     a1    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 2, precharge
+Nlt5    ly     lx    ly1   vss  nmos_rvt  nfin=2  l=21n        $ 2 fins: fast fall
+Nlt6    ly1    a1    vss   vss  nmos_rvt  nfin=2  l=21n
+Nlt7    ql     ly    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 3, n latch
+Nlt8    ql     a1    lq1   vss  nmos_rvt  nfin=1  l=21n
+Nlt9    lq1    ly    vss   vss  nmos_rvt  nfin=1  l=21n
+Cwl1    lx1    vss   {0.15f*wfac}
+Cwl2    lx     vss   {0.15f*wfac}
+Cwl3    ly     vss   {0.15f*wfac}
+Cwl4    ly1    vss   {0.15f*wfac}
+Cwl5    lq1    vss   {0.15f*wfac}
+Nl1p    lq     ql    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ isolates the dynamic node
+Nl1n    lq     ql    vss   vss  nmos_rvt  nfin=1  l=21n
+Nl2p    late   lq    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ to the logic
+Nl2n    late   lq    vss   vss  nmos_rvt  nfin=1  l=21n
+
+*---- search flop: D = stb ? b2 : srch ----
+Nsip    stbb   stb   vdd   vdd  pmos_rvt  nfin=1  l=21n        $ select complement
+Nsin    stbb   stb   vss   vss  nmos_rvt  nfin=1  l=21n
+Nm1n    md     stb   b2    vss  nmos_rvt  nfin=1  l=21n        $ b2 to md while stb = 1
+Nm1p    md     stbb  b2    vdd  pmos_rvt  nfin=1  l=21n
+Nm2n    md     stbb  srch  vss  nmos_rvt  nfin=1  l=21n        $ srch to md while stb = 0
+Nm2p    md     stb   srch  vdd  pmos_rvt  nfin=1  l=21n
+* TSPC flop, qs = not md
+Nst1    sx1    md    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 1, p latch
+Nst2    sx     a1    sx1   vdd  pmos_rvt  nfin=1  l=21n
+Nst3    sx     md    vss   vss  nmos_rvt  nfin=1  l=21n
+Nst4    sy     a1    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 2, precharge
+Nst5    sy     sx    sy1   vss  nmos_rvt  nfin=2  l=21n        $ 2 fins: fast fall
+Nst6    sy1    a1    vss   vss  nmos_rvt  nfin=2  l=21n
+Nst7    qs     sy    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ stage 3, n latch
+Nst8    qs     a1    sq1   vss  nmos_rvt  nfin=1  l=21n
+Nst9    sq1    sy    vss   vss  nmos_rvt  nfin=1  l=21n
+Cws1    sx1    vss   {0.15f*wfac}
+Cws2    sx     vss   {0.15f*wfac}
+Cws3    sy     vss   {0.15f*wfac}
+Cws4    sy1    vss   {0.15f*wfac}
+Cws5    sq1    vss   {0.15f*wfac}
+Nsop    srch   qs    vdd   vdd  pmos_rvt  nfin=1  l=21n        $ to the logic and the mux
+Nson    srch   qs    vss   vss  nmos_rvt  nfin=1  l=21n
+
+*---- wire load ----
+Cw1     ai     vss   {0.15f*wfac}
+Cw2     a0     vss   {0.15f*wfac}
+Cw3     a1i    vss   {0.15f*wfac}
+Cw4     a1     vss   {0.15f*wfac}
+Cw5     a2i    vss   {0.15f*wfac}
+Cw23    a1d    vss   {0.15f*wfac}
+Cw24    a2d    vss   {0.15f*wfac}
+Cw25    b1d    vss   {0.15f*wfac}
+Cw26    b2d    vss   {0.15f*wfac}
+Cw6     a2     vss   {0.15f*wfac}
+Cw7     bi     vss   {0.15f*wfac}
+Cw8     b0     vss   {0.15f*wfac}
+Cw9     b1i    vss   {0.15f*wfac}
+Cw10    b1     vss   {0.15f*wfac}
+Cw11    b2i    vss   {0.15f*wfac}
+Cw12    b2     vss   {0.15f*wfac}
+Cw13    qe     vss   {0.15f*wfac}
+Cw14    ql     vss   {0.15f*wfac}
+Cw15    lq     vss   {0.15f*wfac}
+Cw16    stbb   vss   {0.15f*wfac}
+Cw17    md     vss   {0.15f*wfac}
+Cw18    qs     vss   {0.15f*wfac}
+Cw19    da0    vss   {0.15f*wfac}
+Cw20    db1    vss   {0.15f*wfac}
+Cw21    da2    vss   {0.15f*wfac}
+Cw22    db0    vss   {0.15f*wfac}
 .ends

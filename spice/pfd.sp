@@ -1,92 +1,91 @@
-* pfd: TSPC three-state phase-frequency detector with a delayed reset (newbandmultiplier).
-* up rises on ref's rising edge (ref = tb0r), dn on fb's (fb = tb8). When both are high, the reset
-* (NOR, three inverters, NAND) clears both: at zero phase error up and dn overlap by 28.5-47.2 ps
-* over the corners, past the pump switches' turn-on, so the transfer has no dead zone. rst = 1 holds up
-* and dn low. upb, dnb are the complements for the pump's steering gates: three inverters against
-* inverter, always-on pass gate, inverter. The pass gate (one fin, l=42n) is sized on the pump's load
-* so that the pump's net charge is zero within 2 ps of phase error at every corner, vc = 0.345 V
-* (unit bench pfd).
-* Flavours: lvt in the two TSPC stages (their dynamic nodes hold for up to half a 600 MHz period;
-* slvt's off current is about 10x lvt's); slvt in the static reset and output gates (of the flavours
-* tried, the least spread of delay over the corners: the reset width spans about 1.7x from ff_cold
-* to ss_hot, against the 2x of the 25-50 ps window).
+* pfd.sp  TSPC three-state phase-frequency detector
+*==============================================================================
+* At zero phase error up and dn overlap by 28.5-47.2 ps over the corners, past the pump
+* switches' turn-on, so the transfer has no dead zone. rst = 1 holds up and dn low.
+* The TSPC stages are lvt because their dynamic nodes hold for up to half a 600 MHz period
+* and slvt leaks about 10x more. The static gates are slvt, whose delay spreads least over the
+* corners (the reset width spans about 1.7x, against the 2x of the 25-50 ps window).
+* The pass gates on the upb and dnb paths (one fin, l=42n) are sized on the pump load, so
+* that the net pump charge is zero within 2 ps of phase error at every corner (vc = 0.345 V).
 .subckt pfd ref fb rst up upb dn dnb vdd vss
-* ---- up half: dynamic TSPC stages, D tied high ----
-* xu: precharged high while ref is low, pulled low by the reset; the pmos on rsti keeps the
-* precharge from fighting the reset.
-Npu1 au ref vdd vdd pmos_lvt nfin=2 l=21n     $ precharge only while ref is low: no re-arm till ref falls
-Npu2 xu rsti au vdd pmos_lvt nfin=2 l=21n     $ precharge off during reset
-Nnu1 xu rsti vss vss nmos_lvt nfin=2 l=21n    $ reset discharge of xu
-* yu (= not up): pulled low on ref's rising edge when armed (xu high), pulled high once xu is reset.
-Npu3 yu xu vdd vdd pmos_lvt nfin=2 l=21n      $ clears up once xu is reset
-Nnu2 yu ref bu vss nmos_lvt nfin=2 l=21n      $ evaluates on ref high
-Nnu3 bu xu vss vss nmos_lvt nfin=2 l=21n      $ only when armed
-* ---- dn half: the same, clocked by fb ----
-Npd1 ad fb vdd vdd pmos_lvt nfin=2 l=21n      $ as Npu1
-Npd2 xd rsti ad vdd pmos_lvt nfin=2 l=21n     $ as Npu2
-Nnd1 xd rsti vss vss nmos_lvt nfin=2 l=21n    $ as Nnu1
-Npd3 yd xd vdd vdd pmos_lvt nfin=2 l=21n      $ as Npu3
-Nnd2 yd fb bd vss nmos_lvt nfin=2 l=21n       $ as Nnu2
-Nnd3 bd xd vss vss nmos_lvt nfin=2 l=21n      $ as Nnu3
-* ---- reset: NOR(yu, yd) = both high; three delay inverters; NAND with not rst = OR with rst ----
-Npr1 r1 yu vdd vdd pmos_slvt nfin=2 l=21n     $ NOR pull-up, series pair
-Npr2 r0 yd r1 vdd pmos_slvt nfin=2 l=21n      $ NOR pull-up, series pair
-Nnr1 r0 yu vss vss nmos_slvt nfin=2 l=21n     $ NOR pull-down
-Nnr2 r0 yd vss vss nmos_slvt nfin=2 l=21n     $ NOR pull-down
-Npr3 r2 r0 vdd vdd pmos_slvt nfin=1 l=21n     $ delay 1: one fin, slow into the long gates below
-Nnr3 r2 r0 vss vss nmos_slvt nfin=1 l=21n     $ delay 1
-Npr4 r3 r2 vdd vdd pmos_slvt nfin=2 l=42n     $ delay 2: long channel sets the reset width (about 2.5 ps more at tt)
-Nnr4 r3 r2 vss vss nmos_slvt nfin=2 l=42n     $ delay 2
-Npr5 r4 r3 vdd vdd pmos_slvt nfin=2 l=21n     $ delay 3
-Nnr5 r4 r3 vss vss nmos_slvt nfin=2 l=21n     $ delay 3
-Npr6 rsti r4 vdd vdd pmos_slvt nfin=2 l=21n   $ NAND(r4, rstb): delayed reset OR rst
-Npr7 rsti rstb vdd vdd pmos_slvt nfin=2 l=21n $ NAND, rst input
-Nnr6 rsti r4 r5 vss nmos_slvt nfin=2 l=21n    $ NAND pull-down, series pair
-Nnr7 r5 rstb vss vss nmos_slvt nfin=2 l=21n   $ NAND pull-down, series pair
-Npr8 rstb rst vdd vdd pmos_slvt nfin=2 l=21n  $ rst inverter
-Nnr8 rstb rst vss vss nmos_slvt nfin=2 l=21n  $ rst inverter
-* ---- outputs: yu -> inverter -> two inverters -> up | pass gate, inverter -> upb ----
-Npo1 nu yu vdd vdd pmos_slvt nfin=2 l=21n     $ first inverter, shared by up and upb
-Nno1 nu yu vss vss nmos_slvt nfin=2 l=21n     $ first inverter
-Npo2 mu nu vdd vdd pmos_slvt nfin=2 l=21n     $ up path, second inverter
-Nno2 mu nu vss vss nmos_slvt nfin=2 l=21n     $ up path, second inverter
-Npo3 up mu vdd vdd pmos_slvt nfin=2 l=21n     $ up driver: two pump gates (m=6 each) and wire
-Nno3 up mu vss vss nmos_slvt nfin=2 l=21n     $ up driver
-Npo4 pu vss nu vdd pmos_slvt nfin=1 l=42n     $ always-on pass gate: one inverter's delay, sized for zero net pump charge
-Nno4 pu vdd nu vss nmos_slvt nfin=1 l=42n     $ always-on pass gate
-Npo5 upb pu vdd vdd pmos_slvt nfin=2 l=21n    $ upb driver
-Nno5 upb pu vss vss nmos_slvt nfin=2 l=21n    $ upb driver
-Npo6 nd yd vdd vdd pmos_slvt nfin=2 l=21n     $ as Npo1, dn side
-Nno6 nd yd vss vss nmos_slvt nfin=2 l=21n     $ as Nno1
-Npo7 md nd vdd vdd pmos_slvt nfin=2 l=21n     $ as Npo2
-Nno7 md nd vss vss nmos_slvt nfin=2 l=21n     $ as Nno2
-Npo8 dn md vdd vdd pmos_slvt nfin=2 l=21n     $ dn driver
-Nno8 dn md vss vss nmos_slvt nfin=2 l=21n     $ dn driver
-Npo9 pd vss nd vdd pmos_slvt nfin=1 l=42n     $ as Npo4
-Nno9 pd vdd nd vss nmos_slvt nfin=1 l=42n     $ as Nno4
-Npo10 dnb pd vdd vdd pmos_slvt nfin=2 l=21n   $ dnb driver
-Nno10 dnb pd vss vss nmos_slvt nfin=2 l=21n   $ dnb driver
-* ---- wire load of the internal nets ----
-Cw1 au vss {0.15f*wfac}
-Cw2 xu vss {0.15f*wfac}
-Cw3 yu vss {0.15f*wfac}
-Cw4 bu vss {0.15f*wfac}
-Cw5 ad vss {0.15f*wfac}
-Cw6 xd vss {0.15f*wfac}
-Cw7 yd vss {0.15f*wfac}
-Cw8 bd vss {0.15f*wfac}
-Cw9 r0 vss {0.15f*wfac}
-Cw10 r1 vss {0.15f*wfac}
-Cw11 r2 vss {0.15f*wfac}
-Cw12 r3 vss {0.15f*wfac}
-Cw13 r4 vss {0.15f*wfac}
-Cw14 r5 vss {0.15f*wfac}
-Cw15 rsti vss {0.15f*wfac}
-Cw16 rstb vss {0.15f*wfac}
-Cw17 nu vss {0.15f*wfac}
-Cw18 mu vss {0.15f*wfac}
-Cw19 pu vss {0.15f*wfac}
-Cw20 nd vss {0.15f*wfac}
-Cw21 md vss {0.15f*wfac}
-Cw22 pd vss {0.15f*wfac}
+
+*---- up half: TSPC stages, D tied high ----
+Npu1   au    ref   vdd  vdd  pmos_lvt   nfin=2  l=21n   $ precharge xu while ref low
+Npu2   xu    rsti  au   vdd  pmos_lvt   nfin=2  l=21n   $ precharge off during reset
+Nnu1   xu    rsti  vss  vss  nmos_lvt   nfin=2  l=21n   $ reset discharge of xu
+Npu3   yu    xu    vdd  vdd  pmos_lvt   nfin=2  l=21n   $ yu = not up: clears up
+Nnu2   yu    ref   bu   vss  nmos_lvt   nfin=2  l=21n   $ evaluates on ref high
+Nnu3   bu    xu    vss  vss  nmos_lvt   nfin=2  l=21n   $ only when armed
+
+*---- dn half, clocked by fb ----
+Npd1   ad    fb    vdd  vdd  pmos_lvt   nfin=2  l=21n   $ as Npu1
+Npd2   xd    rsti  ad   vdd  pmos_lvt   nfin=2  l=21n   $ as Npu2
+Nnd1   xd    rsti  vss  vss  nmos_lvt   nfin=2  l=21n   $ as Nnu1
+Npd3   yd    xd    vdd  vdd  pmos_lvt   nfin=2  l=21n   $ as Npu3
+Nnd2   yd    fb    bd   vss  nmos_lvt   nfin=2  l=21n   $ as Nnu2
+Nnd3   bd    xd    vss  vss  nmos_lvt   nfin=2  l=21n   $ as Nnu3
+
+*---- reset: nor, three delays, nand with rstb ----
+Npr1   r1    yu    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ NOR pull-up, series pair
+Npr2   r0    yd    r1   vdd  pmos_slvt  nfin=2  l=21n   $ NOR pull-up, series pair
+Nnr1   r0    yu    vss  vss  nmos_slvt  nfin=2  l=21n   $ NOR pull-down
+Nnr2   r0    yd    vss  vss  nmos_slvt  nfin=2  l=21n   $ NOR pull-down
+Npr3   r2    r0    vdd  vdd  pmos_slvt  nfin=1  l=21n   $ one fin: slow into long gates
+Nnr3   r2    r0    vss  vss  nmos_slvt  nfin=1  l=21n   $ delay 1
+Npr4   r3    r2    vdd  vdd  pmos_slvt  nfin=2  l=42n   $ long: sets the reset width
+Nnr4   r3    r2    vss  vss  nmos_slvt  nfin=2  l=42n   $ delay 2
+Npr5   r4    r3    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ delay 3
+Nnr5   r4    r3    vss  vss  nmos_slvt  nfin=2  l=21n   $ delay 3
+Npr6   rsti  r4    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ delayed reset or rst
+Npr7   rsti  rstb  vdd  vdd  pmos_slvt  nfin=2  l=21n   $ NAND, rst input
+Nnr6   rsti  r4    r5   vss  nmos_slvt  nfin=2  l=21n   $ NAND pull-down, series pair
+Nnr7   r5    rstb  vss  vss  nmos_slvt  nfin=2  l=21n   $ NAND pull-down, series pair
+Npr8   rstb  rst   vdd  vdd  pmos_slvt  nfin=2  l=21n   $ rst inverter
+Nnr8   rstb  rst   vss  vss  nmos_slvt  nfin=2  l=21n   $ rst inverter
+
+*---- outputs ----
+Npo1   nu    yu    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ shared by up and upb
+Nno1   nu    yu    vss  vss  nmos_slvt  nfin=2  l=21n   $ first inverter
+Npo2   mu    nu    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ up path, second inverter
+Nno2   mu    nu    vss  vss  nmos_slvt  nfin=2  l=21n   $ up path, second inverter
+Npo3   up    mu    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ drives two pump gates
+Nno3   up    mu    vss  vss  nmos_slvt  nfin=2  l=21n   $ up driver
+Npo4   pu    vss   nu   vdd  pmos_slvt  nfin=1  l=42n   $ always-on pass gate, zero net charge
+Nno4   pu    vdd   nu   vss  nmos_slvt  nfin=1  l=42n   $ always-on pass gate
+Npo5   upb   pu    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ upb driver
+Nno5   upb   pu    vss  vss  nmos_slvt  nfin=2  l=21n   $ upb driver
+Npo6   nd    yd    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ as Npo1, dn side
+Nno6   nd    yd    vss  vss  nmos_slvt  nfin=2  l=21n   $ as Nno1
+Npo7   md    nd    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ as Npo2
+Nno7   md    nd    vss  vss  nmos_slvt  nfin=2  l=21n   $ as Nno2
+Npo8   dn    md    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ dn driver
+Nno8   dn    md    vss  vss  nmos_slvt  nfin=2  l=21n   $ dn driver
+Npo9   pd    vss   nd   vdd  pmos_slvt  nfin=1  l=42n   $ as Npo4
+Nno9   pd    vdd   nd   vss  nmos_slvt  nfin=1  l=42n   $ as Nno4
+Npo10  dnb   pd    vdd  vdd  pmos_slvt  nfin=2  l=21n   $ dnb driver
+Nno10  dnb   pd    vss  vss  nmos_slvt  nfin=2  l=21n   $ dnb driver
+
+*---- wire load ----
+Cw1    au    vss   {0.15f*wfac}
+Cw2    xu    vss   {0.15f*wfac}
+Cw3    yu    vss   {0.15f*wfac}
+Cw4    bu    vss   {0.15f*wfac}
+Cw5    ad    vss   {0.15f*wfac}
+Cw6    xd    vss   {0.15f*wfac}
+Cw7    yd    vss   {0.15f*wfac}
+Cw8    bd    vss   {0.15f*wfac}
+Cw9    r0    vss   {0.15f*wfac}
+Cw10   r1    vss   {0.15f*wfac}
+Cw11   r2    vss   {0.15f*wfac}
+Cw12   r3    vss   {0.15f*wfac}
+Cw13   r4    vss   {0.15f*wfac}
+Cw14   r5    vss   {0.15f*wfac}
+Cw15   rsti  vss   {0.15f*wfac}
+Cw16   rstb  vss   {0.15f*wfac}
+Cw17   nu    vss   {0.15f*wfac}
+Cw18   mu    vss   {0.15f*wfac}
+Cw19   pu    vss   {0.15f*wfac}
+Cw20   nd    vss   {0.15f*wfac}
+Cw21   md    vss   {0.15f*wfac}
+Cw22   pd    vss   {0.15f*wfac}
 .ends pfd

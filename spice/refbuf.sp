@@ -1,150 +1,153 @@
-* refbuf: reference input buffer (newbandmultiplier).
-* ref is squared into ck. ckr and lin leave through identical gates (NAND-NAND select, then a
-* splitter into a true and a complement output with a cross-coupled pair): ckr's select passes ck
-* always, lin's passes ck when run = 1 and the retimed search pattern patr when run = 0, so with
-* run = 1 the two are the same circuit in the same state and rise together.
-* Search: pat is sampled at ck's rise (L1, L2: patr rises just after one ck edge and stays high for
-* pat's whole high time: one long pulse). L3 to L5 move patr to the next falling edge and one period
-* later; stb = (patr at fall n) and not (patr at fall n+1): high from the falling edge after patr's
-* rise to the next one, so it is centred on the ck rise one period after patr's.
-* Latches are clocked inverters (C2MOS); their nodes are dynamic for at most half a period.
-* ckrb is ckr's complement for the replica lead stage s0r, as linb is lin's for s0.
+* refbuf.sp  Reference input buffer and search-pattern select
+*==============================================================================
+* ckr and lin leave through identical gates: a NAND-NAND select, then a splitter with a
+* cross-coupled pair. With run = 1 both selects pass ck, so the two are the same circuit in
+* the same state and rise together. With run = 0 lin passes the retimed pattern patr.
+* stb is high from the falling edge after patr rises to the next one, so it is centred on the
+* ck rise one period after patr's. The latches are C2MOS, dynamic for at most half a period.
 .subckt refbuf ref pat run stb ckr ckrb lin linb vdd vss
-* ---- input squaring ----
-Ni1p ck1 ref vdd vdd pmos_rvt nfin=2 l=21n      $ 2 fins: a small load on ref, sharpens 30 ps edges
-Ni1n ck1 ref vss vss nmos_rvt nfin=2 l=21n
-Ni2p ck ck1 vdd vdd pmos_rvt nfin=5 l=21n       $ 5 fins: ck drives both selects and the latches
-Ni2n ck ck1 vss vss nmos_rvt nfin=4 l=21n       $ 4 fins (pmos one fin more for an even edge)
-Nc1p ckn ck vdd vdd pmos_rvt nfin=2 l=21n       $ latch clock complement: five latches
-Nc1n ckn ck vss vss nmos_rvt nfin=2 l=21n
-Nr1p runb run vdd vdd pmos_rvt nfin=1 l=21n     $ run complement: static, minimum
-Nr1n runb run vss vss nmos_rvt nfin=1 l=21n
-* ---- search retiming: five clocked inverters ----
-* L1 (open while ck low): n1 = not pat
-NL1a n1a pat vdd vdd pmos_rvt nfin=1 l=21n      $ minimum: latches drive one gate each
-NL1b n1 ck n1a vdd pmos_rvt nfin=1 l=21n
-NL1c n1 ckn n1b vss nmos_rvt nfin=1 l=21n
-NL1d n1b pat vss vss nmos_rvt nfin=1 l=21n
-* L2 (open while ck high): patr = pat sampled at ck's rise
-NL2a n2a n1 vdd vdd pmos_rvt nfin=2 l=21n       $ 2 fins: patr drives the select NAND and L3
-NL2b patr ckn n2a vdd pmos_rvt nfin=2 l=21n
-NL2c patr ck n2b vss nmos_rvt nfin=2 l=21n
-NL2d n2b n1 vss vss nmos_rvt nfin=2 l=21n
-* L3 (open while ck low): n3 = not patr, from the falling edge after patr changed
-NL3a n3a patr vdd vdd pmos_rvt nfin=1 l=21n     $ minimum
-NL3b n3 ck n3a vdd pmos_rvt nfin=1 l=21n
-NL3c n3 ckn n3b vss nmos_rvt nfin=1 l=21n
-NL3d n3b patr vss vss nmos_rvt nfin=1 l=21n
-* L4 (open while ck high): n4 = patr one period later
-NL4a n4a n3 vdd vdd pmos_rvt nfin=1 l=21n       $ minimum
-NL4b n4 ckn n4a vdd pmos_rvt nfin=1 l=21n
-NL4c n4 ck n4b vss nmos_rvt nfin=1 l=21n
-NL4d n4b n3 vss vss nmos_rvt nfin=1 l=21n
-* L5 (open while ck low): n5 = not n4
-NL5a n5a n4 vdd vdd pmos_rvt nfin=1 l=21n       $ minimum
-NL5b n5 ck n5a vdd pmos_rvt nfin=1 l=21n
-NL5c n5 ckn n5b vss nmos_rvt nfin=1 l=21n
-NL5d n5b n4 vss vss nmos_rvt nfin=1 l=21n
-* stb = NOR(n3, not n5)
-Ns1p n5i n5 vdd vdd pmos_rvt nfin=1 l=21n       $ minimum
-Ns1n n5i n5 vss vss nmos_rvt nfin=1 l=21n
-Ns2a s2a n3 vdd vdd pmos_rvt nfin=2 l=21n       $ NOR: series pmos 2 fins, drives lockdet's select
-Ns2b stb n5i s2a vdd pmos_rvt nfin=2 l=21n
-Ns2c stb n3 vss vss nmos_rvt nfin=1 l=21n
-Ns2d stb n5i vss vss nmos_rvt nfin=1 l=21n
-* ---- line select: z = ck.run + patr.runb ----
-Nla1 na ck vdd vdd pmos_rvt nfin=2 l=21n        $ NAND(ck, run): ck on the output-side nmos, as in ckr's twin
-Nla2 na run vdd vdd pmos_rvt nfin=2 l=21n
-Nla3 na ck nax vss nmos_rvt nfin=3 l=21n        $ 3 fins: two in series
-Nla4 nax run vss vss nmos_rvt nfin=3 l=21n
-Nlb1 nb patr vdd vdd pmos_rvt nfin=2 l=21n      $ NAND(patr, runb)
-Nlb2 nb runb vdd vdd pmos_rvt nfin=2 l=21n
-Nlb3 nb patr nbx vss nmos_rvt nfin=3 l=21n
-Nlb4 nbx runb vss vss nmos_rvt nfin=3 l=21n
-Nlz1 z na vdd vdd pmos_rvt nfin=3 l=21n         $ NAND(na, nb): na (ck's path) on the output side
-Nlz2 z nb vdd vdd pmos_rvt nfin=3 l=21n
-Nlz3 z na nzx vss nmos_rvt nfin=4 l=21n         $ 4 fins: two in series
-Nlz4 nzx nb vss vss nmos_rvt nfin=4 l=21n
-* ---- ckr select, the twin: ra = NAND(ck, vdd), rb = NAND(vss, vss) = 1 (as nb with run = 1, pat = 0) ----
-Nra1 ra ck vdd vdd pmos_rvt nfin=2 l=21n        $ as Nla1..4
-Nra2 ra vdd vdd vdd pmos_rvt nfin=2 l=21n
-Nra3 ra ck rax vss nmos_rvt nfin=3 l=21n
-Nra4 rax vdd vss vss nmos_rvt nfin=3 l=21n
-Nrb1 rb vss vdd vdd pmos_rvt nfin=2 l=21n       $ as Nlb1..4
-Nrb2 rb vss vdd vdd pmos_rvt nfin=2 l=21n
-Nrb3 rb vss rbx vss nmos_rvt nfin=3 l=21n
-Nrb4 rbx vss vss vss nmos_rvt nfin=3 l=21n
-Nrz1 zr ra vdd vdd pmos_rvt nfin=3 l=21n        $ as Nlz1..4
-Nrz2 zr rb vdd vdd pmos_rvt nfin=3 l=21n
-Nrz3 zr ra rzx vss nmos_rvt nfin=4 l=21n
-Nrz4 rzx rb vss vss nmos_rvt nfin=4 l=21n
-* ---- lin / linb splitter: lin = two inverters, linb = an always-on pass gate and one inverter ----
-Nlp1 lp z vdd vdd pmos_rvt nfin=3 l=21n         $ first inverter of the true path
-Nlp2 lp z vss vss nmos_rvt nfin=3 l=21n
-Nlq1 lq vdd z vss nmos_rvt nfin=3 l=21n         $ pass gate: about one inverter's delay, no inversion
-Nlq2 lq vss z vdd pmos_rvt nfin=3 l=21n
-Nlo1 lin lp vdd vdd pmos_rvt nfin=4 l=21n      $ 4 fins: output drivers, about 4x the s0 input they drive
-Nlo2 lin lp vss vss nmos_rvt nfin=4 l=21n
-Nlo3 linb lq vdd vdd pmos_rvt nfin=4 l=21n
-Nlo4 linb lq vss vss nmos_rvt nfin=4 l=21n
-Nlk1 linb lin vdd vdd pmos_rvt nfin=2 l=21n     $ cross-coupled pair: pulls the lin/linb crossing together
-Nlk2 linb lin vss vss nmos_rvt nfin=2 l=21n
-Nlk3 lin linb vdd vdd pmos_rvt nfin=2 l=21n
-Nlk4 lin linb vss vss nmos_rvt nfin=2 l=21n
-* ---- ckr / ckrb splitter, the twin ----
-Nrp1 rp zr vdd vdd pmos_rvt nfin=3 l=21n        $ as Nlp1..Nlk4
-Nrp2 rp zr vss vss nmos_rvt nfin=3 l=21n
-Nrq1 rq vdd zr vss nmos_rvt nfin=3 l=21n
-Nrq2 rq vss zr vdd pmos_rvt nfin=3 l=21n
-Nro1 ckr rp vdd vdd pmos_rvt nfin=4 l=21n      $ as Nlo1..4
-Nro2 ckr rp vss vss nmos_rvt nfin=4 l=21n
-Nro3 ckrb rq vdd vdd pmos_rvt nfin=4 l=21n
-Nro4 ckrb rq vss vss nmos_rvt nfin=4 l=21n
-Nrk1 ckrb ckr vdd vdd pmos_rvt nfin=2 l=21n
-Nrk2 ckrb ckr vss vss nmos_rvt nfin=2 l=21n
-Nrk3 ckr ckrb vdd vdd pmos_rvt nfin=2 l=21n
-Nrk4 ckr ckrb vss vss nmos_rvt nfin=2 l=21n
-* ---- lin's twin of the clock inputs that ckr also drives outside (div4: 4 p + 6 n fins,
-* refmon: 2 p + 3 n fins): a dummy inverter, so that lin and ckr carry the same load ----
-Nld1 ldm lin vdd vdd pmos_rvt nfin=6 l=21n
-Nld2 ldm lin vss vss nmos_rvt nfin=9 l=21n
-* wire load on every internal net
-Cw1 ck1 vss {0.15f*wfac}
-Cw2 ck vss {0.15f*wfac}
-Cw3 ckn vss {0.15f*wfac}
-Cw4 runb vss {0.15f*wfac}
-Cw5 n1a vss {0.15f*wfac}
-Cw6 n1 vss {0.15f*wfac}
-Cw7 n1b vss {0.15f*wfac}
-Cw8 n2a vss {0.15f*wfac}
-Cw9 patr vss {0.15f*wfac}
-Cw10 n2b vss {0.15f*wfac}
-Cw11 n3a vss {0.15f*wfac}
-Cw12 n3 vss {0.15f*wfac}
-Cw13 n3b vss {0.15f*wfac}
-Cw14 n4a vss {0.15f*wfac}
-Cw15 n4 vss {0.15f*wfac}
-Cw16 n4b vss {0.15f*wfac}
-Cw17 n5a vss {0.15f*wfac}
-Cw18 n5 vss {0.15f*wfac}
-Cw19 n5b vss {0.15f*wfac}
-Cw20 n5i vss {0.15f*wfac}
-Cw21 s2a vss {0.15f*wfac}
-Cw22 na vss {0.15f*wfac}
-Cw23 nax vss {0.15f*wfac}
-Cw24 nb vss {0.15f*wfac}
-Cw25 nbx vss {0.15f*wfac}
-Cw26 z vss {0.15f*wfac}
-Cw27 nzx vss {0.15f*wfac}
-Cw28 ra vss {0.15f*wfac}
-Cw29 rax vss {0.15f*wfac}
-Cw30 rb vss {0.15f*wfac}
-Cw31 rbx vss {0.15f*wfac}
-Cw32 zr vss {0.15f*wfac}
-Cw33 rzx vss {0.15f*wfac}
-Cw34 lp vss {0.15f*wfac}
-Cw35 lq vss {0.15f*wfac}
-Cw36 rp vss {0.15f*wfac}
-Cw37 rq vss {0.15f*wfac}
-Cw38 ldm vss {0.15f*wfac}
+
+*---- input squaring ----
+Ni1p  ck1   ref   vdd  vdd  pmos_rvt  nfin=2  l=21n   $ light load on ref
+Ni1n  ck1   ref   vss  vss  nmos_rvt  nfin=2  l=21n
+Ni2p  ck    ck1   vdd  vdd  pmos_rvt  nfin=5  l=21n   $ 5 fins: drives selects and latches
+Ni2n  ck    ck1   vss  vss  nmos_rvt  nfin=4  l=21n   $ 4 fins: even edges with Ni2p
+Nc1p  ckn   ck    vdd  vdd  pmos_rvt  nfin=2  l=21n   $ clock complement for five latches
+Nc1n  ckn   ck    vss  vss  nmos_rvt  nfin=2  l=21n
+Nr1p  runb  run   vdd  vdd  pmos_rvt  nfin=1  l=21n   $ run complement, minimum
+Nr1n  runb  run   vss  vss  nmos_rvt  nfin=1  l=21n
+
+*---- search retiming ----
+* L1, open while ck low
+NL1a  n1a   pat   vdd  vdd  pmos_rvt  nfin=1  l=21n   $ minimum: drives one gate
+NL1b  n1    ck    n1a  vdd  pmos_rvt  nfin=1  l=21n
+NL1c  n1    ckn   n1b  vss  nmos_rvt  nfin=1  l=21n
+NL1d  n1b   pat   vss  vss  nmos_rvt  nfin=1  l=21n
+* L2, open while ck high: patr
+NL2a  n2a   n1    vdd  vdd  pmos_rvt  nfin=2  l=21n   $ 2 fins: select NAND and L3
+NL2b  patr  ckn   n2a  vdd  pmos_rvt  nfin=2  l=21n
+NL2c  patr  ck    n2b  vss  nmos_rvt  nfin=2  l=21n
+NL2d  n2b   n1    vss  vss  nmos_rvt  nfin=2  l=21n
+* L3, open while ck low
+NL3a  n3a   patr  vdd  vdd  pmos_rvt  nfin=1  l=21n   $ minimum
+NL3b  n3    ck    n3a  vdd  pmos_rvt  nfin=1  l=21n
+NL3c  n3    ckn   n3b  vss  nmos_rvt  nfin=1  l=21n
+NL3d  n3b   patr  vss  vss  nmos_rvt  nfin=1  l=21n
+* L4, patr one period later
+NL4a  n4a   n3    vdd  vdd  pmos_rvt  nfin=1  l=21n   $ minimum
+NL4b  n4    ckn   n4a  vdd  pmos_rvt  nfin=1  l=21n
+NL4c  n4    ck    n4b  vss  nmos_rvt  nfin=1  l=21n
+NL4d  n4b   n3    vss  vss  nmos_rvt  nfin=1  l=21n
+* L5, open while ck low
+NL5a  n5a   n4    vdd  vdd  pmos_rvt  nfin=1  l=21n   $ minimum
+NL5b  n5    ck    n5a  vdd  pmos_rvt  nfin=1  l=21n
+NL5c  n5    ckn   n5b  vss  nmos_rvt  nfin=1  l=21n
+NL5d  n5b   n4    vss  vss  nmos_rvt  nfin=1  l=21n
+* stb = nor(n3, not n5)
+Ns1p  n5i   n5    vdd  vdd  pmos_rvt  nfin=1  l=21n   $ minimum
+Ns1n  n5i   n5    vss  vss  nmos_rvt  nfin=1  l=21n
+Ns2a  s2a   n3    vdd  vdd  pmos_rvt  nfin=2  l=21n   $ 2 fins: drives lockdet select
+Ns2b  stb   n5i   s2a  vdd  pmos_rvt  nfin=2  l=21n
+Ns2c  stb   n3    vss  vss  nmos_rvt  nfin=1  l=21n
+Ns2d  stb   n5i   vss  vss  nmos_rvt  nfin=1  l=21n
+
+*---- line select: z = ck.run + patr.runb ----
+Nla1  na    ck    vdd  vdd  pmos_rvt  nfin=2  l=21n   $ ck on the output-side nmos
+Nla2  na    run   vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nla3  na    ck    nax  vss  nmos_rvt  nfin=3  l=21n   $ 3 fins: series pair
+Nla4  nax   run   vss  vss  nmos_rvt  nfin=3  l=21n
+Nlb1  nb    patr  vdd  vdd  pmos_rvt  nfin=2  l=21n   $ NAND(patr, runb)
+Nlb2  nb    runb  vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nlb3  nb    patr  nbx  vss  nmos_rvt  nfin=3  l=21n
+Nlb4  nbx   runb  vss  vss  nmos_rvt  nfin=3  l=21n
+Nlz1  z     na    vdd  vdd  pmos_rvt  nfin=3  l=21n   $ na on the output side
+Nlz2  z     nb    vdd  vdd  pmos_rvt  nfin=3  l=21n
+Nlz3  z     na    nzx  vss  nmos_rvt  nfin=4  l=21n   $ 4 fins: series pair
+Nlz4  nzx   nb    vss  vss  nmos_rvt  nfin=4  l=21n
+
+*---- ckr select, the twin ----
+Nra1  ra    ck    vdd  vdd  pmos_rvt  nfin=2  l=21n   $ as Nla1..4
+Nra2  ra    vdd   vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nra3  ra    ck    rax  vss  nmos_rvt  nfin=3  l=21n
+Nra4  rax   vdd   vss  vss  nmos_rvt  nfin=3  l=21n
+Nrb1  rb    vss   vdd  vdd  pmos_rvt  nfin=2  l=21n   $ as Nlb1..4, always 1
+Nrb2  rb    vss   vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nrb3  rb    vss   rbx  vss  nmos_rvt  nfin=3  l=21n
+Nrb4  rbx   vss   vss  vss  nmos_rvt  nfin=3  l=21n
+Nrz1  zr    ra    vdd  vdd  pmos_rvt  nfin=3  l=21n   $ as Nlz1..4
+Nrz2  zr    rb    vdd  vdd  pmos_rvt  nfin=3  l=21n
+Nrz3  zr    ra    rzx  vss  nmos_rvt  nfin=4  l=21n
+Nrz4  rzx   rb    vss  vss  nmos_rvt  nfin=4  l=21n
+
+*---- lin and linb splitter ----
+Nlp1  lp    z     vdd  vdd  pmos_rvt  nfin=3  l=21n   $ first inverter of the true path
+Nlp2  lp    z     vss  vss  nmos_rvt  nfin=3  l=21n
+Nlq1  lq    vdd   z    vss  nmos_rvt  nfin=3  l=21n   $ pass gate: one inverter delay
+Nlq2  lq    vss   z    vdd  pmos_rvt  nfin=3  l=21n
+Nlo1  lin   lp    vdd  vdd  pmos_rvt  nfin=4  l=21n   $ 4 fins: about 4x the s0 input
+Nlo2  lin   lp    vss  vss  nmos_rvt  nfin=4  l=21n
+Nlo3  linb  lq    vdd  vdd  pmos_rvt  nfin=4  l=21n
+Nlo4  linb  lq    vss  vss  nmos_rvt  nfin=4  l=21n
+Nlk1  linb  lin   vdd  vdd  pmos_rvt  nfin=2  l=21n   $ cross-coupled: aligns the crossing
+Nlk2  linb  lin   vss  vss  nmos_rvt  nfin=2  l=21n
+Nlk3  lin   linb  vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nlk4  lin   linb  vss  vss  nmos_rvt  nfin=2  l=21n
+
+*---- ckr and ckrb splitter, the twin ----
+Nrp1  rp    zr    vdd  vdd  pmos_rvt  nfin=3  l=21n   $ as Nlp1..Nlk4
+Nrp2  rp    zr    vss  vss  nmos_rvt  nfin=3  l=21n
+Nrq1  rq    vdd   zr   vss  nmos_rvt  nfin=3  l=21n
+Nrq2  rq    vss   zr   vdd  pmos_rvt  nfin=3  l=21n
+Nro1  ckr   rp    vdd  vdd  pmos_rvt  nfin=4  l=21n   $ as Nlo1..4
+Nro2  ckr   rp    vss  vss  nmos_rvt  nfin=4  l=21n
+Nro3  ckrb  rq    vdd  vdd  pmos_rvt  nfin=4  l=21n
+Nro4  ckrb  rq    vss  vss  nmos_rvt  nfin=4  l=21n
+Nrk1  ckrb  ckr   vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nrk2  ckrb  ckr   vss  vss  nmos_rvt  nfin=2  l=21n
+Nrk3  ckr   ckrb  vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nrk4  ckr   ckrb  vss  vss  nmos_rvt  nfin=2  l=21n
+
+*---- lin load twin ----
+Nld1  ldm   lin   vdd  vdd  pmos_rvt  nfin=6  l=21n   $ div4 and refmon clock inputs
+Nld2  ldm   lin   vss  vss  nmos_rvt  nfin=9  l=21n
+
+*---- wire load ----
+Cw1   ck1   vss   {0.15f*wfac}
+Cw2   ck    vss   {0.15f*wfac}
+Cw3   ckn   vss   {0.15f*wfac}
+Cw4   runb  vss   {0.15f*wfac}
+Cw5   n1a   vss   {0.15f*wfac}
+Cw6   n1    vss   {0.15f*wfac}
+Cw7   n1b   vss   {0.15f*wfac}
+Cw8   n2a   vss   {0.15f*wfac}
+Cw9   patr  vss   {0.15f*wfac}
+Cw10  n2b   vss   {0.15f*wfac}
+Cw11  n3a   vss   {0.15f*wfac}
+Cw12  n3    vss   {0.15f*wfac}
+Cw13  n3b   vss   {0.15f*wfac}
+Cw14  n4a   vss   {0.15f*wfac}
+Cw15  n4    vss   {0.15f*wfac}
+Cw16  n4b   vss   {0.15f*wfac}
+Cw17  n5a   vss   {0.15f*wfac}
+Cw18  n5    vss   {0.15f*wfac}
+Cw19  n5b   vss   {0.15f*wfac}
+Cw20  n5i   vss   {0.15f*wfac}
+Cw21  s2a   vss   {0.15f*wfac}
+Cw22  na    vss   {0.15f*wfac}
+Cw23  nax   vss   {0.15f*wfac}
+Cw24  nb    vss   {0.15f*wfac}
+Cw25  nbx   vss   {0.15f*wfac}
+Cw26  z     vss   {0.15f*wfac}
+Cw27  nzx   vss   {0.15f*wfac}
+Cw28  ra    vss   {0.15f*wfac}
+Cw29  rax   vss   {0.15f*wfac}
+Cw30  rb    vss   {0.15f*wfac}
+Cw31  rbx   vss   {0.15f*wfac}
+Cw32  zr    vss   {0.15f*wfac}
+Cw33  rzx   vss   {0.15f*wfac}
+Cw34  lp    vss   {0.15f*wfac}
+Cw35  lq    vss   {0.15f*wfac}
+Cw36  rp    vss   {0.15f*wfac}
+Cw37  rq    vss   {0.15f*wfac}
+Cw38  ldm   vss   {0.15f*wfac}
 .ends

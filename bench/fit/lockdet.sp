@@ -1,10 +1,7 @@
 * lockdet.sp  Lock window swept over tb8 - tb0r
 *==============================================================================
-* tb0r runs at per; tb8 at per + step, starting start ahead (negative) of tb0r, so that at the
-* n-th edge tb8 - tb0r = start + n step. Both come from ideal edges through the reference
-* driver and a tap buffer. scripts/fit.tcl reads early and late after each tb0r edge from the
-* waveform file. The sweep runs at 2 GHz to keep it short: the window is set by the chain and
-* the flops, not by the rate.
+* At the n-th edge tb8 - tb0r = start + n step. The sweep runs at 2 GHz to keep it short,
+* because the window is set by the chain and the flops, not by the rate.
 .include header.spice
 .include cells.spice
 .include refdrv.sp

@@ -1,9 +1,6 @@
 * outpath.sp  Tap buffer to clk_out delay through combiner and outbuf
 *==============================================================================
-* Eight taps T/8 apart at 1 GHz, each an ideal edge through the reference driver and a tap
-* buffer, into the combiner (x4, output enabled, released early) and the output buffer with
-* the serializer's 20 fF. Read in the third cycle: tb0 rise to clk_out rise (a set pulse) and
-* tb1 rise to clk_out fall (a reset pulse).
+* Every tap is an ideal edge through the reference driver and a tap buffer.
 .include header.spice
 .include cells.spice
 .include refdrv.sp
@@ -63,8 +60,8 @@ cw_7   tb7    0    {1f*wfac}
 .control
 tran 1p 3.5n 0 2p
 let vh = v(half)[0]
-* each output edge is the first after its tap's edge: at the slow corners the previous set
-* pulse's edge can still come after the tap's ideal time
+* Take each output edge as the first after its tap's edge, because at the slow corners the
+* previous set pulse's edge can still come after the tap's ideal time.
 meas tran t0r when v(tb0)=$&vh rise=1 td=2.1n
 meas tran t1r when v(tb1)=$&vh rise=1 td=2.2n
 meas tran tor when v(clk_out)=$&vh rise=1 td=$&t0r

@@ -1,9 +1,7 @@
 * pfd.sp  Phase detector reset pulse and pump offset at lock
 *==============================================================================
-* tb0r and tb8 come from ideal edges through the reference driver and a tap buffer each, as the
-* line's taps reach the phase detector. The pump takes its icp from the band chain of the code,
-* and vc is held at vlock by a source, so the charge into vc over one cycle is read directly.
-* fb lags ref by dly. scripts/fit.tcl points the includes at the run's files and sets the params.
+* scripts/fit.tcl points the includes at the run's files and sets the params.
+* vc is held at vlock by a source, so the charge into vc over one cycle is read directly.
 .include header.spice
 .include cells.spice
 .include dll.sp
@@ -41,7 +39,7 @@ xedac  c0 c1 c2 c3 vhi vk vdd 0 edac
 xbias  ibn vdd 0 bias
 xv2i   vk vc ibn vbn vbp icp vdd 0 v2i
 xcp    up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump
-* 10 ohm: the source's own resistance, a help to the solver
+* 10 ohm of source resistance helps the solver
 vvc    vcs    0    {vlock}
 rvc    vcs    vc   10
 
@@ -64,8 +62,7 @@ cw_vhi vhi    0    {0.15f*wfac}
 .nodeset v(xdr.s2)={vdd} v(xdf.s2)={vdd}
 .options method=trap rshunt=1e9 abstol=1e-10
 .control
-* the third cycle after release (ref edge at t0 + 3 per): its pulses, and the charge of one
-* whole cycle around them
+* third cycle after release: its pulses and the charge of the cycle
 foreach d 0 20p
   alterparam dly=$d
   reset

@@ -1,9 +1,7 @@
 * pump.sp  Pump up and down currents against vc, trims 0-7
 *==============================================================================
-* The band chain (edac, bias, v2i) feeds the pump's icp input as in the dll, so the currents
-* follow the line current of the code. Each switch pair is held steered (up into vc, or vc into
-* dn) and vc is swept by a source: the source current is the pump current.
 * scripts/fit.tcl points the includes at the run's files and sets code.
+* Each switch pair is held steered and vc is swept by a source, whose current is the pump's.
 .include header.spice
 .include cells.spice
 .include dll.sp

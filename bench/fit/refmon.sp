@@ -1,7 +1,5 @@
 * refmon.sp  Reference monitor time-out after the last edge
 *==============================================================================
-* Five reference edges at 1 GHz through the reference driver and the reference buffer, then
-* none: tlost is the time from the last ckr rise to ref_lost's rise.
 .include header.spice
 .include cells.spice
 .include refdrv.sp

@@ -1,33 +1,33 @@
-* combiner unit bench: ideal taps (12 ps edges, T/8 apart, 50 % duty) at 1200 and 600 MHz.
-* One transient a reference: rq held, then released (rst at the first tb4 rise after it), en
-* 0 -> 1, x4, a switch to x2 and back to x4, en 1 -> 0, rq again. clk drives outbuf into 20 fF.
-* Figures: period, duty, worst rising-edge (and falling-edge) deviation from ideal over two steady
-* reference cycles in each mode, the spread of the eight tap pulses, the shortest high or low
-* time of clk over the whole run (switches included) against 45 % of the x4 period, the number
-* of clk edges and the first and last edge (whole cycles), rst timing, the supply power.
-* Reference cycle n starts at t0 + n T; tap k rises at t0 + n T + k T/8.
+* combiner.sp  Unit testbench of the combiner and output buffer
+*==============================================================================
 .include header.spice
 .include cells.spice
 .param fref=1200
 .param T={1/(fref*1e6)} t0=100p tr=12p
-vddc vddc 0 {vdd}
-vt0 tb0 0 pulse(0 {vdd} {t0+0*T/8} {tr} {tr} {T/2-tr} {T})
-vt1 tb1 0 pulse(0 {vdd} {t0+1*T/8} {tr} {tr} {T/2-tr} {T})
-vt2 tb2 0 pulse(0 {vdd} {t0+2*T/8} {tr} {tr} {T/2-tr} {T})
-vt3 tb3 0 pulse(0 {vdd} {t0+3*T/8} {tr} {tr} {T/2-tr} {T})
-vt4 tb4 0 pulse(0 {vdd} {t0+4*T/8} {tr} {tr} {T/2-tr} {T})
-vt5 tb5 0 pulse(0 {vdd} {t0+5*T/8} {tr} {tr} {T/2-tr} {T})
-vt6 tb6 0 pulse(0 {vdd} {t0+6*T/8} {tr} {tr} {T/2-tr} {T})
-vt7 tb7 0 pulse(0 {vdd} {t0+7*T/8} {tr} {tr} {T/2-tr} {T})
-* rq: held until 2.3 T, again from 17.3 T. en: 3.4 T to 16.6 T. m4: x2 from 8.55 T to 13.3 T.
-vrq rq 0 pwl(0 {vdd} {t0+2.3*T} {vdd} {t0+2.3*T+20p} 0 {t0+17.3*T} 0 {t0+17.3*T+20p} {vdd})
-ven en 0 pwl(0 0 {t0+3.4*T} 0 {t0+3.4*T+20p} {vdd} {t0+16.6*T} {vdd} {t0+16.6*T+20p} 0)
-vm4 m4 0 pwl(0 {vdd} {t0+8.55*T} {vdd} {t0+8.55*T+20p} 0 {t0+13.3*T} 0 {t0+13.3*T+20p} {vdd})
+
+*---- ideal taps: tap k rises at t0 + n T + k T/8 ----
+vddc  vddc  0  {vdd}
+vt0   tb0   0  pulse(0 {vdd} {t0+0*T/8} {tr} {tr} {T/2-tr} {T})
+vt1   tb1   0  pulse(0 {vdd} {t0+1*T/8} {tr} {tr} {T/2-tr} {T})
+vt2   tb2   0  pulse(0 {vdd} {t0+2*T/8} {tr} {tr} {T/2-tr} {T})
+vt3   tb3   0  pulse(0 {vdd} {t0+3*T/8} {tr} {tr} {T/2-tr} {T})
+vt4   tb4   0  pulse(0 {vdd} {t0+4*T/8} {tr} {tr} {T/2-tr} {T})
+vt5   tb5   0  pulse(0 {vdd} {t0+5*T/8} {tr} {tr} {T/2-tr} {T})
+vt6   tb6   0  pulse(0 {vdd} {t0+6*T/8} {tr} {tr} {T/2-tr} {T})
+vt7   tb7   0  pulse(0 {vdd} {t0+7*T/8} {tr} {tr} {T/2-tr} {T})
+
+*---- controls ----
+* rq held until 2.3 T and from 17.3 T, en from 3.4 T to 16.6 T, x2 from 8.55 T to 13.3 T
+vrq   rq    0  pwl(0 {vdd} {t0+2.3*T} {vdd} {t0+2.3*T+20p} 0 {t0+17.3*T} 0 {t0+17.3*T+20p} {vdd})
+ven   en    0  pwl(0 0 {t0+3.4*T} 0 {t0+3.4*T+20p} {vdd} {t0+16.6*T} {vdd} {t0+16.6*T+20p} 0)
+vm4   m4    0  pwl(0 {vdd} {t0+8.55*T} {vdd} {t0+8.55*T+20p} 0 {t0+13.3*T} 0 {t0+13.3*T+20p} {vdd})
+
+*---- combiner into outbuf and 20 fF ----
 xc tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vddc 0 combiner
 xo clk out vddc 0 outbuf
-cw clk 0 {0.15f*wfac}
-crst rst 0 {1f*wfac}
-cl out 0 20f
+cw    clk   0  {0.15f*wfac}
+crst  rst   0  {1f*wfac}
+cl    out   0  20f
 .options method=trap
 .control
 set noaskquit

@@ -12,26 +12,26 @@
 .param iicp=20u
 .param trim=4
 .param b2={floor(trim/4)} b1={floor(trim/2) - 2*floor(trim/4)} b0={trim - 2*floor(trim/2)}
-vdd     vdd     0   pwl(0 0 1n {vdd})
-iicp    0       icp pwl(0 0 1n {iicp})
-vcf     cf      0   {cfac}
+vdd   vdd     0    pwl(0 0 1n {vdd})
+iicp  0       icp  pwl(0 0 1n {iicp})
+vcf   cf      0    {cfac}
 
 *---- switch pattern ----
 * Both sources steer into dump until 26.5 ns, then up into vc, and from 58.1 ns dn from vc.
-vup     up      0   pwl(0 0 26.5n 0 26.55n {vdd} 58.1n {vdd} 58.15n 0)
-vupb    upb     0   pwl(0 0 1n {vdd} 26.5n {vdd} 26.55n 0 58.1n 0 58.15n {vdd})
-vdn     dn      0   pwl(0 0 58.1n 0 58.15n {vdd})
-vdnb    dnb     0   pwl(0 0 1n {vdd} 58.1n {vdd} 58.15n 0)
-vt0     trim0   0   pwl(0 0 1n {vdd*b0})
-vt1     trim1   0   pwl(0 0 1n {vdd*b1})
-vt2     trim2   0   pwl(0 0 1n {vdd*b2})
-vpre    preset  0   0
-vst     vstart  0   0.33
+vup   up      0    pwl(0 0 26.5n 0 26.55n {vdd} 58.1n {vdd} 58.15n 0)
+vupb  upb     0    pwl(0 0 1n {vdd} 26.5n {vdd} 26.55n 0 58.1n 0 58.15n {vdd})
+vdn   dn      0    pwl(0 0 58.1n 0 58.15n {vdd})
+vdnb  dnb     0    pwl(0 0 1n {vdd} 58.1n {vdd} 58.15n 0)
+vt0   trim0   0    pwl(0 0 1n {vdd*b0})
+vt1   trim1   0    pwl(0 0 1n {vdd*b1})
+vt2   trim2   0    pwl(0 0 1n {vdd*b2})
+vpre  preset  0    0
+vst   vstart  0    0.33
 
 *---- vc ----
 * Leakage holds at 0.25, 0.345 and 0.44 V (8 ns each), then steps of 10 mV from 0.10 to 0.60 V,
 * 0.6 ns each, read at the end of each step, once with up into vc and once with dn from vc.
-vvc vcs 0 pwl(0 0.25 10n 0.25 10.02n 0.345 18n 0.345 18.02n 0.44 26n 0.44 26.02n 0.10
+vvc   vcs     0    pwl(0 0.25 10n 0.25 10.02n 0.345 18n 0.345 18.02n 0.44 26n 0.44 26.02n 0.10
 + 27.00n 0.10 27.58n 0.10 27.60n 0.11 28.18n 0.11 28.20n 0.12 28.78n 0.12 28.80n 0.13
 + 29.38n 0.13 29.40n 0.14 29.98n 0.14 30.00n 0.15 30.58n 0.15 30.60n 0.16 31.18n 0.16
 + 31.20n 0.17 31.78n 0.17 31.80n 0.18 32.38n 0.18 32.40n 0.19 32.98n 0.19 33.00n 0.20
@@ -63,7 +63,7 @@ vvc vcs 0 pwl(0 0.25 10n 0.25 10.02n 0.345 18n 0.345 18.02n 0.44 26n 0.44 26.02n
 + 86.20n 0.56 86.78n 0.56 86.80n 0.57 87.38n 0.57 87.40n 0.58 87.98n 0.58 88.00n 0.59
 + 88.58n 0.59 88.60n 0.60 89.18n 0.60 89.22n 0.10)
 * 10 ohm: the source's own resistance, a help to the solver (at most 1.1 mV at 110 uA)
-rvc     vcs     vc  10
+rvc   vcs     vc   10
 
 *---- pump under test ----
 x1 up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump

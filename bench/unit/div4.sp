@@ -1,22 +1,22 @@
-* div4 unit bench: ck at 250, 600, 1200 and 2500 MHz (30 ps edges) into four div4 copies that
-* start from four different power-up states (initial conditions below, the first all low).
-* Figures: the worst ratio q period / ck period over q rises 2-5 (4 is right), q's duty, the
-* delay ck -> q, and div4_ok = 1 when every copy divides by four at this frequency.
+* div4.sp  Unit testbench of div4 from four start states
+*==============================================================================
 .include header.spice
 .include cells.spice
 .param fck=600
 .param T={1/(fck*1e6)}
-vdd vdd 0 {vdd}
-vck ck 0 pulse(0 {vdd} 100p 30p 30p {T/2-30p} {T})
-x0 ck q0 vdd 0 div4
-x1 ck q1 vdd 0 div4
-x2 ck q2 vdd 0 div4
-x3 ck q3 vdd 0 div4
-cq0 q0 0 1f
-cq1 q1 0 1f
-cq2 q2 0 1f
-cq3 q3 0 1f
-* power-up states: x1 (x y) = 10, x2 = 11, x3 = 01 with internal nodes against them
+vdd  vdd  0  {vdd}
+vck  ck   0  pulse(0 {vdd} 100p 30p 30p {T/2-30p} {T})
+
+*---- four copies from four power-up states ----
+x0  ck  q0  vdd  0  div4
+x1  ck  q1  vdd  0  div4
+x2  ck  q2  vdd  0  div4
+x3  ck  q3  vdd  0  div4
+cq0  q0   0  1f
+cq1  q1   0  1f
+cq2  q2   0  1f
+cq3  q3   0  1f
+* power-up states: x1 (x y) = 10, x2 = 11, x3 = 01, x0 all low
 .ic v(x1.x)={vdd} v(x1.y)=0 v(x1.ab)={vdd} v(x1.bb)=0 v(x1.yi)={vdd}
 .ic v(x2.x)={vdd} v(x2.y)={vdd} v(x2.an)={vdd} v(x2.bn)={vdd} v(x2.ab)={vdd} v(x2.bb)={vdd}
 .ic v(x3.x)=0 v(x3.y)={vdd} v(x3.ab)=0 v(x3.bb)={vdd} v(x3.yi)={vdd} v(x3.xb)=0 v(q3)={vdd}

@@ -1,37 +1,41 @@
-* dline unit deck: line delay D = tb8 - tb0 against Iline (one rising edge of lin per current),
-* the local exponent of D in Iline, and the Iline that gives D = T at 600, 1000 and 1200 MHz.
-* Bias as v2i makes it: an ideal Iline into a diode nmos (vbn), out of a diode pmos (vbp).
-* Every tap drives a tap buffer loaded as in dll.sp (0.85 fF of gates, 0.15 fF of wire).
+* dline.sp  Unit testbench of the line delay against Iline
+*==============================================================================
+* The bias is made as v2i makes it: an ideal Iline into a diode nmos (vbn) and out of a diode
+* pmos (vbp). Every tap drives a tap buffer loaded as in dll.sp.
 .include header.spice
 .include cells.spice
 .include levels.spice
 .param il=10u
-vdd vdd 0 {vdd}
-vh vh 0 {vdd/2}
-Ibn vdd vbn {il}
-Nbn vbn vbn 0 0 nmos_rvt nfin=2 l=42n m=4       $ v2i's diode, exactly as a starving nmos
-Ibp vbp 0 {il}
-Nbp vbp vbp vdd vdd pmos_rvt nfin=2 l=42n m=4   $ v2i's diode, exactly as a starving pmos
-Cbn vbn 0 {1f*wfac}
-Cbp vbp 0 {1f*wfac}
-vl lin 0 pwl(0 0 100p 0 130p {vdd})
-vlb linb 0 pwl(0 {vdd} 100p {vdd} 130p 0)
+vdd  vdd   0    {vdd}
+vh   vh    0    {vdd/2}
+
+*---- bias as v2i makes it ----
+Ibn  vdd   vbn  {il}
+Nbn  vbn   vbn  0    0    nmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving nmos
+Ibp  vbp   0    {il}
+Nbp  vbp   vbp  vdd  vdd  pmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving pmos
+Cbn  vbn   0    {1f*wfac}
+Cbp  vbp   0    {1f*wfac}
+
+*---- line and tap loads ----
+vl   lin   0    pwl(0 0 100p 0 130p {vdd})
+vlb  linb  0    pwl(0 {vdd} 100p {vdd} 130p 0)
 x1 lin linb vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 dline
 .subckt tapld in out vdd
 xb in out vdd 0 tapbuf
-Cwi in 0 {0.15f*wfac}
-Cg out 0 {0.85f*cfac}
-Cwo out 0 {0.15f*wfac}
+Cwi  in   0  {0.15f*wfac}
+Cg   out  0  {0.85f*cfac}
+Cwo  out  0  {0.15f*wfac}
 .ends
-xb0 t0 b0 vdd tapld
-xb1 t1 b1 vdd tapld
-xb2 t2 b2 vdd tapld
-xb3 t3 b3 vdd tapld
-xb4 t4 b4 vdd tapld
-xb5 t5 b5 vdd tapld
-xb6 t6 b6 vdd tapld
-xb7 t7 b7 vdd tapld
-xb8 t8 b8 vdd tapld
+xb0  t0  b0  vdd  tapld
+xb1  t1  b1  vdd  tapld
+xb2  t2  b2  vdd  tapld
+xb3  t3  b3  vdd  tapld
+xb4  t4  b4  vdd  tapld
+xb5  t5  b5  vdd  tapld
+xb6  t6  b6  vdd  tapld
+xb7  t7  b7  vdd  tapld
+xb8  t8  b8  vdd  tapld
 .options method=trap
 .control
 let ils = vector(10)
@@ -58,8 +62,8 @@ while k < 10
   echo stage_ps_$&ua = $&st
   let k = k + 1
 end
-* local exponent of D in Iline between a sweep point and the next higher one (named by the
-* lower current), and the equivalent D(I)/D(1.2 I): 1.2 for D exactly as 1/Iline
+* local exponent of D in Iline against the next higher point, and D(I)/D(1.2 I),
+* which is 1.2 for D exactly as 1/Iline
 let k = 0
 while k < 9
   let n = ln(dds[k+1]/dds[k])/ln(ils[k]/ils[k+1])

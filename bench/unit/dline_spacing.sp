@@ -1,44 +1,49 @@
-* dline_spacing unit deck: systematic spacing of the rising taps at 1.2 GHz with Iline set for
-* D = T (found here by iteration on the running line), at 50, 40 and 60 % duty of lin; then the
-* line's power at 1.0 GHz with Iline set for D = T there. No mismatch. Taps are timed at VDD/2
-* on the tap buffer outputs tb0..tb8, on the fourth reference edge (three periods of history).
+* dline_spacing.sp  Unit testbench of the systematic tap spacing
+*==============================================================================
+* Iline for D = T is found by iteration on the running line. Taps are timed at VDD/2 on the
+* tap buffer outputs, on the fourth reference edge. No mismatch is applied.
 .include header.spice
 .include cells.spice
 .include levels.spice
 .param il=14u tp=833.333p dty=0.5
-vh vh 0 {vdd/2}
+vh   vh    0    {vdd/2}
 * separate supplies: the line (with its dummy buffers), the tap buffers, the bias diodes
-vdl vdl 0 {vdd}
-vdt vdt 0 {vdd}
-vdb vdb 0 {vdd}
-Ibn vdb vbn {il}
-Nbn vbn vbn 0 0 nmos_rvt nfin=2 l=42n m=4       $ v2i's diode, exactly as a starving nmos
-Ibp vbp 0 {il}
-Nbp vbp vbp vdb vdb pmos_rvt nfin=2 l=42n m=4   $ v2i's diode, exactly as a starving pmos
-Cbn vbn 0 {1f*wfac}
-Cbp vbp 0 {1f*wfac}
+vdl  vdl   0    {vdd}
+vdt  vdt   0    {vdd}
+vdb  vdb   0    {vdd}
+
+*---- bias as v2i makes it ----
+Ibn  vdb   vbn  {il}
+Nbn  vbn   vbn  0    0    nmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving nmos
+Ibp  vbp   0    {il}
+Nbp  vbp   vbp  vdb  vdb  pmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving pmos
+Cbn  vbn   0    {1f*wfac}
+Cbp  vbp   0    {1f*wfac}
 * the reference buffer's outputs: 30 ps edges, complementary
-vl lin 0 pulse(0 {vdd} 100p 30p 30p {dty*tp-30p} {tp})
-vlb linb 0 pulse({vdd} 0 100p 30p 30p {dty*tp-30p} {tp})
+vl   lin   0    pulse(0 {vdd} 100p 30p 30p {dty*tp-30p} {tp})
+vlb  linb  0    pulse({vdd} 0 100p 30p 30p {dty*tp-30p} {tp})
+
+*---- line and tap loads ----
 x1 lin linb vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdl 0 dline
 .subckt tapld in out vdd
 xb in out vdd 0 tapbuf
-Cwi in 0 {0.15f*wfac}
-Cg out 0 {0.85f*cfac}
-Cwo out 0 {0.15f*wfac}
+Cwi  in   0  {0.15f*wfac}
+Cg   out  0  {0.85f*cfac}
+Cwo  out  0  {0.15f*wfac}
 .ends
-xb0 t0 b0 vdt tapld
-xb1 t1 b1 vdt tapld
-xb2 t2 b2 vdt tapld
-xb3 t3 b3 vdt tapld
-xb4 t4 b4 vdt tapld
-xb5 t5 b5 vdt tapld
-xb6 t6 b6 vdt tapld
-xb7 t7 b7 vdt tapld
-xb8 t8 b8 vdt tapld
+xb0  t0  b0  vdt  tapld
+xb1  t1  b1  vdt  tapld
+xb2  t2  b2  vdt  tapld
+xb3  t3  b3  vdt  tapld
+xb4  t4  b4  vdt  tapld
+xb5  t5  b5  vdt  tapld
+xb6  t6  b6  vdt  tapld
+xb7  t7  b7  vdt  tapld
+xb8  t8  b8  vdt  tapld
 .options method=trap
 .control
-* every vector used after a run is made here first (vectors made later belong to one run's plot)
+* Make every vector used after a run here first, because vectors made later belong to the
+* plot of one run.
 let tb = vector(9)
 let tb50 = vector(9)
 let ilock = 0
@@ -51,7 +56,7 @@ let worst = 0
 let mv = 0
 let mvr = 0
 let iused = 0
-* --- 1.2 GHz: Iline for D = T by iteration on the running line (D goes nearly as 1/Iline)
+*---- 1.2 GHz: Iline for D = T by iteration ----
 while it < 6
   if abs(err) > 0.001
     alterparam il = $&inow
@@ -118,7 +123,7 @@ foreach dt 0.5 0.4 0.6
 end
 let ilock_ua = ilock*1e6
 echo ilock_ua_1200 = $&ilock_ua
-* --- 1.0 GHz: Iline scaled from the 1.2 GHz lock, one correction, then power over two periods
+*---- 1.0 GHz: Iline for D = T, then power ----
 let tp = 1n
 let inow = ilock*(1/1.2)/1.02
 let it = 0

@@ -1,36 +1,42 @@
-* dstage unit deck: one stage between a lead stage (driven by 30 ps edges) and a load stage, all
-* outputs loaded as in the line (a tap buffer with 1 fF behind it, 0.15 fF of wire). At Iline =
-* 2, 5, 10 and 20 uA: delay of out's rising edge (the one the taps use) and of its falling edge,
-* the skew between out and outb crossing VDD/2 (complementary halves), and the output swing.
+* dstage.sp  Unit testbench of one delay stage
+*==============================================================================
+* The stage sits between a lead stage and a load stage, every output loaded as in the line.
 .include header.spice
 .include cells.spice
 .param il=10u
-vdd vdd 0 {vdd}
-vh vh 0 {vdd/2}
-Ibn vdd vbn {il}
-Nbn vbn vbn 0 0 nmos_rvt nfin=2 l=42n m=4       $ v2i's diode, exactly as a starving nmos
-Ibp vbp 0 {il}
-Nbp vbp vbp vdd vdd pmos_rvt nfin=2 l=42n m=4   $ v2i's diode, exactly as a starving pmos
-Cbn vbn 0 {1f*wfac}
-Cbp vbp 0 {1f*wfac}
-vl lin 0 pwl(0 0 100p 0 130p {vdd} 4n {vdd} 4.03n 0)
-vlb linb 0 pwl(0 {vdd} 100p {vdd} 130p 0 4n 0 4.03n {vdd})
-xlead lin linb vbn vbp a ab vdd 0 dstage
-xdut a ab vbn vbp o ob vdd 0 dstage
-xload o ob vbn vbp z zb vdd 0 dstage
+vdd  vdd   0    {vdd}
+vh   vh    0    {vdd/2}
+
+*---- bias as v2i makes it ----
+Ibn  vdd   vbn  {il}
+Nbn  vbn   vbn  0    0    nmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving nmos
+Ibp  vbp   0    {il}
+Nbp  vbp   vbp  vdd  vdd  pmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving pmos
+Cbn  vbn   0    {1f*wfac}
+Cbp  vbp   0    {1f*wfac}
+
+*---- lead, stage under test, load stage ----
+vl   lin   0    pwl(0 0 100p 0 130p {vdd} 4n {vdd} 4.03n 0)
+vlb  linb  0    pwl(0 {vdd} 100p {vdd} 130p 0 4n 0 4.03n {vdd})
+xlead  lin  linb  vbn  vbp  a  ab  vdd  0  dstage
+xdut   a    ab    vbn  vbp  o  ob  vdd  0  dstage
+xload  o    ob    vbn  vbp  z  zb  vdd  0  dstage
+
+*---- tap buffer loads ----
 .subckt ld in vdd
 xb in out vdd 0 tapbuf
-Cwi in 0 {0.15f*wfac}
-Cg out 0 {0.85f*cfac}
-Cwo out 0 {0.15f*wfac}
+Cwi  in   0  {0.15f*wfac}
+Cg   out  0  {0.85f*cfac}
+Cwo  out  0  {0.15f*wfac}
 .ends
-xla a vdd ld
-xlab ab vdd ld
-xlo o vdd ld
-xlob ob vdd ld
-xlz z vdd ld
-xlzb zb vdd ld
-* the starting state with lin low (the coupled pair has two; ff_cold's op needs the hint)
+xla   a   vdd  ld
+xlab  ab  vdd  ld
+xlo   o   vdd  ld
+xlob  ob  vdd  ld
+xlz   z   vdd  ld
+xlzb  zb  vdd  ld
+* The coupled pair has two stable states. Set the one with the input low, because the
+* ff_cold operating point does not find it otherwise.
 .nodeset v(a)=0 v(ab)={vdd} v(o)=0 v(ob)={vdd} v(z)=0 v(zb)={vdd}
 .options method=trap
 .control

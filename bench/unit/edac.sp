@@ -1,22 +1,24 @@
-* edac unit bench: ladder ratios V[k]/V[k-1], the selected vk for every code (through the switch
-* tree), ladder power, and the settling of vk after a code step into the op-amp's input load
-* (the v2i input pair, modelled as one pmos_rvt nfin=2 l=42n m=64 gate).
-* vhi = fhi VDD, the fraction that dll.sp makes (0.357: 0.25 V at 0.70 V, 0.237 V at 0.665 V).
+* edac.sp  Unit testbench of the band DAC
+*==============================================================================
+* vhi = fhi VDD as dll.sp makes it (0.25 V at 0.70 V). vk drives one pmos_rvt nfin=2 l=42n
+* m=64 gate, the v2i input pair.
 .include header.spice
 .include cells.spice
 .options method=trap
 .param fhi=0.357
-vdd vdd 0 {vdd}
-ehi vhi 0 vdd 0 {fhi}
+vdd    vdd   0   {vdd}
+ehi    vhi   0   vdd  0  {fhi}
 * band code from one swept source: code = 8 c3 + 4 c2 + 2 c1 + c0
-vcode code 0 dc 8 pwl(0 8 1n 8 1.02n 4)
-bb0 c0 0 v = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))
-bb1 c1 0 v = {vdd}*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))
-bb2 c2 0 v = {vdd}*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))
-bb3 c3 0 v = {vdd}*floor(v(code)/8+0.01)
+vcode  code  0   dc 8 pwl(0 8 1n 8 1.02n 4)
+bb0    c0    0   v = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))
+bb1    c1    0   v = {vdd}*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))
+bb2    c2    0   v = {vdd}*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))
+bb3    c3    0   v = {vdd}*floor(v(code)/8+0.01)
+
+*---- DAC into the op-amp input load ----
 xe c0 c1 c2 c3 vhi vk vdd 0 edac
-Nload 0 vk tl vdd pmos_rvt nfin=2 l=42n m=64
-vtl tl 0 0.3
+Nload  0     vk  tl  vdd  pmos_rvt  nfin=2  l=42n  m=64
+vtl    tl    0   0.3
 .control
 save all i(ehi)
 dc vcode 0 15 1

@@ -1,21 +1,25 @@
-* junction unit deck: drain junction capacitance of one 2-fin device with and without junction
-* areas. The kit's cards leave the junction section empty, so BSIM-CMG's defaults apply
-* (cjs 5e-4 F/m2, cjsws 5e-10 F/m, cjswgs 0); asej, adej, psej and pdej default to 0. The areas
-* below take one fin pitch (27 nm) by one diffusion length (34 nm) a fin, and the two long
-* edges a fin as perimeter. Drains at vdd/2, gates off, 1 GHz.
+* junction.sp  Drain junction capacitance with and without areas
+*==============================================================================
+* The kit's cards leave the junction section empty, so the BSIM-CMG defaults apply (cjs
+* 5e-4 F/m2, cjsws 5e-10 F/m, cjswgs 0). The areas below take one fin pitch (27 nm) by one
+* diffusion length (34 nm) a fin, and the two long edges a fin as perimeter.
 .include header.spice
 .include cells.spice
-vg0 gn 0 0
-vg1 gp 0 {vdd}
-vdd vdd 0 {vdd}
-vn0 dn0 0 dc {vdd/2} ac 1
-Nn0 dn0 gn 0 0 nmos_rvt nfin=2 l=21n
-vn1 dn1 0 dc {vdd/2} ac 1
-Nn1 dn1 gn 0 0 nmos_rvt nfin=2 l=21n adej=1.836e-15 pdej=1.36e-7 asej=1.836e-15 psej=1.36e-7
-vp0 dp0 0 dc {vdd/2} ac 1
-Np0 dp0 gp vdd vdd pmos_rvt nfin=2 l=21n
-vp1 dp1 0 dc {vdd/2} ac 1
-Np1 dp1 gp vdd vdd pmos_rvt nfin=2 l=21n adej=1.836e-15 pdej=1.36e-7 asej=1.836e-15 psej=1.36e-7
+vg0  gn   0   0
+vg1  gp   0   {vdd}
+vdd  vdd  0   {vdd}
+
+*---- nmos drains without and with areas ----
+vn0  dn0  0   dc {vdd/2} ac 1
+Nn0  dn0  gn  0    0    nmos_rvt  nfin=2  l=21n
+vn1  dn1  0   dc {vdd/2} ac 1
+Nn1  dn1  gn  0    0    nmos_rvt  nfin=2  l=21n  adej=1.836e-15  pdej=1.36e-7  asej=1.836e-15  psej=1.36e-7
+
+*---- pmos drains without and with areas ----
+vp0  dp0  0   dc {vdd/2} ac 1
+Np0  dp0  gp  vdd  vdd  pmos_rvt  nfin=2  l=21n
+vp1  dp1  0   dc {vdd/2} ac 1
+Np1  dp1  gp  vdd  vdd  pmos_rvt  nfin=2  l=21n  adej=1.836e-15  pdej=1.36e-7  asej=1.836e-15  psej=1.36e-7
 .control
 op
 let cj_n_none_af = @nn0[cjdt]*1e18

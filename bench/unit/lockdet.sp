@@ -7,14 +7,14 @@
 * edge (k = 0..66) tb8 - tb0r = -66 + 2k ps. stb is high for one period around edges 4 (tb8
 * early) and 30 (inside the window).
 .options method=trap rshunt=1e10 minbreak=1e-15
-vdd vdd 0 {vdd}
-vr tb0r 0 pulse(0 {vdd} 1n 12p 12p 488p 1n)
-v8 tb8 0 pulse(0 {vdd} 0.934n 12p 12p 489p 1.002n)
-vs stb 0 pwl(0 0 4.38n 0 4.4n {vdd} 5.38n {vdd} 5.4n 0 30.38n 0 30.4n {vdd} 31.38n {vdd} 31.4n 0)
+vdd  vdd    0  {vdd}
+vr   tb0r   0  pulse(0 {vdd} 1n 12p 12p 488p 1n)
+v8   tb8    0  pulse(0 {vdd} 0.934n 12p 12p 489p 1.002n)
+vs   stb    0  pwl(0 0 4.38n 0 4.4n {vdd} 5.38n {vdd} 5.4n 0 30.38n 0 30.4n {vdd} 31.38n {vdd} 31.4n 0)
 x1 tb0r tb8 stb early late srch vdd 0 lockdet
-Ce early 0 0.5f
-Cl late 0 0.5f
-Cs srch 0 0.5f
+Ce   early  0  0.5f
+Cl   late   0  0.5f
+Cs   srch   0  0.5f
 .tran 1p 69n
 .control
 run

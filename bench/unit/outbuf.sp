@@ -1,14 +1,14 @@
-* outbuf unit bench: a 4.8 GHz clock with 15 ps edges (as clk leaves the combiner) into outbuf,
-* loaded by 20 fF (the serializer's input, assumed). Figures: the output's 20-80 % rise and fall
-* times, the delay of each edge, the output duty and the supply power.
+* outbuf.sp  Unit testbench of the output buffer at 4.8 GHz
+*==============================================================================
+* The 20 fF load stands for the serializer input, which is assumed.
 .include header.spice
 .include cells.spice
 .param fo=4.8e9
 .param To={1/fo}
-vdd vdd 0 {vdd}
-vin in 0 pulse(0 {vdd} 100p 15p 15p {To/2-15p} {To})
+vdd  vdd  0  {vdd}
+vin  in   0  pulse(0 {vdd} 100p 15p 15p {To/2-15p} {To})
 xo in out vdd 0 outbuf
-cl out 0 20f
+cl   out  0  20f
 .options method=trap
 .tran 0.5p {100p+12*To}
 .meas tran tr20 when v(out)={0.2*vdd} rise=8

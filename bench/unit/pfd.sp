@@ -1,36 +1,33 @@
-* pfd unit deck: up and dn pulse widths and the pump's charge per cycle against phase error.
-* The pfd drives the real pump (cpump, trim 4, Iicp = 7 uA, vc held at 0.345 V by an ideal source),
-* so its outputs see the switch gates, plus 0.15 fF of wire each. ref and fb: 50 % duty, 12 ps
-* edges, first ref edge at 2 ns; fb lags ref by dly (dly > 0: up wider). rst = 1 until 1.5 ns.
-* Widths at vdd/2 and the charge into vc over one period are read in the fourth cycle. 1 GHz:
-* dly -300 .. +300 ps; 1.2 GHz and 600 MHz: -100, 0, +100 ps. wup_1g_z0 is the reset overlap.
-* Every run starts from 0 V with the supply ramped over 1 ns (tran uic): at -40 C the operating
-* point of these OSDI models failed here (NaN at every node, gmin and source stepping failing too),
-* while the power-up transient converges.
+* pfd.sp  Unit testbench of the PFD driving the pump
+*==============================================================================
 * Run:  tclsh scripts/unit.tcl bench/unit/pfd.sp CORNER
+* Every run starts from 0 V with the supply ramped over 1 ns (tran uic). The operating point of
+* these OSDI models fails here at -40 C (NaN at every node, gmin and source stepping too),
+* while the power-up transient converges.
+* fb lags ref by dly, so dly > 0 widens up. wup_1g_z0 is the reset overlap.
 .include header.spice
 .include cells.spice
 .param per=1n dly=0 tr=12p
-vdd vdd 0 pwl(0 0 1n {vdd})
+vdd   vdd     0    pwl(0 0 1n {vdd})
 * the pfd has a supply of its own, for its power
-vddp vddp 0 pwl(0 0 1n {vdd})
-vref ref 0 pulse(0 {vdd} 2n {tr} {tr} {per/2-tr} {per})
-vfb fb 0 pulse(0 {vdd} {2n+dly} {tr} {tr} {per/2-tr} {per})
-vrst rst 0 pwl(0 0 1n {vdd} 1.5n {vdd} 1.52n 0)
+vddp  vddp    0    pwl(0 0 1n {vdd})
+vref  ref     0    pulse(0 {vdd} 2n {tr} {tr} {per/2-tr} {per})
+vfb   fb      0    pulse(0 {vdd} {2n+dly} {tr} {tr} {per/2-tr} {per})
+vrst  rst     0    pwl(0 0 1n {vdd} 1.5n {vdd} 1.52n 0)
 xp ref fb rst up upb dn dnb vddp 0 pfd
-cw1 up 0 {0.15f*wfac}
-cw2 upb 0 {0.15f*wfac}
-cw3 dn 0 {0.15f*wfac}
-cw4 dnb 0 {0.15f*wfac}
-iicp 0 icp pwl(0 0 1n 7u)
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 pwl(0 0 1n {vdd})
-vpre preset 0 0
-vst vstart 0 0.345
-vvc vcs 0 0.345
-* 10 ohm: the source's own resistance, a help to the solver (0.3 mV at 28 uA)
-rvc vcs vc 10
+cw1   up      0    {0.15f*wfac}
+cw2   upb     0    {0.15f*wfac}
+cw3   dn      0    {0.15f*wfac}
+cw4   dnb     0    {0.15f*wfac}
+iicp  0       icp  pwl(0 0 1n 7u)
+vt0   trim0   0    0
+vt1   trim1   0    0
+vt2   trim2   0    pwl(0 0 1n {vdd})
+vpre  preset  0    0
+vst   vstart  0    0.345
+vvc   vcs     0    0.345
+* 10 ohm of source resistance helps the solver and costs 0.3 mV at 28 uA.
+rvc   vcs     vc   10
 xc up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump
 .options method=trap
 .control

@@ -1,25 +1,21 @@
-* pfd unit deck: the reset input. ref and fb run at 1 GHz (fb 200 ps behind ref, 12 ps edges) while
-* rst = 1 from power-up to 5.1 ns, released between a ref edge (5.0 ns) and its fb edge (5.2 ns),
-* the worst place. Prints the highest up and dn while rst = 1 (must stay low) and in the rest of
-* the release cycle (up must not fire: its ref edge came during reset), the first dn pulse after
-* release (from fb at 5.2 ns to the next ref edge, 6.0 ns, plus the overlap: fb(n) is paired with
-* ref(n+1), as the release on tb4 intends), the first up pulse (the overlap only) and one 3 cycles
-* later; and with rst raised again at 9.1 ns, up and dn at 9.5 ns.
-* Outputs loaded by 1 fF each (about the pump's gates and the wire).
-* Every run starts from 0 V with the supply ramped over 1 ns (tran uic).
+* pfd_rst.sp  Unit testbench of the PFD reset input
+*==============================================================================
 * Run:  tclsh scripts/unit.tcl bench/unit/pfd_rst.sp CORNER
+* rst is released at 5.1 ns, between a ref edge (5.0 ns) and its fb edge (5.2 ns), the worst
+* place. fb(n) is then paired with ref(n+1), as the release on tb4 intends, so up must not fire
+* in the release cycle. Every run starts from 0 V with the supply ramped over 1 ns.
 .include header.spice
 .include cells.spice
 .param tr=12p
-vdd vdd 0 pwl(0 0 1n {vdd})
-vref ref 0 pulse(0 {vdd} 2n {tr} {tr} {0.5n-tr} 1n)
-vfb fb 0 pulse(0 {vdd} 2.2n {tr} {tr} {0.5n-tr} 1n)
-vrst rst 0 pwl(0 0 1n {vdd} 5.1n {vdd} 5.12n 0 9.1n 0 9.12n {vdd})
+vdd   vdd  0  pwl(0 0 1n {vdd})
+vref  ref  0  pulse(0 {vdd} 2n {tr} {tr} {0.5n-tr} 1n)
+vfb   fb   0  pulse(0 {vdd} 2.2n {tr} {tr} {0.5n-tr} 1n)
+vrst  rst  0  pwl(0 0 1n {vdd} 5.1n {vdd} 5.12n 0 9.1n 0 9.12n {vdd})
 xp ref fb rst up upb dn dnb vdd 0 pfd
-cu up 0 1f
-cub upb 0 1f
-cd dn 0 1f
-cdb dnb 0 1f
+cu    up   0  1f
+cub   upb  0  1f
+cd    dn   0  1f
+cdb   dnb  0  1f
 .options method=trap
 .control
 set numdgt=6

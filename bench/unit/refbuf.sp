@@ -1,41 +1,40 @@
-* refbuf unit deck. Three copies in run mode (run = 1) at 1 GHz with 40, 50 and 60 % duty:
-* skew of lin's rise against ckr's, linb's crossing, ref to ckr delay, power. One copy in search
-* mode (run = 0): pat rises at 3.3 ns and falls at 8.6 ns (not aligned to ref): lin must give one
-* pulse from the ckr edge at 4 ns to the one at 9 ns; stb must be high around the edge at 5 ns only.
-* Loads: lin, linb, ckr, ckrb each a dstage input (2 + 2 fins) and 0.15 fF of wire; ckr also the
-* clock inputs of div4 and refmon (6 + 9 fins); stb lockdet's select (2 + 2 fins).
+* refbuf.sp  Unit testbench of the reference buffer
+*==============================================================================
+* Three copies run at 40, 50 and 60 % duty with run = 1. One copy searches (run = 0) with pat
+* from 3.3 ns to 8.6 ns, not aligned to ref. lin must then give one pulse from the ckr edge at
+* 4 ns to the one at 9 ns, and stb must be high around the edge at 5 ns only.
 .include header.spice
 .include cells.spice
 .options method=trap rshunt=1e10 minbreak=1e-15
 .subckt ldin a vdd vss
-Np y a vdd vdd pmos_rvt nfin=2 l=21n
-Nn y a vss vss nmos_rvt nfin=2 l=21n
-Cw a vss {0.15f*wfac}
+Np  y  a    vdd  vdd  pmos_rvt  nfin=2  l=21n
+Nn  y  a    vss  vss  nmos_rvt  nfin=2  l=21n
+Cw  a  vss  {0.15f*wfac}
 .ends
 .subckt ldclk a vdd vss
-Np y a vdd vdd pmos_rvt nfin=6 l=21n
-Nn y a vss vss nmos_rvt nfin=9 l=21n
+Np  y  a  vdd  vdd  pmos_rvt  nfin=6  l=21n
+Nn  y  a  vss  vss  nmos_rvt  nfin=9  l=21n
 .ends
 .subckt rbx ref pat run stb ckr ckrb lin linb vdd vss
 x1 ref pat run stb ckr ckrb lin linb vdd vss refbuf
-x2 lin vdd vss ldin
-x3 linb vdd vss ldin
-x4 ckr vdd vss ldin
-x5 ckrb vdd vss ldin
+x2  lin   vdd  vss  ldin
+x3  linb  vdd  vss  ldin
+x4  ckr   vdd  vss  ldin
+x5  ckrb  vdd  vss  ldin
 x6 ckr vdd vss ldclk
 x7 stb vdd vss ldin
 .ends
-vdd vdd 0 {vdd}
-v40 vd40 0 {vdd}
-v50 vd50 0 {vdd}
-v60 vd60 0 {vdd}
-vr40 r40 0 pulse(0 {vdd} 1n 30p 30p 370p 1n)
-vr50 r50 0 pulse(0 {vdd} 1n 30p 30p 470p 1n)
-vr60 r60 0 pulse(0 {vdd} 1n 30p 30p 570p 1n)
-x40 r40 0 vdd s40 c40 cb40 l40 lb40 vd40 0 rbx
-x50 r50 0 vdd s50 c50 cb50 l50 lb50 vd50 0 rbx
-x60 r60 0 vdd s60 c60 cb60 l60 lb60 vd60 0 rbx
-vpat pat 0 pwl(0 0 3.3n 0 3.33n {vdd} 8.6n {vdd} 8.63n 0)
+vdd   vdd   0  {vdd}
+v40   vd40  0  {vdd}
+v50   vd50  0  {vdd}
+v60   vd60  0  {vdd}
+vr40  r40   0  pulse(0 {vdd} 1n 30p 30p 370p 1n)
+vr50  r50   0  pulse(0 {vdd} 1n 30p 30p 470p 1n)
+vr60  r60   0  pulse(0 {vdd} 1n 30p 30p 570p 1n)
+x40  r40  0  vdd  s40  c40  cb40  l40  lb40  vd40  0  rbx
+x50  r50  0  vdd  s50  c50  cb50  l50  lb50  vd50  0  rbx
+x60  r60  0  vdd  s60  c60  cb60  l60  lb60  vd60  0  rbx
+vpat  pat   0  pwl(0 0 3.3n 0 3.33n {vdd} 8.6n {vdd} 8.63n 0)
 xs r50 pat 0 ss cs cbs ls lbs vdd 0 rbx
 .tran 1p 12n
 .control
@@ -70,8 +69,8 @@ echo "refbuf_linb_cross_ps = $&linb_cross_ps"
 echo "refbuf_ckrb_cross_ps = $&ckrb_cross_ps"
 echo "refbuf_ref_ckr_ps = $&ref_ckr_ps"
 echo "refbuf_p1g_uw = $&p_uw"
-* search mode: ckr edges at 4, 5 and 9 ns are the 4th, 5th and 9th; before the first edge at
-* 1 ns the latches still hold their power-up state, so lin is checked from 1.5 ns
+* Search mode: ckr edges at 4, 5 and 9 ns are the 4th, 5th and 9th. Check lin from 1.5 ns,
+* because the latches hold their power-up state until the first edge at 1 ns.
 meas tran tc4 when v(cs)=h rise=4
 meas tran tc5 when v(cs)=h rise=5
 meas tran tc9 when v(cs)=h rise=9

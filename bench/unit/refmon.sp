@@ -1,18 +1,21 @@
-* refmon unit deck: ref_lost under rst_n, a 600 MHz reference, its stop, 250 MHz (out of band),
-* 1.2 GHz with rst_n pulsed low, and a stop with ckr left high.
+* refmon.sp  Unit testbench of the reference monitor
+*==============================================================================
 .include header.spice
 .include cells.spice
 .options method=trap rshunt=1e12
-vdd vdd 0 {vdd}
-vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd} 65n {vdd} 65.02n 0 66n 0 66.02n {vdd})
-* sources in series, one active at a time: 600 MHz x12 from 1.5 ns (last edge 19.83 ns),
-* 250 MHz x6 from 30 ns (last edge 50 ns), 1.2 GHz x12 from 60 ns, then one edge at 70 ns held high
-v1 c1 0 pulse(0 {vdd} 1.5n 15p 15p 0.8333n 1.6667n 12)
-v2 c2 c1 pulse(0 {vdd} 30n 15p 15p 2n 4n 6)
-v3 c3 c2 pulse(0 {vdd} 60n 15p 15p 0.4167n 0.8333n 12)
-v4 ckr c3 pwl(0 0 70n 0 70.015n {vdd})
+vdd   vdd    0   {vdd}
+vrst  rst_n  0   pwl(0 0 1n 0 1.02n {vdd} 65n {vdd} 65.02n 0 66n 0 66.02n {vdd})
+
+*---- reference: sources in series, one active at a time ----
+* 600 MHz from 1.5 ns, 250 MHz from 30 ns, 1.2 GHz from 60 ns, then one edge at 70 ns
+v1    c1     0   pulse(0 {vdd} 1.5n 15p 15p 0.8333n 1.6667n 12)
+v2    c2     c1  pulse(0 {vdd} 30n 15p 15p 2n 4n 6)
+v3    c3     c2  pulse(0 {vdd} 60n 15p 15p 0.4167n 0.8333n 12)
+v4    ckr    c3  pwl(0 0 70n 0 70.015n {vdd})
+
+*---- monitor and load ----
 x1 ckr rst_n lost vdd 0 refmon
-Cl lost 0 1f
+Cl    lost   0   1f
 .tran 1p 80n
 .meas tran lost_rst_v find v(lost) at=0.9n
 .meas tran lost_max600_v max v(lost) from=10n to=19.9n

@@ -3,39 +3,37 @@
 .include header.spice
 .include cells.spice
 
-* edac, v2i and bias as in the dll. vhi is an ideal fraction fhi of VDD (the loaded divider of
-* dll.sp gives the same), vc a source at vstart = 0.56 VDD (the divider rst1, rst2 of dll.sp).
-* vbn and vbp each carry 40 starving gates of the line (one m=160 device, source and drain at
-* the rail) and 1 fF; icp sinks into an nmos_rvt m=4 diode.
+* vhi is an ideal fraction fhi of VDD and vc a source at vstart = 0.56 VDD, as the dividers of
+* dll.sp give them.
 .options method=trap
 .param fhi=0.357
-vdd vdd 0 {vdd}
-ehi vhi 0 vdd 0 {fhi}
-vc vc 0 {0.56*vdd}
+vdd    vdd   0     {vdd}
+ehi    vhi   0     vdd  0  {fhi}
+vc     vc    0     {0.56*vdd}
 * band code from one swept source: code = 8 c3 + 4 c2 + 2 c1 + c0
-vcode code 0 dc 8 pwl(0 8 2n 8 2.02n 4 12n 4 12.02n 12)
-bb0 c0 0 v = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))
-bb1 c1 0 v = {vdd}*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))
-bb2 c2 0 v = {vdd}*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))
-bb3 c3 0 v = {vdd}*floor(v(code)/8+0.01)
+vcode  code  0     dc 8 pwl(0 8 2n 8 2.02n 4 12n 4 12.02n 12)
+bb0    c0    0     v = {vdd}*(floor(v(code)+0.01) - 2*floor(v(code)/2+0.01))
+bb1    c1    0     v = {vdd}*(floor(v(code)/2+0.01) - 2*floor(v(code)/4+0.01))
+bb2    c2    0     v = {vdd}*(floor(v(code)/4+0.01) - 2*floor(v(code)/8+0.01))
+bb3    c3    0     v = {vdd}*floor(v(code)/8+0.01)
 xb ibn vdd 0 bias
-* the beta multiplier has a zero-current state; the dc sweeps start from the running one
+* The beta multiplier has a zero-current state. Start the dc sweeps from the running one.
 .nodeset v(ibn)=0.38 v(xb.ibp)=0.3
 xe c0 c1 c2 c3 vhi vke vdd 0 edac
 * input offset of the op-amp, set from the control block
-vos vk vke 0
+vos    vk    vke   0
 xv vk vc ibn vbn vbp icp vdd 0 v2i
 * loads: 40 starving devices on each bias line, 1 fF of wire each
-Nln 0 vbn 0 0 nmos_rvt nfin=2 l=42n m=160
-Nlp vdd vbp vdd vdd pmos_rvt nfin=2 l=42n m=160
-Cln vbn 0 1f
-Clp vbp 0 1f
+Nln    0     vbn   0    0    nmos_rvt  nfin=2  l=42n  m=160
+Nlp    vdd   vbp   vdd  vdd  pmos_rvt  nfin=2  l=42n  m=160
+Cln    vbn   0     1f
+Clp    vbp   0     1f
 * the pump's icp input: an nmos diode
-vicp icp icpd 0
-Nicp icpd icpd 0 0 nmos_rvt nfin=2 l=42n m=4
+vicp   icp   icpd  0
+Nicp   icpd  icpd  0    0    nmos_rvt  nfin=2  l=42n  m=4
 .control
 save all @n.xv.nbn[ids] @r.xv.rvi[i] @n.xv.nbp[ids] i(vdd) i(ehi)
-* ---- codes 0..15 at vc = vstart, op-amp input offset 0, -3 mV, +3 mV
+*---- codes 0..15, offsets 0 and +-3 mV ----
 alter vos dc = 0
 dc vcode 0 15 1
 let il = 4*@n.xv.nbn[ids]
@@ -86,7 +84,7 @@ echo "low_step_osp3 = $&lo"
 echo "step2_osp3 = $&lo2"
 echo "step_max_osp3 = $&smax"
 echo "step_min_osp3 = $&smin"
-* ---- g(vc) and kappa(vc) = dln(Iline)/dvc over vc = 0.2-0.5 V at codes 2, 8, 13
+*---- g(vc) and kappa(vc) at codes 2, 8, 13 ----
 alter vos dc = 0
 foreach cd 2 8 13
   alter vcode dc = $cd
@@ -111,14 +109,14 @@ foreach cd 2 8 13
     print vcv[0,150,10] g[0,150,10] kk[0,150,10]
   end
 end
-* ---- power at code 8, vc = vstart: whole bench (bias + v2i) and the edac ladder
+*---- power at code 8 ----
 alter vcode dc = 8
 op
 let ptot = -i(vdd)*v(vdd)
 let plad = -i(ehi)*v(vhi)
 echo "p_bias_v2i = $&ptot"
 echo "p_ladder = $&plad"
-* ---- settling of code steps 8 -> 4 (10 ns) and 4 -> 12 (30 ns), 1 % of the final Iline
+*---- settling of code steps to 1 % ----
 tran 2p 22n
 let ibn = 4*@n.xv.nbn[ids]
 let ibp = 4*@n.xv.nbp[ids]
