@@ -137,7 +137,9 @@ check("independent stage noise keeps 1.25 stage variances in band", close(out["l
 
 # ---- the whole run ---------------------------------------------------------------------
 
+import shutil  # noqa: E402
 import subprocess  # noqa: E402
+import tempfile  # noqa: E402
 
 script = ROOT / "model" / "jitter_budget.py"
 run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_missing_key.txt"), "/dev/null"],
@@ -166,6 +168,109 @@ check("tcl: a garbled band table fails", answers.get("garbled") == "1")
 check("tcl: a missing band table fails", answers.get("missing") == "1")
 check("tcl: a current above the table fails", answers.get("above") == "1")
 check("tcl: a voltage below the table fails", answers.get("below") == "1")
+
+# ---- phase noise by source (--spectra) ---------------------------------------------------
+
+check("1e-30 s^2/Hz at a 1 GHz carrier is -107.05 dBc/Hz",
+      abs(jb.phase_noise_dbc(np.array([1e-30]), 1e9)[0] + 107.05) < 0.01)
+check("phase noise rises 6 dB for twice the carrier",
+      abs(jb.phase_noise_dbc(np.array([1e-30]), 2e9)[0] - jb.phase_noise_dbc(np.array([1e-30]), 1e9)[0]
+          - 20 * np.log10(2)) < 1e-9)
+
+inputs = jb.read_inputs(CASES / "jitter_pump.txt")
+grid_f, out = jb.budget(inputs)
+carrier, rms, table = jb.spectra_table(inputs, grid_f, out)
+result = jb.summarize(grid_f, out)
+check("x4 taps of a 1 GHz reference: the carrier is 4 GHz", close(carrier, 4e9, 1e-12))
+check("pump alone: its rms is rj_ps", close(rms["pump"], result["rj_ps"], 1e-9))
+check("pump alone: the total is the pump", close(rms["total"], rms["pump"], 1e-9)
+      and np.allclose(table[:, -1], table[:, 1 + jb.SOURCES.index("pump")]))
+check("pump alone: the other sources are silent",
+      all(rms[k] < 1e-9 * rms["pump"] for k in jb.SOURCES if k != "pump"))
+
+# rail noise of the common case with the pump's flat noise beside it, Icp raised so that
+# both carry a like part
+inputs = jb.read_inputs(CASES / "jitter_common.txt")
+inputs["spectrum_pump"] = jb.read_spectrum(CASES / "jitter_flat.txt")
+inputs["icp"] *= 600
+grid_f, out = jb.budget(inputs)
+carrier, rms, table = jb.spectra_table(inputs, grid_f, out)
+result = jb.summarize(grid_f, out)
+pump_column = table[:, 1 + jb.SOURCES.index("pump")]
+rail_column = table[:, 1 + jb.SOURCES.index("v2i_bias")]
+check("two sources: both carry jitter and the others none",
+      min(rms["pump"], rms["v2i_bias"]) > 0.3 * rms["total"]
+      and all(rms[k] < 1e-9 * rms["total"] for k in jb.SOURCES if k not in ("pump", "v2i_bias")))
+check("two sources: the total column is the power sum",
+      np.allclose(10 ** (table[:, -1] / 10), 10 ** (pump_column / 10) + 10 ** (rail_column / 10), rtol=1e-9))
+check("two sources: the total rms is rj_ps, the root of the summed squares",
+      close(rms["total"], result["rj_ps"], 1e-9)
+      and close(rms["total"] ** 2, rms["pump"] ** 2 + rms["v2i_bias"] ** 2, 1e-9))
+check("two sources: each rms is rj_ps times the root of its share",
+      close(rms["pump"], result["rj_ps"] * np.sqrt(result["share_pump_pct"] / 100), 1e-6))
+
+tmp = pathlib.Path(tempfile.mkdtemp())
+run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_pump.txt"), str(tmp / "result.txt"),
+                      "--spectra", str(tmp / "spectra.txt")], capture_output=True, text=True)
+printed = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
+check("--spectra: the command exits 0 and prints its figures as before",
+      run.returncode == 0 and list(printed) == ["rj_ps"] + [f"share_{k}_pct" for k in jb.SOURCES])
+run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_pump.txt"), str(tmp / "result2.txt"),
+                      "--spectrum", str(tmp / "spectra2.txt")], capture_output=True, text=True)
+check("an unknown option exits non-zero and writes nothing",
+      run.returncode != 0 and not (tmp / "spectra2.txt").exists())
+
+tcl = f"""
+source {ROOT / 'scripts' / 'noise.tcl'}
+set facts [nbm::noise::read_spectra {tmp / 'spectra.txt'}]
+puts "corner [dict get $facts corner]"
+puts "carrier [dict get $facts carrier_hz]"
+puts "total [dict get $facts rms_total_ps]"
+puts "pump [dict get $facts rms_pump_ps]"
+puts "rows [dict get $facts rows]"
+foreach case {{missing_rms garbled short_row columns}} {{
+    puts "$case [catch {{nbm::noise::read_spectra {CASES}/noise_$case.txt}}]"
+}}
+puts "absent [catch {{nbm::noise::read_spectra {CASES / 'noise_nonexistent.txt'}}}]"
+"""
+run = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True)
+answers = dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+check("tcl: the spectra file names the inputs' corner", answers.get("corner") == "case")
+check("tcl: the spectra file gives a 4 GHz carrier", close(float(answers.get("carrier", "nan")), 4e9, 1e-6))
+check("tcl: the spectra file's total rms is the printed rj_ps",
+      close(float(answers.get("total", "nan")), float(printed.get("rj_ps", "nan")), 1e-3))
+check("tcl: the spectra file's pump rms is the total", answers.get("pump") == answers.get("total"))
+check("tcl: the spectra file holds the whole grid", answers.get("rows") == str(jb.POINTS))
+check("tcl: a spectra file lacking a source's rms fails", answers.get("missing_rms") == "1")
+check("tcl: a garbled rms fails", answers.get("garbled") == "1")
+check("tcl: a short row fails", answers.get("short_row") == "1")
+check("tcl: other columns fail", answers.get("columns") == "1")
+check("tcl: a missing spectra file fails", answers.get("absent") == "1")
+shutil.rmtree(tmp)
+
+# loop gain of the model bench: band 8 serves 1.0 GHz when D(k) = 4.1 ns / 1.2^k and tau = 40 ps,
+# and the trim table gives band 7 another trim
+tcl = f"""
+source {ROOT / 'scripts' / 'noise.tcl'}
+set fit [dict create twe 40e-12 kap1 3.0 qcp 5e-14]
+for {{set k 0}} {{$k < 16}} {{incr k}} {{ dict set fit dk$k [expr {{4.1e-9/pow(1.2, $k)}}] }}
+for {{set t 0}} {{$t < 8}} {{incr t}} {{ dict set fit rt$t [expr {{0.5 + 0.125*$t}}] }}
+puts "trim [lindex [nbm::model_trim_table] 8]"
+puts "trim7 [lindex [nbm::model_trim_table] 7]"
+puts "cloop [nbm::num [dict get [nbm::dllparams] cloop]]"
+puts "beta [nbm::noise::beta $fit 1.0]"
+puts "beta_c12 [nbm::noise::beta $fit 1.2]"
+for {{set k 0}} {{$k < 16}} {{incr k}} {{ dict set fit dk$k 2e-9 }}
+puts "noband [catch {{nbm::noise::beta $fit 1.0}}]"
+"""
+run = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True)
+answers = dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+trim = int(answers.get("trim", "-1"))
+expected = 3.0 * 5e-14 * (0.5 + 0.125 * trim) / float(answers.get("cloop", "nan"))
+check("tcl: beta is kap1 qcp rt(trim of band 8) / Cloop",
+      answers.get("trim7") != answers.get("trim") and close(float(answers.get("beta", "nan")), expected, 1e-9))
+check("tcl: beta falls with Cloop's cfac", close(float(answers.get("beta_c12", "nan")), expected / 1.2, 1e-9))
+check("tcl: no band for 1.0 GHz fails", answers.get("noband") == "1")
 
 passed = sum(1 for _, ok in results if ok)
 failed = len(results) - passed
