@@ -1,18 +1,26 @@
 # Makefile  newbandmultiplier make targets
 # ==============================================================================
+#   make quick   behavioural model cold start at tt, in seconds
 #   make sim     whole transistor loop at tt, 1.0 GHz, x4
 #   make test    project tests, netlist check, sign-off run
 #   make replay  band search replayed on transistors, every corner
-#   make plots   tuning curve and lock transient plots
+#   make plots   tuning, lock, cold-start and phase-noise plots
+#   make noise   jitter budget alone at tt, phase noise by source
 #   make ripple  whole loop at tt under 10 mV, 10 MHz supply ripple
 #   make spacing spacing bench under mismatch at tt, ten seeds
 #   make wires   spacing and static error with doubled wire loads, tt
 #   make blocks  blocks bench at the four corners beside tt
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: sim test replay plots ripple spacing wires blocks crossings clean
+.PHONY: quick sim noise test replay plots ripple spacing wires blocks crossings clean
+
+quick:
+	tclsh scripts/quick.tcl
 
 sim:
 	tclsh scripts/sim.tcl
+
+noise:
+	tclsh scripts/noise.tcl tt
 
 test:
 	tclsh scripts/test.tcl

@@ -31,7 +31,12 @@ namespace eval nbm {
     # maximum step of the whole-dll decks: at 2 ps they agree with 1 ps within 0.03 ps of phase
     # error (doc/failures.md, sign-off cost); fit_finish reruns a stopped run at half its step
     variable dll_step 2p
+    # progress of the steps and of each running ngspice on stderr (make sim sets NBM_PROGRESS),
+    # never under signoff; seconds of wall time between two reports of a run
+    variable progress [expr {[info exists ::env(NBM_PROGRESS)] && ![info exists ::env(SIGNOFF_DIR)]}]
+    variable progress_every 20
 }
+if {$nbm::progress} { fconfigure stdout -buffering line }
 
 # The corners of the locked limits file, as a dict name -> {process vdd temp rfac cfac wfac}.
 proc nbm::corners {} {
@@ -133,20 +138,23 @@ proc nbm::setup {dir cornername {override {}}} {
 }
 
 # ngspice's start-up file (OSDI model, one thread), unless signoff gave one.
+# With progress on, its own file lets ngspice print its reference values (the simulated time)
+# into the run's log.
 proc nbm::spiceinit {} {
     variable root
+    variable progress
     if {[info exists ::env(SPICE_USERINIT_DIR)]} { return }
-    set dir [file join $root run spiceinit]
+    set dir [file join $root run [expr {$progress ? "spiceinit_progress" : "spiceinit"}]]
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $f "set num_threads=1\nset ng_nomodcheck\n[expr {$progress ? "" : "set norefvalue\n"}]set numdgt=10"
     puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
     close $f
     set ::env(SPICE_USERINIT_DIR) $dir
 }
 
 # Starts ngspice on a deck in the background; returns a handle for nbm::finish. Under signoff a
-# bench runs one ngspice at a time, since signoff runs eight benches side by side; elsewhere two,
+# bench runs one ngspice at a time, since signoff runs seven benches side by side; elsewhere two,
 # or fewer by $NBM_RUNS (set by a bench that runs two processes side by side).
 proc nbm::start {deck} {
     variable running
@@ -171,8 +179,18 @@ proc nbm::start {deck} {
 
 # Waits for a run and returns its measures as a dict; raises on any sign of failure.
 proc nbm::finish {handle {expect {}}} {
+    variable progress
+    variable progress_every
     lassign $handle pid log
-    while {![file exists $log.rc]} { after 200 }
+    set started [clock seconds]
+    set next [expr {$started + $progress_every}]
+    while {![file exists $log.rc]} {
+        after 200
+        if {$progress && [clock seconds] >= $next} {
+            puts stderr [nbm::progress_line $log $started]
+            set next [expr {[clock seconds] + $progress_every}]
+        }
+    }
     after 50
     set f [open $log]
     set text [read $f]
@@ -211,6 +229,40 @@ proc nbm::finish {handle {expect {}}} {
         if {![dict exists $vals $k]} { error "measure $k missing from $log" }
     }
     return $vals
+}
+
+# A line on a running deck: the simulated time of its last reference value, against the stop
+# time, and for a deck of several transients the one that runs.
+proc nbm::progress_line {log started} {
+    set name [file rootname [file tail $log]]
+    set wall [expr {[clock seconds] - $started}]
+    # binary: each reference value ends in a carriage return, which a text read turns into a newline
+    set f [open $log]
+    fconfigure $f -translation binary
+    set text [read $f]
+    close $f
+    # the values of the transient that runs: after the last one that ended
+    set from [expr {max([string last "No. of Data Rows" $text], [string length $text] - 2048)}]
+    set values [regexp -all -inline {Reference value :\s*([-+0-9.eE]+)\r} [string range $text $from end]]
+    if {[llength $values] == 0} {
+        return "$name: running, no simulated time yet ($wall s)"
+    }
+    set now [format %.1f [expr {[lindex $values end]*1e9}]]
+    set deck [file rootname $log].sp
+    set stops [expr {[file exists $deck] ? [regexp -all -inline -line {^tran\s+\S+\s+(\S+)} [nbm::slurp $deck]] : {}}]
+    set count [expr {[llength $stops]/2}]
+    set done [regexp -all {No\. of Data Rows} $text]
+    set stop [lindex $stops [expr {2*min($done, $count - 1) + 1}]]
+    set of [expr {[catch {nbm::num $stop} stop] ? "" : " of [format %.1f [expr {$stop*1e9}]]"}]
+    if {$count > 1 && $done < $count} {
+        return "$name: transient [expr {$done + 1}] of $count, $now$of ns simulated ($wall s)"
+    }
+    return "$name: $now$of ns simulated ($wall s)"
+}
+
+# A step of a bench, on stderr when progress is on.
+proc nbm::step {text} {
+    if {$nbm::progress} { puts stderr "step: $text" }
 }
 
 proc nbm::run {deck {expect {}}} { return [nbm::finish [nbm::start $deck] $expect] }

@@ -38,6 +38,7 @@ proc report {result suffix} {
 
 if {$name eq "tt"} {
     # ---- band search ----
+    nbm::step "band search: lock window, then codes MSB first"
     # The smallest code with D(k) < T - tau, MSB first, each D(k) on the line at the preset;
     # tau is lockdet's early window edge, measured here.
     set tau [lindex [nbm::fit_lockwindow $dir $hdr $cells [expr {$vdd/2}]] 0]
@@ -55,6 +56,7 @@ if {$name eq "tt"} {
     puts "band_trim = $trim"
 
     # ---- line delay against vc at the band ----
+    nbm::step "line delay against vc at band $code"
     set vstart [nbm::vstart $vdd]
     set points [list [expr {$vstart - 0.08}] $vstart [expr {$vstart + 0.08}]]
     set tstop [expr {0.5e-9 + 2.2*$T}]
@@ -65,6 +67,7 @@ if {$name eq "tt"} {
     foreach v $points d $delays { puts [format "d_vc%.3f_ps = %.2f" $v [expr {$d*1e12}]] }
 
     # ---- whole transistor loop from a 90 degree lag ----
+    nbm::step "whole transistor loop from a 90 degree lag, band $code"
     # The last 16 cycles give the final error, spur and power, so the run is 16 cycles longer
     # than the settling; a longer rerun is made only when that is not so.
     set vc0 [vc_for [expr {1.25*$T}] $points $delays]
@@ -78,6 +81,7 @@ if {$name eq "tt"} {
         if {$cycles >= 300} { error "loop_lag: not settled with $window cycles to spare in $cycles" }
         set cycles [expr {min(300, [dict get $result settle] + $window + 8)}]
         puts "loop_lag: settled at cycle [dict get $result settle], rerun with $cycles cycles"
+        nbm::step "whole transistor loop rerun, $cycles cycles"
     }
     puts "settle_run: whole transistor loop, 90 degree lag"
     report $result ""
