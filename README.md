@@ -95,11 +95,20 @@ The transistor replay of the search (`make replay`, doc/replay.md) ran at tt: ba
 600, 1000 and 1200 MHz, every clear decision equal to the static table. At 1200 MHz the line
 bench's rule (the smallest code with D < T - 35 ps) gives band 9 instead: code 9's delay at the
 preset (0.928 T in the replay's deck, 0.948 T in the line bench) lies within 5 % of T of
-T - 35 ps = 0.958 T, where lockdet's decision is not checked, and lockdet read it late. Line delay
-at the preset against the code, tt: doc/plots/tuning_tt.png (from the CI run's line bench). Lock
-transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png (from the CI run's loop
-bench). Both are drawn by scripts/plots.tcl, their generator (`tclsh scripts/plots.tcl lock DIR
-tuning LOG` on the CI run's loop folder and line log at tt).
+T - 35 ps = 0.958 T, where lockdet's decision is not checked, and lockdet read it late.
+
+The plots are drawn by scripts/plots.tcl, their generator. Line delay at the preset against the
+band code at the five corners, with the windows of 600, 1000 and 1200 MHz: doc/plots/tuning.png
+(`tclsh scripts/line.tcl CORNER > run/line_CORNER.log` at each corner on a clean export of
+2ce8ddb, drawn by `tclsh scripts/plots.tcl tuning run`). Lock transient at tt from a 90 degree
+lag: doc/plots/lock_transient_tt.png, the whole transistor loop of `make sim` (netlists of
+80436cb, tt) with the behavioural loop on model/fit_tt.spice from the same start (band 8, trim 2,
+vc 0.3044 V, PFD released at 2 ns). Cold start of the behavioural model at tt:
+doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`, stored fit model/fit_tt.spice).
+Phase noise by source at 4.0 GHz out, tt: doc/plots/phase_noise_tt.png (`tclsh scripts/noise.tcl
+tt`, the jitter budget with the model bench's loop gain from model/fit_tt.spice, beta 0.1788,
+rj_ps 1.67, on a clean export of 2ce8ddb), an estimate from .noise and delay sensitivities, not a
+transient noise run.
 
 The blocks bench (scripts/blocks.tcl) runs at every corner in the sign-off. The table below gives the
 run of a5be9f0: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
@@ -146,13 +155,19 @@ areas, and the datasheet.
 
 On a fresh machine:
 
+    make quick   # the behavioural model's cold start at tt, 1.0 GHz in, x4, on the stored fit
+                 # model/fit_tt.spice: each state of the sequencer, the search, band, trim and
+                 # lock (about 5 seconds)
     make sim     # the main job: the whole transistor loop at tt, 1.0 GHz in, x4; prints its
-                 # figures and writes doc/plots/lock_transient_tt.png (about 30 minutes)
+                 # steps, the simulated time of each run every 20 s and its figures, and writes
+                 # doc/plots/lock_transient_tt.png (about 17 minutes on 8 cores)
     make test    # what CI runs: the measurement tests, the netlist check, then the sign-off
                  # run; prints signoff/pending
 
 `make replay` replays the band search on the transistors and writes doc/replay.md; `make plots`
-redraws the plots from the last runs; `make crossings` runs each block's shortest bench at the
+redraws the plots from the last runs (the lock transient and the cold start each run the
+behavioural model, a few seconds); `make noise` runs the jitter budget alone at tt and writes
+the phase noise by source; `make crossings` runs each block's shortest bench at the
 crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make wires`
 and `make ripple` run the benches that are too long for the sign-off (the spacing under
 mismatch, the doubled wire loads, the supply ripple), and `make blocks` the blocks bench at the
