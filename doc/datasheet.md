@@ -1,5 +1,4 @@
-# newbandmultiplier  Delay-locked clock multiplier, datasheet
-# ==============================================================================
+# newbandmultiplier: delay-locked clock multiplier
 
 ## 1 Description
 

@@ -1,9 +1,8 @@
 # Block interfaces
 
-The contracts between the blocks of spice/, written before the blocks so that each can be
-designed on its own. Ports follow the architecture (plan of record), section 2; where a port
-differs, doc/review.md says why. Figures here are design targets at the typical corner unless
-a corner is named; the benches measure what the blocks really do.
+Each block of spice/ is designed to the contract below, so that it can be built and tested on
+its own. Figures here are design targets at the typical corner unless a corner is named. The
+benches measure what the blocks do.
 
 ## Conventions (every block)
 - One block a file: spice/BLOCK.sp holds `.subckt BLOCK ports... vdd vss` and nothing else

@@ -1,13 +1,13 @@
 # Random jitter
 
-Random jitter at 4.0 GHz out (1.0 GHz reference, x4) is an estimate. ngspice has no periodic
-noise analysis and its devices are silent in transient, so the figure comes from .noise of each
-block at its bias point, the delay sensitivity of each block, and the loop's transfer
-functions, integrated from 10 kHz to 100 MHz. It is not a transient noise simulation. The
-reference is taken as clean. `tclsh scripts/jitter.tcl CORNER [beta]` runs it at one corner and
-prints `rj_ps` and each source's share. The model bench calls `nbm::jitter` with its own beta. `tclsh scripts/noise.tcl CORNER [-fit FILE]`
-runs the budget alone with the model bench's loop gain, taken from the stored fit
-(model/fit_CORNER.spice), and writes each source's phase noise at the x4 carrier with its
+Random jitter at 4.0 GHz out (1.0 GHz reference, x4) is an estimate. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the figure comes from .noise of each block at
+its bias point, the delay sensitivity of each block, and the loop's transfer functions, integrated
+from 10 kHz to 100 MHz. It is not a transient noise simulation. The reference is taken as clean.
+`tclsh scripts/jitter.tcl CORNER [beta]` runs it at one corner and prints `rj_ps` and each
+source's share. The model bench calls `nbm::jitter` with its own beta. `tclsh scripts/noise.tcl
+CORNER [-fit FILE]` runs the budget alone with the model bench's loop gain, taken from the stored
+fit (model/fit_CORNER.spice), and writes each source's phase noise at the x4 carrier with its
 integrated rms to run/noise/CORNER/phase_noise.txt (`model/jitter_budget.py INPUTS RESULT
 --spectra FILE`). At tt it gives beta 0.179 and rj_ps 1.67, against 1.41 at beta 0.25 in Table 2
 (`tclsh scripts/noise.tcl tt` on a clean export of 2ce8ddb). doc/plots/phase_noise_tt.png is drawn
