@@ -1,11 +1,12 @@
 Design review table
 ===================
 
-Every case found by the reviews of the plan, of the first transistor loop, of the sequencer
-and model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7)
-and of the sequencer, model and corners (V1-V15), with its severity, what answers it, and the test or run that covers it. Results name their run; the
-runs are listed in README (section Results). Severity: high (a binding row or lock fails),
-medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
+Every case found by the reviews of the plan, of the first transistor loop, of the sequencer and
+model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7), of the
+sequencer, model and corners (V1-V15) and of the logic's layout (L1, L2), with its severity, what
+answers it, and the test or run that covers it. Results name their run; the runs are listed in
+README (section Results). Severity: high (a binding row or lock fails), medium (a row at risk at
+one corner or in one case), low (cost or bookkeeping).
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +294,15 @@ medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
      - not made yet (case B1)
      - bench/unit/junction.sp
      - pending (junction_areas)
+   * - L1
+     - The locked DRC figure read the router's count and hid the kit deck's markers on the routed logic
+     - medium
+     - drc_violations counts the router's violations and every deck marker, by rule; the kit's cells checked alone; three attempts with the stock flow's settings, none adopted
+     - tests/test_flow.tcl; ``signoff sim signoff/newbandmultiplier.toml flow --corner tt``; ``tclsh flow/kit_drc.tcl``
+     - 39 markers (24 inside the kit's cells, every one found in the cells alone); pending (logic_drc)
+   * - L2
+     - The drop-out counter, clocked by ref_lost, was untimed (4 unclocked registers, 5 unconstrained endpoints)
+     - low
+     - ref_lost a 3 ns clock, asynchronous to clk; its reset path into sequence_sync a false path; the clock nets named for the clock tree
+     - flow bench check_setup counts
+     - 0 unclocked, 0 unconstrained; setup 1.9648 ns, hold 0.0220 ns

@@ -480,3 +480,23 @@ Seen: bench/unit/bias.sp saved and measured the start-up current of xb1.nsu1, a 
 two-diode start-up branch, after the branch became the single diode Nsu.
 Fix: the deck reads xb1.nsu (isu 10.9 pA once running at tt, `tclsh scripts/unit.tcl
 bench/unit/bias.sp tt` on the working tree over 5be27de).
+
+## The DRC figure counted the router's violations only (flow bench)
+Seen: the first flow bench printed drc_violations = 0 while the kit's KLayout deck placed 38
+markers on the same layout (flow/flow.tcl on the working tree over 0237921).
+Cause: the figure read the detailed router's count, and the router does not check the deck's M1
+notch, corner and via end-cap rules; 24 markers lie inside the kit's own cells and via masters.
+Fix: drc_violations is the router's count plus every marker of the deck's report, printed by part
+and by rule (39 on the run of doc/flow.md, 24 of them found in the kit's cells alone by
+`tclsh flow/kit_drc.tcl`). Three attempts at the 15 in the top cell did not lower them
+(doc/flow.md, section 5); logic_drc stands on the pending list.
+
+## ref_lost as a clock: delay buffers and a removal path (flow bench)
+Seen: with ref_lost a clock of its own, the clock tree put 34 delay buffers (1.4 ns) on the way
+to hold_n (setup slack 0.84 ns), and hold then missed by 22.4 ps at the removal check from
+ref_lost into sequence_sync[0].
+Cause: the clock-tree step traced ref_lost through the hold_n gate and balanced it as a clock,
+and the hold repair does not pad a path through a clock net.
+Fix: CTS_ARGS names the clock nets (clk, ref_lost), and the path from ref_lost into the reset
+synchroniser sequence_sync, whose release those two registers retime, is a false path like the
+count's crossing (hold slack 0.0220 ns, setup 1.9648 ns).
