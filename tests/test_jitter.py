@@ -141,6 +141,12 @@ import shutil  # noqa: E402
 import subprocess  # noqa: E402
 import tempfile  # noqa: E402
 
+
+# Runs a Tcl script and returns its "key value" lines as a dict
+def tcl_answers(script):
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    return dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+
 script = ROOT / "model" / "jitter_budget.py"
 run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_missing_key.txt"), "/dev/null"],
                      capture_output=True, text=True)
@@ -159,8 +165,7 @@ puts "missing [catch {{nbm::jit::read_table {CASES / 'jitter_nonexistent.txt'}}}
 puts "above [catch {{nbm::jit::cross $xs $ys 2e-5}}]"
 puts "below [catch {{nbm::jit::interp $xs $ys 0.05}}]"
 """
-run = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True)
-answers = dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+answers = tcl_answers(tcl)
 check("tcl: the band table reads three rows", answers.get("rows") == "3")
 check("tcl: vc at 10 uA lies between 0.2 and 0.3 V (0.25)", close(float(answers.get("cross", "nan")), 0.25, 1e-9))
 check("tcl: current at 0.15 V interpolates to 7 uA", close(float(answers.get("interp", "nan")), 7e-6, 1e-9))
@@ -233,8 +238,7 @@ foreach case {{missing_rms garbled short_row columns}} {{
 }}
 puts "absent [catch {{nbm::noise::read_spectra {CASES / 'noise_nonexistent.txt'}}}]"
 """
-run = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True)
-answers = dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+answers = tcl_answers(tcl)
 check("tcl: the spectra file names the inputs' corner", answers.get("corner") == "case")
 check("tcl: the spectra file gives a 4 GHz carrier", close(float(answers.get("carrier", "nan")), 4e9, 1e-6))
 check("tcl: the spectra file's total rms is the printed rj_ps",
@@ -263,8 +267,7 @@ puts "beta_c12 [nbm::noise::beta $fit 1.2]"
 for {{set k 0}} {{$k < 16}} {{incr k}} {{ dict set fit dk$k 2e-9 }}
 puts "noband [catch {{nbm::noise::beta $fit 1.0}}]"
 """
-run = subprocess.run(["tclsh"], input=tcl, capture_output=True, text=True)
-answers = dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
+answers = tcl_answers(tcl)
 trim = int(answers.get("trim", "-1"))
 expected = 3.0 * 5e-14 * (0.5 + 0.125 * trim) / float(answers.get("cloop", "nan"))
 check("tcl: beta is kap1 qcp rt(trim of band 8) / Cloop",
