@@ -38,12 +38,14 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
-Figures of the netlist, sequencer and model at commit aa99925 at the five corners of the locked
-limits file, all from one run: the sign-off run on a clean clone of aa99925 (`bash .ci/run`, empty
-HOME, started 19:35, 8 cores, seven benches side by side), here "CI". The clean-clone run of
-a5be9f0 (started 20:47), whose netlists and benches are the same and which adds the blocks bench
-at every corner, gave the same figures. Each figure says whether it comes from the transistors (T)
-or from the behavioural model fitted to the corner's transistor blocks in the same bench run (M).
+The datasheet (doc/datasheet.md) gives pins, registers, operating conditions and every result.
+The figures below are of the netlist, sequencer, layout flow and model at commit 667091a at the
+five corners of the locked limits file, all from one run: the release check on a clean clone of
+667091a (`signoff run signoff/newbandmultiplier.toml --release -j 7`, empty HOME, 8 cores, with
+a copy of the shared folder beside it, started 01:58), here "R". Its figures are those of the
+clean-clone run of a5be9f0, whose netlists differ from 667091a's only in comments and columns.
+Each figure says whether it comes from the transistors (T), from the behavioural model fitted to
+the corner's transistor blocks in the same bench run (M), or from the routed logic (L).
 
 At tt the loop figures come from the whole transistor loop, started at its searched band with a
 90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
@@ -53,42 +55,47 @@ four output edges a cycle and a correction of the right sign (T).
 
 | row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
-| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | CI, T |
-| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.8 / 59.4 | 73.2 / 73.0 | CI, T |
-| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.08 | 3.34 | CI, T |
-| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | CI |
-| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 36 | 21 | 24 | 21 | CI, T at tt, M elsewhere |
-| static_error (<= 4 ps) | loop.static_error_ps | -0.24 | -1.25 | -0.81 | -0.17 | -0.02 | CI, T |
-| ref_spur (<= -30 dBc) | loop.spur_dbc | -46.69 | -41.16 | -40.22 | -35.88 | -35.70 | CI, T |
-| power (<= 12 mW, tt) | loop.power_mw | 0.372 | | | | | CI, T |
-| | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | CI, T |
-| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | CI, M |
-| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | CI, M |
-| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | CI, M |
-| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | CI, M |
-| mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | CI, M |
-| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | CI, M |
-| model_tracks (<= 20 %) | compare.step_error_pct | 6.09 | 9.48 | 6.55 | 11.58 | 12.85 | CI, M and T |
-| logic_bench (0) | logic.failures | 0 | | | | | CI |
-| area (stretch) | model.area_est_um2 (an estimate) | 552.7 | | | | | CI, M |
+| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | R, T |
+| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.8 / 59.4 | 73.2 / 73.0 | R, T |
+| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.08 | 3.34 | R, T |
+| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | R |
+| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 36 | 21 | 24 | 21 | R, T at tt, M elsewhere |
+| static_error (<= 4 ps) | loop.static_error_ps | -0.24 | -1.25 | -0.81 | -0.17 | -0.02 | R, T |
+| ref_spur (<= -30 dBc) | loop.spur_dbc | -46.69 | -41.16 | -40.22 | -35.88 | -35.70 | R, T |
+| power (<= 12 mW, tt) | loop.power_mw | 0.372 | | | | | R, T |
+| | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | R, T |
+| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | R, M |
+| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | R, M |
+| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | R, M |
+| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | R, M |
+| mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | R, M |
+| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | R, M |
+| model_tracks (<= 20 %) | loop.model_error_pct | not built | | | | | |
+| logic_bench (0) | logic.failures | 0 | | | | | R |
+| area (stretch) | model.area_est_um2 (an estimate) | 552.7 | | | | | R, M |
 
 The static error fell from -2.3 to -3.1 ps (run of bfe4cbd) to -1.25 to -0.02 ps once the replica
 lead stage s0r drove the same load as the line's s0: its complementary output r0b lacked the dummy
 tap buffer that u0 drives (doc/failures.md, static error against the lead stage's wire loads).
 Unmet after three recorded attempts (doc/failures.md, signoff/pending): the bandwidth after trim
 at ss_cold (13.94 MHz at 600 MHz, band 7) and at ff_hot and ff_cold (68.58 and 62.36 MHz at 1200
-MHz, band 8). The run of aa99925 ended SIGNOFF FAIL for one bookkeeping reason: the spacing against
-the reference duty at tt now met its row (0.767 ps against 0.8), so its pending row had to go. The
-run of a5be9f0 ended SIGNOFF OPEN (everything that failed stands on signoff/pending), with "test:
-476 passed, 0 failed". Both caught the three planted faults: the logic's by the logic bench, the
-slipped zero in the band ladder by the band window at tt (-0.2595 UI), the dropped zero in the
-reference monitor's resistor by refmon_false (at every corner in the run of a5be9f0).
+MHz, band 8), and the DRC figure of the routed logic (39: 24 markers of the kit's DRC deck inside
+the kit's own cells, 15 where the router lands vias on M1 pins; router violations 0). The row
+model_tracks now reads the loop bench's own comparison of the fitted model with its transistor run
+from the lag, which is not built yet; the compare bench that printed the old figure is out of the
+sign-off, because a model with no loop scored 12.5 % on it against the 20 % limit. The run caught
+the four planted faults: the logic's by the logic bench (46 failed checks), the slipped zero in the
+band ladder by the band window at tt (-0.2595 UI), the dropped zero in the reference monitor's
+resistor by refmon_false at every corner, and the layout's slipped sign of the hold margin by
+logic_hold (-0.0067 ns).
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop (model/jitter_budget.py, doc/jitter.md), not a transient noise
 run; the noise of the line's bias rails from v2i and bias is 85-94 % of it. The area counts the
-analog blocks' devices, resistors and the loop capacitor at stated densities; the routed logic is
-not laid out yet. The five fits shipped for the chip team are model/fit_CORNER.spice, written by
+analog blocks' devices, resistors and the loop capacitor at stated densities; the routed logic's
+figures come from the flow bench (flow/flow.tcl, doc/flow.md), whose slack is the worst over the
+kit's slow and fast libraries with a 5 % derate at a 300 MHz logic clock. The flow's `make lvs`
+fails as installed, so no LVS is run. The five fits shipped for the chip team are model/fit_CORNER.spice, written by
 `tclsh scripts/fit.tcl CORNER model/fit_CORNER.spice`, on the netlist of 61813ea.
 
 The transistor replay of the search (`make replay`, doc/replay.md) ran at tt: bands 6, 8 and 10 at
@@ -111,7 +118,7 @@ rj_ps 1.67, on a clean export of 2ce8ddb), an estimate from .noise and delay sen
 transient noise run.
 
 The blocks bench (scripts/blocks.tcl) runs at every corner in the sign-off. The table below gives the
-run of a5be9f0: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
+run R (the same figures as the run of a5be9f0): the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
 states at 250-2500 MHz, refmon and the bias start-up meet their rows everywhere; the spacing of
 clk_out's edges against a 40 or 60 % reference duty misses at ss_hot, ff_hot and ff_cold.
 
@@ -148,8 +155,22 @@ dropped zero in the reference monitor's timing resistor, caught by the blocks be
 
 The kit's DRC deck draws a single 20 nm gate length, while several blocks use l=42n devices
 that simulate but could not be drawn; they stand on signoff/pending (gate_length). Not yet built
-(each stands on signoff/pending): the sequencer's OpenROAD flow and the layout fault, the junction
-areas, and the datasheet.
+(each stands on signoff/pending): the junction areas and the loop bench's model comparison.
+
+## Release check
+
+The release check (`signoff run signoff/newbandmultiplier.toml --release`, run R) ended SIGNOFF
+FAIL: no release can be cut. It passed the lock and the four faults and failed 6 of the 32 rows
+of its spec check, none of which carries a locked out_of_reach record yet. Table 1 lists them.
+
+| row | figure in run R | limit | why it stands |
+|---|---|---|---|
+| spacing_error | not measured in the sign-off; 29.48 ps by `make spacing` on 5455eef | <= 5 ps | three recorded attempts (best 14.15 ps), not adopted |
+| bandwidth_low | 13.94 MHz at ss_cold | >= 15 MHz | three recorded attempts |
+| bandwidth_high | 68.58 MHz at ff_hot | <= 60 MHz | three recorded attempts |
+| model_tracks | no value (the loop bench does not print loop.model_error_pct yet) | <= 20 % | not built |
+| logic_drc | 39 at tt | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells |
+| blocks_duty_spacing | 1.547 ps at ss_hot (0.857 at ff_hot, 1.058 at ff_cold) | <= 0.8 ps | goes with the line's resizing |
 
 ## Commands
 
@@ -173,7 +194,9 @@ and `make ripple` run the benches that are too long for the sign-off (the spacin
 mismatch, the doubled wire loads, the supply ripple), and `make blocks` the blocks bench at the
 four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
-block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors, and
+block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors on a phase step (out of
+the sign-off, because a model with no loop also passes it), `tclsh flow/flow.tcl` the
+sequencer's layout flow (doc/flow.md), and
 `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
 `signoff sim signoff/newbandmultiplier.toml BENCH --corner tt` runs one sign-off bench at one
 corner.
@@ -181,38 +204,39 @@ corner.
 ## Tools
 
 The project needs ngspice (45, with OSDI and XSPICE, whose d_cosim runs the sequencer in Icarus
-Verilog), the ASAP7 kit under `$PDK_ROOT`, Tcl 8.6, Icarus Verilog, Python 3 with NumPy and
-SciPy (the jitter budget), gnuplot (the plots) and the sign-off command `signoff`, which is the
-project's sign-off: its configuration is signoff/newbandmultiplier.toml, which includes the
-specification's locked limits. The last line of `signoff run` is its verdict, and
-only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the pending
-list, signoff/pending, which CI prints. .ci/run installs the Debian and PyPI packages and checks the
-rest.
+Verilog), the ASAP7 kit under `$PDK_ROOT`, Tcl 8.6, Icarus Verilog, Python 3 with NumPy and SciPy
+(the jitter budget), gnuplot (the plots), OpenROAD-flow-scripts with its asap7 platform under
+`$FLOW_HOME` (Yosys, OpenROAD and KLayout: the sequencer's layout) and the sign-off command
+`signoff`, which is the project's sign-off: its configuration is signoff/newbandmultiplier.toml,
+which includes the specification's locked limits. The last line of `signoff run` is its verdict,
+and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands on the pending
+list, signoff/pending, which CI prints. .ci/run installs the Debian and PyPI packages and checks
+the rest.
 
 ## Cost of the benches
 
 Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
-make test runs seven benches side by side (`signoff run ... -j 7`) on the eight cores. The
-clean-clone run of a5be9f0 gives the table below, with nothing else on the machine.
+make test runs seven benches side by side (`signoff run ... -j 7`) on the eight cores. Run R gives
+the table below, with nothing else on the machine.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 293 s | 349 s | 371 s | 299 s | 346 s | 27.6 min |
-| loop | 950 s | 405 s | 463 s | 454 s | 551 s | 47.1 min |
-| model | 587 s | 608 s | 721 s | 542 s | 576 s | 50.6 min |
-| compare | 392 s | 367 s | 410 s | 409 s | 471 s | 34.2 min |
-| blocks | 167 s | 159 s | 167 s | 162 s | 177 s | 13.9 min |
-| logic | 1.5 s | | | | | 0.0 min |
-| faults: line (edac_ladder_typo) | 214 s | | | | | 3.6 min |
-| faults: blocks (refmon_resistor_typo) | 163 s | 149 s | 194 s | 208 s | 205 s | 15.3 min |
-| faults: logic (logic_settle_short) | 1.9 s | | | | | 0.0 min |
+| line | 321 s | 371 s | 412 s | 323 s | 410 s | 30.6 min |
+| loop | 977 s | 424 s | 439 s | 422 s | 567 s | 47.2 min |
+| model | 614 s | 615 s | 744 s | 644 s | 640 s | 54.3 min |
+| blocks | 240 s | 199 s | 250 s | 229 s | 226 s | 19.1 min |
+| logic | 2.3 s | | | | | 0.0 min |
+| flow | 586 s | | | | | 9.8 min |
+| faults: line (edac_ladder_typo) | 174 s | | | | | 2.9 min |
+| faults: blocks (refmon_resistor_typo) | 139 s | 131 s | 150 s | 156 s | 164 s | 12.3 min |
+| faults: logic (logic_settle_short) | 1.2 s | | | | | 0.0 min |
+| faults: flow (flow_hold_margin_sign) | 435 s | | | | | 7.2 min |
 
-The benches and faults summed to 192.2 CPU-minutes, within the budget of 240. The sign-off's
-checks took 35.8 minutes of wall time (1596 s for the rows, then 550 s for the three faults, which
-signoff runs after the benches; the reference monitor's fault reruns the blocks bench at every
-corner), and the whole of .ci/run 36.2 minutes, from 20:47: within the 45 minutes of the budget.
-The run of aa99925, with the blocks bench at tt only, took 172.1 CPU-minutes and 30.1 minutes;
-that of bfe4cbd, with six benches side by side and a spacing study beside it, 224.4 and 46.5.
+The benches and faults summed to 183.4 CPU-minutes, within the budget of 240. The sign-off's
+checks took 37.8 minutes of wall time (1527 s for the rows, then 742 s for the four faults, which
+signoff runs after the benches): within the 45 minutes of the budget. The flow's DRC step lets
+KLayout use more than one core for part of its 1.5 minutes. The compare bench (34.2 CPU-minutes
+in the run of a5be9f0) is no longer in the sign-off.
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The

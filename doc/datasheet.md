@@ -137,28 +137,31 @@ count of 32 out-of-window samples restarts the search. A cold start enters the f
 40th logic clock edge after reset.
 
 Figure 6.1 shows a cold start of the behavioural model at 1.0 GHz, tt, with the sequencer in
-Icarus (`make quick`).
+Icarus, on the stored fit model/fit_tt.spice (`make quick`, drawn by `tclsh scripts/plots.tcl
+coldstart`). Lock is declared at reference cycle 230.5 in band 8, trim 2, with D/T 1.001.
 
 ![cold start](plots/coldstart_tt.png)
 
-Figure 6.2 shows the line delay at the preset against the band code at the five corners, from
-the line bench.
+Figure 6.2 shows the line delay at the preset against the band code at the five corners, with
+the windows of 600, 1000 and 1200 MHz (`tclsh scripts/line.tcl CORNER` at each corner on 2ce8ddb,
+whose netlists are those of run R but for comments).
 
 ![tuning curves](plots/tuning.png)
 
-Figure 6.3 shows the lock transient at tt from a 90 degree lag at the searched band, the whole
-transistor loop and the behavioural model from the same start.
+Figure 6.3 shows the lock transient at tt from a 90 degree lag at the searched band: the whole
+transistor loop of `make sim` (netlists of 80436cb) and the behavioural model on
+model/fit_tt.spice from the same start (band 8, trim 2, vc 0.3044 V).
 
 ![lock transient](plots/lock_transient_tt.png)
 
 ## 7 Performance
 
-Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
-sign-off run on a clean clone of commit a5be9f0 (`bash .ci/run`, empty HOME, eight cores),
-whose netlists are those of this release. At tt the loop figures come from the whole transistor
-loop started at its searched band with a 90 degree lag. At the other corners the behavioural loop
-settles from the same lag (M), and ten reference cycles of the whole transistor loop from near
-lock give the static error and the spur (T). Figures in bold miss their limit.
+Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the release
+check on a clean clone of commit 667091a (`signoff run signoff/newbandmultiplier.toml --release -j
+7`, empty HOME, eight cores, started 01:58), here run R. At tt the loop figures come from the
+whole transistor loop started at its searched band with a 90 degree lag. At the other corners the
+behavioural loop settles from the same lag (M), and ten reference cycles of the whole transistor
+loop from near lock give the static error and the spur (T). Figures in bold miss their limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
@@ -208,19 +211,43 @@ ripple the output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid (`make
 
 ## 8 Power and area
 
-The whole transistor loop draws 0.372 mW at 4.0 GHz out, tt (loop bench, run of a5be9f0).
+The whole transistor loop draws 0.372 mW at 4.0 GHz out, tt (loop bench, run R).
 
-Table 8.1 gives the area. Both parts are estimates: the analog blocks are not drawn.
+Table 8.1 gives the area. The analog blocks are not drawn, so their part and the total are estimates.
 
 | part | area (um2) | source |
 |---|---|---|
-| analog blocks and loop capacitor | 552.7 | devices, resistors and Cloop at stated densities (model bench, run of a5be9f0) |
-| sequencer, placed and routed | LOGIC_AREA | standard-cell area of the routed logic (flow bench, FLOW_RUN) |
-| total | TOTAL_AREA | |
+| analog blocks and loop capacitor | 552.7 | devices, resistors and Cloop at stated densities (model bench, run R) |
+| sequencer, placed and routed | 281.8 | die of the routed logic, 16.788 x 16.788 um, holding 84.29 um2 of standard cells (flow bench, run R) |
+| total | 834.5 | |
 
 ## 9 Logic layout
 
-FLOW_SECTION
+The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow for the asap7
+platform (flow/flow.tcl, settings in flow/config.mk, constraints in flow/constraint.sdc), with a
+300 MHz logic clock (the 1200 MHz reference divided by 4), the slow and fast libraries in one
+run and a 5 % derate. Table 9.1 gives its figures from `signoff sim signoff/newbandmultiplier.toml
+flow --corner tt` on the working tree over 0237921 (doc/flow.md), which run R repeated.
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow and fast libraries | 1.9648 ns (slow) | >= 0 |
+| worst hold slack, slow and fast libraries | 0.0220 ns (fast) | >= 0 |
+| fmax from the worst setup slack | 730.9 MHz | 300 MHz needed |
+| router violations | 0 | |
+| DRC deck markers, routed top cell and inside the kit's cells | 15 and 24 | |
+| DRC figure (router and deck) | **39** | 0 |
+| standard cells, area | 786 cells, 84.29 um2 | |
+| die | 16.788 x 16.788 um | |
+
+The 24 markers inside cells lie in the kit's own cells and via masters, and the deck finds every
+one of them in the same cells alone. The 15 in the routed top cell lie where the router lands
+VIA12 on M1 pins, under rules that the router does not check. Three attempts with the stock
+flow's settings did not lower them (doc/flow.md, section 5). The flow's `make lvs` fails as
+installed, so no LVS is run. Figure 9.1 shows the routed logic without fill cells and supply
+nets (flow/plot.tcl).
+
+![routed logic](plots/logic_routed.png)
 
 ## 10 Behavioural model
 
@@ -258,10 +285,11 @@ attempts are on signoff/pending and in doc/failures.md.
 | row | limit | best figure | run |
 |---|---|---|---|
 | spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line, not adopted); 29.48 ps on this netlist | make spacing over 0d2e873 and 5455eef |
-| bandwidth after trim, lowest | >= 15 MHz | 13.94 MHz at ss_cold, 600 MHz | model bench, run of a5be9f0 |
-| bandwidth after trim, highest | <= 60 MHz | 68.58 MHz at ff_hot, 1200 MHz | model bench, run of a5be9f0 |
-| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.857-1.547 ps at ss_hot, ff_hot, ff_cold | blocks bench, run of a5be9f0 |
-| model tracks the transistors | <= 20 % | not measured on the loop bench's own run yet | |
+| bandwidth after trim, lowest | >= 15 MHz | 13.94 MHz at ss_cold, 600 MHz | model bench, run R |
+| bandwidth after trim, highest | <= 60 MHz | 68.58 MHz at ff_hot, 1200 MHz | model bench, run R |
+| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.857-1.547 ps at ss_hot, ff_hot, ff_cold | blocks bench, run R |
+| model tracks the transistors | <= 20 % | not measured: the loop bench's own comparison is not built | |
+| DRC figure of the routed logic | 0 | 39 (24 inside the kit's own cells) | flow bench, run R |
 | supply ripple (stretch) | <= 2 ps pp | 10.82 ps | make ripple on 5455eef |
 
 The netlists also carry devices that the kit cannot draw (gate lengths other than 20 nm) and no
@@ -269,4 +297,9 @@ junction areas, so no junction capacitance is simulated. Both stand on the pendi
 
 ## 13 Release check
 
-RELEASE_SECTION
+The release check (`signoff run signoff/newbandmultiplier.toml --release`, run R) ended SIGNOFF
+FAIL, so this is not a release. It passed the lock of the limits file and caught the four planted
+faults (a slip each in the sequencer, the band ladder, the reference monitor and the layout's hold
+margin), and 26 of the 32 rows of its spec check passed. The six that failed are the rows of
+table 12.1 other than the stretch row. None of them carries a locked out_of_reach record, which
+a row needs to stand at a release.
