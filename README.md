@@ -236,7 +236,11 @@ The benches and faults summed to 183.4 CPU-minutes, within the budget of 240. Th
 checks took 37.8 minutes of wall time (1527 s for the rows, then 742 s for the four faults, which
 signoff runs after the benches): within the 45 minutes of the budget. The flow's DRC step lets
 KLayout use more than one core for part of its 1.5 minutes. The compare bench (34.2 CPU-minutes
-in the run of a5be9f0) is no longer in the sign-off.
+in the run of a5be9f0) is no longer in the sign-off. The clean-clone CI run of f6a6b09 (`bash
+.ci/run`, empty HOME, shared copy beside it, started 02:40, nothing else on the machine) gave
+every figure of run R again, SIGNOFF OPEN and "test: 589 passed, 0 failed", in 149.5 CPU-minutes
+of bench and fault runtime and 33.7 minutes of checks (1224 s rows, 796 s faults); the whole of
+.ci/run took 34.1 minutes.
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The

@@ -275,7 +275,8 @@ doc/model.md describes the model and its fit.
 `make test` runs the measurement tests, the netlist check and the sign-off run
 (`signoff run signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed stands on the pending list, signoff/pending. The
-release check is given in section 13.
+clean-clone CI run of f6a6b09 ended SIGNOFF OPEN with "test: 589 passed, 0 failed" and gave every
+figure of run R again. The release check is given in section 13.
 
 ## 12 Unmet rows
 
