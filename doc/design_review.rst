@@ -245,7 +245,7 @@ one corner or in one case), low (cost or bookkeeping).
      - low
      - not made yet
      - a circuit fault caught by a model row at tt
-     - open
+     - open; pending (fault_model_row)
    * - V8
      - Spacing and duty-spacing benches take tau = 35 ps and band 9 at 1.2 GHz
      - medium
