@@ -2,6 +2,7 @@
 # ==============================================================================
 #   make quick   behavioural model cold start at tt, in seconds
 #   make sim     whole transistor loop at tt, 1.0 GHz, x4
+#   make modelslips  model comparison of make sim's run, pump charge slipped
 #   make test    project tests, netlist check, sign-off run
 #   make replay  band search replayed on transistors, every corner
 #   make plots   tuning, lock, cold-start and phase-noise plots
@@ -11,13 +12,16 @@
 #   make wires   spacing and static error with doubled wire loads, tt
 #   make blocks  blocks bench at the four corners beside tt
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: quick sim noise test replay plots ripple spacing wires blocks crossings clean
+.PHONY: quick sim modelslips noise test replay plots ripple spacing wires blocks crossings clean
 
 quick:
 	tclsh scripts/quick.tcl
 
 sim:
 	tclsh scripts/sim.tcl
+
+modelslips:
+	tclsh scripts/modelslips.tcl
 
 noise:
 	tclsh scripts/noise.tcl tt

@@ -207,57 +207,57 @@ one corner or in one case), low (cost or bookkeeping).
    * - V1
      - Transistor lock judged on the model at four corners; at ss_hot the whole transistor loop from the lag still rises 0.14 ps a cycle at cycle 42, which the settling test lets through
      - high
-     - not made yet: the whole transistor loop from the lag at every corner, run until the error's slope is small
-     - loop bench at five corners; a settling test on a slow exponential tail
-     - open
+     - the whole transistor loop from the lag at every corner, sized from the fitted model and run again, longer, until it settles with 12 cycles to spare and drifts at most 0.5 ps across them
+     - loop bench at five corners (`tclsh scripts/loop.tcl C`); tests/test_loopan.tcl: a slow exponential tail passes the 2 ps band and fails the drift
+     - fixed; settle 25, 34, 23, 24, 17 cycles and static error -0.233, -1.201, -1.001, 0.029, -0.161 ps at tt, ss_hot, ss_cold, ff_hot, ff_cold (working tree over 3aeccde)
    * - V2
      - The model comparison could not fail: a model with no loop scored 12.5 % against the 20 % limit
      - high
-     - the compare bench is out of the sign-off; the row now reads loop.model_error_pct, the fitted model against the loop bench's own transistor run
-     - loop bench (not built yet); known-answer tests with no-loop, half-gain and double-gain responses
-     - pending (model_tracks, not built)
+     - the loop bench runs the model fitted in the same run from the transistors' start and prints the worst difference to settling, in % of the initial error; the compare bench is retired
+     - tests/test_loopan.tcl (first-order and one-pole responses: no loop, half and double gain all over 20 %); `make modelslips` on the tt run
+     - fixed; 10.21, 8.51, 8.51, 13.21, 17.12 % at the five corners; on the tt run a model with no pump charge scores 104.79 %, halved 30.79 %, doubled 43.92 % (working tree over 3aeccde)
    * - V3
      - The jitter budget's loop has no one-cycle delay and no v2i pole; the rail term is 1.5-3.2x low
      - medium
-     - not made yet: the loop with its delay and the fitted pole, and the test at fref/2 corrected
-     - tests/test_jitter.py; model bench rj_ps
-     - open; rj_ps (1.23-2.05 ps) stands as the present estimate
+     - the loop as a sampled system with the one-cycle delay and the fitted v2i pole
+     - tests/test_jitter.py (fref/2 with and without the pole, an edge-by-edge run; the undelayed form fails); `tclsh scripts/noise.tcl C`
+     - fixed; rj_ps 2.66, 1.72, 1.74, 3.38, 2.55 ps on the stored fits (working tree over 3aeccde)
    * - V4
      - The logic bench passes off-by-one lock, loss-of-lock and drop-out counts
      - medium
-     - not made yet: exact counts, cases at 31 and 32 samples and at seven and eight stops
-     - logic bench on patched copies of the RTL
-     - open
+     - exact counts in the logic bench, samples forced each logic cycle: lock at 15 and 16 consecutive samples in window, loss at a net 31 and 32 out of window, failure at seven and eight reference stops
+     - tests/test_logic.tcl: slips lock_samples_14, lock_samples_13, loss_count_7 and drop_bit_4 applied to copies
+     - fixed; each slip fails the logic bench (37, 37, 1, 1 failures), test_logic 14 passed, 0 failed (working tree over 3aeccde)
    * - V5
      - CHECK fails an in-band reference at a band edge (1035.4-1037.2 MHz with the bench's model)
      - high
-     - not made yet
-     - those references in the logic and model benches
-     - open
+     - CHECK judges only code 0, which the search never tries; its repeats of decided codes are ignored
+     - logic bench: 1035.40-1037.20 MHz in five steps, 868.52, 868.80, 727.55 and 727.77 MHz with a 2.39 ns v2i pole, and the slip check_remeasure; model bench: cold starts at each band boundary and 0.2 % either side
+     - fixed; all nine lock in the logic bench, the slip gives 45 failures; the model bench's nine boundary points at tt lock, but they do not reach the old fault there (the model's own threshold lies 0.3-0.5 % past the fitted boundary; on copies the old sequencer fails at 837.68 and 1008.97 MHz, the new one locks) (working tree over 3aeccde)
    * - V6
      - mode_switch reads only the status, not clk_out
      - medium
-     - not made yet: count clk_out's rises a period and its shortest half period around each switch
-     - model bench
-     - open; the combiner's own transistor switch is met in the blocks bench (blocks_clk_half)
+     - clk_out's rises counted per reference period (4, 2, 4) and every half period held to 45 % of the x4 period around each switch, in the mode_switch figure
+     - model bench modesw run; tests/test_model.tcl (a copy held at x4)
+     - fixed; 0 at tt (243 periods, shortest half 48.8 %); a model copy held at x4 reads 81 (working tree over 3aeccde)
    * - V7
      - No circuit fault moves a model row
      - low
-     - not made yet
-     - a circuit fault caught by a model row at tt
-     - open; pending (fault_model_row)
+     - cpump_trim_mirror: one trim-mirror device written m=20 instead of m=2, caught by bandwidth_high_tt
+     - sign-off fault cpump_trim_mirror (model bench at tt)
+     - bw_max_mhz 74.03 MHz with the slip against 53.36 MHz at tt (model bench on a copy, working tree over 3aeccde)
    * - V8
      - Spacing and duty-spacing benches take tau = 35 ps and band 9 at 1.2 GHz
      - medium
-     - not made yet: the corner's measured tau, both bands where the decision is not checked
-     - spacing and blocks benches
-     - open
+     - the corner's early edge measured in the bench, the band chosen on tb8 - tb0r with the line fed from the search pattern (tb0 lies 19 ps after tb0r there), and both bands measured within 2 ps (half the window sweep's step) of T - tau
+     - spacing bench (now in the sign-off) and blocks bench at five corners; tests/test_spacing.tcl and tests/test_blocks.tcl (a band clear of the zone, inside it on each side)
+     - fixed for these benches; band 10 at tt (seed 2 in the zone, both bands run), spacing_error 27.85 ps; duty spacing 0.759, 1.547, 0.631, 0.859, 1.080 ps (working tree over 3aeccde). The fit's search still decides on D and picks band 8 at 1.0 GHz, tt, where the replayed search picks 9 (pending, search_band_pattern)
    * - V9
      - loopan's balance test cannot see a one-cycle mispairing
      - low
-     - not made yet: a waveform with one vc step at a known cycle
+     - a waveform with one vc step at a known cycle
      - tests/test_loopan.tcl
-     - open
+     - fixed; the step pairs with its own error (balance 1.3 ps, 2 mV/ps), and pairing it with the next or previous cycle's error fails
    * - V10
      - Records made on older netlists shown as current (wires_static predates the replica's dummy tap buffer)
      - low

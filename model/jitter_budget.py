@@ -8,7 +8,7 @@
 #
 # The PFD compares tb8 with tb0r once a period. A timing disturbance e in that comparison
 # moves every stage by the same amount and the mean set tap by -m H e, where m is the mean of
-# (tap + 1) / 8 over the set taps and H = beta / (1 - (1 - beta) z^-1) is the DLL's closed loop.
+# (tap + 1) / 8 over the set taps and H is the DLL's closed loop (see closed_loop).
 #
 # A noise current that acts only while an edge is made is seen once a period, averaged over a
 # window tau. Its flicker part passes as it is. Its white part W aliases into the band as
@@ -43,7 +43,7 @@ CROSSINGS = {
 SCALARS = (
     "fref", "beta", "vdd", "code", "vc", "stage_delay", "s_n", "s_p",
     "i_n", "i_p", "gm_n", "gm_p", "i_dev_n", "i_dev_p", "i_dev_cn", "i_dev_cp",
-    "icp", "t_on", "slew_tap", "slew_gate",
+    "icp", "t_on", "slew_tap", "slew_gate", "tv2i",
 )
 SPECTRA = ("rail_n", "rail_p", "rail_np", "pump", "dev_n", "dev_p", "dev_cn", "dev_cp", "inv")
 TEXT = ("corner",)
@@ -110,7 +110,7 @@ def read_inputs(path):
         if not np.isfinite(inputs[key]):
             raise BudgetError(f"{path}: {key} is not finite")
     for key in ("fref", "stage_delay", "i_n", "i_p", "gm_n", "gm_p", "i_dev_n", "i_dev_p",
-                "i_dev_cn", "i_dev_cp", "icp", "t_on", "slew_tap", "slew_gate", "vdd"):
+                "i_dev_cn", "i_dev_cp", "icp", "t_on", "slew_tap", "slew_gate", "vdd", "tv2i"):
         if inputs[key] <= 0:
             raise BudgetError(f"{path}: {key} must be positive")
     if not 0 < inputs["beta"] < 1:
@@ -157,9 +157,33 @@ def sampled(power, white, period, window):
 
 # ---- loop -------------------------------------------------------------------------------
 
-def closed_loop(f, beta, fref):
-    z = np.exp(2j * np.pi * f / fref)
-    return beta / (1 - (1 - beta) / z)
+# A correction decided at reference edge n first reaches the edge that leaves tap 0 at that
+# moment, which the PFD compares at edge n + 1. The line follows vc through the v2i pole tv2i,
+# and each of the eight stages takes the step response at the time it switches, as the fit
+# measures it. The edge launched k periods after the step therefore sees 1 - c a^k of it:
+#
+#   a = exp(-T / tv2i)                                  discrete pole
+#   c = mean over j = 0..7 of exp(-(j + 1/2) T / (8 tv2i))
+#   L = beta z^-1 (1 / (1 - z^-1) - c / (1 - a z^-1))   loop gain
+#   H = L / (1 + L)
+#
+# Without the pole (a = c = 0), H = beta z^-1 / (1 - (1 - beta) z^-1).
+def v2i_pole(tv2i, fref):
+    if not tv2i > 0:
+        raise BudgetError("tv2i must be positive")
+    period = 1.0 / fref
+    a = np.exp(-period / tv2i)
+    c = np.mean(np.exp(-(np.arange(8) + 0.5) * period / (8 * tv2i)))
+    return a, c
+
+
+# H from a timing disturbance at the PFD to the line's delay
+def closed_loop(f, beta, fref, tv2i):
+    a, c = v2i_pole(tv2i, fref)
+    w = np.exp(-2j * np.pi * np.asarray(f) / fref)
+    correction = beta * w * ((1 - c) - (a - c) * w)
+    integrator = (1 - w) * (1 - a * w)
+    return correction / (integrator + correction)
 
 
 # Integral of a one-sided power density from low to high (trapezoids on the grid)
@@ -188,7 +212,7 @@ def budget(inputs, f=None):
     f = grid() if f is None else f
     period = 1.0 / inputs["fref"]
     d = inputs["stage_delay"]
-    h = closed_loop(f, inputs["beta"], inputs["fref"])
+    h = closed_loop(f, inputs["beta"], inputs["fref"], inputs["tv2i"])
     direct, m = tap_weights()
     spectra = {k: inputs["spectrum_" + k] for k in SPECTRA}
     out = {}
@@ -250,7 +274,7 @@ def summarize(f, out):
 def write_result(path, inputs, result, f, out):
     lines = [f"rj_ps = {result['rj_ps']:.6g}"]
     lines += [f"share_{k}_pct = {result[f'share_{k}_pct']:.4g}" for k in SOURCES]
-    lines += [f"{k} = {inputs[k]:.6g}" for k in ("fref", "beta", "code", "vc")]
+    lines += [f"{k} = {inputs[k]:.6g}" for k in ("fref", "beta", "tv2i", "code", "vc")]
     lines.append("note: random jitter is an estimate from .noise and delay sensitivities, "
                  "not a transient noise simulation")
     pathlib.Path(path).write_text("\n".join(lines) + "\n")

@@ -171,15 +171,18 @@ module dll_ctrl (
         end
       end
 
-      // Two trials overlapped: the code below the band (must be slow), then
-      // the band (must be fast), which is left applied for the fine loop.
+      // Two trials overlapped: the code below the band, then the band, which
+      // is left applied for the fine loop. Only a slow code 0 is taken from
+      // them, because the search never tries code 0. Repeats of codes that the
+      // search decided are ignored. At a band edge they can read the other way
+      // and would fail a reference that both bands serve.
       CHECK: begin
         pat_d = (step == 6'd2) || (step == 6'd6);
         if (step == 6'd3) code_d = slow_code + 4'd1;
         if (step == 6'd5) below_slow_d = ~srch_s;
         if (step == 6'd9) begin
-          if (below_slow && srch_s) state_d = TRIM;
-          else                      state_d = FAILED;
+          if (below_slow || slow_code != 4'd0) state_d = TRIM;
+          else                                  state_d = FAILED;   // below every band
         end
       end
 

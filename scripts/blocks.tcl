@@ -2,6 +2,7 @@
 # ==============================================================================
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] blocksan.tcl]
+source [file join [file dirname [info script]] fit.tcl]
 set started [clock milliseconds]
 
 lassign [nbm::bench $argv blocks/%c] corner name vdd dir hdr cells
@@ -9,8 +10,8 @@ set vh [expr {$vdd/2.0}]
 set root $nbm::root
 
 namespace eval blocks {
-    # lock-window tau of the search
-    variable tau 35e-12
+    # the search pattern's rise in the band decks, ahead of the reference edge at 100-130 ps
+    variable pattern "pwl(0 0 50p 0 70p {vdd})"
     # assumed line gain for the first vc step, 1/V
     variable kappa 3.0
     # A ramp of 1.6 T/8 behind 5 kohm gives the 10-90 % rise of about 1.35 T/8 that a tap
@@ -57,14 +58,19 @@ proc blocks::finish {handle expect {step 1p}} {
 }
 
 # ---- line and band chain at 1.2 GHz ----
-# Reference driver, refbuf (run mode), and the line with its replica, tap buffers and band chain
-# (dcore), vc from an ideal source. Loads as in spice/dll.sp: every tap buffer output carries
-# 0.85 fF of gates (a pulse generator or PFD input and a flop clock) and 1 fF of wire; ckr the
-# clock inputs of div4 and refmon; icp the pump's input diode.
-proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options {}}} {
+# Reference driver, refbuf (run mode, or fed from the search pattern), and the line with its
+# replica, tap buffers and band chain (dcore), vc from an ideal source. Loads as in spice/dll.sp:
+# every tap buffer output carries 0.85 fF of gates (a pulse generator or PFD input and a flop
+# clock) and 1 fF of wire; ckr the clock inputs of div4 and refmon; icp the pump's input diode.
+proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options {}} {search 0}} {
     set d [blocks::head "$name: line and band chain, reference driver to tap buffers" $hdr $cells \
         [list [file join $::root spice dline.sp] [file join $::root spice dll.sp] [file join $::root bench refdrv.sp]]]
-    append d "vsrc refsrc 0 $source\nxdrv refsrc ref vdd 0 refdrv\nvrun run 0 {vdd}\nvpat pat 0 0\n"
+    append d "vsrc refsrc 0 $source\nxdrv refsrc ref vdd 0 refdrv\n"
+    if {$search} {
+        append d "vrun run 0 0\nvpat pat 0 $blocks::pattern\n"
+    } else {
+        append d "vrun run 0 {vdd}\nvpat pat 0 0\n"
+    }
     for {set b 0} {$b < 4} {incr b} { append d "vc$b c$b 0 [expr {(($code >> $b) & 1) ? "{vdd}" : "0"}]\n" }
     append d "vvc vc 0 [format %.5f $vc]\n"
     append d "xrefbuf ref pat run stb ckr ckrb lin linb vdd 0 refbuf\n"
@@ -84,62 +90,37 @@ proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options 
     return [nbm::write [file join $dir $name.sp] $d]
 }
 
-# D = tb8 - tb0 of one edge at a code, vc at vstart
+# One edge at a code, vc at vstart, the line fed from the search pattern as lockdet sees it
+# in the search: {D L}, D = tb8 - tb0 and L = tb8 - tb0r. The retiming latch puts about 19 ps
+# between tb0 and tb0r there, against 1 ps with the reference.
 proc blocks::edge_start {dir hdr cells vdd code} {
     set name [format edge_code%02d $code]
     set tran "stop when v(tb8) > [expr {0.9*$vdd}]\ntran 1p 6n 0 $nbm::edge_step"
-    set deck [blocks::line_deck $dir $name $hdr $cells $code [nbm::vstart $vdd] [nbm::edge_refsrc] $tran {v(tb0) v(tb8)}]
+    set deck [blocks::line_deck $dir $name $hdr $cells $code [nbm::vstart $vdd] [nbm::edge_refsrc] $tran \
+        {v(tb0r) v(tb0) v(tb8)} {} 1]
     return [list $deck [nbm::start $deck]]
 }
 
 proc blocks::edge_finish {h vh} {
     lassign $h deck handle
     blocks::finish $handle [list [file rootname [file tail $deck]]_done]
-    set w [loopan::read [file rootname $deck].txt {v(tb0) v(tb8)}]
+    set w [loopan::read [file rootname $deck].txt {v(tb0r) v(tb0) v(tb8)}]
+    set r [blocksan::nth [blocksan::edges $w v(tb0r) $vh 1] 0 "tb0r"]
     set a [blocksan::nth [blocksan::edges $w v(tb0) $vh 1] 0 "tb0"]
     set b [blocksan::nth [blocksan::edges $w v(tb8) $vh 1] 0 "tb8"]
-    return [expr {$b - $a}]
+    return [list [expr {$b - $a}] [expr {$b - $r}]]
 }
 
-# The search's band at a period: the smallest code with D < T - tau. From a first code, each
-# next trial is the code that D's 1.2x steps point to, until the code and the one below it
-# straddle T - tau. Returns {code delays}.
-proc blocks::search {dir hdr cells vdd period first} {
-    variable tau
-    set vh [expr {$vdd/2.0}]
-    set limit [expr {$period - $tau}]
-    set delays {}
-    set k $first
-    for {set trial 0} {$trial < 8} {incr trial} {
-        if {![dict exists $delays $k]} {
-            dict set delays $k [blocks::edge_finish [blocks::edge_start $dir $hdr $cells $vdd $k] $vh]
-        }
-        set d [dict get $delays $k]
-        if {$d < $limit} {
-            if {$k == 0} { error "search: code 0 is faster than T - tau" }
-            set below [expr {$k - 1}]
-            if {[dict exists $delays $below] && [dict get $delays $below] >= $limit} { return [list $k $delays] }
-            set next [expr {int(floor($k - log($limit/$d)/log(1.2))) + 1}]
-            set k [expr {min($below, max(0, $next))}]
-            if {[dict exists $delays $k]} { set k $below }
-        } else {
-            if {$k == 15} { error "search: no code is faster than T - tau" }
-            set above [expr {$k + 1}]
-            if {[dict exists $delays $above] && [dict get $delays $above] < $limit} { return [list $above $delays] }
-            set next [expr {int(floor($k + log($d/$limit)/log(1.2))) + 1}]
-            set k [expr {max($above, min(15, $next))}]
-            if {[dict exists $delays $k]} { set k $above }
-        }
-    }
-    error "search: no decision after 8 trials ([dict keys $delays])"
+proc blocks::edge_figures {dir hdr cells vdd code} {
+    return [blocks::edge_finish [blocks::edge_start $dir $hdr $cells $vdd $code] [expr {$vdd/2.0}]]
 }
 
 # The running line at a duty, timed on the edge after `history` full cycles. line_finish returns
 # a dict: taps (the rises of tb0..tb7 from that edge) and residual (tb8's rise from that edge
-# minus the next rise of tb0r).
-proc blocks::line_run {dir hdr cells vdd code vc duty period} {
+# minus the next rise of tb0r). A band beside the searched one gets its code in the deck's name.
+proc blocks::line_run {dir hdr cells vdd code vc duty period {tag {}}} {
     variable history
-    set name [format line_duty%02.0f [expr {100*$duty}]]
+    set name [format line%s_duty%02.0f $tag [expr {100*$duty}]]
     set high [expr {$duty*$period - 30e-12}]
     set source "pulse(0 {vdd} 100p 30p 30p [format %.6e $high] [format %.6e $period])"
     set tstop [expr {100e-12 + ($history + 1)*$period + 0.35e-9}]
@@ -385,17 +366,43 @@ set hdiv {}
 foreach f {250 600 1200 2500} { lappend hdiv [blocks::div4_deck $dir $hdr $cells $f 13] }
 
 # ---- the search's band at 1.2 GHz, then the line at 40 and 60 % duty ----
-# The second run corrects vc by the first run's lock error, and blocksan::phase_error takes
-# back what is left.
-lassign [blocks::search $dir $hdr $cells $vdd $period12 10] code delays
-dict for {k d} $delays { puts [format "search_d_code%02d_ps = %.2f" $k [expr {$d*1e12}]] }
+# The search compares L with T - tau, tau being lockdet's early window edge at the corner.
+# Where the searched code's L or the code below's lies within half the window sweep's step of
+# T - tau, lockdet's decision is not checked: both bands run, and the worse spacing is kept. At
+# each band the second run corrects vc by the first run's lock error, and
+# blocksan::phase_error takes back what is left.
+set tau [lindex [nbm::fit_lockwindow $dir $hdr $cells $vh] 0]
+if {!($tau > 0 && $tau < 0.25*$period12)} { error "lock window: early edge '$tau' s" }
+set half [spacingan::half_step [nbm::slurp [file join $root bench fit lockdet.sp]]]
+puts [format "lock_window_early_ps = %.2f" [expr {$tau*1e12}]]
+puts [format "band_zone_half_ps = %.2f" [expr {$half*1e12}]]
+set threshold [expr {$period12 - $tau}]
+lassign [blocksan::search $threshold 10 [list blocks::edge_figures $dir $hdr $cells $vdd]] code figures
+set zone [blocksan::zone $code $figures $threshold $half]
+set bands [dict get $zone bands]
+foreach k $bands {
+    if {$k < 0 || $k > 15} { error "search: band $k lies within the unchecked zone" }
+    if {![dict exists $figures $k]} { dict set figures $k [blocks::edge_figures $dir $hdr $cells $vdd $k] }
+}
+foreach k [lsort -integer [dict keys $figures]] {
+    lassign [dict get $figures $k] d l
+    puts [format "search_d_code%02d_ps = %.2f" $k [expr {$d*1e12}]]
+    puts [format "search_l_code%02d_ps = %.2f" $k [expr {$l*1e12}]]
+}
 puts "search_code_1200 = $code"
+puts [format "search_band_margin_ps = %.2f" [expr {[dict get $zone margin]*1e12}]]
+puts [format "search_below_margin_ps = %.2f" [expr {[dict get $zone margin_below]*1e12}]]
+puts "search_bands_measured = [llength $bands]"
 set vstart [nbm::vstart $vdd]
-set vc40 [expr {$vstart - log($period12/[dict get $delays $code])/$blocks::kappa}]
-set run40 [blocks::line_finish [blocks::line_run $dir $hdr $cells $vdd $code $vc40 0.4 $period12] $vh]
-set r40 [dict get $run40 residual]
-set vc60 [expr {$vc40 + log(1.0 + $r40/$period12)/$blocks::kappa}]
-set run60 [blocks::line_finish [blocks::line_run $dir $hdr $cells $vdd $code $vc60 0.6 $period12] $vh]
+set lines {}
+foreach band $bands {
+    set tag [expr {$band == $code ? "" : [format _code%02d $band]}]
+    set vc40 [expr {$vstart - log($period12/[lindex [dict get $figures $band] 0])/$blocks::kappa}]
+    set run40 [blocks::line_finish [blocks::line_run $dir $hdr $cells $vdd $band $vc40 0.4 $period12 $tag] $vh]
+    set r40 [dict get $run40 residual]
+    set vc60 [expr {$vc40 + log(1.0 + $r40/$period12)/$blocks::kappa}]
+    dict set lines $band [list $run40 [blocks::line_finish [blocks::line_run $dir $hdr $cells $vdd $band $vc60 0.6 $period12 $tag] $vh]]
+}
 
 # ---- finish the rest ----
 set comb [dict create 1200 [blocks::comb_finish $hcomb12 $vh] 600 [blocks::comb_finish $hcomb6 $vh]]
@@ -452,16 +459,27 @@ puts [format "clk_min_half_pct = %.2f" [tcl::mathfunc::min {*}$halves]]
 # combiner takes rising taps only, so the duty reaches clk_out through the line alone.
 set delays12 [dict get [dict get $comb 1200] delays]
 puts "# tap to clk_out delays at 1200 MHz, x4 (ps): [lmap x $delays12 {format %.2f [expr {$x*1e12}]}]"
-set spacings {}
-foreach duty {40 60} run [list $run40 $run60] {
-    set edges [lmap t [dict get $run taps] d $delays12 {expr {$t + $d}}]
-    lassign [blocksan::phase_error $edges $period12 [dict get $run residual]] worst deviations
-    lappend spacings $worst
-    puts [format "duty_spacing_%d_ps = %.3f" $duty [expr {$worst*1e12}]]
-    puts [format "lock_residual_%d_ps = %.2f" $duty [expr {[dict get $run residual]*1e12}]]
-    puts "# duty $duty %: edge deviations (ps) [lmap x $deviations {format %.2f [expr {$x*1e12}]}]"
+set byband {}
+dict for {band runs} $lines {
+    set tag [expr {$band == $code ? "" : [format _code%02d $band]}]
+    set spacings {}
+    foreach duty {40 60} run $runs {
+        set edges [lmap t [dict get $run taps] d $delays12 {expr {$t + $d}}]
+        lassign [blocksan::phase_error $edges $period12 [dict get $run residual]] worst deviations
+        lappend spacings $worst
+        puts [format "duty_spacing%s_%d_ps = %.3f" $tag $duty [expr {$worst*1e12}]]
+        puts [format "lock_residual%s_%d_ps = %.2f" $tag $duty [expr {[dict get $run residual]*1e12}]]
+        puts "# band $band, duty $duty %: edge deviations (ps) [lmap x $deviations {format %.2f [expr {$x*1e12}]}]"
+    }
+    dict set byband $band [blocksan::worst $spacings]
 }
-puts [format "duty_spacing_ps = %.3f" [expr {[blocksan::worst $spacings]*1e12}]]
+lassign [spacingan::worst $byband] kept spacing
+puts [spacingan::zone_note "duty spacing at 1200 MHz" $zone $kept]
+if {[llength $bands] > 1} {
+    dict for {band x} $byband { puts [format "duty_spacing_code%02d_ps = %.3f" $band [expr {$x*1e12}]] }
+}
+puts "duty_spacing_code = $kept"
+puts [format "duty_spacing_ps = %.3f" [expr {$spacing*1e12}]]
 
 # ---- div4 ----
 set worst_ok 1

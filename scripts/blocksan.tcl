@@ -4,6 +4,7 @@
 # not read as a value.
 
 source [file join [file dirname [info script]] loopan.tcl]
+source [file join [file dirname [info script]] spacingan.tcl]
 
 namespace eval blocksan {}
 
@@ -131,6 +132,54 @@ proc blocksan::worst {values} {
     return $out
 }
 
+# ---- band search ----
+# The search's band: the smallest code with L = tb8 - tb0r under threshold, L falling with the
+# code. measure is a command prefix that takes a code and returns {D L}. From a first code, each
+# next trial is the code that L's 1.2x steps point to, until the code and the one below it
+# straddle the threshold. Returns {code figures}, figures code -> {D L}.
+proc blocksan::search {threshold first measure} {
+    set figures {}
+    set k $first
+    for {set trial 0} {$trial < 8} {incr trial} {
+        if {$k < 0 || $k > 15} { error "search: code $k" }
+        if {![dict exists $figures $k]} {
+            set f [uplevel 1 [linsert $measure end $k]]
+            if {[llength $f] != 2} { error "search: code $k gave '$f', not {D L}" }
+            foreach v $f {
+                if {![string is double -strict $v] || !($v > 0)} { error "search: code $k gave '$v', not a positive time" }
+            }
+            dict set figures $k $f
+        }
+        set l [lindex [dict get $figures $k] 1]
+        if {$l < $threshold} {
+            if {$k == 0} { error "search: code 0 is faster than T - tau" }
+            set below [expr {$k - 1}]
+            if {[dict exists $figures $below] && [lindex [dict get $figures $below] 1] >= $threshold} { return [list $k $figures] }
+            set next [expr {int(floor($k - log($threshold/$l)/log(1.2))) + 1}]
+            set k [expr {min($below, max(0, $next))}]
+            if {[dict exists $figures $k]} { set k $below }
+        } else {
+            if {$k == 15} { error "search: no code is faster than T - tau" }
+            set above [expr {$k + 1}]
+            if {[dict exists $figures $above] && [lindex [dict get $figures $above] 1] < $threshold} { return [list $above $figures] }
+            set next [expr {int(floor($k + log($l/$threshold)/log(1.2))) + 1}]
+            set k [expr {max($above, min(15, $next))}]
+            if {[dict exists $figures $k]} { set k $above }
+        }
+    }
+    error "search: no decision after 8 trials ([dict keys $figures])"
+}
+
+# The bands to measure around the searched code (spacingan::zone_bands on L of figures).
+proc blocksan::zone {code figures threshold half} {
+    set l {}
+    dict for {k f} $figures {
+        if {[llength $f] != 2} { error "band zone: code $k holds '$f', not {D L}" }
+        dict set l $k [lindex $f 1]
+    }
+    return [spacingan::zone_bands $code $l $threshold $half]
+}
+
 # ---- divider ----
 # Periods of q in periods of its clock, between q's rises first..first+count (0-based).
 proc blocksan::ratios {qrise period first count} {
@@ -187,7 +236,7 @@ proc blocksan::settle_time {wave name final tol tstart} {
 # wfac; the reference frequency (MHz) and duty (%) of the clock source (pulse, or a pwl whose
 # rises and falls are the segments from 0 to {vdd} and back; a one-edge pwl gives edge_ps), or
 # the frequency of .param period; mode (m4: 1, 0, or "switched"); band code from c0..c3; forced
-# vc. Keys whose source the deck lacks are absent.
+# vc; what feeds the line (run: reference or pattern). Keys whose source the deck lacks are absent.
 proc blocksan::readback {deck {source vsrc}} {
     set text [nbm::slurp $deck]
     set out [nbm::deck_corner $deck $text]
@@ -220,6 +269,10 @@ proc blocksan::readback {deck {source vsrc}} {
         dict set out code $code
     }
     if {[regexp -line {^vvc vc 0 (\S+)$} $text -> v]} { dict set out vc [nbm::num $v] }
+    if {[regexp -line {^vrun run 0 (\S+)$} $text -> v]} {
+        if {$v ni {0 {{vdd}}}} { error "readback: run of $deck is '$v', not 0 or {vdd}" }
+        dict set out feed [expr {$v eq "0" ? "pattern" : "reference"}]
+    }
     set name [file rootname [file tail $deck]]
     puts "deck $name: [join [lmap {k v} $out {list $k $v}] {, }]"
     foreach k {freq_mhz duty_pct code vc} {

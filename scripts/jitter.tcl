@@ -255,7 +255,8 @@ proc nbm::jit::noise_deck {dir hdr cells code vc} {
 
 # ---- the budget ---------------------------------------------------------------
 
-proc nbm::jitter {dir hdr cells corner beta fref} {
+proc nbm::jitter {dir hdr cells corner beta fref tv2i} {
+    if {![string is double -strict $tv2i] || $tv2i <= 0} { error "jitter: tv2i '$tv2i' is not a positive time in seconds" }
     set codes $::nbm::jit::codes
     set start [clock milliseconds]
     set c [nbm::corner $corner]
@@ -313,7 +314,7 @@ proc nbm::jitter {dir hdr cells corner beta fref} {
 
     # inputs of the budget: slews scale with the stage current from the probe to the lock point
     set scale [expr {$i_lock/$i0}]
-    set inputs [dict create corner $corner fref $fref beta $beta vdd $vdd code $code vc $vc \
+    set inputs [dict create corner $corner fref $fref beta $beta tv2i $tv2i vdd $vdd code $code vc $vc \
         stage_delay [expr {$T/8}] s_n $s_n s_p $s_p \
         i_n [dict get $noise i_n] i_p [dict get $noise i_p] gm_n [dict get $noise gm_n] gm_p [dict get $noise gm_p] \
         i_dev_n [dict get $noise i_dev_n] i_dev_p [dict get $noise i_dev_p] \
@@ -360,12 +361,22 @@ proc nbm::jit::interp {xs ys x} {
 # ---- alone: tclsh scripts/jitter.tcl CORNER [beta] ------------------------------
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[info commands nbm::model_fitvalues] eq ""} {
+        source [file join [file dirname [info script]] modellib.tcl]
+    }
     lassign $argv corner beta
     if {$corner eq ""} { set corner tt }
     if {$beta eq ""} { set beta 0.25 }
+
+    # v2i pole from the corner's stored fit
+    set fitfile [file join $nbm::root model fit_$corner.spice]
+    set tv2i [dict get [nbm::model_fitvalues $fitfile] tv2i]
+
     set dir [nbm::rundir jitter/$corner]
     lassign [nbm::setup $dir $corner] hdr cells
-    set r [nbm::jitter $dir $hdr $cells $corner $beta 1e9]
+    set r [nbm::jitter $dir $hdr $cells $corner $beta 1e9 $tv2i]
+    puts "fit = $fitfile"
+    puts [format "tv2i_ns = %.4f" [expr {$tv2i*1e9}]]
     puts [format "rj_ps = %.4f" [dict get $r rj_ps]]
     dict for {k v} $r {
         if {[string match share_* $k]} { puts [format "%s = %.1f" $k $v] }

@@ -117,6 +117,58 @@ proc loopan::settling {errors window band} {
     return [list $settle $final]
 }
 
+# Change of the errors across the last `window` cycles: the least-squares slope times the
+# window. A slow tail passes the settling band around its own mean, so the run counts as
+# settled only when this is small as well.
+proc loopan::drift {errors window} {
+    if {$window < 2 || [llength $errors] < $window} { error "only [llength $errors] cycles for a drift over $window" }
+    set tail [lrange $errors end-[expr {$window - 1}] end]
+    set xm [expr {($window - 1)/2.0}]
+    set ym 0.0
+    foreach y $tail { set ym [expr {$ym + $y/$window}] }
+    set sxy 0.0
+    set sxx 0.0
+    set i 0
+    foreach y $tail {
+        set sxy [expr {$sxy + ($i - $xm)*($y - $ym)}]
+        set sxx [expr {$sxx + ($i - $xm)*($i - $xm)}]
+        incr i
+    }
+    return [expr {$sxy/$sxx*$window}]
+}
+
+# ---- model against transistors ----
+# Worst |e_model(k) - e_tr(k)| over the reference edges first..last, in % of |e_tr(first)|.
+# Each argument is a dict: reference edge index -> error. Returns {percent edge}.
+proc loopan::model_error {model tr first last} {
+    if {![dict exists $tr $first]} { error "model error: no transistor error at edge $first" }
+    set e0 [dict get $tr $first]
+    if {abs($e0) < 1e-12} { error "model error: the initial error is [expr {$e0*1e12}] ps" }
+    if {$last < $first} { error "model error: edges $first..$last" }
+    set worst -1.0
+    set at ""
+    for {set k $first} {$k <= $last} {incr k} {
+        foreach d [list $model $tr] {
+            if {![dict exists $d $k]} { error "model error: no error at edge $k in one of the runs" }
+        }
+        set x [expr {abs([dict get $model $k] - [dict get $tr $k])}]
+        if {$x > $worst} { set worst $x; set at $k }
+    }
+    return [list [expr {100.0*$worst/abs($e0)}] $at]
+}
+
+# Errors keyed by reference edge: pairs {t e ...} of a tb8 edge and its error against the
+# nearest reference-side edge (t - e), keyed by round((t - e - t0)/T).
+proc loopan::by_edge {pairs t0 T} {
+    set out {}
+    foreach {t e} $pairs {
+        set k [expr {int(round(($t - $e - $t0)/$T))}]
+        if {[dict exists $out $k]} { error "two errors on reference edge $k" }
+        dict set out $k $e
+    }
+    return $out
+}
+
 # column value at t, linear between samples
 proc loopan::at {data column t} {
     set previous {}
@@ -182,7 +234,8 @@ proc loopan::grid_pp {edges period} {
 
 # ---- one run ----
 # Analyses a loop run's wrdata file. window: reference cycles at the end for the final value,
-# spur, power, lock-detect samples and spacing. Returns a dict: errors, settle, static, spur,
+# spur, power, lock-detect samples and spacing. Returns a dict: errors, settle, static, drift
+# (change across the window), ref_errors ({t e ...} against tb0r), spur,
 # power (mW), inwin, samples, spacing (s), edges (clk_out rising edges per reference cycle),
 # vc_first, vc_last, vc_steps (vc step across each PFD pulse), cycles.
 proc loopan::analyse {path T vdd window {mult 4}} {
@@ -205,6 +258,16 @@ proc loopan::analyse {path T vdd window {mult 4}} {
         lappend errors [expr {[lindex $tb(8) $i] - [lindex $tb(0) [expr {$i + 1}]]}]
     }
     lassign [loopan::settling $errors $window 2e-12] settle final
+    set drift [loopan::drift $errors $window]
+
+    # the same errors against tb0r (the phase detector's reference input), each with its tb8 edge
+    if {![llength $tbr]} { error "$path: no tb0r edge" }
+    set ref_errors {}
+    set j 0
+    foreach t [lrange $tb(8) 0 [expr {$n - 1}]] {
+        while {$j + 1 < [llength $tbr] && abs([lindex $tbr $j+1] - $t) <= abs([lindex $tbr $j] - $t)} { incr j }
+        lappend ref_errors $t [expr {$t - [lindex $tbr $j]}]
+    }
 
     # window of the last reference cycles, on tb0's edges
     set w1 [lindex $tb(0) end]
@@ -267,7 +330,8 @@ proc loopan::analyse {path T vdd window {mult 4}} {
         if {$t + $T/2 > [lindex $data end 0]} { break }
         lappend steps [expr {[loopan::at $data $cv [expr {$t + $T/2}]] - [loopan::at $data $cv [expr {$t - $T/2}]]}]
     }
-    return [dict create errors $errors settle $settle static $final spur $spur power $power \
+    return [dict create errors $errors settle $settle static $final drift $drift ref_errors $ref_errors \
+        spur $spur power $power \
         inwin $inwin samples $samples spacing $spacing edges [expr {double($edges)/$window}] \
         vc_first $vc_first vc_last $vc_last vc_steps $steps cycles $n]
 }

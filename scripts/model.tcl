@@ -53,6 +53,22 @@ foreach point $grid {
     incr i
 }
 
+# ---- band edges: the boundary D(k-1) + tau of every adjacent pair, and 0.2 % either side ----
+# Both bands serve a reference at the boundary, so the search may pick either.
+set edge_points {}
+for {set k 1} {$k < 16} {incr k} {
+    set boundary [expr {[dict get $fit dk[expr {$k - 1}]] + $tau}]
+    if {$boundary < $tmin || $boundary > $tmax} { continue }
+    foreach {label factor} {short 0.998 at 1.0 long 1.002} {
+        lappend edge_points [list edge${k}_$label $k [expr {$boundary*$factor}]]
+    }
+}
+if {[llength $edge_points] == 0} { error "model: no band boundary in 600-1200 MHz" }
+foreach point $edge_points {
+    lassign $point tag k T
+    figure ${tag}_mhz [expr {1e-6/$T}] %.2f
+}
+
 # ---- runs, two at a time ----
 # An 8 ps step for the runs with the sequencer: they count cycles and check codes, and each step
 # is a hand-off to Icarus. The bandwidth runs below keep 1 ps.
@@ -67,8 +83,9 @@ proc run_all {dir hdr fit jobs} {
         set jobs [lrange $jobs 2 end]
         set handles {}
         foreach job $batch {
-            lassign $job tag options
-            set deck [nbm::model_deck $dir $tag $hdr $fit {*}$options]
+            lassign $job tag options writer
+            if {$writer eq ""} { set writer nbm::model_deck }
+            set deck [$writer $dir $tag $hdr $fit {*}$options]
             lappend handles $tag [nbm::model_start $deck]
         }
         foreach {tag handle} $handles {
@@ -120,12 +137,28 @@ set tresume [expr {$tstop_ref + 20e-9}]
 set edges [concat [nbm::model_clock 0.3e-9 $tmid 300] [nbm::model_clock $tresume $tmid 330]]
 lappend jobs [list refstop [concat $rtl [list -edges $edges -tstop [expr {$tresume + 320*$tmid}]]]]
 
-# mode switch while locked: x4, x2 at 320 cycles, x4 at 420 cycles
+# mode switch while locked: x4, x2 at 320 cycles, x4 at 420 cycles, with clk_out probed
+# The run takes a 2 ps step, because at 8 ps the line's taps alone move clk_out's half
+# periods by up to 9 ps against the 12.5 ps between 50 % and the 45 % limit.
 set tx2 [expr {$release + 320*$tmid}]
 set tx4 [expr {$release + 420*$tmid}]
-lappend jobs [list modesw [concat $rtl [list -period $tmid -mode [list 0 1 $tx2 0 $tx4 1] -tstop [expr {$release + 520*$tmid}]]]]
+lappend jobs [list modesw [concat $rtl [list -tstep 2p -period $tmid -mode [list 0 1 $tx2 0 $tx4 1] \
+    -tstop [expr {$release + 520*$tmid}]]] nbm::model_output_deck]
 
 set runs [run_all $dir $hdr $fitfile $jobs]
+
+# band edges in x4, timed on their own
+# A 2 ps step resolves the 0.2 % either side of a boundary, 2-3 ps of line delay. The mode
+# reaches only the combiner, so x2 would repeat these runs to the cycle.
+set jobs {}
+foreach point $edge_points {
+    lassign $point tag k T
+    lappend jobs [list ${tag}_m1 [concat $rtl [list -tstep 2p -period $T -stop_on {locked failed} \
+        -tstop [expr {$release + 320*$T}]]]]
+}
+set edge_started [clock seconds]
+set runs [dict merge $runs [run_all $dir $hdr $fitfile $jobs]]
+figure edge_runtime_s [expr {[clock seconds] - $edge_started}] %d
 
 # ---- cold-start checks ----
 set table [nbm::model_trim_table]
@@ -173,6 +206,27 @@ foreach point $grid {
         if {$mode == 1} { dict set locked_at $i [list $code $trim] }
     }
     incr i
+}
+
+# band edges: lock in either band of the pair, provided that its fine range holds T
+foreach point $edge_points {
+    lassign $point tag k T
+    set tag ${tag}_m1
+    lassign [cold [dict get $runs $tag] $T] cycles code trim ratio
+    if {$cycles eq ""} {
+        check 0 ${tag}_no_lock
+        continue
+    }
+    figure ${tag}_lock_cycles $cycles %.1f
+    figure ${tag}_code $code %d
+    figure ${tag}_d_over_t $ratio %.4f
+    set serves [expr {$code in [list [expr {$k - 1}] $k]
+        && [line_at $fit $code [dict get $fit vchi]] < $T && $T < [line_at $fit $code [dict get $fit vclo]]}]
+    check [expr {$cycles <= 300}] ${tag}_lock_over_300
+    check $serves ${tag}_wrong_code
+    check [expr {$trim == [lindex $table $code]}] ${tag}_wrong_trim
+    check [expr {abs($ratio - 1) < 0.06}] ${tag}_harmonic
+    dict set lock_cycles $tag $cycles
 }
 
 foreach tag {duty40 duty60} {
@@ -226,13 +280,32 @@ check $dropped refstop_lock_held
 check [expr {$relock ne "" && $relock <= 300}] refstop_no_relock
 if {$relock ne ""} { figure refstop_relock_cycles $relock %.1f }
 
-# mode switch: losses of lock after the first lock
+# mode switch: losses of lock after the first lock, then clk_out in each mode
+# Rises are counted a reference period at a time, between bounds half an x4 spacing after
+# each expected rise (tb0r + dout). The mode reaches clk_out through two flops at clk_lgc
+# and the retime flop on tb0, so 16 periods after each switch are not counted.
 set events [dict get $runs modesw events]
 set lock_edges [nbm::model_edges [dict get $events q_locked]]
 if {[llength $lock_edges] && [lindex $lock_edges 0] < $tx2} {
     set unlocks [llength [nbm::model_edges [dict get $events q_locked] -1]]
-    set lol_end [nbm::model_bus $events {q_lol0 q_lol1 q_lol2 q_lol3 q_lol4 q_lol5 q_lol6 q_lol7} [dict get $runs modesw t_end]]
-    figure mode_switch_unlocks [expr {max($unlocks, $lol_end)}] %d
+    set t_end [dict get $runs modesw t_end]
+    set lol_end [nbm::model_bus $events {q_lol0 q_lol1 q_lol2 q_lol3 q_lol4 q_lol5 q_lol6 q_lol7} $t_end]
+    set tlock [expr {[lindex $lock_edges 0] + 4*$tmid}]
+    set settle [expr {16*$tmid}]
+    set bounds [lmap t [nbm::model_edges [dict get $events xdll.tb0r]] {expr {$t + [dict get $fit dout] + $tmid/8}}]
+    set spans [list [list $tlock [expr {$tx2 - 2*$tmid}] 4] [list [expr {$tx2 + $settle}] [expr {$tx4 - 2*$tmid}] 2] \
+        [list [expr {$tx4 + $settle}] $t_end 4]]
+    set output [nbm::model_output_check [dict get $events clk_out_d] $bounds $spans [list [list $tlock $t_end]] \
+        [expr {0.45*$tmid/4}]]
+    set drops [expr {max($unlocks, $lol_end)}]
+    figure mode_switch_lock_drops $drops %d
+    figure mode_switch_windows [dict get $output windows] %d
+    figure mode_switch_count_misses [dict get $output count_misses] %d
+    figure mode_switch_short_halves [dict get $output short_halves] %d
+    if {[dict get $output min_half] ne ""} {
+        figure mode_switch_min_half_pct [expr {100*[dict get $output min_half]/($tmid/4)}] %.1f
+    }
+    figure mode_switch_unlocks [expr {$drops + [dict get $output count_misses] + [dict get $output short_halves]}] %d
 } else {
     lappend missing modesw
     puts stderr "model: the mode-switch run did not lock before the switch"
@@ -288,7 +361,7 @@ if {[file exists $jitter_script]} {
     set beta [expr {[dict get $fit kap1]*[dict get $fit qcp]*[dict get $fit rt[lindex $table $kmid]]/$cloop}]
     set jdir [file join $dir jitter]
     file mkdir $jdir
-    set budget [nbm::jitter $jdir $hdr $cells $name $beta 1e9]
+    set budget [nbm::jitter $jdir $hdr $cells $name $beta 1e9 [dict get $fit tv2i]]
     figure rj_ps [dict get $budget rj_ps] %.3f
 } else {
     puts stderr "model: scripts/jitter.tcl is missing; rj_ps is not printed"

@@ -397,6 +397,112 @@ proc nbm::model_worst {figures {sense max}} {
     return [list $best_name $best]
 }
 
+# ---- output clock -------------------------------------------------------------
+
+# A model deck, with nbm::model_deck's options, that also writes clk_out to NAME.vcd: an
+# adc_bridge at vdd/2 puts the output pin on the event node clk_out_d. -model FILE runs a copy
+# of the behavioural model in place of model/dll_model.sp.
+proc nbm::model_output_deck {dir name hdr fit args} {
+    variable root
+    set model ""
+    if {[dict exists $args -model]} {
+        set model [file normalize [dict get $args -model]]
+        set args [dict remove $args -model]
+        if {![file exists $model]} { error "nbm::model_output_deck: $model is missing" }
+    }
+    set deck [nbm::model_deck $dir $name $hdr $fit {*}$args]
+    set text [nbm::slurp $deck]
+
+    set include ".include [file join $root model dll_model.sp]\n"
+    if {$model ne ""} {
+        if {[string first $include $text] < 0} { error "nbm::model_output_deck: no model include in $deck" }
+        set text [string map [list $include ".include $model\n"] $text]
+    }
+
+    set probe "*---- output probe ----\n"
+    append probe "aprobe  \[clk_out\]  \[clk_out_d\]  m_probe\n"
+    append probe ".model  m_probe adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)\n"
+    if {[regsub {\n\.options } $text "\n$probe.options " text] != 1} {
+        error "nbm::model_output_deck: no .options line in $deck"
+    }
+    if {[regsub {\neprvcd ([^\n>]*)>} $text "\neprvcd \\1clk_out_d >" text] != 1} {
+        error "nbm::model_output_deck: no eprvcd line in $deck"
+    }
+    return [nbm::write $deck $text]
+}
+
+# Rises of a clock in each window [bounds(i), bounds(i+1)): one count a window.
+proc nbm::model_rise_counts {rises bounds} {
+    if {[llength $bounds] < 2} { error "rise counts: fewer than two bounds" }
+    foreach t [concat $rises $bounds] {
+        if {![string is double -strict $t]} { error "rise counts: not a time: $t" }
+    }
+    set counts {}
+    set previous ""
+    foreach b $bounds {
+        if {$previous ne ""} {
+            if {$b <= $previous} { error "rise counts: bounds not increasing at $b" }
+            set n 0
+            foreach t $rises { if {$t >= $previous && $t < $b} { incr n } }
+            lappend counts $n
+        }
+        set previous $b
+    }
+    return $counts
+}
+
+# Every whole high and low time of an event list {t v ...} that lies within [t0, t1]:
+# {start level duration ...}.
+proc nbm::model_half_times {events t0 t1} {
+    set out {}
+    set start ""
+    set level ""
+    foreach {t v} $events {
+        if {![string is double -strict $t] || $v ni {0 1}} { error "not an event list: $t $v" }
+        if {$level ne "" && $v == $level} { continue }
+        if {$start ne "" && $start >= $t0 && $t <= $t1} { lappend out $start $level [expr {$t - $start}] }
+        set start $t
+        set level $v
+    }
+    return $out
+}
+
+# Output clock against its mode. Every whole window between successive bounds inside a span
+# {t0 t1 rises} must hold that many rises, and every high or low time inside a span {t0 t1}
+# must last at least shortest; a half span without one whole pulse is a short half too.
+# Returns a dict: windows, count_misses, halves, short_halves, min_half (s, or "").
+proc nbm::model_output_check {clock bounds count_spans half_spans shortest} {
+    set rises [nbm::model_edges $clock]
+    set windows 0
+    set count_misses 0
+    foreach span $count_spans {
+        lassign $span t0 t1 expected
+        if {![string is integer -strict $expected]} { error "output check: span $span has no count" }
+        set inside {}
+        foreach b $bounds { if {$b >= $t0 && $b <= $t1} { lappend inside $b } }
+        if {[llength $inside] < 2} { error "output check: no whole window in $t0 .. $t1" }
+        foreach n [nbm::model_rise_counts $rises $inside] {
+            incr windows
+            if {$n != $expected} { incr count_misses }
+        }
+    }
+    set halves 0
+    set short_halves 0
+    set min_half ""
+    foreach span $half_spans {
+        lassign $span t0 t1
+        set times [nbm::model_half_times $clock $t0 $t1]
+        if {[llength $times] == 0} { incr short_halves }
+        foreach {start level duration} $times {
+            incr halves
+            if {$duration < $shortest} { incr short_halves }
+            if {$min_half eq "" || $duration < $min_half} { set min_half $duration }
+        }
+    }
+    return [dict create windows $windows count_misses $count_misses halves $halves \
+        short_halves $short_halves min_half $min_half]
+}
+
 # ---- fit file -----------------------------------------------------------------
 
 # .param values of a fit file

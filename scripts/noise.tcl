@@ -15,6 +15,14 @@ namespace eval nbm::noise {
     variable sources {line v2i_bias pump pfd tapbuf refbuf combiner outbuf}
 }
 
+# The v2i pole of the fit, in seconds
+proc nbm::noise::tv2i {fit} {
+    if {![dict exists $fit tv2i]} { error "noise: the fit gives no tv2i" }
+    set tv2i [dict get $fit tv2i]
+    if {![string is double -strict $tv2i] || $tv2i <= 0} { error "noise: the fit's tv2i '$tv2i' is not a positive time" }
+    return $tv2i
+}
+
 # The loop gain of the model bench at the band of 1.0 GHz: kap1 qcp rt(trim) / Cloop
 proc nbm::noise::beta {fit cfac} {
     set k [nbm::model_band $fit 1e-9]
@@ -75,15 +83,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[dict keys $options] ne "-fit"} { error "usage: tclsh scripts/noise.tcl \[CORNER\] \[-fit FILE\]" }
     set corner [nbm::corner $name]
 
-    # loop gain from the stored fit, as the model bench takes it from its own
+    # loop gain and v2i pole from the stored fit, as the model bench takes them from its own
     set fitfile [file normalize [dict get $options -fit]]
     set fit [nbm::model_fitvalues $fitfile]
     set beta [nbm::noise::beta $fit [dict get $corner cfac]]
+    set tv2i [nbm::noise::tv2i $fit]
 
     # budget, then its spectra from the same inputs
     set dir [nbm::rundir noise/$name]
     lassign [nbm::setup $dir $name] hdr cells
-    set r [nbm::jitter $dir $hdr $cells $name $beta 1e9]
+    set r [nbm::jitter $dir $hdr $cells $name $beta 1e9 $tv2i]
     set spectra [file join $dir phase_noise.txt]
     exec python3 [file join $nbm::root model jitter_budget.py] [file join $dir jitter_inputs.txt] \
         [file join $dir jitter_result.txt] --spectra $spectra
@@ -91,6 +100,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
     puts "fit = $fitfile"
     puts [format "beta = %.4f" $beta]
+    puts [format "tv2i_ns = %.4f" [expr {$tv2i*1e9}]]
     puts [format "rj_ps = %.4f" [dict get $r rj_ps]]
     foreach s $nbm::noise::sources {
         puts [format "share_%s_pct = %.2f" $s [dict get $r share_${s}_pct]]

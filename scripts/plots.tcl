@@ -7,10 +7,10 @@ cd $nbm::root
 
 # ---- sections and their sources ----
 # Arguments are sections, each optionally followed by its source, and no argument draws every
-# section. lock reads DIR/loop_lag.dat and its deck (make sim leaves run/loop, a sign-off run its
-# loop folder at tt), tuning DIR/line_CORNER.log of the five corners, noise DIR/phase_noise.txt as
+# section. lock reads DIR/loop_lag.dat, its deck and the fit of the same run (make sim leaves
+# run/loop/tt, a sign-off run its loop folder at tt), tuning DIR/line_CORNER.log of the five corners, noise DIR/phase_noise.txt as
 # scripts/noise.tcl writes it, coldstart a stored fit (model/fit_CORNER.spice).
-set src [dict create lock run/loop coldstart model/fit_tt.spice tuning run noise run/noise/tt]
+set src [dict create lock run/loop/tt coldstart model/fit_tt.spice tuning run noise run/noise/tt]
 set what {}
 set given {}
 foreach word $argv {
@@ -35,7 +35,8 @@ if {"lock" in $what} {
     set loopdir [dict get $src lock]
     set dat [file join $loopdir loop_lag.dat]
     set deck [file join $loopdir loop_lag.sp]
-    foreach path [list $dat $deck] {
+    set fit [file normalize [file join $loopdir fit.spice]]
+    foreach path [list $dat $deck $fit] {
         if {![file exists $path]} { error "$path is missing: run make sim first" }
     }
 
@@ -74,8 +75,7 @@ if {"lock" in $what} {
     set t8 [loopan::crossings $rows [dict get $columns v(xdll.tb8)] [expr {$vdd/2}] 1]
     set cycles [lock_series run/plots/lock_lag.txt $t0 $t8 $rows [dict get $columns v(vc)] $T]
 
-    # model on the stored fit
-    set fit [file join $nbm::root model fit_tt.spice]
+    # model on the run's own fit
     set mdir [nbm::rundir plots/lock_model]
     lassign [nbm::setup $mdir tt] hdr cells
     set mdeck [nbm::model_deck $mdir settle_model $hdr $fit -period $T -delay $delay -tstep 0.5p -tstop $tstop \
@@ -101,12 +101,12 @@ set ylabel 'tb8(n) - tb0(n+1) / ps'
 set grid
 set key top right
 plot 'run/plots/lock_lag.txt' u 1:2 w lp pt 7 ps 0.4 lc rgb '#000000' t 'transistors (make sim)', \\
-     'run/plots/lock_model.txt' u 1:2 w lp pt 6 ps 0.4 lc rgb '#c0392b' t 'model (fit_tt.spice)'
+     'run/plots/lock_model.txt' u 1:2 w lp pt 6 ps 0.4 lc rgb '#c0392b' t 'model (fitted in the same run)'
 set xlabel 'reference cycle n'
 set ylabel 'vc at tb0(n) / V'
 set key bottom right
 plot 'run/plots/lock_lag.txt' u 1:3 w l lc rgb '#000000' t 'transistors (make sim)', \\
-     'run/plots/lock_model.txt' u 1:3 w l lc rgb '#c0392b' t 'model (fit_tt.spice)'
+     'run/plots/lock_model.txt' u 1:3 w l lc rgb '#c0392b' t 'model (fitted in the same run)'
 unset multiplot"
     close $g
     exec gnuplot run/plots/lock.gp

@@ -9,7 +9,7 @@ file mkdir run
 # ---- loop bench ----
 # The bench's steps, and the simulated time of each ngspice run every 20 s, come on its stderr
 # with NBM_PROGRESS set. Every line goes to the terminal as it comes and to the log.
-puts "sim: loop bench at tt, 1.0 GHz in, x4 (scripts/loop.tcl tt, run folder run/loop, log $log)"
+puts "sim: loop bench at tt, 1.0 GHz in, x4 (scripts/loop.tcl tt, run folder run/loop/tt, log $log)"
 set ::env(NBM_PROGRESS) 1
 set out [open $log w]
 fconfigure $out -buffering line

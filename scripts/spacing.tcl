@@ -1,17 +1,27 @@
 # spacing.tcl  Spacing bench: clk_out phases under mismatch at 1.2 GHz
 # ==============================================================================
-# tclsh scripts/spacing.tcl [CORNER] [-only GROUP] [-seeds LIST] [-low no]
+# tclsh scripts/spacing.tcl [CORNER] [-only GROUP] [-seeds LIST] [-low yes|no]
 source [file join [file dirname [info script]] lib.tcl]
+set started [clock seconds]
+
+# ---- corners without a row ----
+# Under signoff the bench runs at every corner, but spacing_error is set at tt alone.
+if {[info exists ::env(SIGNOFF_DIR)] && [dict get [nbm::corner] name] ne "tt"} {
+    puts "# spacing bench: no row at corner [dict get [nbm::corner] name] (spacing_error is set at tt only); nothing simulated"
+    puts "runtime_s = [expr {[clock seconds] - $started}]"
+    exit 0
+}
+
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] spacingan.tcl]
 source [file join [file dirname [info script]] mismatch.tcl]
 source [file join [file dirname [info script]] spacinglib.tcl]
-set started [clock seconds]
 
 # ---- arguments ----
+# The low band feeds no row of the sign-off, so it is left out there unless asked for.
 set seeds {1 2 3 4 5 6 7 8 9 10}
 set group {}
-set lowband yes
+set lowband [expr {[info exists ::env(SIGNOFF_DIR)] ? "no" : "yes"}]
 set positional {}
 set options $argv
 if {[llength $argv] && ![string match -* [lindex $argv 0]]} {
@@ -23,7 +33,10 @@ foreach {key value} $options {
     switch -- $key {
         -only { set group $value }
         -seeds { set seeds $value }
-        -low { set lowband $value }
+        -low {
+            if {$value ni {yes no}} { error "spacing: -low '$value', not yes or no" }
+            set lowband $value
+        }
         default { error "spacing: unknown option $key" }
     }
 }
@@ -56,6 +69,7 @@ lassign [nbm::bench $positional [expr {$group eq "" ? "spacing" : "spacing_$grou
 
 spacing::describe $name $seeds
 if {$group ne ""} { puts "# Offsets on group '$group' only: [join $only { }]" }
+if {$lowband eq "no"} { puts "# Low band (codes 0 and 1) left out." }
 
 spacing::use $dir $hdr $cells $vdd $only
 set result [spacing::measure "" $seeds [expr {$lowband eq "yes"}]]

@@ -114,6 +114,24 @@ proc spacingan::residual {tb8 tb0r tap0 T} {
     return [expr {$feedback - $reference}]
 }
 
+# The errors of a cycle at the exact lock point: the residual r of a line forced near lock
+# spreads over the taps as k r/8, so that share is taken back from entries 1..last (clk_out's
+# edges 1-7, or taps 1-8). The next cycle's tb0 edge (clk_out edge 8) follows the reference
+# and keeps its error.
+proc spacingan::take_back {errors residual last} {
+    if {[llength $errors] != 9} { error "take back: [llength $errors] errors, not 9" }
+    if {![string is double -strict $residual] || [regexp -nocase {nan|inf} $residual]} { error "take back: residual '$residual'" }
+    if {![string is integer -strict $last] || $last < 1 || $last > 8} { error "take back: last entry '$last'" }
+    set out {}
+    set k 0
+    foreach e $errors {
+        if {![string is double -strict $e] || [regexp -nocase {nan|inf} $e]} { error "take back: error '$e' is not a number" }
+        lappend out [expr {$k <= $last ? $e - $k*$residual/8.0 : $e}]
+        incr k
+    }
+    return $out
+}
+
 # D(code 0)/D(code 1).
 proc spacingan::low_step {d0 d1} {
     foreach d [list $d0 $d1] {
@@ -162,4 +180,52 @@ proc spacingan::cycle {edges t0 T} {
     return [dict create tap0 $tap0 phase $phase worst [spacingan::worst_phase $phase] \
         taps [spacingan::tap_errors $taps $tap0 $T] \
         residual [spacingan::residual [dict get $edges tb8] [dict get $edges tb0r] $tap0 $T]]
+}
+
+# ---- band near the window's edge ----
+# Half the step of lockdet's window sweep, read from the sweep deck's .param line (needs
+# lib.tcl). Each window edge is the midpoint of a flip, so the detector's decision is not
+# checked within half a step of it.
+proc spacingan::half_step {text} {
+    if {![regexp -line {^\.param\s.*\mstep=(\S+)} $text -> step]} { error "lockdet sweep: no .param step" }
+    if {[catch {nbm::num $step} s] || !($s > 0)} { error "lockdet sweep: step '$step' is not a positive time" }
+    return [expr {$s/2.0}]
+}
+
+# The bands the search can settle on. figures holds L = tb8 - tb0r at the preset for the
+# searched code and the code below it (code -> L). Where the code's L lies within half under the
+# threshold, the detector may read it late and the search moves up a code; where the code
+# below lies within half over it, the search may stop there. Returns a dict: bands (ascending),
+# margin and margin_below (L - threshold of the code and the code below).
+proc spacingan::zone_bands {code figures threshold half} {
+    if {![string is integer -strict $code]} { error "band zone: code '$code' is not an integer" }
+    foreach {what v} [list threshold $threshold half $half] {
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { error "band zone: $what '$v' is not a number" }
+    }
+    if {$half < 0} { error "band zone: negative half step $half" }
+    set below [expr {$code - 1}]
+    foreach k [list $code $below] {
+        if {![dict exists $figures $k]} { error "band zone: no figure for code $k" }
+        set v [dict get $figures $k]
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { error "band zone: code $k's figure '$v' is not a number" }
+    }
+    set margin [expr {[dict get $figures $code] - $threshold}]
+    set margin_below [expr {[dict get $figures $below] - $threshold}]
+    if {!($margin < 0)} { error "band zone: code $code is not under the threshold" }
+    if {$margin_below < 0} { error "band zone: code $below is under the threshold too" }
+    set bands [list $code]
+    if {-$margin <= $half} { lappend bands [expr {$code + 1}] }
+    if {$margin_below <= $half} { set bands [linsert $bands 0 $below] }
+    return [dict create bands $bands margin $margin margin_below $margin_below]
+}
+
+# One line on a band decision, for a bench's log
+proc spacingan::zone_note {label zone kept} {
+    set margin [format %.2f [expr {[dict get $zone margin]*1e12}]]
+    set below [format %.2f [expr {[dict get $zone margin_below]*1e12}]]
+    set bands [dict get $zone bands]
+    if {[llength $bands] == 1} {
+        return "# $label: band $kept, L - (T - tau) $margin ps, code below $below ps, both clear of the unchecked zone"
+    }
+    return "# $label: L - (T - tau) $margin ps, code below $below ps, within the unchecked zone: bands [join $bands { and }] measured, $kept kept (the worse)"
 }

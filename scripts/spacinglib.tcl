@@ -1,18 +1,23 @@
 # spacinglib.tcl  Spacing procedure: band, lock point, clk_out phases
 # ==============================================================================
-# Needs lib.tcl, loopan.tcl, spacingan.tcl and mismatch.tcl.
+# Needs lib.tcl, loopan.tcl, spacingan.tcl and mismatch.tcl; brings in fit.tcl for the lock window.
+if {[info commands nbm::fit_lockwindow] eq ""} { source [file join [file dirname [info script]] fit.tcl] }
 
 namespace eval spacing {
-    # T is the exact period; tau is the search's lock window (the line bench's); vc is held until
-    # the lock residual is within tol.
+    # T is the exact period; tau is lockdet's early window edge and half the unchecked zone
+    # around T - tau, both measured at the corner (spacing::window); vc is held once the lock
+    # residual is within tol, and the residual's share is taken back from the edges.
     variable T [expr {1.0/1.2e9}]
-    variable tau 35e-12
+    variable tau {}
+    variable half {}
     variable sigma 0.010
-    variable tol 0.5e-12
+    variable tol 2.0e-12
     variable delay 50e-12
     variable cycle 2
     # maximum step of the running decks (doc/spacing.md: against 1 ps)
-    variable run_step 2p
+    variable run_step 3p
+    # the search pattern's rise in the band decks, ahead of the reference edge at 100-130 ps
+    variable pattern {0 0 50p 0 70p {vdd}}
     variable dir {}
     variable hdr {}
     variable cells {}
@@ -34,6 +39,8 @@ proc spacing::use {dir hdr cells vdd {only {}}} {
     set spacing::runs 0
     set spacing::seconds 0.0
     set spacing::nodesets {}
+    set spacing::tau {}
+    set spacing::half {}
 }
 
 # bench description ahead of its figures
@@ -50,13 +57,22 @@ proc spacing::describe {corner seeds} {
     puts "# Grid: anchored on clk_out's rising edge from tb0 in cycle $cycle (reference edge [expr {$cycle + 1}]);"
     puts "# edges 1-7 and the next cycle's tb0 edge (8) are held to anchor + k T/8, T the exact period,"
     puts "# so a lock point off T shows (7/8 of it on edge 7). Running decks at a [format %g [expr {[nbm::num $run_step]*1e12}]] ps"
-    puts "# maximum step."
+    puts "# maximum step, vc held once tb8 lands within [format %g [expr {$spacing::tol*1e12}]] ps of the next tb0r edge; that residual's"
+    puts "# share (k r/8 on edge k = 1-7) is taken back."
+    puts "# Band: the search's rule on what lockdet compares, the smallest code whose L = tb8 - tb0r lies"
+    puts "# under T - tau, the line at the preset and fed from the search pattern; tau is lockdet's early"
+    puts "# window edge at the corner (bench/fit/lockdet.sp). Where the code's or the code below's L lies"
+    puts "# within half the window sweep's step of T - tau, the detector's decision is not checked: both"
+    puts "# bands are measured and the worse kept."
 }
 
 # ---- decks ----
 # The line and band chain for one reference edge (4 ps maximum step behind the 2 ps grid of
 # nbm::edge_refsrc): band code at the preset, or vc forced. The run stops once tb8 has risen.
 # Measures the rising edges of tb0, tb0r and tb8, and vc.
+# At the preset the line is fed as in the search (run low, the pattern retimed by refbuf), so
+# that L is the quantity lockdet compares. The retiming latch puts about 19 ps between tb0 and
+# tb0r there against 1 ps with the reference, while D moves by 0.1 ps.
 proc spacing::edge_deck {name seed code vc tstop {step 4p}} {
     variable dir
     variable hdr
@@ -64,9 +80,14 @@ proc spacing::edge_deck {name seed code vc tstop {step 4p}} {
     variable vdd
     variable sigma
     variable only
+    variable pattern
     set half [expr {$vdd/2.0}]
     set options [list -top core -period 100n -refsrc [nbm::edge_refsrc] -code $code]
-    if {$vc eq ""} { lappend options -preset 1 } else { lappend options -preset 0 -vc vcx }
+    if {$vc eq ""} {
+        lappend options -preset 1 -run 0 -patpwl $pattern
+    } else {
+        lappend options -preset 0 -vc vcx
+    }
     set deck [nbm::dll_deck $dir h_$name $hdr $cells {*}$options]
     set text [nbm::slurp $deck]
     if {$vc ne "" && ![regsub {\.param vcx=0\.33\n} $text [format ".param vcx=%.6f\n" $vc] text]} {
@@ -80,7 +101,7 @@ proc spacing::edge_deck {name seed code vc tstop {step 4p}} {
     nbm::write $deck [string map [list "*CONTROL*" $control] $text]
     set flat [file join $dir $name.sp]
     mismatch::write $deck $flat $seed $sigma $only
-    if {$vc eq "" && $seed ne ""} {
+    if {$vc eq ""} {
         set text [nbm::slurp $flat]
         set at [string first "\n.options " $text]
         if {$at < 0} { error "$flat: no .options line" }
@@ -90,18 +111,21 @@ proc spacing::edge_deck {name seed code vc tstop {step 4p}} {
 }
 
 # ---- operating point ----
-# A seed's one-edge deck at the preset starts Newton from the nominal line's operating point at
-# the same code (.nodeset on every node), written once per code by an op-only deck: it then
-# converges in about ten iterations instead of some 1200 of gmin stepping, half the deck's
-# cost. The operating point is still the deck's own (D within 0.1 ps of a deck without it).
+# Every one-edge deck at the preset, the nominal line's too, starts Newton from the nominal
+# line's operating point at the same code (.nodeset on every node), written once per code by an
+# op-only deck: it then converges in about ten iterations instead of some 1200 of gmin
+# stepping, half the deck's cost. The operating point is still the deck's own (D within 0.1 ps
+# of a deck without it).
 proc spacing::nodeset {code} {
     variable dir
     variable hdr
     variable cells
     variable nodesets
+    variable pattern
     if {[dict exists $nodesets $code]} { return [dict get $nodesets $code] }
     set name op_code$code
-    set deck [nbm::dll_deck $dir h_$name $hdr $cells -top core -period 100n -refsrc [nbm::edge_refsrc] -code $code -preset 1]
+    set deck [nbm::dll_deck $dir h_$name $hdr $cells -top core -period 100n -refsrc [nbm::edge_refsrc] -code $code \
+        -preset 1 -run 0 -patpwl $pattern]
     set control ".control\nop\nwrnodev $name.ic\necho op_done = 1\nrusage time\n.endc\n"
     nbm::write $deck [string map [list "*CONTROL*" $control] [nbm::slurp $deck]]
     set flat [file join $dir $name.sp]
@@ -216,7 +240,8 @@ proc spacing::edge_run {name seed code vc} {
         [spacing::edge_tstop $code]] {t_tb0 t_tb0r t_tb8 vc_v}]]
 }
 
-# A running deck's figures from its waveform; raises on any missing or garbled edge.
+# A running deck's figures from its waveform, the residual's share taken back (phase_raw keeps
+# clk_out's errors as run); raises on any missing or garbled edge.
 proc spacing::run_figures {name} {
     variable dir
     variable vdd
@@ -224,32 +249,52 @@ proc spacing::run_figures {name} {
     variable delay
     variable cycle
     set edges [spacingan::read_run [file join $dir $name.dat] $vdd]
-    return [spacingan::cycle $edges [expr {$delay + $cycle*$T}] $T]
+    set fig [spacingan::cycle $edges [expr {$delay + $cycle*$T}] $T]
+    set residual [dict get $fig residual]
+    dict set fig phase_raw [dict get $fig phase]
+    dict set fig phase [spacingan::take_back [dict get $fig phase] $residual 7]
+    dict set fig taps [spacingan::take_back [dict get $fig taps] $residual 8]
+    dict set fig worst [spacingan::worst_phase [dict get $fig phase]]
+    return $fig
+}
+
+# ---- lock window ----
+# lockdet's early window edge at the corner, from the sweep deck of the fit, and half the
+# sweep's step. Returns {tau half}.
+proc spacing::window {} {
+    variable dir
+    variable hdr
+    variable cells
+    variable vdd
+    variable tau
+    variable half
+    set started [clock milliseconds]
+    set tau [lindex [nbm::fit_lockwindow $dir $hdr $cells [expr {$vdd/2.0}]] 0]
+    spacing::count [file join $dir lockdet.log] $started
+    if {!($tau > 0 && $tau < 0.25*$spacing::T)} { error "lock window: early edge '$tau' s" }
+    set half [spacingan::half_step [nbm::slurp [file join $nbm::root bench fit lockdet.sp]]]
+    return [list $tau $half]
 }
 
 # ---- band search at the preset ----
-# The search's rule: the smallest code with D(k) < T - tau, for D(k) falling with k. Each step
-# runs a code and the one below it side by side; the next code is aimed from the measured
-# delays, between the largest code known slow and the smallest known fast. Returns the code
-# and a dict code -> {D L vcpre} of what it measured.
+# The search's rule: the smallest code with L(k) < T - tau, for L(k) falling with k. One code a
+# step, the next aimed from the measured figures between the largest code known slow and the
+# smallest known fast (the one below the fast bound where the aim lands on it). Returns the
+# code and a dict code -> {D L vcpre} of what it measured.
 proc spacing::search {label seed start} {
     variable T
     variable tau
-    set keys {t_tb0 t_tb0r t_tb8 vc_v}
+    if {$tau eq ""} { error "$label: no lock window measured" }
     set target [expr {$T - $tau}]
     set measured {}
     set code $start
     for {set step 0} {$step < 16} {incr step} {
         if {$code < 0 || $code > 15} { error "$label: the search left the codes (no band for 1.2 GHz)" }
-        set pending {}
-        foreach k [list $code [expr {$code - 1}]] {
-            if {$k < 0 || [dict exists $measured $k]} { continue }
-            lappend pending $k [spacing::start_flat [spacing::edge_deck ${label}_band$k $seed $k {} [spacing::edge_tstop $k]] $keys]
-        }
-        foreach {k handle} $pending { dict set measured $k [spacing::edge_figures [spacing::finish_flat $handle]] }
+        dict set measured $code [spacing::edge_run ${label}_band$code $seed $code {}]
         lassign [spacing::bounds $measured $target] slow fast
         if {$fast == $slow + 1} { break }
         set code [spacing::aim $measured $slow $fast $target]
+        if {[dict exists $measured $code]} { set code [expr {$fast - 1}] }
     }
     if {$fast != $slow + 1} { error "$label: the search did not close in 16 steps" }
     set code $fast
@@ -257,30 +302,30 @@ proc spacing::search {label seed start} {
     return [list $code $measured]
 }
 
-# The largest measured code with D >= target (-1 if none) and the smallest with D < target (16
+# The largest measured code with L >= target (-1 if none) and the smallest with L < target (16
 # if none); raises if a slow code lies above a fast one.
 proc spacing::bounds {measured target} {
     set slow -1
     set fast 16
     dict for {k figures} $measured {
-        if {[lindex $figures 0] >= $target} { set slow [expr {max($slow, $k)}] } else { set fast [expr {min($fast, $k)}] }
+        if {[lindex $figures 1] >= $target} { set slow [expr {max($slow, $k)}] } else { set fast [expr {min($fast, $k)}] }
     }
     if {$slow > $fast} { error "band search: code $slow is slower than T - tau above code $fast, which is not" }
     return [list $slow $fast]
 }
 
-# The next code to run: from the delay of the nearest bound, at the step a code between it and
-# the measured code nearest to it (1.2 when it is the only one), kept between the bounds.
+# The next code to run: from L of the nearest bound, at the step a code between it and the
+# measured code nearest to it (1.2 when it is the only one), kept between the bounds.
 proc spacing::aim {measured slow fast target} {
     set bound [expr {$slow >= 0 ? $slow : $fast}]
-    set d [lindex [dict get $measured $bound] 0]
+    set d [lindex [dict get $measured $bound] 1]
     set ratio 1.2
     set near {}
     dict for {k figures} $measured {
         if {$k != $bound && ($near eq "" || abs($k - $bound) < abs($near - $bound))} { set near $k }
     }
     if {$near ne ""} {
-        set r [expr {pow([lindex [dict get $measured [expr {min($near, $bound)}]] 0]/[lindex [dict get $measured [expr {max($near, $bound)}]] 0], 1.0/abs($near - $bound))}]
+        set r [expr {pow([lindex [dict get $measured [expr {min($near, $bound)}]] 1]/[lindex [dict get $measured [expr {max($near, $bound)}]] 1], 1.0/abs($near - $bound))}]
         set ratio [expr {min(2.0, max(1.05, $r))}]
     }
     if {$slow >= 0} {
@@ -289,6 +334,25 @@ proc spacing::aim {measured slow fast target} {
         set code [expr {$fast + 1 - max(1, int(ceil(log($target/$d)/log($ratio))))}]
     }
     return [expr {max($slow + 1, min($fast, $code))}]
+}
+
+# The bands the search can settle on near T - tau (spacingan::zone_bands), with the preset
+# figures of any band not yet measured. Returns {zone measured}.
+proc spacing::zone {label seed code measured} {
+    variable T
+    variable tau
+    variable half
+    if {![dict exists $measured [expr {$code - 1}]]} {
+        dict set measured [expr {$code - 1}] [spacing::edge_run ${label}_band[expr {$code - 1}] $seed [expr {$code - 1}] {}]
+    }
+    set figures {}
+    dict for {k f} $measured { dict set figures $k [lindex $f 1] }
+    set zone [spacingan::zone_bands $code $figures [expr {$T - $tau}] $half]
+    foreach k [dict get $zone bands] {
+        if {$k < 1 || $k > 14} { error "$label: band $k, a guard band, lies within the unchecked zone" }
+        if {![dict exists $measured $k]} { dict set measured $k [spacing::edge_run ${label}_band$k $seed $k {}] }
+    }
+    return [list $zone $measured]
 }
 
 # ---- lock point ----
@@ -301,8 +365,8 @@ proc spacing::secant {points slope} {
     return $slope
 }
 
-# Running decks from vc by secant steps (first slope `slope`) until the residual is within tol,
-# at most `count` runs. Returns {vc residual figures points run}, of the last run.
+# Running decks from vc by secant steps (first slope `slope`) until the residual is within tol;
+# raises after `count` runs. Returns {vc residual figures points run}, of the last run.
 proc spacing::lock {label seed code vc slope count} {
     variable tol
     set points {}
@@ -313,7 +377,8 @@ proc spacing::lock {label seed code vc slope count} {
         set residual [dict get $fig residual]
         puts [format "# %s run %d: vc %.6f V, residual %.3f ps" $label $i $vc [expr {$residual*1e12}]]
         lappend points $vc $residual
-        if {abs($residual) <= $tol || $i == $count} { break }
+        if {abs($residual) <= $tol} { break }
+        if {$i == $count} { error [format "%s lock: residual %.3f ps after %d runs" $label [expr {$residual*1e12}] $count] }
         set step [spacing::secant $points $slope]
         if {!($step < 0)} { error "$label lock: residual does not fall with vc (slope $step s/V)" }
         set vc [expr {$vc - $residual/$step}]
@@ -322,68 +387,74 @@ proc spacing::lock {label seed code vc slope count} {
 }
 
 # ---- nominal line: band, lock point and the systematic spacing ----
-# Binary search, MSB first, with no mismatch; then running decks from a first guess (kappa
-# 3 /V) by secant steps until the residual is within tol. L at the lock point, from one edge,
-# relates each seed's one-edge figure at the preset to its own lock point. Returns a dict:
-# code, vc, ltarget, kappa, slope, fig.
+# Binary search, MSB first, with no mismatch; then one edge at a first guess (kappa 3 /V) for
+# the line's kappa, and running decks from where it aims by secant steps until the residual is
+# within tol. D and L at the lock point, from one edge, relate each seed's one-edge figures to
+# its own lock point. Returns a dict: code, vc, dtarget, ltarget, kappa, slope, fig.
 proc spacing::nominal {prefix} {
     variable T
     variable tau
-    variable tol
     set r 0
     set nominal {}
     foreach b {3 2 1 0} {
         set trial [expr {$r | (1 << $b)}]
         dict set nominal $trial [spacing::edge_run ${prefix}nominal_band$trial "" $trial {}]
-        puts [format "%snominal_d_code%d_ps = %.2f" $prefix $trial [expr {[lindex [dict get $nominal $trial] 0]*1e12}]]
-        if {[lindex [dict get $nominal $trial] 0] >= $T - $tau} { set r $trial }
+        lassign [dict get $nominal $trial] d l
+        puts [format "%snominal_d_code%d_ps = %.2f" $prefix $trial [expr {$d*1e12}]]
+        puts [format "%snominal_l_code%d_ps = %.2f" $prefix $trial [expr {$l*1e12}]]
+        if {$l >= $T - $tau} { set r $trial }
     }
     set code [expr {$r + 1}]
     if {$code < 1 || $code > 14} { error "nominal search found code $code, a guard band or none" }
     if {![dict exists $nominal $code]} { error "nominal search did not measure its own code $code" }
-    lassign [dict get $nominal $code] - lpre vpre
+    set figures {}
+    dict for {k f} $nominal { dict set figures $k [lindex $f 1] }
+    set zone [spacingan::zone_bands $code $figures [expr {$T - $tau}] $spacing::half]
+    lassign [dict get $nominal $code] dpre - vpre
     puts "${prefix}nominal_code = $code"
+    puts [format "%snominal_band_margin_ps = %.2f" $prefix [expr {[dict get $zone margin]*1e12}]]
+    puts [format "%snominal_below_margin_ps = %.2f" $prefix [expr {[dict get $zone margin_below]*1e12}]]
+    if {[llength [dict get $zone bands]] > 1} {
+        puts "# ${prefix}nominal: within the unchecked zone (bands [join [dict get $zone bands] { and }]); its lock point only aims the seeds"
+    }
 
-    set kappa 3.0
+    # first guess at kappa 3 /V, then one edge there for the line's own kappa
+    set vc1 [expr {$vpre + log($dpre/$T)/3.0}]
+    lassign [spacing::edge_run ${prefix}nominal_guess "" $code $vc1] d1 l1 -
+    set kappa [expr {log($dpre/$d1)/($vc1 - $vpre)}]
+    if {!($kappa > 0)} { error "nominal: the line does not speed up with vc" }
     set slope [expr {-$kappa*$T}]
-    lassign [spacing::lock ${prefix}nominal "" $code [expr {$vpre + log($lpre/$T)/$kappa}] $slope 4] vc residual fig points
-    if {abs($residual) > $tol} { error [format "nominal lock: residual %.3f ps after four runs" [expr {$residual*1e12}]] }
+    lassign [spacing::lock ${prefix}nominal "" $code [expr {$vc1 + log($l1/$T)/$kappa}] $slope 4] vc residual fig points
     set slope [spacing::secant $points $slope]
     set vc_lock [expr {$vc - $residual/$slope}]
-    lassign [spacing::edge_run ${prefix}nominal_lock "" $code $vc_lock] - ltarget -
-    if {!($ltarget > 0 && $lpre > 0) || abs($vc_lock - $vpre) < 1e-3} { error "nominal lock: no span between the preset and the lock point" }
-    set kappa_lock [expr {log($lpre/$ltarget)/($vc_lock - $vpre)}]
+    lassign [spacing::edge_run ${prefix}nominal_lock "" $code $vc_lock] dtarget ltarget -
+    if {!($dtarget > 0 && $dpre > 0) || abs($vc_lock - $vpre) < 1e-3} { error "nominal lock: no span between the preset and the lock point" }
+    set kappa_lock [expr {log($dpre/$dtarget)/($vc_lock - $vpre)}]
     puts [format "%snominal_vc = %.6f" $prefix $vc]
     puts [format "%snominal_lock_residual_ps = %.3f" $prefix [expr {$residual*1e12}]]
     puts [format "%snominal_spacing_ps = %.3f" $prefix [expr {[lindex [dict get $fig worst] 0]*1e12}]]
     puts [format "# %snominal phase errors, edges 0-8: %s ps" $prefix [join [lmap e [dict get $fig phase] {format %.2f [expr {$e*1e12}]}] { }]]
-    puts [format "# %snominal one-edge L at the lock point %.2f ps; kappa %.3f /V; running slope %.3f ps/mV" \
-        $prefix [expr {$ltarget*1e12}] $kappa_lock [expr {$slope*1e9}]]
-    return [dict create code $code vc $vc ltarget $ltarget kappa $kappa_lock slope $slope fig $fig]
+    puts [format "# %snominal one-edge D and L at the lock point %.2f and %.2f ps; kappa %.3f /V; running slope %.3f ps/mV" \
+        $prefix [expr {$dtarget*1e12}] [expr {$ltarget*1e12}] $kappa_lock [expr {$slope*1e9}]]
+    return [dict create code $code vc $vc dtarget $dtarget ltarget $ltarget kappa $kappa_lock slope $slope fig $fig]
 }
 
-# ---- one seed ----
-# The band search from the nominal code; vc from the seed's one-edge figure L at the preset and
-# at a first guess (kappa from the two), aimed at the nominal one-edge L of the lock point;
-# running decks until the residual is within tol (secant steps). Prints the seed's lines and
-# returns a dict: code, vc, residual, fig, runs, kappa, deck.
-proc spacing::seed {prefix seed nominal} {
-    variable tol
+# ---- one band of a seed ----
+# vc from the seed's one-edge D at the preset, aimed at the nominal D of the lock point; then a
+# one-edge deck there (the reference feeding the line) gives the seed's kappa and its L, aimed
+# at the nominal L of the lock point; running decks until the residual is within tol (secant
+# steps). Returns a dict: code, vc, residual, fig, signed, runs, kappa, deck, facts.
+proc spacing::lock_band {label seed code figures nominal} {
     variable dir
-    set ltarget [dict get $nominal ltarget]
+    lassign $figures dpre - vpre
     set kappa_lock [dict get $nominal kappa]
-    lassign [spacing::search ${prefix}seed$seed $seed [dict get $nominal code]] code measured
-    lassign [dict get $measured $code] dpre lseed vpre
-    set vc1 [expr {$vpre + log($lseed/$ltarget)/$kappa_lock}]
-    lassign [spacing::edge_run ${prefix}seed${seed}_guess $seed $code $vc1] - lguess -
-    set kappa [expr {log($lseed/$lguess)/($vc1 - $vpre)}]
-    if {!($kappa > 0)} { error "seed $seed: the line does not speed up with vc" }
-    set vc [expr {$vc1 + log($lguess/$ltarget)/$kappa}]
+    set vc1 [expr {$vpre + log($dpre/[dict get $nominal dtarget])/$kappa_lock}]
+    lassign [spacing::edge_run ${label}_guess $seed $code $vc1] dguess lguess -
+    set kappa [expr {log($dpre/$dguess)/($vc1 - $vpre)}]
+    if {!($kappa > 0)} { error "$label: the line does not speed up with vc" }
+    set vc [expr {$vc1 + log($lguess/[dict get $nominal ltarget])/$kappa}]
     set slope [expr {[dict get $nominal slope]*$kappa/$kappa_lock}]
-    lassign [spacing::lock ${prefix}seed$seed $seed $code $vc $slope 3] vc residual fig points run
-    if {abs($residual) > 2*$tol} {
-        error [format "seed %d: lock residual %.3f ps after three runs" $seed [expr {$residual*1e12}]]
-    }
+    lassign [spacing::lock $label $seed $code $vc $slope 3] vc residual fig points run
 
     # what the final deck holds
     set flat [file join $dir $run.sp]
@@ -391,25 +462,58 @@ proc spacing::seed {prefix seed nominal} {
     if {[dict get $facts seed] != $seed || [dict get $facts code] != $code} {
         error "$flat: holds seed [dict get $facts seed], code [dict get $facts code], not seed $seed, code $code"
     }
-    puts [format "# %sseed %d deck %s: code %d, vc %s V, %s %s C %s V, wfac %s, offsets on %d of %d devices (rms %.3f sigma/sqrt(m))" \
-        $prefix $seed $run [dict get $facts code] [dict get $facts vc] [dict get $facts process] [dict get $facts temp] \
+    puts [format "# %s deck %s: code %d, vc %s V, %s %s C %s V, wfac %s, offsets on %d of %d devices (rms %.3f sigma/sqrt(m))" \
+        $label $run [dict get $facts code] [dict get $facts vc] [dict get $facts process] [dict get $facts temp] \
         [dict get $facts vdd] [dict get $facts wfac] [dict get $facts drawn] [dict get $facts devices] [dict get $facts rms]]
-    lassign [dict get $fig worst] worst signed edge
-    set tapworst [lindex [spacingan::worst_phase [dict get $fig taps]] 0]
+    return [dict create code $code vc [dict get $facts vc] residual $residual fig $fig \
+        signed [lindex [dict get $fig worst] 1] runs [expr {[llength $points]/2}] kappa $kappa deck $flat facts $facts]
+}
+
+# ---- one seed ----
+# The band search from the nominal code, both bands where the decision lies within the
+# unchecked zone, and the worse of them kept. Prints the seed's lines and returns the kept
+# band's dict (spacing::lock_band) with bands and zone.
+proc spacing::seed {prefix seed nominal} {
+    lassign [spacing::search ${prefix}seed$seed $seed [dict get $nominal code]] code measured
+    lassign [spacing::zone ${prefix}seed$seed $seed $code $measured] zone measured
+    set bands [dict get $zone bands]
+    set results {}
+    foreach band $bands {
+        set label [expr {[llength $bands] > 1 ? "${prefix}seed${seed}_code$band" : "${prefix}seed$seed"}]
+        dict set results $band [spacing::lock_band $label $seed $band [dict get $measured $band] $nominal]
+    }
+    set signed {}
+    dict for {band one} $results { dict set signed $band [dict get $one signed] }
+    set kept [lindex [spacingan::worst $signed] 0]
+    set one [dict get $results $kept]
+
     set p $prefix
-    puts "${p}seed${seed}_code = $code"
+    puts [spacingan::zone_note "${p}seed $seed" $zone $kept]
+    puts "${p}seed${seed}_search_code = $code"
+    puts [format "%sseed%d_band_margin_ps = %.2f" $p $seed [expr {[dict get $zone margin]*1e12}]]
+    puts [format "%sseed%d_below_margin_ps = %.2f" $p $seed [expr {[dict get $zone margin_below]*1e12}]]
+    puts "${p}seed${seed}_bands_measured = [llength $bands]"
+    if {[llength $bands] > 1} {
+        dict for {band r} $results {
+            puts [format "%sseed%d_spacing_code%d_ps = %.3f" $p $seed $band [expr {abs([dict get $r signed])*1e12}]]
+        }
+    }
+    set facts [dict get $one facts]
+    set fig [dict get $one fig]
+    lassign [dict get $fig worst] worst - edge
+    set tapworst [lindex [spacingan::worst_phase [dict get $fig taps]] 0]
+    puts "${p}seed${seed}_code = $kept"
     puts "${p}seed${seed}_deck_seed = [dict get $facts seed]"
     puts "${p}seed${seed}_vc = [dict get $facts vc]"
-    puts [format "%sseed%d_lock_residual_ps = %.3f" $p $seed [expr {$residual*1e12}]]
+    puts [format "%sseed%d_lock_residual_ps = %.3f" $p $seed [expr {[dict get $one residual]*1e12}]]
     puts [format "%sseed%d_spacing_ps = %.3f" $p $seed [expr {$worst*1e12}]]
     puts "${p}seed${seed}_spacing_edge = $edge"
     puts [format "# %sseed %d phase errors, edges 0-8: %s ps" $p $seed [join [lmap e [dict get $fig phase] {format %.2f [expr {$e*1e12}]}] { }]]
     puts [format "%sseed%d_tap_spacing_ps = %.3f" $p $seed [expr {$tapworst*1e12}]]
     puts [format "# %sseed %d tap errors, tb0-tb8: %s ps" $p $seed [join [lmap e [dict get $fig taps] {format %.2f [expr {$e*1e12}]}] { }]]
-    puts "${p}seed${seed}_runs = [expr {[llength $points]/2}]"
-    puts [format "%sseed%d_kappa_per_v = %.3f" $p $seed $kappa]
-    return [dict create code $code vc [dict get $facts vc] residual $residual fig $fig signed $signed \
-        runs [expr {[llength $points]/2}] kappa $kappa deck $flat facts $facts]
+    puts "${p}seed${seed}_runs = [dict get $one runs]"
+    puts [format "%sseed%d_kappa_per_v = %.3f" $p $seed [dict get $one kappa]]
+    return [dict merge $one [dict create bands $bands zone $zone]]
 }
 
 # What a flat deck holds, read from the deck itself: nbm::readback's corner (wfac included),
@@ -449,12 +553,15 @@ proc spacing::low_finish {prefix seed handles} {
 }
 
 # ---- the procedure ----
-# The nominal line, then every seed. Returns a dict: worst_seed, spacing (signed, of the worst
-# seed), spacing_error (its magnitude), seeds (seed -> the seed's dict), and with the low band
-# low_steps (seed -> ratio).
+# The lock window, the nominal line, then every seed. Returns a dict: tau, half, worst_seed,
+# spacing (signed, of the worst seed), spacing_error (its magnitude), seeds (seed -> the seed's
+# dict), and with the low band low_steps (seed -> ratio).
 proc spacing::measure {prefix seeds lowband} {
+    lassign [spacing::window] tau half
+    puts [format "%slock_window_early_ps = %.2f" $prefix [expr {$tau*1e12}]]
+    puts [format "%sband_zone_half_ps = %.2f" $prefix [expr {$half*1e12}]]
     set nominal [spacing::nominal $prefix]
-    set result [dict create nominal $nominal seeds {}]
+    set result [dict create tau $tau half $half nominal $nominal seeds {}]
     set signed {}
     set lowsteps {}
     foreach seed $seeds {

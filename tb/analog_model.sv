@@ -116,9 +116,13 @@ module analog_model (
     srch  = 1'b0;
   end
 
+  // The bench can force a sample out of window (upset, read as early) or
+  // into it (forced_in, which wins).
+  bit forced_in = 1'b0;
+
   always @(posedge ref_clk) begin
-    early <= tb8_plus | upset;
-    late  <= ~tb8_minus;
+    early <= (tb8_plus | upset) & ~forced_in;
+    late  <= ~tb8_minus & ~forced_in;
     if (patr && !patr_prev) srch <= tb8_plus;
     patr_prev <= patr;
     patr      <= pat;

@@ -47,6 +47,9 @@ module dll_ctrl_tb;
   localparam real RATIO_HIGH  = 1.0;
   localparam int  FINE_CYCLES = 64;     // logic cycles before a FINE time-out
   localparam int  DROP_LIMIT  = 8;      // ref_lost rises that fail the search
+  localparam int  LOCK_COUNT  = 16;     // consecutive samples in window that lock
+  localparam int  LOSS_LIMIT  = 32;     // net samples out of window that unlock
+  localparam real V2I_FITTED  = 2390.0;  // ps, the v2i pole fitted at tt
   localparam real RUN_LIMIT   = 60.0e6;  // ps, the whole bench
 
   // Pump trim by band, code 0 first
@@ -82,7 +85,7 @@ module dll_ctrl_tb;
 
   //---- event log ------------------------------------------------------------
   real release_time, lock_time, unlock_time, code_time, low_time, run_time, rise_time;
-  real out_time, mode_time, rq_fall_time, fine_time, return_time;
+  real mode_time, rq_fall_time, fine_time, return_time;
   int  pattern_rises, fine_entries, lock_rises, unlock_count, en_rises;
   bit  search_seen, watch;
 
@@ -114,7 +117,16 @@ module dll_ctrl_tb;
     unlock_time = $realtime;
   end
 
-  always @(posedge ref_clk) if (early || late) out_time = $realtime;
+  // Consecutive samples in window at the synchroniser's input. The sequencer
+  // acts on each sample two logic clock edges after it is taken.
+  int window_run = 0, window_run_last = 0, window_run_seen = 0;
+
+  always @(posedge clk) begin
+    window_run_seen = window_run_last;
+    window_run_last = window_run;
+    window_run      = (!early && !late) ? window_run + 1 : 0;
+  end
+
   always @(negedge ref_lost) return_time = $realtime;
 
   //---- protocol monitors ----------------------------------------------------
@@ -153,7 +165,7 @@ module dll_ctrl_tb;
   always @(posedge rq) if (watch && fine_time < 0.0) fine_time = $realtime - rq_fall_time;
 
   always @(posedge locked) if (watch)
-    monitor($realtime - out_time >= 60.0 * model.period, 7, "locked without 16 samples in window");
+    monitor(window_run_seen >= LOCK_COUNT, 7, "locked before 16 consecutive samples in window");
 
   always @(negedge clk) if (watch) begin
     if (state == 3'd1) search_seen = 1'b1;
@@ -174,19 +186,20 @@ module dll_ctrl_tb;
 
   //---- steps ----------------------------------------------------------------
   task automatic begin_case(input string name, input real mhz, input real d8);
-    case_name    = name;
-    model.period = 1.0e6 / mhz;
-    model.d8     = d8;
-    model.supply = 1.0;
-    model.beta   = 0.05;
-    model.ref_on = 1'b1;
-    cfg_mode     = 1'b1;
-    cfg_out_en   = 1'b1;
-    cfg_code_ovr = 1'b0;
-    cfg_trim_ovr = 1'b0;
-    cfg_restart  = 1'b0;
-    upset        = 1'b0;
-    rst_n        = 1'b0;
+    case_name       = name;
+    model.period    = 1.0e6 / mhz;
+    model.d8        = d8;
+    model.supply    = 1.0;
+    model.beta      = 0.05;
+    model.ref_on    = 1'b1;
+    model.forced_in = 1'b0;
+    cfg_mode        = 1'b1;
+    cfg_out_en      = 1'b1;
+    cfg_code_ovr    = 1'b0;
+    cfg_trim_ovr    = 1'b0;
+    cfg_restart     = 1'b0;
+    upset           = 1'b0;
+    rst_n           = 1'b0;
     #(20.0 * model.period);
   endtask
 
@@ -222,17 +235,25 @@ module dll_ctrl_tb;
                cycles_taken, code, model.band_delay() / model.period);
   endtask
 
-  // Checks taken once a cold start has locked
-  task automatic check_locked(input int band);
+  // Checks taken once a cold start has locked, in a band from low to high
+  task automatic check_served(input int low, input int high);
     real ratio;
     ratio = model.band_delay() / model.period;
     check(locked && state == 3'd5, "not locked");
-    check(code == band, $sformatf("band %0d, %0d expected", code, band));
+    if (low == high)
+      check(code == low, $sformatf("band %0d, %0d expected", code, low));
+    else
+      check(code >= low && code <= high,
+            $sformatf("band %0d, %0d to %0d expected", code, low, high));
     check(ratio >= RATIO_LOW && ratio <= RATIO_HIGH, $sformatf("band D/T %0.3f", ratio));
     check($abs(model.line_delay() - model.period) < model.tau,
           $sformatf("delay error %0.1f ps at lock", model.line_delay() - model.period));
     check(en == cfg_out_en, "enable does not follow the register once locked");
     check(!search_failed && !busy, "status wrong once locked");
+  endtask
+
+  task automatic check_locked(input int band);
+    check_served(band, band);
   endtask
 
   task automatic cold_start(input string name, input real mhz);
@@ -260,6 +281,74 @@ module dll_ctrl_tb;
     check(fine_entries == 0, "fine loop started");
   endtask
 
+  // A reference at the edge between bands low and low + 1, both of which
+  // serve it, with the fitted v2i pole
+  task automatic band_edge(input real mhz, input int low);
+    real pole;
+    begin_case($sformatf("band_edge_%0.2f", mhz), mhz, 930.0);
+    pole          = model.v2i_tau;
+    model.v2i_tau = V2I_FITTED;
+    release_reset();
+    wait_lock("cold start", release_time, 400);
+    check(lock_time - release_time <= LOCK_LIMIT * model.period,
+          $sformatf("lock after %0.0f reference cycles", (lock_time - release_time) / model.period));
+    check_served(low, low + 1);
+    model.v2i_tau = pole;
+  endtask
+
+  // Sets the next count samples that the sequencer reads, in window or early
+  task automatic force_samples(input bit in_window, input int count);
+    repeat (count) begin
+      @(negedge clk);
+      upset           = !in_window;
+      model.forced_in = in_window;
+    end
+  endtask
+
+  // FINE with every sample out of window but two runs in it, one sample apart
+  task automatic lock_count(input string name, input int first, input int second);
+    bit expect_lock;
+    expect_lock = first >= LOCK_COUNT || second >= LOCK_COUNT;
+    begin_case(name, 1000.0, 930.0);
+    upset = 1'b1;
+    release_reset();
+    while (state != 3'd4 && $realtime - release_time < 200.0 * model.period) logic_cycles(1);
+    check(state == 3'd4, "fine loop not started");
+    force_samples(1'b0, 8);
+    force_samples(1'b1, first);
+    force_samples(1'b0, 1);
+    force_samples(1'b1, second);
+    force_samples(1'b0, 4);
+    if (expect_lock)
+      check(locked && state == 3'd5 && lock_rises == 1,
+            $sformatf("no lock after %0d and %0d samples in window", first, second));
+    else
+      check(!locked && state == 3'd4 && lock_rises == 0,
+            $sformatf("lock after %0d and %0d samples in window", first, second));
+  endtask
+
+  // Lock, then a net count of samples out of window: 20 out, 4 in, the rest out
+  task automatic loss_count(input string name, input int net);
+    cold_start(name, 1000.0);
+    force_samples(1'b1, LOSS_LIMIT);
+    force_samples(1'b0, 20);
+    force_samples(1'b1, 4);
+    force_samples(1'b0, net - 16);
+    force_samples(1'b1, 4);
+    if (net >= LOSS_LIMIT)
+      check(!locked && unlock_count == 1 && lol_count == 1,
+            $sformatf("lock held at a net %0d samples out of window", net));
+    else
+      check(locked && unlock_count == 0 && lol_count == 0,
+            $sformatf("lock lost at a net %0d samples out of window", net));
+    upset           = 1'b0;
+    model.forced_in = 1'b0;
+    if (net >= LOSS_LIMIT) begin
+      wait_lock("relock", unlock_time, LOCK_LIMIT);
+      check_locked(8);
+    end
+  endtask
+
   //---- cases ----------------------------------------------------------------
   initial begin
     // Reset values, asynchronously, before the first clock edge
@@ -277,6 +366,17 @@ module dll_ctrl_tb;
     cold_start("cold_875", 875.0);
     cold_start("cold_1000", 1000.0);
     cold_start("cold_1200", 1200.0);
+
+    // References at band edges
+    band_edge(1035.40, 8);
+    band_edge(1035.85, 8);
+    band_edge(1036.30, 8);
+    band_edge(1036.75, 8);
+    band_edge(1037.20, 8);
+    band_edge(868.52, 7);
+    band_edge(868.80, 7);
+    band_edge(727.55, 6);
+    band_edge(727.77, 6);
 
     // References outside every band
     out_of_band("below_band", 280.0, 780.0);
@@ -354,6 +454,12 @@ module dll_ctrl_tb;
     wait_lock("lock after a time-out", release_time, 800);
     check(!search_failed && fine_entries == 2, "retry after one time-out");
 
+    // Lock on exactly the 16th consecutive sample in window
+    lock_count("lock_15", LOCK_COUNT - 1, 0);
+    lock_count("lock_15_gap_15", LOCK_COUNT - 1, LOCK_COUNT - 1);
+    lock_count("lock_16", LOCK_COUNT, 0);
+    lock_count("lock_15_gap_16", LOCK_COUNT - 1, LOCK_COUNT);
+
     // A small supply step, tracked by the loop
     cold_start("small_step", 1000.0);
     model.supply = 1.08;
@@ -382,6 +488,10 @@ module dll_ctrl_tb;
     end
     @(negedge clk) upset = 1'b0;
     check(unlock_count == 1 && lol_count == 1, "lock held at two samples in three out of window");
+
+    // Loss of lock at exactly a net 32 samples out of window
+    loss_count("loss_31", LOSS_LIMIT - 1);
+    loss_count("loss_32", LOSS_LIMIT);
 
     // Reference stop and return
     cold_start("ref_stop", 1000.0);
@@ -430,6 +540,22 @@ module dll_ctrl_tb;
       check_locked(8);
       check(lol_count == 0, "reference loss counted as loss of lock");
     end
+
+    // Eight stops in the search: the search runs after the seventh and fails
+    // on the eighth
+    begin_case("ref_stops_eight", 1000.0, 930.0);
+    release_reset();
+    for (int i = 0; i < DROP_LIMIT; i++) begin
+      cycles(30.0);
+      check(state == 3'd1 && !search_failed, $sformatf("not searching after %0d stops", i));
+      model.ref_on = 1'b0;
+      #(8000.0);
+      check(ref_lost, "refmon did not fire");
+      model.ref_on = 1'b1;
+    end
+    cycles(30.0);
+    check(search_failed && state == 3'd6,
+          $sformatf("search not failed after %0d stops", DROP_LIMIT));
 
     // Code and trim overrides
     begin_case("code_override", 1000.0, 930.0);

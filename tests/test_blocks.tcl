@@ -85,6 +85,53 @@ check "worst, larger last" [near [blocksan::worst {1e-12 2e-12}] 2e-12 1e-18]
 check "worst of nothing fails" [fails {blocksan::worst {}}]
 check "worst of a word fails" [fails {blocksan::worst {1e-12 x}}]
 
+# ---- band search and the unchecked zone ----
+# Line delays on a geometric ladder, D(k) = scale 790 ps 1.19^(9 - k), with tb0 19 ps after
+# tb0r as the retimed pattern puts it: L = D + 19 ps. T - tau = 794.93 ps at 1.2 GHz, tt.
+set threshold [expr {$T - 38.4e-12}]
+proc ladder {scale k} {
+    incr ::measured
+    set d [expr {$scale*790e-12*pow(1.19, 9 - $k)}]
+    return [list $d [expr {$d + 19e-12}]]
+}
+proc brute {scale} {
+    for {set k 0} {$k < 16} {incr k} { if {[lindex [ladder $scale $k] 1] < $::threshold} { return $k } }
+    return 16
+}
+foreach {scale first} {1.0 10  1.0 8  1.0 14  1.7 10  0.6 10  2.5 3} {
+    set expect [brute $scale]
+    set measured 0
+    if {[catch {blocksan::search $threshold $first [list ladder $scale]} got]} { set got [list error $got] }
+    lassign $got code figures
+    check "search, scale $scale, from $first: code $expect" [expr {$code == $expect}] $got
+    check "search, scale $scale, from $first: the code below measured" \
+        [expr {[string is integer -strict $code] && [dict exists $figures [expr {$code - 1}]]}] $got
+    check "search, scale $scale, from $first: each code once" [expr {$measured == [dict size $figures]}] $measured
+}
+lassign [blocksan::search $threshold 9 [list ladder 1.0]] code figures
+check "search decides on L: band 10 where D alone gives 9" [expr {$code == 10}] $code
+check "search of a code that gives a word fails" [fails {blocksan::search $threshold 10 [list apply {{k} { return {x 1e-9} }}]}]
+check "search of a code that gives one figure fails" [fails {blocksan::search $threshold 10 [list apply {{k} { return 1e-9 }}]}]
+check "search of a line slow at every code fails" [fails {blocksan::search $threshold 10 [list ladder 100.0]}]
+check "search of a line fast at every code fails" [fails {blocksan::search $threshold 10 [list ladder 0.01]}]
+
+set zone [blocksan::zone 10 [dict create 9 {790e-12 809e-12} 10 {660e-12 679e-12}] $threshold 2e-12]
+check "zone: band 10 clear of the edge" [expr {[dict get $zone bands] eq {10}}] $zone
+set zone [blocksan::zone 10 [dict create 9 {881e-12 900e-12} 10 [list 775e-12 [expr {$threshold - 1.2e-12}]]] $threshold 2e-12]
+check "zone: band 10 1.2 ps under the edge runs 10 and 11" [expr {[dict get $zone bands] eq {10 11}}] $zone
+check "zone: its margin -1.2 ps" [near [dict get $zone margin] -1.2e-12 1e-18] $zone
+set zone [blocksan::zone 10 [dict create 9 [list 778e-12 [expr {$threshold + 0.8e-12}]] 10 {660e-12 679e-12}] $threshold 2e-12]
+check "zone: code 9 0.8 ps over the edge runs 9 and 10" [expr {[dict get $zone bands] eq {9 10}}] $zone
+check "zone: the code below's margin 0.8 ps" [near [dict get $zone margin_below] 0.8e-12 1e-18] $zone
+check "zone: D is not what it reads" [expr {[dict get [blocksan::zone 10 [dict create 9 [list [expr {$threshold + 0.8e-12}] 900e-12] 10 {660e-12 679e-12}] $threshold 2e-12] bands] eq {10}}]
+check "zone: a garbled figure fails" [fails {blocksan::zone 10 [dict create 9 {790e-12 x} 10 {660e-12 679e-12}] $threshold 2e-12}]
+check "zone: a figure without L fails" [fails {blocksan::zone 10 [dict create 9 {809e-12} 10 {660e-12 679e-12}] $threshold 2e-12}]
+check "zone: no code below fails" [fails {blocksan::zone 10 [dict create 10 {660e-12 679e-12}] $threshold 2e-12}]
+# the worse band's spacing is kept, whichever comes first
+check "worse band kept, larger last" [expr {[spacingan::worst {10 0.77e-12 11 0.91e-12}] eq {11 0.91e-12}}]
+check "worse band kept, larger first" [expr {[spacingan::worst {9 0.91e-12 10 0.77e-12}] eq {9 0.91e-12}}]
+check "worse band of a garbled spacing fails" [fails {spacingan::worst {10 nan 11 0.91e-12}}]
+
 # ---- divider ----
 set ck 1.6667e-9
 set q {}
@@ -158,6 +205,13 @@ set r [blocksan::readback blocks_edge.sp]
 check "read-back of one edge: 115 ps" [near [dict get $r edge_ps] 115.0 0.05] [dict get $r edge_ps]
 check "read-back of one edge: no frequency" [expr {![dict exists $r freq_mhz]}]
 check "read-back: code 8, x4" [expr {[dict get $r code] == 8 && [dict get $r mode] == 1}]
+set text [string map [list "blocks_header.spice" [file join $cases blocks_header.spice]] [nbm::slurp blocks_edge.sp]]
+nbm::write [file join $scratch edge_pattern.sp] "$text\nvrun run 0 0\n"
+nbm::write [file join $scratch edge_reference.sp] "$text\nvrun run 0 {vdd}\n"
+nbm::write [file join $scratch edge_run_garbled.sp] "$text\nvrun run 0 0.3\n"
+check "read-back: line fed from the pattern" [expr {[dict get [blocksan::readback [file join $scratch edge_pattern.sp]] feed] eq "pattern"}]
+check "read-back: line fed from the reference" [expr {[dict get [blocksan::readback [file join $scratch edge_reference.sp]] feed] eq "reference"}]
+check "read-back of a run level between the rails fails" [fails {blocksan::readback [file join $scratch edge_run_garbled.sp]}]
 foreach name {blocks_badcode.sp blocks_noheader.sp blocks_halfclock.sp no_such_deck.sp} {
     check "read-back of $name fails" [fails {blocksan::readback $name}]
 }

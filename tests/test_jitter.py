@@ -2,7 +2,10 @@
 # ==============================================================================
 
 import pathlib
+import shutil
+import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
@@ -11,25 +14,43 @@ sys.path.insert(0, str(ROOT / "model"))
 import jitter_budget as jb  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+TMP = pathlib.Path(tempfile.mkdtemp())
+NO_POLE = 1e-15
 results = []
 
 
 def check(name, condition):
     results.append((name, bool(condition)))
-    print(f"{'pass' if condition else 'FAIL'}  {name}")
+    print(f"{'pass' if condition else 'FAIL'} {name}")
 
 
-def fails(name, action):
+# The action must raise a BudgetError whose text holds reason
+def fails(name, action, reason=""):
     try:
         action()
-    except jb.BudgetError:
-        check(name, True)
+    except jb.BudgetError as error:
+        check(name, reason in str(error))
         return
     check(name, False)
 
 
 def close(a, b, tolerance):
     return abs(a - b) <= tolerance * abs(b)
+
+
+# A copy of a case's inputs with a tv2i line, its spectra named by their full path
+def case(name, tv2i=NO_POLE):
+    lines = []
+    for line in (CASES / name).read_text().splitlines():
+        key, _, value = line.partition("=")
+        if key.strip().startswith("spectrum_"):
+            line = f"{key.strip()} = {CASES / value.strip()}"
+        lines.append(line)
+    if tv2i is not None:
+        lines.append(f"tv2i = {tv2i}")
+    path = TMP / f"{len(list(TMP.iterdir()))}_{name}"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 # ---- integration ----------------------------------------------------------------------
@@ -44,16 +65,83 @@ fails("a grid short of the band fails", lambda: jb.integrate(f[:400], np.ones(40
 # ---- loop transfer --------------------------------------------------------------------
 
 beta, fref = 0.25, 1e9
-half_rate = jb.closed_loop(np.array([fref / 2]), beta, fref)[0]
-check("|1 - H| at fref/2 is 2 (1 - beta) / (2 - beta)",
-      close(abs(1 - half_rate), 2 * (1 - beta) / (2 - beta), 1e-9))
-check("H is 1 at low frequency", close(abs(jb.closed_loop(np.array([1.0]), beta, fref)[0]), 1.0, 1e-6))
+period = 1 / fref
+tv2i = 2.4e-9
+
+
+# The DLL without the one-cycle delay: a correction reaches the edge it was decided on
+def undelayed_loop(f, b, fr, pole):
+    z = np.exp(2j * np.pi * np.asarray(f) / fr)
+    return b / (1 - (1 - b) / z)
+
+
+# Edge by edge: the step decided on e(n) starts as edge n leaves tap 0, and stage j of the
+# edge launched k periods later sees 1 - exp(-(k + (j + 1/2) / 8) T / tv2i) of it.
+# Returns the complex gain from a disturbance at the PFD to the error, 1 - H.
+def simulated_error(freq, b, pole, cycles=3000, kept=1000):
+    k = np.arange(cycles)[:, None]
+    j = np.arange(8)[None, :]
+    response = np.mean(1 - np.exp(-(k + (j + 0.5) / 8) * period / pole), axis=1)
+    disturbance = np.cos(2 * np.pi * freq * period * np.arange(cycles))
+    steps = np.zeros(cycles)
+    error = np.zeros(cycles)
+    for n in range(cycles):
+        error[n] = disturbance[n] + np.dot(steps[:n][::-1], response[:n])
+        steps[n] = -b * error[n]
+    n = np.arange(cycles - kept, cycles)
+    phase = 2 * np.pi * freq * period * n
+    basis = np.column_stack([np.cos(phase), np.sin(phase)])
+    p, q = np.linalg.lstsq(basis, error[n], rcond=None)[0]
+    return p - 1j * q
+
+
+# |1 - H| at fref/2 without the pole: 2 / (2 - beta)
+def half_rate_without_pole(loop):
+    return close(abs(1 - loop(np.array([fref / 2]), beta, fref, NO_POLE)[0]), 2 / (2 - beta), 1e-9)
+
+
+# |1 - H| at fref/2 with the pole: 2 (1 + a) / (2 (1 + a) - beta (1 + a - 2 c)), where
+# a = exp(-T / tv2i) and c, the mean step response lost by the first edge, is a geometric sum
+def half_rate_with_pole(loop):
+    a = np.exp(-period / tv2i)
+    c = np.exp(-period / (16 * tv2i)) * (1 - a) / (8 * (1 - a ** (1 / 8)))
+    expected = 2 * (1 + a) / (2 * (1 + a) - beta * (1 + a - 2 * c))
+    return close(abs(1 - loop(np.array([fref / 2]), beta, fref, tv2i)[0]), expected, 1e-9)
+
+
+# 1 - H against the edge-by-edge run at three offsets, with and without the pole
+def matches_edges(loop):
+    for pole in (NO_POLE, tv2i):
+        for freq in (fref / 50, fref / 7, fref / 3):
+            got = 1 - loop(np.array([freq]), beta, fref, pole)[0]
+            if abs(got - simulated_error(freq, beta, pole)) > 1e-6 * abs(got):
+                return False
+    return True
+
+
+check("without the pole |1 - H| at fref/2 is 2 / (2 - beta)", half_rate_without_pole(jb.closed_loop))
+check("with tv2i 2.4 ns |1 - H| at fref/2 is 2 (1 + a) / (2 (1 + a) - beta (1 + a - 2 c))",
+      half_rate_with_pole(jb.closed_loop))
+check("1 - H matches the edge-by-edge loop at fref/50, fref/7, fref/3", matches_edges(jb.closed_loop))
+check("the loop without the one-cycle delay fails the fref/2 test", not half_rate_without_pole(undelayed_loop))
+check("the loop without the one-cycle delay fails the pole's fref/2 test", not half_rate_with_pole(undelayed_loop))
+check("the loop without the one-cycle delay fails the edge-by-edge test", not matches_edges(undelayed_loop))
+check("the edge-by-edge run itself gives 2 / (2 - beta) at fref/2 without the pole",
+      close(abs(simulated_error(fref / 2, beta, NO_POLE)), 2 / (2 - beta), 1e-6))
+check("H is 1 at low frequency, without and with the pole",
+      all(close(abs(jb.closed_loop(np.array([1.0]), beta, fref, pole)[0]), 1.0, 1e-6) for pole in (NO_POLE, tv2i)))
+a, c = jb.v2i_pole(tv2i, fref)
+check("the discrete pole is exp(-T / tv2i)", close(a, np.exp(-1 / 2.4), 1e-12))
+check("the pole lowers the first edge's share of a step to 1 - c, between 1 - a^(1/16) and 1 - a",
+      1 - a ** (1 / 16) < 1 - c < 1 - a)
 fine = np.logspace(5, 9, 40001)
 small_beta = 0.05
-gain = np.abs(jb.closed_loop(fine, small_beta, fref)) ** 2
+gain = np.abs(jb.closed_loop(fine, small_beta, fref, NO_POLE)) ** 2
 corner = fine[np.argmin(np.abs(gain - 0.5))]
-check("H's corner is beta fref / 2 pi (beta 0.05, within 5 %)",
+check("H's corner is beta fref / 2 pi (beta 0.05, no pole, within 5 %)",
       close(corner, small_beta * fref / (2 * np.pi), 0.05))
+fails("a zero tv2i fails", lambda: jb.closed_loop(fine, beta, fref, 0.0), "tv2i")
+fails("a negative tv2i fails", lambda: jb.closed_loop(fine, beta, fref, -1e-9), "tv2i")
 
 # ---- sampling and spectra -------------------------------------------------------------
 
@@ -73,13 +161,17 @@ fails("a missing spectrum fails", lambda: jb.read_spectrum(CASES / "jitter_nonex
 
 # ---- inputs ---------------------------------------------------------------------------
 
-fails("a missing input fails", lambda: jb.read_inputs(CASES / "jitter_missing_key.txt"))
-fails("a garbled input line fails", lambda: jb.read_inputs(CASES / "jitter_garbled_inputs.txt"))
-fails("inputs naming a missing spectrum fail", lambda: jb.read_inputs(CASES / "jitter_missing_spectrum.txt"))
+fails("a missing input fails", lambda: jb.read_inputs(case("jitter_missing_key.txt")), "beta is missing")
+fails("a garbled input line fails", lambda: jb.read_inputs(case("jitter_garbled_inputs.txt")), "not 'name = value'")
+fails("inputs naming a missing spectrum fail",
+      lambda: jb.read_inputs(case("jitter_missing_spectrum.txt")), "jitter_nonexistent.txt is missing")
 fails("inputs with a spectrum short of the band fail",
-      lambda: jb.budget(jb.read_inputs(CASES / "jitter_short.txt")))
-fails("inputs with a garbled spectrum fail", lambda: jb.read_inputs(CASES / "jitter_garbled.txt"))
-fails("a missing inputs file fails", lambda: jb.read_inputs(CASES / "jitter_nonexistent.txt"))
+      lambda: jb.budget(jb.read_inputs(case("jitter_short.txt"))), "spectrum covers")
+fails("inputs with a garbled spectrum fail", lambda: jb.read_inputs(case("jitter_garbled.txt")), "not a number")
+fails("a missing inputs file fails", lambda: jb.read_inputs(CASES / "jitter_nonexistent.txt"), "missing")
+fails("inputs without tv2i fail", lambda: jb.read_inputs(case("jitter_common.txt", None)), "tv2i is missing")
+fails("a garbled tv2i fails", lambda: jb.read_inputs(case("jitter_common.txt", "2.4n")), "tv2i")
+fails("a zero tv2i in the inputs fails", lambda: jb.read_inputs(case("jitter_common.txt", 0)), "tv2i must be positive")
 
 # ---- shaping --------------------------------------------------------------------------
 
@@ -93,13 +185,13 @@ def theta(freq):
     return 2 * np.pi * freq / fref
 
 
-# |1 - H|^2 written out in cosines
+# |1 - H|^2 without the pole, written out in cosines
 def error_gain(freq, b):
     c = np.cos(theta(freq))
-    return (1 - b) ** 2 * 2 * (1 - c) / (1 + (1 - b) ** 2 - 2 * (1 - b) * c)
+    return 2 * (1 - c) / (1 + (1 - b) ** 2 - 2 * (1 - b) * c)
 
 
-# |H|^2 written out in cosines
+# |H|^2 without the pole, written out in cosines
 def loop_gain(freq, b):
     c = np.cos(theta(freq))
     return b ** 2 / (1 + (1 - b) ** 2 - 2 * (1 - b) * c)
@@ -108,17 +200,25 @@ def loop_gain(freq, b):
 dense = np.logspace(4, 8, 20001)
 
 # common rail: 4 d (1 - H) a dv, a = s_n gm_n / i_n, dv flat at 1e-18 V^2/Hz
-inputs = jb.read_inputs(CASES / "jitter_common.txt")
+inputs = jb.read_inputs(case("jitter_common.txt"))
 grid_f, out = jb.budget(inputs)
-a = inputs["s_n"] * inputs["gm_n"] / inputs["i_n"]
-expected = np.trapezoid((4 * inputs["stage_delay"] * a) ** 2 * 1e-18 * error_gain(dense, 0.25), dense)
+rail_gain = inputs["s_n"] * inputs["gm_n"] / inputs["i_n"]
+rail_scale = (4 * inputs["stage_delay"] * rail_gain) ** 2 * 1e-18
+expected = np.trapezoid(rail_scale * error_gain(dense, 0.25), dense)
 got = jb.integrate(grid_f, out["v2i_bias"])
 check("rail noise is high-passed: 4 d a (1 - H), integrated (1 %)", close(got, expected, 0.01))
 others = sum(jb.integrate(grid_f, v) for k, v in out.items() if k != "v2i_bias")
 check("rail noise reaches no other source", others < 1e-9 * got)
 
+# the inputs' tv2i reaches the loop
+inputs = jb.read_inputs(case("jitter_common.txt", tv2i))
+grid_f, out = jb.budget(inputs)
+shaped = rail_scale * np.abs(1 - jb.closed_loop(grid_f, 0.25, fref, tv2i)) ** 2
+check("with tv2i 2.4 ns the rail noise follows |1 - H| of the pole",
+      np.allclose(out["v2i_bias"], shaped, rtol=1e-9) and jb.integrate(grid_f, out["v2i_bias"]) > 1.1 * got)
+
 # pump: m H (t_on / Icp) with white current aliased by T / t_on
-inputs = jb.read_inputs(CASES / "jitter_pump.txt")
+inputs = jb.read_inputs(case("jitter_pump.txt"))
 grid_f, out = jb.budget(inputs)
 timing = (inputs["t_on"] / inputs["icp"]) ** 2 * 1e-18 * (1e-9 / inputs["t_on"])
 expected = np.trapezoid(0.25 * timing * loop_gain(dense, 0.25), dense)
@@ -130,17 +230,12 @@ check("pump alone: rj_ps is the root of its integral",
       close(result["rj_ps"], np.sqrt(expected) * 1e12, 0.01))
 
 # line stages at low offset: the loop leaves sum (w - m)^2 + m^2 = 1.25 of a stage's variance
-inputs = jb.read_inputs(CASES / "jitter_line.txt")
+inputs = jb.read_inputs(case("jitter_line.txt"))
 grid_f, out = jb.budget(inputs)
 stage = inputs["stage_delay"] ** 2 * 0.25 * (1e-12 / grid_f[0]) / (1.5e-5) ** 2
 check("independent stage noise keeps 1.25 stage variances in band", close(out["line"][0] / stage, 1.25, 0.01))
 
 # ---- the whole run ---------------------------------------------------------------------
-
-import shutil  # noqa: E402
-import subprocess  # noqa: E402
-import tempfile  # noqa: E402
-
 
 # Runs a Tcl script and returns its "key value" lines as a dict
 def tcl_answers(script):
@@ -148,7 +243,7 @@ def tcl_answers(script):
     return dict(line.split(" ", 1) for line in run.stdout.splitlines() if " " in line)
 
 script = ROOT / "model" / "jitter_budget.py"
-run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_missing_key.txt"), "/dev/null"],
+run = subprocess.run([sys.executable, str(script), str(case("jitter_missing_key.txt")), "/dev/null"],
                      capture_output=True, text=True)
 check("the command exits non-zero on a bad input", run.returncode != 0)
 
@@ -182,7 +277,7 @@ check("phase noise rises 6 dB for twice the carrier",
       abs(jb.phase_noise_dbc(np.array([1e-30]), 2e9)[0] - jb.phase_noise_dbc(np.array([1e-30]), 1e9)[0]
           - 20 * np.log10(2)) < 1e-9)
 
-inputs = jb.read_inputs(CASES / "jitter_pump.txt")
+inputs = jb.read_inputs(case("jitter_pump.txt"))
 grid_f, out = jb.budget(inputs)
 carrier, rms, table = jb.spectra_table(inputs, grid_f, out)
 result = jb.summarize(grid_f, out)
@@ -195,7 +290,7 @@ check("pump alone: the other sources are silent",
 
 # rail noise of the common case with the pump's flat noise beside it, Icp raised so that
 # both carry a like part
-inputs = jb.read_inputs(CASES / "jitter_common.txt")
+inputs = jb.read_inputs(case("jitter_common.txt"))
 inputs["spectrum_pump"] = jb.read_spectrum(CASES / "jitter_flat.txt")
 inputs["icp"] *= 600
 grid_f, out = jb.budget(inputs)
@@ -215,12 +310,13 @@ check("two sources: each rms is rj_ps times the root of its share",
       close(rms["pump"], result["rj_ps"] * np.sqrt(result["share_pump_pct"] / 100), 1e-6))
 
 tmp = pathlib.Path(tempfile.mkdtemp())
-run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_pump.txt"), str(tmp / "result.txt"),
+pump_case = case("jitter_pump.txt")
+run = subprocess.run([sys.executable, str(script), str(pump_case), str(tmp / "result.txt"),
                       "--spectra", str(tmp / "spectra.txt")], capture_output=True, text=True)
 printed = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
 check("--spectra: the command exits 0 and prints its figures as before",
       run.returncode == 0 and list(printed) == ["rj_ps"] + [f"share_{k}_pct" for k in jb.SOURCES])
-run = subprocess.run([sys.executable, str(script), str(CASES / "jitter_pump.txt"), str(tmp / "result2.txt"),
+run = subprocess.run([sys.executable, str(script), str(pump_case), str(tmp / "result2.txt"),
                       "--spectrum", str(tmp / "spectra2.txt")], capture_output=True, text=True)
 check("an unknown option exits non-zero and writes nothing",
       run.returncode != 0 and not (tmp / "spectra2.txt").exists())
@@ -274,6 +370,33 @@ check("tcl: beta is kap1 qcp rt(trim of band 8) / Cloop",
       answers.get("trim7") != answers.get("trim") and close(float(answers.get("beta", "nan")), expected, 1e-9))
 check("tcl: beta falls with Cloop's cfac", close(float(answers.get("beta_c12", "nan")), expected / 1.2, 1e-9))
 check("tcl: no band for 1.0 GHz fails", answers.get("noband") == "1")
+
+# tv2i on the Tcl side: nbm::jitter needs it and checks it before any run, and the noise
+# bench reads it from the fit it uses
+fit_tt = ROOT / "model" / "fit_tt.spice"
+fit_text = fit_tt.read_text()
+stored = [line.split("=")[1] for line in fit_text.splitlines() if line.startswith(".param tv2i")]
+no_pole_fit = TMP / "fit_no_tv2i.spice"
+no_pole_fit.write_text("\n".join(line for line in fit_text.splitlines() if not line.startswith(".param tv2i")) + "\n")
+tcl = f"""
+source {ROOT / 'scripts' / 'noise.tcl'}
+puts "six [catch {{nbm::jitter {TMP / 'unused'} h c tt 0.2 1e9}} message]"
+foreach {{case value}} {{garbled 2.4n zero 0 negative -1e-9}} {{
+    set code [catch {{nbm::jitter {TMP / 'unused'} h c tt 0.2 1e9 $value}} message]
+    puts "$case $code [string match *tv2i* $message]"
+}}
+puts "fit [nbm::noise::tv2i [nbm::model_fitvalues {fit_tt}]]"
+puts "nofit [catch {{nbm::noise::tv2i [dict create kap1 3.0]}}]"
+puts "nofile [catch {{nbm::noise::tv2i [nbm::model_fitvalues {no_pole_fit}]}}]"
+"""
+answers = tcl_answers(tcl)
+check("tcl: nbm::jitter without tv2i fails", answers.get("six") == "1")
+check("tcl: a garbled, zero or negative tv2i fails before any run",
+      all(answers.get(k) == "1 1" for k in ("garbled", "zero", "negative")))
+check("tcl: the noise bench takes tv2i from the fit",
+      len(stored) == 1 and close(float(answers.get("fit", "nan")), float(stored[0]), 1e-9))
+check("tcl: a fit without tv2i fails", answers.get("nofit") == "1" and answers.get("nofile") == "1")
+shutil.rmtree(TMP)
 
 passed = sum(1 for _, ok in results if ok)
 failed = len(results) - passed

@@ -11,8 +11,10 @@ source [file join $here testlib.tcl]
 # ---- synthetic loop run ----
 # tb0(n) rises at 0.5 ns + n T; tap k at tb0(n) + k (T + e(n))/8 (+ shift(k)); clk_out sets on
 # even taps and resets on odd ones, its first set edge late by lag; ramps of 10 ps, 2 ps grid.
+# vc ramps 20 mV over the run, or with vcstep {c size} holds 0.30 V and steps by size over
+# 20 ps at tb0(c + 1), where the pump pulse of e(c) lies.
 proc wave {path T errors args} {
-    set o [dict merge {lag 0 shift {} early {} vdd 0.7 current -1e-3} $args]
+    set o [dict merge {lag 0 shift {} early {} vdd 0.7 current -1e-3 vcstep {}} $args]
     set vdd [dict get $o vdd]
     set n [llength $errors]
     for {set k 0} {$k <= 8} {incr k} { set rise($k) {} }
@@ -65,7 +67,13 @@ proc wave {path T errors args} {
         lappend row $v
         set cycle [expr {int(floor(($t - 0.5e-9)/$T))}]
         lappend row [expr {[lsearch -exact $earlyset $cycle] >= 0 ? $vdd : 0.0}] 0.0
-        lappend row [expr {0.30 + 0.02*$t/$tend}] [dict get $o current]
+        if {[llength [dict get $o vcstep]]} {
+            lassign [dict get $o vcstep] c size
+            set at [expr {0.5e-9 + ($c + 1)*$T}]
+            lappend row [expr {0.30 + $size*min(1.0, max(0.0, ($t - $at)/20e-12 + 0.5))}] [dict get $o current]
+        } else {
+            lappend row [expr {0.30 + 0.02*$t/$tend}] [dict get $o current]
+        }
         puts $f [join $row " "]
     }
     close $f
@@ -123,6 +131,81 @@ check "too few cycles fails" [catch {loopan::balance {1e-12 2e-12} {1 2}}]
 set r [loopan::analyse [file join $scratch static.txt] $T 0.7 8]
 check "vc steps from a waveform" [near [lindex [dict get $r vc_steps] 3] [expr {0.02*1e-9/(0.5e-9 + 13.6e-9)}] 1e-7] \
     [lindex [dict get $r vc_steps] 3]
+
+# one vc step at a known cycle: the step of cycle 5 answers e(5) alone, so a pairing of each
+# error with the next cycle's step reads the wrong sign
+set errors [lreplace [lrepeat 12 1.3e-12] 5 5 3.3e-12]
+set r [loopan::analyse [wave [file join $scratch vcstep.txt] $T $errors vcstep {5 0.004}] $T 0.7 4]
+set steps [dict get $r vc_steps]
+check "one vc step, at cycle 5" [expr {abs([lindex $steps 5] - 0.004) < 1e-5 && abs([lindex $steps 4]) < 1e-6 && abs([lindex $steps 6]) < 1e-6}] $steps
+lassign [loopan::balance $errors $steps] zero slope
+check "one vc step: balance at 1.3 ps" [near $zero 1.3e-12 0.01e-12] $zero
+check "one vc step: slope 2 mV/ps" [near $slope 2e9 2e6] $slope
+check "one vc step paired with the next cycle's error fails" [catch {loopan::balance [lrange $errors 1 end] [lrange $steps 0 end-1]}]
+check "one vc step paired with the previous cycle's error fails" [catch {loopan::balance [lrange $errors 0 end-1] [lrange $steps 1 end]}]
+
+# ---- drift across the final window ----
+set tail {}
+for {set i 0} {$i < 44} {incr i} { lappend tail [expr {-1.25e-12 - 8e-12*exp(-$i/30.0)}] }
+lassign [loopan::settling $tail 16 2e-12] settle final
+check "slow tail passes the settling band" [expr {$settle + 16 <= 44}] $settle
+set drift [loopan::drift $tail 16]
+set expect [expr {8e-12*exp(-35.5/30.0)/30.0*16}]
+check "slow tail drifts [format %.2f [expr {$expect*1e12}]] ps over 16" [near $drift $expect 0.03e-12] $drift
+check "slow tail is over the 0.5 ps drift limit" [expr {abs($drift) > 0.5e-12}] $drift
+check "drift of a line, -0.1 ps a cycle" [near [loopan::drift [lmap i {0 1 2 3 4 5 6 7} {expr {-0.1e-12*$i}}] 8] -0.8e-12 1e-16]
+check "drift of a flat run" [near [loopan::drift [lrepeat 16 2e-12] 16] 0.0 1e-18]
+check "drift with too few cycles fails" [catch {loopan::drift {1 2 3} 16}]
+set r [loopan::analyse [wave [file join $scratch tail.txt] $T $tail] $T 0.7 16]
+check "drift from a waveform" [near [dict get $r drift] $drift 0.02e-12] [dict get $r drift]
+
+# ---- model against transistors ----
+# first-order loops e(n) = e0 (1 - beta)^n from e0 = 250 ps, beta = 0.25 nominal
+proc response {beta {n 40} {e0 250e-12}} {
+    set out {}
+    for {set k 0} {$k < $n} {incr k} { dict set out [expr {$k + 2}] [expr {$e0*pow(1.0 - $beta, $k)}] }
+    return $out
+}
+set nominal [response 0.25]
+lassign [loopan::model_error $nominal $nominal 2 30] pct at
+check "model error of the same run is 0" [near $pct 0.0 1e-12] $pct
+set shifted {}
+dict for {k e} $nominal { dict set shifted $k [expr {$k == 9 ? $e + 25e-12 : $e}] }
+lassign [loopan::model_error $shifted $nominal 2 30] pct at
+check "one edge 25 ps off: 10 % at edge 9" [expr {[near $pct 10.0 1e-9] && $at == 9}] "$pct at $at"
+lassign [loopan::model_error $nominal $shifted 2 30] pct at
+check "the same, runs swapped" [expr {[near $pct 10.0 1e-9] && $at == 9}] "$pct at $at"
+foreach {label beta} {"no loop" 0.0 "halved gain" 0.125 "doubled gain" 0.5} {
+    lassign [loopan::model_error [response $beta] $nominal 2 30] pct
+    check "$label scores over 20 %" [expr {$pct > 20.0}] $pct
+}
+# with a v2i pole: vc reaches the line through a one-pole lag of a = exp(-T/tv2i), tv2i = 2 ns
+proc response_pole {beta a {n 40} {e0 250e-12}} {
+    set out {}
+    set e $e0
+    set u 0.0
+    for {set k 0} {$k < $n} {incr k} {
+        dict set out [expr {$k + 2}] $e
+        set u [expr {$a*$u + (1.0 - $a)*$beta*$e}]
+        set e [expr {$e - $u}]
+    }
+    return $out
+}
+set a [expr {exp(-0.5)}]
+set nominal [response_pole 0.25 $a]
+foreach {label beta} {"no loop, with the pole" 0.0 "halved gain, with the pole" 0.125 "doubled gain, with the pole" 0.5} {
+    lassign [loopan::model_error [response_pole $beta $a] $nominal 2 30] pct
+    check "$label scores over 20 %" [expr {$pct > 20.0}] $pct
+}
+check "a missing edge fails" [catch {loopan::model_error [dict remove $nominal 7] $nominal 2 30}]
+check "no initial error fails" [catch {loopan::model_error $nominal [dict replace $nominal 2 0.0] 2 30}]
+check "edges in the wrong order fail" [catch {loopan::model_error $nominal $nominal 30 2}]
+set keyed [loopan::by_edge {2.55e-9 0.25e-9 3.15e-9 -0.2e-9} 0.3e-9 1e-9]
+check "by edge: keyed on the reference" [expr {[dict keys $keyed] eq {2 3} && [dict get $keyed 3] == -0.2e-9}] $keyed
+check "by edge: two errors on one edge fail" [catch {loopan::by_edge {2.55e-9 0.25e-9 2.56e-9 0.26e-9} 0.3e-9 1e-9}]
+set r [loopan::analyse [file join $scratch static.txt] $T 0.7 8]
+set pairs [dict get $r ref_errors]
+check "errors against tb0r" [expr {[llength $pairs] == 24 && [near [lindex $pairs 1] 3e-12 0.02e-12]}] [lrange $pairs 0 3]
 
 # ---- spur ----
 # one set edge of four late by lag: sidebands of pi lag / T against the carrier

@@ -83,6 +83,69 @@ check refpwl_too_close [fails {nbm::model_refpwl {1e-9 1.01e-9 2e-9} 0.5}]
 set table [nbm::model_trim_table]
 check trim_table [expr {[llength $table] == 16 && [tcl::mathfunc::max {*}$table] <= 7}] $table
 
+# ---- output clock: rises a period, half periods ----
+# x4 for periods 0-9, x2 for 10-19, x4 for 20-29 at T = 1 ns: rises at dout + i T/4 (or i T/2),
+# high for half the spacing. Bounds sit half an x4 spacing after each period's first rise.
+proc output_clock {modes {T 1e-9} {dout 70e-12}} {
+    set out {0 0}
+    set n 0
+    foreach mode $modes {
+        set spacing [expr {$mode == 4 ? $T/4 : $T/2}]
+        for {set i 0} {$i < $mode} {incr i} {
+            set t [expr {$n*$T + $dout + $i*$spacing}]
+            lappend out $t 1 [expr {$t + $spacing/2}] 0
+        }
+        incr n
+    }
+    return $out
+}
+set T 1e-9
+set bounds {}
+for {set n 0} {$n <= 30} {incr n} { lappend bounds [expr {$n*$T + 70e-12 + $T/8}] }
+set spans [list [list 0 [expr {10*$T}] 4] [list [expr {10*$T}] [expr {20*$T}] 2] [list [expr {20*$T}] [expr {31*$T}] 4]]
+set halfspan [list [list [expr {0.5*$T}] [expr {31*$T}]]]
+set limit [expr {0.45*$T/4}]
+set modes [concat [lrepeat 10 4] [lrepeat 10 2] [lrepeat 11 4]]
+
+check rise_counts [expr {[nbm::model_rise_counts {0.1e-9 0.35e-9 0.6e-9 0.85e-9 1.1e-9 1.6e-9} {0 1e-9 2e-9}] eq {4 2}}]
+check rise_counts_on_bound [expr {[nbm::model_rise_counts {1e-9} {0 1e-9 2e-9}] eq {0 1}}]
+check rise_counts_one_bound [fails {nbm::model_rise_counts {0.1e-9} {0}}]
+check rise_counts_unordered [fails {nbm::model_rise_counts {0.1e-9} {0 2e-9 1e-9}}]
+check rise_counts_garbled [fails {nbm::model_rise_counts {0.1e-9 x} {0 1e-9}}]
+
+set halves [nbm::model_half_times {0 0 1e-9 1 1.125e-9 0 1.25e-9 1 1.25e-9 1 1.3e-9 0 2e-9 1} 0.5e-9 2e-9]
+check half_times_count [expr {[llength $halves] == 12}] $halves
+check half_times_levels [expr {[lmap {t v d} $halves {set v}] eq {1 0 1 0}}] $halves
+check half_times_short [near [lindex $halves 8] 50e-12 1e-16] $halves
+check half_times_low [near [lindex $halves 11] 700e-12 1e-16] $halves
+check half_times_garbled [fails {nbm::model_half_times {0 0 1e-9 x} 0 2e-9}]
+
+set good [nbm::model_output_check [output_clock $modes] $bounds $spans $halfspan $limit]
+check output_windows [expr {[dict get $good windows] == 28}] $good
+check output_no_miss [expr {[dict get $good count_misses] == 0 && [dict get $good short_halves] == 0}] $good
+check output_min_half [near [dict get $good min_half] 125e-12 1e-16] $good
+
+# a combiner held at x4, and one held at x2
+set held [nbm::model_output_check [output_clock [lrepeat 31 4]] $bounds $spans $halfspan $limit]
+check output_held_x4 [expr {[dict get $held count_misses] == 9 && [dict get $held short_halves] == 0}] $held
+set held [nbm::model_output_check [output_clock [lrepeat 31 2]] $bounds $spans $halfspan $limit]
+check output_held_x2 [expr {[dict get $held count_misses] == 19}] $held
+
+# a 20 ps runt 50 ps after the first x2 pulse (one rise too many, a 50 ps low and the runt
+# itself short), and an output that stops
+set runt [output_clock $modes]
+set t [expr {10*$T + 70e-12 + $T/4 + 50e-12}]
+set runt [concat [lrange $runt 0 165] [list $t 1 [expr {$t + 20e-12}] 0] [lrange $runt 166 end]]
+set result [nbm::model_output_check $runt $bounds $spans $halfspan $limit]
+check output_runt [expr {[dict get $result count_misses] == 1 && [dict get $result short_halves] == 2
+    && [near [dict get $result min_half] 20e-12 1e-16]}] $result
+set stopped [nbm::model_output_check {0 0 1e-9 1 1.1e-9 0} $bounds $spans [list [list 5e-9 30e-9]] $limit]
+check output_stopped [expr {[dict get $stopped count_misses] == 28 && [dict get $stopped short_halves] == 1}] $stopped
+
+check output_garbled [fails {nbm::model_output_check {0 0 1e-9 z} $bounds $spans $halfspan $limit}]
+check output_no_window [fails {nbm::model_output_check [output_clock $modes] $bounds {{0 1e-10 4}} $halfspan $limit}]
+check output_no_count [fails {nbm::model_output_check [output_clock $modes] $bounds {{0 10e-9 four}} $halfspan $limit}]
+
 # ---- deck writer ----
 set scratch [file join $here .. run tests model]
 file delete -force $scratch
@@ -99,5 +162,34 @@ check deck_unknown_option [fails {nbm::model_deck $scratch bad $hdr $fitfile -co
 check deck_rtl_without_vvp [fails {nbm::model_deck $scratch bad $hdr $fitfile -logic rtl}]
 check deck_missing_fit [fails {nbm::model_deck $scratch bad $hdr [file join $cases model_fit_absent.spice]}]
 check deck_stop_fixed [fails {nbm::model_deck $scratch bad $hdr $fitfile -stop_on locked}]
+
+# ---- mode switch on clk_out, the product model and a copy held at x4 ----
+# Fixed logic from the lock point of band 8 at 1.0 GHz: x2 at 20 ns, x4 again at 40 ns. The
+# copy's mode flop takes a high input in place of m4, so its combiner never leaves x4.
+source [file join $here .. scripts fit.tcl]
+nbm::spiceinit
+set fit [nbm::model_fitvalues $fitfile]
+set vc [format %.5f [expr {[dict get $fit vst] + [nbm::fit_vlock [dict get $fit dk8] [dict get $fit kap1] [dict get $fit kap2] 1e-9]}]]
+set held_model [file join $scratch dll_model_held_x4.sp]
+set text [nbm::slurp [file join $here .. model dll_model.sp]]
+check held_copy_written [expr {[regsub {\namode(\s+)m4d } $text "\namode\\1one " text] == 1}]
+nbm::write $held_model $text
+set spans [list {8e-9 18e-9 4} {24e-9 38e-9 2} {44e-9 60e-9 4}]
+foreach {tag model} [list product {} held_x4 $held_model] {
+    set options [list -code 8 -trim [lindex [nbm::model_trim_table] 8] -preset 0 -rqfall 3n -ic $vc -en 1 \
+        -m4 {0 1 20n 0 40n 1} -tstep 2p -tstop 60n]
+    if {$model ne ""} { lappend options -model $model }
+    set deck [nbm::model_output_deck $scratch modesw_$tag $hdr $fitfile {*}$options]
+    set events [dict get [nbm::model_run $deck] events]
+    set bounds [lmap t [nbm::model_edges [dict get $events xdll.tb0r]] {expr {$t + [dict get $fit dout] + 1e-9/8}}]
+    set modesw($tag) [nbm::model_output_check [dict get $events clk_out_d] $bounds $spans {{8e-9 60e-9}} 112.5e-12]
+}
+check modesw_product [expr {[dict get $modesw(product) count_misses] == 0 && [dict get $modesw(product) short_halves] == 0
+    && [dict get $modesw(product) windows] >= 35}] $modesw(product)
+check modesw_held_x4 [expr {[dict get $modesw(held_x4) count_misses] >= 12}] $modesw(held_x4)
+set text [nbm::slurp [file join $scratch modesw_held_x4.sp]]
+check output_deck_probe [expr {[regexp {\neprvcd [^\n]* clk_out_d > modesw_held_x4\.vcd\n} $text]
+    && [string first ".include [file normalize $held_model]\n" $text] >= 0 && [string first dll_model.sp\n $text] < 0}]
+check output_deck_missing_model [fails {nbm::model_output_deck $scratch bad $hdr $fitfile -model [file join $cases model_absent.sp]}]
 
 finish model

@@ -165,6 +165,37 @@ foreach file {spacing_no_clk.txt spacing_nan.txt no_such_file.txt} {
     check "$file fails" [fails {spacingan::read_run [file join $cases $file] 0.7}]
 }
 
+# ---- residual taken back ----
+# A line slow by r = 1.6 ps puts k r/8 on edge k; the next cycle's tb0 edge (8) carries none.
+set r 1.6e-12
+set slow [list 0.0 0.2e-12 0.4e-12 0.6e-12 0.8e-12 1.0e-12 1.2e-12 1.4e-12 0.3e-12]
+set got [spacingan::take_back $slow $r 7]
+set ok 1
+foreach a $got b {0 0 0 0 0 0 0 0 0.3e-12} { if {abs($a - $b) > 1e-18} { set ok 0 } }
+check "take back: a slow line's share removed, edge 8 kept" $ok [lmap e $got {format %.3f [expr {$e/$ps}]}]
+set got [spacingan::take_back $slow [expr {-$r}] 7]
+check "take back of the wrong sign doubles edge 7" [near [lindex $got 7] 2.8e-12 1e-18] [lindex $got 7]
+set got [spacingan::take_back [lrepeat 9 0.0] $r 8]
+check "take back to tap 8: -r on tap 8" [near [lindex $got 8] [expr {-$r}] 1e-18] $got
+check "take back of eight errors fails" [fails {spacingan::take_back [lrange $slow 0 7] $r 7}]
+check "take back of a garbled error fails" [fails {spacingan::take_back [lreplace $slow 3 3 nan] $r 7}]
+check "take back of a garbled residual fails" [fails {spacingan::take_back $slow x 7}]
+check "take back past tap 8 fails" [fails {spacingan::take_back $slow $r 9}]
+# the waveform above through the bench's reader: residual 0.8 ps, so edge k loses 0.1 k ps
+set spacing::dir $scratch
+set spacing::vdd $vdd
+set saved_delay $spacing::delay
+set spacing::delay [expr {$start - 10e-12}]
+if {[catch {spacing::run_figures run} fig]} { set fig [dict create phase [lrepeat 9 1.0] taps [lrepeat 9 1.0] worst {1.0 1.0 0} phase_raw {}] }
+set spacing::delay $saved_delay
+set expect {0 1.9 -0.2 3.2 -0.4 1.5 -0.6 1.3 0}
+set ok 1
+foreach a [dict get $fig phase] b $expect { if {abs($a - $b*1e-12) > 0.02e-12} { set ok 0 } }
+check "run figures: the residual's share taken back" $ok [lmap e [dict get $fig phase] {format %.3f [expr {$e/$ps}]}]
+check "run figures: the raw errors kept" [expr {[llength [dict get $fig phase_raw]] == 9 && abs([lindex [dict get $fig phase_raw] 3] - 3.5e-12) < 0.02e-12}] [dict get $fig phase_raw]
+check "run figures: tap 3 at 1.2 ps" [near [lindex [dict get $fig taps] 3] 1.2e-12 0.02e-12] [dict get $fig taps]
+check "run figures: worst is edge 3, 3.2 ps" [expr {[lindex [dict get $fig worst] 2] == 3 && abs([lindex [dict get $fig worst] 0] - 3.2e-12) < 0.02e-12}] [dict get $fig worst]
+
 # ---- generator ----
 # FNV-1a and SplitMix64 against their published values
 check "fnv1a64 of nothing" [expr {[mismatch::fnv1a64 ""] == 0xcbf29ce484222325}]
@@ -251,19 +282,23 @@ close $f
 check "readback: a device without an offset fails" [fails {mismatch::readback [file join $scratch bare.sp]}]
 
 # ---- band search of the bench ----
-# Line delays on a geometric ladder stand in for the one-edge decks: D(k) = scale D9 r^(9 - k).
-# The answer is the smallest code with D(k) < T - tau, found here by brute force.
+# Line delays on a geometric ladder stand in for the one-edge decks: D(k) = scale D9 r^(9 - k),
+# with tb0 19 ps after tb0r as the retimed pattern puts it, so L = D + 19 ps. The answer is the
+# smallest code with L(k) < T - tau, found here by brute force. tau is the early edge at tt.
+set spacing::tau 38.4e-12
+set spacing::half 2e-12
 set target [expr {$spacing::T - $spacing::tau}]
-check "bounds, slow and fast" [expr {[spacing::bounds {8 {900e-12} 9 {790e-12}} $target] eq {8 9}}]
-check "bounds, fast listed first" [expr {[spacing::bounds {9 {790e-12} 8 {900e-12}} $target] eq {8 9}}]
-check "bounds, nothing fast" [expr {[spacing::bounds {3 {2e-9} 2 {3e-9}} $target] eq {3 16}}]
-check "bounds, a slow code above a fast one fails" [fails {spacing::bounds {9 {700e-12} 10 {850e-12}} $target}]
-check "bounds, the same in the other order fails" [fails {spacing::bounds {10 {850e-12} 9 {700e-12}} $target}]
-check "aim up from a slow code" [expr {[spacing::aim {9 {1264e-12}} 9 16 $target] == 12}]
-check "aim down from a fast code" [expr {[spacing::aim {8 {400e-12}} -1 8 $target] == 5}]
-check "aim up at the measured step" [expr {[spacing::aim {8 {2238e-12} 9 {1683e-12}} 9 16 $target] == 12}]
-check "aim down at the measured step" [expr {[spacing::aim {9 {500e-12} 8 {700e-12}} -1 8 $target] == 8}]
-check "aim kept below the fast bound" [expr {[spacing::aim {9 {5e-9} 11 {700e-12}} 9 11 $target] == 11}]
+check "bounds, slow and fast" [expr {[spacing::bounds {8 {881e-12 900e-12} 9 {771e-12 790e-12}} $target] eq {8 9}}]
+check "bounds, fast listed first" [expr {[spacing::bounds {9 {771e-12 790e-12} 8 {881e-12 900e-12}} $target] eq {8 9}}]
+check "bounds, nothing fast" [expr {[spacing::bounds {3 {2e-9 2e-9} 2 {3e-9 3e-9}} $target] eq {3 16}}]
+check "bounds read L, not D" [expr {[spacing::bounds {9 {790e-12 809e-12} 10 {660e-12 679e-12}} $target] eq {9 10}}]
+check "bounds, a slow code above a fast one fails" [fails {spacing::bounds {9 {700e-12 700e-12} 10 {850e-12 850e-12}} $target}]
+check "bounds, the same in the other order fails" [fails {spacing::bounds {10 {850e-12 850e-12} 9 {700e-12 700e-12}} $target}]
+check "aim up from a slow code" [expr {[spacing::aim {9 {1245e-12 1264e-12}} 9 16 $target] == 12}]
+check "aim down from a fast code" [expr {[spacing::aim {8 {381e-12 400e-12}} -1 8 $target] == 5}]
+check "aim up at the measured step" [expr {[spacing::aim {8 {2219e-12 2238e-12} 9 {1664e-12 1683e-12}} 9 16 $target] == 12}]
+check "aim down at the measured step" [expr {[spacing::aim {9 {481e-12 500e-12} 8 {681e-12 700e-12}} -1 8 $target] == 8}]
+check "aim kept below the fast bound" [expr {[spacing::aim {9 {5e-9 5e-9} 11 {681e-12 700e-12}} 9 11 $target] == 11}]
 
 rename spacing::edge_deck real_edge_deck
 rename spacing::start_flat real_start_flat
@@ -275,16 +310,16 @@ proc spacing::start_flat {code keys} { incr ::started_decks; return $code }
 proc spacing::finish_flat {code} {
     lassign $::ladder d9 ratio scale
     set d [expr {$scale*$d9*pow($ratio, 9 - $code)}]
-    return [dict create t_tb0 100e-12 t_tb0r 98e-12 t_tb8 [expr {100e-12 + $d}] vc_v 0.33]
+    return [dict create t_tb0 100e-12 t_tb0r 81e-12 t_tb8 [expr {100e-12 + $d}] vc_v 0.39]
 }
 proc brute {} {
     lassign $::ladder d9 ratio scale
     for {set k 0} {$k < 16} {incr k} {
-        if {$scale*$d9*pow($ratio, 9 - $k) < $::target} { return $k }
+        if {$scale*$d9*pow($ratio, 9 - $k) + 19e-12 < $::target} { return $k }
     }
     return 16
 }
-foreach {scale ratio start} {1.0 1.19 9  1.6 1.19 9  0.55 1.19 9  1.0 1.19 2  1.0 1.19 14  1.3 1.32 9  0.8 1.1 9} {
+foreach {scale ratio start} {1.0 1.19 10  1.6 1.19 9  0.55 1.19 9  1.0 1.19 2  1.0 1.19 14  1.3 1.32 9  0.8 1.1 9} {
     set ladder [list 790e-12 $ratio $scale]
     set started_decks 0
     if {[catch {spacing::search test 1 $start} got]} { set got [list error $got] }
@@ -295,14 +330,17 @@ foreach {scale ratio start} {1.0 1.19 9  1.6 1.19 9  0.55 1.19 9  1.0 1.19 2  1.
         [expr {[string is integer -strict $code] && [dict exists $measured $code] && [dict exists $measured [expr {$code - 1}]]}]
     check "search, scale $scale, ratio $ratio, from $start: each deck run once" [expr {$started_decks == [dict size $measured]}] $started_decks
 }
+# D(9) = 790 ps lies under T - tau = 794.9 ps, but L(9) = 809 ps does not: band 10, as lockdet reads it
 set ladder {790e-12 1.19 1.0}
+lassign [spacing::search test 1 9] code measured
+check "search decides on L: band 10 where D alone gives 9" [expr {$code == 10}] $code
 set started_decks 0
-spacing::search test 1 9
+spacing::search test 1 10
 check "search from the nominal code runs two decks" [expr {$started_decks == 2}] $started_decks
 set ladder {790e-12 1.19 1.6}
 set started_decks 0
 spacing::search test 1 9
-check "search of a slow line runs four decks" [expr {$started_decks == 4}] $started_decks
+check "search of a slow line runs three decks" [expr {$started_decks == 3}] $started_decks
 set ladder {1683e-12 1.33 1.0}
 set started_decks 0
 spacing::search test 1 9
@@ -311,12 +349,97 @@ set ladder {790e-12 1.19 100.0}
 check "search of a line slow at every code fails" [fails {spacing::search test 1 9}]
 set ladder {790e-12 1.19 0.01}
 check "search that ends in code 0 fails" [fails {spacing::search test 1 9}]
+set spacing::tau {}
+check "search without a lock window fails" [fails {spacing::search test 1 9}]
+set spacing::tau 38.4e-12
 rename spacing::edge_deck {}
 rename spacing::start_flat {}
 rename spacing::finish_flat {}
 rename real_edge_deck spacing::edge_deck
 rename real_start_flat spacing::start_flat
 rename real_finish_flat spacing::finish_flat
+
+# ---- band near the window's edge ----
+# T - tau = 794.93 ps at tt, half step 2 ps. Code 10 is the searched band, code 9 the one below.
+set threshold [expr {$spacing::T - $spacing::tau}]
+set zone [spacingan::zone_bands 10 [dict create 9 809e-12 10 679e-12] $threshold 2e-12]
+check "zone: a band clear of the edge stands alone" [expr {[dict get $zone bands] eq {10}}] $zone
+check "zone: margin of the band" [near [dict get $zone margin] [expr {679e-12 - $threshold}] 1e-18] $zone
+check "zone: margin of the code below" [near [dict get $zone margin_below] [expr {809e-12 - $threshold}] 1e-18] $zone
+set zone [spacingan::zone_bands 10 [dict create 9 900e-12 10 [expr {$threshold - 1.5e-12}]] $threshold 2e-12]
+check "zone: the band 1.5 ps under the edge adds the band above" [expr {[dict get $zone bands] eq {10 11}}] $zone
+set zone [spacingan::zone_bands 10 [dict create 9 [expr {$threshold + 1.5e-12}] 10 679e-12] $threshold 2e-12]
+check "zone: the code below 1.5 ps over the edge adds it" [expr {[dict get $zone bands] eq {9 10}}] $zone
+set zone [spacingan::zone_bands 10 [dict create 9 [expr {$threshold + 2.5e-12}] 10 [expr {$threshold - 2.5e-12}]] $threshold 2e-12]
+check "zone: 2.5 ps either side is clear" [expr {[dict get $zone bands] eq {10}}] $zone
+set zone [spacingan::zone_bands 10 [dict create 9 [expr {$threshold + 2.5e-12}] 10 [expr {$threshold - 2.5e-12}]] $threshold 4e-12]
+check "zone: twice the half step takes both" [expr {[dict get $zone bands] eq {9 10 11}}] $zone
+check "zone: no figure for the code below fails" [fails {spacingan::zone_bands 10 [dict create 10 679e-12] $threshold 2e-12}]
+check "zone: a garbled figure fails" [fails {spacingan::zone_bands 10 [dict create 9 809e-12 10 nan] $threshold 2e-12}]
+check "zone: a band over the threshold fails" [fails {spacingan::zone_bands 10 [dict create 9 909e-12 10 809e-12] $threshold 2e-12}]
+check "zone: a code below under the threshold fails" [fails {spacingan::zone_bands 10 [dict create 9 700e-12 10 679e-12] $threshold 2e-12}]
+check "zone: a garbled threshold fails" [fails {spacingan::zone_bands 10 [dict create 9 809e-12 10 679e-12] x 2e-12}]
+check "zone: a negative half step fails" [fails {spacingan::zone_bands 10 [dict create 9 809e-12 10 679e-12] $threshold -2e-12}]
+check "half step of the lockdet sweep: 2 ps" [near [spacingan::half_step [nbm::slurp [file join $here .. bench fit lockdet.sp]]] 2e-12 1e-18]
+check "half step of a deck without a step fails" [fails {spacingan::half_step ".param per=0.5n t0=0.2n\n"}]
+check "half step of a garbled step fails" [fails {spacingan::half_step ".param per=0.5n step=4x\n"}]
+check "half step of a zero step fails" [fails {spacingan::half_step ".param step=0\n"}]
+
+# The seed's procedure on stand-ins: the search settles on code 10, the figures put it or the
+# code below within the zone, and each band's lock returns a known signed spacing.
+rename spacing::search real_search
+rename spacing::edge_run real_edge_run
+rename spacing::lock_band real_lock_band
+set figures {}
+set signed {}
+set ran {}
+proc spacing::search {label seed start} { return [list 10 [dict filter $::figures key 9 10]] }
+proc spacing::edge_run {name seed code vc} { lappend ::ran $code; return [dict get $::figures $code] }
+proc spacing::lock_band {label seed code figures nominal} {
+    set fig [dict create worst [list [expr {abs([dict get $::signed $code])}] [dict get $::signed $code] 3] \
+        phase [lrepeat 9 0.0] taps [lrepeat 9 0.0]]
+    return [dict create code $code vc 0.3 residual 0.0 fig $fig signed [dict get $::signed $code] runs 1 kappa 3.0 \
+        deck x facts [dict create seed $seed vc 0.3]]
+}
+proc seed_case {l9 l10 l11 s9 s10 s11} {
+    set ::figures [dict create 9 [list 0 $l9 0.39] 10 [list 0 $l10 0.39] 11 [list 0 $l11 0.39]]
+    set ::signed [dict create 9 $s9 10 $s10 11 $s11]
+    set ::ran {}
+    # the seed's lines are not wanted here
+    rename puts real_puts
+    proc puts {args} {}
+    set failed [catch {spacing::seed "" 1 {code 10}} got]
+    rename puts {}
+    rename real_puts puts
+    if {$failed} { return [list error $got] }
+    return $got
+}
+set got [seed_case 809e-12 679e-12 570e-12 -9e-12 4e-12 7e-12]
+check "seed: band clear of the zone measures one band" [expr {[dict get $got bands] eq {10} && [dict get $got code] == 10}] $got
+check "seed: no deck beyond the search for a clear band" [expr {$ran eq {}}] $ran
+set got [seed_case 900e-12 [expr {$threshold - 1e-12}] 660e-12 0 4e-12 -7e-12]
+check "seed: band inside under the edge measures 10 and 11" [expr {[dict get $got bands] eq {10 11}}] $got
+check "seed: band 11's figures measured" [expr {$ran eq {11}}] $ran
+check "seed: the worse band (11, -7 ps) kept" [expr {[dict get $got code] == 11 && [dict get $got signed] == -7e-12}] $got
+set got [seed_case 900e-12 [expr {$threshold - 1e-12}] 660e-12 0 -7e-12 4e-12]
+check "seed: the worse band (10, -7 ps) kept, other order" [expr {[dict get $got code] == 10}] $got
+set got [seed_case [expr {$threshold + 1e-12}] 679e-12 570e-12 5e-12 3e-12 0]
+check "seed: code below inside over the edge measures 9 and 10" [expr {[dict get $got bands] eq {9 10}}] $got
+check "seed: the worse band (9) kept" [expr {[dict get $got code] == 9}] $got
+set got [seed_case [expr {$threshold + 1e-12}] 679e-12 570e-12 3e-12 5e-12 0]
+check "seed: the worse band (10) kept, other order" [expr {[dict get $got code] == 10}] $got
+set got [seed_case 809e-12 nan 570e-12 0 0 0]
+check "seed: a garbled figure fails" [expr {[lindex $got 0] eq "error"}] $got
+proc spacing::search {label seed start} { return [list 14 [dict create 13 {0 900e-12 0.39} 14 [list 0 [expr {$::threshold - 1e-12}] 0.39]]] }
+set figures [dict create 15 {0 600e-12 0.39}]
+set got [seed_case 0 0 0 0 0 0]
+check "seed: a guard band within the zone fails" [expr {[lindex $got 0] eq "error"}] $got
+rename spacing::search {}
+rename spacing::edge_run {}
+rename spacing::lock_band {}
+rename real_search spacing::search
+rename real_edge_run spacing::edge_run
+rename real_lock_band spacing::lock_band
 
 # ---- edge figures, secant, run time ----
 lassign [spacing::edge_figures {t_tb0 1.0e-10 t_tb0r 0.9e-10 t_tb8 9.0e-10 vc_v 0.35}] d l v

@@ -194,8 +194,8 @@ and `make ripple` run the benches that are too long for the sign-off (the spacin
 mismatch, the doubled wire loads, the supply ripple), and `make blocks` the blocks bench at the
 four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
-block measurements), `tclsh scripts/compare.tcl CORNER` the model against the transistors on a phase step (out of
-the sign-off, because a model with no loop also passes it), `tclsh flow/flow.tcl` the
+block measurements), `make modelslips` the loop bench's model comparison on make sim's run with
+the pump charge of the model slipped (none, half, double), `tclsh flow/flow.tcl` the
 sequencer's layout flow (doc/flow.md), and
 `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
 `signoff sim signoff/newbandmultiplier.toml BENCH --corner tt` runs one sign-off bench at one

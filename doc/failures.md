@@ -500,3 +500,56 @@ and the hold repair does not pad a path through a clock net.
 Fix: CTS_ARGS names the clock nets (clk, ref_lost), and the path from ref_lost into the reset
 synchroniser sequence_sync, whose release those two registers retime, is a false path like the
 count's crossing (hold slack 0.0220 ns, setup 1.9648 ns).
+
+## CHECK failed references at a band edge (logic bench)
+Seen: with the bench's analog model at d8 = 930 ps and a 2.39 ns v2i pole, references of
+1035.4-1037.2, 868.52-868.80 and 727.55-727.77 MHz raised search_failed, although both bands
+beside each edge serve them.
+Cause: CHECK repeated the trials of the code below the band and of the band, and failed unless
+they read slow and fast. Each repeat follows a different code step, and at a band edge the part
+of the step that v2i has not settled after 12 reference periods turns the reading (at 1036.0 MHz
+the band's repeat reads about 931.3 ps against a 930.26 ps threshold, from the model's equations).
+Fix: CHECK judges only code 0, which the search never tries, and ignores its repeats of codes
+that the search decided. Its trials and timing are unchanged. All nine band-edge references of
+the logic bench lock.
+
+## Off-by-one counts passed the logic bench
+Seen: the sequencer with LOCK_SAMPLES 14 or 13, LOSS_COUNT 7 or DROP_BIT 4 passed the logic bench
+with no failure.
+Cause: the bench's cases held the loop in or out of the window for long stretches, so a count
+one short or a quarter of its length gave the same outcome.
+Fix: cases at exactly 15 and 16 samples in window, 31 and 32 net samples out of window in lock,
+and seven and eight reference stops, with the samples forced once a logic cycle. Each slip is a
+patch in tests/slips that tests/test_logic.tcl applies to a copy; each fails the bench.
+
+## Settled by its own mean on a slow tail (loop bench)
+Seen: at ss_hot the whole transistor loop from the lag, run for 44 cycles, undershot to -4.23 ps
+at cycle 29 and still rose 0.14 ps a cycle at cycle 42; the mean of its last 16 cycles read
+-3.09 ps as the static error, against -1.25 ps from a run near lock.
+Cause: the settling test only asked that the errors stay within 2 ps of the mean of the final
+window, which a slow tail meets around its own mean.
+Fix: the run also counts as settled only when the errors change by no more than 0.5 ps across
+the final window of 12 cycles (least-squares slope times 12), and is otherwise run again, longer. The run is
+sized from the fitted model's settling count.
+
+## Jitter budget's loop had no one-cycle delay and no v2i pole
+Seen: rj_ps 1.23-2.05 ps across the corners; the closed loop H = beta/(1 - (1 - beta) z^-1) gave
+|1 - H| = 2(1 - beta)/(2 - beta) at fref/2, below 1.
+Cause: a correction decided on one comparison first reaches the next edge, and the line follows
+vc through the v2i pole tv2i (1.3-3.2 ns). The budget had neither, so the rail noise above the
+bandwidth came out low.
+Fix: the loop as a sampled system with the delay and the discrete pole exp(-T/tv2i) from the fit,
+checked against an edge-by-edge run of the loop. rj_ps at tt rose from 1.67 to 2.66 ps (1.72-3.38
+ps across the corners on the stored fits, `tclsh scripts/noise.tcl CORNER`).
+
+## Spacing and blocks benches: band by D against a constant 35 ps
+Seen: both benches chose the band at 1.2 GHz as the smallest code with D = tb8 - tb0 < T - 35 ps,
+band 9 for the nominal line at tt, where the search replayed on transistors picks band 10 (and 11
+at ss_cold, where the search picks 12).
+Cause: lockdet compares tb8 with tb0r, and in the search refbuf feeds the line from the pattern
+retimed by its latch, which puts tb0 19 ps after tb0r (0.8 ps with the reference). The early
+window edge is 38.38 ps at tt, not 35 ps.
+Fix: both benches measure the early edge at the corner (nbm::fit_lockwindow) and decide on
+L = tb8 - tb0r from a one-edge deck fed from the pattern. Within half the window sweep's step
+(2 ps) of T - tau both bands are measured and the worse kept. The fit's own search still decides
+on D (pending, search_band_pattern).

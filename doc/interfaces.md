@@ -109,7 +109,7 @@ edge that enters it.
 | reset release | 4 | preset, rq and run high, code 8. The sequence starts two cycles after the system reset so that the register synchronisers hold data |
 | SEARCH, one bit | 6 | run low. The trial code is applied in cycle 0 and pat is high in cycle 3. srch is read through its synchroniser in cycle 5, and the next code follows at once |
 | SEARCH, four bits | 24 | the trial is the result so far with the next bit set, MSB first. A slow trial (srch low) keeps its bit, and the band is one above the result |
-| CHECK | 10 | the code below the band in cycles 0 to 3 with pat high in cycle 3, then the band from cycle 4 with pat high in cycle 7. srch is read in cycles 5 and 9 |
+| CHECK | 10 | the code below the band in cycles 0 to 3 with pat high in cycle 3, then the band from cycle 4 with pat high in cycle 7. srch is read in cycle 5 and used only when the search result is code 0 |
 | TRIM | 1 | run high, trim loaded from the table |
 | FINE | up to 64 | preset and rq low. Lock is declared on the 16th consecutive sample in window (early and late both low) |
 | LOCKED | | locked high, en follows cfg_out_en |
@@ -126,9 +126,11 @@ before the synchroniser's first flop takes it.
 
 ## Failure and recovery
 
-The search fails when its result is band 15 (a guard band) or no band at all. The check fails
-when the code below the band is fast or the band is slow, and a reference below every band
-fails there if its period is shorter than the reference monitor's time-out. A fine loop that
+The search fails when its result is band 15 (a guard band) or no band at all, which is where a
+reference below every band ends when its period is shorter than the reference monitor's
+time-out. The check fails only when the search kept no slow code and code 0, which the search
+never tries, reads fast (a reference above every band). Its trials of codes that the search
+already decided are not used, because at a band edge a repeat can read the other way. A fine loop that
 does not lock within 64 logic cycles restarts the search, and a second consecutive time-out
 fails. On a failure the sequencer holds the loop at its preset in
 state FAILED, with search_failed high and locked and en low, until reset or cfg_restart.

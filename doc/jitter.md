@@ -1,19 +1,23 @@
 # Random jitter
 
+## 1 Estimate
+
 Random jitter at 4.0 GHz out (1.0 GHz reference, x4) is an estimate. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the figure comes from .noise of each block at
-its bias point, the delay sensitivity of each block, and the loop's transfer functions, integrated
-from 10 kHz to 100 MHz. It is not a transient noise simulation. The reference is taken as clean.
-`tclsh scripts/jitter.tcl CORNER [beta]` runs it at one corner and prints `rj_ps` and each
-source's share. The model bench calls `nbm::jitter` with its own beta. `tclsh scripts/noise.tcl
-CORNER [-fit FILE]` runs the budget alone with the model bench's loop gain, taken from the stored
-fit (model/fit_CORNER.spice), and writes each source's phase noise at the x4 carrier with its
-integrated rms to run/noise/CORNER/phase_noise.txt (`model/jitter_budget.py INPUTS RESULT
---spectra FILE`). At tt it gives beta 0.179 and rj_ps 1.67, against 1.41 at beta 0.25 in Table 2
-(`tclsh scripts/noise.tcl tt` on a clean export of 2ce8ddb). doc/plots/phase_noise_tt.png is drawn
-from it by `tclsh scripts/plots.tcl noise`.
+its bias point, the delay sensitivity of each block, and the loop's sampled transfer functions,
+integrated from 10 kHz to 100 MHz. It is not a transient noise simulation, and the reference is
+taken as clean.
 
-## Operating point
+The model bench calls `nbm::jitter` with its own beta and the tv2i of its own fit.
+`tclsh scripts/noise.tcl CORNER [-fit FILE]` (`make noise` at tt) runs the budget alone with the
+model bench's loop gain and v2i pole, both taken from the stored fit (model/fit_CORNER.spice). It
+writes each source's phase noise at the x4 carrier with its integrated rms to
+run/noise/CORNER/phase_noise.txt (`model/jitter_budget.py INPUTS RESULT --spectra FILE`), from
+which `tclsh scripts/plots.tcl noise` draws doc/plots/phase_noise_tt.png.
+`tclsh scripts/jitter.tcl CORNER [beta]` runs the budget at a chosen beta (0.25 by default) with
+the tv2i of the corner's stored fit.
+
+## 2 Operating point
 
 The estimate is made at the lock point that the corner's own circuit gives. A DC run of the band
 chain (ladder, bias, v2i) tabulates the line current against vc for all 16 codes. One transient
@@ -24,13 +28,43 @@ band is the first code whose preset delay is below T - 40 ps, and vc is read fro
 the lock current. A short PFD transient on the real pump gives the overlap of up and dn at zero
 phase error.
 
-## Sources and their shaping
+## 3 Loop
+
+The PFD compares tb8 with tb0r once a reference period. A correction decided on the comparison
+at reference edge n first reaches the edge that leaves tap 0 at that moment, which the PFD
+compares at edge n + 1. The pump's step of vc reaches the line through the v2i pole tv2i, and each
+of the eight stages takes the step response at the time it switches, as the fit measures tv2i.
+The edge launched k periods after a step therefore carries 1 - c a^k of it, where
+
+    a = exp(-T / tv2i)
+    c = mean over j = 0..7 of exp(-(j + 1/2) T / (8 tv2i))
+
+With z = exp(j 2 pi f / fref), the loop gain and the closed loop from a timing disturbance at the
+PFD to the line's delay are
+
+    L = beta z^-1 (1 / (1 - z^-1) - c / (1 - a z^-1))
+    H = L / (1 + L)
+
+Without the pole, H = beta z^-1 / (1 - (1 - beta) z^-1) and |1 - H| at fref/2 is 2 / (2 - beta),
+so noise above the bandwidth passes the loop at full strength or slightly more. The pole delays
+the correction further. Table 1 gives the loop at tt with the stored fit's beta and tv2i.
+
+| quantity | value |
+|---|---|
+| beta, tv2i | 0.1788, 2.39 ns |
+| a, c | 0.658, 0.817 |
+| \|1 - H\| = 0.707 | 19.5 MHz (26.2 MHz without the pole) |
+| \|H\| = 0.707 | 44.0 MHz (31.4 MHz without the pole) |
+| peak of \|1 - H\| | 1.35 at 52 MHz (1.10 at fref/2 without the pole) |
+
+## 4 Sources and their shaping
 
 The output's in-band phase is the mean of the four rising edges in a reference period (taps t0,
 t2, t4 and t6). Differences between taps sit near the reference frequency, outside the band. A
-timing disturbance e at the PFD moves the mean rising edge by -H e / 2, where
-H = beta / (1 - (1 - beta) z^-1) with z = exp(j 2 pi f / fref). Table 1 lists how each block's
-noise is turned into timing and how it reaches the output.
+timing disturbance e at the PFD moves every stage by the same amount and the mean rising edge by
+-m H e, with m = 1/2 the mean of (tap + 1) / 8 over the set taps. The correction is taken as
+spread evenly over the stages. Table 2 lists how each block's noise is turned into timing and
+how it reaches the output.
 
 | source | noise taken from | timing | reaches the output |
 |---|---|---|---|
@@ -43,35 +77,40 @@ noise is turned into timing and how it reaches the output.
 | combiner | three crossings for each set tap, one shared | as the PFD | direct |
 | output buffer | four crossings | as the PFD | direct |
 
-A noise current that matters only while an edge is made is seen once a period. Its flicker part
-passes as it is and its white part aliases into the band as W T / tau, where tau is the window
-(the stage delay for a starved stage, the overlap for the pump, the edge's transition time for
-a gate). Rail noise moves the whole line over a full period and is taken without aliasing.
+Rail noise enters at vbn and vbp, after the v2i pole, and moves the whole line over a full period.
+It is taken without aliasing. A noise current that matters only while an edge is made is seen
+once a period. Its flicker part passes as it is and its white part aliases into the band as
+W T / tau, where tau is the window (the stage delay for a starved stage, the overlap for the
+pump, the edge's transition time for a gate).
 
 Two parts are rougher than the rest. Every gate crossing uses the noise of one 2-fin rvt inverter
 at its trip point, with its input tied to its output, and the slew measured at a tap buffer's
-middle node; wider gates are quieter than that. The crossing counts of the PFD, reference
-buffer, combiner and output buffer are counts of inverter-equivalent stages on each path, not
-simulated. The ASAP7 model cards set no noise parameters, so flicker noise comes from the
-BSIM-CMG default coefficients.
+middle node. Wider gates are quieter than that. The crossing counts of the PFD, reference buffer,
+combiner and output buffer are counts of inverter-equivalent stages on each path, not simulated.
+The ASAP7 model cards set no noise parameters, so flicker noise comes from the BSIM-CMG default
+coefficients.
 
-## Results
+## 5 Results
 
-Table 2 gives the estimate at each corner with beta 0.25 and a 1.0 GHz reference, from
-`tclsh scripts/jitter.tcl CORNER`. Gates are the PFD, tap buffers, reference buffer, combiner
-and output buffer together. The limit is 5 ps rms.
+Table 3 gives the estimate at each corner with a 1.0 GHz reference, from
+`tclsh scripts/noise.tcl CORNER` on the working tree over commit 3aeccde, each corner with the
+beta and tv2i of its stored fit. Gates are the PFD, tap buffers, reference buffer, combiner and
+output buffer together. The limit is 5 ps rms.
 
-| corner | rj_ps | line % | v2i and bias % | pump % | gates % | code | vc (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.41 | 6.5 | 92.8 | 0.4 | 0.3 | 8 | 0.377 |
-| ss_hot | 0.90 | 12.1 | 85.1 | 1.5 | 1.3 | 11 | 0.305 |
-| ss_cold | 0.94 | 8.5 | 89.4 | 1.1 | 1.0 | 10 | 0.342 |
-| ff_hot | 1.81 | 5.4 | 94.2 | 0.3 | 0.1 | 7 | 0.379 |
-| ff_cold | 1.48 | 6.0 | 93.6 | 0.3 | 0.1 | 7 | 0.351 |
+| corner | beta | tv2i (ns) | rj_ps | line % | v2i and bias % | pump % | gates % | code | vc (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.1788 | 2.39 | 2.66 | 3.66 | 96.15 | 0.11 | 0.08 | 8 | 0.377 |
+| ss_hot | 0.1072 | 3.25 | 1.72 | 6.29 | 93.13 | 0.22 | 0.36 | 11 | 0.305 |
+| ss_cold | 0.1348 | 2.49 | 1.74 | 4.76 | 94.72 | 0.21 | 0.31 | 10 | 0.342 |
+| ff_hot | 0.1983 | 2.16 | 3.38 | 3.10 | 96.78 | 0.08 | 0.04 | 7 | 0.379 |
+| ff_cold | 0.1888 | 1.31 | 2.55 | 3.68 | 96.18 | 0.10 | 0.04 | 7 | 0.351 |
 
 The rail noise of the v2i and bias chain dominates at every corner. It is white up to the pole
 of the rail decoupling (300 fF on vbn and vbp, above 100 MHz) and lies mostly above the loop's
-bandwidth, so the loop removes little of it. The line's own devices add their flicker noise,
-which the loop removes only in part, because it corrects the line as a whole and not stage by
-stage. The band is found here from the probe delay and the current table, not by the search;
-at ss_hot it comes out one code above the search's band on the transistor loop.
+bandwidth, so the loop removes little of it. The loop's own delay and the v2i pole raise
+|1 - H| above 1 from 28 MHz up at tt (19 MHz at ss_hot, 36 MHz at ff_cold), and there the loop
+adds to the rail noise. On the same inputs at tt the one-cycle delay alone gives 2.03 ps, and
+the pole raises it to 2.66 ps. The
+line's own devices add their flicker noise, which the loop removes only in part, because it
+corrects the line as a whole and not stage by stage. The band is found here from the probe delay
+and the current table, not by the search.

@@ -51,7 +51,9 @@ fixed (`-code -trim -preset -rqfall -ic ...`, to start from a given state) or wi
 (`-logic rtl`, registers as `-mode -out_en -code_ovr -ovr_code -trim_ovr -ovr_trim -restart`),
 and a reference that is a pulse, a list of rising edges (phase steps, frequency steps, stops)
 or any source. Its runs write the event nodes to NAME.vcd and print the line delay, vc and the
-time at the end.
+time at the end. `nbm::model_output_deck` writes the same deck with clk_out sampled at vdd/2 onto
+the event node clk_out_d, and with `-model FILE` it runs a copy of the model in place of
+model/dll_model.sp.
 
 The reference source is ideal, with 30 ps edges. The model has no reference driver, and dref
 is measured from ref.
@@ -63,7 +65,9 @@ Table 2 gives the CPU time of model runs at tt, measured on a shared eight-core 
 | 100 ns, logic fixed | 1 ps | 4.9 s |
 | cold start at 1.0 GHz to lock (240 ns), RTL through d_cosim | 4 ps | 6-7 s |
 | phase step at 1.2 GHz (110 cycles), logic fixed | 1 ps | 4-5 s |
-| model bench without the fit (40 runs and the jitter budget) | | 6.8 min |
+| cold start at a band edge to lock, RTL through d_cosim | 2 ps | 13-25 s |
+| mode switch at 1.0 GHz (520 cycles), RTL through d_cosim | 2 ps | 25 s |
+| model bench without the fit (40 runs and the jitter budget) | | 6.0 min of wall time, two runs at a time |
 
 ## 3 Fit file
 
@@ -100,17 +104,25 @@ model/fit_default.spice is a hand estimate for tt, kept for model development on
 corner, then runs the model. A stored fit can be given with `-fit FILE` outside signoff. The
 grid of references holds both ends of the window of every band that serves 600-1200 MHz, band
 k taking T with D(k) < T - twe <= D(k-1), each end 2 % inside its window and clipped to
-600-1200 MHz.
+600-1200 MHz. Because the grid never meets a reference that two bands serve, the bench also
+cold-starts at every band boundary T = D(k-1) + twe that lies in 600-1200 MHz and at 0.2 %
+either side of it (edgeK_short, edgeK_at, edgeK_long), in x4 only. The mode reaches only the
+combiner, so x2 cold starts repeat the x4 ones to the cycle.
 
 Table 4 lists the figures it prints.
 
 | figure | run |
 |---|---|
-| lock_cycles | cold start (rst_n released at 2 ns, RTL through d_cosim) at every grid reference in x4 and x2, to the rise of `locked`, in reference cycles; the worst is printed |
+| lock_cycles | cold start (rst_n released at 2 ns, RTL through d_cosim) at every grid reference in x4 and x2 and at every band edge in x4, to the rise of `locked`, in reference cycles; the worst is printed |
 | coldstart_failures | count of failed checks, each also printed as `coldstart_failure: NAME` |
 | bw_min_mhz, bw_max_mhz | -3 dB frequency of the closed loop from a phase step, at every grid reference with the code and trim that the RTL chose |
-| mode_switch_unlocks | x4 to x2 at 320 cycles and back at 420 cycles at 1.0 GHz: falls of `locked` or the final lol_count, the larger |
-| rj_ps | the jitter budget (`nbm::jitter`) at 1.0 GHz with the model's beta |
+| mode_switch_unlocks | x4 to x2 at 320 cycles and back at 420 cycles at 1.0 GHz, the sum of the next three figures |
+| mode_switch_lock_drops | falls of `locked` after the first lock or the final lol_count, the larger |
+| mode_switch_count_misses | reference periods in which clk_out does not rise four times (x4) or twice (x2) |
+| mode_switch_short_halves | high or low times of clk_out under 45 % of the x4 period |
+| mode_switch_min_half_pct | the shortest high or low time of clk_out, in % of the x4 period |
+| edge_runtime_s | wall time of the band-edge cold starts |
+| rj_ps | the jitter budget (`nbm::jitter`) at 1.0 GHz with the model's beta and tv2i |
 | area_est_um2 | analog blocks and the loop capacitor from their footprints (section 5) |
 | runtime_s | wall time of the bench |
 
@@ -123,7 +135,19 @@ of the loss, a
 reference stopped for 20 ns raises ref_lost, drops lock and relocks within 300 cycles, cold
 starts at 40 % and 60 % duty lock in the right band, and references below every band
 (T = 1.1 (dk0 + twe)) and above every band (T = 0.9 (dk15 + twe)) raise search_failed and
-never claim lock.
+never claim lock. A band-edge cold start must lock within 300 cycles, without a harmonic, in
+either band of its pair, with that band's trim and with T between the band's line at vchi and
+at vclo.
+
+The mode-switch run samples clk_out itself, because the lock status does not depend on the
+mode. From four periods after the first lock, clk_out's rises are counted a reference period
+at a time, between bounds at tb0r + dout + T/8 (half an x4 spacing after each period's first
+rise). Every period must hold four rises in x4 and two in x2, except 16 periods after each
+switch, which cover the mode's two flops at clk_lgc and the retime flop on tb0, and 2 periods
+before it. Every high and low time from that first period to the end of the run must last at
+least 45 % of the x4 period (112.5 ps at 1.0 GHz). The run takes a 2 ps step, because at the
+8 ps step of the other sequencer runs the line's quantized taps shorten a half period by up
+to 9 ps of the 12.5 ps margin.
 
 The bandwidth is taken from the phase error e(n) = tb8(n) - tb0r(n+1). A reference phase step
 of delta (15 % of T) appears as one sample of -delta, after which h(n) = (e(n) - e0)/delta is

@@ -2,31 +2,81 @@
 
 ## 1. Bench
 
-scripts/spacing.tcl (`make spacing`) runs the line and band chain with the combiner, the output
-buffer and the serializer's 20 fF at a 1.2 GHz reference in x4 mode, at tt. Every transistor gets
-a seeded delvtrand draw of 10 mV sigma from scripts/mismatch.tcl, whose generator depends only on
-the seed and the device's full hierarchical name; the ten seeds are the integers 1 to 10. A device
-written m=N takes the mean of its N draws (sigma/sqrt(N)) instead of N instances, because expanding
-multiplies the deck's cost and the N parallel devices share their bias to first order. For each
-seed the bench finds the band for 1.2 GHz by the search's rule and the vc at which tb8's edge lands
-on the next tb0r edge (open loop, vc forced, residual within 0.5 ps), then takes the worst
-|phase - ideal| of clk_out's eight edges in a reference cycle against a grid of T/8 anchored on the
-first rising edge, so that the seed's lock error shows on the last edges. It also prints the delay
-ratio of the two lowest bands (D(code 0)/D(code 1)) for each seed.
+scripts/spacing.tcl (`make spacing`, and the spacing bench of the sign-off) runs the line and band
+chain with the combiner, the output buffer and the serializer's 20 fF at a 1.2 GHz reference in x4
+mode, at tt. Every transistor gets a seeded delvtrand draw of 10 mV sigma from
+scripts/mismatch.tcl, whose generator depends only on the seed and the device's full hierarchical
+name. The ten seeds are the integers 1 to 10. A device written m=N takes the mean of its N draws
+(sigma/sqrt(N)) instead of N instances, because expanding multiplies the deck's cost and the N
+parallel devices share their bias to first order. For each seed the bench finds the band for
+1.2 GHz as the sequencer's search finds it (section 2) and the vc at which tb8's edge lands on the
+next tb0r edge (open loop, vc forced, section 3), then takes the worst |phase - ideal| of clk_out's
+eight edges in a reference cycle against a grid of T/8 anchored on the first rising edge, so that
+the seed's lock error shows on the last edges. Outside the sign-off it also prints the delay ratio
+of the two lowest bands (D(code 0)/D(code 1)) for each seed.
 
 The procedure lives in scripts/spacinglib.tcl, which the wire-load bench (scripts/wires.tcl)
-shares. The nominal line takes the sequencer's binary search, then running decks from a first vc
-guess until the residual is within 0.5 ps, and one more one-edge deck at the lock point. For each
-seed the band search runs the nominal code and the code below it side by side and, if neither
-closes the band, aims at the next pair from the measured step between codes. A one-edge deck at a
-first guess gives the seed's own kappa, and the running decks follow by secant steps (at most
-three, the last accepted within 1 ps). The low-band decks run beside the search.
+shares. It first measures lockdet's window at the corner, then the nominal line: the sequencer's
+binary search, a one-edge deck at a first vc guess for the line's kappa, running decks until the
+residual is within 2 ps, and one more one-edge deck at the lock point. For each seed the band
+search starts at the nominal code and runs one code a step, each aimed from the measured codes. A
+one-edge deck at a first vc guess gives the seed's own kappa, and the running decks follow by
+secant steps (at most three). The low-band decks run beside the search.
 
-## 2. Cost of the bench
+## 2. Band
 
-The running decks (line, combiner and output buffer, 2.9 ns) run at a 2 ps maximum step. Table 1
-compares them with 1 ps runs of the same decks at the same vc: the nominal line at its lock point
-and the final decks of seeds 1 and 2. The 3 and 4 ps rows are the nominal deck alone.
+lockdet compares tb8 with tb0r, the reference buffer's output through the replica lead stage. In
+the search (dll_ctrl holds run low in SEARCH and CHECK) refbuf feeds the line from the pattern
+retimed by its latch L2, while tb0r keeps following ck. The latch puts tb0 about 19 ps after tb0r,
+against 0.8 ps when the reference feeds the line, and leaves D = tb8 - tb0 within 0.1 ps. Table 1
+gives the nominal line at tt, one-edge decks at the preset.
+
+| code | D, reference fed (ps) | L = tb8 - tb0r, reference fed (ps) | D, pattern fed (ps) | L, pattern fed (ps) | L - (T - tau), pattern fed (ps) |
+|---|---|---|---|---|---|
+| 9 | 790.05 | 790.88 | 789.94 | 808.94 | 13.99 |
+| 10 | 660.04 | 660.90 | 660.08 | 678.96 | -116.00 |
+
+The band is therefore the smallest code whose L, on a one-edge deck at the preset with run low and
+the pattern rising 50 ps ahead of the reference edge, lies under T - tau. tau is lockdet's early
+window edge, measured at the corner by the fit's sweep deck (nbm::fit_lockwindow,
+bench/fit/lockdet.sp): 38.38 ps at tt, so T - tau is 794.95 ps and the nominal band is 10. The
+search replayed on the transistors of the present netlist (scripts/search.tcl at 1200 MHz, tt)
+gives 10 as well, with code 9 read late. The former rule, the smallest code with D < T - 35 ps,
+gave 9, because D(9) = 790.05 ps lies under 798.33 ps.
+
+lockdet's window is swept in 4 ps steps and each edge is the midpoint of a flip, so its decision
+is not checked within half a step (2 ps) of the edge. Where the searched code's L lies within 2 ps
+under T - tau, the search can read it late and settle a code higher. Where the code below lies
+within 2 ps over T - tau, the search can settle there. In either case the bench measures both
+bands, keeps the worse spacing and prints both figures and the band it kept.
+
+## 3. Lock point
+
+The running decks stop once the residual r = tb8 - next tb0r lies within 2 ps, and r's share is
+then taken back: k r/8 from clk_out's edges 1-7 and from taps 1-8. The next cycle's tb0 edge
+(edge 8) follows the reference and keeps its error. Table 2 compares pairs of running decks of one
+seed and band at two values of vc, from runs of this bench at a 2 ps step that stopped at 0.5 ps
+(nominal) and 1 ps (seeds), under the sign-off's settings on the working tree over 3aeccde. After
+the take-back their phase errors agree within 8.1 % of the step in residual, and the worst error
+within 0.09 ps, where the errors as run move by up to 2.2 ps.
+
+| seed, band | residuals (ps) | largest change of a phase error, as run (ps) | after the take-back (ps) | worst error, after the take-back (ps) |
+|---|---|---|---|---|
+| nominal, 10 | -0.883 / 0.022 | 0.791 | 0.017 | 0.677 / 0.669 |
+| 1, 12 | -1.380 / -0.126 | 1.124 | 0.102 | 16.037 / 16.054 |
+| 2, 9 | -1.783 / -0.172 | 1.505 | 0.095 | 21.578 / 21.672 |
+| 2, 10 | 1.521 / -0.070 | 1.481 | 0.089 | 21.769 / 21.680 |
+| 5, 9 | 1.177 / 0.077 | 1.017 | 0.054 | 17.589 / 17.535 |
+| 10, 10 | 2.238 / -0.240 | 2.201 | 0.056 | 10.611 / 10.573 |
+
+Held within 0.5 ps and not taken back, as before, the residual could put up to 0.44 ps on edge 7.
+
+## 4. Cost of the bench
+
+The running decks (line, combiner and output buffer, 2.9 ns) run at a 3 ps maximum step, about
+1000 time points against 1500 at 2 ps. Table 3 compares single decks of the former bench with
+1 ps runs of the same decks at the same vc: the nominal line at its lock point and the final decks
+of seeds 1 and 2.
 
 | maximum step | deck | largest change of a phase error | worst error, against 1 ps | residual, against 1 ps | CPU time |
 |---|---|---|---|---|---|
@@ -38,59 +88,84 @@ and the final decks of seeds 1 and 2. The 3 and 4 ps rows are the nominal deck a
 
 The line's taps move by at most 0.02 ps at 2 and 3 ps and 0.13 ps at 4 ps, so the larger steps
 lose their accuracy in the combiner and output buffer, on clk_out's falling edges first. Tighter
-step control did not buy it back for less than the 1 ps cost (doc/failures.md).
+step control did not buy it back for less than the 1 ps cost (doc/failures.md). Table 4 compares
+the whole bench at 3 and 2 ps on the present netlist (the runs of section 5 and the same bench
+with run_step 2p, both on the working tree over 3aeccde). Every seed kept its band and its
+number of running decks, and each seed's worst error moved by at most 0.34 ps.
 
-A seed's one-edge decks at the preset start Newton from the nominal line's operating point at the
-same code, written once per code by an op-only deck. The operating point then takes about ten
-iterations instead of some 1200, half the cost of such a deck; the delays move by less than
-0.1 ps. A seed's running deck started from the nominal operating point of another code gained
-nothing, and its phase errors moved by 0.006 ps at most.
+| seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 3 ps, ps | 16.170 | 21.649 | 8.322 | 11.043 | 17.685 | 15.300 | 11.500 | 24.641 | 27.851 | 10.513 |
+| 2 ps, ps | 16.037 | 21.769 | 8.541 | 11.038 | 17.589 | 15.639 | 11.612 | 24.493 | 27.800 | 10.573 |
 
-The run of section 3 made 90 ngspice runs, which summed to 1876 s of ngspice analysis time
-(31.3 CPU-minutes) in 1653 s of wall time, against 46 CPU-minutes for attempt 1 at 1 ps. Table 2
+Every one-edge deck at the preset starts Newton from the nominal line's operating point at the same
+code, written once per code by an op-only deck. The operating point then takes about ten
+iterations instead of some 1200, half the cost of such a deck, and the delays move by less than
+0.1 ps. The same start gained nothing on the decks with vc forced (the first-guess decks and the
+running decks).
+
+Under signoff ($SIGNOFF_DIR set) the bench runs at every corner, but only tt has a row: at the
+other corners it prints one line and exits at once (runtime_s 0). The low band feeds no row, so
+the sign-off run leaves it out (`-low yes` puts it back), and signoff's benches run one ngspice at
+a time. The run of section 5 made 66 ngspice runs, which summed to 983.4 s of ngspice analysis
+time (16.4 CPU-minutes) in 1021 s of wall time. The same bench at 2 ps took 1054 s (17.6
+CPU-minutes), and the former bench on 5455eef 1876 s with the low band (31.3 CPU-minutes). Table 5
 splits the sum.
 
 | decks | runs | time |
 |---|---|---|
-| running decks (nominal and seeds) | 17 | 999 s |
-| one-edge band decks | 34 | 398 s |
-| low-band decks (20 ps step) | 20 | 290 s |
-| one-edge decks at the first vc guess | 10 | 139 s |
-| one-edge deck at the nominal lock point | 1 | 16 s |
-| op-only decks | 8 | 34 s |
+| lock window deck | 1 | 22 s |
+| one-edge band decks | 32 | 298 s |
+| op-only decks | 7 | 22 s |
+| one-edge decks at a first vc guess | 12 | 141 s |
+| one-edge deck at the nominal lock point | 1 | 8 s |
+| running decks (nominal and seeds) | 13 | 493 s |
 
-One running deck a seed at the 4 ps cost (about 40 s) would bring the ten seeds near 12
-CPU-minutes, but 4 ps moves the phase errors by up to 0.35 ps. The first running deck of six seeds missed
-the 0.5 ps residual (it read -1.55 to 1.81 ps), because the one-edge delay predicts the running
-line's lock point only to about 2 ps under mismatch. The low-band decks stop when tb8
-has risen; they cost most where the line is slowest (88 s for seed 1, whose code 0 delay is 46 ns).
+The lock window deck has no ngspice time of its own in its log, so its wall time is counted. The
+band search runs one code a step, 2 to 4 decks a seed. A seed whose code or code below lies in the
+unchecked zone adds a first-guess deck and a running deck. Where the first running deck misses
+the 2 ps stop (seed 10 here, at 2.2 ps) a second one follows. The low-band decks, outside the
+sign-off, stop when tb8 has risen and cost most where the line is slowest (88 s for seed 1 on
+5455eef, whose code 0 delay is 46 ns).
 
-## 3. Results
+## 5. Results
 
-Table 3 gives the run of `make spacing` on the working tree over 5455eef, with the bench as
-described above (the procedure in scripts/spacinglib.tcl, running decks at 2 ps). It is the
-figure of the present netlist, with the taps' and dummy flops' wire loads. Each deck's seed,
-code, vc and corner were read back from the deck (TT, 25 C, 0.70 V, wfac 1.0, offsets on all 735
-devices). Without mismatch the same bench gives 2.291 ps at code 9, vc 0.375181 V.
+Table 6 gives the run of `tclsh scripts/spacing.tcl tt` in the sign-off's form ($SIGNOFF_DIR,
+$SIGNOFF_CORNER, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set, the low band left out) on the working
+tree over 3aeccde, whose spice/ and bench/ are as committed, with the replica lead stage loaded
+as the line's (8abffd9). Each deck's seed, code, vc and corner
+were read back from the deck (TT, 25 C, 0.70 V, wfac 1.0, offsets on all 738 devices). lockdet's
+early window edge read 38.38 ps. Without mismatch the same bench gives 0.561 ps at band 10, vc
+0.312021 V. The margins are L - (T - tau) of the searched code and of the code below it, and the
+vc, residual and figures are those of the band kept.
 
-| seed | code | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) | running decks | D(0)/D(1) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 12 | 0.371035 | -0.087 | 16.269 | 1 | 17.042 | 2 | 1.3744 |
-| 2 | 10 | 0.305552 | -0.043 | 19.638 | 7 | 27.406 | 2 | 1.1953 |
-| 3 | 11 | 0.312912 | 0.037 | 7.473 | 1 | 7.841 | 1 | 1.2279 |
-| 4 | 8 | 0.331004 | 0.012 | 10.167 | 4 | 9.689 | 2 | 1.1739 |
-| 5 | 9 | 0.342013 | 0.049 | 16.195 | 7 | 15.510 | 2 | 1.2229 |
-| 6 | 9 | 0.344201 | -0.459 | 13.702 | 7 | 16.473 | 1 | 1.1885 |
-| 7 | 8 | 0.359960 | -0.266 | 10.115 | 7 | 12.197 | 1 | 1.1487 |
-| 8 | 10 | 0.335383 | -0.020 | 23.204 | 4 | 22.107 | 2 | 1.2136 |
-| 9 | 10 | 0.343868 | -0.473 | 29.479 | 6 | 27.731 | 1 | 1.1858 |
-| 10 | 10 | 0.311861 | -0.219 | 12.117 | 5 | 12.922 | 2 | 1.2217 |
+| seed | search code | margin, code below (ps) | margin, code (ps) | band kept | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) | running decks |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 12 | 149.80 | -40.81 | 12 | 0.345427 | -1.157 | 16.170 | 1 | 16.785 | 1 |
+| 2 | 9 | 156.42 | -0.46 | 10 | 0.304028 | 1.681 | 21.649 | 7 | 29.730 | 1 + 1 |
+| 3 | 11 | 20.87 | -119.30 | 11 | 0.311828 | 0.347 | 8.322 | 5 | 9.277 | 1 |
+| 4 | 8 | 39.18 | -82.46 | 8 | 0.330527 | -0.515 | 11.043 | 4 | 10.626 | 1 |
+| 5 | 9 | 53.62 | -80.93 | 9 | 0.341037 | 1.189 | 17.685 | 7 | 16.979 | 1 |
+| 6 | 9 | 69.48 | -64.01 | 9 | 0.343474 | 0.031 | 15.300 | 7 | 18.218 | 1 |
+| 7 | 8 | 98.31 | -31.05 | 8 | 0.359404 | -0.024 | 11.500 | 7 | 13.682 | 1 |
+| 8 | 10 | 65.54 | -72.86 | 10 | 0.334710 | -0.758 | 24.641 | 4 | 23.483 | 1 |
+| 9 | 10 | 102.26 | -47.32 | 10 | 0.342972 | -0.215 | 27.851 | 6 | 26.142 | 1 |
+| 10 | 10 | 21.41 | -114.10 | 10 | 0.310924 | -0.217 | 10.513 | 5 | 13.862 | 2 |
 
-spacing_error_ps is 29.48 (seed 9, limit 5) and low_step_max 1.3744 (seed 1). No deck stopped.
+spacing_error_ps is 27.851 (seed 9, limit 5). Seed 2 is the one seed within the unchecked zone:
+its code 9 lies 0.46 ps under T - tau, so bands 9 and 10 were both measured (21.494 and 21.649 ps)
+and 10 kept. No deck stopped. The low band was not run. On 5455eef low_step_max was 1.3744 (seed
+1).
 
-Table 4 gives the earlier runs on the working tree over bbca856, before the taps' wire loads were
-added (doc/failures.md). The breakdown runs put offsets on one group of devices only, for seeds 1
-and 2.
+The seeds' bands are those the former bench found on 5455eef, and the nominal line's moves from 9
+to 10. On 5455eef, before the replica lead stage's load, the former bench gave 29.48 ps (seed 9).
+
+## 6. Earlier runs and attempts
+
+The runs of this section used the former bench, with the band by D < T - 35 ps, the residual held
+within 0.5 ps and not taken back, and running decks at 2 ps. Table 7 gives the earlier runs on the
+working tree over bbca856, before the taps' wire loads were added (doc/failures.md). The breakdown
+runs put offsets on one group of devices only, for seeds 1 and 2.
 
 | run | devices with offsets | spacing_error_ps (limit 5) | runtime |
 |---|---|---|---|
@@ -118,7 +193,7 @@ still over the limit: with offsets on the composites alone seed 10 read 5.74 ps,
 comes from the switches, tap buffers and combiner. It also moved the one-edge line delay at the
 preset (code 0 -7 %, code 8 -29 %, code 15 +20 %), because the stacks' inner nodes fall to the rail
 between edges and give their charge back at each edge, and at code 15 the copy of vbn into v2i's
-vbp diode left saturation. It is not adopted; the netlists were put back.
+vbp diode left saturation. It is not adopted, and the netlists were put back.
 
 A third attempt ran on the working tree over 5455eef with spice/dstage.sp, v2i.sp, bias.sp,
 tapbuf.sp, combiner.sp, outbuf.sp and refbuf.sp resized (and dline.sp's comment and the bias
@@ -155,7 +230,7 @@ slow with every offset and 3.3 ps slow with the starving devices alone. Tap buff
 carry on to the next tap, so the rest of that step comes from the switches group, in which the
 coupling switches are single 1-fin devices (10 mV a sigma). Coupling sources of four gates of 12
 fins (48 draws against 12) left seeds 4 and 8 at 16.38 and 14.35 ps, so they are not the lever.
-Table 5 compares the band delays at the preset with those of 5455eef (line bench decks, tt).
+Table 8 compares the band delays at the preset with those of 5455eef (line bench decks, tt).
 
 | code | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -170,8 +245,5 @@ the stacks. At codes 0 and 15 every v2i and bias device that carries a mirror cu
 15 (3.8, against 3.4 at 5455eef). A stack's inner gates run in triode, as the segments of one long
 channel would. A whole-dll deck (1 GHz, code 8, loop released, 4 ns at a 2 ps maximum step) took
 23.9 CPU-s a simulated ns against 22.0 for 5455eef, run side by side (1066 devices against 914),
-and the bench's running decks took 106 s each. It is not adopted; the netlists stay as they were, and the bench's figure of the present
-netlist is that of section 3.
-
-The bench costs 31 CPU-minutes for its ten seeds, more than the sign-off's budget can take beside
-the other benches, so it runs outside the sign-off.
+and the bench's running decks took 106 s each. It is not adopted. The netlists stay as they were,
+and the bench's figure of the present netlist is that of section 5.
