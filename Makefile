@@ -11,8 +11,9 @@
 #   make spacing spacing bench under mismatch at tt, ten seeds
 #   make wires   spacing and static error with doubled wire loads, tt
 #   make blocks  blocks bench at the four corners beside tt
+#   make fine    line bench with the fine range at the five corners
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: quick sim modelslips noise test replay plots ripple spacing wires blocks crossings clean
+.PHONY: quick sim modelslips noise test replay plots ripple spacing wires blocks fine crossings clean
 
 quick:
 	tclsh scripts/quick.tcl
@@ -49,6 +50,13 @@ blocks:
 	tclsh scripts/blocks.tcl ss_cold
 	tclsh scripts/blocks.tcl ff_hot
 	tclsh scripts/blocks.tcl ff_cold
+
+fine:
+	tclsh scripts/line.tcl tt -fine yes
+	tclsh scripts/line.tcl ss_hot -fine yes
+	tclsh scripts/line.tcl ss_cold -fine yes
+	tclsh scripts/line.tcl ff_hot -fine yes
+	tclsh scripts/line.tcl ff_cold -fine yes
 
 crossings:
 	tclsh scripts/crossings.tcl

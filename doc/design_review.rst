@@ -207,7 +207,7 @@ one corner or in one case), low (cost or bookkeeping).
    * - V1
      - Transistor lock judged on the model at four corners; at ss_hot the whole transistor loop from the lag still rises 0.14 ps a cycle at cycle 42, which the settling test lets through
      - high
-     - the whole transistor loop from the lag at every corner, sized from the fitted model and run again, longer, until it settles with 12 cycles to spare and drifts at most 0.5 ps across them
+     - the whole transistor loop from the lag at every corner, sized from the fitted model and run again, longer, until it settles with 12 cycles to spare and drifts at most 1 ps (a quarter of the 4 ps limit) across them
      - loop bench at five corners (`tclsh scripts/loop.tcl C`); tests/test_loopan.tcl: a slow exponential tail passes the 2 ps band and fails the drift
      - fixed; settle 25, 34, 23, 24, 17 cycles and static error -0.233, -1.201, -1.001, 0.029, -0.161 ps at tt, ss_hot, ss_cold, ff_hot, ff_cold (working tree over 3aeccde)
    * - V2
@@ -232,8 +232,8 @@ one corner or in one case), low (cost or bookkeeping).
      - CHECK fails an in-band reference at a band edge (1035.4-1037.2 MHz with the bench's model)
      - high
      - CHECK judges only code 0, which the search never tries; its repeats of decided codes are ignored
-     - logic bench: 1035.40-1037.20 MHz in five steps, 868.52, 868.80, 727.55 and 727.77 MHz with a 2.39 ns v2i pole, and the slip check_remeasure; model bench: cold starts at each band boundary and 0.2 % either side
-     - fixed; all nine lock in the logic bench, the slip gives 45 failures; the model bench's nine boundary points at tt lock, but they do not reach the old fault there (the model's own threshold lies 0.3-0.5 % past the fitted boundary; on copies the old sequencer fails at 837.68 and 1008.97 MHz, the new one locks) (working tree over 3aeccde)
+     - logic bench: 1035.40-1037.20 MHz in five steps, 868.52, 868.80, 727.55 and 727.77 MHz with a 2.39 ns v2i pole, and the slip check_remeasure; model bench: a cold start 0.4 % of the period past each band boundary
+     - fixed; all nine lock in the logic bench, the slip gives 45 failures; in the model, where the search's own threshold lies 0.3-0.5 % of the period past the fitted boundary, the old sequencer fails at 837.68 and 1008.97 MHz on copies and the new one locks there; the bench's points sit 0.4 % past each boundary (working tree over 3aeccde)
    * - V6
      - mode_switch reads only the status, not clk_out
      - medium

@@ -4,7 +4,24 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] linean.tcl]
 set started [clock seconds]
 
-lassign [nbm::bench $argv line/%c] corner name vdd dir hdr cells
+# ---- arguments: [CORNER] [-fine yes|no] ----
+# The fine range (D(vc) of every band, kappa, headroom) feeds no row of the sign-off, so it is
+# left out there unless asked for; make fine runs it at the five corners.
+set fine [expr {[info exists ::env(SIGNOFF_DIR)] ? "no" : "yes"}]
+set positional {}
+set options $argv
+if {[llength $argv] && ![string match -* [lindex $argv 0]]} {
+    set positional [lrange $argv 0 0]
+    set options [lrange $argv 1 end]
+}
+if {[llength $options] % 2} { error "line: options come in pairs: $options" }
+foreach {key value} $options {
+    if {$key ne "-fine"} { error "line: unknown option $key" }
+    if {$value ni {yes no}} { error "line: -fine '$value', not yes or no" }
+    set fine $value
+}
+
+lassign [nbm::bench $positional line/%c] corner name vdd dir hdr cells
 
 # ---- pump compliance ----
 # The vc range where the pump's up and down currents match within 4 % at trim 4 with 20 uA
@@ -48,6 +65,12 @@ puts [format "step_ratio_max = %.4f" [linean::step_ratio_max $delays]]
 lassign [linean::window_margin $delays] margin worst_mhz
 puts [format "window_margin_ui = %.4f" $margin]
 puts "window_worst_ref_mhz = $worst_mhz"
+if {$fine eq "no"} {
+    puts "# fine range left out (-fine yes, or make fine, measures it)"
+    puts "reruns_quarter_step = $linean::reruns"
+    puts "runtime_s = [expr {[clock seconds] - $started}]"
+    exit 0
+}
 
 # ---- D(vc) of every band that serves 600-1200 MHz, and kappa ----
 # The band of 1000 MHz (the search's choice there) gives kappa at the preset, from vc 20 mV

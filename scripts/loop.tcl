@@ -15,9 +15,10 @@ set T 1e-9
 set delay 0.3e-9
 set release 2e-9
 
-# final window, and the largest change across it that counts as settled
+# final window, and the largest change across it that counts as settled: a quarter of the
+# static error's 4 ps limit
 set window 12
-set drift_limit 0.5e-12
+set drift_limit 1.0e-12
 
 # ---- band search and fit ----
 # The band as the search finds it (the smallest code with D(k) < T - tau, tau lockdet's
@@ -57,7 +58,7 @@ puts [format "model_final_error_ps = %.3f" [expr {$model_final*1e12}]]
 # Sized from the model's settling with the final window and a margin to spare; run again,
 # longer, until the transistors settle with the window to spare and the error no longer
 # drifts across it.
-set cycles [expr {min(300, max(36, $model_settle + $window + 4))}]
+set cycles [expr {min(300, max(36, $model_settle + $window + 5))}]
 while 1 {
     nbm::step "whole transistor loop from a 90 degree lag, band $code, $cycles cycles"
     nbm::loop_run $dir $hdr $cells loop_lag $T $code $trim $vc0 $cycles

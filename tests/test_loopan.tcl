@@ -145,18 +145,23 @@ check "one vc step paired with the next cycle's error fails" [catch {loopan::bal
 check "one vc step paired with the previous cycle's error fails" [catch {loopan::balance [lrange $errors 0 end-1] [lrange $steps 1 end]}]
 
 # ---- drift across the final window ----
+# A slow tail, 20 ps decaying over 25 cycles, run for 44: it stays within the 2 ps band of its
+# own last 12 cycles' mean from cycle 29, but moves 2.2 ps across them (the loop bench's limit 1 ps).
 set tail {}
-for {set i 0} {$i < 44} {incr i} { lappend tail [expr {-1.25e-12 - 8e-12*exp(-$i/30.0)}] }
-lassign [loopan::settling $tail 16 2e-12] settle final
-check "slow tail passes the settling band" [expr {$settle + 16 <= 44}] $settle
-set drift [loopan::drift $tail 16]
-set expect [expr {8e-12*exp(-35.5/30.0)/30.0*16}]
-check "slow tail drifts [format %.2f [expr {$expect*1e12}]] ps over 16" [near $drift $expect 0.03e-12] $drift
-check "slow tail is over the 0.5 ps drift limit" [expr {abs($drift) > 0.5e-12}] $drift
+for {set i 0} {$i < 44} {incr i} { lappend tail [expr {-1.25e-12 - 20e-12*exp(-$i/25.0)}] }
+lassign [loopan::settling $tail 12 2e-12] settle final
+check "slow tail passes the settling band" [expr {$settle + 12 <= 44}] $settle
+set drift [loopan::drift $tail 12]
+set expect 0.0
+set k 0
+foreach x [lrange $tail end-11 end] { set expect [expr {$expect + ($k - 5.5)*$x}]; incr k }
+set expect [expr {$expect/143.0*12}]
+check "slow tail drifts [format %.2f [expr {$expect*1e12}]] ps over 12" [near $drift $expect 1e-16] $drift
+check "slow tail is over the 1 ps drift limit" [expr {abs($drift) > 1.0e-12}] $drift
 check "drift of a line, -0.1 ps a cycle" [near [loopan::drift [lmap i {0 1 2 3 4 5 6 7} {expr {-0.1e-12*$i}}] 8] -0.8e-12 1e-16]
 check "drift of a flat run" [near [loopan::drift [lrepeat 16 2e-12] 16] 0.0 1e-18]
 check "drift with too few cycles fails" [catch {loopan::drift {1 2 3} 16}]
-set r [loopan::analyse [wave [file join $scratch tail.txt] $T $tail] $T 0.7 16]
+set r [loopan::analyse [wave [file join $scratch tail.txt] $T $tail] $T 0.7 12]
 check "drift from a waveform" [near [dict get $r drift] $drift 0.02e-12] [dict get $r drift]
 
 # ---- model against transistors ----

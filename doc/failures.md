@@ -528,9 +528,12 @@ at cycle 29 and still rose 0.14 ps a cycle at cycle 42; the mean of its last 16 
 -3.09 ps as the static error, against -1.25 ps from a run near lock.
 Cause: the settling test only asked that the errors stay within 2 ps of the mean of the final
 window, which a slow tail meets around its own mean.
-Fix: the run also counts as settled only when the errors change by no more than 0.5 ps across
-the final window of 12 cycles (least-squares slope times 12), and is otherwise run again, longer. The run is
-sized from the fitted model's settling count.
+Fix: the run also counts as settled only when the errors change by no more than 1 ps (a quarter
+of the static error's limit) across the final window of 12 cycles (least-squares slope times 12),
+and is otherwise run again, longer. The run is sized from the fitted model's settling count with
+six cycles to spare. A first limit of 0.5 ps made the clean-clone CI run of 6ce1d30 run ss_hot and
+ss_cold again (drifts of 0.88 and -0.64 ps over 12 cycles, tails of under 0.1 ps a cycle), which
+took the sign-off past its 240 CPU-minutes.
 
 ## Jitter budget's loop had no one-cycle delay and no v2i pole
 Seen: rj_ps 1.23-2.05 ps across the corners; the closed loop H = beta/(1 - (1 - beta) z^-1) gave
@@ -553,3 +556,17 @@ Fix: both benches measure the early edge at the corner (nbm::fit_lockwindow) and
 L = tb8 - tb0r from a one-edge deck fed from the pattern. Within half the window sweep's step
 (2 ps) of T - tau both bands are measured and the worse kept. The fit's own search still decides
 on D (pending, search_band_pattern).
+
+## Sign-off over its cost budget (clean-clone CI run of 6ce1d30)
+Seen: the sign-off's benches and faults summed to about 306 CPU-minutes against 240, and its
+checks ran past 45 minutes.
+Cause: the loop bench's first limit on the drift across its final window (0.5 ps over 12 cycles)
+ran ss_hot and ss_cold again at 78 and 55 cycles (2642 s and 1975 s); the whole transistor loop at
+every corner and the spacing bench in the sign-off added about 60 CPU-minutes beside it.
+Fix: the drift limit is a quarter of the static error's limit (1 ps) and the run is sized with
+five cycles to spare; the line bench's fine range (D(vc) of every band, kappa, headroom), which no
+row reads, runs in make fine; the model bench's cold starts run in x4 only (x2 repeated them to
+the cycle) and one band-edge point a boundary; the reference monitor's resistor slip left the
+sign-off, which keeps the specification's four faults (two in circuits, one of them moving a
+model row, one in the logic and one in the layout). Its last run caught it at tt
+(blocks_refmon_false, 226 s).

@@ -105,15 +105,18 @@ corner, then runs the model. A stored fit can be given with `-fit FILE` outside 
 grid of references holds both ends of the window of every band that serves 600-1200 MHz, band
 k taking T with D(k) < T - twe <= D(k-1), each end 2 % inside its window and clipped to
 600-1200 MHz. Because the grid never meets a reference that two bands serve, the bench also
-cold-starts at every band boundary T = D(k-1) + twe that lies in 600-1200 MHz and at 0.2 %
-either side of it (edgeK_short, edgeK_at, edgeK_long), in x4 only. The mode reaches only the
-combiner, so x2 cold starts repeat the x4 ones to the cycle.
+cold-starts 0.4 % of the period past every band boundary T = D(k-1) + twe that lies in
+600-1200 MHz (edgeK_long), in x4 only. Both bands serve such a reference, and the model's own
+search decision lies 0.3-0.5 % of the period past the fitted boundary at tt. Every cold start
+runs in x4. The mode reaches only the combiner, so x2 cold starts repeat the x4 ones to the
+cycle (every grid reference at the five corners in the clean-clone CI run of 6ce1d30), and the
+mode-switch run checks x2 on clk_out.
 
 Table 4 lists the figures it prints.
 
 | figure | run |
 |---|---|
-| lock_cycles | cold start (rst_n released at 2 ns, RTL through d_cosim) at every grid reference in x4 and x2 and at every band edge in x4, to the rise of `locked`, in reference cycles; the worst is printed |
+| lock_cycles | cold start (rst_n released at 2 ns, RTL through d_cosim) at every grid reference and band edge in x4, to the rise of `locked`, in reference cycles; the worst is printed |
 | coldstart_failures | count of failed checks, each also printed as `coldstart_failure: NAME` |
 | bw_min_mhz, bw_max_mhz | -3 dB frequency of the closed loop from a phase step, at every grid reference with the code and trim that the RTL chose |
 | mode_switch_unlocks | x4 to x2 at 320 cycles and back at 420 cycles at 1.0 GHz, the sum of the next three figures |
