@@ -209,19 +209,19 @@ one corner or in one case), low (cost or bookkeeping).
      - high
      - the whole transistor loop from the lag at every corner, sized from the fitted model and run again, longer, until it settles with 12 cycles to spare and drifts at most 1 ps (a quarter of the 4 ps limit) across them
      - loop bench at five corners (`tclsh scripts/loop.tcl C`); tests/test_loopan.tcl: a slow exponential tail passes the 2 ps band and fails the drift
-     - fixed; settle 25, 34, 23, 24, 17 cycles and static error -0.233, -1.201, -1.001, 0.029, -0.161 ps at tt, ss_hot, ss_cold, ff_hot, ff_cold (working tree over 3aeccde)
+     - fixed; settle 25, 34, 23, 24, 17 cycles and static error -0.15, -1.38, -1.07, 0.07, -0.16 ps at tt, ss_hot, ss_cold, ff_hot, ff_cold, no run needed again (clean-clone CI run of 4ac5432)
    * - V2
      - The model comparison could not fail: a model with no loop scored 12.5 % against the 20 % limit
      - high
      - the loop bench runs the model fitted in the same run from the transistors' start and prints the worst difference to settling, in % of the initial error; the compare bench is retired
      - tests/test_loopan.tcl (first-order and one-pole responses: no loop, half and double gain all over 20 %); `make modelslips` on the tt run
-     - fixed; 10.21, 8.51, 8.51, 13.21, 17.12 % at the five corners; on the tt run a model with no pump charge scores 104.79 %, halved 30.79 %, doubled 43.92 % (working tree over 3aeccde)
+     - fixed; 10.21, 8.51, 8.51, 13.21, 17.12 % at the five corners (clean-clone CI run of 4ac5432); on the tt run of the loop bench (working tree over 3aeccde) a model with no pump charge scores 104.79 %, halved 30.79 %, doubled 43.92 %
    * - V3
      - The jitter budget's loop has no one-cycle delay and no v2i pole; the rail term is 1.5-3.2x low
      - medium
      - the loop as a sampled system with the one-cycle delay and the fitted v2i pole
      - tests/test_jitter.py (fref/2 with and without the pole, an edge-by-edge run; the undelayed form fails); `tclsh scripts/noise.tcl C`
-     - fixed; rj_ps 2.66, 1.72, 1.74, 3.38, 2.55 ps on the stored fits (working tree over 3aeccde)
+     - fixed; rj_ps 2.66, 1.72, 1.74, 3.38, 2.55 ps at the five corners (clean-clone CI run of 4ac5432)
    * - V4
      - The logic bench passes off-by-one lock, loss-of-lock and drop-out counts
      - medium
@@ -245,7 +245,7 @@ one corner or in one case), low (cost or bookkeeping).
      - low
      - cpump_trim_mirror: one trim-mirror device written m=20 instead of m=2, caught by bandwidth_high_tt
      - sign-off fault cpump_trim_mirror (model bench at tt)
-     - bw_max_mhz 74.03 MHz with the slip against 53.36 MHz at tt (model bench on a copy, working tree over 3aeccde)
+     - caught: bw_max_mhz 74.03 MHz with the slip against 53.36 MHz at tt (clean-clone CI run of 4ac5432)
    * - V8
      - Spacing and duty-spacing benches take tau = 35 ps and band 9 at 1.2 GHz
      - medium

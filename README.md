@@ -39,88 +39,102 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 ## Results
 
 The datasheet (doc/datasheet.md) gives pins, registers, operating conditions and every result.
-The figures below are of the netlist, sequencer, layout flow and model at commit 667091a at the
-five corners of the locked limits file, all from one run: the release check on a clean clone of
-667091a (`signoff run signoff/newbandmultiplier.toml --release -j 7`, empty HOME, 8 cores, with
-a copy of the shared folder beside it, started 01:58), here "R". Its figures are those of the
-clean-clone run of a5be9f0, whose netlists differ from 667091a's only in comments and columns.
-Each figure says whether it comes from the transistors (T), from the behavioural model fitted to
-the corner's transistor blocks in the same bench run (M), or from the routed logic (L).
+The figures below are of the netlist, sequencer, layout flow and model at commit 4ac5432 at the
+five corners of the locked limits file, all from one run: the clean-clone CI run of 4ac5432
+(`bash .ci/run` with an empty HOME and a copy of the shared folder beside it, 8 cores, started
+07:00; it runs `make test`, whose sign-off run is `signoff run signoff/newbandmultiplier.toml -j
+7`), here "C". Each figure says whether it comes from the transistors (T), from the behavioural
+model fitted to the corner's transistor blocks in the same bench run (M), or from the routed
+logic (L).
 
-At tt the loop figures come from the whole transistor loop, started at its searched band with a
-90 degree lag. At the other corners two runs take its place: the behavioural loop settles from the
-same lag (settle_cycles, M), and ten reference cycles of the whole transistor loop from near lock
-give the static error (the phase error at which the pump's net charge per cycle is zero), the spur,
-four output edges a cycle and a correction of the right sign (T).
+At every corner the loop bench finds the band by the fit's search (on D, see below), fits the
+blocks, and runs the whole transistor loop at 1.0 GHz, x4, from a 90 degree lag until it
+settles. The run is sized from the fitted model's settling count and counts as settled only
+when its error stays within 2 ps of the mean of its last 12 cycles and changes by at most 1 ps
+across them. The fitted behavioural loop runs from the same start beside it, and model_tracks is
+the worst difference between the two error sequences from the PFD's release to settling, in % of
+the initial error.
 
 | row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
-| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | R, T |
-| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.8 / 59.4 | 73.2 / 73.0 | R, T |
-| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.08 | 3.34 | R, T |
-| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | R |
-| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 (T) | 36 | 21 | 24 | 21 | R, T at tt, M elsewhere |
-| static_error (<= 4 ps) | loop.static_error_ps | -0.24 | -1.25 | -0.81 | -0.17 | -0.02 | R, T |
-| ref_spur (<= -30 dBc) | loop.spur_dbc | -46.69 | -41.16 | -40.22 | -35.88 | -35.70 | R, T |
-| power (<= 12 mW, tt) | loop.power_mw | 0.372 | | | | | R, T |
-| | lock-detect samples in window | 15 of 15 | 5 of 5 | 5 of 5 | 5 of 5 | 5 of 5 | R, T |
-| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | R, M |
-| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | R, M |
-| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | R, M |
-| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | R, M |
-| mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | R, M |
-| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | R, M |
-| model_tracks (<= 20 %) | loop.model_error_pct | not built | | | | | |
-| logic_bench (0) | logic.failures | 0 | | | | | R |
-| area (stretch) | model.area_est_um2 (an estimate) | 552.7 | | | | | R, M |
+| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | C, T |
+| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.8 / 59.4 | 73.2 / 73.0 | C0, T |
+| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.08 | 3.34 | C0, T |
+| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | C, T |
+| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 | 34 | 23 | 24 | 17 | C, T |
+| | loop.model_settle_cycles | 26 | 36 | 21 | 24 | 21 | C, M |
+| static_error (<= 4 ps) | loop.static_error_ps | -0.15 | -1.38 | -1.07 | 0.07 | -0.16 | C, T |
+| ref_spur (<= -30 dBc) | loop.spur_dbc | -46.39 | -50.28 | -52.83 | -42.65 | -41.06 | C, T |
+| power (<= 12 mW, tt) | loop.power_mw | 0.372 | | | | | C, T |
+| | lock-detect samples in window | 11 of 11 | 11 of 11 | 11 of 11 | 11 of 11 | 11 of 11 | C, T |
+| model_tracks (<= 20 %) | loop.model_error_pct | 10.21 | 8.51 | 8.51 | 13.21 | 17.12 | C, T and M |
+| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | C, M |
+| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | C, M |
+| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | C, M |
+| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | C, M |
+| mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | C, M |
+| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 2.66 | 1.72 | 1.74 | 3.38 | 2.55 | C, M |
+| spacing_error (<= 5 ps, tt) | spacing.spacing_error_ps | **27.85** | | | | | C, T |
+| logic_bench (0) | logic.failures | 0 | | | | | C |
+| area (stretch) | model.area_est_um2 (an estimate) | 552.7 | | | | | C, M |
 
-The static error fell from -2.3 to -3.1 ps (run of bfe4cbd) to -1.25 to -0.02 ps once the replica
-lead stage s0r drove the same load as the line's s0: its complementary output r0b lacked the dummy
-tap buffer that u0 drives (doc/failures.md, static error against the lead stage's wire loads).
-Unmet after three recorded attempts (doc/failures.md, signoff/pending): the bandwidth after trim
-at ss_cold (13.94 MHz at 600 MHz, band 7) and at ff_hot and ff_cold (68.58 and 62.36 MHz at 1200
-MHz, band 8), and the DRC figure of the routed logic (39: 24 markers of the kit's DRC deck inside
-the kit's own cells, 15 where the router lands vias on M1 pins; router violations 0). The row
-model_tracks now reads the loop bench's own comparison of the fitted model with its transistor run
-from the lag, which is not built yet; the compare bench that printed the old figure is out of the
-sign-off, because a model with no loop scored 12.5 % on it against the 20 % limit. The run caught
-the four planted faults: the logic's by the logic bench (46 failed checks), the slipped zero in the
-band ladder by the band window at tt (-0.2595 UI), the dropped zero in the reference monitor's
-resistor by refmon_false at every corner, and the layout's slipped sign of the hold margin by
-logic_hold (-0.0067 ns).
+Unmet after three recorded attempts (doc/failures.md, signoff/pending): the spacing error under
+mismatch, the bandwidth after trim at ss_cold (600 MHz, band 7) and at ff_hot and ff_cold (1200
+MHz, band 8), and the DRC figure of the routed logic (37: markers of the kit's DRC deck inside
+the kit's own cells and where the router lands vias on M1 pins; router violations 0). The run
+caught the four planted faults: the logic's by the logic bench (77 failed checks), the
+slipped zero in the band ladder by the band window at tt (-0.2595 UI), the pump's trim mirror
+written m=20 by the bandwidth after trim at tt (74.03 MHz, against 53.36 MHz), and the
+layout's slipped sign of the hold margin by logic_hold (-0.0053 ns).
+
+The whole transistor loop settles from the lag within 17-34 cycles at every corner, and the fitted
+model tracks it within 17.12 % (worst at ff_cold). A model whose pump charge is slipped fails
+the comparison: on the tt run of the loop bench (`make modelslips` after `tclsh scripts/loop.tcl
+tt` on the working tree over 3aeccde), no pump charge scores 104.79 %, half 30.79 % and double
+43.92 %, against 10.21 % for the fitted model.
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
-sensitivities, shaped by the loop (model/jitter_budget.py, doc/jitter.md), not a transient noise
-run; the noise of the line's bias rails from v2i and bias is 85-94 % of it. The area counts the
-analog blocks' devices, resistors and the loop capacitor at stated densities; the routed logic's
-figures come from the flow bench (flow/flow.tcl, doc/flow.md), whose slack is the worst over the
-kit's slow and fast libraries with a 5 % derate at a 300 MHz logic clock. The flow's `make lvs`
-fails as installed, so no LVS is run. The five fits shipped for the chip team are model/fit_CORNER.spice, written by
-`tclsh scripts/fit.tcl CORNER model/fit_CORNER.spice`, on the netlist of 61813ea.
+sensitivities, shaped by the loop with its one-cycle delay and the fitted v2i pole
+(model/jitter_budget.py, doc/jitter.md), not a transient noise run; the noise of the line's bias
+rails from v2i and bias is 93-97 % of it. The area counts the analog blocks' devices, resistors
+and the loop capacitor at stated densities; the routed logic's figures come from the flow bench
+(flow/flow.tcl, doc/flow.md), whose slack is the worst over the kit's slow and fast libraries with
+a 5 % derate at a 300 MHz logic clock. The flow's `make lvs` fails as installed, so no LVS is run.
+The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
+scripts/fit.tcl CORNER model/fit_CORNER.spice`, on the netlist of 61813ea.
 
-The transistor replay of the search (`make replay`, doc/replay.md) ran at tt: bands 6, 8 and 10 at
-600, 1000 and 1200 MHz, every clear decision equal to the static table. At 1200 MHz the line
-bench's rule (the smallest code with D < T - 35 ps) gives band 9 instead: code 9's delay at the
-preset (0.928 T in the replay's deck, 0.948 T in the line bench) lies within 5 % of T of
-T - 35 ps = 0.958 T, where lockdet's decision is not checked, and lockdet read it late.
+The line's fine range (headroom and kappa above) is measured by `make fine` and left out of the
+sign-off's line bench, because no row reads it. Its figures are those of the line bench in the
+clean-clone CI run of 6ce1d30 (here "C0"), on the same netlists.
+
+In the search the line is fed from the pattern through refbuf's latch, which puts tb0 19 ps after
+tb0r, and lockdet compares tb8 with tb0r. The search replayed on the transistors at tt
+(scripts/search.tcl on the working tree over 3aeccde) picks band 9 at 1.0 GHz and band 10 at
+1.2 GHz. The spacing and blocks benches decide the band that way, with lockdet's early edge
+measured at the corner. The fit's search still decides on D = tb8 - tb0 and picks band 8 at
+1.0 GHz, tt, so the loop bench's and the model's band there is 8; both bands serve 1.0 GHz (D/T
+0.95 and 0.79), and the mismatch stands on signoff/pending (search_band_pattern). doc/replay.md
+holds an older replay (bands 6, 8 and 10 at 600, 1000 and 1200 MHz).
 
 The plots are drawn by scripts/plots.tcl, their generator. Line delay at the preset against the
 band code at the five corners, with the windows of 600, 1000 and 1200 MHz: doc/plots/tuning.png
 (`tclsh scripts/line.tcl CORNER > run/line_CORNER.log` at each corner on a clean export of
 2ce8ddb, drawn by `tclsh scripts/plots.tcl tuning run`). Lock transient at tt from a 90 degree
-lag: doc/plots/lock_transient_tt.png, the whole transistor loop of `make sim` (netlists of
-80436cb, tt) with the behavioural loop on model/fit_tt.spice from the same start (band 8, trim 2,
-vc 0.3044 V, PFD released at 2 ns). Cold start of the behavioural model at tt:
-doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`, stored fit model/fit_tt.spice).
-Phase noise by source at 4.0 GHz out, tt: doc/plots/phase_noise_tt.png (`tclsh scripts/noise.tcl
-tt`, the jitter budget with the model bench's loop gain from model/fit_tt.spice, beta 0.1788,
-rj_ps 1.67, on a clean export of 2ce8ddb), an estimate from .noise and delay sensitivities, not a
-transient noise run.
+lag: doc/plots/lock_transient_tt.png, the whole transistor loop of the loop bench (`tclsh
+scripts/loop.tcl tt` on the working tree over 3aeccde) with the behavioural loop fitted in the
+same run, from the same start (band 8, trim 2, vc 0.30377 V, PFD released at 2 ns). Cold start
+of the behavioural model at tt: doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`,
+stored fit model/fit_tt.spice). Phase noise by source at 4.0 GHz out, tt:
+doc/plots/phase_noise_tt.png (`tclsh scripts/noise.tcl tt` on the working tree over 3aeccde, the
+jitter budget with the loop gain and v2i pole of model/fit_tt.spice, beta 0.1788, tv2i 2.39 ns,
+rj_ps 2.66), an estimate from .noise and delay sensitivities, not a transient noise run.
 
-The blocks bench (scripts/blocks.tcl) runs at every corner in the sign-off. The table below gives the
-run R (the same figures as the run of a5be9f0): the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
+The blocks bench (scripts/blocks.tcl) runs at every corner in the sign-off. The table below gives
+run C: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
 states at 250-2500 MHz, refmon and the bias start-up meet their rows everywhere; the spacing of
-clk_out's edges against a 40 or 60 % reference duty misses at ss_hot, ff_hot and ff_cold.
+clk_out's edges against a 40 or 60 % reference duty, at the band that the search picks for
+1.2 GHz (10 at tt, 12 at ss_hot and ss_cold, 8 at ff_hot and ff_cold), misses at ss_hot, ff_hot
+and ff_cold.
 
 | row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
@@ -128,7 +142,7 @@ clk_out's edges against a 40 or 60 % reference duty misses at ss_hot, ff_hot and
 | blocks_comb_duty_low, _high (45-55 %) | comb_duty_min/max_pct | 50.10 / 50.84 | 50.39 / 51.60 | 50.13 / 51.13 | 49.97 / 50.60 | 49.79 / 50.43 |
 | blocks_comb_pulse_short, _long (20-60 ps) | comb_pulse_min/max_ps | 36.18 / 36.67 | 53.06 / 53.65 | 42.74 / 43.34 | 31.76 / 32.25 | 25.28 / 25.69 |
 | blocks_clk_half (>= 45 %) | clk_min_half_pct | 49.21 | 48.69 | 49.24 | 49.02 | 49.11 |
-| blocks_duty_spacing (<= 0.8 ps) | duty_spacing_ps | 0.767 | **1.547** | 0.670 | **0.857** | **1.058** |
+| blocks_duty_spacing (<= 0.8 ps) | duty_spacing_ps | 0.759 | **1.547** | 0.631 | **0.859** | **1.080** |
 | blocks_div4 (1) | div4_ok | 1 | 1 | 1 | 1 | 1 |
 | blocks_refmon_fire (3-6 ns) | refmon_fire_ns | 3.881 | 4.529 | 4.795 | 3.237 | 3.409 |
 | blocks_refmon_false, _cover (0, 1) | refmon_false, refmon_cover_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
@@ -141,36 +155,40 @@ the duty spacing misses there too, and so does refmon's time-out with the passiv
 slow transistors (2.48 ns, against 3 ns). No device in the netlists carries junction areas, so no
 junction capacitance is simulated (doc/crossings.md, section 6).
 
-The spacing under mismatch (`make spacing`, doc/spacing.md) is 29.48 ps at tt on the netlist of
-5455eef, worst of the ten seeds, against 5 ps; the line's starving devices carry most of it. Two
-resized lines gave 14.15 and 15.93 ps and were not adopted. The bench costs 31 CPU-minutes and
-runs outside the sign-off. With every wire load doubled (`make wires`, doc/stretch.md) the spacing
-error moves by 0.9 % and the static error at 1.0 GHz by 13.4 %, under the stretch rows' 30 %.
-Under 10 mV of 10 MHz supply ripple the whole loop's output edges deviate 10.82 ps peak to peak
-from a 4.0 GHz grid over one ripple period, against the stretch row's 2 ps (`make ripple` on
-5455eef, 49 minutes, doc/stretch.md); the line's delay rises 1.6 ps/mV with its supply, half of
-what it would without vhi's division of the supply. Two circuit faults are planted as patches
-applied to a copy: a slipped zero in the band ladder, caught by the band window at tt, and a
-dropped zero in the reference monitor's timing resistor, caught by the blocks bench at tt.
+The spacing under mismatch (the spacing bench, in the sign-off at tt, doc/spacing.md) is 27.85 ps
+in run C, worst of the ten seeds (seed 9), against 5 ps; the line's starving devices carry most
+of it. Two resized lines gave 14.15 and 15.93 ps on older netlists and were not adopted. With
+every wire load doubled (`make wires`, doc/stretch.md, on 5455eef with the spacing bench's former
+band rule, to be rerun) the spacing error moved by 0.9 %; the static error's 13.4 % predates the
+replica's dummy tap buffer and is to be rerun. Under 10 mV of 10 MHz supply ripple the whole
+loop's output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid over one ripple period,
+against the stretch row's 2 ps (`make ripple` on 5455eef, 49 minutes, doc/stretch.md); the
+line's delay rises 1.6 ps/mV with its supply, half of what it would without vhi's division of
+the supply. Four faults are planted as patches applied to a copy, as the specification asks: two
+in circuits (the band ladder's slipped zero, and the pump's trim mirror, which moves a row of the
+model), one in the logic and one in the layout. The reference monitor's resistor slip left the
+sign-off for its cost; its last run (the clean-clone CI run of 6ce1d30) caught it at tt.
 
 The kit's DRC deck draws a single 20 nm gate length, while several blocks use l=42n devices
-that simulate but could not be drawn; they stand on signoff/pending (gate_length). Not yet built
-(each stands on signoff/pending): the junction areas and the loop bench's model comparison.
+that simulate but could not be drawn; they stand on signoff/pending (gate_length), as do the
+junction areas, which no device gives yet.
 
 ## Release check
 
-The release check (`signoff run signoff/newbandmultiplier.toml --release`, run R) ended SIGNOFF
-FAIL: no release can be cut. It passed the lock and the four faults and failed 6 of the 32 rows
-of its spec check, none of which carries a locked out_of_reach record yet. Table 1 lists them.
+The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on a clean
+clone of 667091a, before the loop bench ran the whole transistor loop at every corner) ended
+SIGNOFF FAIL: no release can be cut. It has not been run since; it comes again once the spacing
+and bandwidth work is done. In run C the sign-off ended SIGNOFF OPEN with five rows failing, all
+on the pending list and none with a locked out_of_reach record, which a row needs to stand at a
+release. Table 1 lists them.
 
-| row | figure in run R | limit | why it stands |
+| row | figure in run C | limit | why it stands |
 |---|---|---|---|
-| spacing_error | not measured in the sign-off; 29.48 ps by `make spacing` on 5455eef | <= 5 ps | three recorded attempts (best 14.15 ps), not adopted |
+| spacing_error | 27.85 ps at tt | <= 5 ps | three recorded attempts (best 14.15 ps on an older netlist), not adopted |
 | bandwidth_low | 13.94 MHz at ss_cold | >= 15 MHz | three recorded attempts |
-| bandwidth_high | 68.58 MHz at ff_hot | <= 60 MHz | three recorded attempts |
-| model_tracks | no value (the loop bench does not print loop.model_error_pct yet) | <= 20 % | not built |
-| logic_drc | 39 at tt | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells |
-| blocks_duty_spacing | 1.547 ps at ss_hot (0.857 at ff_hot, 1.058 at ff_cold) | <= 0.8 ps | goes with the line's resizing |
+| bandwidth_high | 68.58 MHz at ff_hot (62.36 at ff_cold) | <= 60 MHz | three recorded attempts |
+| logic_drc | 37 at tt | 0 | three recorded attempts; most markers lie in the kit's own cells |
+| blocks_duty_spacing | 1.547 ps at ss_hot (0.859 at ff_hot, 1.080 at ff_cold) | <= 0.8 ps | goes with the line's resizing |
 
 ## Commands
 
@@ -189,9 +207,10 @@ On a fresh machine:
 redraws the plots from the last runs (the lock transient and the cold start each run the
 behavioural model, a few seconds); `make noise` runs the jitter budget alone at tt and writes
 the phase noise by source; `make crossings` runs each block's shortest bench at the
-crossings of the ranges and prints its figures (doc/crossings.md); `make spacing`, `make wires`
-and `make ripple` run the benches that are too long for the sign-off (the spacing under
-mismatch, the doubled wire loads, the supply ripple), and `make blocks` the blocks bench at the
+crossings of the ranges and prints its figures (doc/crossings.md); `make spacing` runs the
+spacing bench with the low band of every seed; `make wires` and `make ripple` run the benches
+that are too long for the sign-off (the doubled wire loads, the supply ripple); `make fine` runs
+the line bench with its fine range at the five corners, and `make blocks` the blocks bench at the
 four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the sequencer's bench,
 `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
 block measurements), `make modelslips` the loop bench's model comparison on make sim's run with
@@ -215,36 +234,38 @@ the rest.
 
 ## Cost of the benches
 
-Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, and
-make test runs seven benches side by side (`signoff run ... -j 7`) on the eight cores. Run R gives
-the table below, with nothing else on the machine.
+Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time,
+the line, model and spacing benches two at a time in places, and make test runs seven benches side by side
+(`signoff run ... -j 7`) on the eight cores. Run C gives the table below, with nothing else on
+the machine. signoff runs the spacing bench at tt only, where its row is.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 321 s | 371 s | 412 s | 323 s | 410 s | 30.6 min |
-| loop | 977 s | 424 s | 439 s | 422 s | 567 s | 47.2 min |
-| model | 614 s | 615 s | 744 s | 644 s | 640 s | 54.3 min |
-| blocks | 240 s | 199 s | 250 s | 229 s | 226 s | 19.1 min |
-| logic | 2.3 s | | | | | 0.0 min |
-| flow | 586 s | | | | | 9.8 min |
-| faults: line (edac_ladder_typo) | 174 s | | | | | 2.9 min |
-| faults: blocks (refmon_resistor_typo) | 139 s | 131 s | 150 s | 156 s | 164 s | 12.3 min |
-| faults: logic (logic_settle_short) | 1.2 s | | | | | 0.0 min |
-| faults: flow (flow_hold_margin_sign) | 435 s | | | | | 7.2 min |
+| line | 202 s | 218 s | 230 s | 176 s | 242 s | 17.8 min |
+| loop | 998 s | 1146 s | 870 s | 900 s | 928 s | 80.7 min |
+| model | 551 s | 569 s | 781 s | 616 s | 688 s | 53.4 min |
+| spacing | 911 s | | | | | 15.2 min |
+| blocks | 215 s | 212 s | 267 s | 234 s | 280 s | 20.1 min |
+| logic | 2.8 s | | | | | 0.0 min |
+| flow | 603 s | | | | | 10.0 min |
+| faults: line (edac_ladder_typo) | 224 s | | | | | 3.7 min |
+| faults: model (cpump_trim_mirror) | 542 s | | | | | 9.0 min |
+| faults: logic (logic_settle_short) | 2.6 s | | | | | 0.0 min |
+| faults: flow (flow_hold_margin_sign) | 556 s | | | | | 9.3 min |
 
-The benches and faults summed to 183.4 CPU-minutes, within the budget of 240. The sign-off's
-checks took 37.8 minutes of wall time (1527 s for the rows, then 742 s for the four faults, which
-signoff runs after the benches): within the 45 minutes of the budget. The flow's DRC step lets
-KLayout use more than one core for part of its 1.5 minutes. The compare bench (34.2 CPU-minutes
-in the run of a5be9f0) is no longer in the sign-off. The clean-clone CI run of f6a6b09 (`bash
-.ci/run`, empty HOME, shared copy beside it, started 02:40, nothing else on the machine) gave
-every figure of run R again, SIGNOFF OPEN and "test: 589 passed, 0 failed", in 149.5 CPU-minutes
-of bench and fault runtime and 33.7 minutes of checks (1224 s rows, 796 s faults); the whole of
-.ci/run took 34.1 minutes.
+The benches and faults summed to 219.4 CPU-minutes, within the budget of 240. The sign-off's
+checks took 39.2 minutes of wall time (1790 s for the rows, then 560 s for the four faults, which
+signoff runs after the benches), within the 45 minutes of the budget, and the whole of .ci/run
+40.3 minutes; it ended SIGNOFF OPEN with "test: 753 passed, 0 failed". The flow's DRC step lets
+KLayout use more than one core for part of its 1.5 minutes. The first clean-clone CI run of this
+work (6ce1d30, run C0) took 306 CPU-minutes and 58.5 minutes: its loop bench ran ss_hot and
+ss_cold again under a tighter settling limit (doc/failures.md, sign-off over its cost budget).
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The
-whole-dll decks run at a 2 ps maximum step, the model bench's runs with the sequencer at 8 ps. The
-spacing bench (31 CPU-minutes, 28 minutes), the wire-load bench (51 CPU-minutes, 30 minutes) and
-the ripple run (49 minutes) run outside the sign-off as make targets; `make blocks` repeats the
+whole-dll decks run at a 2 ps maximum step, the model bench's runs with the sequencer at 8 ps
+(2 ps for the mode switch and the band edges), the spacing bench's running decks at 3 ps. The
+line's fine range (`make fine`, five corners), the wire-load bench (51 CPU-minutes, 30 minutes)
+and the ripple run (49 minutes) run outside the sign-off as make targets; `make spacing` runs the
+spacing bench with the low band (codes 0 and 1 of every seed), and `make blocks` repeats the
 blocks bench at the four corners beside tt outside signoff.

@@ -131,8 +131,9 @@ and capacitor, and wfac every wire load (0.15 fF on a local net, 1 fF on a net a
 
 After reset the sequencer holds the fine loop at its preset and runs a 4-bit binary search, MSB
 first, for the smallest band whose line delay is shorter than the reference period less the lock
-window. It checks the band and the one below it, loads the band's pump trim, releases the phase
-detector on a tap-4 edge and declares lock on the 16th consecutive sample in the window. A leaky
+window. When every trial was fast it checks code 0, which the search never tries, and fails a
+reference above every band. It then loads the band's pump trim, releases the phase detector on a
+tap-4 edge and declares lock on the 16th consecutive sample in the window. A leaky
 count of 32 out-of-window samples restarts the search. A cold start enters the fine loop on the
 40th logic clock edge after reset.
 
@@ -144,49 +145,50 @@ coldstart`). Lock is declared at reference cycle 230.5 in band 8, trim 2, with D
 
 Figure 6.2 shows the line delay at the preset against the band code at the five corners, with
 the windows of 600, 1000 and 1200 MHz (`tclsh scripts/line.tcl CORNER` at each corner on 2ce8ddb,
-whose netlists are those of run R but for comments).
+whose netlists are those of run C but for comments).
 
 ![tuning curves](plots/tuning.png)
 
 Figure 6.3 shows the lock transient at tt from a 90 degree lag at the searched band: the whole
-transistor loop of `make sim` (netlists of 80436cb) and the behavioural model on
-model/fit_tt.spice from the same start (band 8, trim 2, vc 0.3044 V).
+transistor loop of the loop bench (`tclsh scripts/loop.tcl tt` on the working tree over 3aeccde)
+and the behavioural model fitted in the same run, from the same start (band 8, trim 2, vc
+0.30377 V).
 
 ![lock transient](plots/lock_transient_tt.png)
 
 ## 7 Performance
 
-Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the release
-check on a clean clone of commit 667091a (`signoff run signoff/newbandmultiplier.toml --release -j
-7`, empty HOME, eight cores, started 01:58), here run R. At tt the loop figures come from the
-whole transistor loop started at its searched band with a 90 degree lag. At the other corners the
-behavioural loop settles from the same lag (M), and ten reference cycles of the whole transistor
-loop from near lock give the static error and the spur (T). Figures in bold miss their limit.
+Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
+clean-clone CI run of commit 4ac5432 (`bash .ci/run`, empty HOME, eight cores, started 07:00,
+whose sign-off run is `signoff run signoff/newbandmultiplier.toml -j 7`), here run C. At every
+corner the loop figures come from the whole transistor loop started at its searched band with a
+90 degree lag and run until it settles. The model's error is the worst difference between that
+run and the fitted behavioural loop from the same start, up to settling, in % of the initial
+error. Figures in bold miss their limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
 | band window margin (UI) | >= 0 | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | T |
 | band at 1.0 GHz, trim | | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | T |
-| settling from 90 degrees (cycles) | <= 300 | 25 | 36 | 21 | 24 | 21 | T at tt, M elsewhere |
-| static phase error (ps) | <= 4 | -0.24 | -1.25 | -0.81 | -0.17 | -0.02 | T |
-| reference spur at 4.0 GHz (dBc) | <= -30 | -46.69 | -41.16 | -40.22 | -35.88 | -35.70 | T |
+| settling from 90 degrees (cycles) | <= 300 | 25 | 34 | 23 | 24 | 17 | T |
+| static phase error (ps) | <= 4 | -0.15 | -1.38 | -1.07 | 0.07 | -0.16 | T |
+| reference spur at 4.0 GHz (dBc) | <= -30 | -46.39 | -50.28 | -52.83 | -42.65 | -41.06 | T |
 | power at 4.0 GHz (mW) | <= 12 | 0.372 | | | | | T |
+| model error against the transistors (%) | <= 20 | 10.21 | 8.51 | 8.51 | 13.21 | 17.12 | T and M |
 | cold start to lock (cycles) | <= 300 | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | M |
 | cold-start failures | 0 | 0 | 0 | 0 | 0 | 0 | M |
 | lowest bandwidth after trim (MHz) | >= 15 | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | M |
 | highest bandwidth after trim (MHz) | <= 60 | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | M |
-| unlocks on a mode switch | 0 | 0 | 0 | 0 | 0 | 0 | M |
-| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 1.67 | 1.27 | 1.23 | 2.05 | 1.70 | M |
+| mode switch: unlocks, wrong clk_out rise counts, short halves | 0 | 0 | 0 | 0 | 0 | 0 | M |
+| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.66 | 1.72 | 1.74 | 3.38 | 2.55 | M |
+| spacing error under mismatch, 1.2 GHz (ps, worst of ten seeds) | <= 5 | **27.85** | | | | | T |
 | logic bench failures | 0 | 0 | | | | | RTL |
 
-The spacing error of the eight output phases under mismatch (worst of ten fixed seeds, 1.2 GHz,
-tt) is 29.48 ps against 5 ps (`make spacing` on the working tree over 5455eef, doc/spacing.md);
-it misses its row (section 12).
-
-Random jitter is an estimate from .noise at the blocks' bias points and their delay
-sensitivities, shaped by the loop, not a transient noise run. Figure 7.1 shows its spectrum by
-source at tt. The noise of the line's bias rails from v2i and bias is 85-94 % of the variance
-(doc/jitter.md).
+The spacing error misses its row (section 12). Random jitter is an estimate from .noise at the
+blocks' bias points and their delay sensitivities, shaped by the loop with its one-cycle delay and
+the fitted v2i pole, not a transient noise run. Figure 7.1 shows its spectrum by source at tt
+(`tclsh scripts/noise.tcl tt` on the working tree over 3aeccde). The noise of the line's bias
+rails from v2i and bias is 93-97 % of the variance (doc/jitter.md).
 
 ![phase noise by source](plots/phase_noise_tt.png)
 
@@ -198,51 +200,51 @@ Table 7.2 gives the blocks bench at the five corners, from the same run.
 | clk_out duty, lowest / highest (%) | 45-55 | 50.10 / 50.84 | 50.39 / 51.60 | 50.13 / 51.13 | 49.97 / 50.60 | 49.79 / 50.43 |
 | combiner pulse, shortest / longest (ps) | 20-60 | 36.18 / 36.67 | 53.06 / 53.65 | 42.74 / 43.34 | 31.76 / 32.25 | 25.28 / 25.69 |
 | shortest clk_out half period over enable and mode switch (%) | >= 45 | 49.21 | 48.69 | 49.24 | 49.02 | 49.11 |
-| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | 0.767 | **1.547** | 0.670 | **0.857** | **1.058** |
+| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | 0.759 | **1.547** | 0.631 | **0.859** | **1.080** |
 | div4 from four start states, 250-2500 MHz | works | yes | yes | yes | yes | yes |
 | reference monitor time-out (ns) | 3-6 | 3.881 | 4.529 | 4.795 | 3.237 | 3.409 |
 | bias start-up (ns) | <= 16.7 | 0.91 | 0.46 | 11.63 | 0.10 | 1.69 |
 
 The stretch rows were measured outside the sign-off. With every wire load doubled the spacing
-error moves 0.9 % and the static error 13.4 % (`make wires` over 5455eef, limit 30 %; the static
-figure predates the replica's dummy tap buffer and is to be rerun). Under 10 mV of 10 MHz supply
+error moved 0.9 % and the static error 13.4 % (`make wires` over 5455eef, limit 30 %); both
+records predate changes to their benches or the netlist and are to be rerun. Under 10 mV of 10 MHz supply
 ripple the output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid (`make ripple` on
 5455eef, limit 2 ps), because the line's delay rises 1.6 ps/mV with its supply (doc/stretch.md).
 
 ## 8 Power and area
 
-The whole transistor loop draws 0.372 mW at 4.0 GHz out, tt (loop bench, run R).
+The whole transistor loop draws 0.372 mW at 4.0 GHz out, tt (loop bench, run C).
 
 Table 8.1 gives the area. The analog blocks are not drawn, so their part and the total are estimates.
 
 | part | area (um2) | source |
 |---|---|---|
-| analog blocks and loop capacitor | 552.7 | devices, resistors and Cloop at stated densities (model bench, run R) |
-| sequencer, placed and routed | 281.8 | die of the routed logic, 16.788 x 16.788 um, holding 84.29 um2 of standard cells (flow bench, run R) |
-| total | 834.5 | |
+| analog blocks and loop capacitor | 552.7 | devices, resistors and Cloop at stated densities (model bench, run C) |
+| sequencer, placed and routed | 279.8 | die of the routed logic, 16.727 x 16.727 um, holding 83.67 um2 of standard cells (flow bench, run C) |
+| total | 832.5 | |
 
 ## 9 Logic layout
 
 The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow for the asap7
 platform (flow/flow.tcl, settings in flow/config.mk, constraints in flow/constraint.sdc), with a
 300 MHz logic clock (the 1200 MHz reference divided by 4), the slow and fast libraries in one
-run and a 5 % derate. Table 9.1 gives its figures from `signoff sim signoff/newbandmultiplier.toml
-flow --corner tt` on the working tree over 0237921 (doc/flow.md), which run R repeated.
+run and a 5 % derate. Table 9.1 gives its figures from the flow bench of run C, after the
+sequencer's CHECK change; doc/flow.md gives the run on the working tree over 0237921 before it.
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow and fast libraries | 1.9648 ns (slow) | >= 0 |
-| worst hold slack, slow and fast libraries | 0.0220 ns (fast) | >= 0 |
-| fmax from the worst setup slack | 730.9 MHz | 300 MHz needed |
+| worst setup slack, slow and fast libraries | 1.9249 ns (slow) | >= 0 |
+| worst hold slack, slow and fast libraries | 0.0225 ns (fast) | >= 0 |
+| fmax from the worst setup slack | 710.2 MHz | 300 MHz needed |
 | router violations | 0 | |
-| DRC deck markers, routed top cell and inside the kit's cells | 15 and 24 | |
-| DRC figure (router and deck) | **39** | 0 |
-| standard cells, area | 786 cells, 84.29 um2 | |
-| die | 16.788 x 16.788 um | |
+| DRC deck markers, routed top cell and inside the kit's cells | 13 and 24 | |
+| DRC figure (router and deck) | **37** | 0 |
+| standard cells, area | 782 cells, 83.67 um2 | |
+| die | 16.727 x 16.727 um | |
 
 The 24 markers inside cells lie in the kit's own cells and via masters, and the deck finds every
-one of them in the same cells alone. The 15 in the routed top cell lie where the router lands
-VIA12 on M1 pins, under rules that the router does not check. Three attempts with the stock
+one of them in the same cells alone. The 13 in the routed top cell lie where the router lands
+vias on M1 pins, under rules that the router does not check. Three attempts with the stock
 flow's settings did not lower them (doc/flow.md, section 5). The flow's `make lvs` fails as
 installed, so no LVS is run. Figure 9.1 shows the routed logic without fill cells and supply
 nets (flow/plot.tcl).
@@ -275,8 +277,9 @@ doc/model.md describes the model and its fit.
 `make test` runs the measurement tests, the netlist check and the sign-off run
 (`signoff run signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed stands on the pending list, signoff/pending. The
-clean-clone CI run of f6a6b09 ended SIGNOFF OPEN with "test: 589 passed, 0 failed" and gave every
-figure of run R again. The release check is given in section 13.
+clean-clone CI run of 4ac5432 (run C) ended SIGNOFF OPEN with "test: 753 passed, 0 failed", in
+219.4 CPU-minutes of bench and fault runtime and 39.2 minutes of checks. The release check is
+given in section 13.
 
 ## 12 Unmet rows
 
@@ -285,12 +288,11 @@ attempts are on signoff/pending and in doc/failures.md.
 
 | row | limit | best figure | run |
 |---|---|---|---|
-| spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line, not adopted); 29.48 ps on this netlist | make spacing over 0d2e873 and 5455eef |
-| bandwidth after trim, lowest | >= 15 MHz | 13.94 MHz at ss_cold, 600 MHz | model bench, run R |
-| bandwidth after trim, highest | <= 60 MHz | 68.58 MHz at ff_hot, 1200 MHz | model bench, run R |
-| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.857-1.547 ps at ss_hot, ff_hot, ff_cold | blocks bench, run R |
-| model tracks the transistors | <= 20 % | not measured: the loop bench's own comparison is not built | |
-| DRC figure of the routed logic | 0 | 39 (24 inside the kit's own cells) | flow bench, run R |
+| spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line, not adopted); 27.85 ps on this netlist | make spacing over 0d2e873; spacing bench, run C |
+| bandwidth after trim, lowest | >= 15 MHz | 13.94 MHz at ss_cold, 600 MHz | model bench, run C |
+| bandwidth after trim, highest | <= 60 MHz | 68.58 MHz at ff_hot, 1200 MHz | model bench, run C |
+| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.859-1.547 ps at ss_hot, ff_hot, ff_cold | blocks bench, run C |
+| DRC figure of the routed logic | 0 | 37 (24 inside the kit's own cells) | flow bench, run C |
 | supply ripple (stretch) | <= 2 ps pp | 10.82 ps | make ripple on 5455eef |
 
 The netlists also carry devices that the kit cannot draw (gate lengths other than 20 nm) and no
@@ -298,9 +300,10 @@ junction areas, so no junction capacitance is simulated. Both stand on the pendi
 
 ## 13 Release check
 
-The release check (`signoff run signoff/newbandmultiplier.toml --release`, run R) ended SIGNOFF
-FAIL, so this is not a release. It passed the lock of the limits file and caught the four planted
-faults (a slip each in the sequencer, the band ladder, the reference monitor and the layout's hold
-margin), and 26 of the 32 rows of its spec check passed. The six that failed are the rows of
-table 12.1 other than the stretch row. None of them carries a locked out_of_reach record, which
-a row needs to stand at a release.
+The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on commit
+667091a, before the loop bench ran the whole transistor loop at every corner) ended SIGNOFF FAIL,
+so this is not a release. It has not been run since. In run C the sign-off passed the lock of the
+limits file, caught the four planted faults (a slip each in the sequencer, the band ladder, the
+pump's trim mirror and the layout's hold margin) and passed 28 of the 33 rows of its spec check.
+The five that failed are the rows of table 12.1 other than the stretch row, all on the pending
+list. None of them carries a locked out_of_reach record, which a row needs to stand at a release.
