@@ -182,7 +182,7 @@ module dll_ctrl (
         if (step == 6'd5) below_slow_d = ~srch_s;
         if (step == 6'd9) begin
           if (below_slow || slow_code != 4'd0) state_d = TRIM;
-          else                                  state_d = FAILED;   // below every band
+          else                                  state_d = FAILED;   // faster than every band
         end
       end
 
