@@ -1,6 +1,6 @@
 # loop.tcl  Loop bench at 1.0 GHz, x4
 # ==============================================================================
-# At every corner the band is found as the search finds it, then the whole transistor loop
+# At every corner the fit's binary search finds the band, then the whole transistor loop
 # settles from a 90 degree lag; the behavioural loop fitted at the corner runs from the same
 # start beside it.
 source [file join [file dirname [info script]] lib.tcl]
@@ -21,9 +21,10 @@ set window 12
 set drift_limit 1.0e-12
 
 # ---- band search and fit ----
-# The band as the search finds it (the smallest code with D(k) < T - tau, tau lockdet's
-# measured early edge, on the search's four codes), and the line, pump and detector
-# figures of the behavioural loop.
+# The band of the fit's binary search (the smallest code with D(k) < T - tau, tau lockdet's
+# measured early edge, on the search's four codes; the silicon's search reads tb8 - tb0r with
+# the line fed from the pattern, which can pick the band above), and the line, pump and
+# detector figures of the behavioural loop.
 nbm::step "band search and fit at $name"
 set fit [nbm::fit $dir $hdr $cells $name search]
 set fitfile [file join $dir fit.spice]
