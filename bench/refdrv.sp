@@ -5,10 +5,10 @@
 .subckt refdrv src out vdd vss
 Rsrc    src   s1    1k                                          $ source impedance
 Csrc    s1    vss   2f                                          $ route, rounds the source corners
-Np1     s2    s1    vdd   vdd   pmos_rvt   nfin=3   l=21n        $ clock-buffer first inverter
-Nn1     s2    s1    vss   vss   nmos_rvt   nfin=2   l=21n
-Np2     out   s2    vdd   vdd   pmos_rvt   nfin=5   l=21n        $ drives refbuf and 1 fF of route
-Nn2     out   s2    vss   vss   nmos_rvt   nfin=4   l=21n
+Np1    s2       s1     vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ clock-buffer first inverter
+Nn1    s2       s1     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Np2    out      s2     vdd    vdd   pmos_rvt   nfin=5  l=20n  asej=3.375f psej=185n adej=3.375f pdej=185n   $ drives refbuf and 1 fF of route
+Nn2    out      s2     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
 Cw2     s2    vss   0.15f
 Cwo     out   vss   1f                                          $ route into the IP
 .ends refdrv

@@ -57,9 +57,11 @@ adk     code   dk   m_dk
 * log of D in ns: the band's delay and the fine exponential in vc
 blog    logt   vss  v = ln(max(v(dk), 10p)/1n) - kap1*(v(vc) - vst) - kap2*(v(vc) - vst)^2
 * One pole between vc (or a new code) and the line current: v2i, bias lines
-* and their decoupling, as the fit measures it.
-rpole   logt   logd  1k
-cpole   logd   vss   {tv2i/1k}
+* and their decoupling. The bias diodes run in weak inversion, so the time
+* constant follows 1/Iline, that is D(k): tv2i is fitted at the band whose
+* delay is dkpole.
+bpole   vss    logd  i = 1p*(v(logt) - v(logd))/(tv2i*max(v(dk), 10p)/dkpole)
+cpole   logd   vss   1p
 bline   dline  vss  v = 1n*exp(v(logd))
 
 *---- line: taps tb0 .. tb8 spaced D/8 ----

@@ -79,8 +79,10 @@ proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options 
     foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} {
         append d "cg_$n $n 0 {0.85f*cfac}\ncw_$n $n 0 {1f*wfac}\n"
     }
-    append d "Nckp ckl ckr vdd vdd pmos_rvt nfin=6 l=21n\nNckn ckl ckr 0 0 nmos_rvt nfin=9 l=21n\n"
-    append d "Nicp icp icp 0 0 nmos_rvt nfin=2 l=42n m=4\n"
+    append d "Nckp ckl ckr vdd vdd pmos_rvt nfin=6 l=20n asej=4.05f psej=212n adej=4.05f pdej=212n\n"
+    append d "Nckn ckl ckr 0 0 nmos_rvt nfin=9 l=20n asej=6.075f psej=293n adej=6.075f pdej=293n\n"
+    append d "Nicp icp icp icp_m 0 nmos_rvt nfin=2 l=20n m=4 asej=0.918f psej=34n adej=1.026f pdej=51.5n\n"
+    append d "Nicps icp_m icp 0 0 nmos_rvt nfin=2 l=20n m=4 asej=1.026f psej=51.5n adej=0.918f pdej=34n\n"
     foreach n {ckr ckrb lin linb stb} { append d "cw_$n $n 0 {0.15f*wfac}\n" }
     append d "cw_vc vc 0 {1f*wfac}\ncw_icp icp 0 {1f*wfac}\n"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
@@ -178,7 +180,9 @@ proc blocks::comb_deck {dir hdr cells fmhz} {
     append d "xcomb tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd 0 combiner\n"
     append d "xob clk clk_out vdd 0 outbuf\ncser clk_out 0 20f\n"
     append d "cw_clk clk 0 {0.15f*wfac}\ncw_rst rst 0 {0.15f*wfac}\n"
-    append d "* the PFD's rst inverter\nNrlp rlb rst vdd vdd pmos_slvt nfin=2 l=21n\nNrln rlb rst 0 0 nmos_slvt nfin=2 l=21n\n"
+    append d "* the PFD's rst inverter\n"
+    append d "Nrlp rlb rst vdd vdd pmos_slvt nfin=2 l=20n asej=1.35f psej=104n adej=1.35f pdej=104n\n"
+    append d "Nrln rlb rst 0 0 nmos_slvt nfin=2 l=20n asej=1.35f psej=104n adej=1.35f pdej=104n\n"
     append d "* chgtol 1e-18 at 4 ps: every tap-to-clk_out delay within 0.1 ps of a plain 1 ps run\n"
     append d [blocks::long_step_options]
     set vectors {v(clk_out)}
@@ -238,8 +242,8 @@ proc blocks::comb_finish {h vh} {
 
 # ---- div4 ----
 # Four copies from the four states of the count (internal nodes set against them), clocked
-# through the reference driver, each loaded by a logic clock input (a 2-fin inverter) and 1 fF
-# of wire.
+# through the reference driver, each loaded as clk_lgc is in spice/dll.sp: the sequencer's
+# clock-tree root (a 13-fin MOS capacitor, 0.55 fF) and 1 fF of wire.
 proc blocks::div4_deck {dir hdr cells fmhz cycles} {
     set name [format div4_%04.0f $fmhz]
     set period [expr {1e-6/$fmhz}]
@@ -248,7 +252,7 @@ proc blocks::div4_deck {dir hdr cells fmhz cycles} {
     append d "xdrv src ck vdd 0 refdrv\ncw_ck ck 0 {0.15f*wfac}\n"
     for {set i 0} {$i < 4} {incr i} {
         append d "x$i ck q$i vdd 0 div4\ncw_q$i q$i 0 {1f*wfac}\n"
-        append d "Nlp$i l$i q$i vdd vdd pmos_rvt nfin=2 l=21n\nNln$i l$i q$i 0 0 nmos_rvt nfin=2 l=21n\n"
+        append d "Ng$i 0 q$i 0 0 nmos_rvt nfin=13 l=20n asej=8.775f psej=401n adej=8.775f pdej=401n\n"
     }
     append d "* start states (x y): 00, 10, 11, 01, held through the operating point\n"
     append d ".ic v(x0.x)=0 v(x0.y)=0 v(x0.ab)=0 v(x0.bb)=0 v(x0.yi)={vdd}\n"
@@ -285,7 +289,8 @@ proc blocks::div4_finish {h vh} {
 
 # ---- refmon ----
 # ckr from the reference driver: 600 MHz for 8 cycles, stopped low for 8 ns, then 250 MHz for 4
-# cycles and stopped again. ref_lost drives a logic input and 1 fF of wire.
+# cycles and stopped again. ref_lost drives the sequencer's input as in spice/dll.sp (a 13-fin
+# MOS capacitor) and 1 fF of wire.
 proc blocks::refmon_deck {dir hdr cells} {
     set p600 [expr {1e-6/600}]
     set t250 [expr {100e-12 + 7*$p600 + 8e-9}]
@@ -295,7 +300,7 @@ proc blocks::refmon_deck {dir hdr cells} {
     append d [format "v250 s250 0 pulse(0 {vdd} %.6e 30p 30p 1.97n 4n 4)\n" $t250]
     append d "xdrv src ckr vdd 0 refdrv\ncw_ckr ckr 0 {0.15f*wfac}\nvrst rst_n 0 {vdd}\n"
     append d "xrm ckr rst_n lost vdd 0 refmon\ncw_lost lost 0 {1f*wfac}\n"
-    append d "Nlp ll lost vdd vdd pmos_rvt nfin=2 l=21n\nNln ll lost 0 0 nmos_rvt nfin=2 l=21n\n"
+    append d "Ng_lost 0 lost 0 0 nmos_rvt nfin=13 l=20n asej=8.775f psej=401n adej=8.775f pdej=401n\n"
     append d [blocks::long_step_options]
     set tstop [expr {$t250 + 3*4e-9 + 8e-9}]
     append d [blocks::control [format "tran 1p %.4e 0 10p" $tstop] refmon.txt {v(ckr) v(lost)} refmon]
@@ -322,14 +327,18 @@ proc blocks::refmon_finish {h vdd} {
 # ---- bias ----
 # Three copies: supply held at 0 for 5 ns, then ramped in 1 ns; held, then ramped in 1 us; and
 # one on a steady supply, whose operating point gives the running current. Each ibn drives
-# v2i's input mirror (an nmos_rvt nfin=2 l=42n into its pmos diode, m=4) and 1 fF of wire; the
-# current is read in that diode.
+# v2i's input mirror (Nntb, a stack of two 2-fin nmos_rvt, into the diode Nptd, a stack of m=4)
+# and 1 fF of wire; the current is read in that diode.
 proc blocks::bias_deck {dir hdr cells} {
     set d [blocks::head "bias: start-up from a supply held at 0" $hdr $cells]
     append d "vdd1 vdd1 0 pwl(0 0 5n 0 6n {vdd})\nvdd2 vdd2 0 pwl(0 0 5n 0 1.005u {vdd})\nvdd3 vdd3 0 {vdd}\n"
     foreach i {1 2 3} {
         append d "xb$i ibn$i vdd$i 0 bias\ncw_ibn$i ibn$i 0 {1f*wfac}\n"
-        append d "Nm$i pd$i ibn$i 0 0 nmos_rvt nfin=2 l=42n\nNd$i pd$i pd$i pm$i vdd$i pmos_rvt nfin=2 l=42n m=4\nvm$i vdd$i pm$i 0\n"
+        append d "Nm$i pd$i ibn$i m${i}_m 0 nmos_rvt nfin=2 l=20n asej=0.918f psej=34n adej=1.35f pdej=104n\n"
+        append d "Nm${i}s m${i}_m ibn$i 0 0 nmos_rvt nfin=2 l=20n asej=1.35f psej=104n adej=0.918f pdej=34n\n"
+        append d "Nd$i pd$i pd$i d${i}_m vdd$i pmos_rvt nfin=2 l=20n m=4 asej=0.918f psej=34n adej=1.026f pdej=51.5n\n"
+        append d "Nd${i}s d${i}_m pd$i pm$i vdd$i pmos_rvt nfin=2 l=20n m=4 asej=1.026f psej=51.5n adej=0.918f pdej=34n\n"
+        append d "vm$i vdd$i pm$i 0\n"
     }
     append d [blocks::long_step_options]
     append d [blocks::control "tran 10p 1.2u 0 200p" bias.txt {i(vm1) i(vm2) i(vm3)} bias]

@@ -375,6 +375,38 @@ proc nbm::fit_lockwindow {dir hdr cells vh} {
 # bands all: the band run times codes 4-15 (codes 0-3 extended); bands search: only the four codes
 # that the binary search at 1.0 GHz tries, which hold the searched band and the code below it,
 # for benches whose model holds one code (the others are filled in ln D between them).
+# A core deck at code k and period T whose vc steps from vst to v1 between two edges; returns
+# {deck ts}, ts the time of the step.
+proc nbm::fit_pole_deck {dir name hdr cells T k z d0 vst v1 periods} {
+    set ts [expr {0.3e-9 + $T + $z + 0.4*$d0}]
+    set tstop [expr {0.3e-9 + $periods*$T + $z + 1.7*$d0 + 50e-12}]
+    set deck [nbm::dll_deck $dir $name $hdr $cells -period $T -delay 0.3n -preset 0 -code $k -vc vcx -top core]
+    set text [nbm::slurp $deck]
+    if {![regsub -line {^vvc vc 0 .*$} $text "vvc vc 0 pwl(0 $vst $ts $vst [expr {$ts + 10e-12}] $v1)" text]} { error "pole deck: no vc source" }
+    set ctl ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 $nbm::edge_step\n"
+    append ctl "wrdata $name.dat v(xdll.tb0) v(xdll.tb8)\necho \"pole_done = 1\"\n.endc\n"
+    nbm::write $deck [string map [list "*CONTROL*" $ctl] $text]
+    return [list $deck $ts]
+}
+
+# {launches delays}: tb0 rises and their tb8 delays from a pole deck's table
+proc nbm::fit_pole_edges {path vh} {
+    set w [nbm::fit_table $path]
+    set time [nbm::fit_column $w time]
+    set e0 [nbm::fit_edges $time [nbm::fit_column $w v(xdll.tb0)] $vh 1]
+    set e8 [nbm::fit_edges $time [nbm::fit_column $w v(xdll.tb8)] $vh 1]
+    set launches {}
+    set delays {}
+    foreach a $e0 b $e8 {
+        if {$a eq "" || $b eq ""} { break }
+        if {$b <= $a} { error "pole run [file tail $path]: tb8 before its tb0" }
+        lappend launches $a
+        lappend delays [expr {$b - $a}]
+    }
+    if {[llength $delays] < 4} { error "pole run [file tail $path]: only [llength $delays] edges" }
+    return [list $launches $delays]
+}
+
 proc nbm::fit {dir hdr cells corner {bands all}} {
     set started [clock seconds]
     set c [nbm::corner $corner]
@@ -434,19 +466,23 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     if {$kb < 4 || $kb > 14} { error "band at 1.0 GHz: code $kb" }
     if {![info exists m(z,$kb)]} { error "band at 1.0 GHz: code $kb was not measured" }
 
-    # ---- step of vc (pole) beside the D(vc) points and the pump, at the band's code ----
+    # ---- step of vc (pole) beside the D(vc) points and the pump ----
+    # At the band's code, and at the lowest band in use (the search's band at 600 MHz), where the
+    # line current and so the speed of the v2i pole are least.
     set dvs {0.06 -0.05 -0.10 -0.15}
     set v1 [expr {$vst - 0.10}]
     set d0 $dh($kb)
-    set ts [expr {0.3e-9 + $T + $m(z,$kb) + 0.4*$d0}]
-    set tstop [expr {0.3e-9 + 4*$T + $m(z,$kb) + 1.7*$d0 + 50e-12}]
-    set deck [nbm::dll_deck $dir fit_pole $hdr $cells -period $T -delay 0.3n -preset 0 -code $kb -vc vcx -top core]
-    set text [nbm::slurp $deck]
-    if {![regsub -line {^vvc vc 0 .*$} $text "vvc vc 0 pwl(0 $vst $ts $vst [expr {$ts + 10e-12}] $v1)" text]} { error "pole deck: no vc source" }
-    set ctl ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 $nbm::edge_step\n"
-    append ctl "wrdata fit_pole.dat v(xdll.tb0) v(xdll.tb8)\necho \"pole_done = 1\"\n.endc\n"
-    nbm::write $deck [string map [list "*CONTROL*" $ctl] $text]
+    lassign [nbm::fit_pole_deck $dir fit_pole $hdr $cells $T $kb $m(z,$kb) $d0 $vst $v1 4] deck ts
     set hpole [nbm::fit_start $deck]
+    # The search's fit serves one band, 1.0 GHz, and takes its pole there.
+    set kl $kb
+    if {$bands eq "all"} {
+        set Tl [expr {1.0/600e6}]
+        set kl [nbm::fit_band $dlist $Tl $twe]
+        set zl [expr {$m(z,$kb)*$dh($kl)/$d0}]
+        lassign [nbm::fit_pole_deck $dir fit_pole_low $hdr $cells $Tl $kl $zl $dh($kl) $vst $v1 6] deck tsl
+        set hpolel [nbm::fit_start $deck]
+    }
 
     set deck [nbm::dll_deck $dir fit_dvc $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 0 -code $kb -vc vcx -top core]
     set tfirst [expr {0.1e-9 + 1.2*($m(z,$kb) + 0.5*$d0) + 30e-12}]
@@ -454,20 +490,11 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     nbm::fit_finish [nbm::fit_start [nbm::fit_deck $dir pump $hdr $cells [dict create code $kb]]] {pump_done}
     set dvc [nbm::fit_finish [nbm::fit_start $deck] {h_0 h_1 h_2 h_3}]
     nbm::fit_finish $hpole {pole_done}
-
-    set w [nbm::fit_table [file join $dir fit_pole.dat]]
-    set time [nbm::fit_column $w time]
-    set e0 [nbm::fit_edges $time [nbm::fit_column $w v(xdll.tb0)] $vh 1]
-    set e8 [nbm::fit_edges $time [nbm::fit_column $w v(xdll.tb8)] $vh 1]
-    set launches {}
-    set delays {}
-    foreach a $e0 b $e8 {
-        if {$a eq "" || $b eq ""} { break }
-        if {$b <= $a} { error "pole run: tb8 before its tb0" }
-        lappend launches $a
-        lappend delays [expr {$b - $a}]
+    lassign [nbm::fit_pole_edges [file join $dir fit_pole.dat] $vh] launches delays
+    if {$bands eq "all"} {
+        nbm::fit_finish $hpolel {pole_done}
+        lassign [nbm::fit_pole_edges [file join $dir fit_pole_low.dat] $vh] launchesl delaysl
     }
-    if {[llength $delays] < 4} { error "pole run: only [llength $delays] edges" }
 
     # full line at the preset (first edge, before the step) against the doubled half line
     set dfull [lindex $delays 0]
@@ -490,7 +517,12 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
 
     # pole: the delay function anchored on the measured end points
     set dfun [list apply {{d0 kap1 kap2 vst vf} { nbm::fit_delay $d0 $kap1 $kap2 [expr {$vf - $vst}] }} $dfull $kap1 $kap2 $vst]
-    set tv2i [nbm::fit_pole $ts $vst $v1 $launches $delays $dfun]
+    set tv2i_band [nbm::fit_pole $ts $vst $v1 $launches $delays $dfun]
+    set tv2i $tv2i_band
+    if {$bands eq "all"} {
+        set dfun [list apply {{d0 kap1 kap2 vst vf} { nbm::fit_delay $d0 $kap1 $kap2 [expr {$vf - $vst}] }} [lindex $delaysl 0] $kap1 $kap2 $vst]
+        set tv2i [nbm::fit_pole $tsl $vst $v1 $launchesl $delaysl $dfun]
+    }
 
     # ---- pump: currents against vc, lock point, compliance ----
     set vlock0 [expr {$vst + [nbm::fit_vlock $dfull $kap1 $kap2 $T]}]
@@ -533,6 +565,8 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     dict set vals kap1 $kap1
     dict set vals kap2 $kap2
     dict set vals tv2i $tv2i
+    dict set vals dkpole [lindex $dk $kl]
+    dict set vals tv2i_band $tv2i_band
     dict set vals qcp $qcp
     for {set t 0} {$t < 8} {incr t} { dict set vals rt$t [expr {$icp($t)/$icp(4)}] }
     dict set vals tofs $tofs
@@ -560,7 +594,14 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     append f "* [string map [list KB $kb CORR [format %.4f $corr]] $dnote]\n"
     append f "* kap1 and kap2 come from code $kb at vc - vst = [join $dvs {, }] V\n"
     append f "* on the half line, scaled alike (worst residual [format %.2f [expr {100*$kresid}]] % of D). tv2i is fitted\n"
-    append f "* to the delays of [llength $delays] edges after vc stepped from vst to vst - 0.1 V.\n"
+    if {$bands eq "all"} {
+        append f "* to the delays of [llength $delaysl] edges after vc stepped from vst to vst - 0.1 V at code $kl, the\n"
+        append f "* band at 600 MHz, whose delay is dkpole; the model scales it by D(k)/dkpole. tv2i_band is the\n"
+        append f "* same fit at code $kb over [llength $delays] edges at 1.0 GHz (the scaled value there: [format %.3g [expr {$tv2i*[lindex $dk $kb]/[lindex $dk $kl]}]] s).\n"
+    } else {
+        append f "* to the delays of [llength $delays] edges after vc stepped from vst to vst - 0.1 V at code $kb, the\n"
+        append f "* band at 1.0 GHz, whose delay is dkpole; the model scales it by D(k)/dkpole.\n"
+    }
     append f "* qcp is Icp at trim 4 times D at the lock vc, code $kb. Icp D over qcp at vclo, vst - 0.1 V\n"
     append f "* and vst: [join $qspread {, }]. vclo and vchi bound the mismatch of 4 % around the lock vc$sweep.\n"
     append f "* tofs is the zero of the charge of one cycle at 0 and 20 ps of phase error, phase detector\n"

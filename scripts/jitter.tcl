@@ -17,6 +17,20 @@ namespace eval nbm::jit {
 
 # ---- common pieces -----------------------------------------------------------
 
+# A long device as the line draws it: two 20 nm devices of 2 fins in series, with the fingers
+# and junction areas of dstage.sp's starving stack (m=4) or coupling-pair stack (m=2).
+proc nbm::jit::stack {name d g s b model m} {
+    set areas [dict create \
+        4 {asej=0.918f psej=34n adej=1.026f pdej=51.5n asej=1.026f psej=51.5n adej=0.918f pdej=34n} \
+        2 {asej=0.918f psej=34n adej=1.134f pdej=69n asej=1.134f psej=69n adej=0.918f pdej=34n}]
+    if {![dict exists $areas $m]} { error "jitter: no stack of m=$m" }
+    set a [dict get $areas $m]
+    set mid [string tolower [string range $name 1 end]]_m
+    set line "$name $d $g $mid $b $model nfin=2 l=20n m=$m [join [lrange $a 0 3]]\n"
+    append line "${name}s $mid $g $s $b $model nfin=2 l=20n m=$m [join [lrange $a 4 7]]\n"
+    return $line
+}
+
 proc nbm::jit::head {title hdr cells} {
     set root $nbm::root
     set d "* $title\n.include $hdr\n.include $cells\n"
@@ -46,10 +60,10 @@ proc nbm::jit::band_chain {} {
 # from their rail (about where a starving drain sits at mid-transition), plus copies with
 # 1 mV more drive for gm.
 proc nbm::jit::sense {rn rp} {
-    set d "vsn dsn 0 {vdd/4}\nNsn dsn $rn 0 0 nmos_rvt nfin=2 l=42n m=4\n"
-    append d "vsp dsp 0 {3*vdd/4}\nNsp dsp $rp vdd vdd pmos_rvt nfin=2 l=42n m=4\n"
-    append d "vgn gsn2 $rn [set nbm::jit::dv_gm]\nvsn2 dsn2 0 {vdd/4}\nNsn2 dsn2 gsn2 0 0 nmos_rvt nfin=2 l=42n m=4\n"
-    append d "vgp gsp2 $rp -[set nbm::jit::dv_gm]\nvsp2 dsp2 0 {3*vdd/4}\nNsp2 dsp2 gsp2 vdd vdd pmos_rvt nfin=2 l=42n m=4\n"
+    set d "vsn dsn 0 {vdd/4}\n[stack Nsn dsn $rn 0 0 nmos_rvt 4]"
+    append d "vsp dsp 0 {3*vdd/4}\n[stack Nsp dsp $rp vdd vdd pmos_rvt 4]"
+    append d "vgn gsn2 $rn [set nbm::jit::dv_gm]\nvsn2 dsn2 0 {vdd/4}\n[stack Nsn2 dsn2 gsn2 0 0 nmos_rvt 4]"
+    append d "vgp gsp2 $rp -[set nbm::jit::dv_gm]\nvsp2 dsp2 0 {3*vdd/4}\n[stack Nsp2 dsp2 gsp2 vdd vdd pmos_rvt 4]"
     return $d
 }
 
@@ -72,7 +86,7 @@ proc nbm::jit::band_deck {dir hdr cells vstart} {
     set d [head "jitter_band: line current against code and vc" $hdr $cells]
     append d ".param code=0 vcv=$vstart\n"
     append d [band_chain]
-    append d "Nicp icp icp 0 0 nmos_rvt nfin=2 l=42n m=4\n"
+    append d [stack Nicp icp icp 0 0 nmos_rvt 4]
     append d [sense vbn vbp]
     append d ".options rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\n"
     for {set k 0} {$k < $codes} {incr k} {
@@ -142,7 +156,7 @@ proc nbm::jit::line_deck {dir hdr cells vdd vstart code} {
     set d [head "jitter_line: line delay and rail sensitivities" $hdr $cells]
     append d ".param code=$code vcv=$vstart\n"
     append d [band_chain]
-    append d "Nicp icp icp 0 0 nmos_rvt nfin=2 l=42n m=4\n"
+    append d [stack Nicp icp icp 0 0 nmos_rvt 4]
     append d "vsrc refsrc 0 pulse(0 {vdd} 50p 30p 30p 50n 100n)\n"
     append d "xdrv refsrc ref vdd 0 refdrv\n"
     append d "xrefbuf ref 0 vdd stb ckr ckrb lin linb vdd 0 refbuf\n"
@@ -151,10 +165,10 @@ proc nbm::jit::line_deck {dir hdr cells vdd vstart code} {
     append d [short_line 0 vbn vbp]
     append d [short_line n vbnn vbp]
     append d [short_line p vbn vbpp]
-    append d "vsn dsn 0 {vdd/4}\nNsn dsn vbn 0 0 nmos_rvt nfin=2 l=42n m=4\n"
-    append d "vsnn dsnn 0 {vdd/4}\nNsnn dsnn vbnn 0 0 nmos_rvt nfin=2 l=42n m=4\n"
-    append d "vsp dsp 0 {3*vdd/4}\nNsp dsp vbp vdd vdd pmos_rvt nfin=2 l=42n m=4\n"
-    append d "vspp dspp 0 {3*vdd/4}\nNspp dspp vbpp vdd vdd pmos_rvt nfin=2 l=42n m=4\n"
+    append d "vsn dsn 0 {vdd/4}\n[stack Nsn dsn vbn 0 0 nmos_rvt 4]"
+    append d "vsnn dsnn 0 {vdd/4}\n[stack Nsnn dsnn vbnn 0 0 nmos_rvt 4]"
+    append d "vsp dsp 0 {3*vdd/4}\n[stack Nsp dsp vbp vdd vdd pmos_rvt 4]"
+    append d "vspp dspp 0 {3*vdd/4}\n[stack Nspp dspp vbpp vdd vdd pmos_rvt 4]"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
     append d ".options method=trap rshunt=1e9\n.control\nop\n"
     append d "let i_n_0 = -i(vsn)\nlet i_n_n = -i(vsnn)\nlet i_p_0 = i(vsp)\nlet i_p_p = i(vspp)\n"
@@ -226,12 +240,13 @@ proc nbm::jit::noise_deck {dir hdr cells code vc} {
     append d "hcp ocp 0 vvc 1\n"
     append d [sense vbn vbp]
     # single devices on noiseless gate sources, set to the rails' voltages after the op
-    append d "vgsn gsn 0 0.3\nvdsn dsnx 0 {vdd/4}\nNxn dsnx gsn 0 0 nmos_rvt nfin=2 l=42n m=4\nhxn oxn 0 vdsn 1\n"
-    append d "vgsp gsp 0 0.4\nvdsp dspx 0 {3*vdd/4}\nNxp dspx gsp vdd vdd pmos_rvt nfin=2 l=42n m=4\nhxp oxp 0 vdsp 1\n"
-    append d "vdcn dcnx 0 {vdd/4}\nNxcn dcnx gsn 0 0 nmos_rvt nfin=2 l=42n m=2\nhxcn oxcn 0 vdcn 1\n"
-    append d "vdcp dcpx 0 {3*vdd/4}\nNxcp dcpx gsp vdd vdd pmos_rvt nfin=2 l=42n m=2\nhxcp oxcp 0 vdcp 1\n"
+    append d "vgsn gsn 0 0.3\nvdsn dsnx 0 {vdd/4}\n[stack Nxn dsnx gsn 0 0 nmos_rvt 4]hxn oxn 0 vdsn 1\n"
+    append d "vgsp gsp 0 0.4\nvdsp dspx 0 {3*vdd/4}\n[stack Nxp dspx gsp vdd vdd pmos_rvt 4]hxp oxp 0 vdsp 1\n"
+    append d "vdcn dcnx 0 {vdd/4}\n[stack Nxcn dcnx gsn 0 0 nmos_rvt 2]hxcn oxcn 0 vdcn 1\n"
+    append d "vdcp dcpx 0 {3*vdd/4}\n[stack Nxcp dcpx gsp vdd vdd pmos_rvt 2]hxcp oxcp 0 vdcp 1\n"
     append d "* inverter at its trip point, input tied to output: the input-referred noise voltage\n"
-    append d "Nivn vinv vinv 0 0 nmos_rvt nfin=2 l=21n\nNivp vinv vinv vdd vdd pmos_rvt nfin=2 l=21n\n"
+    append d "Nivn vinv vinv 0 0 nmos_rvt nfin=2 l=20n asej=1.35f psej=104n adej=1.35f pdej=104n\n"
+    append d "Nivp vinv vinv vdd vdd pmos_rvt nfin=2 l=20n asej=1.35f psej=104n adej=1.35f pdej=104n\n"
     append d "cinv vinv 0 {1f*cfac}\n"
     append d ".options rshunt=1e9\n.control\nset wr_singlescale\n"
     append d "alterparam upon=1\nalterparam dnon=0\nreset\nop\nlet icp_up = i(vvc)\n"
@@ -368,9 +383,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$corner eq ""} { set corner tt }
     if {$beta eq ""} { set beta 0.25 }
 
-    # v2i pole from the corner's stored fit
+    # v2i pole at the 1.0 GHz band from the corner's stored fit
     set fitfile [file join $nbm::root model fit_$corner.spice]
-    set tv2i [dict get [nbm::model_fitvalues $fitfile] tv2i]
+    set tv2i [nbm::model_pole [nbm::model_fitvalues $fitfile] 1e-9]
 
     set dir [nbm::rundir jitter/$corner]
     lassign [nbm::setup $dir $corner] hdr cells

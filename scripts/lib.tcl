@@ -28,9 +28,10 @@ namespace eval nbm {
     # maximum step of the decks that time single edges through the line and band chain (their
     # source holds a 2 ps grid past its edge; doc/failures.md, sign-off cost)
     variable edge_step 4p
-    # maximum step of the whole-dll decks: at 2 ps they agree with 1 ps within 0.03 ps of phase
-    # error (doc/failures.md, sign-off cost); fit_finish reruns a stopped run at half its step
-    variable dll_step 2p
+    # maximum step of the whole-dll decks: at 4 ps the first nine cycles from the lag agree with
+    # 2 ps within 0.3 ps of phase error at tt, ss_hot and ff_cold (doc/failures.md, sign-off
+    # cost); fit_finish reruns a stopped run at half its step
+    variable dll_step 4p
     # progress of the steps and of each running ngspice on stderr (make sim sets NBM_PROGRESS),
     # never under signoff; seconds of wall time between two reports of a run
     variable progress [expr {[info exists ::env(NBM_PROGRESS)] && ![info exists ::env(SIGNOFF_DIR)]}]
@@ -148,6 +149,8 @@ proc nbm::spiceinit {} {
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ng_nomodcheck\n[expr {$progress ? "" : "set norefvalue\n"}]set numdgt=10"
+    # operating point by a 20 ns transient at a 10 ps step, after gmin and source stepping fail
+    puts $f "optran 1 1 1 10p 20n 0"
     puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
     close $f
     set ::env(SPICE_USERINIT_DIR) $dir

@@ -104,6 +104,22 @@ proc linean::bands {delays tau {fmin 600} {fmax 1200}} {
     return $out
 }
 
+# Smallest and largest ratio D(k-1)/D(k) over adjacent bands that both serve fmin..fmax.
+# Returns {min max first last}, first and last the lowest and highest band in use.
+proc linean::band_steps {delays tau {fmin 600} {fmax 1200}} {
+    set used [lsort -integer [dict keys [linean::bands $delays $tau $fmin $fmax]]]
+    set lo Inf
+    set hi -Inf
+    foreach k $used {
+        if {[lsearch -exact -integer $used [expr {$k - 1}]] < 0} { continue }
+        set ratio [expr {[lindex $delays [expr {$k - 1}]]/[lindex $delays $k]}]
+        set lo [expr {min($lo, $ratio)}]
+        set hi [expr {max($hi, $ratio)}]
+    }
+    if {$lo == Inf} { error "band steps: fewer than two adjacent bands in use ($used)" }
+    return [list $lo $hi [lindex $used 0] [lindex $used end]]
+}
+
 # vc where D(vc) = target, from points {vc D ...}: ln D is interpolated piecewise linearly in vc
 # between neighbouring points and extrapolated from the end segments.
 proc linean::vc_at {points target} {

@@ -28,6 +28,7 @@ set cloop [expr {[nbm::num [dict get [nbm::dllparams] cloop]]*[dict get $corner 
 foreach k {kap1 kap2} { figure model_$k [dict get $fit $k] }
 figure model_qcp_fc [expr {[dict get $fit qcp]*1e15}]
 figure model_tv2i_ps [expr {[dict get $fit tv2i]*1e12}]
+figure model_pole_1g_ps [expr {[nbm::model_pole $fit 1e-9]*1e12}]
 figure model_twe_ps [expr {$tau*1e12}]
 
 # ---- grid: both window ends of every band that serves 600-1200 MHz ----
@@ -365,7 +366,7 @@ if {[file exists $jitter_script]} {
     set beta [expr {[dict get $fit kap1]*[dict get $fit qcp]*[dict get $fit rt[lindex $table $kmid]]/$cloop}]
     set jdir [file join $dir jitter]
     file mkdir $jdir
-    set budget [nbm::jitter $jdir $hdr $cells $name $beta 1e9 [dict get $fit tv2i]]
+    set budget [nbm::jitter $jdir $hdr $cells $name $beta 1e9 [nbm::model_pole $fit 1e-9]]
     figure rj_ps [dict get $budget rj_ps] %.3f
 } else {
     puts stderr "model: scripts/jitter.tcl is missing; rj_ps is not printed"

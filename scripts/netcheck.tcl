@@ -1,8 +1,13 @@
-# netcheck.tcl  Top netlist port check
+# netcheck.tcl  Netlist port and device check
 # ==============================================================================
+# tclsh scripts/netcheck.tcl [ROOT]   (ROOT: a copy of the project, by default this one)
 # A block port on a net that nothing else uses, or a net driven by two block outputs, is a
-# failure. The block outputs below follow doc/interfaces.md.
+# failure. The block outputs below follow doc/interfaces.md. Every transistor in spice/ and
+# bench/ must be drawable: l=20n (the kit's one gate length) and all four junction values.
 source [file join [file dirname [info script]] lib.tcl]
+set root $nbm::root
+if {[llength $argv] > 1} { error "netcheck: one argument at most, a project root" }
+if {[llength $argv]} { set root [file normalize [lindex $argv 0]] }
 
 set outputs {
     refbuf {stb ckr ckrb lin linb}  dstage {out outb}  tapbuf {out}  pfd {up upb dn dnb}
@@ -35,7 +40,7 @@ proc lines_of {path} {
 
 # subckt name -> {ports body}
 set subckts {}
-set files [glob -nocomplain [file join $nbm::root spice *.sp]]
+set files [glob -nocomplain [file join $root spice *.sp]]
 if {[llength $files] == 0} { error "no spice files" }
 foreach f $files {
     set cur ""
@@ -112,6 +117,37 @@ foreach top {dll dcore dline} {
         if {[llength $d] > 1} { puts "netcheck: $top: net $n has two block outputs: $d"; incr failures }
     }
 }
+# ---- devices ----
+# A transistor line starts with N (the OSDI model). A long device is a stack of 20 nm devices.
+set devices 0
+set decks [concat $files [glob -nocomplain [file join $root bench *.sp] [file join $root bench * *.sp]]]
+foreach f [lsort $decks] {
+    foreach line [lines_of $f] {
+        set w [regexp -all -inline {\S+} [regsub {\s[$;].*$} $line ""]]
+        if {[string toupper [string index [lindex $w 0] 0]] ne "N"} { continue }
+        incr devices
+        set where "[file tail [file dirname $f]]/[file tail $f]: [lindex $w 0]"
+        set params {}
+        foreach t [lrange $w 6 end] {
+            if {![regexp {^([A-Za-z]+)=(\S+)$} $t -> k v]} { puts "netcheck: $where: '$t' is not a parameter"; incr failures; continue }
+            dict set params [string tolower $k] $v
+        }
+        if {![dict exists $params l]} {
+            puts "netcheck: $where: no gate length"
+            incr failures
+        } elseif {[string tolower [dict get $params l]] ni {20n 20e-9 2e-8}} {
+            puts "netcheck: $where: l=[dict get $params l], the kit draws 20 nm gates only"
+            incr failures
+        }
+        foreach k {asej psej adej pdej} {
+            if {![dict exists $params $k]} { puts "netcheck: $where: no $k"; incr failures; continue }
+            if {[catch {nbm::num [dict get $params $k]} v] || $v <= 0} { puts "netcheck: $where: $k=[dict get $params $k] is not a positive size"; incr failures }
+        }
+    }
+}
+if {$devices == 0} { puts "netcheck: no transistor found"; incr failures }
+
+puts "netcheck_devices = $devices"
 puts "netcheck_ports = $checked"
 puts "netcheck_failures = $failures"
 exit [expr {$failures > 0}]

@@ -15,10 +15,10 @@ namespace eval nbm::noise {
     variable sources {line v2i_bias pump pfd tapbuf refbuf combiner outbuf}
 }
 
-# The v2i pole of the fit, in seconds
+# The v2i pole of the fit at the 1.0 GHz band, in seconds
 proc nbm::noise::tv2i {fit} {
     if {![dict exists $fit tv2i]} { error "noise: the fit gives no tv2i" }
-    set tv2i [dict get $fit tv2i]
+    set tv2i [nbm::model_pole $fit 1e-9]
     if {![string is double -strict $tv2i] || $tv2i <= 0} { error "noise: the fit's tv2i '$tv2i' is not a positive time" }
     return $tv2i
 }

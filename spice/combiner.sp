@@ -10,21 +10,24 @@
 .subckt combiner tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss
 
 *---- pulse generator ----
-* The pulse width is the delay of three l=42n inverters, which keeps it within 20-60 ps at
-* every corner.
+* The pulse width is the delay of three inverters, the first and the nmos of the second as
+* two-gate stacks, which keeps it within 20-60 ps at every corner.
 .subckt cmb_pulse tb pn p vdd vss
-Nd1n  d1  tb   vss  vss  nmos_rvt  nfin=1  l=42n        $ smallest: light tap load
-Nd1p  d1  tb   vdd  vdd  pmos_rvt  nfin=1  l=42n        $ long: sets the pulse width
-Nd2n  d2  d1   vss  vss  nmos_rvt  nfin=1  l=42n        $ delay chain
-Nd2p  d2  d1   vdd  vdd  pmos_rvt  nfin=1  l=42n        $ delay chain
-Nd3n  c   d2   vss  vss  nmos_rvt  nfin=1  l=42n        $ c = tb delayed, inverted
-Nd3p  c   d2   vdd  vdd  pmos_rvt  nfin=1  l=42n        $ delay chain
-Nan1  pn  tb   m    vss  nmos_rvt  nfin=2  l=21n        $ 2 fins: sharp pn fall
-Nan2  m   c    vss  vss  nmos_rvt  nfin=2  l=21n        $ c at the rail: arrives first
-Nap1  pn  tb   vdd  vdd  pmos_rvt  nfin=1  l=21n        $ ends the pulse, 1 fin
-Nap2  pn  c    vdd  vdd  pmos_rvt  nfin=1  l=21n        $ nand pull-up
-Nin   p   pn   vss  vss  nmos_rvt  nfin=2  l=21n        $ p = not pn
-Nip   p   pn   vdd  vdd  pmos_rvt  nfin=2  l=21n        $ 2 fins: fast set edge
+Nd1n   d1       tb     d1n_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ smallest: light tap load
+Nd1ns  d1n_m    tb     vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nd1p   d1       tb     d1p_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ long: sets the pulse width
+Nd1ps  d1p_m    tb     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nd2n   d2       d1     d2n_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ delay chain
+Nd2ns  d2n_m    d1     vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nd2p   d2       d1     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ minimum: d2's rise is in the pulse
+Nd3n   c        d2     vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ c = tb delayed, inverted; minimum gates
+Nd3p   c        d2     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ delay chain
+Nan1   pn       tb     m      vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ 2 fins: sharp pn fall
+Nan2   m        c      vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ c at the rail: arrives first
+Nap1   pn       tb     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ ends the pulse, 1 fin
+Nap2   pn       c      vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ nand pull-up
+Nin    p        pn     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ p = not pn
+Nip    p        pn     vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ 2 fins: fast set edge
 
 *---- wire load ----
 Cw1   d1  vss  {0.15f*wfac}
@@ -36,19 +39,19 @@ Cw4   m   vss  {0.15f*wfac}
 *---- TSPC flop with clear ----
 * clr = 1 sets qb at once. After clr falls the outputs change only at the next ck rise.
 .subckt cmb_ff d ck clr q qb vdd vss
-Nf1   n1  d    vdd  vdd  pmos_rvt  nfin=1  l=21n        $ stage 1, p latch
-Nf2   a   ck   n1   vdd  pmos_rvt  nfin=1  l=21n        $ ck gate
-Nf3   a   d    vss  vss  nmos_rvt  nfin=1  l=21n        $ stage 1 pull-down
-Nf4   n2  clr  vdd  vdd  pmos_rvt  nfin=1  l=21n        $ clear blocks b precharge
-Nf5   b   ck   n2   vdd  pmos_rvt  nfin=1  l=21n        $ ck gate: precharge b
-Nf6   b   a    n3   vss  nmos_rvt  nfin=2  l=21n        $ 2 fins: b falls before qb dips
-Nf7   n3  ck   vss  vss  nmos_rvt  nfin=2  l=21n        $ ck gate: evaluate foot
-Nf8   b   clr  vss  vss  nmos_rvt  nfin=1  l=21n        $ clear: b low, qb high
-Nf9   qb  b    vdd  vdd  pmos_rvt  nfin=1  l=21n        $ stage 3, n latch
-Nf10  qb  ck   n4   vss  nmos_rvt  nfin=1  l=21n        $ ck gate 4
-Nf11  n4  b    vss  vss  nmos_rvt  nfin=1  l=21n        $ 1 fin: small qb dip
-Nf12  q   qb   vss  vss  nmos_rvt  nfin=1  l=21n        $ output inverter
-Nf13  q   qb   vdd  vdd  pmos_rvt  nfin=1  l=21n        $ output inverter
+Nf1    n1       d      vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ stage 1, p latch
+Nf2    a        ck     n1     vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ ck gate
+Nf3    a        d      vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ stage 1 pull-down
+Nf4    n2       clr    vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ clear blocks b precharge
+Nf5    b        ck     n2     vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ ck gate: precharge b
+Nf6    b        a      n3     vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ 2 fins: b falls before qb dips
+Nf7    n3       ck     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ ck gate: evaluate foot
+Nf8    b        clr    vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ clear: b low, qb high
+Nf9    qb       b      vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ stage 3, n latch
+Nf10   qb       ck     n4     vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ ck gate 4
+Nf11   n4       b      vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ 1 fin: small qb dip
+Nf12   q        qb     vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ output inverter
+Nf13   q        qb     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ output inverter
 
 *---- wire load ----
 Cw1   n1  vss  {0.15f*wfac}
@@ -63,10 +66,10 @@ Cw6   n4  vss  {0.15f*wfac}
 * se is the set enable (high enables), rn the reset enable (low enables).
 .subckt cmb_slice tb se rn xb vdd vss
 Xp tb pn p vdd vss cmb_pulse
-Nsp  xb  p    s    vss  nmos_rvt  nfin=2  l=21n         $ pulse device at xb
-Nse  s   se   vss  vss  nmos_rvt  nfin=2  l=21n         $ static enable at the rail
-Nrp  xb  pn   r    vdd  pmos_rvt  nfin=2  l=21n         $ 2 fins: fall within 1 ps of rise
-Nre  r   rn   vdd  vdd  pmos_rvt  nfin=3  l=21n         $ 3 fins: overdrives the keeper
+Nsp    xb       p      s      vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ pulse device at xb
+Nse    s        se     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ static enable at the rail
+Nrp    xb       pn     r      vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ 3 fins: lifts xb and its junctions in the pulse
+Nre    r        rn     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 4 fins: overdrives the keeper
 
 *---- wire load ----
 Cw1  pn  vss  {0.15f*wfac}
@@ -76,10 +79,10 @@ Cw4  r   vss  {0.15f*wfac}
 .ends cmb_slice
 
 *---- retimed controls ----
-Nrqn  rqb    rq     vss  vss  nmos_rvt  nfin=1  l=21n   $ rq inverted: d of the rst flop
-Nrqp  rqb    rq     vdd  vdd  pmos_rvt  nfin=1  l=21n   $ static
-Nm4n  m4b    m4     vss  vss  nmos_rvt  nfin=1  l=21n   $ mode inverted
-Nm4p  m4b    m4     vdd  vdd  pmos_rvt  nfin=1  l=21n   $ static
+Nrqn   rqb      rq     vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ rq inverted: d of the rst flop
+Nrqp   rqb      rq     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static
+Nm4n   m4b      m4     vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ mode inverted
+Nm4p   m4b      m4     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static
 Xfen  en   tb7  rq   en_q   en_qb  vdd  vss  cmb_ff   $ enable, cleared to off
 Xfmd  m4b  tb0  rq   m4_qb  m4_q   vdd  vss  cmb_ff   $ mode, cleared to x4 (m4_q = 1)
 Xfrs  rqb  tb4  rq   rsq    rsqb   vdd  vss  cmb_ff   $ PFD reset release, set to 1 by rq
@@ -88,13 +91,13 @@ Xfd2  vss  tb2  vss  nc2    ncb2   vdd  vss  cmb_ff   $ dummy flop
 Xfd3  vss  tb3  vss  nc3    ncb3   vdd  vss  cmb_ff   $ dummy flop
 Xfd5  vss  tb5  vss  nc5    ncb5   vdd  vss  cmb_ff   $ dummy flop
 Xfd6  vss  tb6  vss  nc6    ncb6   vdd  vss  cmb_ff   $ dummy flop
-Nrsn  rst    rsq    vss  vss  nmos_rvt  nfin=2  l=21n   $ rst drives PFD and 1 fF
-Nrsp  rst    rsq    vdd  vdd  pmos_rvt  nfin=2  l=21n   $ rst driver
+Nrsn   rst      rsq    vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ rst drives PFD and 1 fF
+Nrsp   rst      rsq    vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ rst driver
 * set enable of t2 and t6 in x4
-Ngn1  se26   en_qb  vss  vss  nmos_rvt  nfin=1  l=21n   $ static gate
-Ngn2  se26   m4_qb  vss  vss  nmos_rvt  nfin=1  l=21n   $ static gate
-Ngp1  g1     en_qb  vdd  vdd  pmos_rvt  nfin=1  l=21n   $ static gate
-Ngp2  se26   m4_qb  g1   vdd  pmos_rvt  nfin=1  l=21n   $ static gate
+Ngn1   se26     en_qb  vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static gate
+Ngn2   se26     m4_qb  vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static gate
+Ngp1   g1       en_qb  vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static gate
+Ngp2   se26     m4_qb  g1     vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static gate
 
 *---- tap slices ----
 Xs0  tb0  en_q  vdd    xb  vdd  vss  cmb_slice        $ t0: set in both modes
@@ -107,12 +110,16 @@ Xs6  tb6  se26  m4_q   xb  vdd  vss  cmb_slice        $ t6: set in x4, reset in 
 Xs7  tb7  vss   m4_qb  xb  vdd  vss  cmb_slice        $ t7: reset in x4
 
 *---- output and keeper ----
-Non   clk    xb     vss  vss  nmos_rvt  nfin=3  l=21n   $ drives outbuf and wire
-Nop   clk    xb     vdd  vdd  pmos_rvt  nfin=3  l=21n   $ output
-Nkn1  xb     clk    kn   vss  nmos_rvt  nfin=1  l=42n   $ weak keeper: two long devices
-Nkn2  kn     clk    vss  vss  nmos_rvt  nfin=1  l=42n   $ keeper
-Nkp1  xb     clk    kp   vdd  pmos_rvt  nfin=1  l=42n   $ keeper
-Nkp2  kp     clk    vdd  vdd  pmos_rvt  nfin=1  l=42n   $ keeper
+Non    clk      xb     vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ drives outbuf and wire
+Nop    clk      xb     vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ output
+Nkn1   xb       clk    kn1_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ weak keeper: two long devices
+Nkn1s  kn1_m    clk    kn     vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkn2   kn       clk    kn2_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
+Nkn2s  kn2_m    clk    vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkp1   xb       clk    kp1_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
+Nkp1s  kp1_m    clk    kp     vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkp2   kp       clk    kp2_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
+Nkp2s  kp2_m    clk    vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
 
 *---- wire load ----
 Cw1   rqb    vss    {0.15f*wfac}

@@ -33,18 +33,23 @@ xd8   u8  d8   vdd  vss  tapbuf
 xd9   t9  d9   vdd  vss  tapbuf
 xd9b  u9  d9b  vdd  vss  tapbuf
 
-*---- dummy buffer loads: 0.85 fF gates, 0.15 fF wire ----
-Cd0    d0   vss  {0.85f*cfac}
-Cd1    d1   vss  {0.85f*cfac}
-Cd2    d2   vss  {0.85f*cfac}
-Cd3    d3   vss  {0.85f*cfac}
-Cd4    d4   vss  {0.85f*cfac}
-Cd5    d5   vss  {0.85f*cfac}
-Cd6    d6   vss  {0.85f*cfac}
-Cd7    d7   vss  {0.85f*cfac}
-Cd8    d8   vss  {0.85f*cfac}
-Cd9    d9   vss  {0.85f*cfac}
-Cd9b   d9b  vss  {0.85f*cfac}
+*---- dummy buffer loads ----
+* Each stands for the gates a real tap buffer drives: a combiner slice and a flop clock
+* (0.50 fF over a full swing at tt), or on d8 the PFD and lockdet inputs of tb8 (0.24 fF).
+* One MOS capacitor takes the same charge per edge.
+Ngd0   vss      d0     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n   $ 0.50 fF: combiner tap
+Ngd1   vss      d1     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd2   vss      d2     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd3   vss      d3     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd4   vss      d4     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd5   vss      d5     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd6   vss      d6     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd7   vss      d7     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd8   vss      d8     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 0.25 fF: PFD and lockdet
+Ngd9   vss      d9     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+Ngd9b  vss      d9b    vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+
+*---- dummy buffer wire ----
 Cwd0   d0   vss  {0.15f*wfac}
 Cwd1   d1   vss  {0.15f*wfac}
 Cwd2   d2   vss  {0.15f*wfac}

@@ -22,9 +22,9 @@ xs1r  r0   r0b   vbn  vbp  r1  r1b  vdd  vss  dstage
 
 *---- tap buffers ----
 xtbr   r0   tb0r  vdd  vss  tapbuf
-* dummy on r0b, as on the line's u0
+* dummy on r0b, as on the line's u0, loaded like tb0r by the PFD and lockdet inputs
 xtbrd  r0b  dr0b  vdd  vss  tapbuf
-cg_dr0b  dr0b  vss  {0.85f*cfac}
+Ng_dr0b  vss  dr0b  vss  vss  nmos_rvt  nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 0.25 fF of gates
 cw_dr0b  dr0b  vss  {0.15f*wfac}
 xtb0  t0  tb0  vdd  vss  tapbuf
 xtb1  t1  tb1  vdd  vss  tapbuf
@@ -86,6 +86,17 @@ xdiv ckr clk_lgc vdd vss div4
 xld tb0r tb8 stb early late srch vdd vss lockdet
 xrm ckr rst_n ref_lost vdd vss refmon
 
+*---- sequencer inputs ----
+* Each net ends at one buffer input of the sequencer's netlist after clock-tree synthesis and
+* hold repair (TT RVT Liberty): early, late and srch at a hold buffer (BUFx2_ASAP7_75t_R A,
+* 0.534 fF), ref_lost and clk_lgc at their clock tree's root (BUFx4_ASAP7_75t_R A, 0.539 fF).
+* A 13-fin MOS capacitor takes 0.55 fF over a full swing.
+Ng_early    vss  early     vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
+Ng_late     vss  late      vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
+Ng_srch     vss  srch      vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
+Ng_lost     vss  ref_lost  vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
+Ng_clk_lgc  vss  clk_lgc   vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
+
 *---- wire load ----
 cw_vc vc vss {1f*wfac}
 cw_icp icp vss {1f*wfac}
@@ -99,6 +110,11 @@ cw_tb5 tb5 vss {1f*wfac}
 cw_tb6 tb6 vss {1f*wfac}
 cw_tb7 tb7 vss {1f*wfac}
 cw_tb8 tb8 vss {1f*wfac}
+cw_early early vss {1f*wfac}
+cw_late late vss {1f*wfac}
+cw_srch srch vss {1f*wfac}
+cw_lost ref_lost vss {1f*wfac}
+cw_clk_lgc clk_lgc vss {1f*wfac}
 * local nets
 cw_ckr ckr vss {0.15f*wfac}
 cw_ckrb ckrb vss {0.15f*wfac}

@@ -42,52 +42,52 @@ Rs2      n2    vss  {60k*rfac}
 Rs1      n1    vss  {60k*rfac}
 
 *---- code inverters ----
-Nib0     c0b   c0   vss   vss  nmos_rvt  nfin=2  l=21n   $ drives switch gates only
-Nip0     c0b   c0   vdd   vdd  pmos_rvt  nfin=2  l=21n
-Nib1     c1b   c1   vss   vss  nmos_rvt  nfin=2  l=21n
-Nip1     c1b   c1   vdd   vdd  pmos_rvt  nfin=2  l=21n
-Nib2     c2b   c2   vss   vss  nmos_rvt  nfin=2  l=21n
-Nip2     c2b   c2   vdd   vdd  pmos_rvt  nfin=2  l=21n
-Nib3     c3b   c3   vss   vss  nmos_rvt  nfin=2  l=21n
-Nip3     c3b   c3   vdd   vdd  pmos_rvt  nfin=2  l=21n
+Nib0   c0b      c0     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ drives switch gates only
+Nip0   c0b      c0     vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nib1   c1b      c1     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nip1   c1b      c1     vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nib2   c2b      c2     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nip2   c2b      c2     vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nib3   c3b      c3     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nip3   c3b      c3     vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 
 *---- switch tree ----
 * Switches are lvt for their on-resistance at 0.36 V of gate drive. slvt switches would leak
 * too much when off at 125 C.
 * level 0 (c0)
-N0_0a    l0_0  c0b  n0    vss  nmos_lvt  nfin=2  l=21n   $ lvt: on-resistance
-N0_0b    l0_0  c0   n1    vss  nmos_lvt  nfin=2  l=21n
-N0_1a    l0_1  c0b  n2    vss  nmos_lvt  nfin=2  l=21n
-N0_1b    l0_1  c0   n3    vss  nmos_lvt  nfin=2  l=21n
-N0_2a    l0_2  c0b  n4    vss  nmos_lvt  nfin=2  l=21n
-N0_2b    l0_2  c0   n5    vss  nmos_lvt  nfin=2  l=21n
-N0_3a    l0_3  c0b  n6    vss  nmos_lvt  nfin=2  l=21n
-N0_3b    l0_3  c0   n7    vss  nmos_lvt  nfin=2  l=21n
-N0_4a    l0_4  c0b  n8    vss  nmos_lvt  nfin=2  l=21n
-N0_4b    l0_4  c0   n9    vss  nmos_lvt  nfin=2  l=21n
-N0_5a    l0_5  c0b  n10   vss  nmos_lvt  nfin=2  l=21n
-N0_5b    l0_5  c0   n11   vss  nmos_lvt  nfin=2  l=21n
-N0_6a    l0_6  c0b  n12   vss  nmos_lvt  nfin=2  l=21n
-N0_6b    l0_6  c0   n13   vss  nmos_lvt  nfin=2  l=21n
-N0_7a    l0_7  c0b  n14   vss  nmos_lvt  nfin=2  l=21n
-N0_7b    l0_7  c0   vhi   vss  nmos_lvt  nfin=2  l=21n
+N0_0a  l0_0     c0b    n0     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ lvt: on-resistance
+N0_0b  l0_0     c0     n1     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_1a  l0_1     c0b    n2     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_1b  l0_1     c0     n3     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_2a  l0_2     c0b    n4     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_2b  l0_2     c0     n5     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_3a  l0_3     c0b    n6     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_3b  l0_3     c0     n7     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_4a  l0_4     c0b    n8     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_4b  l0_4     c0     n9     vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_5a  l0_5     c0b    n10    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_5b  l0_5     c0     n11    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_6a  l0_6     c0b    n12    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_6b  l0_6     c0     n13    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_7a  l0_7     c0b    n14    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N0_7b  l0_7     c0     vhi    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 * level 1 (c1)
-N1_0a    l1_0  c1b  l0_0  vss  nmos_lvt  nfin=2  l=21n   $ as level 0
-N1_0b    l1_0  c1   l0_1  vss  nmos_lvt  nfin=2  l=21n
-N1_1a    l1_1  c1b  l0_2  vss  nmos_lvt  nfin=2  l=21n
-N1_1b    l1_1  c1   l0_3  vss  nmos_lvt  nfin=2  l=21n
-N1_2a    l1_2  c1b  l0_4  vss  nmos_lvt  nfin=2  l=21n
-N1_2b    l1_2  c1   l0_5  vss  nmos_lvt  nfin=2  l=21n
-N1_3a    l1_3  c1b  l0_6  vss  nmos_lvt  nfin=2  l=21n
-N1_3b    l1_3  c1   l0_7  vss  nmos_lvt  nfin=2  l=21n
+N1_0a  l1_0     c1b    l0_0   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ as level 0
+N1_0b  l1_0     c1     l0_1   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N1_1a  l1_1     c1b    l0_2   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N1_1b  l1_1     c1     l0_3   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N1_2a  l1_2     c1b    l0_4   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N1_2b  l1_2     c1     l0_5   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N1_3a  l1_3     c1b    l0_6   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N1_3b  l1_3     c1     l0_7   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 * level 2 (c2)
-N2_0a    l2_0  c2b  l1_0  vss  nmos_lvt  nfin=2  l=21n   $ as level 0
-N2_0b    l2_0  c2   l1_1  vss  nmos_lvt  nfin=2  l=21n
-N2_1a    l2_1  c2b  l1_2  vss  nmos_lvt  nfin=2  l=21n
-N2_1b    l2_1  c2   l1_3  vss  nmos_lvt  nfin=2  l=21n
+N2_0a  l2_0     c2b    l1_0   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ as level 0
+N2_0b  l2_0     c2     l1_1   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N2_1a  l2_1     c2b    l1_2   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+N2_1b  l2_1     c2     l1_3   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 * level 3 (c3)
-N3_0a    vk    c3b  l2_0  vss  nmos_lvt  nfin=2  l=21n   $ as level 0
-N3_0b    vk    c3   l2_1  vss  nmos_lvt  nfin=2  l=21n
+N3_0a  vk       c3b    l2_0   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ as level 0
+N3_0b  vk       c3     l2_1   vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n
 
 *---- wire load ----
 Cw_n0    n0    vss  {0.15f*wfac}

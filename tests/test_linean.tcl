@@ -49,6 +49,18 @@ set second [lreplace $uneven 13 13 [expr {[lindex $uneven 13]*1.2/1.25}]]
 check step_low_code [near [linean::step_ratio_max $first] 1.25 1e-9]
 check step_high_code [near [linean::step_ratio_max $second] 1.25 1e-9]
 
+# ---- band steps over the bands in use ----
+# A slip of the band DAC that shrinks one step reads on the smaller ratio; a step outside the
+# bands in use (code 13) does not count.
+lassign [linean::band_steps $uneven 35e-12] lo hi first last
+check band_steps_geometric [expr {[near $lo 1.2 1e-9] && [near $hi 1.2 1e-9]}] "$lo $hi"
+check band_steps_codes [expr {$first <= 7 && $last >= 9}] "$first-$last"
+lassign [linean::band_steps [lreplace $uneven 8 8 [expr {[lindex $uneven 8]*1.1}]] 35e-12] lo hi
+check band_steps_short [expr {[near $lo [expr {1.2/1.1}] 1e-9] && [near $hi 1.32 1e-9]}] "$lo $hi"
+lassign [linean::band_steps $second 35e-12] lo hi
+check band_steps_unused_code [expr {[near $lo 1.2 1e-9] && [near $hi 1.2 1e-9]}] "$lo $hi"
+check band_steps_one_band [fails { linean::band_steps $uneven 35e-12 1000 1001 }]
+
 # ---- bands ----
 # geometric, tau 35 ps: bands 5..9 serve 600-1200 MHz; band 9 from 1200 MHz to D(8) + tau
 set bands [linean::bands $geometric 35e-12]

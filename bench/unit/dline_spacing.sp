@@ -14,9 +14,11 @@ vdb  vdb   0    {vdd}
 
 *---- bias as v2i makes it ----
 Ibn  vdb   vbn  {il}
-Nbn  vbn   vbn  0    0    nmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving nmos
+Nbn    vbn      vbn    bn_m   0     nmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ v2i's diode, exactly as a starving nmos
+Nbns   bn_m     vbn    0      0     nmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 Ibp  vbp   0    {il}
-Nbp  vbp   vbp  vdb  vdb  pmos_rvt  nfin=2  l=42n  m=4   $ v2i's diode, exactly as a starving pmos
+Nbp    vbp      vbp    bp_m   vdb   pmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ v2i's diode, exactly as a starving pmos
+Nbps   bp_m     vbp    vdb    vdb   pmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 Cbn  vbn   0    {1f*wfac}
 Cbp  vbp   0    {1f*wfac}
 * the reference buffer's outputs: 30 ps edges, complementary

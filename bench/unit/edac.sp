@@ -1,6 +1,6 @@
 * edac.sp  Unit testbench of the band DAC
 *==============================================================================
-* vhi = fhi VDD as dll.sp makes it (0.25 V at 0.70 V). vk drives one pmos_rvt nfin=2 l=42n
+* vhi = fhi VDD as dll.sp makes it (0.25 V at 0.70 V). vk drives one pmos_rvt nfin=2 stack,
 * m=64 gate, the v2i input pair.
 .include header.spice
 .include cells.spice
@@ -17,7 +17,8 @@ bb3    c3    0   v = {vdd}*floor(v(code)/8+0.01)
 
 *---- DAC into the op-amp input load ----
 xe c0 c1 c2 c3 vhi vk vdd 0 edac
-Nload  0     vk  tl  vdd  pmos_rvt  nfin=2  l=42n  m=64
+Nload  0        vk     load_m vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n
+Nloads load_m   vk     tl     vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
 vtl    tl    0   0.3
 .control
 save all i(ehi)

@@ -7,13 +7,13 @@
 .include cells.spice
 .options method=trap rshunt=1e10 minbreak=1e-15
 .subckt ldin a vdd vss
-Np  y  a    vdd  vdd  pmos_rvt  nfin=2  l=21n
-Nn  y  a    vss  vss  nmos_rvt  nfin=2  l=21n
+Np     y        a      vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nn     y        a      vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 Cw  a  vss  {0.15f*wfac}
 .ends
 .subckt ldclk a vdd vss
-Np  y  a  vdd  vdd  pmos_rvt  nfin=6  l=21n
-Nn  y  a  vss  vss  nmos_rvt  nfin=9  l=21n
+Np     y        a      vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Nn     y        a      vss    vss   nmos_rvt   nfin=9  l=20n  asej=6.075f psej=293n adej=6.075f pdej=293n
 .ends
 .subckt rbx ref pat run stb ckr ckrb lin linb vdd vss
 x1 ref pat run stb ckr ckrb lin linb vdd vss refbuf

@@ -570,3 +570,37 @@ the cycle) and one band-edge point a boundary; the reference monitor's resistor 
 sign-off, which keeps the specification's four faults (two in circuits, one of them moving a
 model row, one in the logic and one in the layout). Its last run caught it at tt
 (blocks_refmon_false, 226 s).
+
+## Whole-dll decks 1.4 times slower with drawable devices (tt)
+Seen: with every device at l=20n, long devices as stacks of two and junction areas on every
+device, the line bench took 60 s where it took 37 s, and the loop bench's run from the lag 10.3 s
+a cycle where it took 7.5 s (both at tt, two ngspice runs at a time, outside the sign-off). The
+stacks alone gave 51 s, so about two thirds of it is device count and one third junctions.
+Cause: the matrix load (BSIM-CMG evaluation) is 95 % of the run time, and the netlist grew from
+about 700 to 900 devices; the time points per cycle did not change.
+Fix: the whole-dll decks run at a 4 ps maximum step instead of 2 ps. On the first nine cycles
+from the lag the phase errors moved by at most 0.05 ps at tt, 0.06 ps at ss_hot and 0.27 ps at
+ff_cold (limits: static error 4 ps, drift 1 ps), for 38 % less time. The search's fit in the
+loop bench takes the v2i pole at its own band, which is the band it compares, and the pump's
+trim fault is caught by a pump bench of 15 s instead of the model bench.
+
+## Operating point lost at ss_cold with junction areas
+Seen: the whole-dll deck at ss_cold failed its operating point: dynamic and true gmin stepping
+and source stepping all failed (singular matrix at inner nodes of lockdet and refmon); without
+junction areas, or without those of the reference driver, gmin stepping converged.
+Cause: at -40 C the default junction diodes add nothing to the conductance of nodes that sit
+between two off devices, and gmin stepping is left on a knife edge.
+Fix: ngspice's operating point by transient as the last resort (`optran 1 1 1 10p 20n 0` in
+every run's start-up file and in the sign-off's [spice] init): a 20 ns run at a 10 ps step
+after gmin and source stepping have failed. Decks that converged before take the same point.
+
+## Combiner's reset pulse too short for xb with junctions
+Seen: with the delay chain's inverters as stacks the set and reset pulses grew from 36 to 57 ps
+at tt; with the last two inverters at minimum length (35 ps) clk_out never rose in the unit
+bench at tt, because xb reached only 0.36 V in a reset pulse.
+Cause: xb joins sixteen stack drains, whose junctions about double its load, and the pmos reset
+pair must lift it within the pulse.
+Fix: the reset pair is one fin wider (3 and 4 fins), and the chain keeps two-gate stacks in its
+first inverter and in the second's nmos: 36.4-37.1 ps at tt, 51.9-52.9 at ss_hot, 44.5-45.3 at
+ss_cold and 26.2-26.8 at ff_cold, with 42 clk_out rises at 1200 and 600 MHz at each (combiner
+unit bench, `tclsh scripts/unit.tcl bench/unit/combiner.sp CORNER`).
