@@ -57,10 +57,9 @@ adk     code   dk   m_dk
 * log of D in ns: the band's delay and the fine exponential in vc
 blog    logt   vss  v = ln(max(v(dk), 10p)/1n) - kap1*(v(vc) - vst) - kap2*(v(vc) - vst)^2
 * One pole between vc (or a new code) and the line current: v2i, bias lines
-* and their decoupling. The bias diodes run in weak inversion, so the time
-* constant follows 1/Iline, that is D(k): tv2i is fitted at the band whose
-* delay is dkpole.
-bpole   vss    logd  i = 1p*(v(logt) - v(logd))/(tv2i*max(v(dk), 10p)/dkpole)
+* and their decoupling. tv2i is fitted at the lowest band in use (delay
+* dkpole) and the power ppole carries it through the band at 1.0 GHz.
+bpole   vss    logd  i = 1p*(v(logt) - v(logd))/(tv2i*pow(max(v(dk), 10p)/dkpole, ppole))
 cpole   logd   vss   1p
 bline   dline  vss  v = 1n*exp(v(logd))
 

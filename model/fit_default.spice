@@ -10,7 +10,7 @@
 .param dk8   = 0.930n   dk9  = 0.775n   dk10 = 0.6458n  dk11 = 0.5382n
 .param dk12  = 0.4485n  dk13 = 0.3737n  dk14 = 0.3115n  dk15 = 0.2595n
 .param kap1  = 3.0      kap2 = 0
-.param tv2i  = 0.5n     dkpole = 0.930n
+.param tv2i  = 0.5n     dkpole = 0.930n  ppole = 0
 
 *---- pump ----
 .param qcp   = 57e-15

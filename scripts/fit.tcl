@@ -566,6 +566,10 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     dict set vals kap2 $kap2
     dict set vals tv2i $tv2i
     dict set vals dkpole [lindex $dk $kl]
+    # the pole against D(k) as a power through the two fitted bands (none in the search's fit)
+    set ppole 0.0
+    if {$kl != $kb} { set ppole [expr {log($tv2i_band/$tv2i)/log([lindex $dk $kb]/[lindex $dk $kl])}] }
+    dict set vals ppole $ppole
     dict set vals tv2i_band $tv2i_band
     dict set vals qcp $qcp
     for {set t 0} {$t < 8} {incr t} { dict set vals rt$t [expr {$icp($t)/$icp(4)}] }
@@ -596,11 +600,11 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     append f "* on the half line, scaled alike (worst residual [format %.2f [expr {100*$kresid}]] % of D). tv2i is fitted\n"
     if {$bands eq "all"} {
         append f "* to the delays of [llength $delaysl] edges after vc stepped from vst to vst - 0.1 V at code $kl, the\n"
-        append f "* band at 600 MHz, whose delay is dkpole; the model scales it by D(k)/dkpole. tv2i_band is the\n"
-        append f "* same fit at code $kb over [llength $delays] edges at 1.0 GHz (the scaled value there: [format %.3g [expr {$tv2i*[lindex $dk $kb]/[lindex $dk $kl]}]] s).\n"
+        append f "* band at 600 MHz, whose delay is dkpole. tv2i_band is the same fit at code $kb over\n"
+        append f "* [llength $delays] edges at 1.0 GHz; the model takes tv2i (D(k)/dkpole)^ppole through both.\n"
     } else {
         append f "* to the delays of [llength $delays] edges after vc stepped from vst to vst - 0.1 V at code $kb, the\n"
-        append f "* band at 1.0 GHz, whose delay is dkpole; the model scales it by D(k)/dkpole.\n"
+        append f "* band at 1.0 GHz, whose delay is dkpole; ppole 0 holds it at every band.\n"
     }
     append f "* qcp is Icp at trim 4 times D at the lock vc, code $kb. Icp D over qcp at vclo, vst - 0.1 V\n"
     append f "* and vst: [join $qspread {, }]. vclo and vchi bound the mismatch of 4 % around the lock vc$sweep.\n"

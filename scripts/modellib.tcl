@@ -513,7 +513,7 @@ proc nbm::model_fitvalues {path} {
         if {![regexp {^\.param\s+(.*)$} $line -> rest]} { continue }
         foreach {- k v} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] { dict set out $k [nbm::num $v] }
     }
-    foreach k {vst kap1 kap2 tv2i dkpole qcp tofs tpr twe twl tlost dref dout vclo vchi} {
+    foreach k {vst kap1 kap2 tv2i dkpole ppole qcp tofs tpr twe twl tlost dref dout vclo vchi} {
         if {![dict exists $out $k]} { error "fit file $path lacks $k" }
     }
     for {set k 0} {$k < 16} {incr k} {
@@ -525,12 +525,12 @@ proc nbm::model_fitvalues {path} {
     return $out
 }
 
-# The v2i pole at the band the search finds for period: tv2i scaled by D(k)/dkpole, as the
-# model takes it.
+# The v2i pole at the band the search finds for period, as the model takes it:
+# tv2i (D(k)/dkpole)^ppole.
 proc nbm::model_pole {fit period} {
     set k [nbm::model_band $fit $period]
     if {$k eq ""} { error "pole: no band serves [expr {1e-6/$period}] MHz" }
-    return [expr {[dict get $fit tv2i]*[dict get $fit dk$k]/[dict get $fit dkpole]}]
+    return [expr {[dict get $fit tv2i]*pow([dict get $fit dk$k]/[dict get $fit dkpole], [dict get $fit ppole])}]
 }
 
 # Band the search should find: the smallest k with D(k) < T - tau, or "" if none.

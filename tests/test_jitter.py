@@ -2,6 +2,7 @@
 # ==============================================================================
 
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -375,7 +376,12 @@ check("tcl: no band for 1.0 GHz fails", answers.get("noband") == "1")
 # bench reads it from the fit it uses
 fit_tt = ROOT / "model" / "fit_tt.spice"
 fit_text = fit_tt.read_text()
-stored = [line.split("=")[1] for line in fit_text.splitlines() if line.startswith(".param tv2i")]
+stored = [line.split("=")[1] for line in fit_text.splitlines() if line.startswith(".param tv2i ")]
+# the pole at the 1.0 GHz band: tv2i scaled by D(k)/dkpole, k the search's band there
+params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", "\n".join(l[6:] for l in fit_text.splitlines() if l.startswith(".param"))))
+band = next((k for k in range(16) if float(params.get(f"dk{k}", "inf")) < 1e-9 - float(params.get("twe", "nan"))), None)
+pole_1g = (float(stored[0]) * (float(params[f"dk{band}"]) / float(params["dkpole"])) ** float(params["ppole"])
+           if len(stored) == 1 and band is not None and "ppole" in params else float("nan"))
 no_pole_fit = TMP / "fit_no_tv2i.spice"
 no_pole_fit.write_text("\n".join(line for line in fit_text.splitlines() if not line.startswith(".param tv2i")) + "\n")
 tcl = f"""
@@ -393,8 +399,8 @@ answers = tcl_answers(tcl)
 check("tcl: nbm::jitter without tv2i fails", answers.get("six") == "1")
 check("tcl: a garbled, zero or negative tv2i fails before any run",
       all(answers.get(k) == "1 1" for k in ("garbled", "zero", "negative")))
-check("tcl: the noise bench takes tv2i from the fit",
-      len(stored) == 1 and close(float(answers.get("fit", "nan")), float(stored[0]), 1e-9))
+check("tcl: the noise bench takes the fit's pole at the 1.0 GHz band",
+      close(float(answers.get("fit", "nan")), pole_1g, 1e-9))
 check("tcl: a fit without tv2i fails", answers.get("nofit") == "1" and answers.get("nofile") == "1")
 shutil.rmtree(TMP)
 

@@ -40,7 +40,7 @@ foreach {slip message} {
     netcheck_no_junction {bias.sp: Np2s: no asej}
 } {
     set copy [fresh_copy $slip]
-    set applied [apply_patch $copy [file join $here slips $slip.patch]]
+    set applied [apply_patch $copy [file join $here netslips $slip.patch]]
     check ${slip}_applies $applied
     if {!$applied} { continue }
     lassign [netcheck $copy] status output
