@@ -243,7 +243,7 @@ proc blocks::comb_finish {h vh} {
 # ---- div4 ----
 # Four copies from the four states of the count (internal nodes set against them), clocked
 # through the reference driver, each loaded as clk_lgc is in spice/dll.sp: the sequencer's
-# clock-tree root (a 13-fin MOS capacitor, 0.55 fF) and 1 fF of wire.
+# clock-tree root (the gates of an inverter of 7 and 6 fins, 0.55 fF) and 1 fF of wire.
 proc blocks::div4_deck {dir hdr cells fmhz cycles} {
     set name [format div4_%04.0f $fmhz]
     set period [expr {1e-6/$fmhz}]
@@ -252,7 +252,8 @@ proc blocks::div4_deck {dir hdr cells fmhz cycles} {
     append d "xdrv src ck vdd 0 refdrv\ncw_ck ck 0 {0.15f*wfac}\n"
     for {set i 0} {$i < 4} {incr i} {
         append d "x$i ck q$i vdd 0 div4\ncw_q$i q$i 0 {1f*wfac}\n"
-        append d "Ng$i 0 q$i 0 0 nmos_rvt nfin=13 l=20n asej=8.775f psej=401n adej=8.775f pdej=401n\n"
+        append d "Ng$i l$i q$i 0 0 nmos_rvt nfin=7 l=20n asej=4.725f psej=239n adej=4.725f pdej=239n\n"
+        append d "Ngp$i l$i q$i vdd vdd pmos_rvt nfin=6 l=20n asej=4.05f psej=212n adej=4.05f pdej=212n\n"
     }
     append d "* start states (x y): 00, 10, 11, 01, held through the operating point\n"
     append d ".ic v(x0.x)=0 v(x0.y)=0 v(x0.ab)=0 v(x0.bb)=0 v(x0.yi)={vdd}\n"
@@ -289,8 +290,8 @@ proc blocks::div4_finish {h vh} {
 
 # ---- refmon ----
 # ckr from the reference driver: 600 MHz for 8 cycles, stopped low for 8 ns, then 250 MHz for 4
-# cycles and stopped again. ref_lost drives the sequencer's input as in spice/dll.sp (a 13-fin
-# MOS capacitor) and 1 fF of wire.
+# cycles and stopped again. ref_lost drives the sequencer's input as in spice/dll.sp (the gates of
+# an inverter of 7 and 6 fins) and 1 fF of wire.
 proc blocks::refmon_deck {dir hdr cells} {
     set p600 [expr {1e-6/600}]
     set t250 [expr {100e-12 + 7*$p600 + 8e-9}]
@@ -300,7 +301,8 @@ proc blocks::refmon_deck {dir hdr cells} {
     append d [format "v250 s250 0 pulse(0 {vdd} %.6e 30p 30p 1.97n 4n 4)\n" $t250]
     append d "xdrv src ckr vdd 0 refdrv\ncw_ckr ckr 0 {0.15f*wfac}\nvrst rst_n 0 {vdd}\n"
     append d "xrm ckr rst_n lost vdd 0 refmon\ncw_lost lost 0 {1f*wfac}\n"
-    append d "Ng_lost 0 lost 0 0 nmos_rvt nfin=13 l=20n asej=8.775f psej=401n adej=8.775f pdej=401n\n"
+    append d "Ng_lost ll lost 0 0 nmos_rvt nfin=7 l=20n asej=4.725f psej=239n adej=4.725f pdej=239n\n"
+    append d "Ng_lostp ll lost vdd vdd pmos_rvt nfin=6 l=20n asej=4.05f psej=212n adej=4.05f pdej=212n\n"
     append d [blocks::long_step_options]
     set tstop [expr {$t250 + 3*4e-9 + 8e-9}]
     append d [blocks::control [format "tran 1p %.4e 0 10p" $tstop] refmon.txt {v(ckr) v(lost)} refmon]

@@ -36,18 +36,30 @@ xd9b  u9  d9b  vdd  vss  tapbuf
 *---- dummy buffer loads ----
 * Each stands for the gates a real tap buffer drives: a combiner slice and a flop clock
 * (0.50 fF over a full swing at tt), or on d8 the PFD and lockdet inputs of tb8 (0.24 fF).
-* One MOS capacitor takes the same charge per edge.
-Ngd0   vss      d0     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n   $ 0.50 fF: combiner tap
-Ngd1   vss      d1     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd2   vss      d2     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd3   vss      d3     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd4   vss      d4     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd5   vss      d5     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd6   vss      d6     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd7   vss      d7     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd8   vss      d8     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 0.25 fF: PFD and lockdet
-Ngd9   vss      d9     vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
-Ngd9b  vss      d9b    vss    vss   nmos_rvt   nfin=12 l=20n  asej=8.1f psej=374n adej=8.1f pdej=374n
+* An inverter with the same gate area (half its fins a side) takes the same charge per edge. A
+* MOS capacitor, every terminal on vss, left the operating point singular at ss_cold.
+Ngd0   d0_l     d0     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 0.50 fF: combiner tap
+Ngd0p  d0_l     d0     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd1   d1_l     d1     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd1p  d1_l     d1     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd2   d2_l     d2     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd2p  d2_l     d2     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd3   d3_l     d3     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd3p  d3_l     d3     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd4   d4_l     d4     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd4p  d4_l     d4     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd5   d5_l     d5     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd5p  d5_l     d5     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd6   d6_l     d6     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd6p  d6_l     d6     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd7   d7_l     d7     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd7p  d7_l     d7     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd8   d8_l     d8     vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ 0.25 fF: PFD and lockdet
+Ngd8p  d8_l     d8     vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
+Ngd9   d9_l     d9     vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd9p  d9_l     d9     vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd9b  d9b_l    d9b    vss    vss   nmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ngd9bp d9b_l    d9b    vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
 
 *---- dummy buffer wire ----
 Cwd0   d0   vss  {0.15f*wfac}

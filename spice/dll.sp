@@ -24,7 +24,8 @@ xs1r  r0   r0b   vbn  vbp  r1  r1b  vdd  vss  dstage
 xtbr   r0   tb0r  vdd  vss  tapbuf
 * dummy on r0b, as on the line's u0, loaded like tb0r by the PFD and lockdet inputs
 xtbrd  r0b  dr0b  vdd  vss  tapbuf
-Ng_dr0b  vss  dr0b  vss  vss  nmos_rvt  nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 0.25 fF of gates
+Ng_dr0b dr0b_l   dr0b   vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ 0.25 fF of gates
+Ng_dr0bp dr0b_l   dr0b   vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
 cw_dr0b  dr0b  vss  {0.15f*wfac}
 xtb0  t0  tb0  vdd  vss  tapbuf
 xtb1  t1  tb1  vdd  vss  tapbuf
@@ -90,12 +91,18 @@ xrm ckr rst_n ref_lost vdd vss refmon
 * Each net ends at one buffer input of the sequencer's netlist after clock-tree synthesis and
 * hold repair (TT RVT Liberty): early, late and srch at a hold buffer (BUFx2_ASAP7_75t_R A,
 * 0.534 fF), ref_lost and clk_lgc at their clock tree's root (BUFx4_ASAP7_75t_R A, 0.539 fF).
-* A 13-fin MOS capacitor takes 0.55 fF over a full swing.
-Ng_early    vss  early     vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
-Ng_late     vss  late      vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
-Ng_srch     vss  srch      vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
-Ng_lost     vss  ref_lost  vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
-Ng_clk_lgc  vss  clk_lgc   vss  vss  nmos_rvt  nfin=13  l=20n  asej=8.775f psej=401n adej=8.775f pdej=401n
+* An inverter of 7 and 6 fins takes 0.55 fF of gate over a full swing; its output is left to its
+* own drains, so that no device sits with every terminal on one rail.
+Ng_early early_l  early  vss    vss   nmos_rvt   nfin=7  l=20n  asej=4.725f psej=239n adej=4.725f pdej=239n
+Ng_earlyp early_l  early  vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ng_late late_l   late   vss    vss   nmos_rvt   nfin=7  l=20n  asej=4.725f psej=239n adej=4.725f pdej=239n
+Ng_latep late_l   late   vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ng_srch srch_l   srch   vss    vss   nmos_rvt   nfin=7  l=20n  asej=4.725f psej=239n adej=4.725f pdej=239n
+Ng_srchp srch_l   srch   vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ng_lost ref_lost_l ref_lost vss    vss   nmos_rvt   nfin=7  l=20n  asej=4.725f psej=239n adej=4.725f pdej=239n
+Ng_lostp ref_lost_l ref_lost vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
+Ng_clk_lgc clk_lgc_l clk_lgc vss    vss   nmos_rvt   nfin=7  l=20n  asej=4.725f psej=239n adej=4.725f pdej=239n
+Ng_clk_lgcp clk_lgc_l clk_lgc vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n
 
 *---- wire load ----
 cw_vc vc vss {1f*wfac}

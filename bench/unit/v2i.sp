@@ -5,7 +5,8 @@
 
 * vhi is an ideal fraction fhi of VDD and vc a source at vstart = 0.56 VDD, as the dividers of
 * dll.sp give them.
-.options method=trap
+* Every bit of code 8 turns at once, so each sweep point gets more iterations.
+.options method=trap itl2=400
 .param fhi=0.357
 vdd    vdd   0     {vdd}
 ehi    vhi   0     vdd  0  {fhi}

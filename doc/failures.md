@@ -585,14 +585,18 @@ loop bench takes the v2i pole at its own band, which is the band it compares, an
 trim fault is caught by a pump bench of 15 s instead of the model bench.
 
 ## Operating point lost at ss_cold with junction areas
-Seen: the whole-dll deck at ss_cold failed its operating point: dynamic and true gmin stepping
-and source stepping all failed (singular matrix at inner nodes of lockdet and refmon); without
-junction areas, or without those of the reference driver, gmin stepping converged.
-Cause: at -40 C the default junction diodes add nothing to the conductance of nodes that sit
-between two off devices, and gmin stepping is left on a knife edge.
-Fix: ngspice's operating point by transient as the last resort (`optran 1 1 1 10p 20n 0` in
-every run's start-up file and in the sign-off's [spice] init): a 20 ns run at a 10 ps step
-after gmin and source stepping have failed. Decks that converged before take the same point.
+Seen: the whole-dll decks at ss_cold failed their operating point: dynamic and true gmin
+stepping and source stepping all failed, with a singular matrix at the inner nodes of MOS
+capacitors (refmon's Ncm, then the dummy tap buffers' gate loads); without junction areas gmin
+stepping converged.
+Cause: a device with every terminal on vss leaves its inner drain node without conductance once
+its junctions carry areas, and at -40 C nothing else holds it.
+Fix: the gate loads of the dummy tap buffers and of the logic's inputs are inverters whose
+outputs sit on their own drains (gmin stepping then converges at ss_cold), and ngspice's
+operating point by transient stands behind gmin and source stepping (`optran 1 1 1 10p 20n 0`
+in every run's start-up file and in the sign-off's [spice] init). A 20 ns transient is shorter
+than the bias start-up at ss_cold, so a deck that needs it can start with its bias still moving:
+the fit's code 4 at ss_cold missed its edge window that way while the loads were MOS capacitors.
 
 ## Combiner's reset pulse too short for xb with junctions
 Seen: with the delay chain's inverters as stacks the set and reset pulses grew from 36 to 57 ps
