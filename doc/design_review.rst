@@ -273,9 +273,9 @@ one corner or in one case), low (cost or bookkeeping).
    * - V12
      - Gate lengths the kit cannot draw (l=21n, l=42n, l=210n)
      - medium
-     - not made yet: l=20n, long devices as series stacks
-     - the netlist check rejects any other length
-     - pending (gate_length)
+     - every device l=20n, long devices as stacks of two, refmon's capacitor as ten minimum gates; the combiner's pulse chain and reset pair resized
+     - scripts/netcheck.tcl; tests/test_netcheck.tcl with a 21 nm gate planted on a copy
+     - fixed; netcheck passes on 609 devices and fails the planted copy
    * - V13
      - The pump's current copy has no cascode: Icp/Iline 1.05 to 0.76 over the codes at ss_hot
      - medium
@@ -291,9 +291,9 @@ one corner or in one case), low (cost or bookkeeping).
    * - V15
      - No junction capacitance is simulated
      - medium
-     - not made yet (case B1)
-     - bench/unit/junction.sp
-     - pending (junction_areas)
+     - areas and perimeters on every device from the kit's diffusion geometry; gate loads as inverters, so that the operating point converges at ss_cold
+     - scripts/netcheck.tcl; tests/test_netcheck.tcl with a device stripped of its areas; bench/unit/junction.sp
+     - fixed; a 2-fin end drain carries 47.7 aF of junction at tt
    * - L1
      - The locked DRC figure read the router's count and hid the kit deck's markers on the routed logic
      - medium

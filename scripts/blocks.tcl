@@ -40,7 +40,7 @@ proc blocks::control {tran data vectors done} {
 # Give chgtol 1e-18 to every deck that takes steps above 1 ps. Without it such runs stop on
 # "Timestep too small" at a node fed through a resistor or at the bias core's ibn, with trap
 # and gear alike. It holds the steps short near each edge only.
-proc blocks::long_step_options {} { return ".options method=trap rshunt=1e9 chgtol=1e-18\n" }
+proc blocks::long_step_options {} { return ".options klu method=trap rshunt=1e9 chgtol=1e-18\n" }
 
 # run, rerun at `step` on "Timestep too small"
 proc blocks::finish {handle expect {step 1p}} {
@@ -87,7 +87,7 @@ proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options 
     append d "cw_vc vc 0 {1f*wfac}\ncw_icp icp 0 {1f*wfac}\n"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
     append d "* rshunt and abstol as in every deck of the line (scripts/lib.tcl)\n"
-    append d ".options method=trap rshunt=1e9 abstol=1e-10$options\n"
+    append d ".options klu method=trap rshunt=1e9 abstol=1e-10$options\n"
     append d [blocks::control $tran $name.txt $vectors $name]
     return [nbm::write [file join $dir $name.sp] $d]
 }

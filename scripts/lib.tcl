@@ -397,7 +397,7 @@ proc nbm::dll_deck {dir name hdr cells args} {
     # The reference is low at t = 0: its first inverter's output is high (the operating point
     # failed on these two nodes at ff_cold and ss_hot without the hint; doc/failures.md).
     append d ".nodeset v(xdrv.s2)={vdd} v(xdll.xrefbuf.ck1)={vdd} v(xdll.xrefbuf.ck)=0\n"
-    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error). abstol 0.1 nA: under reltol of the 10-50 uA\n* branch currents, a third fewer iterations on the line decks\n.options method=trap rshunt=1e9 abstol=1e-10\n*CONTROL*\n.end\n"
+    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error). abstol 0.1 nA: under reltol of the 10-50 uA\n* branch currents, a third fewer iterations on the line decks. KLU: with junction areas at\n* ss_cold the default solver's gmin stepping fails where KLU's converges\n.options klu method=trap rshunt=1e9 abstol=1e-10\n*CONTROL*\n.end\n"
     return [nbm::write [file join $dir $name.sp] $d]
 }
 

@@ -30,7 +30,7 @@ cl     late   0    {0.15f*wfac}
 cs     srch   0    {0.15f*wfac}
 
 .nodeset v(xdr.s2)={vdd} v(xd8.s2)={vdd}
-.options method=trap rshunt=1e9 abstol=1e-10
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -56,7 +56,7 @@ cw_7   tb7    0    {1f*wfac}
 
 .nodeset v(xd0.s2)={vdd} v(xd1.s2)={vdd} v(xd2.s2)={vdd} v(xd3.s2)={vdd}
 .nodeset v(xd4.s2)={vdd} v(xd5.s2)={vdd} v(xd6.s2)={vdd} v(xd7.s2)={vdd}
-.options method=trap rshunt=1e9 abstol=1e-10
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 tran 1p 3.5n 0 2p
 let vh = v(half)[0]

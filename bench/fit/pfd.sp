@@ -60,7 +60,7 @@ cw_icp icp    0    {1f*wfac}
 cw_vhi vhi    0    {0.15f*wfac}
 
 .nodeset v(xdr.s2)={vdd} v(xdf.s2)={vdd}
-.options method=trap rshunt=1e9 abstol=1e-10
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 * third cycle after release: its pulses and the charge of the cycle
 foreach d 0 20p

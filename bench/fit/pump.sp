@@ -43,7 +43,7 @@ cw_ibn ibn    0    {1f*wfac}
 cw_icp icp    0    {1f*wfac}
 cw_vhi vhi    0    {0.15f*wfac}
 
-.options method=trap rshunt=1e9 abstol=1e-10
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames

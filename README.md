@@ -152,8 +152,8 @@ and ff_cold.
 With one diode in its start-up branch the bias starts within 11.6 ns at ss_cold (32.4 ns with two
 in series). At the crossings of the ranges (`make crossings`, doc/crossings.md) every block works;
 the duty spacing misses there too, and so does refmon's time-out with the passives low against
-slow transistors (2.48 ns, against 3 ns). No device in the netlists carries junction areas, so no
-junction capacitance is simulated (doc/crossings.md, section 6).
+slow transistors (2.48 ns, against 3 ns). Those crossings ran on the netlist before the drawable
+devices and junction areas below, and are to be rerun.
 
 The spacing under mismatch (the spacing bench, in the sign-off at tt, doc/spacing.md) is 27.85 ps
 in run C, worst of the ten seeds (seed 9), against 5 ps; the line's starving devices carry most
@@ -169,9 +169,13 @@ in circuits (the band ladder's slipped zero, and the pump's trim mirror, which m
 model), one in the logic and one in the layout. The reference monitor's resistor slip left the
 sign-off for its cost; its last run (the clean-clone CI run of 6ce1d30) caught it at tt.
 
-The kit's DRC deck draws a single 20 nm gate length, while several blocks use l=42n devices
-that simulate but could not be drawn; they stand on signoff/pending (gate_length), as do the
-junction areas, which no device gives yet.
+Every device is written as the kit draws it: a 20 nm gate (l=20n, which the cards simulate as
+21 nm), long devices as series stacks of two 20 nm gates, and source and drain junction areas and
+perimeters from the kit's diffusion geometry (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5:
+27 nm of active a fin, 25 nm of diffusion at the end of an active area, 34 nm between two gates,
+shared half and half; a device of m fingers shares its inner diffusions). scripts/netcheck.tcl
+rejects any other length and any transistor without its four junction values, in spice/ and
+bench/.
 
 ## Release check
 

@@ -109,25 +109,20 @@ fix is made here, and the case stands on signoff/pending (crossings).
 The kit's BSIM-CMG cards (7nm_TT.pm, 7nm_SS.pm, 7nm_FF.pm) leave their junction section empty, so
 BSIM-CMG's defaults apply: cjs = cjd = 5e-4 F/m2, cjsws = cjswd = 5e-10 F/m, cjswgs = cjswgd = 0,
 with bulkmod = 1. The junction areas and perimeters are instance parameters (asej, adej, psej,
-pdej), and in this OSDI build they default to 0. No device in spice/ or bench/ gives them, so the
-schematics are simulated with no junction capacitance at all, where the specification asks for
-junction areas.
+pdej) that default to 0, so a device without them has no junction capacitance. Since commit
+7807fc2 every device carries them, from the kit's diffusion geometry (ASAP7 PDK Design Rule
+Manual, sections 3.3 to 3.5): an active area nfin x 27 nm tall, 25 nm of diffusion at its end
+(three free edges), and 34 nm between the two gates of a stack, split half and half. The
+perimeter term dominates.
 
-bench/unit/junction.sp shows it on one nmos_rvt and one pmos_rvt of 2 fins, drain at vdd/2 and
-gate off, with and without areas of one fin pitch (27 nm) by one diffusion length (34 nm) a fin.
-Table 3 gives its figures (`tclsh scripts/unit.tcl bench/unit/junction.sp CORNER`).
+Table 3 gives the drain of a 2-fin device at vdd/2, gate off, at the end of an active area and
+in the middle of a stack (`tclsh scripts/unit.tcl bench/unit/junction.sp tt`, working tree over
+7807fc2). The crossings of sections 1 to 5 ran before the areas were added.
 
-| corner | junction, no areas | junction, with areas | drain capacitance at 1 GHz, no areas | with areas |
-|---|---|---|---|---|
-| tt | 0 aF | 62.4 aF | 22.6 aF | 84.9 aF |
-| ss_cold | 0 aF | 62.6 aF | 21.1 aF | 83.8 aF |
-| ff_hot | 0 aF | 62.1 aF | 24.0 aF | 86.1 aF |
-
-With areas the drain of a 2-fin device carries 3.8 times its present capacitance. Scaled by fins
-from these figures, a tap node of the line (two 4-fin switch drains and two 1-fin coupling drains)
-would gain about 0.3 fF, some 9 % of its load, slowing every band alike; the combiner's node xb,
-which joins sixteen 2-fin stack drains, would gain about 1 fF, as much again as it carries now.
-The areas are not added here, and the gap stands on signoff/pending (junction_areas).
+| drain | junction | drain capacitance at 1 GHz |
+|---|---|---|
+| end of an active area (54 by 25 nm) | 47.7 aF | 70.2 aF |
+| between two gates (half of 54 by 34 nm) | 15.8 aF | 38.4 aF |
 
 ## 7. The locked corners
 

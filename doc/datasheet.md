@@ -295,8 +295,9 @@ attempts are on signoff/pending and in doc/failures.md.
 | DRC figure of the routed logic | 0 | 37 (24 inside the kit's own cells) | flow bench, run C |
 | supply ripple (stretch) | <= 2 ps pp | 10.82 ps | make ripple on 5455eef |
 
-The netlists also carry devices that the kit cannot draw (gate lengths other than 20 nm) and no
-junction areas, so no junction capacitance is simulated. Both stand on the pending list.
+Every device is drawn at the kit's one gate length, 20 nm, with long devices as stacks of two,
+and carries source and drain junction areas and perimeters from the kit's diffusion geometry
+(ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5).
 
 ## 13 Release check
 
