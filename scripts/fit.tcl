@@ -278,22 +278,6 @@ proc nbm::fit_finish {h {expect {}}} {
     return $vals
 }
 
-# Control of the band run: for each code, from the fastest, one reference edge; tb0 to tb4 is
-# half the line. Each run ends 30 % past the previous code's tb4 edge (adjacent bands step the
-# delay by about 1.2).
-proc nbm::fit_band_control {vh codes} {
-    set c ".control\nlet tstop = 1.2e-9\n"
-    foreach k $codes {
-        append c "alterparam code=$k\nreset\ntran 1p \$&tstop 0 $nbm::edge_step\n"
-        append c "meas tran h_$k trig v(xdll.tb0) val=$vh rise=1 targ v(xdll.tb4) val=$vh rise=1\n"
-        append c "meas tran r_$k trig v(ref) val=$vh rise=1 targ v(xdll.tb0r) val=$vh rise=1\n"
-        append c "meas tran z_$k trig v(ref) val=$vh rise=1 targ v(xdll.tb0) val=$vh rise=1\n"
-        append c "meas tran e_$k when v(xdll.tb4)=$vh rise=1\n"
-        append c "let tstop = 0.1e-9 + 1.3*(e_$k - 0.1e-9) + 30e-12\n"
-    }
-    return "$c.endc\n"
-}
-
 # Control of a one-code band run: the edge from tb0 to tb4, the run stopped past tb4.
 proc nbm::fit_code_control {vh vdd k} {
     set c ".control\nstop when v(xdll.tb4) > [expr {0.9*$vdd}]\ntran 1p 8n 0 $nbm::edge_step\n"
@@ -418,10 +402,14 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     if {$bands ni {all search}} { error "fit: bands '$bands', not all or search" }
 
     # ---- band run (core deck) beside the lockdet, refmon and output decks ----
+    # One deck a code, so that a code whose operating point needs the other solver is rerun alone.
     if {$bands eq "all"} {
-        set deck [nbm::dll_deck $dir fit_band $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -codeparam 1 -top core]
-        nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_band_control $vh $codes]] [nbm::slurp $deck]]
-        set hband [nbm::fit_start $deck]
+        set hband {}
+        foreach k $codes {
+            set deck [nbm::dll_deck $dir fit_code$k $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 1 -code $k -top core]
+            nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_code_control $vh $vdd $k]] [nbm::slurp $deck]]
+            lappend hband $k [nbm::fit_start $deck]
+        }
     }
 
     lassign [nbm::fit_lockwindow $dir $hdr $cells $vh] twe twl
@@ -434,7 +422,8 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     if {$dout <= 0 || $dout > $T/8 || [dict get $op dout_fall] <= 0} { error "outpath: dout $dout s" }
 
     if {$bands eq "all"} {
-        set band [nbm::fit_finish $hband]
+        set band {}
+        foreach {k h} $hband { set band [dict merge $band [nbm::fit_finish $h [list h_$k r_$k z_$k]]] }
         foreach k $codes {
             foreach p {h r z} {
                 if {![dict exists $band ${p}_$k]} { error "band run: measure ${p}_$k missing" }

@@ -149,8 +149,6 @@ proc nbm::spiceinit {} {
     file mkdir $dir
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ng_nomodcheck\n[expr {$progress ? "" : "set norefvalue\n"}]set numdgt=10"
-    # operating point by a 20 ns transient at a 10 ps step, after gmin and source stepping fail
-    puts $f "optran 1 1 1 10p 20n 0"
     puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
     close $f
     set ::env(SPICE_USERINIT_DIR) $dir
@@ -198,11 +196,28 @@ proc nbm::finish {handle {expect {}}} {
     set f [open $log]
     set text [read $f]
     close $f
+    set deck [file rootname $log].sp
+    # With junction areas, gmin and source stepping fail at some operating points with one sparse
+    # solver and converge with the other (ss_cold with KLU, ff_cold without). Such a run is made
+    # once more with the solver switched; the log of the first try is kept beside it.
+    if {[regexp {source stepping failed} $text] && [file exists $deck] && ![file exists $log.solver]} {
+        file rename -force $log $log.solver
+        file delete -force $log.rc
+        variable running
+        set running [lsearch -all -inline -not -exact $running $log]
+        set text [nbm::slurp $deck]
+        if {[regexp -line {^\.options klu } $text]} {
+            regsub -line {^\.options klu } $text ".options " text
+        } else {
+            regsub -line {^\.options } $text ".options klu " text
+        }
+        nbm::write $deck $text
+        return [nbm::finish [nbm::start $deck] $expect]
+    }
     # An operating point that did not converge is run once more with 10 nS (not 1 nS) from every
     # node to ground: 3.5 nA at mid-supply, 60 fs of static error on the loop capacitor. The log
     # of the first try is kept beside it.
-    set deck [file rootname $log].sp
-    if {[regexp {could not be simulated} $text] && [file exists $deck]
+    if {[regexp {could not be simulated|source stepping failed} $text] && [file exists $deck]
         && [regexp {rshunt=1e9} [nbm::slurp $deck]] && ![file exists $log.first]} {
         file rename -force $log $log.first
         file delete -force $log.rc

@@ -165,8 +165,8 @@ loop's output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid over one r
 against the stretch row's 2 ps (`make ripple` on 5455eef, 49 minutes, doc/stretch.md); the
 line's delay rises 1.6 ps/mV with its supply, half of what it would without vhi's division of
 the supply. Four faults are planted as patches applied to a copy, as the specification asks: two
-in circuits (the band ladder's slipped zero, and the pump's trim mirror, which moves a row of the
-model), one in the logic and one in the layout. The reference monitor's resistor slip left the
+in circuits (the band ladder's slipped zero, and the pump's trim mirror, which the pump bench's
+trim row catches), one in the logic and one in the layout. The reference monitor's resistor slip left the
 sign-off for its cost; its last run (the clean-clone CI run of 6ce1d30) caught it at tt.
 
 Every device is written as the kit draws it: a 20 nm gate (l=20n, which the cards simulate as
@@ -267,7 +267,8 @@ ss_cold again under a tighter settling limit (doc/failures.md, sign-off over its
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The
-whole-dll decks run at a 2 ps maximum step, the model bench's runs with the sequencer at 8 ps
+whole-dll decks run at a 4 ps maximum step (at 2 ps the phase errors from the lag moved by at
+most 0.27 ps), the model bench's runs with the sequencer at 8 ps
 (2 ps for the mode switch and the band edges), the spacing bench's running decks at 3 ps. The
 line's fine range (`make fine`, five corners), the wire-load bench (51 CPU-minutes, 30 minutes)
 and the ripple run (49 minutes) run outside the sign-off as make targets; `make spacing` runs the

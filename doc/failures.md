@@ -584,19 +584,21 @@ ff_cold (limits: static error 4 ps, drift 1 ps), for 38 % less time. The search'
 loop bench takes the v2i pole at its own band, which is the band it compares, and the pump's
 trim fault is caught by a pump bench of 15 s instead of the model bench.
 
-## Operating point lost at ss_cold with junction areas
-Seen: the whole-dll decks at ss_cold failed their operating point: dynamic and true gmin
-stepping and source stepping all failed, with a singular matrix at the inner nodes of MOS
-capacitors (refmon's Ncm, then the dummy tap buffers' gate loads); without junction areas gmin
-stepping converged.
+## Operating point lost at ss_cold and ff_cold with junction areas
+Seen: whole-dll decks failed their operating point: dynamic and true gmin stepping and source
+stepping all failed, first at ss_cold with a singular matrix at the inner nodes of MOS
+capacitors (refmon's Ncm, then the dummy tap buffers' gate loads), then in the fit's band run
+at some codes at ss_cold and ff_cold; without junction areas gmin stepping converged. ngspice's
+operating point by a 20 ns transient (optran) found a point, but one from which the fit's line
+edges at ff_cold and ss_cold missed their windows, so it was not kept.
 Cause: a device with every terminal on vss leaves its inner drain node without conductance once
-its junctions carry areas, and at -40 C nothing else holds it.
+its junctions carry areas, and at -40 C nothing else holds it. Past that, gmin stepping sits on
+a knife edge that the sparse solver's pivoting decides: at ss_cold the fit's band run converged
+with KLU and not with the default solver, and at ff_cold, code 8, the other way round.
 Fix: the gate loads of the dummy tap buffers and of the logic's inputs are inverters whose
-outputs sit on their own drains (gmin stepping then converges at ss_cold), and ngspice's
-operating point by transient stands behind gmin and source stepping (`optran 1 1 1 10p 20n 0`
-in every run's start-up file and in the sign-off's [spice] init). A 20 ns transient is shorter
-than the bias start-up at ss_cold, so a deck that needs it can start with its bias still moving:
-the fit's code 4 at ss_cold missed its edge window that way while the loads were MOS capacitors.
+outputs sit on their own drains; the whole-dll and fit decks use KLU; and a run whose source
+stepping failed is made once more with the other solver (nbm::finish), before the retry with a
+larger rshunt.
 
 ## Combiner's reset pulse too short for xb with junctions
 Seen: with the delay chain's inverters as stacks the set and reset pulses grew from 36 to 57 ps
