@@ -261,15 +261,15 @@ one corner or in one case), low (cost or bookkeeping).
    * - V10
      - Records made on older netlists shown as current (wires_static predates the replica's dummy tap buffer)
      - low
-     - the datasheet and pending name the commit of each record; the rerun goes with the netlist's next change
-     - make wires, make spacing, make ripple on the new netlist
-     - open
+     - every record in pending and the datasheet names its run; the records of make wires, make ripple, make crossings and make replay predate the drawable netlist and are marked so
+     - make wires, make spacing, make ripple, make crossings, make replay on the drawable netlist
+     - open: not rerun yet
    * - V11
      - v2i's op-amp leaves saturation at 125 C: vx 24 % under vk at ss_hot, code 8
      - high
-     - not made yet: an output stage that stacks no Vgs under the input pair
-     - vx/vk at every code and corner; a row on the worst adjacent band ratio
-     - open
+     - a current-mirror OTA driving a pmos output device into Rvi
+     - v2i unit bench (worst vx/vk, Ic steps); rows band_step_low and band_step_high on the line bench
+     - fixed at tt, ss_hot, ff_hot, ff_cold (vx within 0.6-2.6 %, Ic steps 1.184-1.201); the bench's sweep does not converge at ss_cold
    * - V12
      - Gate lengths the kit cannot draw (l=21n, l=42n, l=210n)
      - medium
@@ -279,15 +279,15 @@ one corner or in one case), low (cost or bookkeeping).
    * - V13
      - The pump's current copy has no cascode: Icp/Iline 1.05 to 0.76 over the codes at ss_hot
      - medium
-     - not made yet: a Vds-matched copy, pump charge fitted per band
-     - cpump and fit benches over codes and corners
-     - open
+     - the pump's copy repeats the line current's mirror chain into a twin of the line's bias diode; with Icp/Iline fixed at 1 over the codes one pump charge serves every band
+     - v2i unit bench (icp_ratio over codes 0-15); pump bench trim row
+     - fixed: Icp/Iline 1.000-1.0003 at tt, ss_hot, ff_hot, ff_cold
    * - V14
      - v2i's unit bench lacks the line's 300 fF; with it a code step settles in 14.3-22.4 ns at ss_hot
      - medium
-     - not made yet: the load in the bench, the pole fitted at the lowest band, the loop's phase margin with it
-     - v2i unit bench; model and whole loop at the highest-bandwidth corner
-     - open
+     - the line's 300 fF, gates and wire in the bench; the model's pole fitted at the lowest band in use and at 1.0 GHz, carried between them as a power of D(k)
+     - v2i unit bench settling; fit files; the whole loop at every corner in the sign-off
+     - open: at ss_hot vbp settles in 24-30 ns at the lowest band against the 20 ns wait (pending v2i_settling); phase margin not worked (pending loop_phase_margin)
    * - V15
      - No junction capacitance is simulated
      - medium

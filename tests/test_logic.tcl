@@ -18,15 +18,6 @@ proc fresh_copy {name} {
     return $copy
 }
 
-# 1 when the patch applies with no fuzz and no offset
-proc apply_patch {copy patch} {
-    set status [catch {
-        exec patch -p1 --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- \
-            -d $copy -i $patch 2>@1
-    } output]
-    return [expr {!$status && ![regexp -nocase {offset|fuzz} $output]}]
-}
-
 proc edit_copy {copy path old new} {
     set file [file join $copy $path]
     set channel [open $file]

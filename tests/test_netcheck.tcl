@@ -15,14 +15,6 @@ proc fresh_copy {name} {
     return $copy
 }
 
-proc apply_patch {copy patch} {
-    set status [catch {
-        exec patch -p1 --forward --fuzz=0 --no-backup-if-mismatch --reject-file=- \
-            -d $copy -i $patch 2>@1
-    } output]
-    return [expr {!$status && ![regexp -nocase {offset|fuzz} $output]}]
-}
-
 # {status output} of the check on a copy
 proc netcheck {copy} {
     set status [catch {exec tclsh [file join $::root scripts netcheck.tcl] $copy 2>@1} output]

@@ -38,6 +38,44 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
+### The drawable netlist (run D)
+
+Since commit 7807fc2 every device is drawn at 20 nm with its junction areas (see below). The
+sign-off on that netlist, `signoff run signoff/newbandmultiplier.toml -j 7` on the working tree
+over 53931ac (started 16:23, here "D"), does not pass: at ss_cold the operating points of some
+line, fit, blocks and pump decks fail gmin and source stepping with both sparse solvers and with
+the larger rshunt, so the line, loop, model, blocks and pump benches stop there with no value,
+the model bench stops at ff_cold too (after its fit), and the spacing bench stops at tt in a
+mismatch deck. The spacing of clk_out's edges against a 40 or 60 % reference duty reads 5.0-6.1
+ps where it read 0.6-1.5 ps on the earlier netlist, and the highest bandwidth misses at ff_cold.
+The table gives run D's figures (transistors, and the model fitted in the same run); the tables
+further down are run C, on the earlier netlist of 4ac5432 (doc/failures.md gives the causes).
+
+| row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| band window margin (UI), >= 0 | 0.0881 | 0.0956 | no value | 0.0894 | 0.0848 |
+| band step, smallest, >= 1.14 | 1.1984 | 1.1511 | no value | 1.1955 | 1.2118 |
+| band step, largest, <= 1.26 | 1.2138 | 1.1948 | no value | 1.2024 | 1.2148 |
+| pump trim error, <= 0.0625 | 0.0052 | 0.0072 | no value | 0.0065 | 0.0046 |
+| settling from 90 degrees (cycles), <= 300 | 26 | 36 | no value | 26 | 21 |
+| static phase error (ps), within 4 | 0.535 | -0.267 | no value | 2.143 | 1.311 |
+| reference spur (dBc), <= -30 | -40.42 | -44.40 | no value | -36.71 | -37.45 |
+| power (mW), <= 12 | 0.4031 | 0.3749 | no value | 0.4774 | 0.4365 |
+| model error (%), <= 20 | 12.02 | 13.40 | no value | 16.15 | 18.02 |
+| lowest bandwidth (MHz), >= 15 | 22.15 | 17.52 | no value | 34.14 | 30.78 |
+| highest bandwidth (MHz), <= 60 | 50.70 | 36.39 | no value | 56.63 | 66.26 |
+| cold-start failures, 0 | 0 | 0 | no value | 0 | no value |
+| random jitter (ps rms, estimate), <= 5 | 2.803 | 2.015 | no value | 4.033 | no value |
+| v2i pole at 1.0 GHz (ps) | 2920 | 4132 | no value | 2556 | 1631 |
+| spacing error (ps), <= 5 | no value | | | | |
+| combiner pulse, shortest (ps), >= 20 | 38.15 | 55.02 | no value | 32.21 | 27.20 |
+| combiner pulse, longest (ps), <= 60 | 38.88 | 56.11 | no value | 32.95 | 27.76 |
+| spacing at 40/60 % duty (ps), <= 0.8 | 5.277 | 6.062 | no value | 5.121 | 5.021 |
+| refmon time-out (ns), 3-6 | 4.851 | 5.693 | no value | 3.940 | 4.128 |
+| bias start-up (ns), <= 16.7 | 1.306 | 0.721 | no value | 0.239 | 2.722 |
+
+### The earlier netlist (run C)
+
 The datasheet (doc/datasheet.md) gives pins, registers, operating conditions and every result.
 The figures below are of the netlist, sequencer, layout flow and model at commit 4ac5432 at the
 five corners of the locked limits file, all from one run: the clean-clone CI run of 4ac5432
@@ -101,7 +139,9 @@ and the loop capacitor at stated densities; the routed logic's figures come from
 (flow/flow.tcl, doc/flow.md), whose slack is the worst over the kit's slow and fast libraries with
 a 5 % derate at a 300 MHz logic clock. The flow's `make lvs` fails as installed, so no LVS is run.
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
-scripts/fit.tcl CORNER model/fit_CORNER.spice`, on the netlist of 61813ea.
+scripts/fit.tcl CORNER model/fit_CORNER.spice`: tt, ss_hot and ff_hot on the netlist of f466bd6,
+ff_cold on 53931ac (the same netlist), and ss_cold still on that of 61813ea, because the fit's
+operating point at code 15 does not converge at ss_cold on the drawable netlist.
 
 The line's fine range (headroom and kappa above) is measured by `make fine` and left out of the
 sign-off's line bench, because no row reads it. Its figures are those of the line bench in the

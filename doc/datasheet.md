@@ -158,6 +158,11 @@ and the behavioural model fitted in the same run, from the same start (band 8, t
 
 ## 7 Performance
 
+The tables of this section are of the earlier netlist (commit 4ac5432). On the drawable netlist
+(every device at 20 nm with junction areas, since 7807fc2) the sign-off does not yet pass: at
+ss_cold several benches stop where an operating point does not converge, and README.md, section
+Results, gives that run's figures.
+
 Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
 clean-clone CI run of commit 4ac5432 (`bash .ci/run`, empty HOME, eight cores, started 07:00,
 whose sign-off run is `signoff run signoff/newbandmultiplier.toml -j 7`), here run C. At every

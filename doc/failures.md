@@ -599,6 +599,9 @@ Fix: the gate loads of the dummy tap buffers and of the logic's inputs are inver
 outputs sit on their own drains; the whole-dll and fit decks use KLU; and a run whose source
 stepping failed is made once more with the other solver (nbm::finish), before the retry with a
 larger rshunt.
+Not fixed: at ss_cold some operating points still fail with both solvers and with the larger
+rshunt (the line bench's code 1, the fit's code 15, on 53931ac), so the benches that need them
+stop at ss_cold (signoff/pending).
 
 ## Combiner's reset pulse too short for xb with junctions
 Seen: with the delay chain's inverters as stacks the set and reset pulses grew from 36 to 57 ps
@@ -610,3 +613,18 @@ Fix: the reset pair is one fin wider (3 and 4 fins), and the chain keeps two-gat
 first inverter and in the second's nmos: 36.4-37.1 ps at tt, 51.9-52.9 at ss_hot, 44.5-45.3 at
 ss_cold and 26.2-26.8 at ff_cold, with 42 clk_out rises at 1200 and 600 MHz at each (combiner
 unit bench, `tclsh scripts/unit.tcl bench/unit/combiner.sp CORNER`).
+
+## v2i's op-amp out of saturation at 125 C
+Seen: at ss_hot, code 8, vx sat 24 % under vk (50.5 mV for 66.2 mV), ff_hot 16-22 % low; the
+DAC's low steps at ss_hot read 1.10-1.15 instead of 1.2, and Icp/Iline ran 1.05 to 0.76 over
+the codes.
+Cause: the op-amp drove an nmos follower whose source was vx, so its output sat a Vgs above vx,
+under the pmos input pair's source, and at 125 C the pair ran out of drain room. The pump's copy
+of Iline had no cascode, so its drain voltage differed from its twin's by code.
+Fix: a current-mirror OTA whose output drives a pmos output device into Rvi (Miller-compensated
+with 100 fF and 10 kohm), the Ic copies on the same gate; the pump's copy repeats the line
+current's own mirror chain into an input diode that is the twin of the line's bias diode. On the
+v2i unit bench with the line's load, the worst |vx - vk| is 0.72 % at tt, 1.74 % at ss_hot,
+2.61 % at ff_hot and 0.59 % at ff_cold (3.8 mV offset budget at 3 sigma), the Ic steps
+1.184-1.201, and Icp/Iline 1.000 at every code (`tclsh scripts/unit.tcl bench/unit/v2i.sp
+CORNER` on the working tree over 6045146). The code sweep does not converge at ss_cold.
