@@ -62,13 +62,18 @@ for {set k 0} {$k < 16} {incr k} {
 }
 linean::check_table $delays
 puts [format "step_ratio_max = %.4f" [linean::step_ratio_max $delays]]
-lassign [linean::band_steps $delays $tau] step_lo step_hi band_lo band_hi
-puts "bands_in_use = $band_lo-$band_hi"
-puts [format "band_step_min = %.4f" $step_lo]
-puts [format "band_step_max = %.4f" $step_hi]
 lassign [linean::window_margin $delays] margin worst_mhz
 puts [format "window_margin_ui = %.4f" $margin]
 puts "window_worst_ref_mhz = $worst_mhz"
+# A table with no two adjacent bands in use gives no band step: the rows then have no value.
+if {[catch {linean::band_steps $delays $tau} steps]} {
+    puts "# band steps: $steps"
+} else {
+    lassign $steps step_lo step_hi band_lo band_hi
+    puts "bands_in_use = $band_lo-$band_hi"
+    puts [format "band_step_min = %.4f" $step_lo]
+    puts [format "band_step_max = %.4f" $step_hi]
+}
 if {$fine eq "no"} {
     puts "# fine range left out (-fine yes, or make fine, measures it)"
     puts "reruns_quarter_step = $linean::reruns"
