@@ -70,7 +70,7 @@ proc crossing {corner} {
         set code [dict get $vals search_code_1200]
         set vlock [dict get $vals deck_line_duty60_vc]
         if {[catch {
-            nbm::fit_finish [nbm::fit_start [nbm::fit_deck $dir pump $hdr $cells [dict create code $code]]] {pump_done}
+            nbm::pump_tables $dir $hdr $cells $code
             set up [nbm::fit_table [file join $dir pump_t4_up.dat]]
             set dn [nbm::fit_table [file join $dir pump_t4_dn.dat]]
             set vcs [nbm::fit_column $up v-sweep]

@@ -246,7 +246,7 @@ proc nbm::fit_compliance {vcs iup idn seed limit} {
 
 # A copy of bench/fit/NAME.sp in dir, its includes pointed at the run's files and its .param
 # values set from params.
-proc nbm::fit_deck {dir name hdr cells params} {
+proc nbm::fit_deck {dir name hdr cells params {as {}}} {
     variable root
     set text [nbm::slurp [file join $root bench fit $name.sp]]
     set text [string map [list \
@@ -257,7 +257,24 @@ proc nbm::fit_deck {dir name hdr cells params} {
     dict for {k v} $params {
         if {![regsub -line "^(\\.param\[^\n\]*\\m$k=)\\S+" $text "\\1$v" text]} { error "deck $name has no .param $k" }
     }
-    return [nbm::write [file join $dir $name.sp] $text]
+    if {$as eq ""} { set as $name }
+    return [nbm::write [file join $dir $as.sp] $text]
+}
+
+# The pump's up and down currents against vc at trims 0-7 (pump_tT_up.dat, pump_tT_dn.dat), one
+# deck each: in one deck of sixteen sweeps some sweeps' first points failed at the cold corners.
+proc nbm::pump_tables {dir hdr cells code} {
+    set runs {}
+    for {set t 0} {$t < 8} {incr t} {
+        foreach way {up dn} upon {1 0} {
+            set name pump_t${t}_$way
+            set deck [nbm::fit_deck $dir pump $hdr $cells [dict create code $code trim $t upon $upon] $name]
+            nbm::write $deck [string map [list pump.dat $name.dat] [nbm::slurp $deck]]
+            lappend runs [nbm::fit_start $deck]
+        }
+    }
+    foreach h $runs { nbm::fit_finish $h {pump_done} }
+    return [file join $dir pump_t0_up.sp]
 }
 
 # background run, fit_finish waits for it
@@ -476,7 +493,7 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     set deck [nbm::dll_deck $dir fit_dvc $hdr $cells -period 100n -refsrc [nbm::edge_refsrc] -preset 0 -code $kb -vc vcx -top core]
     set tfirst [expr {0.1e-9 + 1.2*($m(z,$kb) + 0.5*$d0) + 30e-12}]
     nbm::write $deck [string map [list "*CONTROL*" [nbm::fit_dvc_control $vh $vst $dvs $tfirst]] [nbm::slurp $deck]]
-    nbm::fit_finish [nbm::fit_start [nbm::fit_deck $dir pump $hdr $cells [dict create code $kb]]] {pump_done}
+    nbm::pump_tables $dir $hdr $cells $kb
     set dvc [nbm::fit_finish [nbm::fit_start $deck] {h_0 h_1 h_2 h_3}]
     nbm::fit_finish $hpole {pole_done}
     lassign [nbm::fit_pole_edges [file join $dir fit_pole.dat] $vh] launches delays

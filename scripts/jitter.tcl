@@ -81,20 +81,36 @@ proc nbm::jit::echo {names {suffix ""}} {
 
 # ---- band table: Iline against vc for every code (DC) -------------------------
 
-proc nbm::jit::band_deck {dir hdr cells vstart} {
-    variable codes
-    set d [head "jitter_band: line current against code and vc" $hdr $cells]
-    append d ".param code=0 vcv=$vstart\n"
+# One deck a code. At -40 C a dc sweep of vc failed between neighbouring points that each
+# converge alone, so every vc point is reached by a sweep of the temperature from 25 C to the
+# corner's (the inner sweep) and only the corner's rows are kept.
+proc nbm::jit::band_deck {dir hdr cells k temp} {
+    set steps [expr {max(1, int(ceil(abs($temp - 25)/5.0)))}]
+    set step [expr {$temp == 25 ? 1 : ($temp - 25)/double($steps)}]
+    set d [head "jitter_band_$k: line current against vc at code $k" $hdr $cells]
+    append d ".param code=$k vcv=0.10\n"
     append d [band_chain]
     append d [stack Nicp icp icp 0 0 nmos_rvt 4]
     append d [sense vbn vbp]
     append d ".options rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    for {set k 0} {$k < $codes} {incr k} {
-        append d "alterparam code=$k\nreset\ndc vvc 0.10 0.62 0.02\n"
-        append d "let in = -i(vsn)\nwrdata band_$k.txt in\n"
-    }
+    append d "dc temp 25 $temp $step vvc 0.10 0.62 0.02\nlet in = -i(vsn)\nwrdata band_$k.txt in\n"
     append d ".endc\n.end\n"
-    return [nbm::write [file join $dir jitter_band.sp] $d]
+    return [nbm::write [file join $dir jitter_band_$k.sp] $d]
+}
+
+# A band deck's rows at the corner's temperature, as vc (0.10-0.62 V in 27 steps) and current.
+proc nbm::jit::band_table {dir k temp} {
+    lassign [read_table [file join $dir band_$k.txt]] ts ys
+    set xs {}
+    set is {}
+    foreach t $ts y $ys {
+        if {abs($t - $temp) < 1e-6} {
+            lappend xs [format %.2f [expr {0.10 + 0.02*[llength $xs]}]]
+            lappend is $y
+        }
+    }
+    if {[llength $xs] != 27} { error "band $k: [llength $xs] rows at $temp C, not 27" }
+    return [list $xs $is]
 }
 
 # A two-column table from wrdata: one header line of names, then numbers only
@@ -280,11 +296,13 @@ proc nbm::jitter {dir hdr cells corner beta fref tv2i} {
     set T [expr {1.0/$fref}]
 
     # band table, then the line's delay at a probe code near 0.36 ns for three stages
-    nbm::run [nbm::jit::band_deck $dir $hdr $cells $vstart]
+    set runs {}
+    for {set k 0} {$k < $codes} {incr k} { lappend runs [nbm::start [nbm::jit::band_deck $dir $hdr $cells $k [dict get $c temp]]] }
+    foreach h $runs { nbm::finish $h }
     set band {}
     set probe ""
     for {set k 0} {$k < $codes} {incr k} {
-        lassign [nbm::jit::read_table [file join $dir band_$k.txt]] xs ys
+        lassign [nbm::jit::band_table $dir $k [dict get $c temp]] xs ys
         dict set band $k [list $xs $ys]
         if {$probe eq "" && [nbm::jit::interp $xs $ys $vstart] >= $nbm::jit::i_probe*[dict get $c cfac]} {
             set probe $k

@@ -173,9 +173,148 @@ proc nbm::start {deck} {
     set log [file join $dir [file rootname [file tail $deck]].log]
     # a rerun of the same deck must not find the last run's exit status
     file delete -force $log.rc
+    # below 0 C a transistor deck's operating point is carried down from 25 C (nbm::continuation),
+    # unless the deck sweeps the temperature itself
+    if {![nbm::continued $deck] && ![catch {nbm::deck_temp $deck} temp] && $temp < 0 && [nbm::has_devices $deck]
+        && ![regexp -line {^\s*dc\s+temp\M} [nbm::slurp $deck]]} {
+        nbm::continuation $deck 25
+    }
     set pid [exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
     lappend running $log
     return [list $pid $log]
+}
+
+# Operating points by continuation in temperature. With every junction area given, gmin and
+# source stepping fail on the whole dll at -40 C, and on some mismatch draws at 25 C. A dc sweep
+# of the temperature from a start where the operating point converges carries it to the deck's
+# own temperature in steps of 5 C or less, and wrnodev writes its node voltages, which become
+# the deck's nodesets (NAME.cont.sp, .log, .inc beside the deck). A deck whose control block
+# changes parameters (alterparam, then reset) gets a sweep for each such state, and a nodeset
+# that picks its value by the state's parameters. Nodesets are only the first guess: every
+# operating point is still solved at the deck's own temperature.
+proc nbm::continuation {deck from} {
+    set dir [file dirname $deck]
+    set name [file rootname [file tail $deck]]
+    set temp [nbm::deck_temp $deck]
+    set text [nbm::slurp $deck]
+    set steps [expr {max(1, int(ceil(abs($temp - $from)/5.0)))}]
+    set step [expr {($temp - $from)/double($steps)}]
+    if {$step == 0} { set step 1 }
+
+    # states: the deck's own, then the parameters in force at each reset
+    set states [list {}]
+    set now {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*alterparam\s+(\w+)\s*=\s*(\S+)\s*$} $line -> k v] && [string is double -strict $v]} {
+            dict set now [string tolower $k] $v
+        } elseif {[regexp {^\s*reset\s*$} $line] && [dict size $now] && [lsearch -exact $states $now] < 0} {
+            lappend states $now
+        }
+    }
+    set keys {}
+    foreach st $states { dict for {k -} $st { if {$k ni $keys} { lappend keys $k } } }
+    set defaults {}
+    foreach k $keys {
+        if {![regexp -line -nocase "^\\.param\[^\n\]*\\m$k=(\\S+)" $text -> v] || ![string is double -strict $v]} {
+            set states [list {}]
+            set keys {}
+            break
+        }
+        dict set defaults $k $v
+    }
+
+    # the sweeps
+    regsub -all {\n\.control\n.*?\n\.endc\n} $text "\n" pre
+    regsub -all -line -nocase {^\.(tran|op|dc|ac|noise|tf|meas|measure|print|plot|four)\M.*$} $pre "" pre
+    # a dc sweep ignores .ic: a node the deck starts at a value is held there by a source
+    set held 0
+    while {[regexp -line -nocase -indices {^\.ic\s.*$} $pre span]} {
+        set sources ""
+        foreach {- node v} [regexp -all -inline {v\(([^()\s]+)\)\s*=\s*([^\s]+)} [string range $pre {*}$span]] {
+            append sources "vcont_ic[incr held] $node 0 $v\n"
+        }
+        set pre [string replace $pre {*}$span [string trimright $sources \n]]
+    }
+    set ctl ".control\n"
+    for {set i 0} {$i < [llength $states]} {incr i} {
+        if {$i > 0} {
+            foreach k $keys {
+                set v [expr {[dict exists [lindex $states $i] $k] ? [dict get [lindex $states $i] $k] : [dict get $defaults $k]}]
+                append ctl "alterparam $k=$v\n"
+            }
+            append ctl "reset\n"
+        }
+        file delete -force [file join $dir $name.cont$i.ic]
+        append ctl "dc temp $from $temp $step\nwrnodev $name.cont$i.ic\n"
+    }
+    append ctl ".endc\n"
+    if {![regsub {\n\.end\s*$} $pre "\n$ctl.end\n" pre]} { error "continuation: no .end in $deck" }
+    nbm::write [file join $dir $name.cont.sp] "* $name.cont: [string trimleft [lindex [split $text \n] 0] {* }]; its\
+        operating point carried from $from C to $temp C\n$pre"
+    catch {exec sh -c "cd '$dir' && ngspice -b '$name.cont.sp' > '$name.cont.log' 2>&1"}
+
+    # node voltages of each state that the sweep reached
+    set log [nbm::slurp [file join $dir $name.cont.log]]
+    set values {}
+    for {set i 0} {$i < [llength $states]} {incr i} {
+        set ic [file join $dir $name.cont$i.ic]
+        if {![file exists $ic]} { continue }
+        set got {}
+        foreach {- node v} [regexp -all -inline -line {^\.ic v\((\S+)\) = (\S+)$} [nbm::slurp $ic]] {
+            if {![string is double -strict $v] || [string match -nocase *nan* $v]} { set got {}; break }
+            dict set got $node $v
+        }
+        if {[dict size $got]} { dict set values $i $got }
+    }
+    set inc "* $name.cont.inc: nodesets from $name.cont.sp, written by scripts/lib.tcl\n"
+    if {[dict size $values]} {
+        set base [dict get $values [lindex [dict keys $values] 0]]
+        dict for {node v0} $base {
+            set expr ""
+            set close ""
+            dict for {i got} $values {
+                if {$i == [lindex [dict keys $values] 0] || ![dict exists $got $node]} { continue }
+                set v [dict get $got $node]
+                if {abs($v - $v0) < 1e-6} { continue }
+                set cond [join [lmap k $keys { set pv [expr {[dict exists [lindex $states $i] $k] ? [dict get [lindex $states $i] $k] : [dict get $defaults $k]}]; format "abs(%s-(%s))<1e-9" $k $pv }] " && "]
+                append expr "$cond ? $v : "
+            }
+            append inc ".nodeset v($node)=[expr {$expr eq "" ? $v0 : "{$expr$v0}"}]\n"
+        }
+    }
+    nbm::write [file join $dir $name.cont.inc] $inc
+    if {![regsub {\n\.control\n} $text "\n.include $name.cont.inc\n.control\n" text]
+        && ![regsub {\n\.end\s*$} $text "\n.include $name.cont.inc\n.end\n" text]} {
+        error "continuation: no .control block and no .end in $deck"
+    }
+    nbm::write $deck $text
+}
+
+# Whether a deck takes its nodesets from a continuation.
+proc nbm::continued {deck} {
+    set name [file rootname [file tail $deck]]
+    return [expr {[file exists $deck] && [regexp -line "^\\.include [string map {. \\.} $name].cont\\.inc$" [nbm::slurp $deck]]}]
+}
+
+# Whether a deck, with what it includes, holds a transistor.
+proc nbm::has_devices {deck} {
+    set text [nbm::slurp $deck]
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S+)$} $text] {
+        if {[regexp {\.pm$} $inc]} { continue }
+        if {[file pathtype $inc] eq "relative"} { set inc [file join [file dirname $deck] $inc] }
+        if {[file exists $inc]} { append text \n [nbm::include_text $inc 3] }
+    }
+    return [regexp -line -nocase {^\s*N\S*\s} $text]
+}
+
+# A deck's temperature, from its header include (a relative path is the deck's folder's).
+proc nbm::deck_temp {deck} {
+    set text [nbm::slurp $deck]
+    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S*header\S*)$} $text] {
+        if {[file pathtype $inc] eq "relative"} { set inc [file join [file dirname $deck] $inc] }
+        if {[regexp {(?:^|\n)\s*\.temp\s+(-?[0-9.eE+]+)} [nbm::include_text $inc 3] -> t]} { return $t }
+    }
+    error "no temperature in the header of $deck"
 }
 
 # Waits for a run and returns its measures as a dict; raises on any sign of failure.
@@ -197,34 +336,16 @@ proc nbm::finish {handle {expect {}}} {
     set text [read $f]
     close $f
     set deck [file rootname $log].sp
-    # With junction areas, gmin and source stepping fail at some operating points with one sparse
-    # solver and converge with the other (ss_cold with KLU, ff_cold without). Such a run is made
-    # once more with the solver switched; the log of the first try is kept beside it.
-    if {[regexp {source stepping failed} $text] && [file exists $deck] && ![file exists $log.solver]} {
-        file rename -force $log $log.solver
-        file delete -force $log.rc
-        variable running
-        set running [lsearch -all -inline -not -exact $running $log]
-        set text [nbm::slurp $deck]
-        if {[regexp -line {^\.options klu } $text]} {
-            regsub -line {^\.options klu } $text ".options " text
-        } else {
-            regsub -line {^\.options } $text ".options klu " text
-        }
-        nbm::write $deck $text
-        return [nbm::finish [nbm::start $deck] $expect]
-    }
-    # An operating point that did not converge is run once more with 10 nS (not 1 nS) from every
-    # node to ground: 3.5 nA at mid-supply, 60 fs of static error on the loop capacitor. The log
-    # of the first try is kept beside it.
+    # An operating point that failed is run once more, carried from another temperature (from
+    # 125 C below 75 C, else from 25 C); the log of the first try is kept beside it.
     if {[regexp {could not be simulated|source stepping failed} $text] && [file exists $deck]
-        && [regexp {rshunt=1e9} [nbm::slurp $deck]] && ![file exists $log.first]} {
+        && ![nbm::continued $deck] && ![catch {nbm::deck_temp $deck} temp]} {
         file rename -force $log $log.first
         file delete -force $log.rc
         # the first try has ended: drop it from the runs that nbm::start waits for
         variable running
         set running [lsearch -all -inline -not -exact $running $log]
-        nbm::write $deck [string map {rshunt=1e9 rshunt=1e8} [nbm::slurp $deck]]
+        nbm::continuation $deck [expr {$temp < 75 ? 125 : 25}]
         return [nbm::finish [nbm::start $deck] $expect]
     }
     set rc [string trim [nbm::slurp $log.rc]]

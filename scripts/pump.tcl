@@ -9,8 +9,7 @@ lassign [nbm::bench $argv pump/%c] corner name vdd dir hdr cells
 set vst [nbm::vstart $vdd]
 
 # ---- up and down currents against vc, trims 0-7, code 8 ----
-set deck [nbm::fit_deck $dir pump $hdr $cells [dict create code 8]]
-nbm::fit_finish [nbm::fit_start $deck] {pump_done}
+set deck [nbm::pump_tables $dir $hdr $cells 8]
 nbm::readback_runs $dir $corner
 if {![regexp -line {^\.param code=(\d+) } [nbm::slurp $deck] -> code]} { error "pump deck: no code" }
 puts "deck_pump_code = $code"

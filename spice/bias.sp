@@ -14,9 +14,9 @@ Np2    ibn      ibp    p2_m   vdd   pmos_rvt   nfin=2  l=20n  asej=0.918f psej=3
 Np2s   p2_m     ibp    vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- start-up ----
-* The start-up diode sees the whole supply while the core is off and about 0.1 V once it
-* runs. Its leakage then moves the running current by under 0.05 %.
-Nsu    ibp      ibp    ibn    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ one minimum diode
+* The start-up diode sees the whole supply less a pmos threshold while the core is off and
+* about 0.1 V once it runs. Its leakage then moves the running current by under 0.3 %.
+Nsu    ibp      ibp    ibn    vss   nmos_lvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ lvt: rvt took 17 ns to start at ss_cold
 
 *---- wire load ----
 Cwns   ns   vss  {0.15f*wfac}

@@ -32,7 +32,7 @@ Ngn2   gx       d5     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=10
 
 *---- timing node ----
 Nchg   vt       pb     vdd    vdd   pmos_rvt   nfin=8  l=20n  asej=5.4f psej=266n adej=5.4f pdej=266n   $ full recharge within the pulse
-Rt    vt        vss    {680k*rfac}                          $ sets the 4 ns time-out
+Rt    vt        vss    {600k*rfac}                          $ sets the time-out, 3.5-5.3 ns over the corners
 Ct    vt        vss    {4f*cfac}                            $ half the timing charge
 Ncm    vss      vt     vss    vss   nmos_rvt   nfin=8  l=20n  m=10  asej=3.845f psej=57.2n adej=3.845f pdej=57.2n   $ MOS capacitor of ten minimum gates, about Ct
 

@@ -260,6 +260,16 @@ puts "garbled [catch {{nbm::jit::read_table {CASES / 'jitter_band_garbled.txt'}}
 puts "missing [catch {{nbm::jit::read_table {CASES / 'jitter_nonexistent.txt'}}}]"
 puts "above [catch {{nbm::jit::cross $xs $ys 2e-5}}]"
 puts "below [catch {{nbm::jit::interp $xs $ys 0.05}}]"
+set d [file join {ROOT / 'run'} test_jitter_band]
+file mkdir $d
+set rows " temp in\n"
+for {{set j 0}} {{$j < 27}} {{incr j}} {{ append rows " 25 9\n 0 9\n -40 [expr {{$j + 1}}]e-6\n" }}
+nbm::write [file join $d band_3.txt] $rows
+lassign [nbm::jit::band_table $d 3 -40] bx by
+puts "corner_rows [llength $bx] [lindex $bx 0] [lindex $bx end] [lindex $by 0] [lindex $by end]"
+nbm::write [file join $d band_3.txt] [string range $rows 0 end-20]
+puts "short [catch {{nbm::jit::band_table $d 3 -40}}]"
+file delete -force $d
 """
 answers = tcl_answers(tcl)
 check("tcl: the band table reads three rows", answers.get("rows") == "3")
@@ -269,6 +279,9 @@ check("tcl: a garbled band table fails", answers.get("garbled") == "1")
 check("tcl: a missing band table fails", answers.get("missing") == "1")
 check("tcl: a current above the table fails", answers.get("above") == "1")
 check("tcl: a voltage below the table fails", answers.get("below") == "1")
+check("tcl: the band table keeps the corner's 27 rows, 0.10 to 0.62 V",
+      answers.get("corner_rows") == "27 0.10 0.62 1e-6 27e-6")
+check("tcl: a band table short of rows at the corner fails", answers.get("short") == "1")
 
 # ---- phase noise by source (--spectra) ---------------------------------------------------
 

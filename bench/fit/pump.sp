@@ -1,7 +1,8 @@
-* pump.sp  Pump up and down currents against vc, trims 0-7
+* pump.sp  Pump up or down current against vc, one trim
 *==============================================================================
 * scripts/fit.tcl points the includes at the run's files and sets code.
 * Each switch pair is held steered and vc is swept by a source, whose current is the pump's.
+* One deck a trim and direction; vc stands at the sweep's first point.
 .include header.spice
 .include cells.spice
 .include dll.sp
@@ -21,7 +22,7 @@ vupb   upb    0    {vdd*(1-upon)}
 vdn    dn     0    {vdd*(1-upon)}
 vdnb   dnb    0    {vdd*upon}
 vpre   preset 0    0
-vvc    vc     0    0.35
+vvc    vc     0    0.05
 
 *---- band chain ----
 rhi1   vdd    vhi     {rhi1*rfac}
@@ -47,17 +48,8 @@ cw_vhi vhi    0    {0.15f*wfac}
 .control
 set wr_singlescale
 set wr_vecnames
-foreach t 0 1 2 3 4 5 6 7
-  alterparam trim=$t
-  alterparam upon=1
-  reset
-  dc vvc 0.05 0.65 0.01
-  wrdata pump_t{$t}_up.dat i(vvc)
-  alterparam upon=0
-  reset
-  dc vvc 0.05 0.65 0.01
-  wrdata pump_t{$t}_dn.dat i(vvc)
-end
+dc vvc 0.05 0.65 0.01
+wrdata pump.dat i(vvc)
 echo "pump_done = 1"
 .endc
 .end

@@ -2,7 +2,7 @@
 *==============================================================================
 .include header.spice
 .include cells.spice
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e9
 vdd   vdd    0   {vdd}
 vrst  rst_n  0   pwl(0 0 1n 0 1.02n {vdd} 65n {vdd} 65.02n 0 66n 0 66.02n {vdd})
 

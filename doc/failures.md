@@ -599,9 +599,26 @@ Fix: the gate loads of the dummy tap buffers and of the logic's inputs are inver
 outputs sit on their own drains; the whole-dll and fit decks use KLU; and a run whose source
 stepping failed is made once more with the other solver (nbm::finish), before the retry with a
 larger rshunt.
-Not fixed: at ss_cold some operating points still fail with both solvers and with the larger
-rshunt (the line bench's code 1, the fit's code 15, on 53931ac), so the benches that need them
-stop at ss_cold (signoff/pending).
+At ss_cold some operating points still failed with both solvers and with the larger rshunt
+(the line bench's code 1, the fit's code 15, on 53931ac), and a mismatch deck of the spacing
+bench failed at tt. In each, ngspice's own homotopies (gmin and source stepping, then its
+transient operating point) ended on NaN node voltages, while the same deck at 25 C (125 C for
+the mismatch deck) converged at once.
+Fix: the operating point is carried in temperature (nbm::continuation). Below 0 C every deck
+first runs a dc sweep of the temperature from 25 C to its own in steps of 5 C, and wrnodev's node
+voltages at the end become the deck's nodesets; elsewhere a deck whose operating point fails is
+retried that way from 125 C. A deck that changes parameters between analyses (alterparam, then
+reset) gets a sweep for each state and nodesets that pick their value by the state's
+parameters. The solver switch and the larger rshunt are dropped. On the working tree over
+b7e66f8 the line's code 1 deck at ss_cold converges in 2.7 s of sweep plus its own run (it failed
+after 87 s before), the fit's vc-step deck with four states at ss_cold converges in every state,
+and the tt mismatch deck of seed 1 converges from 125 C. The pump's and the jitter budget's
+band tables were one deck of sixteen sweeps, in which some sweeps' first points failed at the
+cold corners; they are now one deck a sweep, whose vc source stands at the sweep's first point.
+A dc sweep of vc at -40 C still failed between neighbouring points that each converged alone
+(codes 0, 6 and 12 at ss_cold, 7 at ff_cold, with 20 mV and with 5 mV steps), so the jitter
+budget's band decks sweep the temperature from 25 C to the corner's inside each vc point and
+keep the corner's rows (378 points, about 1 s a code).
 
 ## Combiner's reset pulse too short for xb with junctions
 Seen: with the delay chain's inverters as stacks the set and reset pulses grew from 36 to 57 ps
@@ -628,3 +645,22 @@ v2i unit bench with the line's load, the worst |vx - vk| is 0.72 % at tt, 1.74 %
 2.61 % at ff_hot and 0.59 % at ff_cold (3.8 mV offset budget at 3 sigma), the Ic steps
 1.184-1.201, and Icp/Iline 1.000 at every code (`tclsh scripts/unit.tcl bench/unit/v2i.sp
 CORNER` on the working tree over 6045146). The code sweep does not converge at ss_cold.
+
+## Bias start-up at ss_cold
+Seen: with junction areas the beta multiplier took 17.1 ns after a 1 ns supply ramp to reach
+5 % of its running current at ss_cold (limit 16.7 ns); 0.24-2.72 ns at the other corners.
+Cause: while the core is off ibp sits a pmos threshold under the supply, so the rvt start-up
+diode from ibp to ibn sees about 0.27 V, under its own threshold at -40 C, and only its
+subthreshold current charges the core's gates and junctions.
+Fix: the start-up diode is lvt: 6.7 ns at ss_cold, 0.14-1.23 ns elsewhere, and its leakage moves
+the running current by 0.24 % at ff_hot (bias deck of the blocks bench at five corners, run
+by hand from /tmp on the working tree over b7e66f8).
+
+## Reference monitor late at ss_cold
+Seen: ref_lost rose 6.03 ns after the last reference edge at ss_cold (limit 3-6 ns), 3.94 ns at
+ff_hot.
+Cause: the time-out spreads 1.53x over the corners and sat high in its 2x window; ss_cold,
+first run with junction areas here, came out last.
+Fix: Rt from 680 to 600 kohm: 5.38 ns at ss_cold and 3.49 ns at ff_hot (refmon unit bench,
+`tclsh scripts/unit.tcl bench/unit/refmon.sp CORNER`). The unit bench's rshunt is 1 nS as in
+every other deck; at 1 pS its operating point at ss_cold failed even from 25 C.
