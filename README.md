@@ -38,41 +38,43 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
-### The drawable netlist (run D)
+### The drawable netlist (run E)
 
-Since commit 7807fc2 every device is drawn at 20 nm with its junction areas (see below). The
-sign-off on that netlist, `signoff run signoff/newbandmultiplier.toml -j 7` on the working tree
-over 53931ac (started 16:23, here "D"), does not pass: at ss_cold the operating points of some
-line, fit, blocks and pump decks fail gmin and source stepping with both sparse solvers and with
-the larger rshunt, so the line, loop, model, blocks and pump benches stop there with no value,
-the model bench stops at ff_cold too (after its fit), and the spacing bench stops at tt in a
-mismatch deck. The spacing of clk_out's edges against a 40 or 60 % reference duty reads 5.0-6.1
-ps where it read 0.6-1.5 ps on the earlier netlist, and the highest bandwidth misses at ff_cold.
-The table gives run D's figures (transistors, and the model fitted in the same run); the tables
-further down are run C, on the earlier netlist of 4ac5432 (doc/failures.md gives the causes).
+Every device is drawn at 20 nm with its junction areas. The sign-off in the clean-clone CI run
+of 9da1937 (`bash .ci/run`, here "E") measures every row at all five corners; below 0 C each
+deck's operating point is carried from 25 C by a dc sweep of the temperature (doc/failures.md).
+It ends SIGNOFF FAIL on rows that were not yet on the pending list: clk_out's shortest high or
+low time (blocks_comb_duty_low at ss_hot and ss_cold, blocks_clk_half at four corners), from
+the combiner's rise and fall imbalance that also sets the duty spacing of 5.0-6.6 ps. These rows
+are now on signoff/pending with that cause, and the lowest bandwidth, met at every corner, has
+left it. The four planted faults are caught. The benches' runtimes sum to 172 CPU-minutes.
 
 | row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| band window margin (UI), >= 0 | 0.0881 | 0.0956 | no value | 0.0894 | 0.0848 |
-| band step, smallest, >= 1.14 | 1.1984 | 1.1511 | no value | 1.1955 | 1.2118 |
-| band step, largest, <= 1.26 | 1.2138 | 1.1948 | no value | 1.2024 | 1.2148 |
-| pump trim error, <= 0.0625 | 0.0052 | 0.0072 | no value | 0.0065 | 0.0046 |
-| settling from 90 degrees (cycles), <= 300 | 26 | 36 | no value | 26 | 21 |
-| static phase error (ps), within 4 | 0.535 | -0.267 | no value | 2.143 | 1.311 |
-| reference spur (dBc), <= -30 | -40.42 | -44.40 | no value | -36.71 | -37.45 |
-| power (mW), <= 12 | 0.4031 | 0.3749 | no value | 0.4774 | 0.4365 |
-| model error (%), <= 20 | 12.02 | 13.40 | no value | 16.15 | 18.02 |
-| lowest bandwidth (MHz), >= 15 | 22.15 | 17.52 | no value | 34.14 | 30.78 |
-| highest bandwidth (MHz), <= 60 | 50.70 | 36.39 | no value | 56.63 | 66.26 |
-| cold-start failures, 0 | 0 | 0 | no value | 0 | no value |
-| random jitter (ps rms, estimate), <= 5 | 2.803 | 2.015 | no value | 4.033 | no value |
-| v2i pole at 1.0 GHz (ps) | 2920 | 4132 | no value | 2556 | 1631 |
-| spacing error (ps), <= 5 | no value | | | | |
-| combiner pulse, shortest (ps), >= 20 | 38.15 | 55.02 | no value | 32.21 | 27.20 |
-| combiner pulse, longest (ps), <= 60 | 38.88 | 56.11 | no value | 32.95 | 27.76 |
-| spacing at 40/60 % duty (ps), <= 0.8 | 5.277 | 6.062 | no value | 5.121 | 5.021 |
-| refmon time-out (ns), 3-6 | 4.851 | 5.693 | no value | 3.940 | 4.128 |
-| bias start-up (ns), <= 16.7 | 1.306 | 0.721 | no value | 0.239 | 2.722 |
+| band window margin (UI), >= 0 | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 |
+| band step, smallest, >= 1.14 | 1.1984 | 1.1511 | 1.1755 | 1.1956 | 1.2113 |
+| band step, largest, <= 1.26 | 1.2138 | 1.1948 | 1.2023 | 1.2024 | 1.2153 |
+| pump trim error, <= 0.0625 | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 |
+| settling from 90 degrees (cycles), <= 300 | 27 | 36 | 31 | 26 | 22 |
+| static phase error (ps), within 4 | 0.756 | -0.325 | -0.187 | 2.143 | 1.517 |
+| reference spur (dBc), <= -30 | -41.31 | -44.02 | -45.67 | -36.71 | -37.09 |
+| power (mW), <= 12 | 0.4029 | 0.3751 | 0.3558 | 0.4775 | 0.4366 |
+| model error (%), <= 20 | 11.99 | 13.43 | 11.20 | 16.15 | 18.02 |
+| lowest bandwidth (MHz), >= 15 | 22.20 | 17.96 | 16.06 | 34.14 | 30.78 |
+| highest bandwidth (MHz), <= 60 | 51.53 | 36.04 | 36.83 | 56.60 | 66.04 |
+| cold-start failures, 0 | 0 | 0 | 0 | 0 | 0 |
+| random jitter (ps rms, estimate), <= 5 | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 |
+| v2i pole at 1.0 GHz (ps) | 2920 | 4132 | 3220 | 2556 | 1631 |
+| spacing error (ps), <= 5 | 23.057 |  |  |  |  |
+| combiner pulse, shortest (ps), >= 20 | 38.15 | 55.02 | 46.53 | 32.21 | 27.20 |
+| combiner pulse, longest (ps), <= 60 | 38.88 | 56.11 | 47.39 | 32.95 | 27.76 |
+| spacing at 40/60 % duty (ps), <= 0.8 | 5.279 | 6.071 | 6.554 | 5.121 | 5.021 |
+| refmon time-out (ns), 3-6 | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 |
+| bias start-up (ns), <= 16.7 | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 |
+| clk_out shortest high or low (%), >= 45 | 45.35 | 44.73 | 44.02 | 45.71 | 45.98 |
+| start and mode switch, shortest half (%), >= 45 | 43.97 | 41.70 | 42.06 | 43.36 | 45.11 |
+
+The tables further down are run C, on the earlier netlist of 4ac5432.
 
 ### The earlier netlist (run C)
 

@@ -159,9 +159,11 @@ and the behavioural model fitted in the same run, from the same start (band 8, t
 ## 7 Performance
 
 The tables of this section are of the earlier netlist (commit 4ac5432). On the drawable netlist
-(every device at 20 nm with junction areas, since 7807fc2) the sign-off does not yet pass: at
-ss_cold several benches stop where an operating point does not converge, and README.md, section
-Results, gives that run's figures.
+(every device at 20 nm with junction areas, since 7807fc2) every row is measured at all five
+corners in the clean-clone CI run of 9da1937, and the sign-off does not pass: clk_out's shortest
+high or low time is 41.7-46.0 % of the x4 period against 45 % and the duty spacing 5.0-6.6 ps
+against 0.8 ps, from the combiner's rise and fall imbalance. README.md, section Results, gives
+that run's figures.
 
 Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
 clean-clone CI run of commit 4ac5432 (`bash .ci/run`, empty HOME, eight cores, started 07:00,
