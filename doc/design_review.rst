@@ -165,9 +165,9 @@ one corner or in one case), low (cost or bookkeeping).
    * - B2
      - Bias reaches its running current 32 ns after a fast supply ramp at ss_cold, beyond the lock-time budget's 20 reference cycles
      - medium
-     - the start-up branch is one minimum diode instead of two in series; its leakage moves the running current by under 0.05 %
-     - blocks bench bias_start_ns (make blocks, make crossings on 6bc4d4a)
-     - 11.63 ns at ss_cold, 0.10-1.69 ns at the other locked corners, 0.20-4.04 ns at the crossings, against 16.7 ns; met
+     - the start-up branch is one minimum lvt diode instead of two rvt in series (rvt took 17.1 ns at ss_cold once the junctions carried areas); its leakage moves the running current by under 0.3 %
+     - blocks bench bias_start_ns (sign-off, clean-clone CI run of 9da1937)
+     - 6.689 ns at ss_cold, 0.141-1.227 ns at the other corners, against 16.7 ns; met (the crossings not rerun on this netlist)
    * - S2
      - The supply ripple run repeated the loop bench's start near lock
      - low
@@ -291,9 +291,9 @@ one corner or in one case), low (cost or bookkeeping).
    * - V15
      - No junction capacitance is simulated
      - medium
-     - areas and perimeters on every device from the kit's diffusion geometry; gate loads as inverters, so that the operating point converges at ss_cold
+     - areas and perimeters on every device from the kit's diffusion geometry; gate loads as inverters; below 0 C every deck's operating point carried from 25 C by a dc sweep of the temperature, so that every bench runs at ss_cold and ff_cold
      - scripts/netcheck.tcl; tests/test_netcheck.tcl with a device stripped of its areas; bench/unit/junction.sp
-     - fixed; a 2-fin end drain carries 47.7 aF of junction at tt
+     - fixed; a 2-fin end drain carries 47.7 aF of junction at tt; every row measured at five corners in the clean-clone CI run of 9da1937
    * - L1
      - The locked DRC figure read the router's count and hid the kit deck's markers on the routed logic
      - medium

@@ -664,3 +664,14 @@ first run with junction areas here, came out last.
 Fix: Rt from 680 to 600 kohm: 5.38 ns at ss_cold and 3.49 ns at ff_hot (refmon unit bench,
 `tclsh scripts/unit.tcl bench/unit/refmon.sp CORNER`). The unit bench's rshunt is 1 nS as in
 every other deck; at 1 pS its operating point at ss_cold failed even from 25 C.
+
+## clk_out's rise and fall apart on the drawable netlist
+Seen: clk_out's shortest high or low time fell to 44.0-46.0 % of the x4 period (limit 45) and
+41.7-45.1 % in the start and mode-switch run, against 50.1-51.6 % on the earlier netlist, and
+the spacing of its eight x4 edges at 40 and 60 % reference duty reads 5.0-6.6 ps (limit 0.8):
+the edge deviations alternate by about 5 ps between rises and falls (clean-clone CI run of
+9da1937, all five corners).
+Cause, as far as read from the netlist: in each combiner slice the set edge passes one inverter
+more (pn to p) than the reset edge, which pn drives directly, and the reset pair was widened to
+lift xb with its junctions, so the reset edge now comes first. Not yet confirmed by a run.
+Fix: none yet; the two paths are being rebalanced (signoff/pending, duty_spacing_drawable).
