@@ -3,10 +3,10 @@ Design review table
 
 Every case found by the reviews of the plan, of the first transistor loop, of the sequencer and
 model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7), of the
-sequencer, model and corners (V1-V15) and of the logic's layout (L1, L2), with its severity, what
-answers it, and the test or run that covers it. Results name their run; the runs are listed in
-README (section Results). Severity: high (a binding row or lock fails), medium (a row at risk at
-one corner or in one case), low (cost or bookkeeping).
+sequencer, model and corners (V1-V15), of the drawable netlist (V16-V23) and of the logic's
+layout (L1, L2), with its severity, what answers it, and the test or run that covers it. Results
+name their run; the runs are listed in README (section Results). Severity: high (a binding row
+or lock fails), medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
 .. list-table::
    :header-rows: 1
@@ -294,6 +294,54 @@ one corner or in one case), low (cost or bookkeeping).
      - areas and perimeters on every device from the kit's diffusion geometry; gate loads as inverters; below 0 C every deck's operating point carried from 25 C by a dc sweep of the temperature, so that every bench runs at ss_cold and ff_cold
      - scripts/netcheck.tcl; tests/test_netcheck.tcl with a device stripped of its areas; bench/unit/junction.sp
      - fixed; a 2-fin end drain carries 47.7 aF of junction at tt; every row measured at five corners in the clean-clone CI run of 9da1937
+   * - V16
+     - One trim-table entry sets the highest bandwidth: ff_cold, 1.2 GHz, code 8 at trim 2 gives 66.04 MHz
+     - high
+     - code 8 at trim 1 suggested by the z-domain loop on the stored fits; not yet made
+     - model bench at five corners (bandwidth_high)
+     - open: 66.04 MHz at ff_cold in the clean-clone CI run of 9da1937 (pending bandwidth_high)
+   * - V17
+     - clk_out's set edge is 8.5-12.4 ps slower than its reset edge, so the x4 high time is 44.0-45.9 % at 1.2 GHz
+     - high
+     - the reset pmos gated by pr = not (p and re), pn delayed by two gates and pulsing only where the reset is enabled; clk's inverter with a 4-fin pmos and a 3-fin lvt nmos
+     - fit's outpath deck (dout - dout_fall); blocks bench duty and start and mode-switch rows
+     - fixed: set minus reset -0.69 to +1.92 ps at five corners; duty 48.89-51.09 %, shortest half 46.75-48.96 % (blocks bench at five corners on the working tree over 81e456b); duty spacing 0.44-1.45 ps, pending
+   * - V18
+     - The model's combiner gives m_dout one delay for both edges, so mode_switch cannot see V17
+     - medium
+     - not yet: dout_fall as a fitted parameter and m_dout's fall delay
+     - model bench mode_switch on a copy with V17's imbalance
+     - open
+   * - V19
+     - v2i's op-amp offset is about 2.8 mV sigma (every device in weak inversion), not the 1.25 mV stated
+     - medium
+     - not yet: band steps and window under the ten mismatch seeds at the corner of the lowest taps
+     - a make target of the line bench under mismatch
+     - open
+   * - V20
+     - Documents claim figures their runs do not give (review.md's settling, pfd.sp's overlap, the fits' headers, bias.sp's start-up bias)
+     - low
+     - each figure from its run or removed
+     - reading every document against its run
+     - open: the fits' headers now name their run; the rest not yet corrected
+   * - V21
+     - The model has no reference-duty input: at ss_cold, 60 % duty, it misses the transistors' first error by 23.8 %
+     - medium
+     - not yet: find the 28.5 ps (line memory, refbuf, replica path), reduce it or fit it
+     - loop bench comparison at 40 and 60 % duty at one corner
+     - open
+   * - V22
+     - The static error grows at the low references (3.43 ps at ff_cold, 600 MHz), and at ff_hot the 600 MHz band is below the fitted codes
+     - medium
+     - not yet: the cause at the low bands mended; the fit reaching every code in use
+     - loop bench at 600 MHz at ff_hot and ff_cold
+     - open
+   * - V23
+     - A 2x reference step that refmon does not see locks the line at two periods
+     - high
+     - not yet: lockdet also samples tb4 at tb0r +- tau, counted as out of window in FINE and LOCKED
+     - model bench with both reference steps; logic bench analog model at 2 T
+     - open
    * - L1
      - The locked DRC figure read the router's count and hid the kit deck's markers on the routed logic
      - medium

@@ -147,10 +147,14 @@ proc nbm::spiceinit {} {
     if {[info exists ::env(SPICE_USERINIT_DIR)]} { return }
     set dir [file join $root run [expr {$progress ? "spiceinit_progress" : "spiceinit"}]]
     file mkdir $dir
-    set f [open [file join $dir .spiceinit] w]
+    # written aside and renamed, so that an ngspice of a bench started beside this one never
+    # reads a half-written file
+    set part [file join $dir .spiceinit.[pid]]
+    set f [open $part w]
     puts $f "set num_threads=1\nset ng_nomodcheck\n[expr {$progress ? "" : "set norefvalue\n"}]set numdgt=10"
     puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
     close $f
+    file rename -force $part [file join $dir .spiceinit]
     set ::env(SPICE_USERINIT_DIR) $dir
 }
 

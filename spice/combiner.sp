@@ -5,6 +5,9 @@
 * sets on t0 t4 and resets on t2 t6.
 * Every tap carries both stacks and one flop clock, real or dummy, so that the taps and the
 * pulse nodes are loaded alike. Unused stacks have their enable tied off.
+* The set reaches xb through one inverter more than a reset gated by pn would, so the reset
+* pmos is gated by pr, pn delayed by two gates, and the output nmos is lvt. Then clk's rise
+* after its set tap and its fall after its reset tap match within 2 ps at every corner.
 * en is retimed on tb7 and the mode on tb0. rst is set by rq at once and released at the first
 * tb4 rise after rq falls. While rq is high, en is off and the mode is x4.
 .subckt combiner tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss
@@ -63,12 +66,19 @@ Cw6   n4  vss  {0.15f*wfac}
 .ends cmb_ff
 
 *---- tap slice ----
-* se is the set enable (high enables), rn the reset enable (low enables).
-.subckt cmb_slice tb se rn xb vdd vss
+* se is the set enable (high enables), rn the reset enable (low enables) and re its complement.
+* pr pulses only where the reset is enabled. A set slice whose pr pulsed would join its reset
+* stack's node r to xb during its own set, and r's charge from the idle cycles before the enable
+* would make the first set after the enable late.
+.subckt cmb_slice tb se rn re xb vdd vss
 Xp tb pn p vdd vss cmb_pulse
+Nqn    pr       p      q      vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ pr = not (p and re)
+Nqe    q        re     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ reset enable at the rail
+Nqp    pr       p      vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ 1 fin: light load on p
+Nqd    pr       re     vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ 2 fins: holds pr high, sets its fall
 Nsp    xb       p      s      vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ pulse device at xb
 Nse    s        se     vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ static enable at the rail
-Nrp    xb       pn     r      vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ 3 fins: lifts xb and its junctions in the pulse
+Nrp    xb       pr     r      vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ 3 fins: lifts xb and its junctions in the pulse
 Nre    r        rn     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 4 fins: overdrives the keeper
 
 *---- wire load ----
@@ -76,6 +86,8 @@ Cw1  pn  vss  {0.15f*wfac}
 Cw2  p   vss  {0.15f*wfac}
 Cw3  s   vss  {0.15f*wfac}
 Cw4  r   vss  {0.15f*wfac}
+Cw5  pr  vss  {0.15f*wfac}
+Cw6  q   vss  {0.15f*wfac}
 .ends cmb_slice
 
 *---- retimed controls ----
@@ -100,18 +112,18 @@ Ngp1   g1       en_qb  vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=7
 Ngp2   se26     m4_qb  g1     vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ static gate
 
 *---- tap slices ----
-Xs0  tb0  en_q  vdd    xb  vdd  vss  cmb_slice        $ t0: set in both modes
-Xs1  tb1  vss   m4_qb  xb  vdd  vss  cmb_slice        $ t1: reset in x4
-Xs2  tb2  se26  m4_q   xb  vdd  vss  cmb_slice        $ t2: set in x4, reset in x2
-Xs3  tb3  vss   m4_qb  xb  vdd  vss  cmb_slice        $ t3: reset in x4
-Xs4  tb4  en_q  vdd    xb  vdd  vss  cmb_slice        $ t4: set in both modes
-Xs5  tb5  vss   m4_qb  xb  vdd  vss  cmb_slice        $ t5: reset in x4
-Xs6  tb6  se26  m4_q   xb  vdd  vss  cmb_slice        $ t6: set in x4, reset in x2
-Xs7  tb7  vss   m4_qb  xb  vdd  vss  cmb_slice        $ t7: reset in x4
+Xs0  tb0  en_q  vdd    vss    xb  vdd  vss  cmb_slice        $ t0: set in both modes
+Xs1  tb1  vss   m4_qb  m4_q   xb  vdd  vss  cmb_slice        $ t1: reset in x4
+Xs2  tb2  se26  m4_q   m4_qb  xb  vdd  vss  cmb_slice        $ t2: set in x4, reset in x2
+Xs3  tb3  vss   m4_qb  m4_q   xb  vdd  vss  cmb_slice        $ t3: reset in x4
+Xs4  tb4  en_q  vdd    vss    xb  vdd  vss  cmb_slice        $ t4: set in both modes
+Xs5  tb5  vss   m4_qb  m4_q   xb  vdd  vss  cmb_slice        $ t5: reset in x4
+Xs6  tb6  se26  m4_q   m4_qb  xb  vdd  vss  cmb_slice        $ t6: set in x4, reset in x2
+Xs7  tb7  vss   m4_qb  m4_q   xb  vdd  vss  cmb_slice        $ t7: reset in x4
 
 *---- output and keeper ----
-Non    clk      xb     vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ drives outbuf and wire
-Nop    clk      xb     vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ output
+Non    clk      xb     vss    vss   nmos_lvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ lvt: fall as fast as the rise
+Nop    clk      xb     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 4 fins: drives outbuf and wire
 Nkn1   xb       clk    kn1_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ weak keeper: two long devices
 Nkn1s  kn1_m    clk    kn     vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
 Nkn2   kn       clk    kn2_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper

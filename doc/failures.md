@@ -668,10 +668,25 @@ every other deck; at 1 pS its operating point at ss_cold failed even from 25 C.
 ## clk_out's rise and fall apart on the drawable netlist
 Seen: clk_out's shortest high or low time fell to 44.0-46.0 % of the x4 period (limit 45) and
 41.7-45.1 % in the start and mode-switch run, against 50.1-51.6 % on the earlier netlist, and
-the spacing of its eight x4 edges at 40 and 60 % reference duty reads 5.0-6.6 ps (limit 0.8):
-the edge deviations alternate by about 5 ps between rises and falls (clean-clone CI run of
+the spacing of its eight x4 edges at 40 and 60 % reference duty read 5.0-6.6 ps (limit 0.8):
+the edge deviations alternated by about 5 ps between rises and falls (clean-clone CI run of
 9da1937, all five corners).
-Cause, as far as read from the netlist: in each combiner slice the set edge passes one inverter
-more (pn to p) than the reset edge, which pn drives directly, and the reset pair was widened to
-lift xb with its junctions, so the reset edge now comes first. Not yet confirmed by a run.
-Fix: none yet; the two paths are being rebalanced (signoff/pending, duty_spacing_drawable).
+Cause: in each combiner slice the set edge passes one inverter more (pn to p) than the reset
+edge, which pn drove directly. Timed stage by stage on the fit's outpath deck at tt, the two
+edges take the same 12 ps through the NAND and 20 ps at xb, and the set's inverter (6.9 ps) and
+clk's slower rise (2.2 ps) make the set 9.8 ps late (8.5-12.4 ps at the five corners). A set
+and a reset edge must differ in parity, so no arrangement of inverters alone balances them.
+Tried first: a weaker reset pair (xb no longer reached the inverter's threshold in the pulse at
+tt), a skewed output inverter (the pmos/nmos ratio moves over temperature: -1.6 to +2.8 ps), and
+the reset gated by pr = not p with all slices alike (within 1.3 ps at five corners, but in the
+start run the first set of each slice came 4-6 ps late at ss_cold: pr pulsed in the set slices
+too and joined their reset node r, charged high while the output was off, to xb during the set,
+so clk_out's shortest high time read 44.7 %). Swapping the stack order, enable at xb, left xb at
+0.41 V in the set pulse, because the pulse then also had to discharge the stack node.
+Fix: the reset pmos is gated by pr = not (p and re), which pulses only in slices whose reset is
+enabled, and clk's inverter has a 4-fin pmos and a 3-fin lvt nmos. tb0 to clk_out rising minus tb1
+to clk_out falling is +0.64 (tt), -0.69 (ss_hot), +1.92 (ss_cold), +0.63 (ff_hot) and +1.20 ps
+(ff_cold) on the fit's outpath deck. The blocks bench gives clk_out duty 48.89-50.35 % and
+46.75-48.96 % as the shortest high or low time of the start and mode-switch run (`tclsh
+scripts/blocks.tcl CORNER` at five corners on the working tree over 81e456b); the duty spacing
+reads 0.44 ps at ss_hot and 0.81-1.45 ps at the other four, over 0.8 ps.
