@@ -7,13 +7,14 @@
 #   make replay  band search replayed on transistors, every corner
 #   make plots   tuning, lock, cold-start and phase-noise plots
 #   make noise   jitter budget alone at tt, phase noise by source
+#   make margin  loop phase margin and -3 dB bandwidth from the stored fits, seconds
 #   make ripple  whole loop at tt under 10 mV, 10 MHz supply ripple
 #   make spacing spacing bench under mismatch at tt, ten seeds
 #   make wires   spacing and static error with doubled wire loads, tt
 #   make blocks  blocks bench at the four corners beside tt
 #   make fine    line bench with the fine range at the five corners
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: quick sim modelslips noise test replay plots ripple spacing wires blocks fine crossings clean
+.PHONY: quick sim modelslips noise margin test replay plots ripple spacing wires blocks fine crossings clean
 
 quick:
 	tclsh scripts/quick.tcl
@@ -26,6 +27,9 @@ modelslips:
 
 noise:
 	tclsh scripts/noise.tcl tt
+
+margin:
+	tclsh scripts/margin.tcl
 
 test:
 	tclsh scripts/test.tcl

@@ -19,6 +19,7 @@ import pathlib
 
 import numpy as np
 from scipy.integrate import trapezoid
+from scipy.optimize import brentq
 
 # ---- band and output -------------------------------------------------------------
 
@@ -177,13 +178,83 @@ def v2i_pole(tv2i, fref):
     return a, c
 
 
-# H from a timing disturbance at the PFD to the line's delay
-def closed_loop(f, beta, fref, tv2i):
+# L = correction / integrator over one denominator, w = z^-1:
+#   correction = beta w ((1 - c) - (a - c) w),  integrator = (1 - w) (1 - a w)
+def loop_parts(f, beta, fref, tv2i):
     a, c = v2i_pole(tv2i, fref)
     w = np.exp(-2j * np.pi * np.asarray(f) / fref)
     correction = beta * w * ((1 - c) - (a - c) * w)
     integrator = (1 - w) * (1 - a * w)
+    return correction, integrator
+
+
+# L, the loop gain (infinite at f = 0, where the integrator has its pole)
+def open_loop(f, beta, fref, tv2i):
+    correction, integrator = loop_parts(f, beta, fref, tv2i)
+    return correction / integrator
+
+
+# H = L / (1 + L) from a timing disturbance at the PFD to the line's delay, written over one
+# denominator so that it is 1 at f = 0
+def closed_loop(f, beta, fref, tv2i):
+    correction, integrator = loop_parts(f, beta, fref, tv2i)
     return correction / (integrator + correction)
+
+
+# ---- phase margin -------------------------------------------------------------------
+
+MARGIN_POINTS = 20000
+
+
+def positive(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise BudgetError(f"{name} = '{value}' is not a number")
+    if not np.isfinite(value) or value <= 0:
+        raise BudgetError(f"{name} = {value} must be finite and positive")
+    return value
+
+
+# Frequencies in (0, fref/2] where g(f) changes sign on a grid of fref 1e-9 to fref/2, evenly
+# spaced in log f (0.1 % a step), each refined by brentq
+def crossings(g, fref):
+    f = np.geomspace(fref * 1e-9, fref / 2, MARGIN_POINTS)
+    values = g(f)
+    found = []
+    for i in np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]:
+        if values[i + 1] == 0:
+            found.append((i + 1, f[i + 1]))
+        elif values[i] != 0:
+            found.append((i, brentq(lambda x: g(np.array([x]))[0], f[i], f[i + 1], xtol=1e-9, rtol=1e-14)))
+    return f, found
+
+
+# Gain crossover (|L| = 1 on the unit circle, 0 < f < fref/2), the phase margin 180 + arg L
+# there in degrees, and the -3 dB frequency of H (the lowest f where |H| falls through
+# 1/sqrt(2), as the model bench reads its step response). The phase is followed continuously
+# from low frequency, where it is -90 degrees. Where |L| crosses 1 more than once, the
+# crossing with the least margin is kept.
+def loop_margin(beta, fref, tv2i):
+    beta, fref, tv2i = positive("beta", beta), positive("fref", fref), positive("tv2i", tv2i)
+    f, found = crossings(lambda x: np.abs(open_loop(x, beta, fref, tv2i)) - 1, fref)
+    if not found:
+        raise BudgetError(f"no gain crossover below fref/2 (beta {beta:.4g}, fref {fref:.4g} Hz, "
+                          f"tv2i {tv2i:.4g} s)")
+    phase = np.unwrap(np.angle(open_loop(f, beta, fref, tv2i)))
+    margins = []
+    for i, fc in found:
+        raw = np.angle(open_loop(np.array([fc]), beta, fref, tv2i)[0])
+        arg = raw + 2 * np.pi * np.round((phase[i] - raw) / (2 * np.pi))
+        margins.append((180 + np.degrees(arg), fc))
+    margin, crossover = min(margins)
+    h_found = crossings(lambda x: np.abs(closed_loop(x, beta, fref, tv2i)) - np.sqrt(0.5), fref)[1]
+    falling = [fc for i, fc in h_found
+               if np.abs(closed_loop(np.array([fc * (1 + 1e-6)]), beta, fref, tv2i)[0]) < np.sqrt(0.5)]
+    if not falling:
+        raise BudgetError(f"|H| does not fall 3 dB below fref/2 (beta {beta:.4g}, tv2i {tv2i:.4g} s)")
+    return {"crossover_hz": float(crossover), "phase_margin_deg": float(margin),
+            "bandwidth_hz": float(falling[0])}
 
 
 # Integral of a one-sided power density from low to high (trapezoids on the grid)
@@ -311,12 +382,32 @@ def write_spectra(path, inputs, f, out):
     np.savetxt(path, table, fmt="%.6e", header="\n".join(lines))
 
 
+# --margin BETA FREF TV2I [BETA FREF TV2I ...]: three lines for each triple, in order
+def main_margin(args):
+    if not args or len(args) % 3:
+        print("usage: jitter_budget.py --margin BETA FREF TV2I [BETA FREF TV2I ...]", file=sys.stderr)
+        return 2
+    try:
+        results = [loop_margin(*args[i:i + 3]) for i in range(0, len(args), 3)]
+    except BudgetError as error:
+        print(f"jitter_budget: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        print(f"crossover_hz = {result['crossover_hz']:.6g}")
+        print(f"phase_margin_deg = {result['phase_margin_deg']:.4f}")
+        print(f"bandwidth_hz = {result['bandwidth_hz']:.6g}")
+    return 0
+
+
 def main(argv):
+    if len(argv) > 1 and argv[1] == "--margin":
+        return main_margin(argv[2:])
     spectra = None
     if len(argv) == 5 and argv[3] == "--spectra":
         spectra = argv[4]
     elif len(argv) != 3:
-        print("usage: jitter_budget.py INPUTS RESULT [--spectra FILE]", file=sys.stderr)
+        print("usage: jitter_budget.py INPUTS RESULT [--spectra FILE]\n"
+              "       jitter_budget.py --margin BETA FREF TV2I [BETA FREF TV2I ...]", file=sys.stderr)
         return 2
     try:
         inputs = read_inputs(argv[1])

@@ -144,6 +144,115 @@ check("H's corner is beta fref / 2 pi (beta 0.05, no pole, within 5 %)",
 fails("a zero tv2i fails", lambda: jb.closed_loop(fine, beta, fref, 0.0), "tv2i")
 fails("a negative tv2i fails", lambda: jb.closed_loop(fine, beta, fref, -1e-9), "tv2i")
 
+# ---- open loop and phase margin --------------------------------------------------------
+
+span = np.geomspace(1e5, fref / 2, 2001)
+check("H is L / (1 + L) of open_loop, without and with the pole",
+      all(np.allclose(jb.closed_loop(span, beta, fref, pole),
+                      jb.open_loop(span, beta, fref, pole) / (1 + jb.open_loop(span, beta, fref, pole)),
+                      rtol=1e-12, atol=0) for pole in (NO_POLE, tv2i)))
+
+
+# Without the pole L = beta / (z - 1): |L| = beta / (2 sin(w / 2)) crosses 1 at
+# w = 2 asin(beta / 2), where arg L = -pi/2 - w/2; |H|^2 = beta^2 / (1 + (1 - beta)^2 -
+# 2 (1 - beta) cos w) is 1/2 at cos w = (1 + (1 - beta)^2 - 2 beta^2) / (2 (1 - beta))
+def no_pole_answer(b):
+    wc = 2 * np.arcsin(b / 2)
+    w3 = np.arccos((1 + (1 - b) ** 2 - 2 * b ** 2) / (2 * (1 - b)))
+    return wc * fref / (2 * np.pi), 90 - np.degrees(wc / 2), w3 * fref / (2 * np.pi)
+
+
+# margin(beta, fref, tv2i) gives the hand answer without the pole at beta 0.25 (82.82 degrees)
+def matches_no_pole(margin):
+    crossover, pm, bw = no_pole_answer(beta)
+    got = margin(beta, fref, NO_POLE)
+    return (close(got["crossover_hz"], crossover, 1e-9) and abs(got["phase_margin_deg"] - pm) < 1e-6
+            and close(got["bandwidth_hz"], bw, 1e-9))
+
+
+# With the pole, L = beta (1 / (z - 1) - c / (z - a)), c the geometric sum of the step's share
+# lost by the first edge; the crossover found by bisection on that form
+def pole_answer(b, pole):
+    a = np.exp(-period / pole)
+    c = np.exp(-period / (16 * pole)) * (1 - a) / (8 * (1 - a ** (1 / 8)))
+
+    def gain(freq):
+        z = np.exp(2j * np.pi * freq / fref)
+        return b * (1 / (z - 1) - c / (z - a))
+
+    low, high = 1e3, fref / 2
+    for _ in range(200):
+        mid = np.sqrt(low * high)
+        low, high = (mid, high) if abs(gain(mid)) > 1 else (low, mid)
+    # the phase is continuous from -90 degrees at low f and lies in (-180, -90) here
+    return low, 180 + np.degrees(np.angle(gain(low)))
+
+
+pole_crossover, pole_pm = pole_answer(beta, tv2i)
+drop = no_pole_answer(beta)[1] - pole_pm
+
+
+def matches_pole(margin):
+    got = margin(beta, fref, tv2i)
+    return close(got["crossover_hz"], pole_crossover, 1e-6) and abs(got["phase_margin_deg"] - pole_pm) < 1e-3
+
+
+check("without the pole, beta 0.25: crossover fref asin(beta/2) / pi, margin 90 - asin(beta/2) "
+      "(82.82 deg), -3 dB from the cosine form", matches_no_pole(jb.loop_margin))
+check(f"tv2i 2.4 ns lowers the margin at beta 0.25 by the computed {drop:.2f} deg, to {pole_pm:.2f} deg",
+      matches_pole(jb.loop_margin) and 10 < drop < 30)
+got = jb.loop_margin(beta, fref, tv2i)
+crossing = 1 / simulated_error(got["crossover_hz"], beta, tv2i) - 1
+check("the edge-by-edge loop has |L| = 1 and 180 + arg L = the margin at the crossover",
+      abs(abs(crossing) - 1) < 1e-6 and abs(180 + np.degrees(np.angle(crossing)) - got["phase_margin_deg"]) < 1e-4)
+check("the edge-by-edge loop has |H| = 1/sqrt(2) at the -3 dB frequency",
+      abs(abs(1 - simulated_error(got["bandwidth_hz"], beta, tv2i)) - np.sqrt(0.5)) < 1e-6)
+
+
+def doubled(b, fr, pole):
+    return jb.loop_margin(2 * b, fr, pole)
+
+
+def dropped(b, fr, pole):
+    return jb.loop_margin(b, fr, NO_POLE)
+
+
+check("a slip: beta doubled moves the margin by more than 5 deg and fails the hand answer",
+      abs(doubled(beta, fref, NO_POLE)["phase_margin_deg"] - no_pole_answer(beta)[1]) > 5
+      and not matches_no_pole(doubled))
+check("a slip: the pole dropped moves the margin by more than 5 deg and fails the pole's answer",
+      abs(dropped(beta, fref, tv2i)["phase_margin_deg"] - pole_pm) > 5 and not matches_pole(dropped))
+for label, args in (("a zero beta", (0, fref, tv2i)), ("a negative beta", (-beta, fref, tv2i)),
+                    ("a zero fref", (beta, 0, tv2i)), ("a negative fref", (beta, -fref, tv2i)),
+                    ("a zero tv2i", (beta, fref, 0)), ("a negative tv2i", (beta, fref, -tv2i)),
+                    ("a garbled beta", ("0.25x", fref, tv2i)), ("a garbled tv2i", (beta, fref, "2.4n")),
+                    ("a NaN beta", (float("nan"), fref, tv2i)), ("an infinite fref", (beta, float("inf"), tv2i)),
+                    ("a missing tv2i", (beta, fref, None))):
+    fails(f"margin: {label} fails", lambda args=args: jb.loop_margin(*args))
+fails("margin: beta 2.5 without the pole has no crossover below fref/2 and fails",
+      lambda: jb.loop_margin(2.5, fref, NO_POLE), "no gain crossover")
+
+script = ROOT / "model" / "jitter_budget.py"
+
+
+def margin_cli(*args):
+    run = subprocess.run([sys.executable, str(script), "--margin", *map(str, args)], capture_output=True, text=True)
+    return run.returncode, [line.split(" = ") for line in run.stdout.splitlines() if " = " in line]
+
+
+rc, lines = margin_cli(beta, fref, NO_POLE)
+crossover, pm, bw = no_pole_answer(beta)
+check("--margin prints crossover_hz, phase_margin_deg and bandwidth_hz, the hand answer without the pole",
+      rc == 0 and [k for k, _ in lines] == ["crossover_hz", "phase_margin_deg", "bandwidth_hz"]
+      and close(float(lines[0][1]), crossover, 1e-5) and abs(float(lines[1][1]) - pm) < 1e-3
+      and close(float(lines[2][1]), bw, 1e-5))
+rc, lines = margin_cli(beta, fref, NO_POLE, beta, fref, tv2i)
+check("--margin with two triples prints both in order",
+      rc == 0 and len(lines) == 6 and abs(float(lines[4][1]) - pole_pm) < 1e-3)
+check("--margin exits non-zero on zero, negative and garbled inputs and on a short triple",
+      all(margin_cli(*args)[0] != 0 for args in ((0, fref, tv2i), (beta, fref, -tv2i), (beta, "1G", tv2i),
+                                                  (beta, fref), (2.5, fref, NO_POLE))))
+
 # ---- sampling and spectra -------------------------------------------------------------
 
 period, window = 1e-9, 0.125e-9
@@ -415,6 +524,35 @@ check("tcl: a garbled, zero or negative tv2i fails before any run",
 check("tcl: the noise bench takes the fit's pole at the 1.0 GHz band",
       close(float(answers.get("fit", "nan")), pole_1g, 1e-9))
 check("tcl: a fit without tv2i fails", answers.get("nofit") == "1" and answers.get("nofile") == "1")
+
+# make margin: each reference's band, trim, beta and pole as the model bench takes them, one
+# call of the budget's margin form, and a reference that no band serves is an error
+tcl = f"""
+source {ROOT / 'scripts' / 'noise.tcl'}
+source {ROOT / 'scripts' / 'margin.tcl'}
+set fit [nbm::model_fitvalues {fit_tt}]
+set p [nbm::margin::point $fit 1.2 1000]
+puts "same [expr {{abs([dict get $p beta] - [nbm::noise::beta $fit 1.2]) < 1e-12
+    && [dict get $p tv2i] == [nbm::noise::tv2i $fit] && [dict get $p band] == [nbm::model_band $fit 1e-9]}}]"
+puts "trim [expr {{[dict get $p trim] == [lindex [nbm::model_trim_table] [dict get $p band]]}}]"
+set r [nbm::margin::evaluate [list $p [nbm::margin::point $fit 1.2 1200]]]
+puts "pm [dict get [lindex $r 0] phase_margin_deg] [dict get [lindex $r 0] beta] [dict get [lindex $r 0] tv2i]"
+puts "count [llength $r]"
+for {{set k 0}} {{$k < 16}} {{incr k}} {{ dict set fit dk$k 2e-9 }}
+puts "noband [catch {{nbm::margin::point $fit 1.0 1000}} message] [string match {{*no band*1000 MHz*}} $message]"
+puts "bad [catch {{nbm::margin::evaluate [list [dict create mhz 1000 beta 0 tv2i 1e-9]]}}]"
+puts "nocorner [catch {{nbm::margin::corner xx}}]"
+"""
+answers = tcl_answers(tcl)
+pm_fields = answers.get("pm", "nan nan nan").split()
+check("tcl: margin takes the noise bench's beta, pole, band and the RTL's trim at 1.0 GHz",
+      answers.get("same") == "1" and answers.get("trim") == "1")
+check("tcl: margin reads the budget's figures for each point in order",
+      answers.get("count") == "2"
+      and abs(float(pm_fields[0]) - jb.loop_margin(float(pm_fields[1]), 1e9, float(pm_fields[2]))["phase_margin_deg"]) < 1e-3)
+check("tcl: margin fails on a reference that no band serves", answers.get("noband") == "1 1")
+check("tcl: margin fails when the budget refuses a point, and on an unknown corner",
+      answers.get("bad") == "1" and answers.get("nocorner") == "1")
 shutil.rmtree(TMP)
 
 passed = sum(1 for _, ok in results if ok)

@@ -41,15 +41,14 @@ at most 4 %.
 
 ## 3. Run
 
-The results below come from one run on commit 6bc4d4a (the start-up branch of the bias as one
-diode), started on 21 December 2026 at 17:44 UTC beside other simulations on the eight cores:
+The results below come from one run on the netlist of commit fb93efa (every device drawable, with
+its junction areas, and the combiner whose set and reset edges match), from the working tree over
+that commit, started on 23 December 2026 at 04:05 UTC beside other simulations on the eight cores:
 
     make crossings
 
-It took 995 s, two ngspice runs at a time. An earlier run on the working tree over bbca856, with
-the start-up branch as two diodes in series, gave the same figures within 0.5 ps and 0.02 ns except
-the bias start (16.39, 0.36, 7.18 and 0.80 ns) and the spacing against the reference duty (0.864,
-1.411, 0.858 and 2.572 ps), which changed with the taps' wire loads.
+It took 762 s, two ngspice runs at a time. Below 0 C each deck's operating point is carried from
+25 C by a dc sweep of the temperature, as at the locked corners.
 
 ## 4. Results
 
@@ -57,52 +56,59 @@ Table 2 gives every figure at every crossing. Entries marked "miss" fail their r
 
 | figure | limit | ss_cold_hv | ff_hot_lv | ff_cold_rc12 | ss_hot_rc08 |
 |---|---|---|---|---|---|
-| clk_out mean period error (%) | <= 0.5 | 0.013 | 0.043 | 0.008 | 0.075 |
-| clk_out duty, lowest (%) | >= 45 | 49.80 | 50.11 | 49.79 | 50.40 |
-| clk_out duty, highest (%) | <= 55 | 50.65 | 50.80 | 50.43 | 51.60 |
-| combiner pulse, shortest (ps) | >= 20 | 36.04 | 36.50 | 25.28 | 53.05 |
-| combiner pulse, longest (ps) | <= 60 | 36.55 | 37.00 | 25.71 | 53.65 |
-| clk_out shortest half period (% of x4 period) | >= 45 | 48.83 | 49.19 | 49.10 | 48.71 |
-| spacing against the reference duty (ps) | <= 0.8 | 0.902 (miss) | 1.211 (miss) | 1.284 (miss) | 1.849 (miss) |
+| clk_out mean period error (%) | <= 0.5 | 0.111 | 0.107 | 0.063 | 0.140 |
+| clk_out duty, lowest (%) | >= 45 | 49.12 | 49.59 | 49.40 | 50.13 |
+| clk_out duty, highest (%) | <= 55 | 50.13 | 50.35 | 50.00 | 51.10 |
+| combiner pulse, shortest (ps) | >= 20 | 39.24 | 36.72 | 27.14 | 54.67 |
+| combiner pulse, longest (ps) | <= 60 | 39.81 | 37.38 | 27.62 | 55.41 |
+| clk_out shortest half period (% of x4 period) | >= 45 | 47.98 | 48.53 | 48.95 | 47.56 |
+| spacing against the reference duty (ps) | <= 0.8 | 1.239 (miss) | 1.068 (miss) | 1.106 (miss) | 0.699 |
 | div4 at 250-2500 MHz from four start states | 1 | 1 | 1 | 1 | 1 |
-| refmon time-out (ns) | 3-6 | 4.814 | 3.098 | 5.991 | 2.482 (miss) |
+| refmon time-out (ns) | 3-6 | 5.345 | 3.392 | 6.239 (miss) | 2.937 (miss) |
 | ref_lost while 600 MHz runs | 0 | 0 | 0 | 0 | 0 |
 | ref_lost while 250 MHz runs | | 0 | 1 | 0 | 1 |
 | every slower reference flagged or divided | 1 | 1 | 1 | 1 | 1 |
-| bias start (ns) | <= 16.7 | 4.04 | 0.20 | 1.89 | 0.42 |
-| bias current (uA) | | 3.34 | 7.47 | 2.93 | 6.83 |
+| bias start (ns) | <= 16.7 | 2.55 | 0.18 | 1.24 | 0.37 |
+| bias current (uA) | | 3.99 | 8.29 | 3.32 | 6.78 |
 | bias starts on both ramps | 1 | 1 | 1 | 1 | 1 |
-| band at 1.2 GHz | | 11 | 8 | 11 | 8 |
-| lock window, early edge (ps) | 25-50 | 38.4 | 34.0 | 38.0 | 37.9 |
-| lock window, late edge (ps) | 25-50 | 42.2 | 34.0 | 42.0 | 37.9 |
-| vc at lock, 1.2 GHz (V) | | 0.3681 | 0.3452 | 0.3907 | 0.3192 |
-| pump mismatch at lock (%) | <= 4 | 0.01 | 0.23 | 0.18 | 0.05 |
-| pump vc span within 4 % (V) | | 0.136-0.536 | 0.155-0.469 | 0.126-0.561 | 0.165-0.447 |
-| PFD reset pulse (ps) | 25-50 | 36.8 | 37.0 | 29.4 | 48.3 |
-| blocks bench runtime (s) | | 187.5 | 144.6 | 198.4 | 192.8 |
+| band at 1.2 GHz | | 11 | 7 | 11 | 7 |
+| lock window, early edge (ps) | 25-50 | 42.1 | 34.2 | 38.0 | 42.1 |
+| lock window, late edge (ps) | 25-50 | 42.1 | 38.3 | 41.9 | 42.1 |
+| vc at lock, 1.2 GHz (V) | | 0.3583 | 0.3267 | 0.3801 | 0.3140 |
+| pump mismatch at lock (%) | <= 4 | 0.00 | 0.11 | 0.08 | 0.08 |
+| pump vc span within 4 % (V) | | 0.128-0.525 | 0.153-0.463 | 0.119-0.553 | 0.162-0.438 |
+| PFD reset pulse (ps) | 25-50 | 46.6 | 44.9 | 35.7 | 60.6 (miss) |
+| blocks bench runtime (s) | | 174.5 | 140.4 | 160.9 | 141.0 |
 
 Every block works at every crossing: the combiner gives four or two whole pulses a reference
 cycle, div4 divides from every start state, refmon flags a stopped reference and never a running
-one, the bias starts on both ramps within 4.1 ns, and the pump stays within 0.25 % at the lock
+one, the bias starts on both ramps within 2.6 ns, and the pump stays within 0.11 % at the lock
 point with at least 0.12 V of vc either side of it.
 
 ## 5. Misses
 
-The spacing against the reference duty misses its 0.8 ps budget at every crossing, as it does at
-four of the five locked corners (section 7). It is worst with the passives low against slow
-transistors (1.85 ps), where the tap capacitors carry the least of each tap's load and the devices
-the most. The pattern is the line's: the reference's falling edge runs half a period behind the
-rising one and moves the last taps through the coupling pairs and the bias lines. The entry stands
-on signoff/pending with the line's resizing for matching.
+The spacing against the reference duty misses its 0.8 ps budget at three crossings, as it does at
+four of the five locked corners (README). The combiner's edges now match within 2 ps, so what is
+left is the line's own pattern: the reference's falling edge runs half a period behind the rising
+one and moves the last taps through the coupling pairs and the bias lines. The entry stands on
+signoff/pending with the line's resizing for matching.
 
-refmon fires 2.48 ns after the last edge with the passives low against slow transistors, under the
-3 ns that the block table gives. The time-out follows R x C of its ideal passives (0.64 of nominal
-here), with only part of the charge on the MOS capacitor, which does not follow cfac. The monitor
-still holds low through a 600 MHz reference (1.67 ns between edges), so nothing fails in use. The
-3-6 ns window cannot hold across the passives' full spread, which moves the ideal RC 2.25x, while
-the time-out already spans 3.2-4.8 ns over the five corners. A time-out made of parts that track
-each other (a MOS capacitor for the whole charge, or R against a bias current) would narrow it. No
-fix is made here, and the case stands on signoff/pending (crossings).
+refmon's time-out leaves its 3-6 ns window at both crossings of the passives against the
+transistors: 6.24 ns with the passives high against fast transistors, 2.94 ns with them low
+against slow ones. The time-out follows R x C of its ideal passives, with only part of the charge
+on the MOS capacitor, which does not follow cfac, and the threshold of its detector, which follows
+the transistors. The window is 2x wide, and the two crossings alone span 2.12x. The monitor still
+holds low through a 600 MHz reference (1.67 ns between edges) and fires within 6.3 ns of a stop,
+so nothing fails in use. A time-out made of parts that track each other (a MOS capacitor for the
+whole charge, or R against a bias current) would narrow it. No fix is made here, and the case
+stands on signoff/pending (crossings).
+
+The PFD's reset pulse is 60.6 ps with the passives low against slow transistors, over the 25-50 ps
+of the block table, as at two locked corners (60.7 ps at ss_hot and 51.0 ps at ss_cold, tpr of the
+fits model/fit_CORNER.spice). Its delay is made of transistors only, which run slowest hot and at
+the low supply. A longer reset pulse adds to the time both pump branches conduct, which the pump's
+matching (0.08 % at the lock point) keeps from the static error. It stands on signoff/pending
+(crossings).
 
 ## 6. Junction capacitance
 
@@ -117,7 +123,7 @@ perimeter term dominates.
 
 Table 3 gives the drain of a 2-fin device at vdd/2, gate off, at the end of an active area and
 in the middle of a stack (`tclsh scripts/unit.tcl bench/unit/junction.sp tt`, working tree over
-7807fc2). The crossings of sections 1 to 5 ran before the areas were added.
+7807fc2).
 
 | drain | junction | drain capacitance at 1 GHz |
 |---|---|---|

@@ -114,3 +114,29 @@ the pole raises it to 2.66 ps. The
 line's own devices add their flicker noise, which the loop removes only in part, because it
 corrects the line as a whole and not stage by stage. The band is found here from the probe delay
 and the current table, not by the search.
+
+## 6 Phase margin
+
+The loop of section 3 is sampled once a reference period, so its margin is read on the unit
+circle: the gain crossover is the frequency below fref/2 where |L| = 1, the phase margin is
+180 degrees plus arg L there (the phase followed from -90 degrees at low frequency), and the
+bandwidth is the lowest frequency where |H| falls to 0.707. `make margin` (scripts/margin.tcl,
+`model/jitter_budget.py --margin BETA FREF TV2I`) takes every reference of 600-1200 MHz in 10 MHz
+steps on each stored fit with the band, trim, beta = kap1 qcp rt(trim) / (Cloop cfac) and v2i pole
+of the model bench, and fails on a reference that no band serves. These are the linearised loop's
+figures at kap1; the signed-off bandwidths are the model bench's, from a phase step.
+
+Table 4 gives them from `make margin` on the working tree over commit 81e456b, with the fits as
+stored (model/fit_CORNER.spice), 61 references a corner.
+
+| corner | lowest margin (deg) | at MHz, band, trim | highest -3 dB (MHz) | at MHz, band, trim | margin there (deg) |
+|---|---|---|---|---|---|
+| tt | 56.40 | 1200, 9, 2 | 52.77 | 1200, 9, 2 | 56.40 |
+| ss_hot | 58.11 | 1130, 10, 2 | 35.03 | 1130, 10, 2 | 58.11 |
+| ss_cold | 61.65 | 1060, 10, 2 | 37.52 | 1060, 10, 2 | 61.65 |
+| ff_hot | 56.10 | 920, 5, 2 | 57.16 | 1200, 7, 1 | 58.69 |
+| ff_cold | 61.91 | 1200, 8, 2 | 71.61 | 1200, 8, 2 | 61.91 |
+
+The lowest margin over all five is 56.10 degrees, at ff_hot, 920 MHz (band 5, trim 2). Within a
+band the margin falls as the reference rises, since the pole then spans more periods, and it is
+lowest at the high end of a band that takes trim 2.
