@@ -269,7 +269,7 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
      - high
      - a current-mirror OTA driving a pmos output device into Rvi
      - v2i unit bench (worst vx/vk, Ic steps); rows band_step_low and band_step_high on the line bench
-     - fixed at tt, ss_hot, ff_hot, ff_cold (vx within 0.6-2.6 %, Ic steps 1.184-1.201); the bench's sweep does not converge at ss_cold
+     - fixed: vx within 0.78-2.08 mV of vk at five corners (offset budget 3.8 mV), Ic steps 1.184-1.201 (v2i unit bench of ead9952); band steps met at five corners
    * - V12
      - Gate lengths the kit cannot draw (l=21n, l=42n, l=210n)
      - medium
@@ -281,13 +281,13 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
      - medium
      - the pump's copy repeats the line current's mirror chain into a twin of the line's bias diode; with Icp/Iline fixed at 1 over the codes one pump charge serves every band
      - v2i unit bench (icp_ratio over codes 0-15); pump bench trim row
-     - fixed: Icp/Iline 1.000-1.0003 at tt, ss_hot, ff_hot, ff_cold
+     - fixed: Icp/Iline 1.0000-1.0001 over codes 0-15 at five corners (v2i unit bench of ead9952)
    * - V14
      - v2i's unit bench lacks the line's 300 fF; with it a code step settles in 14.3-22.4 ns at ss_hot
      - medium
      - the line's 300 fF, gates and wire in the bench; the model's pole fitted at the lowest band in use and at 1.0 GHz, carried between them as a power of D(k)
      - v2i unit bench settling; fit files; the whole loop at every corner in the sign-off
-     - open: at ss_hot vbp settles in 24-30 ns at the lowest band against the 20 ns wait (pending v2i_settling); phase margin not worked (pending loop_phase_margin)
+     - open: at ss_hot vbp settles in 26.4-29.8 ns at the lowest band against the 20 ns wait (v2i unit bench of ead9952; pending v2i_settling). Phase margin with the pole (``make margin``, fits of fb93efa): at least 56.10 degrees over 600-1200 MHz at five corners, 61.91 degrees at the highest-bandwidth point (ff_cold, 1.2 GHz)
    * - V15
      - No junction capacitance is simulated
      - medium

@@ -641,10 +641,24 @@ of Iline had no cascode, so its drain voltage differed from its twin's by code.
 Fix: a current-mirror OTA whose output drives a pmos output device into Rvi (Miller-compensated
 with 100 fF and 10 kohm), the Ic copies on the same gate; the pump's copy repeats the line
 current's own mirror chain into an input diode that is the twin of the line's bias diode. On the
-v2i unit bench with the line's load, the worst |vx - vk| is 0.72 % at tt, 1.74 % at ss_hot,
-2.61 % at ff_hot and 0.59 % at ff_cold (3.8 mV offset budget at 3 sigma), the Ic steps
-1.184-1.201, and Icp/Iline 1.000 at every code (`tclsh scripts/unit.tcl bench/unit/v2i.sp
-CORNER` on the working tree over 6045146). The code sweep does not converge at ss_cold.
+v2i unit bench with the line's load, the worst |vx - vk| is 1.09 mV at tt, 2.07 mV at ss_hot,
+0.78 mV at ss_cold, 2.08 mV at ff_hot and 0.83 mV at ff_cold (0.6-2.6 % of vk, against an offset
+budget of 3.8 mV at 3 sigma), the Ic steps 1.184-1.201, and Icp/Iline 1.0000-1.0001 at every
+code (`tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER`, the deck of ead9952 on fb93efa's
+netlist).
+
+## v2i unit bench did not converge below 75 C
+Seen: the v2i unit bench's code sweep (a dc sweep of the band code in quarter codes) failed at
+ss_cold and ff_cold between neighbouring points, and on the present netlist at tt too ("trouble
+with node vdd" at code 6.75); at ff_cold code 2's vc sweep failed at 0.2 V even carried in 2.5 C
+steps.
+Cause: with junction areas on every device the stacks' inner nodes have next to no conductance
+in the weakly biased v2i and ladder, so a point does not converge from its neighbour.
+Fix: below 75 C every point of each sweep and each operating point is carried to the deck's
+temperature by an inner dc sweep of the temperature (from 25 C below 0 C, from 125 C above), the
+settling transient starts from nodesets of that carried point, and the deck carries rshunt = 1 nS
+as the whole-dll decks do (0.1 % on code 2's line current at ss_cold). Every figure is printed at
+the five corners.
 
 ## Bias start-up at ss_cold
 Seen: with junction areas the beta multiplier took 17.1 ns after a 1 ns supply ramp to reach

@@ -126,8 +126,9 @@ steps on each stored fit with the band, trim, beta = kap1 qcp rt(trim) / (Cloop 
 of the model bench, and fails on a reference that no band serves. These are the linearised loop's
 figures at kap1; the signed-off bandwidths are the model bench's, from a phase step.
 
-Table 4 gives them from `make margin` on the working tree over commit 81e456b, with the fits as
-stored (model/fit_CORNER.spice), 61 references a corner.
+Table 4 gives them from `make margin` on the fits of commit ead9952 (model/fit_CORNER.spice, written
+on that netlist by scripts/fit.tcl), 61 references a corner; the fits before them, of 9da1937's
+netlist, gave the same figures.
 
 | corner | lowest margin (deg) | at MHz, band, trim | highest -3 dB (MHz) | at MHz, band, trim | margin there (deg) |
 |---|---|---|---|---|---|

@@ -130,9 +130,40 @@ sign-off, stop when tb8 has risen and cost most where the line is slowest (88 s 
 
 ## 5. Results
 
-Table 6 gives the run of `tclsh scripts/spacing.tcl tt` in the sign-off's form ($SIGNOFF_DIR,
+Table 6 gives the run of `make spacing` (`tclsh scripts/spacing.tcl`, tt, with the low band) on
+the working tree over fb93efa, the present netlist (every device drawable with its junction areas,
+and the combiner whose set and reset edges match within 2 ps), started 23 December 2026 at 04:00
+UTC beside other simulations, 1217 s of wall time and 85 ngspice runs. Each deck's seed, code, vc
+and corner were read back from the deck. lockdet's early window edge read 37.96 ps. Without
+mismatch the same bench gives 2.020 ps at band 9, vc 0.358184 V. The margins are L - (T - tau)
+of the searched code and of the code below it, and the vc, residual and figures are those of the
+band kept.
+
+| seed | search code | margin, code below (ps) | margin, code (ps) | band kept | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) | running decks | low step |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10 | 156.10 | -12.65 | 10 | 0.356786 | -1.711 | 9.049 | 4 | 7.685 | 1 | 1.3119 |
+| 2 | 9 | 129.91 | -18.86 | 9 | 0.358279 | -0.219 | 10.511 | 3 | 16.962 | 1 | 1.1893 |
+| 3 | 10 | 26.89 | -103.98 | 10 | 0.322220 | -0.232 | 7.942 | 5 | 8.728 | 1 | 1.1961 |
+| 4 | 8 | 37.04 | -87.09 | 8 | 0.325519 | -0.267 | 12.101 | 4 | 10.753 | 1 | 1.2378 |
+| 5 | 8 | 145.50 | -1.30 | 9 | 0.317291 | 0.730 | 9.091 | 7 | 8.483 | 1 | 1.2105 |
+| 6 | 9 | 135.50 | -19.65 | 9 | 0.358892 | -0.804 | 8.270 | 4 | 12.038 | 1 | 1.2788 |
+| 7 | 8 | 102.11 | -31.54 | 8 | 0.354269 | -0.384 | 12.649 | 7 | 15.462 | 1 | 1.1760 |
+| 8 | 9 | 151.61 | -1.73 | 9 | 0.366923 | -0.498 | 19.121 | 4 | 17.235 | 1 | 1.1999 |
+| 9 | 10 | 133.31 | -28.69 | 10 | 0.353471 | -0.315 | 13.734 | 3 | 7.436 | 1 | 1.2430 |
+| 10 | 9 | 117.41 | -29.68 | 9 | 0.352320 | -0.015 | 15.201 | 5 | 12.304 | 1 | 1.2094 |
+
+spacing_error_ps is 19.121 (seed 8, limit 5). Seeds 5 and 8 lie within the unchecked zone, so
+both of their bands were measured (seed 5: 9.075 ps at band 8 and 9.091 ps at band 9; seed 8:
+19.121 ps at band 9 and 19.119 ps at band 10) and the worse kept. No deck stopped.
+low_step_max, the largest ratio of the two lowest band delays over the seeds, is 1.3119 (seed 1).
+On the netlist before the combiner's set and reset edges were matched the sign-off's run gave
+23.057 ps (seed 10, clean-clone CI run of 9da1937).
+
+## 6. Earlier runs and attempts
+
+Table 7 gives the run of `tclsh scripts/spacing.tcl tt` in the sign-off's form ($SIGNOFF_DIR,
 $SIGNOFF_CORNER, $SIGNOFF_HEADER and $SIGNOFF_NETLIST set, the low band left out) on the working
-tree over 3aeccde, whose spice/ and bench/ are as committed, with the replica lead stage loaded
+tree over 3aeccde, on the netlist before drawable devices, with the replica lead stage loaded
 as the line's (8abffd9). Each deck's seed, code, vc and corner
 were read back from the deck (TT, 25 C, 0.70 V, wfac 1.0, offsets on all 738 devices). lockdet's
 early window edge read 38.38 ps. Without mismatch the same bench gives 0.561 ps at band 10, vc
@@ -160,10 +191,8 @@ and 10 kept. No deck stopped. The low band was not run. On 5455eef low_step_max 
 The seeds' bands are those the former bench found on 5455eef, and the nominal line's moves from 9
 to 10. On 5455eef, before the replica lead stage's load, the former bench gave 29.48 ps (seed 9).
 
-## 6. Earlier runs and attempts
-
 The runs of this section used the former bench, with the band by D < T - 35 ps, the residual held
-within 0.5 ps and not taken back, and running decks at 2 ps. Table 7 gives the earlier runs on the
+within 0.5 ps and not taken back, and running decks at 2 ps. Table 8 gives the earlier runs on the
 working tree over bbca856, before the taps' wire loads were added (doc/failures.md). The breakdown
 runs put offsets on one group of devices only, for seeds 1 and 2.
 
@@ -230,7 +259,7 @@ slow with every offset and 3.3 ps slow with the starving devices alone. Tap buff
 carry on to the next tap, so the rest of that step comes from the switches group, in which the
 coupling switches are single 1-fin devices (10 mV a sigma). Coupling sources of four gates of 12
 fins (48 draws against 12) left seeds 4 and 8 at 16.38 and 14.35 ps, so they are not the lever.
-Table 8 compares the band delays at the preset with those of 5455eef (line bench decks, tt).
+Table 9 compares the band delays at the preset with those of 5455eef (line bench decks, tt).
 
 | code | 0 | 2 | 4 | 6 | 8 | 10 | 12 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|

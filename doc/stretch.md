@@ -72,44 +72,42 @@ taken, each deck that ran is read back for its corner, wfac, band code and vc, a
 another wfac stops the bench. The rows' figures are spacing_move_pct and static_move_pct,
 100 |x2 - x1| / |x1| of the figure at wfac = 2 against wfac = 1 (limit 30 %).
 
-Table 2 gives the run of `make wires` on the working tree over 5455eef (started 18:12, 1813 s of
-wall time, 50.8 CPU-minutes; 81 decks read back at each factor).
+Table 2 gives the run of `make wires` on the working tree over fb93efa, the present netlist with
+every device drawable and its junction areas (started 23 December 2026 at 03:53 UTC beside other
+simulations, 1492 s of wall time; 89 and 86 decks read back at the two factors).
 
 | figure | wfac = 1 | wfac = 2 | move |
 |---|---|---|---|
-| spacing_error_ps, worst of ten seeds | 29.479 (seed 9) | 29.753 (seed 9) | 0.9 % |
-| static_error_ps, 1.0 GHz, x4 | -2.550 | -2.892 | 13.4 % |
-| band and trim at 1.0 GHz | 8, 2 | 9, 2 | |
-| vc at the start near lock | 0.3762 V | 0.3198 V | |
-| pump gain at lock | 0.0584 mV/ps | 0.0583 mV/ps | |
+| spacing_error_ps, worst of ten seeds | 19.121 (seed 8) | 19.148 (seed 8) | 0.1 % |
+| static_error_ps, 1.0 GHz, x4 | 0.658 | 0.699 | 6.2 % |
+| band and trim at 1.0 GHz | 8, 2 | 8, 2 | |
+| vc at the start near lock | 0.3587 V | 0.3649 V | |
+| pump gain at lock | 0.0601 mV/ps | 0.0580 mV/ps | |
 | band of the line without mismatch at 1.2 GHz | 9 | 10 | |
-| spacing of the line without mismatch | 2.291 ps | 3.235 ps | |
+| spacing of the line without mismatch | 2.020 ps | 0.725 ps | |
 
-Both rows are met. The doubled loads slow the line by about 2 % at a given code (D at code 8 and
-the preset, 952.2 and 970.6 ps). At wfac = 1 the fitted delay of code 8 lies 1.3 % under the
-search's threshold at 1.0 GHz (948.8 ps against T - twe = 961.6 ps), so at wfac = 2 the band
-moves to 9 and the loop locks at 0.32 V instead of 0.38 V; the static error moves by 0.34 ps with
-it. At 1.2 GHz the line without mismatch moves from band 9 to 10 in the same way, and its
-spacing from 2.29 to 3.24 ps. Under mismatch every seed keeps its band (Table 3), its vc rises
-by 6-8 mV, and its spacing moves by -1.69 to +1.41 ps.
+Both rows are met. At 1.0 GHz the band stays at 8 and the loop locks 6 mV higher. At 1.2 GHz the
+line without mismatch moves from band 9 to 10, and under mismatch four seeds move up by one band
+(Table 3), the worst among them (seed 8), whose spacing moves by 0.03 ps.
 
 Table 3 gives the seeds of the same run.
 
-| seed | code | spacing at wfac = 1 (ps) | spacing at wfac = 2 (ps) | worst edge |
-|---|---|---|---|---|
-| 1 | 12 | 16.269 | 17.674 | 1, 1 |
-| 2 | 10 | 19.638 | 18.315 | 7, 7 |
-| 3 | 11 | 7.473 | 6.288 | 1, 1 |
-| 4 | 8 | 10.167 | 10.311 | 4, 4 |
-| 5 | 9 | 16.195 | 14.504 | 7, 7 |
-| 6 | 9 | 13.702 | 12.752 | 7, 4 |
-| 7 | 8 | 10.115 | 9.143 | 7, 6 |
-| 8 | 10 | 23.204 | 23.452 | 4, 4 |
-| 9 | 10 | 29.479 | 29.753 | 6, 6 |
-| 10 | 10 | 12.117 | 12.786 | 5, 5 |
+| seed | code at wfac = 1, 2 | spacing at wfac = 1 (ps) | spacing at wfac = 2 (ps) |
+|---|---|---|---|
+| 1 | 10, 11 | 9.049 | 7.826 |
+| 2 | 9, 10 | 10.511 | 9.384 |
+| 3 | 10, 10 | 7.942 | 8.674 |
+| 4 | 8, 8 | 12.101 | 12.134 |
+| 5 | 9, 9 | 9.091 | 10.455 |
+| 6 | 9, 10 | 8.270 | 8.180 |
+| 7 | 8, 8 | 12.649 | 13.392 |
+| 8 | 9, 10 | 19.121 | 19.148 |
+| 9 | 10, 10 | 13.734 | 11.494 |
+| 10 | 9, 9 | 15.201 | 12.180 |
 
-Table 4 breaks the static error down by the netlist that holds the wire loads: the same run from
-near lock with only one group doubled (`tclsh scripts/wires.tcl -one 2 -only GROUP -parts
+Table 4, from an earlier netlist (the working tree over 5455eef, before drawable devices and the
+replica's dummy tap buffer, whose static error was -2.550 ps), breaks the static error down by
+the netlist that holds the wire loads: the same run from near lock with only one group doubled (`tclsh scripts/wires.tcl -one 2 -only GROUP -parts
 static`, where the group's capacitors take wfacg = 2 and the rest keep wfac = 1). The counts are
 capacitor lines in the netlists, and dskew is the fit's tb0 - tb0r at the preset and the band's
 code. The row of the line's three files is one run with dline.sp, dstage.sp and tapbuf.sp
