@@ -353,7 +353,7 @@ proc nbm::finish {handle {expect {}}} {
         return [nbm::finish [nbm::start $deck] $expect]
     }
     set rc [string trim [nbm::slurp $log.rc]]
-    foreach pat {{^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {Undefined parameter} {Unable to open}
+    foreach pat {{^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted} {Undefined parameter} {Unable to open}
                  {no such vector} {failed!} {out of interval}} {
         if {[regexp -line -- $pat $text line]} { error "ngspice failed in $log: $line" }
     }

@@ -60,5 +60,18 @@ set bad [nbm::write [file join $dir bad.sp] "* bad: a model the kit does not hav
 nbm::continuation $bad 25
 check "a failed sweep gives an empty nodeset file" [expr {![regexp -line {^\.nodeset} [nbm::slurp [file join $dir bad.cont.inc]]]}]
 
+# ---- an error line in a run's log fails the run ----
+proc finished_log {name text} {
+    set log [nbm::write [file join $::dir $name.log] $text]
+    nbm::write $log.rc "0\n"
+    return [list 0 $log]
+}
+set ok "x = 1.5\nTotal analysis time (seconds) = 0.1\n"
+check "a clean log gives its figures" [expr {![catch {nbm::finish [finished_log clean $ok] {x}} vals] && [dict get $vals x] == 1.5}] $vals
+check "a line starting Error fails" [fails {nbm::finish [finished_log error "Error: no such model\n$ok"] {x}}]
+check "a line starting ERROR fails" [fails {nbm::finish [finished_log upper "  ERROR: a kept row is off\n$ok"] {x}}]
+check "a line starting Fatal fails" [fails {nbm::finish [finished_log fatal "Fatal: out of memory\n$ok"] {x}}]
+check "an Error word inside a line does not" [expr {![catch {nbm::finish [finished_log inside "note: Errors none\n$ok"] {x}}]}]
+
 file delete -force $dir
 finish test_lib

@@ -704,3 +704,14 @@ to clk_out falling is +0.64 (tt), -0.69 (ss_hot), +1.92 (ss_cold), +0.63 (ff_hot
 46.75-48.96 % as the shortest high or low time of the start and mode-switch run (`tclsh
 scripts/blocks.tcl CORNER` at five corners on the working tree over 81e456b); the duty spacing
 reads 0.44 ps at ss_hot and 0.81-1.45 ps at the other four, over 0.8 ps.
+
+## Error lines in a run's log passed unseen
+Seen: a v2i unit deck whose log held "Error:" lines from a failed sweep was taken as run, where
+another pattern of the same log did not also match.
+Cause: nbm::finish (scripts/lib.tcl) matched such lines with `^\s*(Error|ERROR|Fatal)\b`, and in
+a Tcl regular expression \b is a backspace, not a word boundary.
+Fix: \y, the word boundary. tests/test_lib.tcl feeds nbm::finish a log with each of the three
+words at a line's start (each fails) and one with the word inside a line (it passes); with \b the
+three fail cases pass. No log of the clean-clone CI run of 9545dfd held such a line, so no
+figure of that run moves.
+
