@@ -261,9 +261,9 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
    * - V10
      - Records made on older netlists shown as current (wires_static predates the replica's dummy tap buffer)
      - low
-     - every record in pending and the datasheet names its run; the records of make wires, make ripple, make crossings and make replay predate the drawable netlist and are marked so
-     - make wires, make spacing, make ripple, make crossings, make replay on the drawable netlist
-     - open: not rerun yet
+     - every record in README, the datasheet, doc/ and pending rerun on the present netlist and named by its run; records of earlier netlists moved to doc/history.md or marked with their commit
+     - make wires, make spacing, make ripple, make crossings, make replay (tt), make margin and the v2i unit bench on fb93efa's netlist; the five fits regenerated on ead9952; the sign-off in the clean-clone CI run of 9545dfd
+     - fixed: wires 0.1 % and 6.2 % (met), spacing 19.121 ps, ripple 11.455 ps, crossings and replay recorded; make fine and the other corners' replays not rerun (pending search_replay_corners)
    * - V11
      - v2i's op-amp leaves saturation at 125 C: vx 24 % under vk at ss_hot, code 8
      - high

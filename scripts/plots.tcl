@@ -100,12 +100,12 @@ set multiplot layout 2,1 title '$title'
 set ylabel 'tb8(n) - tb0(n+1) / ps'
 set grid
 set key top right
-plot 'run/plots/lock_lag.txt' u 1:2 w lp pt 7 ps 0.4 lc rgb '#000000' t 'transistors (make sim)', \\
+plot 'run/plots/lock_lag.txt' u 1:2 w lp pt 7 ps 0.4 lc rgb '#000000' t 'transistors (loop bench)', \\
      'run/plots/lock_model.txt' u 1:2 w lp pt 6 ps 0.4 lc rgb '#c0392b' t 'model (fitted in the same run)'
 set xlabel 'reference cycle n'
 set ylabel 'vc at tb0(n) / V'
 set key bottom right
-plot 'run/plots/lock_lag.txt' u 1:3 w l lc rgb '#000000' t 'transistors (make sim)', \\
+plot 'run/plots/lock_lag.txt' u 1:3 w l lc rgb '#000000' t 'transistors (loop bench)', \\
      'run/plots/lock_model.txt' u 1:3 w l lc rgb '#c0392b' t 'model (fitted in the same run)'
 unset multiplot"
     close $g

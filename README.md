@@ -38,203 +38,123 @@ doc/review.md its long form; doc/failures.md keeps the design failures.
 
 ## Results
 
-### The drawable netlist (run E)
+Every device is drawn at the kit's one gate length, 20 nm (the cards simulate 21 nm), with long
+devices as series stacks of two gates, and carries source and drain junction areas and perimeters
+from the kit's diffusion geometry (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5: 27 nm of
+active a fin, 25 nm of diffusion at the end of an active area, 34 nm between two gates, shared
+half and half). scripts/netcheck.tcl rejects any other length and any transistor without its
+four junction values, in spice/ and bench/.
 
-Every device is drawn at 20 nm with its junction areas. The sign-off in the clean-clone CI run
-of 9da1937 (`bash .ci/run`, here "E") measures every row at all five corners; below 0 C each
-deck's operating point is carried from 25 C by a dc sweep of the temperature (doc/failures.md).
-It ends SIGNOFF FAIL on rows that were not yet on the pending list: clk_out's shortest high or
-low time (blocks_comb_duty_low at ss_hot and ss_cold, blocks_clk_half at four corners), from
-the combiner's rise and fall imbalance that also sets the duty spacing of 5.0-6.6 ps. These rows
-are now on signoff/pending with that cause, and the lowest bandwidth, met at every corner, has
-left it. The four planted faults are caught. The benches' runtimes sum to 172 CPU-minutes.
+The table gives every row at the five corners of the locked limits file from one run, the
+clean-clone CI run of commit 9545dfd (`bash .ci/run` with CI=true, an empty HOME and a copy of
+the shared folder beside the clone, 8 cores; it runs `make test`, whose sign-off run is `signoff
+run signoff/newbandmultiplier.toml -j 7`), here run F. Each figure comes from the transistors (T)
+or from the behavioural model fitted to the corner's transistor blocks in the same bench run (M).
+Below 0 C each deck's operating point is carried from 25 C by a dc sweep of the temperature. At
+every corner the loop bench finds the band by the fit's search, fits the blocks and runs the whole
+transistor loop at 1.0 GHz, x4, from a 90 degree lag until it settles; the fitted behavioural
+loop runs from the same start beside it, and model_tracks is the worst difference of the two
+error sequences up to settling, in % of the initial error. Figures in bold miss their limit.
 
-| row | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| band window margin (UI), >= 0 | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 |
-| band step, smallest, >= 1.14 | 1.1984 | 1.1511 | 1.1755 | 1.1956 | 1.2113 |
-| band step, largest, <= 1.26 | 1.2138 | 1.1948 | 1.2023 | 1.2024 | 1.2153 |
-| pump trim error, <= 0.0625 | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 |
-| settling from 90 degrees (cycles), <= 300 | 27 | 36 | 31 | 26 | 22 |
-| static phase error (ps), within 4 | 0.756 | -0.325 | -0.187 | 2.143 | 1.517 |
-| reference spur (dBc), <= -30 | -41.31 | -44.02 | -45.67 | -36.71 | -37.09 |
-| power (mW), <= 12 | 0.4029 | 0.3751 | 0.3558 | 0.4775 | 0.4366 |
-| model error (%), <= 20 | 11.99 | 13.43 | 11.20 | 16.15 | 18.02 |
-| lowest bandwidth (MHz), >= 15 | 22.20 | 17.96 | 16.06 | 34.14 | 30.78 |
-| highest bandwidth (MHz), <= 60 | 51.53 | 36.04 | 36.83 | 56.60 | 66.04 |
-| cold-start failures, 0 | 0 | 0 | 0 | 0 | 0 |
-| random jitter (ps rms, estimate), <= 5 | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 |
-| v2i pole at 1.0 GHz (ps) | 2920 | 4132 | 3220 | 2556 | 1631 |
-| spacing error (ps), <= 5 | 23.057 |  |  |  |  |
-| combiner pulse, shortest (ps), >= 20 | 38.15 | 55.02 | 46.53 | 32.21 | 27.20 |
-| combiner pulse, longest (ps), <= 60 | 38.88 | 56.11 | 47.39 | 32.95 | 27.76 |
-| spacing at 40/60 % duty (ps), <= 0.8 | 5.279 | 6.071 | 6.554 | 5.121 | 5.021 |
-| refmon time-out (ns), 3-6 | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 |
-| bias start-up (ns), <= 16.7 | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 |
-| clk_out shortest high or low (%), >= 45 | 45.35 | 44.73 | 44.02 | 45.71 | 45.98 |
-| start and mode switch, shortest half (%), >= 45 | 43.97 | 41.70 | 42.06 | 43.36 | 45.11 |
+| row (limit) | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
+|---|---|---|---|---|---|---|
+| band_window (>= 0 UI) | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 | T |
+| band_step_low, _high (1.14-1.26) | 1.1984 / 1.2138 | 1.1511 / 1.1948 | 1.1755 / 1.2023 | 1.1956 / 1.2024 | 1.2113 / 1.2153 | T |
+| pump_trim (<= 0.0625) | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 | T |
+| band and trim at 1.0 GHz | 8, 2 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
+| loop_settles, lock_typical (<= 300 cycles) | 27 | 36 | 31 | 26 | 24 | T |
+| static_error (within 4 ps) | 0.756 | -0.309 | -0.243 | 2.143 | 2.681 | T |
+| ref_spur (<= -30 dBc) | -42.45 | -47.89 | -43.73 | -38.10 | -37.11 | T |
+| power (<= 12 mW, tt) | 0.4044 | 0.3764 | 0.3570 | 0.4796 | 0.4381 | T |
+| model_tracks (<= 20 %) | 11.92 | 13.37 | 11.12 | 16.23 | 17.89 | T and M |
+| lock_time (<= 300 cycles) | 243.1 | 243.1 | 239.1 | 239.0 | 239.0 | M |
+| cold_start (0) | 0 | 0 | 0 | 0 | 0 | M |
+| bandwidth_low (>= 15 MHz) | 21.94 | 17.96 | 16.33 | 33.80 | 31.16 | M |
+| bandwidth_high (<= 60 MHz) | 51.03 | 36.43 | 36.24 | 56.56 | **65.64** | M |
+| mode_switch (0) | 0 | 0 | 0 | 0 | 0 | M |
+| random_jitter (<= 5 ps rms, an estimate) | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 | M |
+| spacing_error (<= 5 ps, tt) | **19.121** |  |  |  |  | T |
+| blocks_comb_period (<= 0.5 %) | 0.1155 | 0.1385 | 0.1854 | 0.0808 | 0.0625 | T |
+| blocks_comb_duty_low, _high (45-55 %) | 49.63 / 50.35 | 50.12 / 51.09 | 48.89 / 50.15 | 49.63 / 50.27 | 49.41 / 50.00 | T |
+| blocks_comb_pulse_short, _long (20-60 ps) | 37.97 / 38.53 | 54.68 / 55.41 | 46.33 / 47.00 | 32.13 / 32.71 | 27.14 / 27.61 | T |
+| blocks_clk_half (>= 45 %) | 48.52 | 47.57 | 46.75 | 48.89 | 48.96 | T |
+| blocks_duty_spacing (<= 0.8 ps) | **0.809** | 0.441 | **1.430** | **1.114** | **1.451** | T |
+| blocks_div4 (1) | 1 | 1 | 1 | 1 | 1 | T |
+| blocks_refmon_fire (3-6 ns) | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 | T |
+| blocks_refmon_false, _cover (0, 1) | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | T |
+| blocks_bias_start (<= 16.7 ns) | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 | T |
+| blocks_bias_ok (1) | 1 | 1 | 1 | 1 | 1 | T |
+| area (stretch, <= 2500 um2, an estimate) | 594.7 | 594.7 | 594.7 | 594.7 | 594.7 | M |
+| logic_bench (0) | 0 | | | | | RTL |
+| logic_setup, logic_hold (>= 0 ns, slow and fast libraries) | 1.9249, 0.0225 | | | | | L |
+| logic_drc (0) | **37** | | | | | L |
 
-The tables further down are run C, on the earlier netlist of 4ac5432.
+Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the
+four that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing)
+stand on signoff/pending with their reasons and attempts. The four planted faults were caught: the
+sequencer's short code settling by the logic bench (77 failed checks), the band ladder's slipped
+zero by the band window at tt (-0.2619 UI), the pump's trim mirror written m=20 by the pump's trim
+row (1.0829 of Icp at ff_cold) and the layout's slipped sign of the hold margin by logic_hold
+(-0.0053 ns). The benches' runtimes sum to 167 CPU-minutes; the checks took 34 minutes and the
+whole of .ci/run 34.7 minutes.
 
-### The earlier netlist (run C)
-
-The datasheet (doc/datasheet.md) gives pins, registers, operating conditions and every result.
-The figures below are of the netlist, sequencer, layout flow and model at commit 4ac5432 at the
-five corners of the locked limits file, all from one run: the clean-clone CI run of 4ac5432
-(`bash .ci/run` with an empty HOME and a copy of the shared folder beside it, 8 cores, started
-07:00; it runs `make test`, whose sign-off run is `signoff run signoff/newbandmultiplier.toml -j
-7`), here "C". Each figure says whether it comes from the transistors (T), from the behavioural
-model fitted to the corner's transistor blocks in the same bench run (M), or from the routed
-logic (L).
-
-At every corner the loop bench finds the band by the fit's search (on D, see below), fits the
-blocks, and runs the whole transistor loop at 1.0 GHz, x4, from a 90 degree lag until it
-settles. The run is sized from the fitted model's settling count and counts as settled only
-when its error stays within 2 ps of the mean of its last 12 cycles and changes by at most 1 ps
-across them. The fitted behavioural loop runs from the same start beside it, and model_tracks is
-the worst difference between the two error sequences from the PFD's release to settling, in % of
-the initial error.
-
-| row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | run |
-|---|---|---|---|---|---|---|---|
-| band_window (>= 0 UI) | line.window_margin_ui | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | C, T |
-| (plan: 15 % both ways) | line.headroom_up_pct / down_pct | 53.4 / 65.5 | 20.7 / 29.7 | 46.7 / 53.7 | 49.8 / 59.4 | 73.2 / 73.0 | C0, T |
-| | line.kappa_per_v | 3.18 | 2.67 | 3.04 | 3.08 | 3.34 | C0, T |
-| | band at 1.0 GHz, trim | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | C, T |
-| loop_settles, lock_typical (<= 300) | loop.settle_cycles | 25 | 34 | 23 | 24 | 17 | C, T |
-| | loop.model_settle_cycles | 26 | 36 | 21 | 24 | 21 | C, M |
-| static_error (<= 4 ps) | loop.static_error_ps | -0.15 | -1.38 | -1.07 | 0.07 | -0.16 | C, T |
-| ref_spur (<= -30 dBc) | loop.spur_dbc | -46.39 | -50.28 | -52.83 | -42.65 | -41.06 | C, T |
-| power (<= 12 mW, tt) | loop.power_mw | 0.372 | | | | | C, T |
-| | lock-detect samples in window | 11 of 11 | 11 of 11 | 11 of 11 | 11 of 11 | 11 of 11 | C, T |
-| model_tracks (<= 20 %) | loop.model_error_pct | 10.21 | 8.51 | 8.51 | 13.21 | 17.12 | C, T and M |
-| lock_time (<= 300) | model.lock_cycles | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | C, M |
-| cold_start (0) | model.coldstart_failures | 0 | 0 | 0 | 0 | 0 | C, M |
-| bandwidth_low (>= 15 MHz) | model.bw_min_mhz | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | C, M |
-| bandwidth_high (<= 60 MHz) | model.bw_max_mhz | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | C, M |
-| mode_switch (0) | model.mode_switch_unlocks | 0 | 0 | 0 | 0 | 0 | C, M |
-| random_jitter (<= 5 ps) | model.rj_ps (an estimate) | 2.66 | 1.72 | 1.74 | 3.38 | 2.55 | C, M |
-| spacing_error (<= 5 ps, tt) | spacing.spacing_error_ps | **27.85** | | | | | C, T |
-| logic_bench (0) | logic.failures | 0 | | | | | C |
-| area (stretch) | model.area_est_um2 (an estimate) | 552.7 | | | | | C, M |
-
-Unmet after three recorded attempts (doc/failures.md, signoff/pending): the spacing error under
-mismatch, the bandwidth after trim at ss_cold (600 MHz, band 7) and at ff_hot and ff_cold (1200
-MHz, band 8), and the DRC figure of the routed logic (37: markers of the kit's DRC deck inside
-the kit's own cells and where the router lands vias on M1 pins; router violations 0). The run
-caught the four planted faults: the logic's by the logic bench (77 failed checks), the
-slipped zero in the band ladder by the band window at tt (-0.2595 UI), the pump's trim mirror
-written m=20 by the bandwidth after trim at tt (74.03 MHz, against 53.36 MHz), and the
-layout's slipped sign of the hold margin by logic_hold (-0.0053 ns).
-
-The whole transistor loop settles from the lag within 17-34 cycles at every corner, and the fitted
-model tracks it within 17.12 % (worst at ff_cold). A model whose pump charge is slipped fails
-the comparison: on the tt run of the loop bench (`make modelslips` after `tclsh scripts/loop.tcl
-tt` on the working tree over 3aeccde), no pump charge scores 104.79 %, half 30.79 % and double
-43.92 %, against 10.21 % for the fitted model.
+clk_out's set and reset edges pass through the combiner within 2 ps of each other at every corner
+(tb0 to clk_out rising minus tb1 to clk_out falling, -0.69 to +1.92 ps on the fits' outpath
+deck), so clk_out's duty sits at 48.9-51.1 %. The phase spacing against a 40 or 60 % reference
+duty (0.44-1.45 ps) is now the line's own tap pattern.
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop with its one-cycle delay and the fitted v2i pole
-(model/jitter_budget.py, doc/jitter.md), not a transient noise run; the noise of the line's bias
-rails from v2i and bias is 93-97 % of it. The area counts the analog blocks' devices, resistors
-and the loop capacitor at stated densities; the routed logic's figures come from the flow bench
-(flow/flow.tcl, doc/flow.md), whose slack is the worst over the kit's slow and fast libraries with
-a 5 % derate at a 300 MHz logic clock. The flow's `make lvs` fails as installed, so no LVS is run.
+(model/jitter_budget.py, doc/jitter.md), not a transient noise run. The area counts the analog
+blocks' devices, resistors and the loop capacitor at stated densities; the routed logic's figures
+come from the flow bench (flow/flow.tcl, doc/flow.md), whose slack is the worst over the kit's
+slow and fast libraries with a 5 % derate at a 300 MHz logic clock. The flow's `make lvs` fails
+as installed, so no LVS is run.
+
+The records below were made outside the sign-off on the same netlist, each by its make target.
+
+| record | figure | run |
+|---|---|---|
+| spacing error under mismatch, with the low band (doc/spacing.md) | 19.121 ps, seed 8; lowest band step under mismatch 1.3119 | `make spacing` on the working tree over fb93efa, 1217 s |
+| wire loads doubled (stretch, <= 30 %, doc/stretch.md) | spacing error moves 0.1 %, static error 6.2 % | `make wires` on the working tree over fb93efa, 1492 s |
+| 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
+| crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
+| band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
+| phase margin of the sampled loop with the v2i pole (doc/jitter.md) | at least 56.10 degrees over 600-1200 MHz at five corners; 61.91 degrees at the highest-bandwidth point (ff_cold, 1.2 GHz) | `make margin` on the fits of ead9952 |
+| v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
+
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
-scripts/fit.tcl CORNER model/fit_CORNER.spice`: tt, ss_hot and ff_hot on the netlist of f466bd6,
-ff_cold on 53931ac (the same netlist), and ss_cold still on that of 61813ea, because the fit's
-operating point at code 15 does not converge at ss_cold on the drawable netlist.
+scripts/fit.tcl CORNER model/fit_CORNER.spice` on the netlist of ead9952 (the same circuits as
+run F). The line's fine range is measured by `make fine` and left out of the sign-off's line
+bench, because no row reads it; it has not been rerun on this netlist (doc/history.md keeps its
+last figures).
 
-The line's fine range (headroom and kappa above) is measured by `make fine` and left out of the
-sign-off's line bench, because no row reads it. Its figures are those of the line bench in the
-clean-clone CI run of 6ce1d30 (here "C0"), on the same netlists.
-
-In the search the line is fed from the pattern through refbuf's latch, which puts tb0 19 ps after
-tb0r, and lockdet compares tb8 with tb0r. The search replayed on the transistors at tt
-(scripts/search.tcl on the working tree over 3aeccde) picks band 9 at 1.0 GHz and band 10 at
-1.2 GHz. The spacing and blocks benches decide the band that way, with lockdet's early edge
-measured at the corner. The fit's search still decides on D = tb8 - tb0 and picks band 8 at
-1.0 GHz, tt, so the loop bench's and the model's band there is 8; both bands serve 1.0 GHz (D/T
-0.95 and 0.79), and the mismatch stands on signoff/pending (search_band_pattern). doc/replay.md
-holds an older replay (bands 6, 8 and 10 at 600, 1000 and 1200 MHz).
-
-The plots are drawn by scripts/plots.tcl, their generator. Line delay at the preset against the
-band code at the five corners, with the windows of 600, 1000 and 1200 MHz: doc/plots/tuning.png
-(`tclsh scripts/line.tcl CORNER > run/line_CORNER.log` at each corner on a clean export of
-2ce8ddb, drawn by `tclsh scripts/plots.tcl tuning run`). Lock transient at tt from a 90 degree
-lag: doc/plots/lock_transient_tt.png, the whole transistor loop of the loop bench (`tclsh
-scripts/loop.tcl tt` on the working tree over 3aeccde) with the behavioural loop fitted in the
-same run, from the same start (band 8, trim 2, vc 0.30377 V, PFD released at 2 ns). Cold start
-of the behavioural model at tt: doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`,
-stored fit model/fit_tt.spice). Phase noise by source at 4.0 GHz out, tt:
-doc/plots/phase_noise_tt.png (`tclsh scripts/noise.tcl tt` on the working tree over 3aeccde, the
-jitter budget with the loop gain and v2i pole of model/fit_tt.spice, beta 0.1788, tv2i 2.39 ns,
-rj_ps 2.66), an estimate from .noise and delay sensitivities, not a transient noise run.
-
-The blocks bench (scripts/blocks.tcl) runs at every corner in the sign-off. The table below gives
-run C: the combiner and output buffer at 600 and 1200 MHz in both modes, div4 from four start
-states at 250-2500 MHz, refmon and the bias start-up meet their rows everywhere; the spacing of
-clk_out's edges against a 40 or 60 % reference duty, at the band that the search picks for
-1.2 GHz (10 at tt, 12 at ss_hot and ss_cold, 8 at ff_hot and ff_cold), misses at ss_hot, ff_hot
-and ff_cold.
-
-| row (limit) | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| blocks_comb_period (<= 0.5 %) | comb_period_err_pct | 0.018 | 0.077 | 0.031 | 0.044 | 0.008 |
-| blocks_comb_duty_low, _high (45-55 %) | comb_duty_min/max_pct | 50.10 / 50.84 | 50.39 / 51.60 | 50.13 / 51.13 | 49.97 / 50.60 | 49.79 / 50.43 |
-| blocks_comb_pulse_short, _long (20-60 ps) | comb_pulse_min/max_ps | 36.18 / 36.67 | 53.06 / 53.65 | 42.74 / 43.34 | 31.76 / 32.25 | 25.28 / 25.69 |
-| blocks_clk_half (>= 45 %) | clk_min_half_pct | 49.21 | 48.69 | 49.24 | 49.02 | 49.11 |
-| blocks_duty_spacing (<= 0.8 ps) | duty_spacing_ps | 0.759 | **1.547** | 0.631 | **0.859** | **1.080** |
-| blocks_div4 (1) | div4_ok | 1 | 1 | 1 | 1 | 1 |
-| blocks_refmon_fire (3-6 ns) | refmon_fire_ns | 3.881 | 4.529 | 4.795 | 3.237 | 3.409 |
-| blocks_refmon_false, _cover (0, 1) | refmon_false, refmon_cover_ok | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
-| blocks_bias_start (<= 16.7 ns) | bias_start_ns | 0.91 | 0.46 | 11.63 | 0.10 | 1.69 |
-| blocks_bias_ok (1) | bias_ok | 1 | 1 | 1 | 1 | 1 |
-
-With one diode in its start-up branch the bias starts within 11.6 ns at ss_cold (32.4 ns with two
-in series). At the crossings of the ranges (`make crossings`, doc/crossings.md) every block works;
-the duty spacing misses there too, and so does refmon's time-out with the passives low against
-slow transistors (2.48 ns, against 3 ns). Those crossings ran on the netlist before the drawable
-devices and junction areas below, and are to be rerun.
-
-The spacing under mismatch (the spacing bench, in the sign-off at tt, doc/spacing.md) is 27.85 ps
-in run C, worst of the ten seeds (seed 9), against 5 ps; the line's starving devices carry most
-of it. Two resized lines gave 14.15 and 15.93 ps on older netlists and were not adopted. With
-every wire load doubled (`make wires`, doc/stretch.md, on 5455eef with the spacing bench's former
-band rule, to be rerun) the spacing error moved by 0.9 %; the static error's 13.4 % predates the
-replica's dummy tap buffer and is to be rerun. Under 10 mV of 10 MHz supply ripple the whole
-loop's output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid over one ripple period,
-against the stretch row's 2 ps (`make ripple` on 5455eef, 49 minutes, doc/stretch.md); the
-line's delay rises 1.6 ps/mV with its supply, half of what it would without vhi's division of
-the supply. Four faults are planted as patches applied to a copy, as the specification asks: two
-in circuits (the band ladder's slipped zero, and the pump's trim mirror, which the pump bench's
-trim row catches), one in the logic and one in the layout. The reference monitor's resistor slip left the
-sign-off for its cost; its last run (the clean-clone CI run of 6ce1d30) caught it at tt.
-
-Every device is written as the kit draws it: a 20 nm gate (l=20n, which the cards simulate as
-21 nm), long devices as series stacks of two 20 nm gates, and source and drain junction areas and
-perimeters from the kit's diffusion geometry (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5:
-27 nm of active a fin, 25 nm of diffusion at the end of an active area, 34 nm between two gates,
-shared half and half; a device of m fingers shares its inner diffusions). scripts/netcheck.tcl
-rejects any other length and any transistor without its four junction values, in spice/ and
-bench/.
+The plots are drawn by scripts/plots.tcl, their generator, from run F where they show a transistor
+run. Line delay at the preset against the band code at the five corners, with the windows of 600,
+1000 and 1200 MHz: doc/plots/tuning.png (the line bench's logs of run F, `tclsh scripts/plots.tcl
+tuning DIR`). Lock transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png, the
+whole transistor loop of run F's loop bench at tt with the behavioural loop fitted in the same
+run, from the same start (band 8, trim 2, vc 0.28705 V, PFD released at 2 ns). Cold start of the
+behavioural model at tt: doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`, stored
+fit model/fit_tt.spice). Phase noise by source at 4.0 GHz out, tt: doc/plots/phase_noise_tt.png
+(`tclsh scripts/noise.tcl tt` on the working tree over 05741c6, the jitter budget with the loop
+gain and v2i pole of model/fit_tt.spice, beta 0.1859, tv2i 2.92 ns, rj_ps 2.80), an estimate from
+.noise and delay sensitivities, not a transient noise run. doc/history.md keeps the records of
+earlier netlists.
 
 ## Release check
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on a clean
-clone of 667091a, before the loop bench ran the whole transistor loop at every corner) ended
-SIGNOFF FAIL: no release can be cut. It has not been run since; it comes again once the spacing
-and bandwidth work is done. In run C the sign-off ended SIGNOFF OPEN with five rows failing, all
-on the pending list and none with a locked out_of_reach record, which a row needs to stand at a
-release. Table 1 lists them.
+clone of 667091a, on an earlier netlist) ended SIGNOFF FAIL: no release can be cut. It has not
+been run since. In run F four rows fail, all on the pending list, and none carries a locked
+out_of_reach record, which a row needs to stand at a release.
 
-| row | figure in run C | limit | why it stands |
+| row | figure in run F | limit | why it stands |
 |---|---|---|---|
-| spacing_error | 27.85 ps at tt | <= 5 ps | three recorded attempts (best 14.15 ps on an older netlist), not adopted |
-| bandwidth_low | 13.94 MHz at ss_cold | >= 15 MHz | three recorded attempts |
-| bandwidth_high | 68.58 MHz at ff_hot (62.36 at ff_cold) | <= 60 MHz | three recorded attempts |
-| logic_drc | 37 at tt | 0 | three recorded attempts; most markers lie in the kit's own cells |
-| blocks_duty_spacing | 1.547 ps at ss_hot (0.859 at ff_hot, 1.080 at ff_cold) | <= 0.8 ps | goes with the line's resizing |
+| spacing_error | 19.121 ps at tt | <= 5 ps | three recorded attempts (best 14.15 ps on an older netlist, not adopted); the fourth, the line scaled for matching, is not made yet |
+| bandwidth_high | 65.64 MHz at ff_cold | <= 60 MHz | three recorded attempts; one trim-table entry (code 8 at trim 2) sets it |
+| logic_drc | 37 | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells and via masters |
+| blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; goes with the line's resizing |
 
 ## Commands
 
@@ -251,20 +171,20 @@ On a fresh machine:
 
 `make replay` replays the band search on the transistors and writes doc/replay.md; `make plots`
 redraws the plots from the last runs (the lock transient and the cold start each run the
-behavioural model, a few seconds); `make noise` runs the jitter budget alone at tt and writes
-the phase noise by source; `make crossings` runs each block's shortest bench at the
-crossings of the ranges and prints its figures (doc/crossings.md); `make spacing` runs the
-spacing bench with the low band of every seed; `make wires` and `make ripple` run the benches
-that are too long for the sign-off (the doubled wire loads, the supply ripple); `make fine` runs
-the line bench with its fine range at the five corners, and `make blocks` the blocks bench at the
-four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the sequencer's bench,
-`tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice` to skip the
-block measurements), `make modelslips` the loop bench's model comparison on make sim's run with
-the pump charge of the model slipped (none, half, double), `tclsh flow/flow.tcl` the
-sequencer's layout flow (doc/flow.md), and
-`tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one block's unit deck.
-`signoff sim signoff/newbandmultiplier.toml BENCH --corner tt` runs one sign-off bench at one
-corner.
+behavioural model, a few seconds); `make noise` runs the jitter budget alone at tt and writes the
+phase noise by source; `make margin` gives the sampled loop's phase margin and -3 dB bandwidth
+over 600-1200 MHz from the stored fits (seconds, no ngspice); `make crossings` runs each block's
+shortest bench at the crossings of the ranges and prints its figures (doc/crossings.md); `make
+spacing` runs the spacing bench with the low band of every seed; `make wires` and `make ripple`
+run the benches that are too long for the sign-off (the doubled wire loads, the supply ripple);
+`make fine` runs the line bench with its fine range at the five corners, and `make blocks` the
+blocks bench at the four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the
+sequencer's bench, `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice`
+to skip the block measurements), `make modelslips` the loop bench's model comparison on make sim's
+run with the pump charge of the model slipped (none, half, double), `tclsh flow/flow.tcl` the
+sequencer's layout flow (doc/flow.md), and `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one
+block's unit deck. `signoff sim signoff/newbandmultiplier.toml BENCH --corner tt` runs one
+sign-off bench at one corner.
 
 ## Tools
 
@@ -281,38 +201,38 @@ the rest.
 ## Cost of the benches
 
 Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time,
-the line, model and spacing benches two at a time in places, and make test runs seven benches side by side
-(`signoff run ... -j 7`) on the eight cores. Run C gives the table below, with nothing else on
-the machine. signoff runs the spacing bench at tt only, where its row is.
+the line, model and spacing benches two at a time in places, and make test runs seven benches side
+by side (`signoff run ... -j 7`) on the eight cores. Run F gives the table below; a run of
+`make ripple` shared the machine for its first minute. signoff runs the spacing bench at tt only,
+where its row is. The loop bench at tt ran its whole transistor loop twice: the first run's error
+drifted 1.010 ps over its last 12 cycles, past the 1 ps the settling test allows, and the rerun
+over 66 cycles settled with 0.022 ps.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 202 s | 218 s | 230 s | 176 s | 242 s | 17.8 min |
-| loop | 998 s | 1146 s | 870 s | 900 s | 928 s | 80.7 min |
-| model | 551 s | 569 s | 781 s | 616 s | 688 s | 53.4 min |
-| spacing | 911 s | | | | | 15.2 min |
-| blocks | 215 s | 212 s | 267 s | 234 s | 280 s | 20.1 min |
-| logic | 2.8 s | | | | | 0.0 min |
-| flow | 603 s | | | | | 10.0 min |
-| faults: line (edac_ladder_typo) | 224 s | | | | | 3.7 min |
-| faults: model (cpump_trim_mirror) | 542 s | | | | | 9.0 min |
-| faults: logic (logic_settle_short) | 2.6 s | | | | | 0.0 min |
-| faults: flow (flow_hold_margin_sign) | 556 s | | | | | 9.3 min |
+| line | 142 s | 123 s | 160 s | 107 s | 143 s | 11.2 min |
+| loop | 1775 s | 1003 s | 471 s | 832 s | 859 s | 82.3 min |
+| model | 460 s | 472 s | 461 s | 422 s | 423 s | 37.3 min |
+| pump | 16 s | 17 s | 18 s | 8 s | 15 s | 1.2 min |
+| spacing | 693 s | | | | | 11.6 min |
+| blocks | 133 s | 109 s | 166 s | 118 s | 137 s | 11.0 min |
+| logic | 1.0 s | | | | | 0.0 min |
+| flow | 241 s | | | | | 4.0 min |
+| faults: pump (cpump_trim_mirror) | 20 s | 13 s | 21 s | 8 s | 21 s | 1.4 min |
+| faults: line (edac_ladder_typo) | 174 s | | | | | 2.9 min |
+| faults: logic (logic_settle_short) | 1.2 s | | | | | 0.0 min |
+| faults: flow (flow_hold_margin_sign) | 258 s | | | | | 4.3 min |
 
-The benches and faults summed to 219.4 CPU-minutes, within the budget of 240. The sign-off's
-checks took 39.2 minutes of wall time (1790 s for the rows, then 560 s for the four faults, which
-signoff runs after the benches), within the 45 minutes of the budget, and the whole of .ci/run
-40.3 minutes; it ended SIGNOFF OPEN with "test: 753 passed, 0 failed". The flow's DRC step lets
-KLayout use more than one core for part of its 1.5 minutes. The first clean-clone CI run of this
-work (6ce1d30, run C0) took 306 CPU-minutes and 58.5 minutes: its loop bench ran ss_hot and
-ss_cold again under a tighter settling limit (doc/failures.md, sign-off over its cost budget).
+The benches and faults summed to 167 CPU-minutes, within the budget of 240. The sign-off's
+checks took 1775 s for the rows, then 260 s for the four faults, which signoff runs after the
+benches: 34 minutes, within the 45 of the budget; the whole of .ci/run took 34.7 minutes.
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The
 whole-dll decks run at a 4 ps maximum step (at 2 ps the phase errors from the lag moved by at
-most 0.27 ps), the model bench's runs with the sequencer at 8 ps
-(2 ps for the mode switch and the band edges), the spacing bench's running decks at 3 ps. The
-line's fine range (`make fine`, five corners), the wire-load bench (51 CPU-minutes, 30 minutes)
-and the ripple run (49 minutes) run outside the sign-off as make targets; `make spacing` runs the
-spacing bench with the low band (codes 0 and 1 of every seed), and `make blocks` repeats the
-blocks bench at the four corners beside tt outside signoff.
+most 0.27 ps), the model bench's runs with the sequencer at 8 ps (2 ps for the mode switch and the
+band edges), the spacing bench's running decks at 3 ps. The line's fine range (`make fine`, five
+corners), the wire-load bench (`make wires`, 1492 s) and the ripple run (`make ripple`, 2350 s)
+run outside the sign-off as make targets; `make spacing` runs the spacing bench with the low band
+(codes 0 and 1 of every seed), and `make blocks` repeats the blocks bench at the four corners
+beside tt outside signoff.

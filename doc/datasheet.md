@@ -139,104 +139,101 @@ count of 32 out-of-window samples restarts the search. A cold start enters the f
 
 Figure 6.1 shows a cold start of the behavioural model at 1.0 GHz, tt, with the sequencer in
 Icarus, on the stored fit model/fit_tt.spice (`make quick`, drawn by `tclsh scripts/plots.tcl
-coldstart`). Lock is declared at reference cycle 230.5 in band 8, trim 2, with D/T 1.001.
+coldstart`, fits of ead9952). Lock is declared at reference cycle 238.5 in band 8, trim 2.
 
 ![cold start](plots/coldstart_tt.png)
 
 Figure 6.2 shows the line delay at the preset against the band code at the five corners, with
-the windows of 600, 1000 and 1200 MHz (`tclsh scripts/line.tcl CORNER` at each corner on 2ce8ddb,
-whose netlists are those of run C but for comments).
+the windows of 600, 1000 and 1200 MHz (the line bench at each corner in run F, the clean-clone CI
+run of 9545dfd).
 
 ![tuning curves](plots/tuning.png)
 
 Figure 6.3 shows the lock transient at tt from a 90 degree lag at the searched band: the whole
-transistor loop of the loop bench (`tclsh scripts/loop.tcl tt` on the working tree over 3aeccde)
-and the behavioural model fitted in the same run, from the same start (band 8, trim 2, vc
-0.30377 V).
+transistor loop of the loop bench at tt in run F and the behavioural model fitted in the same run,
+from the same start (band 8, trim 2, vc 0.28705 V).
 
 ![lock transient](plots/lock_transient_tt.png)
 
 ## 7 Performance
 
-The tables of this section are of the earlier netlist (commit 4ac5432). On the drawable netlist
-(every device at 20 nm with junction areas, since 7807fc2) every row is measured at all five
-corners in the clean-clone CI run of 9da1937, and the sign-off does not pass: clk_out's shortest
-high or low time is 41.7-46.0 % of the x4 period against 45 % and the duty spacing 5.0-6.6 ps
-against 0.8 ps, from the combiner's rise and fall imbalance. README.md, section Results, gives
-that run's figures.
-
 Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
-clean-clone CI run of commit 4ac5432 (`bash .ci/run`, empty HOME, eight cores, started 07:00,
-whose sign-off run is `signoff run signoff/newbandmultiplier.toml -j 7`), here run C. At every
-corner the loop figures come from the whole transistor loop started at its searched band with a
-90 degree lag and run until it settles. The model's error is the worst difference between that
-run and the fitted behavioural loop from the same start, up to settling, in % of the initial
-error. Figures in bold miss their limit.
+clean-clone CI run of commit 9545dfd (`bash .ci/run`, empty HOME, eight cores, whose sign-off run
+is `signoff run signoff/newbandmultiplier.toml -j 7`), here run F. Every device is drawn at 20 nm
+with its junction areas. At every corner the loop figures come from the whole transistor loop
+started at its searched band with a 90 degree lag and run until it settles. The model's error is
+the worst difference between that run and the fitted behavioural loop from the same start, up to
+settling, in % of the initial error. Figures in bold miss their limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| band window margin (UI) | >= 0 | 0.0856 | 0.0903 | 0.0925 | 0.0828 | 0.0840 | T |
-| band at 1.0 GHz, trim | | 8, 2 | 11, 1 | 10, 2 | 7, 1 | 7, 1 | T |
-| settling from 90 degrees (cycles) | <= 300 | 25 | 34 | 23 | 24 | 17 | T |
-| static phase error (ps) | <= 4 | -0.15 | -1.38 | -1.07 | 0.07 | -0.16 | T |
-| reference spur at 4.0 GHz (dBc) | <= -30 | -46.39 | -50.28 | -52.83 | -42.65 | -41.06 | T |
-| power at 4.0 GHz (mW) | <= 12 | 0.372 | | | | | T |
-| model error against the transistors (%) | <= 20 | 10.21 | 8.51 | 8.51 | 13.21 | 17.12 | T and M |
-| cold start to lock (cycles) | <= 300 | 243.1 | 243.1 | 243.1 | 239.1 | 239.0 | M |
+| band window margin (UI) | >= 0 | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 | T |
+| adjacent band steps, smallest / largest | 1.14-1.26 | 1.1984 / 1.2138 | 1.1511 / 1.1948 | 1.1755 / 1.2023 | 1.1956 / 1.2024 | 1.2113 / 1.2153 | T |
+| pump trim error (of Icp at trim 4) | <= 0.0625 | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 | T |
+| band at 1.0 GHz, trim |  | 8, 2 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
+| settling from 90 degrees (cycles) | <= 300 | 27 | 36 | 31 | 26 | 24 | T |
+| static phase error (ps) | within 4 | 0.756 | -0.309 | -0.243 | 2.143 | 2.681 | T |
+| reference spur at 4.0 GHz (dBc) | <= -30 | -42.45 | -47.89 | -43.73 | -38.10 | -37.11 | T |
+| power at 4.0 GHz (mW) | <= 12 at tt | 0.4044 | 0.3764 | 0.3570 | 0.4796 | 0.4381 | T |
+| model error against the transistors (%) | <= 20 | 11.92 | 13.37 | 11.12 | 16.23 | 17.89 | T and M |
+| cold start to lock (cycles) | <= 300 | 243.1 | 243.1 | 239.1 | 239.0 | 239.0 | M |
 | cold-start failures | 0 | 0 | 0 | 0 | 0 | 0 | M |
-| lowest bandwidth after trim (MHz) | >= 15 | 18.80 | 19.46 | **13.94** | 32.41 | 27.58 | M |
-| highest bandwidth after trim (MHz) | <= 60 | 53.36 | 33.60 | 32.36 | **68.58** | **62.36** | M |
+| lowest bandwidth after trim (MHz) | >= 15 | 21.94 | 17.96 | 16.33 | 33.80 | 31.16 | M |
+| highest bandwidth after trim (MHz) | <= 60 | 51.03 | 36.43 | 36.24 | 56.56 | **65.64** | M |
 | mode switch: unlocks, wrong clk_out rise counts, short halves | 0 | 0 | 0 | 0 | 0 | 0 | M |
-| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.66 | 1.72 | 1.74 | 3.38 | 2.55 | M |
-| spacing error under mismatch, 1.2 GHz (ps, worst of ten seeds) | <= 5 | **27.85** | | | | | T |
+| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 | M |
+| spacing error under mismatch, 1.2 GHz (ps, worst of ten seeds) | <= 5 | **19.121** |  |  |  |  | T |
 | logic bench failures | 0 | 0 | | | | | RTL |
 
-The spacing error misses its row (section 12). Random jitter is an estimate from .noise at the
-blocks' bias points and their delay sensitivities, shaped by the loop with its one-cycle delay and
-the fitted v2i pole, not a transient noise run. Figure 7.1 shows its spectrum by source at tt
-(`tclsh scripts/noise.tcl tt` on the working tree over 3aeccde). The noise of the line's bias
-rails from v2i and bias is 93-97 % of the variance (doc/jitter.md).
+The spacing error and the highest bandwidth miss their rows (section 12). Random jitter is an
+estimate from .noise at the blocks' bias points and their delay sensitivities, shaped by the loop
+with its one-cycle delay and the fitted v2i pole, not a transient noise run. Figure 7.1 shows its
+spectrum by source at tt (`tclsh scripts/noise.tcl tt` on the working tree over 05741c6). The
+noise of the line's bias rails from v2i and bias is 95-98 % of the variance (doc/jitter.md). The
+sampled loop's phase margin with the v2i pole, from the stored fits, is at least 56.1 degrees
+over 600-1200 MHz at every corner (`make margin`, doc/jitter.md).
 
 ![phase noise by source](plots/phase_noise_tt.png)
 
-Table 7.2 gives the blocks bench at the five corners, from the same run.
+Table 7.2 gives the blocks bench at the five corners, from the same run. clk_out's set and reset
+edges pass through the combiner within 2 ps of each other at every corner.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| clk_out period error (%) | <= 0.5 | 0.018 | 0.077 | 0.031 | 0.044 | 0.008 |
-| clk_out duty, lowest / highest (%) | 45-55 | 50.10 / 50.84 | 50.39 / 51.60 | 50.13 / 51.13 | 49.97 / 50.60 | 49.79 / 50.43 |
-| combiner pulse, shortest / longest (ps) | 20-60 | 36.18 / 36.67 | 53.06 / 53.65 | 42.74 / 43.34 | 31.76 / 32.25 | 25.28 / 25.69 |
-| shortest clk_out half period over enable and mode switch (%) | >= 45 | 49.21 | 48.69 | 49.24 | 49.02 | 49.11 |
-| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | 0.759 | **1.547** | 0.631 | **0.859** | **1.080** |
-| div4 from four start states, 250-2500 MHz | works | yes | yes | yes | yes | yes |
-| reference monitor time-out (ns) | 3-6 | 3.881 | 4.529 | 4.795 | 3.237 | 3.409 |
-| bias start-up (ns) | <= 16.7 | 0.91 | 0.46 | 11.63 | 0.10 | 1.69 |
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
+|---|---|---|---|---|---|---|---|
+| clk_out period error (%) | <= 0.5 | 0.1155 | 0.1385 | 0.1854 | 0.0808 | 0.0625 | T |
+| clk_out duty, lowest / highest (%) | 45-55 | 49.63 / 50.35 | 50.12 / 51.09 | 48.89 / 50.15 | 49.63 / 50.27 | 49.41 / 50.00 | T |
+| combiner pulse, shortest / longest (ps) | 20-60 | 37.97 / 38.53 | 54.68 / 55.41 | 46.33 / 47.00 | 32.13 / 32.71 | 27.14 / 27.61 | T |
+| shortest clk_out half period over enable and mode switch (%) | >= 45 | 48.52 | 47.57 | 46.75 | 48.89 | 48.96 | T |
+| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | **0.809** | 0.441 | **1.430** | **1.114** | **1.451** | T |
+| div4 from four start states, 250-2500 MHz (1 = works) | 1 | 1 | 1 | 1 | 1 | 1 | T |
+| reference monitor time-out (ns) | 3-6 | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 | T |
+| bias start-up (ns) | <= 16.7 | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 | T |
 
-The stretch rows were measured outside the sign-off. With every wire load doubled the spacing
-error moved 0.9 % and the static error 13.4 % (`make wires` over 5455eef, limit 30 %); both
-records predate changes to their benches or the netlist and are to be rerun. Under 10 mV of 10 MHz supply
-ripple the output edges deviate 10.82 ps peak to peak from a 4.0 GHz grid (`make ripple` on
-5455eef, limit 2 ps), because the line's delay rises 1.6 ps/mV with its supply (doc/stretch.md).
+The stretch rows were measured outside the sign-off on the same netlist. With every wire load
+doubled the spacing error moved 0.1 % and the static error 6.2 % (`make wires` on the working tree
+over fb93efa, limit 30 %). Under 10 mV of 10 MHz supply ripple the output edges deviate 11.455 ps
+peak to peak from a 4.0 GHz grid (`make ripple` on the working tree over fb93efa, limit 2 ps),
+because the line's delay rises with its supply (doc/stretch.md).
 
 ## 8 Power and area
 
-The whole transistor loop draws 0.372 mW at 4.0 GHz out, tt (loop bench, run C).
+The whole transistor loop draws 0.4044 mW at 4.0 GHz out, tt (loop bench, run F).
 
-Table 8.1 gives the area. The analog blocks are not drawn, so their part and the total are estimates.
+Table 8.1 gives the area. The analog blocks are not drawn, so their part and the total are
+estimates.
 
 | part | area (um2) | source |
 |---|---|---|
-| analog blocks and loop capacitor | 552.7 | devices, resistors and Cloop at stated densities (model bench, run C) |
-| sequencer, placed and routed | 279.8 | die of the routed logic, 16.727 x 16.727 um, holding 83.67 um2 of standard cells (flow bench, run C) |
-| total | 832.5 | |
+| analog blocks and loop capacitor | 594.7 | devices, resistors and Cloop at stated densities (model bench, run F) |
+| sequencer, placed and routed | 279.8 | die of the routed logic, 16.727 x 16.727 um, holding 83.67 um2 of standard cells (flow bench, run F) |
+| total | 874.5 | |
 
 ## 9 Logic layout
 
 The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow for the asap7
 platform (flow/flow.tcl, settings in flow/config.mk, constraints in flow/constraint.sdc), with a
 300 MHz logic clock (the 1200 MHz reference divided by 4), the slow and fast libraries in one
-run and a 5 % derate. Table 9.1 gives its figures from the flow bench of run C, after the
-sequencer's CHECK change; doc/flow.md gives the run on the working tree over 0237921 before it.
+run and a 5 % derate. Table 9.1 gives its figures from the flow bench of run F.
 
 | figure | value | limit |
 |---|---|---|
@@ -284,9 +281,10 @@ doc/model.md describes the model and its fit.
 `make test` runs the measurement tests, the netlist check and the sign-off run
 (`signoff run signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every check that failed stands on the pending list, signoff/pending. The
-clean-clone CI run of 4ac5432 (run C) ended SIGNOFF OPEN with "test: 753 passed, 0 failed", in
-219.4 CPU-minutes of bench and fault runtime and 39.2 minutes of checks. The release check is
-given in section 13.
+clean-clone CI run of 9545dfd (run F) ended SIGNOFF OPEN with "test: 806 passed, 0 failed", in
+167 CPU-minutes of bench and fault runtime and 34 minutes of checks, and caught the four planted
+faults. The release check is given in section 13. doc/history.md keeps the runs of earlier
+netlists.
 
 ## 12 Unmet rows
 
@@ -295,12 +293,11 @@ attempts are on signoff/pending and in doc/failures.md.
 
 | row | limit | best figure | run |
 |---|---|---|---|
-| spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line, not adopted); 27.85 ps on this netlist | make spacing over 0d2e873; spacing bench, run C |
-| bandwidth after trim, lowest | >= 15 MHz | 13.94 MHz at ss_cold, 600 MHz | model bench, run C |
-| bandwidth after trim, highest | <= 60 MHz | 68.58 MHz at ff_hot, 1200 MHz | model bench, run C |
-| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.859-1.547 ps at ss_hot, ff_hot, ff_cold | blocks bench, run C |
-| DRC figure of the routed logic | 0 | 37 (24 inside the kit's own cells) | flow bench, run C |
-| supply ripple (stretch) | <= 2 ps pp | 10.82 ps | make ripple on 5455eef |
+| spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line on an older netlist, not adopted); 19.121 ps on this netlist | make spacing over 0d2e873; spacing bench, run F |
+| bandwidth after trim, highest | <= 60 MHz | 65.64 MHz at ff_cold, 1200 MHz | model bench, run F |
+| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.809-1.451 ps at tt, ss_cold, ff_hot, ff_cold | blocks bench, run F |
+| DRC figure of the routed logic | 0 | 37 (24 inside the kit's own cells) | flow bench, run F |
+| supply ripple (stretch) | <= 2 ps pp | 10.82 ps on an older netlist; 11.455 ps on this one | make ripple on 5455eef; make ripple over fb93efa |
 
 Every device is drawn at the kit's one gate length, 20 nm, with long devices as stacks of two,
 and carries source and drain junction areas and perimeters from the kit's diffusion geometry
@@ -309,9 +306,9 @@ and carries source and drain junction areas and perimeters from the kit's diffus
 ## 13 Release check
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on commit
-667091a, before the loop bench ran the whole transistor loop at every corner) ended SIGNOFF FAIL,
-so this is not a release. It has not been run since. In run C the sign-off passed the lock of the
-limits file, caught the four planted faults (a slip each in the sequencer, the band ladder, the
-pump's trim mirror and the layout's hold margin) and passed 28 of the 33 rows of its spec check.
-The five that failed are the rows of table 12.1 other than the stretch row, all on the pending
-list. None of them carries a locked out_of_reach record, which a row needs to stand at a release.
+667091a, on an earlier netlist) ended SIGNOFF FAIL, so this is not a release. It has not been run
+since. In run F the sign-off passed the lock of the limits file, caught the four planted faults (a
+slip each in the sequencer, the band ladder, the pump's trim mirror and the layout's hold margin)
+and passed 32 of the 36 rows of its spec check. The four that failed are the rows of Table 12.1
+other than the stretch row, all on the pending list. None of them carries a locked out_of_reach
+record, which a row needs to stand at a release.

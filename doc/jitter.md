@@ -93,24 +93,24 @@ coefficients.
 ## 5 Results
 
 Table 3 gives the estimate at each corner with a 1.0 GHz reference, from
-`tclsh scripts/noise.tcl CORNER` on the working tree over commit 3aeccde, each corner with the
-beta and tv2i of its stored fit. Gates are the PFD, tap buffers, reference buffer, combiner and
-output buffer together. The limit is 5 ps rms.
+`tclsh scripts/noise.tcl CORNER` on the working tree over 05741c6 (23 December 2026), each corner
+with the beta and tv2i of its stored fit (the fits of ead9952). Gates are the PFD, tap buffers,
+reference buffer, combiner and output buffer together. The limit is 5 ps rms.
 
 | corner | beta | tv2i (ns) | rj_ps | line % | v2i and bias % | pump % | gates % | code | vc (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1788 | 2.39 | 2.66 | 3.66 | 96.15 | 0.11 | 0.08 | 8 | 0.377 |
-| ss_hot | 0.1072 | 3.25 | 1.72 | 6.29 | 93.13 | 0.22 | 0.36 | 11 | 0.305 |
-| ss_cold | 0.1348 | 2.49 | 1.74 | 4.76 | 94.72 | 0.21 | 0.31 | 10 | 0.342 |
-| ff_hot | 0.1983 | 2.16 | 3.38 | 3.10 | 96.78 | 0.08 | 0.04 | 7 | 0.379 |
-| ff_cold | 0.1888 | 1.31 | 2.55 | 3.68 | 96.18 | 0.10 | 0.04 | 7 | 0.351 |
+| tt | 0.1859 | 2.92 | 2.80 | 2.89 | 96.89 | 0.14 | 0.08 | 8 | 0.359 |
+| ss_hot | 0.1328 | 4.13 | 2.02 | 4.49 | 94.96 | 0.24 | 0.31 | 10 | 0.306 |
+| ss_cold | 0.1470 | 3.22 | 1.78 | 3.87 | 95.55 | 0.26 | 0.31 | 10 | 0.332 |
+| ff_hot | 0.1962 | 2.56 | 4.04 | 2.01 | 97.88 | 0.08 | 0.03 | 6 | 0.367 |
+| ff_cold | 0.1971 | 1.63 | 2.78 | 2.90 | 96.93 | 0.13 | 0.03 | 7 | 0.343 |
 
 The rail noise of the v2i and bias chain dominates at every corner. It is white up to the pole
 of the rail decoupling (300 fF on vbn and vbp, above 100 MHz) and lies mostly above the loop's
 bandwidth, so the loop removes little of it. The loop's own delay and the v2i pole raise
-|1 - H| above 1 from 28 MHz up at tt (19 MHz at ss_hot, 36 MHz at ff_cold), and there the loop
-adds to the rail noise. On the same inputs at tt the one-cycle delay alone gives 2.03 ps, and
-the pole raises it to 2.66 ps. The
+|1 - H| above 1 from 26 MHz up at tt (19 MHz at ss_hot, 34 MHz at ff_cold), and there the loop
+adds to the rail noise. On the inputs of commit 3aeccde at tt the one-cycle delay alone gave
+2.03 ps, and the pole raised it to 2.66 ps. The
 line's own devices add their flicker noise, which the loop removes only in part, because it
 corrects the line as a whole and not stage by stage. The band is found here from the probe delay
 and the current table, not by the search.

@@ -109,12 +109,13 @@ Table 3 gives the seeds of the same run.
 | 10 | 9, 9 | 15.201 | 12.180 |
 
 Table 4, from an earlier netlist (the working tree over 5455eef, before drawable devices and the
-replica's dummy tap buffer, whose static error was -2.550 ps), breaks the static error down by
-the netlist that holds the wire loads: the same run from near lock with only one group doubled (`tclsh scripts/wires.tcl -one 2 -only GROUP -parts
-static`, where the group's capacitors take wfacg = 2 and the rest keep wfac = 1). The counts are
-capacitor lines in the netlists, and dskew is the fit's tb0 - tb0r at the preset and the band's
-code. The row of the line's three files is one run with dline.sp, dstage.sp and tapbuf.sp
-doubled together. The group runs took 414-470 s each, two side by side.
+replica's dummy tap buffer, whose static error was -2.550 ps), breaks the static error down by the
+netlist that holds the wire loads: the same run from near lock with only one group doubled (`tclsh
+scripts/wires.tcl -one 2 -only GROUP -parts static`, where the group's capacitors take wfacg = 2
+and the rest keep wfac = 1). The counts are capacitor lines in the netlists, and dskew is the
+fit's tb0 - tb0r at the preset and the band's code. The row of the line's three files is one run
+with dline.sp, dstage.sp and tapbuf.sp doubled together. The group runs took 414-470 s each, two
+side by side.
 
 | wire loads doubled | capacitors | band | dskew | static_error_ps | move |
 |---|---|---|---|---|---|
