@@ -353,8 +353,11 @@ proc nbm::finish {handle {expect {}}} {
         return [nbm::finish [nbm::start $deck] $expect]
     }
     set rc [string trim [nbm::slurp $log.rc]]
-    foreach pat {{^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted} {Undefined parameter} {Unable to open}
-                 {no such vector} {failed!} {out of interval}} {
+    # The specific causes come before a bare Error line, which ngspice also prints after an
+    # aborted analysis, so that the message names the cause (nbm::fit_finish reruns a run
+    # stopped on a time step too small).
+    foreach pat {{Timestep too small} {simulation\(s\) aborted} {Undefined parameter} {Unable to open}
+                 {no such vector} {failed!} {out of interval} {^\s*(Error|ERROR|Fatal)\y}} {
         if {[regexp -line -- $pat $text line]} { error "ngspice failed in $log: $line" }
     }
     if {$rc ne "0"} { error "ngspice exited $rc in $log" }

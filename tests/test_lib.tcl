@@ -72,6 +72,8 @@ check "a line starting Error fails" [fails {nbm::finish [finished_log error "Err
 check "a line starting ERROR fails" [fails {nbm::finish [finished_log upper "  ERROR: a kept row is off\n$ok"] {x}}]
 check "a line starting Fatal fails" [fails {nbm::finish [finished_log fatal "Fatal: out of memory\n$ok"] {x}}]
 check "an Error word inside a line does not" [expr {![catch {nbm::finish [finished_log inside "note: Errors none\n$ok"] {x}}]}]
+set aborted "doAnalyses: TRAN:  Timestep too small; time = 3.13e-08\ntran simulation(s) aborted\nError: incomplete or empty netlist\n$ok"
+check "an aborted run names its time step, not the Error line after it" [expr {[catch {nbm::finish [finished_log aborted $aborted] {x}} msg] && [string match "*Timestep too small*" $msg]}] $msg
 
 file delete -force $dir
 finish test_lib

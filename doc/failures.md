@@ -712,6 +712,12 @@ Cause: nbm::finish (scripts/lib.tcl) matched such lines with `^\s*(Error|ERROR|F
 a Tcl regular expression \b is a backspace, not a word boundary.
 Fix: \y, the word boundary. tests/test_lib.tcl feeds nbm::finish a log with each of the three
 words at a line's start (each fails) and one with the word inside a line (it passes); with \b the
-three fail cases pass. No log of the clean-clone CI run of 9545dfd held such a line, so no
-figure of that run moves.
+three fail cases pass.
+The first clean-clone CI run with \y (f3b8397) then failed the loop bench at tt, ss_hot and
+ff_hot: after an aborted transient ngspice also prints "Error: incomplete or empty netlist", the
+bare Error pattern came first in the list, and so the message no longer named "Timestep too
+small", on which nbm::fit_finish reruns a whole-dll deck at half its step. The specific causes
+now come before the bare Error line, and a test feeds nbm::finish such an aborted log. Every log
+with an Error line in the clean-clone CI runs of 9545dfd and f3b8397 and in the make targets'
+run folders is such an aborted run, and gives that message.
 
