@@ -89,14 +89,17 @@ error sequences up to settling, in % of the initial error. Figures in bold miss 
 | logic_setup, logic_hold (>= 0 ns, slow and fast libraries) | 1.9249, 0.0225 | | | | | L |
 | logic_drc (0) | **37** | | | | | L |
 
-Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the
-four that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing)
-stand on signoff/pending with their reasons and attempts. The four planted faults were caught: the
+Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the four
+that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing) stand on
+signoff/pending with their reasons and attempts. The four planted faults were caught: the
 sequencer's short code settling by the logic bench (77 failed checks), the band ladder's slipped
 zero by the band window at tt (-0.2619 UI), the pump's trim mirror written m=20 by the pump's trim
 row (1.0829 of Icp at ff_cold) and the layout's slipped sign of the hold margin by logic_hold
 (-0.0053 ns). The benches' runtimes sum to 167 CPU-minutes; the checks took 34 minutes and the
-whole of .ci/run 34.7 minutes.
+whole of .ci/run 34.7 minutes. The clean-clone CI run of 5b03826 (run H), whose scripts/lib.tcl
+names a run's first cause of failure and also fails a run on a bare Error line, gave every figure
+of run F again, with 194.6 CPU-minutes of bench runtime, 38.8 minutes of checks and 39.5 minutes
+of .ci/run ("test: 812 passed, 0 failed").
 
 clk_out's set and reset edges pass through the combiner within 2 ps of each other at every corner
 (tb0 to clk_out rising minus tb1 to clk_out falling, -0.69 to +1.92 ps on the fits' outpath

@@ -278,13 +278,14 @@ doc/model.md describes the model and its fit.
 
 ## 11 Verification
 
-`make test` runs the measurement tests, the netlist check and the sign-off run
-(`signoff run signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every check that failed stands on the pending list, signoff/pending. The
-clean-clone CI run of 9545dfd (run F) ended SIGNOFF OPEN with "test: 806 passed, 0 failed", in
-167 CPU-minutes of bench and fault runtime and 34 minutes of checks, and caught the four planted
-faults. The release check is given in section 13. doc/history.md keeps the runs of earlier
-netlists.
+`make test` runs the measurement tests, the netlist check and the sign-off run (`signoff run
+signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every check that failed stands on the pending list, signoff/pending. The clean-clone CI
+run of 9545dfd (run F) ended SIGNOFF OPEN with "test: 806 passed, 0 failed", in 167 CPU-minutes of
+bench and fault runtime and 34 minutes of checks, and caught the four planted faults. The
+clean-clone CI run of 5b03826 (run H) gave the same figures, in 194.6 CPU-minutes and 38.8 minutes
+of checks, with "test: 812 passed, 0 failed". The release check is given in section 13.
+doc/history.md keeps the runs of earlier netlists.
 
 ## 12 Unmet rows
 
