@@ -297,9 +297,9 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
    * - V16
      - One trim-table entry sets the highest bandwidth: ff_cold, 1.2 GHz, code 8 at trim 2 gives 66.04 MHz
      - high
-     - code 8 at trim 1 suggested by the z-domain loop on the stored fits; not yet made
-     - model bench at five corners (bandwidth_high)
-     - open: 66.04 MHz at ff_cold in the clean-clone CI run of 9da1937 (pending bandwidth_high)
+     - code 8 at trim 1 in the sequencer's trim table
+     - model bench at five corners (bandwidth_high); loop bench at tt (band 8)
+     - fixed: 54.88 MHz at ff_cold, lowest bandwidths unchanged (model bench at five corners on the working tree over 4ac171b); loop bench at tt settles in 29 cycles, 1.300 ps static error
    * - V17
      - clk_out's set edge is 8.5-12.4 ps slower than its reset edge, so the x4 high time is 44.0-45.9 % at 1.2 GHz
      - high

@@ -40,7 +40,7 @@ module dll_ctrl (
 
   // Pump trim by band, three bits a band, code 15 first
   localparam logic [47:0] TRIM_TABLE = {
-      3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd2, 3'd2,
+      3'd1, 3'd1, 3'd1, 3'd1, 3'd1, 3'd2, 3'd2, 3'd1,
       3'd1, 3'd1, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2
   };
 

@@ -294,6 +294,19 @@ proc nbm::continuation {deck from} {
     nbm::write $deck $text
 }
 
+# The temperature to carry a deck's failed operating point from, or "" for none: 125 C below
+# 75 C and 25 C above it for a deck not yet carried, and 125 C for a cold deck whose carry
+# from 25 C failed (at ss_cold some line decks fail at 25 C itself and converge from 125 C).
+proc nbm::retry_from {deck text} {
+    if {![regexp {could not be simulated|source stepping failed} $text] || ![file exists $deck]
+        || [catch {nbm::deck_temp $deck} temp]} { return "" }
+    if {![nbm::continued $deck]} { return [expr {$temp < 75 ? 125 : 25}] }
+    set cont [file rootname $deck].cont.sp
+    if {$temp < 75 && [file exists $cont]
+        && [regexp {carried from 25 C} [lindex [split [nbm::slurp $cont] \n] 0]]} { return 125 }
+    return ""
+}
+
 # Whether a deck takes its nodesets from a continuation.
 proc nbm::continued {deck} {
     set name [file rootname [file tail $deck]]
@@ -340,16 +353,20 @@ proc nbm::finish {handle {expect {}}} {
     set text [read $f]
     close $f
     set deck [file rootname $log].sp
-    # An operating point that failed is run once more, carried from another temperature (from
-    # 125 C below 75 C, else from 25 C); the log of the first try is kept beside it.
-    if {[regexp {could not be simulated|source stepping failed} $text] && [file exists $deck]
-        && ![nbm::continued $deck] && ![catch {nbm::deck_temp $deck} temp]} {
-        file rename -force $log $log.first
+    # An operating point that failed is run once more, carried from another temperature; the
+    # log of the first try is kept beside it.
+    set from [nbm::retry_from $deck $text]
+    if {$from ne ""} {
+        file rename -force $log [expr {[file exists $log.first] ? "$log.second" : "$log.first"}]
         file delete -force $log.rc
         # the first try has ended: drop it from the runs that nbm::start waits for
         variable running
         set running [lsearch -all -inline -not -exact $running $log]
-        nbm::continuation $deck [expr {$temp < 75 ? 125 : 25}]
+        set name [file rootname [file tail $deck]]
+        set text [nbm::slurp $deck]
+        regsub -all -line "^\\.include [string map {. \\.} $name]\\.cont\\.inc\n" $text "" text
+        nbm::write $deck $text
+        nbm::continuation $deck $from
         return [nbm::finish [nbm::start $deck] $expect]
     }
     set rc [string trim [nbm::slurp $log.rc]]

@@ -55,7 +55,7 @@ module dll_ctrl_tb;
   // Pump trim by band, code 0 first
   localparam logic [47:0] TRIM_TABLE = {
       3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd2, 3'd1, 3'd1,
-      3'd2, 3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1
+      3'd1, 3'd2, 3'd2, 3'd1, 3'd1, 3'd1, 3'd1, 3'd1
   };
 
   function automatic int table_trim(input int band);

@@ -48,12 +48,22 @@ set inc [nbm::slurp [file join $dir inv.cont.inc]]
 check "a nodeset that picks its state" [regexp -line {^\.nodeset v\(out\)=\{abs\(vin-\(0.6\)\)<1e-9 \? \S+ : \S+\}$} $inc] $inc
 check "a nodeset alike in both states is a number" [regexp -line {^\.nodeset v\(vdd\)=0.665$} $inc] $inc
 check "the deck takes the nodesets" [nbm::continued $deck]
+check "a clean run is not carried again" [expr {[nbm::retry_from $deck "Total analysis time"] eq ""}]
+check "a failed point carried from 25 C is carried again from 125 C" [expr {[nbm::retry_from $deck "Warning: source stepping failed"] eq "125"}]
 if {[catch {nbm::run $deck {out_low_in out_high_in}} vals]} {
     check "the continued deck runs" 0 $vals
 } else {
     check "low input: output high" [expr {[dict get $vals out_low_in] > 0.6}] $vals
     check "high input: output low" [expr {[dict get $vals out_high_in] < 0.06}] $vals
 }
+
+# ---- a failed point carried from 125 C is not carried again ----
+set hot [nbm::write [file join $dir hot.sp] [string map {"* inv:" "* hot:"} [nbm::slurp [file join $dir inv.sp]]]]
+regsub -all -line {^\.include inv\.cont\.inc\n} [nbm::slurp $hot] "" text
+nbm::write $hot $text
+check "a cold deck not yet carried is carried from 125 C" [expr {[nbm::retry_from $hot "could not be simulated"] eq "125"}]
+nbm::continuation $hot 125
+check "a cold deck carried from 125 C is not carried again" [expr {[nbm::retry_from $hot "could not be simulated"] eq ""}]
 
 # ---- a sweep that fails leaves no nodesets ----
 set bad [nbm::write [file join $dir bad.sp] "* bad: a model the kit does not have\n.include header.spice\nvdd vdd 0 {vdd}\nNn vdd vdd 0 0 nmos_nokit nfin=2 l=20n\n.control\nop\n.endc\n.end\n"]

@@ -90,8 +90,10 @@ error sequences up to settling, in % of the initial error. Figures in bold miss 
 | logic_drc (0) | **37** | | | | | L |
 
 Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the four
-that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing) stand on
-signoff/pending with their reasons and attempts. The four planted faults were caught: the
+that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing) stood on
+signoff/pending with their reasons and attempts. Since run F code 8 takes trim 1, which brings
+bandwidth_high at ff_cold to 54.88 MHz (model bench at five corners on the working tree over
+4ac171b, doc/failures.md); the run after it is the record. The four planted faults were caught: the
 sequencer's short code settling by the logic bench (77 failed checks), the band ladder's slipped
 zero by the band window at tt (-0.2619 UI), the pump's trim mirror written m=20 by the pump's trim
 row (1.0829 of Icp at ff_cold) and the layout's slipped sign of the hold margin by logic_hold
@@ -155,7 +157,6 @@ out_of_reach record, which a row needs to stand at a release.
 | row | figure in run F | limit | why it stands |
 |---|---|---|---|
 | spacing_error | 19.121 ps at tt | <= 5 ps | three recorded attempts (best 14.15 ps on an older netlist, not adopted); the fourth, the line scaled for matching, is not made yet |
-| bandwidth_high | 65.64 MHz at ff_cold | <= 60 MHz | three recorded attempts; one trim-table entry (code 8 at trim 2) sets it |
 | logic_drc | 37 | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells and via masters |
 | blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; goes with the line's resizing |
 

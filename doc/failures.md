@@ -721,3 +721,56 @@ now come before the bare Error line, and a test feeds nbm::finish such an aborte
 with an Error line in the clean-clone CI runs of 9545dfd and f3b8397 and in the make targets'
 run folders is such an aborted run, and gives that message.
 
+
+## Spacing over its limit: the fourth attempt, 25 copies (spacing bench)
+Seen: spacing_error_ps 19.121 at tt (seed 8) on the present netlist. With offsets on one group
+at a time (seeds 8, 10 and 2; `tclsh scripts/spacing.tcl tt -only GROUP -seeds "8 10 2"` on the
+working tree over 4ac171b), the starving devices gave 10.90, 6.58 and 12.92 ps, the switches
+3.18, 2.10 and 5.65 ps, the tap buffers 6.31, 4.58 and 4.19 ps, the combiner and output buffer
+1.22, 4.44 and 5.89 ps, v2i, edac and bias 2.09, 2.06 and 1.76 ps, the reference buffer, pump
+and driver 2.38, 2.66 and 1.29 ps, each over 2.020 ps without mismatch. The loop drew 0.405 mW
+at tt, 1.0 GHz: line 112 uA, pump 163 uA, v2i 129 uA, output buffer 86 uA, combiner 29 uA, tap
+buffers 17 uA, the rest 42 uA.
+Tried: the line, its replica, the tap buffers and the combiner as 25 copies (m=25 on every
+device, 25x the tap and decoupling capacitors), the reference buffer's splitters tapered into
+the larger s0 input, and v2i's vbn and vbp from diodes of 25 copies behind a one-copy diode
+(vbn0 into vbp 1:25, vbp into vbn 1:1). Over seeds 8, 10 and 2 it gave 3.78, 1.72 and 2.86 ps,
+and 1.165 ps without mismatch once clk_out's edges were rebalanced. On the way: the pulse
+generator's width shrank from 37 to 24 ps, because its 0.15 fF wires no longer weighed against
+the devices, and clk_out stopped (mended with 3.6 fF on each of its delay nodes); clk_out's
+falls came 2.2-3.1 ps early (mended with a 5-fin output pmos and a 3-fin pr holding pmos: +0.24
+to +0.75 ps at tt and ff_cold, -1.55 ps at ss_hot); the operating point failed at ff_cold
+until the combiner's static gates were 5 copies; and a line deck at ss_cold failed at 25 C itself
+(mended for every deck, see below).
+Not adopted, for three causes. The spacing bench's running deck of seed 1 found no operating
+point at tt: gmin stepping, source stepping and ngspice's transient operating point all failed,
+with nodesets from the same deck without offsets too, while the deck without offsets converged
+at once, and taking the offsets off any one group did not help. v2i's two new 1:25 mirrors
+leave saturation at the high codes (at tt, code 15, vbp sits 0.175 V above ground, and the nmos
+line gets 23 % less current than v2i's diode), so Icp/Iline read 0.92-1.48 against 1.0000 and
+the top band steps fell to 1.06-1.15 (the v2i unit deck adapted to the 25 copies, five corners).
+And the area estimate grew to 3264 um2 (stretch 2500), 1165 um2 of it the 17.5 pF of ideal
+capacitors. Next: the 25-copy diode fed straight from v2i (Npi and Npn at 25x, one mirror as
+before) and an operating point for the mismatch decks. The netlists stay as they were.
+
+## A cold deck's operating point failed at 25 C (fit, ss_cold)
+Seen: in the fourth spacing attempt the fit's code-10 deck at ss_cold failed: its temperature
+sweep from 25 C failed at its first point (a singular matrix at a line switch's thermal node),
+so the deck had no nodesets and its own operating point failed too.
+Cause: nbm::finish carried a failed deck only when it had not been carried before, and every
+deck below 0 C is carried from 25 C when it starts.
+Fix: nbm::retry_from (scripts/lib.tcl) carries a cold deck whose carry from 25 C failed once
+more from 125 C; the code-10 deck then converged (2.9 s of sweep). tests/test_lib.tcl checks
+that a failed deck carried from 25 C is carried from 125 C, and one carried from 125 C is not
+carried again.
+
+## The highest bandwidth set by one trim entry (model bench, ff_cold)
+Seen: bandwidth_high 65.64 MHz at ff_cold (limit 60) in band 8 at 1.2 GHz with trim 2.
+Cause: the trim table is indexed by band, and band 8 serves 1.2 GHz at ff_cold, the highest
+loop gain of any corner.
+Fix: code 8 takes trim 1 (rtl/dll_ctrl.sv, and the logic bench's table). The model bench at five
+corners on the working tree over 4ac171b gives 54.88 MHz at ff_cold and 36.24-56.56 MHz as the
+highest elsewhere; the lowest bandwidths are unchanged (16.33 MHz at ss_cold). The loop bench at
+tt, whose 1.0 GHz band is 8, then settles in 29 cycles with 1.300 ps of static error, -41.08
+dBc of spur, 0.3895 mW and a model error of 10.80 % (27 cycles, 0.756 ps, -42.45 dBc, 11.92 %
+with trim 2).

@@ -276,3 +276,28 @@ channel would. A whole-dll deck (1 GHz, code 8, loop released, 4 ns at a 2 ps ma
 23.9 CPU-s a simulated ns against 22.0 for 5455eef, run side by side (1066 devices against 914),
 and the bench's running decks took 106 s each. It is not adopted. The netlists stay as they were,
 and the bench's figure of the present netlist is that of section 5.
+
+## 7. Fourth attempt: 25 copies
+
+The fourth attempt ran on the working tree over 4ac171b. The line, its replica, the tap buffers
+and the combiner were written as 25 copies (m=25 on every device and 25 times the tap and
+decoupling capacitors), so that each device's offset averages over 25 draws. The reference
+buffer's splitters were tapered into the larger s0 input, and v2i's vbn and vbp came from diodes
+of 25 copies behind a one-copy diode. Table 10 gives the breakdown that chose it, on the
+present netlist (`tclsh scripts/spacing.tcl tt -only GROUP -seeds "8 10 2" -low no`, 2.020 ps
+without mismatch in every run).
+
+| offsets on | seed 8 (ps) | seed 10 (ps) | seed 2 (ps) |
+|---|---|---|---|
+| starving devices | 10.903 | 6.579 | 12.917 |
+| switches and coupling pairs | 3.181 | 2.095 | 5.649 |
+| tap buffers | 6.311 | 4.582 | 4.191 |
+| combiner and output buffer | 1.223 | 4.438 | 5.886 |
+| v2i, edac and bias | 2.090 | 2.064 | 1.756 |
+| reference buffer, pump, driver | 2.384 | 2.657 | 1.289 |
+
+With 25 copies the same three seeds gave 3.782, 1.715 and 2.855 ps before clk_out's edges were
+rebalanced (3.056 ps without mismatch, every fall early), and 1.165 ps without mismatch after.
+The attempt is not adopted: seed 1's running deck found no operating point, v2i's new 1:25
+mirrors leave saturation at the high codes, and the area estimate grew to 3264 um2
+(doc/failures.md). The figure of the present netlist is that of section 5.
