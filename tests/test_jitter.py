@@ -472,14 +472,14 @@ check("tcl: a missing spectra file fails", answers.get("absent") == "1")
 shutil.rmtree(tmp)
 
 # loop gain of the model bench: band 8 serves 1.0 GHz when D(k) = 4.1 ns / 1.2^k and tau = 40 ps,
-# and the trim table gives band 7 another trim
+# and the trim table gives band 9 another trim
 tcl = f"""
 source {ROOT / 'scripts' / 'noise.tcl'}
 set fit [dict create twe 40e-12 kap1 3.0 qcp 5e-14]
 for {{set k 0}} {{$k < 16}} {{incr k}} {{ dict set fit dk$k [expr {{4.1e-9/pow(1.2, $k)}}] }}
 for {{set t 0}} {{$t < 8}} {{incr t}} {{ dict set fit rt$t [expr {{0.5 + 0.125*$t}}] }}
 puts "trim [lindex [nbm::model_trim_table] 8]"
-puts "trim7 [lindex [nbm::model_trim_table] 7]"
+puts "trim9 [lindex [nbm::model_trim_table] 9]"
 puts "cloop [nbm::num [dict get [nbm::dllparams] cloop]]"
 puts "beta [nbm::noise::beta $fit 1.0]"
 puts "beta_c12 [nbm::noise::beta $fit 1.2]"
@@ -490,7 +490,7 @@ answers = tcl_answers(tcl)
 trim = int(answers.get("trim", "-1"))
 expected = 3.0 * 5e-14 * (0.5 + 0.125 * trim) / float(answers.get("cloop", "nan"))
 check("tcl: beta is kap1 qcp rt(trim of band 8) / Cloop",
-      answers.get("trim7") != answers.get("trim") and close(float(answers.get("beta", "nan")), expected, 1e-9))
+      answers.get("trim9") != answers.get("trim") and close(float(answers.get("beta", "nan")), expected, 1e-9))
 check("tcl: beta falls with Cloop's cfac", close(float(answers.get("beta_c12", "nan")), expected / 1.2, 1e-9))
 check("tcl: no band for 1.0 GHz fails", answers.get("noband") == "1")
 
