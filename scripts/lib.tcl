@@ -201,6 +201,8 @@ proc nbm::continuation {deck from} {
     set name [file rootname [file tail $deck]]
     set temp [nbm::deck_temp $deck]
     set text [nbm::slurp $deck]
+    # a deck carried before takes its new nodesets alone, and its sweep none of the old
+    regsub -all -line "^\\.include [string map {. \\.} $name]\\.cont\\.inc\n" $text "" text
     set steps [expr {max(1, int(ceil(abs($temp - $from)/5.0)))}]
     set step [expr {($temp - $from)/double($steps)}]
     if {$step == 0} { set step 1 }
@@ -362,10 +364,6 @@ proc nbm::finish {handle {expect {}}} {
         # the first try has ended: drop it from the runs that nbm::start waits for
         variable running
         set running [lsearch -all -inline -not -exact $running $log]
-        set name [file rootname [file tail $deck]]
-        set text [nbm::slurp $deck]
-        regsub -all -line "^\\.include [string map {. \\.} $name]\\.cont\\.inc\n" $text "" text
-        nbm::write $deck $text
         nbm::continuation $deck $from
         return [nbm::finish [nbm::start $deck] $expect]
     }

@@ -64,6 +64,8 @@ nbm::write $hot $text
 check "a cold deck not yet carried is carried from 125 C" [expr {[nbm::retry_from $hot "could not be simulated"] eq "125"}]
 nbm::continuation $hot 125
 check "a cold deck carried from 125 C is not carried again" [expr {[nbm::retry_from $hot "could not be simulated"] eq ""}]
+nbm::continuation $hot 125
+check "a deck carried twice takes one set of nodesets" [expr {[regexp -all -line {^\.include hot\.cont\.inc$} [nbm::slurp $hot]] == 1}]
 
 # ---- a sweep that fails leaves no nodesets ----
 set bad [nbm::write [file join $dir bad.sp] "* bad: a model the kit does not have\n.include header.spice\nvdd vdd 0 {vdd}\nNn vdd vdd 0 0 nmos_nokit nfin=2 l=20n\n.control\nop\n.endc\n.end\n"]

@@ -156,7 +156,7 @@ out_of_reach record, which a row needs to stand at a release.
 
 | row | figure in run F | limit | why it stands |
 |---|---|---|---|
-| spacing_error | 19.121 ps at tt | <= 5 ps | three recorded attempts (best 14.15 ps on an older netlist, not adopted); the fourth, the line scaled for matching, is not made yet |
+| spacing_error | 19.121 ps at tt | <= 5 ps | four recorded attempts, none adopted: 14.15 ps on an older netlist, and 3.78 ps over three seeds with the line, tap buffers and combiner as 25 copies, whose mismatch decks and v2i mirrors are not yet sound |
 | logic_drc | 37 | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells and via masters |
 | blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; goes with the line's resizing |
 
