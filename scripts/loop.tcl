@@ -3,6 +3,8 @@
 # At every corner the fit's binary search finds the band, then the whole transistor loop
 # settles from a 90 degree lag; the behavioural loop fitted at the corner runs from the same
 # start beside it.
+# tclsh scripts/loop.tcl CORNER [-mhz F]: another reference, outside the sign-off; the band and
+# the behavioural loop are then the stored fit's (model/fit_CORNER.spice).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] loopan.tcl]
 source [file join [file dirname [info script]] modellib.tcl]
@@ -10,8 +12,16 @@ source [file join [file dirname [info script]] fit.tcl]
 source [file join [file dirname [info script]] lockrun.tcl]
 set started [clock seconds]
 
-lassign [nbm::bench $argv loop/%c] corner name vdd dir hdr cells
-set T 1e-9
+set mhz 1000
+if {[llength $argv] == 3 && [lindex $argv 1] eq "-mhz"} {
+    set mhz [lindex $argv 2]
+    if {![string is double -strict $mhz] || $mhz < 600 || $mhz > 1200} { error "loop: -mhz '$mhz', not 600-1200" }
+    if {[info exists ::env(SIGNOFF_HEADER)]} { error "loop: -mhz runs outside the sign-off only" }
+} elseif {[llength $argv] > 1} {
+    error "loop: arguments '$argv', not CORNER \[-mhz F\]"
+}
+lassign [nbm::bench [lrange $argv 0 0] [expr {$mhz == 1000 ? "loop/%c" : "loop/%c_$mhz"}]] corner name vdd dir hdr cells
+set T [expr {1e-6/$mhz}]
 set delay 0.3e-9
 set release 2e-9
 
@@ -25,10 +35,19 @@ set drift_limit 1.0e-12
 # measured early edge, on the search's four codes; the silicon's search reads tb8 - tb0r with
 # the line fed from the pattern, which can pick the band above), and the line, pump and
 # detector figures of the behavioural loop.
-nbm::step "band search and fit at $name"
-set fit [nbm::fit $dir $hdr $cells $name search]
-set fitfile [file join $dir fit.spice]
-set code [dict get $fit kband]
+if {$mhz == 1000} {
+    nbm::step "band search and fit at $name"
+    set fit [nbm::fit $dir $hdr $cells $name search]
+    set fitfile [file join $dir fit.spice]
+    set code [dict get $fit kband]
+} else {
+    set fitfile [file join $nbm::root model fit_$name.spice]
+    set fit [nbm::model_fitvalues $fitfile]
+    set code [nbm::model_band $fit $T]
+    if {$code eq ""} { error "loop: no band of $fitfile serves $mhz MHz" }
+    puts "fit_file = $fitfile"
+}
+puts "reference_mhz = $mhz"
 set trim [lindex [nbm::model_trim_table] $code]
 puts "band_code = $code"
 puts "band_trim = $trim"

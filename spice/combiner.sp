@@ -6,8 +6,11 @@
 * Every tap carries both stacks and one flop clock, real or dummy, so that the taps and the
 * pulse nodes are loaded alike. Unused stacks have their enable tied off.
 * The set reaches xb through one inverter more than a reset gated by pn would, so the reset
-* pmos is gated by pr, pn delayed by two gates, and the output nmos is lvt. Then clk's rise
-* after its set tap and its fall after its reset tap match within 2 ps at every corner.
+* pmos is gated by pr, pn delayed by two gates. The output stage and the keeper take up the
+* difference: clk's nmos is slvt, its pmos lvt with one rvt fin, and the keeper's pmos stack is
+* the longer. Then clk's rise after its set tap and its fall after its reset tap match within
+* 0.3 ps at every corner, cold and hot alike.
+* The long pmos stack makes the first set after the enable come late, by about 4 ps at ss_hot.
 * en is retimed on tb7 and the mode on tb0. rst is set by rq at once and released at the first
 * tb4 rise after rq falls. While rq is high, en is off and the mode is x4.
 .subckt combiner tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss
@@ -122,16 +125,23 @@ Xs6  tb6  se26  m4_q   m4_qb  xb  vdd  vss  cmb_slice        $ t6: set in x4, re
 Xs7  tb7  vss   m4_qb  m4_q   xb  vdd  vss  cmb_slice        $ t7: reset in x4
 
 *---- output and keeper ----
-Non    clk      xb     vss    vss   nmos_lvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ lvt: fall as fast as the rise
-Nop    clk      xb     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 4 fins: drives outbuf and wire
-Nkn1   xb       clk    kn1_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ weak keeper: two long devices
+Non    clk      xb     vss    vss   nmos_slvt  nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ slvt: fast fall, and it holds back the rise as it turns off
+Nop    clk      xb     vdd    vdd   pmos_lvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ lvt: drives outbuf and wire
+Nopr   clk      xb     vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ rvt fin: trims the rise against the fall
+Nkn1   xb       clk    kn1_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ weak keeper: five in series, slows each reset
 Nkn1s  kn1_m    clk    kn     vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
 Nkn2   kn       clk    kn2_m  vss   nmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
-Nkn2s  kn2_m    clk    vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
-Nkp1   xb       clk    kp1_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
+Nkn2s  kn2_m    clk    kn2    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkn3   kn2      clk    vss    vss   nmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ fifth device
+Nkp1   xb       clk    kp1_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper: nine in series, eases each set
 Nkp1s  kp1_m    clk    kp     vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
 Nkp2   kp       clk    kp2_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
-Nkp2s  kp2_m    clk    vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkp2s  kp2_m    clk    kp2    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkp3   kp2      clk    kp3_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
+Nkp3s  kp3_m    clk    kp3    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkp4   kp3      clk    kp4_m  vdd   pmos_rvt   nfin=1  l=20n  asej=0.459f psej=34n adej=0.675f pdej=77n   $ keeper
+Nkp4s  kp4_m    clk    kp4    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.459f pdej=34n   $ its source-side gate
+Nkp5   kp4      clk    vdd    vdd   pmos_rvt   nfin=1  l=20n  asej=0.675f psej=77n adej=0.675f pdej=77n   $ ninth device
 
 *---- wire load ----
 Cw1   rqb    vss    {0.15f*wfac}
@@ -147,6 +157,10 @@ Cw10  g1     vss    {0.15f*wfac}
 Cw11  xb     vss    {0.15f*wfac}
 Cw12  kn     vss    {0.15f*wfac}
 Cw13  kp     vss    {0.15f*wfac}
+Cw24  kn2    vss    {0.15f*wfac}
+Cw25  kp2    vss    {0.15f*wfac}
+Cw26  kp3    vss    {0.15f*wfac}
+Cw27  kp4    vss    {0.15f*wfac}
 * dummy flop outputs
 Cw14  nc1    vss    {0.15f*wfac}
 Cw15  ncb1   vss    {0.15f*wfac}

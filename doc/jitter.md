@@ -127,8 +127,9 @@ of the model bench, and fails on a reference that no band serves. These are the 
 figures at kap1; the signed-off bandwidths are the model bench's, from a phase step.
 
 Table 4 gives them from `make margin` on the fits of commit ead9952 (model/fit_CORNER.spice, written
-on that netlist by scripts/fit.tcl), 61 references a corner; the fits before them, of 9da1937's
-netlist, gave the same figures.
+on that netlist by scripts/fit.tcl), 61 references a corner, with the trim table of 157c01c (code 8
+at trim 1); run on the working tree over 80b80b4, 5.3 s. Only ff_cold's highest bandwidth moved
+with that table (71.61 MHz at trim 2 before).
 
 | corner | lowest margin (deg) | at MHz, band, trim | highest -3 dB (MHz) | at MHz, band, trim | margin there (deg) |
 |---|---|---|---|---|---|
@@ -136,8 +137,27 @@ netlist, gave the same figures.
 | ss_hot | 58.11 | 1130, 10, 2 | 35.03 | 1130, 10, 2 | 58.11 |
 | ss_cold | 61.65 | 1060, 10, 2 | 37.52 | 1060, 10, 2 | 61.65 |
 | ff_hot | 56.10 | 920, 5, 2 | 57.16 | 1200, 7, 1 | 58.69 |
-| ff_cold | 61.91 | 1200, 8, 2 | 71.61 | 1200, 8, 2 | 61.91 |
+| ff_cold | 64.92 | 810, 5, 2 | 58.58 | 1200, 8, 1 | 65.86 |
 
 The lowest margin over all five is 56.10 degrees, at ff_hot, 920 MHz (band 5, trim 2). Within a
 band the margin falls as the reference rises, since the pole then spans more periods, and it is
-lowest at the high end of a band that takes trim 2.
+lowest at the high end of a band that takes trim 2. At the highest-bandwidth point, ff_cold at
+1.2 GHz, the margin is 65.86 degrees
+(band 8, trim 1, -3 dB bandwidth 58.58 MHz).
+
+The whole transistor loop was run at that point from a 90 degree lag (`tclsh scripts/loop.tcl
+ff_cold -mhz 1200` on the working tree over 80b80b4, band 8 and trim 1 from the stored fit
+model/fit_ff_cold.spice, PFD released at 2 ns, 623 s). Table 5 gives its figures beside the
+behavioural loop fitted in the same file, run from the same start.
+
+| figure | whole transistor loop | behavioural loop |
+|---|---|---|
+| settling to the final window (reference cycles) | 25 | 16 |
+| static error (ps) | 1.766 | 2.417 |
+| reference spur (dBc) | -38.15 | |
+| lockdet samples in window, last 11 | 11 | |
+| power (mW) | 0.5074 | |
+| model error, edges 3-26 (%) | 16.72 (worst at edge 8) | |
+
+The transistors settle in 25 cycles with 0.025 ps of drift over the final window, and the model
+follows them within the 20 % of the model_tracks row.

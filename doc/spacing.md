@@ -301,3 +301,26 @@ rebalanced (3.056 ps without mismatch, every fall early), and 1.165 ps without m
 The attempt is not adopted: seed 1's running deck found no operating point, v2i's new 1:25
 mirrors leave saturation at the high codes, and the area estimate grew to 3264 um2
 (doc/failures.md). The figure of the present netlist is that of section 5.
+
+## 8. What bounds the spacing
+
+The bench gives every device the same 10 mV of threshold offset whatever its fins, so a larger
+device does not match better, and a device written m=N takes sigma over sqrt(N). Only the number
+of devices that share a delay, or resistors in their sources (the kit's resistors carry no
+offset), can lower the error. Written as K copies of the line, its tap buffers and the combiner,
+the error of those blocks falls as 1/sqrt(K), while v2i, the bias and the pump keep their share
+(2.1 ps or less in Table 10). From the 19.121 ps of section 5 the error reaches the 5 ps limit at
+about K = 15 and 4 ps at about K = 23. At K = 25 seed 8 read 3.78 ps in section 7, its 19.121 ps
+over sqrt(25) within 0.05 ps. Seeds 10 and 2 read 1.72 and 2.86 ps there, with 3.06 ps of the
+unbalanced clk_out edges in every run.
+
+The cost at K = 25 follows from the supply currents of section 7 at tt, 1.0 GHz: the line, tap
+buffers and combiner draw 158 uA, so 3.95 mA, and v2i about eight times its 129 uA to drive the
+larger bias lines at the same settling. With the pump, output buffer and the rest unchanged the
+loop draws about 5.3 mA, 3.7 mW at 0.70 V, inside the 12 mW limit. The area estimate rises to
+3264 um2, over the 2500 um2 stretch row. Power and area do not bound the row, so it is not out of
+reach. What holds it is the build: v2i's mirrors at 1:25 leave saturation at the high codes, and
+the mismatch decks need an operating point method that finds seed 1's. Source resistors under the
+starving devices, the second lever, would cut their share (10.9 ps of seed 8) by about 1 + gm Rs
+but take 100 mV or more of the 0.665 V supply at ss, where the line's stack already runs with
+little headroom; it has not been tried.

@@ -11,25 +11,26 @@ jitter_pp_ps is the peak-to-peak deviation of clk_out's 400 rising edges in that
 4.0 GHz grid whose offset is fitted to them. `make ripple` runs it (scripts/ripple.tcl); it is
 too long for the sign-off, so supply_ripple stands on signoff/pending with the figure below.
 
-Table 1 gives the run of `make ripple` at tt on the present netlist (the working tree over
-fb93efa, every device drawable with its junction areas; started 23 December 2026 at 03:52 UTC
-beside other simulations, 2350 s), whose first run at a 4 ps maximum step stopped on a time step
-too small at 47.8 ns and was run again at 2 ps, and two runs on earlier netlists: on commit
-5455eef (2 ps maximum step, the taps and the combiner's dummy flops with their wire loads; 2921 s)
-and, for the figures it alone printed, on the working tree over 41f20a9 (1 ps step, no tap wire
-loads; 4655 s).
+Table 1 gives the run of `make ripple` at tt on the present netlist with the trim table of
+157c01c, in which code 8 takes trim 1 (the working tree over 80b80b4, started 23 December 2026 at
+13:28 UTC beside other simulations, 1547 s), and earlier runs: on the same netlist with code 8 at
+trim 2 (the working tree over fb93efa, 2350 s), whose first run at a 4 ps maximum step stopped on
+a time step too small at 47.8 ns and was run again at 2 ps; on commit 5455eef (2 ps maximum step,
+the taps and the combiner's dummy flops with their wire loads; 2921 s) and, for the figures it
+alone printed, on the working tree over 41f20a9 (1 ps step, no tap wire loads; 4655 s).
 
-| figure | fb93efa | 5455eef | 41f20a9 |
-|---|---|---|---|
-| band, trim, vc at the start | 8, 2, 0.35872 V | 8, 2, 0.37720 V | 8, 2, 0.37031 V |
-| supply at the IP, peak to peak | 21.17 mV | 21.11 mV | 21.16 mV |
-| jitter_pp_ps (limit 2 ps, stretch) | 11.455 ps | 10.82 ps | 10.93 ps |
-| largest peak-to-peak of one output phase (of four) over the window | 11.455 ps | 10.82 ps | 10.93 ps |
-| peak-to-peak of each cycle's mean edge deviation | | | 7.86 ps |
-| fixed pattern of the four phases within a cycle | | | -0.83, -0.14, 0.16, 0.81 ps |
-| phase error at the detector (tb8 against tb0r), peak to peak | | | 12.29 ps |
+| figure | 80b80b4 | fb93efa | 5455eef | 41f20a9 |
+|---|---|---|---|---|
+| band, trim, vc at the start | 8, 1, 0.35872 V | 8, 2, 0.35872 V | 8, 2, 0.37720 V | 8, 2, 0.37031 V |
+| supply at the IP, peak to peak | 21.17 mV | 21.17 mV | 21.11 mV | 21.16 mV |
+| jitter_pp_ps (limit 2 ps, stretch) | 12.466 ps | 11.455 ps | 10.82 ps | 10.93 ps |
+| largest peak-to-peak of one output phase (of four) over the window | 12.466 ps | 11.455 ps | 10.82 ps | 10.93 ps |
+| peak-to-peak of each cycle's mean edge deviation | | | | 7.86 ps |
+| fixed pattern of the four phases within a cycle | | | | -0.83, -0.14, 0.16, 0.81 ps |
+| phase error at the detector (tb8 against tb0r), peak to peak | | | | 12.29 ps |
 
-The row is missed by a factor of five to six. The deviation follows the supply (correlation -0.68
+The row is missed by a factor of five to six. Trim 1 lowers the loop gain at code 8, so the loop
+takes down less of the disturbance (12.466 against 11.455 ps). The deviation follows the supply (correlation -0.68
 between each cycle's mean deviation and the supply in the older run), with its maximum and minimum
 half a ripple period apart, and the detector's own phase error moves as much, so the line's delay
 follows the supply and the loop, at a bandwidth of about 40 MHz, corrects a 10 MHz disturbance
