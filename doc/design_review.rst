@@ -245,7 +245,7 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
      - low
      - cpump_trim_mirror: one trim-mirror device written m=20 instead of m=2, caught by bandwidth_high_tt
      - sign-off fault cpump_trim_mirror (model bench at tt)
-     - caught: bw_max_mhz 74.03 MHz with the slip against 53.36 MHz at tt (clean-clone CI run of 4ac5432)
+     - caught: bw_max_mhz 86.48 MHz with the slip against 50.96 MHz at tt (model bench at tt on copies of the working tree over 80b80b4, code 8 at trim 1); the pump bench's pump_trim row is kept as a row of its own
    * - V8
      - Spacing and duty-spacing benches take tau = 35 ps and band 9 at 1.2 GHz
      - medium
@@ -305,13 +305,13 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
      - high
      - the reset pmos gated by pr = not (p and re), pn delayed by two gates and pulsing only where the reset is enabled; clk's inverter with a 4-fin pmos and a 3-fin lvt nmos
      - fit's outpath deck (dout - dout_fall); blocks bench duty and start and mode-switch rows
-     - fixed: set minus reset -0.69 to +1.92 ps at five corners; duty 48.89-51.09 %, shortest half 46.75-48.96 % (blocks bench at five corners on the working tree over 81e456b); duty spacing 0.44-1.45 ps, pending
+     - fixed: set minus reset -0.69 to +1.92 ps at five corners (working tree over 81e456b); then clk's inverter slvt nmos and lvt pmos with an rvt fin, the keeper's pmos stack nine long, and the end stages and replica of the line behind matched bias RCs: set minus reset -0.25 to +0.23 ps, duty 49.92-51.25 %, shortest half 45.94-48.53 %, duty spacing 0.187-0.326 ps (blocks bench at five corners on the working tree over 80b80b4)
    * - V18
      - The model's combiner gives m_dout one delay for both edges, so mode_switch cannot see V17
      - medium
-     - not yet: dout_fall as a fitted parameter and m_dout's fall delay
-     - model bench mode_switch on a copy with V17's imbalance
-     - open
+     - dout_fall a fitted parameter and m_dout's fall delay; the model bench's mode switch runs at 1.2 GHz, where the halves are shortest
+     - tests/test_model.tcl: fit copies with dout_fall = dout and dout - 12.4 ps at 1.2 GHz
+     - fixed: the matched copy reads no short half (shortest 48.1 %), the copy 12.4 ps apart 129 short halves (shortest 42.6 %); model bench at tt: mode_switch 0, shortest half 47.0 % (working tree over 80b80b4)
    * - V19
      - v2i's op-amp offset is about 2.8 mV sigma (every device in weak inversion), not the 1.25 mV stated
      - medium

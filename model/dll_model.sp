@@ -180,9 +180,9 @@ ares    [r1 r2 r3 r5 r6 r7]  cres  m_or
 alatch  cset  cres  one  zero  zero  clk  clkb  m_latch
 .model  m_latch d_srlatch(sr_delay=5p enable_delay=5p set_delay=5p reset_delay=5p
 +                         rise_delay=1p fall_delay=1p ic=0)
-* A fit that gives dout below 1 ps runs with 1 ps: a gate cannot lead its input.
+* A fit that gives a delay below 1 ps runs with 1 ps: a gate cannot lead its input.
 aout    clk   clkd   m_dout
-.model  m_dout d_buffer(rise_delay={max(dout, 1p)} fall_delay={max(dout, 1p)})
+.model  m_dout d_buffer(rise_delay={max(dout, 1p)} fall_delay={max(dout_fall, 1p)})
 
 *---- logic clock and reference monitor ----
 adiv1   one   ckr    zero  zero  half   halfb  m_tff

@@ -24,4 +24,4 @@
 .param tlost = 4n
 
 *---- fixed paths ----
-.param dref  = 60p      dout = 40p
+.param dref  = 60p      dout = 40p      dout_fall = 40p

@@ -586,6 +586,7 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     dict set vals tlost $tlost
     dict set vals dref $m(r,$kb)
     dict set vals dout $dout
+    dict set vals dout_fall [dict get $op dout_fall]
     dict set vals vclo $vclo
     dict set vals vchi $vchi
     dict set vals dskew [expr {$m(z,$kb) - $m(r,$kb)}]
@@ -617,7 +618,7 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     append f "* tofs is the zero of the charge of one cycle at 0 and 20 ps of phase error, phase detector\n"
     append f "* and pump at the lock vc. It leaves out dskew = tb0 - tb0r at the preset, code $kb (reference\n"
     append f "* buffer and lead stages), which adds to the static error read on tb0.\n"
-    append f "* dout is tb0 to clk_out rising; tb1 to clk_out falling is [format %.2f [expr {[dict get $op dout_fall]*1e12}]] ps.\n"
+    append f "* dout is tb0 to clk_out rising, dout_fall tb1 to clk_out falling.\n"
     append f "* kband, vlock and icp4 are the band at 1.0 GHz, vc at lock there and Icp at trim 4.\n"
     dict for {k v} $vals { append f [format ".param %-6s = %s\n" $k [nbm::fit_fmt $v]] }
     nbm::write [file join $dir fit.spice] $f

@@ -143,12 +143,15 @@ set edges [concat [nbm::model_clock 0.3e-9 $tmid 300] [nbm::model_clock $tresume
 lappend jobs [list refstop [concat $rtl [list -edges $edges -tstop [expr {$tresume + 320*$tmid}]]]]
 
 # mode switch while locked: x4, x2 at 320 cycles, x4 at 420 cycles, with clk_out probed
-# The run takes a 2 ps step, because at 8 ps the line's taps alone move clk_out's half
-# periods by up to 9 ps against the 12.5 ps between 50 % and the 45 % limit.
-set tx2 [expr {$release + 320*$tmid}]
-set tx4 [expr {$release + 420*$tmid}]
-lappend jobs [list modesw [concat $rtl [list -tstep 2p -period $tmid -mode [list 0 1 $tx2 0 $tx4 1] \
-    -tstop [expr {$release + 520*$tmid}]]] nbm::model_output_deck]
+# At 1.2 GHz, the top reference, clk_out's halves are shortest, so the two edge delays
+# (dout, dout_fall) weigh most against the 45 % limit. The run takes a 2 ps step, because at
+# 8 ps the line's taps alone move the halves by up to 9 ps against the 10.4 ps between 50 %
+# and 45 %.
+set tmode [expr {1.0/1.2e9}]
+set tx2 [expr {$release + 320*$tmode}]
+set tx4 [expr {$release + 420*$tmode}]
+lappend jobs [list modesw [concat $rtl [list -tstep 2p -period $tmode -mode [list 0 1 $tx2 0 $tx4 1] \
+    -tstop [expr {$release + 520*$tmode}]]] nbm::model_output_deck]
 
 set runs [run_all $dir $hdr $fitfile $jobs]
 
@@ -295,20 +298,20 @@ if {[llength $lock_edges] && [lindex $lock_edges 0] < $tx2} {
     set unlocks [llength [nbm::model_edges [dict get $events q_locked] -1]]
     set t_end [dict get $runs modesw t_end]
     set lol_end [nbm::model_bus $events {q_lol0 q_lol1 q_lol2 q_lol3 q_lol4 q_lol5 q_lol6 q_lol7} $t_end]
-    set tlock [expr {[lindex $lock_edges 0] + 4*$tmid}]
-    set settle [expr {16*$tmid}]
-    set bounds [lmap t [nbm::model_edges [dict get $events xdll.tb0r]] {expr {$t + [dict get $fit dout] + $tmid/8}}]
-    set spans [list [list $tlock [expr {$tx2 - 2*$tmid}] 4] [list [expr {$tx2 + $settle}] [expr {$tx4 - 2*$tmid}] 2] \
+    set tlock [expr {[lindex $lock_edges 0] + 4*$tmode}]
+    set settle [expr {16*$tmode}]
+    set bounds [lmap t [nbm::model_edges [dict get $events xdll.tb0r]] {expr {$t + [dict get $fit dout] + $tmode/8}}]
+    set spans [list [list $tlock [expr {$tx2 - 2*$tmode}] 4] [list [expr {$tx2 + $settle}] [expr {$tx4 - 2*$tmode}] 2] \
         [list [expr {$tx4 + $settle}] $t_end 4]]
     set output [nbm::model_output_check [dict get $events clk_out_d] $bounds $spans [list [list $tlock $t_end]] \
-        [expr {0.45*$tmid/4}]]
+        [expr {0.45*$tmode/4}]]
     set drops [expr {max($unlocks, $lol_end)}]
     figure mode_switch_lock_drops $drops %d
     figure mode_switch_windows [dict get $output windows] %d
     figure mode_switch_count_misses [dict get $output count_misses] %d
     figure mode_switch_short_halves [dict get $output short_halves] %d
     if {[dict get $output min_half] ne ""} {
-        figure mode_switch_min_half_pct [expr {100*[dict get $output min_half]/($tmid/4)}] %.1f
+        figure mode_switch_min_half_pct [expr {100*[dict get $output min_half]/($tmode/4)}] %.1f
     }
     figure mode_switch_unlocks [expr {$drops + [dict get $output count_misses] + [dict get $output short_halves]}] %d
 } else {

@@ -513,7 +513,7 @@ proc nbm::model_fitvalues {path} {
         if {![regexp {^\.param\s+(.*)$} $line -> rest]} { continue }
         foreach {- k v} [regexp -all -inline {(\w+)\s*=\s*(\S+)} $rest] { dict set out $k [nbm::num $v] }
     }
-    foreach k {vst kap1 kap2 tv2i dkpole ppole qcp tofs tpr twe twl tlost dref dout vclo vchi} {
+    foreach k {vst kap1 kap2 tv2i dkpole ppole qcp tofs tpr twe twl tlost dref dout dout_fall vclo vchi} {
         if {![dict exists $out $k]} { error "fit file $path lacks $k" }
     }
     for {set k 0} {$k < 16} {incr k} {

@@ -192,4 +192,25 @@ check output_deck_probe [expr {[regexp {\neprvcd [^\n]* clk_out_d > modesw_held_
     && [string first ".include [file normalize $held_model]\n" $text] >= 0 && [string first dll_model.sp\n $text] < 0}]
 check output_deck_missing_model [fails {nbm::model_output_deck $scratch bad $hdr $fitfile -model [file join $cases model_absent.sp]}]
 
+# ---- clk_out's two edge delays at 1.2 GHz ----
+# Fit copies whose dout_fall is dout (matched) and dout - 12.4 ps, the set-to-reset gap of the
+# combiner before its edges were matched. At 1.2 GHz the 45 % limit lies 10.4 ps from 50 %.
+set T12 [expr {1.0/1.2e9}]
+set k12 [nbm::model_band $fit $T12]
+set vc12 [format %.5f [expr {[dict get $fit vst] + [nbm::fit_vlock [dict get $fit dk$k12] [dict get $fit kap1] [dict get $fit kap2] $T12]}]]
+set base [nbm::slurp $fitfile]
+foreach {tag gap} {matched 0 apart 12.4e-12} {
+    set copy [file join $scratch fit_$tag.spice]
+    set text $base
+    check edges_${tag}_written [regsub {dout_fall\s*=\s*\S+} $text "dout_fall = [expr {[dict get $fit dout] - $gap}]" text]
+    nbm::write $copy $text
+    set deck [nbm::model_output_deck $scratch edges_$tag $hdr $copy -code $k12 -trim [lindex [nbm::model_trim_table] $k12] \
+        -preset 0 -period $T12 -rqfall 3n -ic $vc12 -en 1 -m4 {0 1 20n 0 40n 1} -tstep 2p -tstop 60n]
+    set events [dict get [nbm::model_run $deck] events]
+    set bounds [lmap t [nbm::model_edges [dict get $events xdll.tb0r]] {expr {$t + [dict get $fit dout] + $T12/8}}]
+    set edges($tag) [nbm::model_output_check [dict get $events clk_out_d] $bounds $spans {{8e-9 60e-9}} [expr {0.45*$T12/4}]]
+}
+check edges_matched_halves [expr {[dict get $edges(matched) short_halves] == 0}] $edges(matched)
+check edges_apart_short_halves [expr {[dict get $edges(apart) short_halves] > 0}] $edges(apart)
+
 finish model

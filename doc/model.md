@@ -66,7 +66,7 @@ Table 2 gives the CPU time of model runs at tt, measured on a shared eight-core 
 | cold start at 1.0 GHz to lock (240 ns), RTL through d_cosim | 4 ps | 6-7 s |
 | phase step at 1.2 GHz (110 cycles), logic fixed | 1 ps | 4-5 s |
 | cold start at a band edge to lock, RTL through d_cosim | 2 ps | 13-25 s |
-| mode switch at 1.0 GHz (520 cycles), RTL through d_cosim | 2 ps | 25 s |
+| mode switch at 1.2 GHz (520 cycles), RTL through d_cosim | 2 ps | 25 s (at 1.0 GHz) |
 | model bench without the fit (40 runs and the jitter budget) | | 6.0 min of wall time, two runs at a time |
 
 ## 3 Fit file
@@ -88,7 +88,8 @@ Table 3 lists the parameters.
 | twe, twl | s | lock window: early below -twe, late above twl |
 | tlost | s | reference monitor time-out |
 | dref | s | ref to tb0r, and ref to tb0 with run = 1 |
-| dout | s | tap to clk_out (combiner and output buffer) |
+| dout | s | tb0 to clk_out rising (combiner and output buffer) |
+| dout_fall | s | tb1 to clk_out falling |
 | vclo, vchi | V | pump compliance: up and down currents match within 4 % |
 
 The model bench times the line at codes 4-15 and extends codes 0-3 with their mean step. The
@@ -119,7 +120,7 @@ Table 4 lists the figures it prints.
 | lock_cycles | cold start (rst_n released at 2 ns, RTL through d_cosim) at every grid reference and band edge in x4, to the rise of `locked`, in reference cycles; the worst is printed |
 | coldstart_failures | count of failed checks, each also printed as `coldstart_failure: NAME` |
 | bw_min_mhz, bw_max_mhz | -3 dB frequency of the closed loop from a phase step, at every grid reference with the code and trim that the RTL chose |
-| mode_switch_unlocks | x4 to x2 at 320 cycles and back at 420 cycles at 1.0 GHz, the sum of the next three figures |
+| mode_switch_unlocks | x4 to x2 at 320 cycles and back at 420 cycles at 1.2 GHz, the sum of the next three figures; clk_out rises dout after its set tap and falls dout_fall after its reset tap |
 | mode_switch_lock_drops | falls of `locked` after the first lock or the final lol_count, the larger |
 | mode_switch_count_misses | reference periods in which clk_out does not rise four times (x4) or twice (x2) |
 | mode_switch_short_halves | high or low times of clk_out under 45 % of the x4 period |
