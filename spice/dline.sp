@@ -3,10 +3,9 @@
 * Include after dstage and tapbuf. tk is the out of stage k, rising in phase with lin. s9 is a
 * dummy, so that t8 sees the same next stage as every other tap. The taps get their buffers in
 * dll.sp; every complementary output and both outputs of s9 drive a dummy buffer here.
-* Every stage kicks vbn and vbp on each edge. s8 and s9 switch with s0 and s1 one period later,
-* and so do the replica stages of dll.sp, so their kicks would bunch where an edge enters the
-* line and the reference's falling edge would move the rising edge's taps with the duty. s8
-* and s9 therefore sit behind their own RC, matched to the replica's in dll.sp.
+* The 40 starving devices on each bias line kick it with their drain swings and move the taps
+* by a pattern that repeats every four gaps. Decouple each line with 300 fF to its own rail,
+* which keeps the worst gap within 0.33 ps of the mean at ff_cold.
 .subckt dline lin linb vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss
 
 *---- stages: s0 lead, s9 dummy ----
@@ -18,8 +17,8 @@ xs4  t3   u3    vbn  vbp  t4  u4  vdd  vss  dstage
 xs5  t4   u4    vbn  vbp  t5  u5  vdd  vss  dstage
 xs6  t5   u5    vbn  vbp  t6  u6  vdd  vss  dstage
 xs7  t6   u6    vbn  vbp  t7  u7  vdd  vss  dstage
-xs8  t7   u7    vbne vbpe t8  u8  vdd  vss  dstage
-xs9  t8   u8    vbne vbpe t9  u9  vdd  vss  dstage
+xs8  t7   u7    vbn  vbp  t8  u8  vdd  vss  dstage
+xs9  t8   u8    vbn  vbp  t9  u9  vdd  vss  dstage
 
 *---- dummy tap buffers ----
 xd0   u0  d0   vdd  vss  tapbuf
@@ -89,14 +88,6 @@ Cwt9   t9   vss  {0.15f*wfac}
 Cwu9   u9   vss  {0.15f*wfac}
 
 *---- bias decoupling ----
-Cdn    vbn   vss   {225f*cfac}     $ ideal; with the two RC pairs, 375 fF a line
-Cdp    vbp   vdd   {225f*cfac}     $ to its own rail
-
-*---- end stages' bias filter ----
-Ren    vbn   vbne  {18.75k*rfac}   $ 1.4 ns with Cen: holds s8 and s9's kicks locally
-Rep    vbp   vbpe  {18.75k*rfac}
-Cen    vbne  vss   {75f*cfac}      $ ideal, as Crn in dll.sp
-Cep    vbpe  vdd   {75f*cfac}
-Cwne   vbne  vss   {0.15f*wfac}
-Cwpe   vbpe  vss   {0.15f*wfac}
+Cdn    vbn  vss  {300f*cfac}   $ ideal, 300 fF
+Cdp    vbp  vdd  {300f*cfac}   $ to its own rail
 .ends dline

@@ -17,17 +17,8 @@
 xline lin linb vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss dline
 
 *---- replica lead stage s0r and its load s1r ----
-xs0r  ckr  ckrb  vbnr vbpr r0  r0b  vdd  vss  dstage
-xs1r  r0   r0b   vbnr vbpr r1  r1b  vdd  vss  dstage
-
-*---- replica bias filter ----
-* The same RC as the line's s8 and s9, so that tb0r and tb8 keep one offset.
-Rrn    vbn   vbnr  {18.75k*rfac}   $ 1.4 ns with Crn
-Rrp    vbp   vbpr  {18.75k*rfac}
-Crn    vbnr  vss   {75f*cfac}      $ ideal
-Crp    vbpr  vdd   {75f*cfac}
-cw_vbnr  vbnr  vss  {0.15f*wfac}
-cw_vbpr  vbpr  vss  {0.15f*wfac}
+xs0r  ckr  ckrb  vbn  vbp  r0  r0b  vdd  vss  dstage
+xs1r  r0   r0b   vbn  vbp  r1  r1b  vdd  vss  dstage
 
 *---- tap buffers ----
 xtbr   r0   tb0r  vdd  vss  tapbuf
