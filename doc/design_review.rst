@@ -305,7 +305,7 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
      - high
      - the reset pmos gated by pr = not (p and re), pn delayed by two gates and pulsing only where the reset is enabled; clk's inverter with a 4-fin pmos and a 3-fin lvt nmos
      - fit's outpath deck (dout - dout_fall); blocks bench duty and start and mode-switch rows
-     - fixed: set minus reset -0.69 to +1.92 ps at five corners (working tree over 81e456b); then clk's inverter slvt nmos and lvt pmos with an rvt fin, the keeper's pmos stack nine long, and the end stages and replica of the line behind matched bias RCs: set minus reset -0.25 to +0.23 ps, duty 49.92-51.25 %, shortest half 45.94-48.53 %, duty spacing 0.187-0.326 ps (blocks bench at five corners on the working tree over 80b80b4)
+     - fixed: set minus reset -0.69 to +1.92 ps at five corners (working tree over 81e456b); then clk's inverter slvt nmos and lvt pmos with an rvt fin and the keeper's pmos stack nine long: set minus reset -0.25 to +0.23 ps, duty 49.92-51.25 %, shortest half 45.94-48.53 %, duty spacing 0.340-1.149 ps, over 0.8 at ff_cold only (blocks bench at five corners on the working tree over 80b80b4); with the line's end stages and replica behind bias RCs 0.187-0.326 ps (clean-clone CI run of 30f1cfa), taken out for cold_start at ss_hot, pending
    * - V18
      - The model's combiner gives m_dout one delay for both edges, so mode_switch cannot see V17
      - medium

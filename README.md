@@ -103,10 +103,20 @@ names a run's first cause of failure and also fails a run on a bare Error line, 
 of run F again, with 194.6 CPU-minutes of bench runtime, 38.8 minutes of checks and 39.5 minutes
 of .ci/run ("test: 812 passed, 0 failed").
 
-clk_out's set and reset edges pass through the combiner within 2 ps of each other at every corner
-(tb0 to clk_out rising minus tb1 to clk_out falling, -0.69 to +1.92 ps on the fits' outpath
-deck), so clk_out's duty sits at 48.9-51.1 %. The phase spacing against a 40 or 60 % reference
-duty (0.44-1.45 ps) is now the line's own tap pattern.
+The clean-clone CI run of 30f1cfa (run J) had the rebalanced combiner and the line's end stages
+and replica behind bias RCs. Its sign-off ended SIGNOFF FAIL ("test: 820 passed, 1 failed"): 33 of
+36 rows passed, blocks_duty_spacing among them at 0.187-0.326 ps, the four faults were caught
+(the pump's trim mirror now by bandwidth_high_tt), and cold_start read 1 at ss_hot, where the
+model's search took band 10 for 1162 MHz. The RCs were taken out in 2158b8b, after which the
+model bench at ss_hot (`tclsh scripts/model.tcl ss_hot`, 406 s) reads no cold-start failure.
+Figures of run J: static error -1.780 to 1.543 ps, power 0.3898 mW, bandwidth 17.18-55.68 MHz,
+model_tracks 16.94 %, spacing_error 18.499 ps, logic_drc 40; benches and faults summed to
+about 204 CPU-minutes and the sign-off's checks to 43 minutes. 2158b8b has not been through CI.
+
+clk_out's set and reset edges pass through the combiner within 0.3 ps of each other at every
+corner (-0.25 to +0.23 ps at 1.2 GHz in the blocks bench), so clk_out's duty sits at 49.9-51.3 %.
+The phase spacing against a 40 or 60 % reference duty (0.340-1.149 ps, over 0.8 at ff_cold) is
+the line's own tap pattern (doc/failures.md).
 
 Random jitter is an estimate from .noise at the blocks' bias points and their delay
 sensitivities, shaped by the loop with its one-cycle delay and the fitted v2i pole
@@ -125,7 +135,7 @@ The records below were made outside the sign-off on the same netlist, each by it
 | 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
 | crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
 | band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
-| phase margin of the sampled loop with the v2i pole (doc/jitter.md) | at least 53.09 degrees over 600-1200 MHz at five corners; 62.94 degrees at the highest-bandwidth point (ff_cold, 1.2 GHz, band 8 at trim 1) | `make margin` on the fits of 9c1272a |
+| phase margin of the sampled loop with the v2i pole (doc/jitter.md) | at least 56.10 degrees over 600-1200 MHz at five corners; 65.86 degrees at the highest-bandwidth point (ff_cold, 1.2 GHz, band 8 at trim 1) | `make margin` on the fits of 2158b8b |
 | v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
 
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
@@ -158,7 +168,7 @@ out_of_reach record, which a row needs to stand at a release.
 |---|---|---|---|
 | spacing_error | 19.121 ps at tt | <= 5 ps | four recorded attempts, none adopted: 14.15 ps on an older netlist, and 3.78 ps over three seeds with the line, tap buffers and combiner as 25 copies, whose mismatch decks and v2i mirrors are not yet sound |
 | logic_drc | 37 | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells and via masters |
-| blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; goes with the line's resizing |
+| blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot); 1.149 ps at ff_cold with the rebalanced combiner (blocks bench, working tree over 80b80b4) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; bias RCs on its end stages and replica met it (run J) but were taken out for cold_start at ss_hot |
 
 ## Commands
 

@@ -190,7 +190,7 @@ estimate from .noise at the blocks' bias points and their delay sensitivities, s
 with its one-cycle delay and the fitted v2i pole, not a transient noise run. Figure 7.1 shows its
 spectrum by source at tt (`tclsh scripts/noise.tcl tt` on the working tree over 05741c6). The
 noise of the line's bias rails from v2i and bias is 95-98 % of the variance (doc/jitter.md). The
-sampled loop's phase margin with the v2i pole, from the stored fits, is at least 53.1 degrees
+sampled loop's phase margin with the v2i pole, from the stored fits, is at least 56.1 degrees
 over 600-1200 MHz at every corner (`make margin`, doc/jitter.md).
 
 ![phase noise by source](plots/phase_noise_tt.png)

@@ -361,15 +361,20 @@ falling edge's bunch lands at duty x T, where the rising edge is passing taps 3-
 stages see another bias. On copies of the blocks bench's line decks at ff_cold (code 8, 1.2 GHz)
 the line's own pattern read 1.32, 1.03 and 0.83 ps at 40, 50 and 60 % duty; with every stage's
 bias held through 1 Mohm onto 1 uF it read 0.21 and 0.18 ps at 40 and 60 %, and with 600 fF
-in place of 300 fF 0.60 and 0.41 ps. s8 and s9 (in dline.sp) and the replica stages (in dll.sp)
-now take their bias through 18.75 kohm onto 75 fF each, with 225 fF left on the common lines:
+in place of 300 fF 0.60 and 0.41 ps. With s8 and s9 (in dline.sp) and the replica stages (in
+dll.sp) taking their bias through 18.75 kohm onto 75 fF each, and 225 fF left on the common lines:
 0.23, 0.19 and 0.13 ps at 40, 50 and 60 %, with the line's delay 0.25 % shorter and 0.3 % of a
 code step from code 7 to 8 left after 12 reference periods. An RC on every stage took the
 pattern to 0.19-0.30 ps but made the line 2.2 % faster; a filter on s8 and s9 alone, without
 the replica's, left a tilt of 1.96 ps because tb8 and tb0r no longer matched. The line bench at
 tt then gives a window margin of 0.0868 UI (0.0881 before) and steps of 1.1983-1.2137, and the
 loop bench at tt settles in 34 cycles with 0.873 ps of static error, -41.66 dBc, 0.3892 mW and
-a model error of 8.87 % (working tree over 80b80b4).
+a model error of 8.87 % (working tree over 80b80b4). The RCs were committed in 9c1272a and taken
+out again in 2158b8b: in the clean-clone CI run of 30f1cfa (with them) the model bench at ss_hot
+searched band 10 for 1162 MHz, where the fit puts it in band 11 (cold_start 1, met in every run
+before), and the fits of that netlist give a v2i pole 0.3-0.5 ns longer (3.11 against 2.84 ns at
+tt, 1.2 GHz). A search that reads the line before it settles takes a band one off; that the
+longer pole is the cause was not shown. The RCs wait on the v2i settling work.
 The combiner's set edge then still reached clk_out 0.9-2.4 ps after the reset edge at four
 corners and 0.0 ps at ss_hot (tap-to-clk_out delays at 1.2 GHz), because clk's fall went through
 an lvt nmos while every other device of both paths was rvt, and the two flavours part with
@@ -381,7 +386,9 @@ first set after the enable comes about 4 ps late at ss_hot (shortest clk_out hal
 the x4 period in the start and mode-switch run, limit 45). With both changes the blocks bench
 gives duty_spacing_ps 0.267 (tt), 0.187 (ss_cold), 0.326 (ss_hot), 0.315 (ff_cold) and 0.310 ps
 (ff_hot) against 0.8 (`tclsh scripts/blocks.tcl CORNER` at five corners on the working tree over
-80b80b4).
+80b80b4; the clean-clone CI run of 30f1cfa gave the same). With the combiner alone, on the line
+without the RCs, it reads 0.725 (tt), 0.340 (ss_cold), 0.538 (ss_hot), 1.149 (ff_cold) and 0.797
+ps (ff_hot), so the row stands at ff_cold.
 
 ## Bias start read ten times too long at 2 ns steps (blocks bench, tt)
 Seen: bias_start_ns 28.5 at tt, with the current at 76 % 2.5 ns after the ramp and a tail of

@@ -126,24 +126,24 @@ steps on each stored fit with the band, trim, beta = kap1 qcp rt(trim) / (Cloop 
 of the model bench, and fails on a reference that no band serves. These are the linearised loop's
 figures at kap1; the signed-off bandwidths are the model bench's, from a phase step.
 
-Table 4 gives them from `make margin` on the fits of commit 9c1272a (model/fit_CORNER.spice, written
-on that netlist by scripts/fit.tcl, with the line's end stages and replica behind their bias RCs
-and code 8 at trim 1), 61 references a corner. The fitted v2i pole is 0.3-0.5 ns longer than on
-the fits of ead9952, which gave a lowest margin of 56.10 degrees and 65.86 degrees at ff_cold,
-1.2 GHz (trim table of 157c01c, working tree over 80b80b4).
+Table 4 gives them from `make margin` on the fits of commit 2158b8b (model/fit_CORNER.spice, written
+on that netlist by scripts/fit.tcl, with code 8 at trim 1), 61 references a corner; 5.3 s. The
+fits of ead9952 gave the same figures with the trim table of 157c01c. The fits of 9c1272a, whose
+line took the end stages' and replica's bias through RCs, gave a v2i pole 0.3-0.5 ns longer and a
+lowest margin of 53.09 degrees.
 
 | corner | lowest margin (deg) | at MHz, band, trim | highest -3 dB (MHz) | at MHz, band, trim | margin there (deg) |
 |---|---|---|---|---|---|
-| tt | 54.64 | 1200, 9, 2 | 51.72 | 1200, 9, 2 | 54.64 |
-| ss_hot | 56.87 | 1130, 10, 2 | 34.62 | 1130, 10, 2 | 56.87 |
-| ss_cold | 59.91 | 1060, 10, 2 | 37.15 | 1060, 10, 2 | 59.91 |
-| ff_hot | 53.09 | 920, 5, 2 | 55.88 | 1200, 7, 1 | 56.33 |
-| ff_cold | 61.68 | 810, 5, 2 | 58.60 | 1200, 8, 1 | 62.94 |
+| tt | 56.40 | 1200, 9, 2 | 52.77 | 1200, 9, 2 | 56.40 |
+| ss_hot | 58.11 | 1130, 10, 2 | 35.03 | 1130, 10, 2 | 58.11 |
+| ss_cold | 61.65 | 1060, 10, 2 | 37.52 | 1060, 10, 2 | 61.65 |
+| ff_hot | 56.10 | 920, 5, 2 | 57.16 | 1200, 7, 1 | 58.69 |
+| ff_cold | 64.92 | 810, 5, 2 | 58.58 | 1200, 8, 1 | 65.86 |
 
-The lowest margin over all five is 53.09 degrees, at ff_hot, 920 MHz (band 5, trim 2). Within a
+The lowest margin over all five is 56.10 degrees, at ff_hot, 920 MHz (band 5, trim 2). Within a
 band the margin falls as the reference rises, since the pole then spans more periods, and it is
 lowest at the high end of a band that takes trim 2. At the highest-bandwidth point, ff_cold at
-1.2 GHz, the margin is 62.94 degrees (band 8, trim 1, -3 dB bandwidth 58.60 MHz).
+1.2 GHz, the margin is 65.86 degrees (band 8, trim 1, -3 dB bandwidth 58.58 MHz).
 
 The whole transistor loop was run at that point from a 90 degree lag (`tclsh scripts/loop.tcl
 ff_cold -mhz 1200` on the working tree over 80b80b4, band 8 and trim 1 from the stored fit
@@ -160,5 +160,4 @@ behavioural loop fitted in the same file, run from the same start.
 | model error, edges 3-26 (%) | 16.72 (worst at edge 8) | |
 
 The transistors settle in 25 cycles with 0.025 ps of drift over the final window, and the model
-follows them within the 20 % of the model_tracks row. This run is on the netlist before the
-line's bias RCs (80b80b4).
+follows them within the 20 % of the model_tracks row.
