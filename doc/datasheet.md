@@ -195,8 +195,9 @@ over 600-1200 MHz at every corner (`make margin`, doc/jitter.md).
 
 ![phase noise by source](plots/phase_noise_tt.png)
 
-Table 7.2 gives the blocks bench at the five corners, from the same run. clk_out's set and reset
-edges pass through the combiner within 2 ps of each other at every corner.
+Table 7.2 gives the blocks bench at the five corners, from the same run. On that netlist clk_out's
+set and reset edges passed through the combiner within 2 ps of each other at every corner; the
+present combiner holds them within 0.3 ps (blocks bench, working tree over 80b80b4).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|

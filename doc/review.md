@@ -17,7 +17,7 @@ the command; results name the run that made them (see README, results table, for
 | F7 benches would not fit the sign-off run | README cost table (runtime_s of every bench at every corner) | see README | see README |
 | F8 band-indexed trim cannot hold the bandwidth | model bench bw_min_mhz / bw_max_mhz over both window ends of every band, with the sequencer's trim table | see README and signoff/pending | see README |
 | F9 PFD release could pair the wrong edges | release flop on tb4 in the combiner; pfd_rst unit bench: released between a ref edge and its fb edge, up does not fire that cycle; loop bench releases through it from both starts | both starts settle at every corner: 16-34 cycles (README) | answered |
-| F10 retime flops broke tap balance; output gate could cut a pulse | combiner unit bench: mode x4->x2->x4 and en 0->1->0 in one run; min_pulse_ps 102.2 ps against 93.75 ps (45 % of the x4 period at 1.2 GHz) at tt, 98.5-102.2 ps over the five corners; clk starts and stops on whole cycles; every tap carries one flop clock | met at all five corners (unit bench) | answered |
+| F10 retime flops broke tap balance; output gate could cut a pulse | combiner unit bench: mode x4->x2->x4 and en 0->1->0 in one run; min_pulse_ps 102.2 ps against 93.75 ps (45 % of the x4 period at 1.2 GHz) at tt, 98.5-102.2 ps over the five corners; clk starts and stops on whole cycles; every tap carries one flop clock | met at all five corners (unit bench) on the combiner before 9c1272a; with the present output stage and keeper 93.56 ps at ss_hot, under the limit (signoff/pending: combiner_first_set) | open |
 | F11 op-amp offset as large as the lowest taps | v2i input pair and load m=64; v2i unit bench: lowest step 1.201/1.151 with -3/+3 mV at the input (tt); spacing bench's low_step_max over seeds not built | unit figures met; low_step_max pending | partly answered |
 | F12 vhi from the bias would spread the bands | vhi and vstart are VDD fractions in dll.sp; line bench at every corner (band_window row) | sign-off run of 3a3c218: window_margin_ui 0.0857 (tt), 0.0885 (ss_hot), 0.0911 (ss_cold), 0.0832 (ff_hot), 0.0845 (ff_cold): every reference 600-1200 MHz has a code in 0.67-1.0 T at every corner | answered |
 | F13 absent or out-of-band reference | refmon fires 3.2-4.8 ns after the last edge at the five corners, never at 600 MHz; at 250 MHz it does not fire at ss_hot/ss_cold (4.53/4.80 ns > 4 ns); div4 divides by 4 at 250-2500 MHz at all corners from any start (unit benches). The blocks bench measures the time-out and, where it exceeds 4 ns, runs div4 at a reference of the time-out's own period: every slower reference then raises ref_lost and every faster one is divided | blocks bench (`signoff sim ... blocks`) at tt and ss_cold: time-out 3.88 and 4.80 ns, no ref_lost at 600 MHz; at ss_cold a 250 MHz reference raises none, and div4 divides at 208 MHz from four start states (refmon_cover_ok = 1) | answered at tt and ss_cold; the other corners in the sign-off run |
@@ -28,7 +28,7 @@ the command; results name the run that made them (see README, results table, for
 
 | case | test or run | result | status |
 |---|---|---|---|
-| 1 enable and mode flops switch during the pulses they gate | en flop on tb7, mode flop on tb0 (spice/combiner.sp); combiner unit bench, mode and enable switches | min_pulse_ps 98.5-102.2 ps against 93.75 ps at 1.2 GHz at all five corners; clk starts and stops on whole cycles | fixed |
+| 1 enable and mode flops switch during the pulses they gate | en flop on tb7, mode flop on tb0 (spice/combiner.sp); combiner unit bench, mode and enable switches | min_pulse_ps 98.5-102.2 ps against 93.75 ps at 1.2 GHz at all five corners on the combiner before 9c1272a; 93.56 ps at ss_hot with the present one (signoff/pending: combiner_first_set) | open |
 
 ## Port changes against the architecture's port table
 
