@@ -10,7 +10,7 @@
 * difference: clk's nmos is slvt, its pmos lvt with one rvt fin, and the keeper's pmos stack is
 * the longer. Then clk's rise after its set tap and its fall after its reset tap match within
 * 0.3 ps at every corner, cold and hot alike.
-* The long pmos stack makes the first set after the enable come late, by about 4 ps at ss_hot.
+* The long pmos stack makes the first set after the enable come late, by 6.5 ps at ss_hot.
 * en is retimed on tb7 and the mode on tb0. rst is set by rq at once and released at the first
 * tb4 rise after rq falls. While rq is high, en is off and the mode is x4.
 .subckt combiner tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss
