@@ -14,7 +14,8 @@
 #   make blocks  blocks bench at the four corners beside tt
 #   make fine    line bench with the fine range at the five corners
 #   make crossings  each block's shortest bench at the range crossings
-.PHONY: quick sim modelslips noise margin test replay plots ripple spacing wires blocks fine crossings clean
+#   make mcheck  m=N offset rule against expanded instances, 32 copies, tt
+.PHONY: quick sim modelslips noise margin test replay plots ripple spacing wires blocks fine crossings mcheck clean
 
 quick:
 	tclsh scripts/quick.tcl
@@ -64,6 +65,9 @@ fine:
 
 crossings:
 	tclsh scripts/crossings.tcl
+
+mcheck:
+	tclsh scripts/mcheck.tcl
 
 clean:
 	tclsh scripts/clean.tcl

@@ -3,10 +3,11 @@ Design review table
 
 Every case found by the reviews of the plan, of the first transistor loop, of the sequencer and
 model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7), of the
-sequencer, model and corners (V1-V15), of the drawable netlist (V16-V23) and of the logic's
-layout (L1, L2), with its severity, what answers it, and the test or run that covers it. Results
-name their run; the runs are listed in README (section Results). Severity: high (a binding row
-or lock fails), medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
+sequencer, model and corners (V1-V15), of the drawable netlist (V16-V23), of the matching by
+copies (V24-V29) and of the logic's layout (L1, L2), with its severity, what answers it, and the
+test or run that covers it. Results name their run; the runs are listed in README (section
+Results). Severity: high (a binding row or lock fails), medium (a row at risk at one corner or in
+one case), low (cost or bookkeeping).
 
 .. list-table::
    :header-rows: 1
@@ -342,6 +343,42 @@ or lock fails), medium (a row at risk at one corner or in one case), low (cost o
      - not yet: lockdet also samples tb4 at tb0r +- tau, counted as out of window in FINE and LOCKED
      - model bench with both reference steps; logic bench analog model at 2 T
      - open
+   * - V24
+     - v2i does not settle within the search's 12 T at ss_hot (vbp 26.4-29.8 ns at the lowest band in use), and 32 copies leave C/gm as it is
+     - medium
+     - v2i drives the 32-copy diodes straight from its output stage, with no second mirror; a fast path of switched second diodes moved the search's delay by 4.7-14 % at ss_cold and is taken out; no fix of the settling yet
+     - v2i unit bench at ss_hot with the 32-copy load; blocks bench at ss_cold (search delay with the fast path against the line bench's)
+     - open (v2i_settling on pending)
+   * - V25
+     - The spacing margin at 25 copies rested on three seeds, with 1:25 mirrors
+     - high
+     - the line, replica, tap buffers and combiner at 32 copies, as 32 columns with their own wire; ten seeds on the adopted netlist
+     - the spacing bench (ten seeds) in the sign-off
+     - see doc/spacing.md section 10
+   * - V26
+     - s8, s9 and the replica's stages kick the shared vbn and vbp where an edge enters the line (duty spacing 1.149 ps at ff_cold)
+     - medium
+     - the end stages and the replica on their own diode pair (vbne, vbpe) at the same current density, decoupled to their rails, no series resistor
+     - blocks bench at five corners; model bench cold starts at ss_hot
+     - blocks_duty_spacing 0.204-0.469 ps at five corners (blocks bench on the working tree over bc2f114)
+   * - V27
+     - Tap-buffer copies see unequal loads when only the combiner scales; the spacing bench loads tb0r and tb8 with ideal caps
+     - medium
+     - tb0r and tb8 carry gates of 31 copies beside the PFD and lockdet; every tap net carries 32 copies' wire; the benches load tb0r and tb8 with the PFD's and lockdet's gates
+     - loop bench at five corners (static error)
+     - see README (loop bench)
+   * - V28
+     - A one-seed check of the m=N rule compared two unrelated samples
+     - low
+     - expanded instance k takes the parent's draw k; the rule checked on a starving stack and a tap buffer at 32 copies
+     - ``make mcheck``; tests/test_mcheck.tcl (known answer, 10 mV on one of 8 copies)
+     - first-order parts within 1.8 %; the whole shift of the stack's delay differs (a second-order term common to every copy, which the loop takes up), doc/spacing.md section 9
+   * - V29
+     - make margin took the line's gain at vst, not at the lock point; the model bench's grid stopped 2 % inside 600 MHz at ss_hot
+     - medium
+     - kappa at each reference's lock point; 600 and 1200 MHz on the model bench's grid
+     - ``make margin``; model bench at ss_hot; tests in tests/test_jitter.py and tests/test_model.tcl
+     - within -7.0 to +6.3 % of the model bench on the stored fits, 11 % at 600 MHz where the bench's search took the band below (doc/jitter.md section 6)
    * - L1
      - The locked DRC figure read the router's count and hid the kit deck's markers on the routed logic
      - medium

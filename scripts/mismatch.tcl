@@ -13,6 +13,8 @@
 # A device written m=N stands for N devices in parallel. It keeps m=N and takes the mean of its
 # draws i = 0..N-1 (sigma/sqrt(N)) rather than being expanded into N instances: expansion
 # multiplies the deck's cost, and to first order the N parallel devices share their bias.
+# The expanded form (scripts/mcheck.tcl checks the rule with it) writes N instances of m=1,
+# NAME_0 to NAME_N-1, instance k with draw k of NAME, so that both forms hold the same draws.
 
 namespace eval mismatch {
     variable mask 0xFFFFFFFFFFFFFFFF
@@ -55,6 +57,19 @@ proc mismatch::offset {seed name count sigma} {
     set sum 0.0
     for {set i 0} {$i < $count} {incr i} { set sum [expr {$sum + [mismatch::normal $seed $name $i]}] }
     return [expr {$sigma*$sum/$count}]
+}
+
+# A device written m=count expanded into count instances of m=1, as a list of {name offset}:
+# instance k is NAME_k with sigma times draw k of NAME. A device of m=1 stays one instance under
+# its own name, with its draw 0, which is also its offset in the mean form.
+proc mismatch::instances {seed name count sigma} {
+    if {![string is integer -strict $count] || $count < 1} { error "mismatch: bad m '$count' on $name" }
+    if {$count == 1} { return [list [list $name [expr {$sigma*[mismatch::normal $seed $name 0]}]]] }
+    set out {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend out [list ${name}_$k [expr {$sigma*[mismatch::normal $seed $name $k]}]]
+    }
+    return $out
 }
 
 # ---- netlist reading ----
@@ -239,7 +254,10 @@ proc mismatch::expand {subckts line prefix map outvar devvar} {
 # gets delvtrand from mismatch::offset under `seed` (none when seed is ""), keeps its m and is
 # named n.PATH. With a list of glob patterns in `only`, a device whose path matches none of them
 # gets delvtrand=0. Returns {text devices}: the deck, and a dict of device path -> {m offset}.
-proc mismatch::flatten {path seed sigma {only {}}} {
+# With form expand, every drawn device of m=N is written as its N instances (mismatch::instances),
+# each a row of the dict with m=1; a device left at zero keeps its m.
+proc mismatch::flatten {path seed sigma {only {}} {form mean}} {
+    if {$form ni {mean expand}} { error "mismatch: form '$form', not mean or expand" }
     if {![file exists $path]} { error "netlist: $path is missing" }
     set f [open $path]
     gets $f title
@@ -267,6 +285,14 @@ proc mismatch::flatten {path seed sigma {only {}}} {
             set full [string range $name 2 end]
             set drawn [expr {$seed ne "" && ![llength $only]}]
             foreach pattern $only { if {[string match $pattern $full]} { set drawn [expr {$seed ne ""}] } }
+            if {$drawn && $form eq "expand"} {
+                foreach pair [mismatch::instances $seed $full $m $sigma] {
+                    lassign $pair instance dv
+                    dict set table $instance [list 1 $dv]
+                    lappend flat [format "n.%s %s %s delvtrand=%.6e" $instance [join $nodes { }] [join $params { }] $dv]
+                }
+                continue
+            }
             set dv [expr {$drawn ? [mismatch::offset $seed $full $m $sigma] : 0.0}]
             dict set table $full [list $m $dv]
             set text "$name [join $nodes { }] [join $params { }]"
@@ -283,12 +309,13 @@ proc mismatch::flatten {path seed sigma {only {}}} {
 
 # Writes the flat deck of `path` (its title line kept, a note of the seed after it) to `out`.
 # Returns the device table.
-proc mismatch::write {path out seed sigma {only {}}} {
-    lassign [mismatch::flatten $path $seed $sigma $only] text table
+proc mismatch::write {path out seed sigma {only {}} {form mean}} {
+    lassign [mismatch::flatten $path $seed $sigma $only $form] text table
     set f [open $path]
     gets $f title
     close $f
-    set note [expr {$seed eq "" ? "* mismatch: none" : [format "* mismatch: seed %d, sigma %.4g V, m=N devices take the mean of N draws" $seed $sigma]}]
+    set rule [expr {$form eq "mean" ? "m=N devices take the mean of N draws" : "m=N devices expanded, instance k with draw k"}]
+    set note [expr {$seed eq "" ? "* mismatch: none" : [format "* mismatch: seed %d, sigma %.4g V, %s" $seed $sigma $rule]}]
     if {$seed ne "" && [llength $only]} { append note "\n* mismatch only on: [join $only { }]" }
     set f [open $out w]
     puts $f $title
@@ -298,9 +325,10 @@ proc mismatch::write {path out seed sigma {only {}}} {
     return $table
 }
 
-# What a flat deck holds, read back from it: seed and sigma from its note, the patterns of a
-# partial draw, and over its N devices the count, the count with a non-zero offset, and the mean
-# and rms of those offsets in units of sigma/sqrt(m). Raises if the note and the devices disagree.
+# What a flat deck holds, read back from it: seed, sigma and form (mean or expand) from its note,
+# the patterns of a partial draw, and over its N devices the count, the count with a non-zero
+# offset, and the mean and rms of those offsets in units of sigma/sqrt(m). Raises if the note and
+# the devices disagree.
 proc mismatch::readback {path} {
     set f [open $path]
     set text [read $f]
@@ -309,7 +337,12 @@ proc mismatch::readback {path} {
         if {[regexp -nocase {delvtrand=} $text]} { error "$path: no seed noted, but offsets on its devices" }
         return [dict create seed none devices 0 drawn 0 only {}]
     }
-    if {![regexp -line {^\* mismatch: seed (\d+), sigma (\S+) V} $text -> seed sigma]} { error "$path: no mismatch note" }
+    if {![regexp -line {^\* mismatch: seed (\d+), sigma (\S+) V, (.*)$} $text -> seed sigma rule]} { error "$path: no mismatch note" }
+    switch -- $rule {
+        "m=N devices take the mean of N draws" { set form mean }
+        "m=N devices expanded, instance k with draw k" { set form expand }
+        default { error "$path: mismatch note of no known form: $rule" }
+    }
     set only {}
     regexp -line {^\* mismatch only on: (.*)$} $text -> only
     set n 0
@@ -331,6 +364,6 @@ proc mismatch::readback {path} {
     if {$n == 0} { error "$path: no N device" }
     if {$drawn == 0} { error "$path: seed $seed noted, but no device has an offset" }
     if {$drawn < $n && ![llength $only]} { error "$path: [expr {$n - $drawn}] of $n devices without an offset, and no partial draw noted" }
-    return [dict create seed $seed sigma $sigma devices $n drawn $drawn only $only \
+    return [dict create seed $seed sigma $sigma form $form devices $n drawn $drawn only $only \
         mean [expr {$sum/$drawn}] rms [expr {sqrt($sumsq/$drawn)}]]
 }

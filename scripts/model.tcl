@@ -32,20 +32,15 @@ figure model_pole_1g_ps [expr {[nbm::model_pole $fit 1e-9]*1e12}]
 figure model_twe_ps [expr {$tau*1e12}]
 
 # ---- grid: both window ends of every band that serves 600-1200 MHz ----
-# Band k takes T with D(k) < T - tau <= D(k-1); each end is taken 2 % inside its window.
+# Band k takes T with D(k) < T - tau <= D(k-1); each end is taken 2 % inside its window. Both
+# ends of the range, 600 and 1200 MHz exactly, follow in the band the search picks there, where
+# they are not already points (nbm::model_grid).
 set tmin [expr {1/1200e6}]
 set tmax [expr {1/600e6}]
-set grid {}
-for {set k 1} {$k < 16} {incr k} {
-    set low [expr {[dict get $fit dk$k] + $tau}]
-    set high [expr {[dict get $fit dk[expr {$k - 1}]] + $tau}]
-    if {$high < $tmin || $low > $tmax} { continue }
-    foreach T [list [expr {min($tmax, max($tmin, $low*1.02))}] [expr {min($tmax, max($tmin, $high*0.98))}]] {
-        if {[lsearch -exact $grid [list $k $T]] < 0} { lappend grid [list $k $T] }
-    }
+set grid [nbm::model_grid $fit 600e6 1200e6]
+foreach k [lsort -integer -unique [lmap point $grid {lindex $point 0}]] {
     figure model_dk${k}_ps [expr {[dict get $fit dk$k]*1e12}] %.1f
 }
-if {[llength $grid] == 0} { error "model: no band serves 600-1200 MHz" }
 set i 0
 foreach point $grid {
     lassign $point k T
@@ -207,7 +202,15 @@ foreach point $grid {
         figure ${tag}_trim $trim %d
         figure ${tag}_d_over_t $ratio %.4f
         check [expr {$cycles <= 300}] ${tag}_lock_over_300
-        check [expr {$code == $k}] ${tag}_wrong_code
+        # a range end within 1 % of the period of a band boundary is checked as a band edge:
+        # either band of the pair, provided that its fine range holds T
+        set pair [expr {$T == $tmin || $T == $tmax ? [nbm::model_pair $fit $k $T] : ""}]
+        if {$pair ne "" && $code == $pair} {
+            check [expr {[line_at $fit $code [dict get $fit vchi]] < $T && $T < [line_at $fit $code [dict get $fit vclo]]}] \
+                ${tag}_wrong_code
+        } else {
+            check [expr {$code == $k}] ${tag}_wrong_code
+        }
         check [expr {$trim == [lindex $table $code]}] ${tag}_wrong_trim
         check [expr {abs($ratio - 1) < 0.06}] ${tag}_harmonic
         dict set lock_cycles $tag $cycles

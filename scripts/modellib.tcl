@@ -542,6 +542,44 @@ proc nbm::model_band {fit period} {
     return ""
 }
 
+# Reference grid of the model bench, {k T} pairs: both window ends of every band that serves
+# fmin-fmax (Hz), band k taking T with D(k) < T - tau <= D(k-1), each end 2 % inside its window
+# and held to the range; then both ends of the range, T = 1/fmax and 1/fmin exactly, in the band
+# that nbm::model_band picks there, where they are not already points. A range end that no band
+# serves is an error.
+proc nbm::model_grid {fit {fmin 600e6} {fmax 1200e6}} {
+    set tau [dict get $fit twe]
+    set tmin [expr {1/$fmax}]
+    set tmax [expr {1/$fmin}]
+    if {!($tmin < $tmax)} { error "grid: the range $fmin-$fmax Hz is empty" }
+    set grid {}
+    for {set k 1} {$k < 16} {incr k} {
+        set low [expr {[dict get $fit dk$k] + $tau}]
+        set high [expr {[dict get $fit dk[expr {$k - 1}]] + $tau}]
+        if {$high < $tmin || $low > $tmax} { continue }
+        foreach T [list [expr {min($tmax, max($tmin, $low*1.02))}] [expr {min($tmax, max($tmin, $high*0.98))}]] {
+            if {[lsearch -exact $grid [list $k $T]] < 0} { lappend grid [list $k $T] }
+        }
+    }
+    foreach T [list $tmax $tmin] {
+        set k [nbm::model_band $fit $T]
+        if {$k eq ""} { error "grid: no band serves [format %.2f [expr {1e-6/$T}]] MHz" }
+        if {[lsearch -exact $grid [list $k $T]] < 0} { lappend grid [list $k $T] }
+    }
+    return $grid
+}
+
+# The band across a boundary within zone (a fraction of T) of a reference T that band k takes:
+# k - 1 when T lies that near D(k-1) + tau, k + 1 when it lies that near D(k) + tau, else "".
+# There the model's own search may take either band (its decision lies 0.3-0.5 % of the period
+# past the fitted boundary at tt, and the sequencer runs' 8 ps step is 0.5-1 % of the period).
+proc nbm::model_pair {fit k T {zone 0.01}} {
+    set tau [dict get $fit twe]
+    if {$k > 0 && abs([dict get $fit dk[expr {$k - 1}]] + $tau - $T) < $zone*$T} { return [expr {$k - 1}] }
+    if {$k < 15 && abs([dict get $fit dk$k] + $tau - $T) < $zone*$T} { return [expr {$k + 1}] }
+    return ""
+}
+
 # The RTL's trim table (localparam TRIM_TABLE of rtl/dll_ctrl.sv, code 15 first) as a list
 # indexed by code.
 proc nbm::model_trim_table {} {

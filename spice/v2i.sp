@@ -5,7 +5,7 @@
 * band. Their reference spacing and tail weights set kappa, not kT/q.
 * Only Rvi here and the vhi fraction in dll.sp set the current (Ic(8) = 7.7 uA at
 * vhi = 0.25 V, tt).
-.subckt v2i vk vc ibn vbn vbp icp vdd vss
+.subckt v2i vk vc ibn vbn vbp vbne vbpe icp vdd vss
 
 *---- op-amp: bias and input pair ----
 * The op-amp is a current-mirror OTA whose output vgp is the gate of Npx and of every Ic copy.
@@ -59,10 +59,10 @@ Npc    pb       vgp    pc_m   vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.918f 
 Npcs   pc_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 Npcc   vn       vgp    pcc_m  vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
 Npccs  pcc_m    vgp    pb     vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Npi    pc       vgp    pi_m   vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ copy 2: the 1 of 1 + g
-Npis   pi_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npic   vbn      vgp    pic_m  vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
-Npics  pic_m    vgp    pc     vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Npi    pc       vgp    pi_m   vdd   pmos_rvt   nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.918f pdej=34n   $ copy 2: the 1 of 1 + g
+Npis   pi_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Npic   vbn      vgp    pic_m  vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
+Npics  pic_m    vgp    pc     vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
 Nnd    vn       vn     nd_m   vss   nmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ tail reference, saturates at 0.1 V
 Nnds   nd_m     vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 
@@ -103,14 +103,33 @@ Rr0    r1   vss  {127.3k*rfac}
 *---- sum and outputs ----
 Npsum  ps       ps     psum_m vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ slvt: room for the pair drains
 Npsums psum_m   ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npn    vbn      ps     pn_m   vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ pair current into vbn, 1:1
-Npns   pn_m     ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Nbn    vbn      vbn    bn_m   vss   nmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving nmos of the line
-Nbns   bn_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nnp    vbp      vbn    np_m   vss   nmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbn copy into vbp, 1:1
-Nnps   np_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nbp    vbp      vbp    bp_m   vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving pmos of the line
-Nbps   bp_m     vbp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Npn    vbn      ps     pn_m   vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ pair current into vbn, 1:1
+Npns   pn_m     ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Nbn    vbn      vbn    bn_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving nmos of the line
+Nbns   bn_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nnp    vbp      vbn    np_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbn copy into vbp, 1:1
+Nnps   np_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nbp    vbp      vbp    bp_m   vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving pmos of the line
+Nbps   bp_m     vbp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+*---- end-stage bias ----
+* s8, s9 and the replica's two stages switch together at every reference edge, and on the line's
+* own bias their kicks bunch where an edge enters the line. They get their own diode pair, fed
+* by the same output stage at the same current density (half the copies, for four stages of
+* the twelve), so that no pole lies between the code and either pair.
+Npie   pce      vgp    pie_m  vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ as Npi, half the copies
+Npies  pie_m    vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Npiec  vbne     vgp    piec_m vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
+Npiecs piec_m   vgp    pce    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Npne   vbne     ps     pne_m  vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ as Npn
+Npnes  pne_m    ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Nbne   vbne     vbne   bne_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbn
+Nbnes  bne_m    vbne   vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nnpe   vbpe     vbne   npe_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nnp
+Nnpes  npe_m    vbne   vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nbpe   vbpe     vbpe   bpe_m  vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbp
+Nbpes  bpe_m    vbpe   vdd    vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+
+
 * The pump's copy repeats Npi and Npn into icp. The pump's input diode is the twin of Nbn, so
 * each copy sees its twin's drain voltage at every code.
 Nqi    qi       vgp    qi_m   vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ Ic into the pump, as Npi
@@ -143,4 +162,5 @@ Cw19   pc   vss  {0.15f*wfac}
 Cw20   o2   vss  {0.15f*wfac}
 Cw21   pm   vss  {0.15f*wfac}
 Cw22   qi   vss  {0.15f*wfac}
+Cw23   pce  vss  {0.15f*wfac}
 .ends v2i

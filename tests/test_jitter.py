@@ -532,7 +532,7 @@ source {ROOT / 'scripts' / 'noise.tcl'}
 source {ROOT / 'scripts' / 'margin.tcl'}
 set fit [nbm::model_fitvalues {fit_tt}]
 set p [nbm::margin::point $fit 1.2 1000]
-puts "same [expr {{abs([dict get $p beta] - [nbm::noise::beta $fit 1.2]) < 1e-12
+puts "same [expr {{abs([dict get $p beta] - [nbm::noise::beta $fit 1.2]*[dict get $p kappa]/[dict get $fit kap1]) < 1e-12
     && [dict get $p tv2i] == [nbm::noise::tv2i $fit] && [dict get $p band] == [nbm::model_band $fit 1e-9]}}]"
 puts "trim [expr {{[dict get $p trim] == [lindex [nbm::model_trim_table] [dict get $p band]]}}]"
 set r [nbm::margin::evaluate [list $p [nbm::margin::point $fit 1.2 1200]]]
@@ -545,7 +545,7 @@ puts "nocorner [catch {{nbm::margin::corner xx}}]"
 """
 answers = tcl_answers(tcl)
 pm_fields = answers.get("pm", "nan nan nan").split()
-check("tcl: margin takes the noise bench's beta, pole, band and the RTL's trim at 1.0 GHz",
+check("tcl: margin takes the noise bench's pole, band, the RTL's trim and its beta scaled by kappa/kap1 at 1.0 GHz",
       answers.get("same") == "1" and answers.get("trim") == "1")
 check("tcl: margin reads the budget's figures for each point in order",
       answers.get("count") == "2"
@@ -553,6 +553,64 @@ check("tcl: margin reads the budget's figures for each point in order",
 check("tcl: margin fails on a reference that no band serves", answers.get("noband") == "1 1")
 check("tcl: margin fails when the budget refuses a point, and on an unknown corner",
       answers.get("bad") == "1" and answers.get("nocorner") == "1")
+
+# make margin's lock point: D(k, vc) = dk exp(-kap1 dv - kap2 dv^2) = T + tofs, dv = vc - vst,
+# and kappa = kap1 + 2 kap2 dv there. Each band delay below is chosen so that the lock lies
+# 0.1 V below vst (a reference slower than the preset delay) or above it (a faster one):
+# ln((T + tofs) / dk) = -kap1 dv - kap2 dv^2.
+lock_cases = {  # name: (kap2, dv, kappa by hand)
+    "flat": (0.0, -0.1, 3.0),            # kap2 = 0 gives kap1
+    "slow_negative": (-0.8, -0.1, 3.16),  # the stored fits' sign: a slower reference, a larger kappa
+    "slow_positive": (0.8, -0.1, 2.84),   # kap2 > 0 and a slower reference: a smaller kappa
+    "fast_positive": (0.8, 0.1, 3.16),    # kap2 > 0 and a faster reference: a larger kappa
+}
+period, vst, kap1, tofs = 1e-9, 0.35, 3.0, 5e-12
+lines = [f"source {ROOT / 'scripts' / 'margin.tcl'}",
+         f"set base [dict create vst {vst} kap1 {kap1} tofs {tofs} vclo 0.1 vchi 0.5]"]
+for name, (kap2, dv, _) in lock_cases.items():
+    dk = float((period + tofs) * np.exp(kap1 * dv + kap2 * dv * dv))
+    lines.append(f"set f [dict merge $base [dict create kap2 {kap2} dk5 {dk!r}]]")
+    lines.append(f"lassign [nbm::margin::lock $f 5 {period}] v k")
+    lines.append(f"puts \"{name} $v $k [nbm::fit_delay {dk!r} {kap1} {kap2} [expr {{$v - {vst}}}]]\"")
+    # the same lock point with the fit's span moved past it, on each side
+    lines.append(f"puts \"{name}_out [catch {{nbm::margin::lock [dict merge $f {{vclo 0.3 vchi 0.4}}] 5 {period}}} m] "
+                 f"[string match {{*outside the fit's*span*}} $m]\"")
+# a slow reference that no vc reaches: kap1^2 - 4 kap2 ln((T + tofs)/dk) < 0
+lines.append(f"set f [dict merge $base [dict create kap2 3.0 dk5 {float((period + tofs) / np.e)!r}]]")
+lines.append(f"puts \"unreached [catch {{nbm::margin::lock $f 5 {period}}} m] [string match {{*no lock point*}} $m]\"")
+# the stored ss_hot fit at 600 MHz, and a copy whose span stops above that lock point
+lines += [f"set fit [nbm::model_fitvalues {ROOT / 'model' / 'fit_ss_hot.spice'}]",
+          "set p [nbm::margin::point $fit 1.2 600]",
+          "puts \"sshot [dict get $p band] [dict get $p trim] [dict get $p vlock] [dict get $p kappa] [dict get $p beta]\"",
+          "puts \"cloop [nbm::num [dict get [nbm::dllparams] cloop]]\"",
+          "dict set fit vclo [expr {[dict get $p vlock] + 0.001}]",
+          "puts \"sshot_out [catch {nbm::margin::point $fit 1.2 600} m] [string match {*outside the fit's*span*} $m]\""]
+answers = tcl_answers("\n".join(lines) + "\n")
+for name, (kap2, dv, kappa) in lock_cases.items():
+    got = [float(x) for x in answers.get(name, "nan nan nan").split()]
+    check(f"lock point, {name}: vlock vst {dv:+.1f} V, D(vlock) = T + tofs and kappa {kappa} "
+          f"(kap1 {kap1} + 2 kap2 {kap2} dv)",
+          abs(got[0] - (vst + dv)) < 1e-9 and close(got[2], period + tofs, 1e-9) and abs(got[1] - kappa) < 1e-9)
+    check(f"lock point, {name}: outside the fit's vc span fails, not a clamp", answers.get(f"{name}_out") == "1 1")
+check("lock point: a reference that no vc reaches fails", answers.get("unreached") == "1 1")
+
+# ss_hot at 600 MHz by hand from the stored fit: band 7, the root of the quadratic nearest vst
+params = {k: float(v) for k, v in re.findall(
+    r"(\w+)\s*=\s*(\S+)", "\n".join(l[6:] for l in (ROOT / "model" / "fit_ss_hot.spice").read_text().splitlines()
+                                  if l.startswith(".param")))}
+c = np.log((1 / 600e6 + params["tofs"]) / params["dk7"])
+roots = np.roots([params["kap2"], params["kap1"], c])
+dv = float(np.real(roots[np.argmin(np.abs(roots))]))
+kappa = params["kap1"] + 2 * params["kap2"] * dv
+fields = answers.get("sshot", "nan nan nan nan nan").split()
+trim = int(fields[1]) if fields[1].isdigit() else 0
+beta = kappa * params["qcp"] * params[f"rt{trim}"] / (float(answers.get("cloop", "nan")) * 1.2)
+check(f"margin at ss_hot, 600 MHz: band 7, vlock {params['vst'] + dv:.4f} V, kappa {kappa:.4f} "
+      f"({100 * (kappa / params['kap1'] - 1):.1f} % over kap1) and beta from it",
+      fields[0] == "7" and abs(float(fields[2]) - (params["vst"] + dv)) < 1e-9
+      and close(float(fields[3]), kappa, 1e-9) and close(float(fields[4]), beta, 1e-9) and kappa > 1.1 * params["kap1"])
+check("margin at ss_hot, 600 MHz: a fit whose vc span stops above the lock point fails",
+      answers.get("sshot_out") == "1 1")
 shutil.rmtree(TMP)
 
 passed = sum(1 for _, ok in results if ok)

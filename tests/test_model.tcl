@@ -75,6 +75,60 @@ check band_600 [expr {[nbm::model_band $fit [expr {1/600e6}]] == 5}]
 check band_none [expr {[nbm::model_band $fit 0.2e-9] eq ""}]
 check fit_missing_kappa [fails {nbm::model_fitvalues [file join $cases model_fit_nokappa.spice]}]
 check fit_missing_file [fails {nbm::model_fitvalues [file join $cases model_fit_absent.spice]}]
+
+# ---- the model bench's reference grid (nbm::model_grid, as scripts/model.tcl builds it) ----
+# Both ends of the range lie on it, exactly, in the band the search picks there; every window
+# end 2 % inside its window (held to the range) is there too, and no point is there twice.
+proc old_grid {fit} {
+    set tau [dict get $fit twe]
+    set tmin [expr {1/1200e6}]
+    set tmax [expr {1/600e6}]
+    set grid {}
+    for {set k 1} {$k < 16} {incr k} {
+        set low [expr {[dict get $fit dk$k] + $tau}]
+        set high [expr {[dict get $fit dk[expr {$k - 1}]] + $tau}]
+        if {$high < $tmin || $low > $tmax} { continue }
+        foreach T [list [expr {min($tmax, max($tmin, $low*1.02))}] [expr {min($tmax, max($tmin, $high*0.98))}]] {
+            if {[lsearch -exact $grid [list $k $T]] < 0} { lappend grid [list $k $T] }
+        }
+    }
+    return $grid
+}
+foreach name {default tt ss_hot ss_cold ff_hot ff_cold} {
+    set gfit [nbm::model_fitvalues [file join $here .. model fit_$name.spice]]
+    set grid [nbm::model_grid $gfit]
+    foreach mhz {600 1200} {
+        set T [expr {1.0/($mhz*1e6)}]
+        set k [nbm::model_band $gfit $T]
+        check grid_${name}_holds_$mhz [expr {$k ne "" && [lsearch -exact $grid [list $k $T]] >= 0}] $grid
+    }
+    check grid_${name}_no_duplicate [expr {[llength [lsort -unique $grid]] == [llength $grid]}] $grid
+    set old [old_grid $gfit]
+    set kept [expr {[lrange $grid 0 [llength $old]-1] eq $old}]
+    check grid_${name}_window_ends_kept [expr {$kept && [llength $grid] <= [llength $old] + 2}] $grid
+    set inside 1
+    foreach point $grid {
+        lassign $point k T
+        if {$T < 1/1200e6 || $T > 1/600e6 || !([dict get $gfit dk$k] < $T - [dict get $gfit twe])} { set inside 0 }
+    }
+    check grid_${name}_in_range_and_band $inside $grid
+}
+# ss_hot's window ends stop at 611.92 MHz: 600 MHz is the one point added, in band 7
+set gfit [nbm::model_fitvalues [file join $here .. model fit_ss_hot.spice]]
+set grid [nbm::model_grid $gfit]
+check grid_ss_hot_adds_600 [expr {[llength $grid] == [llength [old_grid $gfit]] + 1
+    && [lindex $grid end] eq [list 7 [expr {1/600e6}]]}] $grid
+# ss_hot's 600 MHz lies 0.05 % of the period inside band 7's window, next to band 6's: a pair
+check pair_ss_hot_600 [expr {[nbm::model_pair $gfit 7 [expr {1/600e6}]] == 6}]
+check pair_ss_hot_1200_none [expr {[nbm::model_pair $gfit 11 [expr {1/1200e6}]] eq ""}]
+set T [expr {1.005*([dict get $gfit dk9] + [dict get $gfit twe])}]
+check pair_below_boundary [expr {[nbm::model_pair $gfit 9 $T] == 10 && [nbm::model_pair $gfit 9 $T 0.004] eq ""}]
+check grid_other_range [expr {[lsearch -exact [nbm::model_grid $gfit 700e6 1100e6] [list 10 [expr {1/1100e6}]]] >= 0}]
+set none $gfit
+for {set k 0} {$k < 16} {incr k} { dict set none dk$k [expr {[dict get $gfit dk$k] + 0.5e-9}] }
+check grid_end_unserved [fails {nbm::model_grid $none}]
+check grid_empty_range [fails {nbm::model_grid $gfit 1200e6 600e6}]
+
 set pwl [nbm::model_refpwl {1e-9 2e-9 3e-9} 0.4]
 set points [regexp -all -inline {\S+} [string range $pwl 4 end-1]]
 set fall [expr {([lindex $points 6] + [lindex $points 8])/2}]

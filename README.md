@@ -135,7 +135,7 @@ The records below were made outside the sign-off on the same netlist, each by it
 | 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
 | crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
 | band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
-| phase margin of the sampled loop with the v2i pole (doc/jitter.md) | at least 56.10 degrees over 600-1200 MHz at five corners; 65.86 degrees at the highest-bandwidth point (ff_cold, 1.2 GHz, band 8 at trim 1) | `make margin` on the fits of 2158b8b |
+| phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 17.32-57.72 MHz (ss_hot at 600 MHz, ff_hot at 1.2 GHz); 66.53 degrees at ff_cold, 1.2 GHz, band 8 at trim 1 | `make margin` on the stored fits (of 2158b8b), working tree over bc2f114, 8.2 s |
 | v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
 
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh

@@ -809,3 +809,56 @@ highest elsewhere; the lowest bandwidths are unchanged (16.33 MHz at ss_cold). T
 tt, whose 1.0 GHz band is 8, then settles in 29 cycles with 1.300 ps of static error, -41.08
 dBc of spur, 0.3895 mW and a model error of 10.80 % (27 cycles, 0.756 ps, -42.45 dBc, 11.92 %
 with trim 2).
+
+## Operating point of the whole dll at 32 copies
+Seen: with the line, its replica, the tap buffers and the combiner at 32 copies, every whole-dll
+deck at tt failed its operating point: dynamic and true gmin stepping, source stepping and the
+transient operating point all failed, with every node NaN, where one copy converged by gmin
+stepping in 5 s. Carried from 125 C the line bench ran, in 477 s against 142 s, but the spacing
+bench's running deck and the loop bench's deck still failed.
+Cause: the failure needs the line and its tap buffers both at 32 copies, and is not bound to m
+(the tap buffer written with nfin=64 failed the same). The solver's node-voltage tolerance of
+1 uV is what it does not meet: at 10 uV the line deck converged, but the whole dll still needed
+the slow gmin stepping first, and with every block at 100 uV source stepping converges.
+Fix: every transistor deck runs with vntol 100 uV and gminsteps 0 (source stepping at once):
+the line deck's operating point takes 247 iterations, the spacing bench's running deck 361 and
+the loop bench's deck 175, against 1145 for one copy by gmin stepping; reltol alone allows 350 uV
+at mid-supply. A deck that still fails gets gmin stepping back, then a carry in temperature from
+125 C (25 C above 75 C) in steps of up to 55 C, and at a corner other than tt the nodesets of its
+own operating point with the typical models at 25 C: a line deck at ff_cold failed at 125 C and at
+-40 C with every method and converged from the typical nodesets in 11 iterations, while at
+ss_cold the line deck converges from 125 C (228 iterations) and not from the typical nodesets.
+Decks below 0 C are carried from 125 C before they run. A temperature sweep in 5 C steps of a
+combiner deck took 75 s against 2 s in 50 C steps, and a single step of 165 C 124 s against 8 s in
+three (line and blocks benches at five corners, loop bench at ss_hot and ff_hot, on the working
+tree over bc2f114).
+
+## A mismatch deck without an operating point at 32 copies (spacing bench, seed 5)
+Seen: the running deck of seed 5 failed its operating point at tt with every method of the
+solver, and on every carry in temperature from 125 C, in 50 C and in 5 C steps (NaN at 65 C).
+Cause: not traced to one device; the deck without offsets converges at once.
+Fix: such a deck takes its operating point from its own offsets grown in steps: the deck with no
+offsets, then with a quarter, a half and three quarters of each, each step's operating point the
+next one's nodesets (scripts/spacinglib.tcl). Seed 5's deck then converged, the four steps in
+10 s.
+
+## A fast path onto vbn and vbp that moved the band (v2i, blocks bench at ss_cold)
+Seen: with a second diode and a second copy of the line current switched onto each bias pair
+while run is low (the search), the search's one-edge delay at code 12, ss_cold, read 743.5 ps
+against 653.4 ps with run high (14 %), and the blocks bench's lock at 1.2 GHz missed by 116 ps.
+Cause: the switches sat in the drains of the extra diode and of the extra current copy. At
+ss_cold vbn sits at 0.45 V, so an nmos switch there has 0.21 V of drive, and vbp at 0.2 V is too
+low for a pmos switch; the extra copy then also lost its headroom. With transmission gates the
+difference was still 4.7 % (684.0 ps).
+Fix: none yet; the fast path is taken out, so the search reads the line as it runs. The code
+settling at ss_hot stays open (signoff/pending).
+
+## clk_out's shortest half at ss_hot with the combiner at 32 copies (blocks bench)
+Seen: blocks_clk_half read 44.68 % at ss_hot (limit 45; 45.94 % with one copy), with the
+pulse widths 52.5 and 53.35 ps against 54.68 and 55.41 ps.
+Cause: each tap net kept 1 fF of wire while the tap buffers and the combiner grew 32 times, so
+each tap buffer copy drove a third of its load and the combiner's edges came sharper than those
+it was balanced for.
+Fix: the 32 copies are 32 columns side by side, so every net of theirs carries 32 copies' wire,
+the taps' and bias lines' 32 fF as well as the local nets' 4.8 fF. The combiner then times as one
+copy did: pulse widths 54.67 and 55.40 ps and blocks_clk_half 45.26 % at ss_hot.

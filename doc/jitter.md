@@ -122,30 +122,70 @@ circle: the gain crossover is the frequency below fref/2 where |L| = 1, the phas
 180 degrees plus arg L there (the phase followed from -90 degrees at low frequency), and the
 bandwidth is the lowest frequency where |H| falls to 0.707. `make margin` (scripts/margin.tcl,
 `model/jitter_budget.py --margin BETA FREF TV2I`) takes every reference of 600-1200 MHz in 10 MHz
-steps on each stored fit with the band, trim, beta = kap1 qcp rt(trim) / (Cloop cfac) and v2i pole
-of the model bench, and fails on a reference that no band serves. These are the linearised loop's
-figures at kap1; the signed-off bandwidths are the model bench's, from a phase step.
+steps on each stored fit, with the band (the smallest k with D(k) < T - twe), the RTL's trim for
+it and the v2i pole tv2i (D(k)/dkpole)^ppole of the model bench, and fails on a reference that no
+band serves.
 
-Table 4 gives them from `make margin` on the fits of commit 2158b8b (model/fit_CORNER.spice, written
-on that netlist by scripts/fit.tcl, with code 8 at trim 1), 61 references a corner; 5.3 s. The
-fits of ead9952 gave the same figures with the trim table of 157c01c. The fits of 9c1272a, whose
-line took the end stages' and replica's bias through RCs, gave a v2i pole 0.3-0.5 ns longer and a
-lowest margin of 53.09 degrees.
+Beta takes the line's gain at the reference's lock point, as the model locks. The model's line
+delay is D(k, vc) = dk exp(-kap1 dv - kap2 dv^2) with dv = vc - vst (model/dll_model.sp), and the
+model locks where D(k, vc) = T + tofs. `nbm::margin::lock` solves that quadratic in dv for the
+root nearest vst (`nbm::fit_vlock`, which the model bench also uses to start its phase steps) and
+takes kappa = -d ln D / d vc = kap1 + 2 kap2 (vlock - vst), the exact derivative of the model's
+form. Because the pump's current is qcp rt / D, the loop gain does not depend on D itself:
+beta = kappa qcp rt(trim) / (Cloop cfac). A reference that no vc locks, or whose lock point lies
+outside the fit's span vclo-vchi (the pump's compliance edges), is an error, not a clamp. These
+are the linearised loop's figures; the signed-off bandwidths are the model bench's, from a phase
+step.
 
-| corner | lowest margin (deg) | at MHz, band, trim | highest -3 dB (MHz) | at MHz, band, trim | margin there (deg) |
-|---|---|---|---|---|---|
-| tt | 56.40 | 1200, 9, 2 | 52.77 | 1200, 9, 2 | 56.40 |
-| ss_hot | 58.11 | 1130, 10, 2 | 35.03 | 1130, 10, 2 | 58.11 |
-| ss_cold | 61.65 | 1060, 10, 2 | 37.52 | 1060, 10, 2 | 61.65 |
-| ff_hot | 56.10 | 920, 5, 2 | 57.16 | 1200, 7, 1 | 58.69 |
-| ff_cold | 64.92 | 810, 5, 2 | 58.58 | 1200, 8, 1 | 65.86 |
+Table 4 gives them from `make margin` (`tclsh scripts/margin.tcl`) on the stored fits of the
+working tree over bc2f114 (model/fit_CORNER.spice, written on the netlist of 2158b8b by
+scripts/fit.tcl), 61 references a corner; 8.2 s. Each figure is the lowest or highest over the
+corner's references, with the reference, band and trim where it lies and, for the bandwidths,
+the margin there.
 
-The lowest margin over all five is 56.10 degrees, at ff_hot, 920 MHz (band 5, trim 2). Within a
+| corner | lowest margin (deg) | at MHz, band, trim | lowest -3 dB (MHz) | at MHz, band, trim (margin) | highest -3 dB (MHz) | at MHz, band, trim (margin) |
+|---|---|---|---|---|---|---|
+| tt | 55.97 | 1200, 9, 2 | 23.76 | 620, 6, 1 (69.10) | 53.61 | 1200, 9, 2 (55.97) |
+| ss_hot | 57.18 | 1130, 10, 2 | 17.32 | 600, 7, 1 (71.36) | 36.32 | 1130, 10, 2 (57.18) |
+| ss_cold | 61.17 | 1060, 10, 2 | 16.96 | 600, 7, 1 (73.44) | 38.34 | 1060, 10, 2 (61.17) |
+| ff_hot | 56.03 | 920, 5, 2 | 35.62 | 600, 3, 2 (60.45) | 57.72 | 1200, 7, 1 (58.44) |
+| ff_cold | 65.01 | 810, 5, 2 | 34.24 | 600, 4, 2 (68.62) | 57.33 | 1180, 7, 1 (65.19) |
+
+The lowest margin over all five is 55.97 degrees, at tt, 1200 MHz (band 9, trim 2). Every lock
+point of the grid lies below vst, so kappa follows the sign of kap2: 1.005-1.039 times kap1 at
+tt, 1.026-1.135 at ss_hot, 1.016-1.084 at ss_cold and 1.003-1.017 at ff_hot, where kap2 is
+negative, and 0.966-0.996 at ff_cold, where it is positive (0.686 per V^2). It is highest at the
+slow end of a band: ss_hot, 600 MHz, band 7, vlock 0.2962 V, kappa 2.862 per V against kap1
+2.521. Taken at kap1, as before, the same fits gave a lowest margin of 56.10 degrees (ff_hot,
+920 MHz) and a lowest bandwidth of 14.73 MHz (ss_hot, 600 MHz), under the 15 MHz limit. Within a
 band the margin falls as the reference rises, since the pole then spans more periods, and it is
-lowest at the high end of a band that takes trim 2. At the highest-bandwidth point, ff_cold at
-1.2 GHz, the margin is 65.86 degrees (band 8, trim 1, -3 dB bandwidth 58.58 MHz).
+lowest at the high end of a band that takes trim 2. At ff_cold, 1.2 GHz (band 8, trim 1) the
+margin is 66.53 degrees and the -3 dB bandwidth 56.35 MHz (kappa 0.97 of kap1).
 
-The whole transistor loop was run at that point from a 90 degree lag (`tclsh scripts/loop.tcl
+The model bench ran at ss_hot on the same stored fit (`tclsh scripts/model.tcl ss_hot -fit
+model/fit_ss_hot.spice` on the same tree, 236 s). Its grid (`nbm::model_grid`) holds the window
+ends of bands 7-11 and both ends of the range; 600 MHz is the one point added at ss_hot, where
+the window ends stop at 611.92 MHz. It printed bw_min_mhz 15.55 at 600 MHz and bw_max_mhz 36.11
+at 1200 MHz, with no cold-start failure. At 600 MHz the model's search took band 6 (trim 1),
+where the fitted rule gives band 7: 600 MHz lies 0.9 ps, 0.05 % of the period, inside band 7's
+window. Make margin takes the fitted rule's band 7 there (17.32 MHz); in band 6 it gives
+14.97 MHz and 73.56 degrees (vlock 0.3617 V, kappa 2.569 per V), 3.7 % under the bench. At the
+bench's other ten references, in the bands the search took, make margin lies within -7.0 to
++6.3 % of the bench (at 611.92 MHz 17.48 against 16.88). The bench's phase-step figure itself
+moves by up to 10 % when T moves by 0.05-0.1 %: its phase-step deck, with the code, trim and start
+of the run, at T times 0.999, 0.9995, 1.0005 and 1.001 gave 32.80-36.04 MHz about 1162.13 MHz,
+19.79-22.12 MHz about 824.59 MHz and 13.98-15.63 MHz about 600 MHz (band 6). The two agree about
+as closely as the bench resolves.
+
+To rerun on new fits: write model/fit_CORNER.spice with scripts/fit.tcl, run `make margin` and
+read CORNER_pm_min_deg, CORNER_bw_min_mhz and CORNER_bw_max_mhz (each with its reference, band,
+trim, vlock and kappa), then run the model bench on a stored fit
+(`tclsh scripts/model.tcl CORNER -fit model/fit_CORNER.spice`) and compare its bwN_mhz with make
+margin's figure at refN_mhz in the band that cold N locked in (coldN_m1_code). A range end that
+lies within 1 % of a band boundary may lock in either band of the pair.
+
+The whole transistor loop was run at ff_cold, 1.2 GHz, the highest-bandwidth point of the
+figures at kap1 (58.58 MHz and 65.86 degrees on the fits of 2158b8b), from a 90 degree lag (`tclsh scripts/loop.tcl
 ff_cold -mhz 1200` on the working tree over 80b80b4, band 8 and trim 1 from the stored fit
 model/fit_ff_cold.spice, PFD released at 2 ns, 623 s). Table 5 gives its figures beside the
 behavioural loop fitted in the same file, run from the same start.

@@ -103,9 +103,12 @@ model/fit_default.spice is a hand estimate for tt, kept for model development on
 
 `tclsh scripts/model.tcl CORNER` (the `model` bench, run once per corner by signoff) fits the
 corner, then runs the model. A stored fit can be given with `-fit FILE` outside signoff. The
-grid of references holds both ends of the window of every band that serves 600-1200 MHz, band
-k taking T with D(k) < T - twe <= D(k-1), each end 2 % inside its window and clipped to
-600-1200 MHz. Because the grid never meets a reference that two bands serve, the bench also
+grid of references (`nbm::model_grid` in scripts/modellib.tcl) holds both ends of the window of
+every band that serves 600-1200 MHz, band k taking T with D(k) < T - twe <= D(k-1), each end 2 %
+inside its window and clipped to 600-1200 MHz, and then both ends of the range, 600 and 1200 MHz
+exactly, in the band that the search picks there, where they are not already points (at most two
+more cold starts and two more phase steps; a range end that no band serves stops the bench).
+Because the grid never meets a reference that two bands serve, the bench also
 cold-starts 0.4 % of the period past every band boundary T = D(k-1) + twe that lies in
 600-1200 MHz (edgeK_long), in x4 only. Both bands serve such a reference, and the model's own
 search decision lies 0.3-0.5 % of the period past the fitted boundary at tt. Every cold start
@@ -141,7 +144,9 @@ starts at 40 % and 60 % duty lock in the right band, and references below every 
 (T = 1.1 (dk0 + twe)) and above every band (T = 0.9 (dk15 + twe)) raise search_failed and
 never claim lock. A band-edge cold start must lock within 300 cycles, without a harmonic, in
 either band of its pair, with that band's trim and with T between the band's line at vchi and
-at vclo.
+at vclo. A range end that lies within 1 % of the period of a band boundary (`nbm::model_pair`)
+is checked the same way: 600 MHz at ss_hot lies 0.05 % inside band 7's window on the stored fit,
+and the model's search takes band 6 there.
 
 The mode-switch run samples clk_out itself, because the lock status does not depend on the
 mode. From four periods after the first lock, clk_out's rises are counted a reference period

@@ -324,3 +324,54 @@ the mismatch decks need an operating point method that finds seed 1's. Source re
 starving devices, the second lever, would cut their share (10.9 ps of seed 8) by about 1 + gm Rs
 but take 100 mV or more of the 0.665 V supply at ss, where the line's stack already runs with
 little headroom; it has not been tried.
+
+## 9. The m=N rule at 32 copies
+
+scripts/mcheck.tcl (`make mcheck`) checks the rule of section 1 at tt on two small decks sized as
+the line and tap buffers will be at K = 32 copies. The first is one half of spice/dstage.sp: the
+switch Nnso at m=32 and the starving stack Nno/Nnos at m=128 each, biased by a diode of the same
+stack at 320 uA, discharging Cto of 80 fF. The second is spice/tapbuf.sp at m=32 driving 32 taps'
+load (27.2 fF of gates and 32 fF of wire). Offsets of seed 1 and 10 mV sigma are placed on the
+stack alone and on all four devices of the tap buffer. Each deck runs without offsets, in the mean
+form and in the expanded form, in which a device of m=N is written as N instances of m=1 and
+instance k takes draw k of its parent, so that both forms hold the same draws. Both forms are
+also run with every offset negated. Half the difference of such a pair is the first-order part of
+the shift, and half the sum is its even part. The rule holds where the two shifts agree within
+5 %. The decks carry no rshunt, because ngspice places it on every device's internal nodes (#di
+and #t) as well, so that N instances draw N times the shunt current of one m=N device. In a run of
+the same decks with rshunt=1e9 the expanded stack's shift read 0.082 ps.
+
+Table 11 gives the run of `make mcheck` (`tclsh scripts/mcheck.tcl`) on the working tree over
+bc2f114, ten ngspice runs one at a time in 70 s of wall time. Delays are taken at half the
+supply, the stack's from the switch's gate to Cto, and the stack's current where Cto crosses half
+the supply.
+
+| figure | no offsets | shift, mean form | shift, expanded | ratio | first-order part, mean / expanded | ratio of first-order parts | even part, expanded |
+|---|---|---|---|---|---|---|---|
+| stack delay (ps) | 77.316 | 0.889 | 0.093 | 0.105 | 0.880 / 0.865 | 0.983 | -0.772 |
+| stack current (uA) | 309.77 | -3.350 | -0.036 | 0.011 | -3.351 / -3.368 | 1.005 | 3.332 |
+| tap buffer, rising (ps) | 27.700 | -0.076 | -0.090 | 1.188 | -0.076 / -0.076 | 0.998 | -0.014 |
+| tap buffer, falling (ps) | 27.775 | -0.173 | -0.178 | 1.033 | -0.173 / -0.173 | 0.999 | -0.006 |
+
+The check fails (scripts/mcheck.tcl exits 1, so `make mcheck` fails), because the two shifts agree
+within 5 % only on the tap buffer's falling edge. The first-order parts agree within 1.8 % on every
+figure, so the mean form carries the first-order term as the N instances do. What it leaves out is
+the even term. N devices with offsets sigma z_k carry the sum of their currents, whose second-order
+part grows with the sum of z_k squared (about N sigma squared) and does not average out, while in
+the mean form it grows with the square of their sum divided by N (about sigma squared). At this
+bias the expanded stack carries 1.08 % more current than without offsets (0.77 ps less delay), and
+about as much at any seed, while seed 1's first-order term is 0.88 ps. It makes the tap buffer's
+edges 0.014 and 0.006 ps faster. The expanded form is the physical one, since the copies are
+separate devices with their own offsets.
+
+The even term is nearly the same on every copy of a stage, because the mean of z_k squared over
+N = 128 draws spreads by sqrt(2/N), 12.5 %. That leaves about 0.1 ps from stage to stage at this
+bias, and the common part moves the line's delay at a band, which the loop takes up in vc. The
+spacing bench has not been run in the expanded form.
+
+tests/test_mcheck.tcl holds the known answer on one stack at m=8 (gates at the diode's 0.368 V,
+drain at 0.35 V, 19.89 uA). 10 mV on both gates of one of 8 instances gives 0.9998 times the
+first-order current shift of 10/8 mV on the m=8 stack and 1.051 times its whole shift. 20/8 mV
+reads 2.000 times and -10/8 mV -1 times, which a 5 % comparison rejects. The same file tests the
+expansion itself (instance k at exactly draw k of its parent, a device of m=1 left as it is, a bad
+m failing) and the check's comparison and deck read-back.
