@@ -346,9 +346,9 @@ one case), low (cost or bookkeeping).
    * - V24
      - v2i does not settle within the search's 12 T at ss_hot (vbp 26.4-29.8 ns at the lowest band in use), and 32 copies leave C/gm as it is
      - medium
-     - v2i drives the 32-copy diodes straight from its output stage, with no second mirror; a fast path of switched second diodes moved the search's delay by 4.7-14 % at ss_cold and is taken out; no fix of the settling yet
-     - v2i unit bench at ss_hot with the 32-copy load; blocks bench at ss_cold (search delay with the fast path against the line bench's)
-     - open (v2i_settling on pending)
+     - v2i drives the 32-copy diodes straight from its output stage, with no second mirror; two fast paths tried, neither adopted (drain-switched second diodes moved the search's delay by 4.7-14 % at ss_cold; a 40 uA op-amp with gate-switched copies settled in 14.9 ns at ss_hot but lost the operating point at ss_cold and ff_cold)
+     - v2i unit bench rewritten for 32 copies (working tree over ce79e30); blocks bench at ss_cold
+     - open: vx settles in 29-33 ns at ss_hot, the fitted pole reads 4.0-6.0 ns (v2i_settling on pending)
    * - V25
      - The spacing margin at 25 copies rested on three seeds, with 1:25 mirrors
      - high

@@ -85,15 +85,18 @@ proc nbm::jit::echo {names {suffix ""}} {
 # converge alone, so every vc point is reached by a sweep of the temperature from 25 C to the
 # corner's (the inner sweep) and only the corner's rows are kept.
 proc nbm::jit::band_deck {dir hdr cells k temp} {
-    set steps [expr {max(1, int(ceil(abs($temp - 25)/5.0)))}]
-    set step [expr {$temp == 25 ? 1 : ($temp - 25)/double($steps)}]
+    # at 75 C and above each point is solved at the corner's temperature alone: at 32 copies the
+    # inner sweep up from 25 C failed on the way at ss_hot, where 125 C converges at once
+    set from [expr {$temp >= 75 ? $temp : 25}]
+    set steps [expr {max(1, int(ceil(abs($temp - $from)/5.0)))}]
+    set step [expr {$temp == $from ? 1 : ($temp - $from)/double($steps)}]
     set d [head "jitter_band_$k: line current against vc at code $k" $hdr $cells]
     append d ".param code=$k vcv=0.10\n"
     append d [band_chain]
     append d [stack Nicp icp icp 0 0 nmos_rvt 4]
     append d [sense vbn vbp]
-    append d ".options rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append d "dc temp 25 $temp $step vvc 0.10 0.62 0.02\nlet in = -i(vsn)\nwrdata band_$k.txt in\n"
+    append d ".options klu rshunt=1e9 vntol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append d "dc temp $from $temp $step vvc 0.10 0.62 0.02\nlet in = -i(vsn)\nwrdata band_$k.txt in\n"
     append d ".endc\n.end\n"
     return [nbm::write [file join $dir jitter_band_$k.sp] $d]
 }
@@ -186,7 +189,7 @@ proc nbm::jit::line_deck {dir hdr cells vdd vstart code} {
     append d "vsp dsp 0 {3*vdd/4}\n[stack Nsp dsp vbp vdd vdd pmos_rvt 4]"
     append d "vspp dspp 0 {3*vdd/4}\n[stack Nspp dspp vbpp vdd vdd pmos_rvt 4]"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
-    append d ".options method=trap rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\nop\n"
+    append d ".options klu method=trap rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\nop\n"
     append d "let i_n_0 = -i(vsn)\nlet i_n_n = -i(vsnn)\nlet i_p_0 = i(vsp)\nlet i_p_p = i(vspp)\n"
     append d [echo {i_n_0 i_n_n i_p_0 i_p_p}]
     append d "tran 1p $tstop 0 1p\n"
@@ -224,7 +227,7 @@ proc nbm::jit::pfd_deck {dir hdr cells vdd iline vc fref} {
     append d "vst vstart 0 $vc\nvvc vc 0 $vc\n"
     append d "xc up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump\n"
     append d ".nodeset v(xdra.s2)={vdd} v(xdrb.s2)={vdd}\n"
-    append d ".options method=trap rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\n"
+    append d ".options klu method=trap rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\n"
     append d "tran 1p [expr {0.6e-9 + 1.5*$T}] 0 1p\n"
     set half [expr {$vdd/2}]
     append d "meas tran t_on trig v(up) val=$half rise=1 targ v(up) val=$half fall=1\n"

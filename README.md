@@ -1,11 +1,13 @@
 # newbandmultiplier
 
-A delay-locked clock multiplier, hard IP for the transmit clock of a serial-link PHY on ASAP7
-(7 nm FinFET predictive models, 0.7 V +-5 %, -40 to 125 C). It takes a 600-1200 MHz reference and
+A delay-locked clock multiplier, hard IP for the transmit clock of a serial-link PHY on ASAP7 (7
+nm FinFET predictive models, 0.7 V +-5 %, -40 to 125 C). It takes a 600-1200 MHz reference and
 hands the serializer 2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential
 current-starved line is locked to one reference period by a TSPC phase detector and a cascoded
-charge pump; a pulsed set-reset combiner builds the output from the rising edges of the eight
-taps only, so the reference's duty cycle never reaches the output. The coarse range comes from 16
+charge pump; a pulsed set-reset combiner builds the output from the rising edges of the eight taps
+only, so the reference's duty cycle never reaches the output. The line, its replica lead stage,
+the tap buffers and the combiner are 32 copies side by side, so that each device's threshold
+offset averages over 32 and the eight phases stay within 5 ps. The coarse range comes from 16
 exponential bands: a resistor-ladder DAC whose taps fall by 1.2x each (after the thesis "Fully
 Integrated High-Frequency Clock Generation and Synchronization Techniques", S. Park, 2020,
 sections 3.2 and 3.3.1) sets the line's starving current through a V-to-I converter; the loop's
@@ -26,7 +28,7 @@ ref -> refbuf -+- ckr/ckrb -> s0r (replica lead stage) -> tapbuf -> tb0r -------
                +- div4 -> clk_lgc -> dll_ctrl (search, trim, fine lock, lock detect) -> code, trim, preset,
                +- refmon -> ref_lost -> dll_ctrl                                   run, pat, rq, m4, en
                                        combiner also retimes: en on tb7, mode on tb0, PFD release on tb4
-code[3:0] -> edac (vhi = VDD fraction, ladder, 16:1) -> vk -> v2i -> vbn/vbp (line), icp (pump)
+code[3:0] -> edac (vhi = VDD fraction, ladder, 16:1) -> vk -> v2i -> vbn/vbp (s0..s7), vbne/vbpe (s8, s9, replica), icp (pump)
 vc -> v2i (fine current, proportional to the band's);   bias -> v2i op-amp
 ```
 

@@ -2,12 +2,14 @@
 
 ## 1 Description
 
-newbandmultiplier is a delay-locked clock multiplier, hard IP for the transmit clock of a
-serial-link PHY on ASAP7 (7 nm FinFET predictive models). It takes a 600-1200 MHz reference and
-gives 2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential
-current-starved delay line is locked to one reference period by a TSPC phase detector and a
-cascoded charge pump. A pulsed set-reset combiner builds the output from the rising edges of the
-eight taps only, so the duty cycle of the reference never reaches the output.
+newbandmultiplier is a delay-locked clock multiplier, hard IP for the transmit clock of a serial-
+link PHY on ASAP7 (7 nm FinFET predictive models). It takes a 600-1200 MHz reference and gives
+2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential current-starved
+delay line is locked to one reference period by a TSPC phase detector and a cascoded charge pump.
+A pulsed set-reset combiner builds the output from the rising edges of the eight taps only, so the
+duty cycle of the reference never reaches the output. The line, its replica lead stage, the tap
+buffers and the combiner are built as 32 copies side by side, so that the threshold offsets of
+their devices average over 32 and the eight output phases hold 5 ps under mismatch.
 
 The coarse range comes from 16 exponential bands. A resistor-ladder DAC with series R1,
 termination R2 and shunts R3 = R2 (1 + R2/R1), R1 = R2/5, gives taps that fall by 1.2x each
@@ -35,7 +37,7 @@ ref -> refbuf -+- ckr/ckrb -> s0r (replica lead stage) -> tapbuf -> tb0r -------
                |                                      tb8 -> pfd.fb, lockdet (early, late, srch)
                +- div4 -> clk_lgc -> dll_ctrl (search, trim, fine lock, lock detect)
                +- refmon -> ref_lost -> dll_ctrl
-code[3:0] -> edac (ladder, 16:1) -> vk -> v2i -> vbn/vbp (line), icp (pump)
+code[3:0] -> edac (ladder, 16:1) -> vk -> v2i -> vbn/vbp (s0..s7), vbne/vbpe (s8, s9, replica), icp (pump)
 vc -> v2i (fine current, proportional to the band's);  bias -> v2i op-amp
 ```
 

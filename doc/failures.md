@@ -862,3 +862,29 @@ it was balanced for.
 Fix: the 32 copies are 32 columns side by side, so every net of theirs carries 32 copies' wire,
 the taps' and bias lines' 32 fF as well as the local nets' 4.8 fF. The combiner then times as one
 copy did: pulse widths 54.67 and 55.40 ps and blocks_clk_half 45.26 % at ss_hot.
+
+## v2i slower than the search's wait with the 32-copy load (v2i unit bench, ss_hot)
+Seen: with the 32-copy diodes and their load, v2i's op-amp (a 5 uA tail, vgp carrying about nine
+times its former gate load) took 29-33 ns to settle vx after a code step at ss_hot, and the
+fitted v2i pole grew from 1.5-3 ns to 4.0-6.0 ns (loop bench at four corners). A second attempt
+at a fast path, with a 40 uA tail and 8x mirrors, 600 fF on vgp with 40 fF and 20 kohm of Miller
+compensation, and the second copies switched at their gates, settled every step of the 600 MHz
+search to 1 % within 14.9 ns at ss_hot (7.8 ns at tt, 8.7 ns at ff_hot) with Icp/Iline within
+0.6 % (v2i unit bench rewritten for 32 copies, on a working tree over ce79e30).
+Cause: the op-amp was sized for one copy's load; in the second attempt the gate-switched copies
+left nodes between two off devices.
+Fix: none adopted. The second attempt found no operating point at ss_cold and ff_cold (its carry
+from 125 C stopped at 10 C and 0 C) and overshot 12 % at code 15 with run high at tt and ff_hot,
+so the netlist keeps the first v2i and the settling stays open (signoff/pending). That attempt
+also read the pmos side's line current 12-18 % under Iline at code 15, ss_hot, where vbp falls to
+0.16 V and Nnp nears triode; it is not traced further.
+
+## Cold start at ss_hot with the slow v2i at 32 copies (model bench)
+Seen: the model's cold start at 1163.65 MHz, ss_hot, took band 10 where the fit's band rule gives
+11 (cold_start 1 at ss_hot; model bench on the netlist of a0f5d25), as in the clean-clone CI run
+of 30f1cfa, when the line's end stages sat behind bias RCs.
+Cause: v2i's op-amp, sized for one copy, drove the 32-copy gates on vgp, and the fitted v2i pole
+grew to 6.0 ns at ss_hot, so the search read the line 1.7 time constants after a code.
+Fix: the op-amp's tail is 40 uA with its mirrors 8 times as wide (the same current density, so
+the offset stays centred), and 600 fF on vgp with 40 fF and 20 kohm of Miller compensation set
+the dominant pole, as in the second fast-path attempt without its switched copies.

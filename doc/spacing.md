@@ -375,3 +375,51 @@ first-order current shift of 10/8 mV on the m=8 stack and 1.051 times its whole 
 reads 2.000 times and -10/8 mV -1 times, which a 5 % comparison rejects. The same file tests the
 expansion itself (instance k at exactly draw k of its parent, a device of m=1 left as it is, a bad
 m failing) and the check's comparison and deck read-back.
+
+## 10. Fifth attempt: 32 columns, adopted
+
+The line (s0..s9), its replica (s0r, s1r), the tap buffers and the combiner are written as
+K = 32 copies: every device carries 32 times a copy's m and every capacitor of theirs 32 times a
+copy's, the local nets' wire (4.8 fF) and the tap and bias lines (32 fF) included, so that the
+netlist is 32 columns side by side and each column times as one copy did. With the long nets left
+at 1 fF the tap buffers drove a third of their load and clk_out's shortest half fell to 44.68 % at
+ss_hot (doc/failures.md). The reference buffer drives the lead stage and the replica through
+equal tapers of 24 and 128 fins; tb0r and tb8 carry gates of 31 copies beside the PFD and lockdet
+inputs, as every combiner tap carries its slices; clk carries 31 copies of the output buffer's
+input. v2i drives the 32-copy diodes of vbn and vbp straight from its output stage, and s8, s9 and
+the replica's two stages sit on their own pair (vbne, vbpe) at the same current density with half
+the decoupling. The pump's copy stays one line copy, so beta and the bandwidth are unchanged.
+
+K follows from section 8: the line, tap buffers and combiner carried 19.1 ps at one copy, 3.4 ps
+over sqrt(32); the nominal line 0.525 ps; the groups that stay one copy read 0.665 ps (reference
+buffer, pump and driver) and 0.663 ps (v2i, edac and bias) at seed 3 with offsets on them alone,
+against 0.339 ps without offsets (`tclsh scripts/spacing.tcl tt -only GROUP -seeds 3`, on an
+intermediate netlist of this attempt with 1 fF tap wires and a switched fast path in v2i; the
+other seeds of that run were not finished). 32 leaves the worst seed clear of the 5 ps limit,
+where 25 left 3.78 ps of seed 8 at a 1.17 ps systematic part.
+
+Table 12 gives the spacing bench of the sign-off on the adopted netlist (`signoff sim
+signoff/newbandmultiplier.toml spacing --corner tt` on the working tree over bc2f114, the netlist
+of commit a0f5d25, 1153 s, 55 ngspice runs with 579.7 s of analysis). lockdet's early window edge
+read 38.05 ps. Without mismatch the bench gives 0.525 ps at band 9, vc 0.357912 V. Each deck's
+seed, code, vc and corner were read back from the deck.
+
+| seed | band | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) |
+|---|---|---|---|---|---|---|
+| 1 | 10 | 0.351808 | -0.111 | 2.453 | 2 | 6.909 |
+| 2 | 9 | 0.354026 | -0.006 | 1.433 | 6 | 3.089 |
+| 3 | 9 | 0.353575 | 0.003 | 3.345 | 3 | 2.231 |
+| 4 | 9 | 0.325002 | -0.487 | 2.299 | 2 | 2.087 |
+| 5 | 9 | 0.322900 | 0.466 | 1.897 | 5 | 1.688 |
+| 6 | 9 | 0.362980 | -0.303 | 1.884 | 6 | 5.772 |
+| 7 | 9 | 0.336253 | -0.815 | 2.664 | 7 | 3.306 |
+| 8 | 9 | 0.368202 | 0.208 | 2.364 | 7 | 2.887 |
+| 9 | 10 | 0.324564 | -0.128 | 1.703 | 5 | 1.092 |
+| 10 | 9 | 0.358930 | 0.007 | 2.766 | 5 | 1.947 |
+
+spacing_error_ps is 3.345 (seed 3), under the 5 ps limit. Seed 8 lay within the unchecked zone
+of the band search, so both of its bands were measured. Every seed gave its figure. The running
+deck of seed 5 found no operating point with any method of the solver, nor carried from 125 C,
+and took it from its own offsets grown in steps of a quarter (doc/failures.md); the others
+converged at once. The m=N rule of section 1 holds to first order (section 9), and the bench has
+not been run with the offsets of expanded instances. The low band was not run at 32 copies.
