@@ -352,21 +352,21 @@ one case), low (cost or bookkeeping).
    * - V25
      - The spacing margin at 25 copies rested on three seeds, with 1:25 mirrors
      - high
-     - the line, replica, tap buffers and combiner at 32 copies, as 32 columns with their own wire; ten seeds on the adopted netlist
-     - the spacing bench (ten seeds) in the sign-off
-     - see doc/spacing.md section 10
+     - the line, replica, tap buffers and combiner at 32 copies, as 32 columns with their own wire; ten seeds on that netlist
+     - the spacing bench (ten seeds), signoff sim at tt on the netlist of a0f5d25
+     - 3.345 ps (seed 3), every seed with a figure; the attempt taken back for cold_start at ss_hot (doc/spacing.md section 10); open
    * - V26
      - s8, s9 and the replica's stages kick the shared vbn and vbp where an edge enters the line (duty spacing 1.149 ps at ff_cold)
      - medium
      - the end stages and the replica on their own diode pair (vbne, vbpe) at the same current density, decoupled to their rails, no series resistor
      - blocks bench at five corners; model bench cold starts at ss_hot
-     - blocks_duty_spacing 0.204-0.469 ps at five corners (blocks bench on the working tree over bc2f114)
+     - blocks_duty_spacing 0.204-0.469 ps at five corners on the netlist of a0f5d25, taken back with it; open on the present netlist
    * - V27
      - Tap-buffer copies see unequal loads when only the combiner scales; the spacing bench loads tb0r and tb8 with ideal caps
      - medium
      - tb0r and tb8 carry gates of 31 copies beside the PFD and lockdet; every tap net carries 32 copies' wire; the benches load tb0r and tb8 with the PFD's and lockdet's gates
      - loop bench at five corners (static error)
-     - see README (loop bench)
+     - on the netlist of a0f5d25: 2.404, 0.459, 1.440 and 2.101 ps at tt, ss_hot, ss_cold and ff_hot (ff_cold not finished); taken back with it; open
    * - V28
      - A one-seed check of the m=N rule compared two unrelated samples
      - low

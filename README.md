@@ -1,13 +1,11 @@
 # newbandmultiplier
 
-A delay-locked clock multiplier, hard IP for the transmit clock of a serial-link PHY on ASAP7 (7
-nm FinFET predictive models, 0.7 V +-5 %, -40 to 125 C). It takes a 600-1200 MHz reference and
+A delay-locked clock multiplier, hard IP for the transmit clock of a serial-link PHY on ASAP7
+(7 nm FinFET predictive models, 0.7 V +-5 %, -40 to 125 C). It takes a 600-1200 MHz reference and
 hands the serializer 2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential
 current-starved line is locked to one reference period by a TSPC phase detector and a cascoded
-charge pump; a pulsed set-reset combiner builds the output from the rising edges of the eight taps
-only, so the reference's duty cycle never reaches the output. The line, its replica lead stage,
-the tap buffers and the combiner are 32 copies side by side, so that each device's threshold
-offset averages over 32 and the eight phases stay within 5 ps. The coarse range comes from 16
+charge pump; a pulsed set-reset combiner builds the output from the rising edges of the eight
+taps only, so the reference's duty cycle never reaches the output. The coarse range comes from 16
 exponential bands: a resistor-ladder DAC whose taps fall by 1.2x each (after the thesis "Fully
 Integrated High-Frequency Clock Generation and Synchronization Techniques", S. Park, 2020,
 sections 3.2 and 3.3.1) sets the line's starving current through a V-to-I converter; the loop's
@@ -28,7 +26,7 @@ ref -> refbuf -+- ckr/ckrb -> s0r (replica lead stage) -> tapbuf -> tb0r -------
                +- div4 -> clk_lgc -> dll_ctrl (search, trim, fine lock, lock detect) -> code, trim, preset,
                +- refmon -> ref_lost -> dll_ctrl                                   run, pat, rq, m4, en
                                        combiner also retimes: en on tb7, mode on tb0, PFD release on tb4
-code[3:0] -> edac (vhi = VDD fraction, ladder, 16:1) -> vk -> v2i -> vbn/vbp (s0..s7), vbne/vbpe (s8, s9, replica), icp (pump)
+code[3:0] -> edac (vhi = VDD fraction, ladder, 16:1) -> vk -> v2i -> vbn/vbp (line), icp (pump)
 vc -> v2i (fine current, proportional to the band's);   bias -> v2i op-amp
 ```
 
@@ -138,6 +136,7 @@ The records below were made outside the sign-off on the same netlist, each by it
 | crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
 | band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
 | phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 17.32-57.72 MHz (ss_hot at 600 MHz, ff_hot at 1.2 GHz); 66.53 degrees at ff_cold, 1.2 GHz, band 8 at trim 1 | `make margin` on the stored fits (of 2158b8b), working tree over bc2f114, 8.2 s |
+| m=N offset rule against N expanded instances, 32 copies (doc/spacing.md section 9) | first-order shifts agree within 1.8 %; the whole shift of a starving stack's delay does not (0.889 against 0.093 ps), from a second-order term common to every copy; the check exits 1 | `make mcheck` on the working tree over bc2f114, 70 s |
 | v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
 
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
@@ -168,7 +167,7 @@ out_of_reach record, which a row needs to stand at a release.
 
 | row | figure in run F | limit | why it stands |
 |---|---|---|---|
-| spacing_error | 19.121 ps at tt | <= 5 ps | four recorded attempts, none adopted: 14.15 ps on an older netlist, and 3.78 ps over three seeds with the line, tap buffers and combiner as 25 copies, whose mismatch decks and v2i mirrors are not yet sound |
+| spacing_error | 19.121 ps at tt | <= 5 ps | five recorded attempts, none adopted: 14.15 ps on an older netlist; 3.78 ps over three seeds at 25 copies; 3.345 ps over all ten seeds with the line, replica, tap buffers and combiner as 32 columns (spacing bench on the netlist of a0f5d25), taken back because the model's cold start at ss_hot then chose a band one too low (doc/spacing.md section 10) |
 | logic_drc | 37 | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells and via masters |
 | blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot); 1.149 ps at ff_cold with the rebalanced combiner (blocks bench, working tree over 80b80b4) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; bias RCs on its end stages and replica met it (run J) but were taken out for cold_start at ss_hot |
 
@@ -197,7 +196,8 @@ run the benches that are too long for the sign-off (the doubled wire loads, the 
 blocks bench at the four corners beside tt outside signoff. `tclsh scripts/logic.tcl` runs the
 sequencer's bench, `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice`
 to skip the block measurements), `make modelslips` the loop bench's model comparison on make sim's
-run with the pump charge of the model slipped (none, half, double), `tclsh flow/flow.tcl` the
+run with the pump charge of the model slipped (none, half, double), `make mcheck` the m=N offset
+rule against expanded instances (doc/spacing.md), `tclsh flow/flow.tcl` the
 sequencer's layout flow (doc/flow.md), and `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one
 block's unit deck. `signoff sim signoff/newbandmultiplier.toml BENCH --corner tt` runs one
 sign-off bench at one corner.

@@ -2,14 +2,12 @@
 
 ## 1 Description
 
-newbandmultiplier is a delay-locked clock multiplier, hard IP for the transmit clock of a serial-
-link PHY on ASAP7 (7 nm FinFET predictive models). It takes a 600-1200 MHz reference and gives
-2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential current-starved
-delay line is locked to one reference period by a TSPC phase detector and a cascoded charge pump.
-A pulsed set-reset combiner builds the output from the rising edges of the eight taps only, so the
-duty cycle of the reference never reaches the output. The line, its replica lead stage, the tap
-buffers and the combiner are built as 32 copies side by side, so that the threshold offsets of
-their devices average over 32 and the eight output phases hold 5 ps under mismatch.
+newbandmultiplier is a delay-locked clock multiplier, hard IP for the transmit clock of a
+serial-link PHY on ASAP7 (7 nm FinFET predictive models). It takes a 600-1200 MHz reference and
+gives 2.4-4.8 GHz in x4 mode or 1.2-2.4 GHz in x2 mode. An eight-stage differential
+current-starved delay line is locked to one reference period by a TSPC phase detector and a
+cascoded charge pump. A pulsed set-reset combiner builds the output from the rising edges of the
+eight taps only, so the duty cycle of the reference never reaches the output.
 
 The coarse range comes from 16 exponential bands. A resistor-ladder DAC with series R1,
 termination R2 and shunts R3 = R2 (1 + R2/R1), R1 = R2/5, gives taps that fall by 1.2x each
@@ -37,7 +35,7 @@ ref -> refbuf -+- ckr/ckrb -> s0r (replica lead stage) -> tapbuf -> tb0r -------
                |                                      tb8 -> pfd.fb, lockdet (early, late, srch)
                +- div4 -> clk_lgc -> dll_ctrl (search, trim, fine lock, lock detect)
                +- refmon -> ref_lost -> dll_ctrl
-code[3:0] -> edac (ladder, 16:1) -> vk -> v2i -> vbn/vbp (s0..s7), vbne/vbpe (s8, s9, replica), icp (pump)
+code[3:0] -> edac (ladder, 16:1) -> vk -> v2i -> vbn/vbp (line), icp (pump)
 vc -> v2i (fine current, proportional to the band's);  bias -> v2i op-amp
 ```
 
@@ -297,7 +295,7 @@ attempts are on signoff/pending and in doc/failures.md.
 
 | row | limit | best figure | run |
 |---|---|---|---|
-| spacing error, mismatch, 1.2 GHz | <= 5 ps | 14.15 ps (a resized line on an older netlist, not adopted); 19.121 ps on this netlist | make spacing over 0d2e873; spacing bench, run F |
+| spacing error, mismatch, 1.2 GHz | <= 5 ps | 3.345 ps with the line, replica, tap buffers and combiner as 32 columns (taken back: the model's cold start at ss_hot chose a band one too low); 19.121 ps on this netlist | spacing bench on the netlist of a0f5d25; spacing bench, run F |
 | bandwidth after trim, highest | <= 60 MHz | 65.64 MHz at ff_cold, 1200 MHz | model bench, run F |
 | phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.809-1.451 ps at tt, ss_cold, ff_hot, ff_cold | blocks bench, run F |
 | DRC figure of the routed logic | 0 | 37 (24 inside the kit's own cells) | flow bench, run F |

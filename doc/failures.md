@@ -810,7 +810,7 @@ tt, whose 1.0 GHz band is 8, then settles in 29 cycles with 1.300 ps of static e
 dBc of spur, 0.3895 mW and a model error of 10.80 % (27 cycles, 0.756 ps, -42.45 dBc, 11.92 %
 with trim 2).
 
-## Operating point of the whole dll at 32 copies
+## Operating point of the whole dll at 32 copies (fifth spacing attempt)
 Seen: with the line, its replica, the tap buffers and the combiner at 32 copies, every whole-dll
 deck at tt failed its operating point: dynamic and true gmin stepping, source stepping and the
 transient operating point all failed, with every node NaN, where one copy converged by gmin
@@ -831,18 +831,19 @@ ss_cold the line deck converges from 125 C (228 iterations) and not from the typ
 Decks below 0 C are carried from 125 C before they run. A temperature sweep in 5 C steps of a
 combiner deck took 75 s against 2 s in 50 C steps, and a single step of 165 C 124 s against 8 s in
 three (line and blocks benches at five corners, loop bench at ss_hot and ff_hot, on the working
-tree over bc2f114).
+tree over bc2f114). These settings belong to the attempt (commit a0f5d25) and were taken back
+with it.
 
-## A mismatch deck without an operating point at 32 copies (spacing bench, seed 5)
+## A mismatch deck without an operating point at 32 copies (fifth spacing attempt, seed 5)
 Seen: the running deck of seed 5 failed its operating point at tt with every method of the
 solver, and on every carry in temperature from 125 C, in 50 C and in 5 C steps (NaN at 65 C).
 Cause: not traced to one device; the deck without offsets converges at once.
 Fix: such a deck takes its operating point from its own offsets grown in steps: the deck with no
 offsets, then with a quarter, a half and three quarters of each, each step's operating point the
-next one's nodesets (scripts/spacinglib.tcl). Seed 5's deck then converged, the four steps in
-10 s.
+next one's nodesets (scripts/spacinglib.tcl, kept, as it acts only on a deck that has failed).
+Seed 5's deck then converged, the four steps in 10 s.
 
-## A fast path onto vbn and vbp that moved the band (v2i, blocks bench at ss_cold)
+## A fast path onto vbn and vbp that moved the band (fifth spacing attempt, ss_cold)
 Seen: with a second diode and a second copy of the line current switched onto each bias pair
 while run is low (the search), the search's one-edge delay at code 12, ss_cold, read 743.5 ps
 against 653.4 ps with run high (14 %), and the blocks bench's lock at 1.2 GHz missed by 116 ps.
@@ -853,7 +854,7 @@ difference was still 4.7 % (684.0 ps).
 Fix: none yet; the fast path is taken out, so the search reads the line as it runs. The code
 settling at ss_hot stays open (signoff/pending).
 
-## clk_out's shortest half at ss_hot with the combiner at 32 copies (blocks bench)
+## clk_out's shortest half at ss_hot with the combiner at 32 copies (fifth spacing attempt)
 Seen: blocks_clk_half read 44.68 % at ss_hot (limit 45; 45.94 % with one copy), with the
 pulse widths 52.5 and 53.35 ps against 54.68 and 55.41 ps.
 Cause: each tap net kept 1 fF of wire while the tap buffers and the combiner grew 32 times, so
@@ -862,8 +863,9 @@ it was balanced for.
 Fix: the 32 copies are 32 columns side by side, so every net of theirs carries 32 copies' wire,
 the taps' and bias lines' 32 fF as well as the local nets' 4.8 fF. The combiner then times as one
 copy did: pulse widths 54.67 and 55.40 ps and blocks_clk_half 45.26 % at ss_hot.
+The attempt was later taken back (the last note of this file).
 
-## v2i slower than the search's wait with the 32-copy load (v2i unit bench, ss_hot)
+## v2i slower than the search's wait with the 32-copy load (fifth spacing attempt)
 Seen: with the 32-copy diodes and their load, v2i's op-amp (a 5 uA tail, vgp carrying about nine
 times its former gate load) took 29-33 ns to settle vx after a code step at ss_hot, and the
 fitted v2i pole grew from 1.5-3 ns to 4.0-6.0 ns (loop bench at four corners). A second attempt
@@ -879,12 +881,20 @@ so the netlist keeps the first v2i and the settling stays open (signoff/pending)
 also read the pmos side's line current 12-18 % under Iline at code 15, ss_hot, where vbp falls to
 0.16 V and Nnp nears triode; it is not traced further.
 
-## Cold start at ss_hot with the slow v2i at 32 copies (model bench)
-Seen: the model's cold start at 1163.65 MHz, ss_hot, took band 10 where the fit's band rule gives
-11 (cold_start 1 at ss_hot; model bench on the netlist of a0f5d25), as in the clean-clone CI run
-of 30f1cfa, when the line's end stages sat behind bias RCs.
-Cause: v2i's op-amp, sized for one copy, drove the 32-copy gates on vgp, and the fitted v2i pole
-grew to 6.0 ns at ss_hot, so the search read the line 1.7 time constants after a code.
-Fix: the op-amp's tail is 40 uA with its mirrors 8 times as wide (the same current density, so
-the offset stays centred), and 600 fF on vgp with 40 fF and 20 kohm of Miller compensation set
-the dominant pole, as in the second fast-path attempt without its switched copies.
+## Cold start at ss_hot at 32 copies: the fifth spacing attempt taken back (model bench)
+Seen: on the netlist of 32 columns (commit a0f5d25) the model's cold start at 1163.65 MHz,
+ss_hot, took band 10 where the fit's band rule gives 11 (cold_start 1 at ss_hot; model bench at
+that corner), as in the clean-clone CI run of 30f1cfa, when the line's end stages sat behind bias
+RCs. With v2i's op-amp at a 40 uA tail, its mirrors 8 times as wide and 600 fF on vgp with 40 fF
+and 20 kohm of Miller compensation (commit f2e2dc8) the model took band 10 for 1160.50 MHz.
+Cause: the fitted v2i pole, which the model applies to the search's code steps as well, grew from
+1.5-3 ns to 4.0-6.0 ns (loop and model benches at tt, ss_hot, ss_cold and ff_hot), so the search
+reads the line 1.7 time constants after a code at ss_hot. The fit takes the pole from a step of
+vc, whose path runs through the pair current's node ps, and ps now mirrors 1:48 into the 32-copy
+and end diodes, about 30 times the gate load of one copy. The faster op-amp left it at 4.0-4.9 ns.
+Fix: none in this session. The netlist, the benches' 32-copy loads and the solver settings of the
+attempt (commits a0f5d25 and f2e2dc8) are taken back, so that cold_start, met before, holds.
+What the next attempt needs: the pair current's node ps driven at the 32-copy diodes' density
+(the fine current's tails and pairs scaled with their gate load on vc kept in the loop's gain, or
+a buffered copy onto the diodes), and a model that fits the code step's pole apart from the vc
+step's.

@@ -3,128 +3,7 @@
 The figures below are of netlists before the present one, kept as the record of how the design
 got here. README gives the present netlist's run.
 
-## 1 One copy of the line, tap buffers and combiner (runs F, H and J)
-
-Every device is drawn at the kit's one gate length, 20 nm (the cards simulate 21 nm), with long
-devices as series stacks of two gates, and carries source and drain junction areas and perimeters
-from the kit's diffusion geometry (ASAP7 PDK Design Rule Manual, sections 3.3 to 3.5: 27 nm of
-active a fin, 25 nm of diffusion at the end of an active area, 34 nm between two gates, shared
-half and half). scripts/netcheck.tcl rejects any other length and any transistor without its
-four junction values, in spice/ and bench/.
-
-The table gives every row at the five corners of the locked limits file from one run, the
-clean-clone CI run of commit 9545dfd (`bash .ci/run` with CI=true, an empty HOME and a copy of
-the shared folder beside the clone, 8 cores; it runs `make test`, whose sign-off run is `signoff
-run signoff/newbandmultiplier.toml -j 7`), here run F. Each figure comes from the transistors (T)
-or from the behavioural model fitted to the corner's transistor blocks in the same bench run (M).
-Below 0 C each deck's operating point is carried from 25 C by a dc sweep of the temperature. At
-every corner the loop bench finds the band by the fit's search, fits the blocks and runs the whole
-transistor loop at 1.0 GHz, x4, from a 90 degree lag until it settles; the fitted behavioural
-loop runs from the same start beside it, and model_tracks is the worst difference of the two
-error sequences up to settling, in % of the initial error. Figures in bold miss their limit.
-
-| row (limit) | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
-|---|---|---|---|---|---|---|
-| band_window (>= 0 UI) | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 | T |
-| band_step_low, _high (1.14-1.26) | 1.1984 / 1.2138 | 1.1511 / 1.1948 | 1.1755 / 1.2023 | 1.1956 / 1.2024 | 1.2113 / 1.2153 | T |
-| pump_trim (<= 0.0625) | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 | T |
-| band and trim at 1.0 GHz | 8, 2 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
-| loop_settles, lock_typical (<= 300 cycles) | 27 | 36 | 31 | 26 | 24 | T |
-| static_error (within 4 ps) | 0.756 | -0.309 | -0.243 | 2.143 | 2.681 | T |
-| ref_spur (<= -30 dBc) | -42.45 | -47.89 | -43.73 | -38.10 | -37.11 | T |
-| power (<= 12 mW, tt) | 0.4044 | 0.3764 | 0.3570 | 0.4796 | 0.4381 | T |
-| model_tracks (<= 20 %) | 11.92 | 13.37 | 11.12 | 16.23 | 17.89 | T and M |
-| lock_time (<= 300 cycles) | 243.1 | 243.1 | 239.1 | 239.0 | 239.0 | M |
-| cold_start (0) | 0 | 0 | 0 | 0 | 0 | M |
-| bandwidth_low (>= 15 MHz) | 21.94 | 17.96 | 16.33 | 33.80 | 31.16 | M |
-| bandwidth_high (<= 60 MHz) | 51.03 | 36.43 | 36.24 | 56.56 | **65.64** | M |
-| mode_switch (0) | 0 | 0 | 0 | 0 | 0 | M |
-| random_jitter (<= 5 ps rms, an estimate) | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 | M |
-| spacing_error (<= 5 ps, tt) | **19.121** |  |  |  |  | T |
-| blocks_comb_period (<= 0.5 %) | 0.1155 | 0.1385 | 0.1854 | 0.0808 | 0.0625 | T |
-| blocks_comb_duty_low, _high (45-55 %) | 49.63 / 50.35 | 50.12 / 51.09 | 48.89 / 50.15 | 49.63 / 50.27 | 49.41 / 50.00 | T |
-| blocks_comb_pulse_short, _long (20-60 ps) | 37.97 / 38.53 | 54.68 / 55.41 | 46.33 / 47.00 | 32.13 / 32.71 | 27.14 / 27.61 | T |
-| blocks_clk_half (>= 45 %) | 48.52 | 47.57 | 46.75 | 48.89 | 48.96 | T |
-| blocks_duty_spacing (<= 0.8 ps) | **0.809** | 0.441 | **1.430** | **1.114** | **1.451** | T |
-| blocks_div4 (1) | 1 | 1 | 1 | 1 | 1 | T |
-| blocks_refmon_fire (3-6 ns) | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 | T |
-| blocks_refmon_false, _cover (0, 1) | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | T |
-| blocks_bias_start (<= 16.7 ns) | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 | T |
-| blocks_bias_ok (1) | 1 | 1 | 1 | 1 | 1 | T |
-| area (stretch, <= 2500 um2, an estimate) | 594.7 | 594.7 | 594.7 | 594.7 | 594.7 | M |
-| logic_bench (0) | 0 | | | | | RTL |
-| logic_setup, logic_hold (>= 0 ns, slow and fast libraries) | 1.9249, 0.0225 | | | | | L |
-| logic_drc (0) | **37** | | | | | L |
-
-Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the four
-that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing) stood on
-signoff/pending with their reasons and attempts. Since run F code 8 takes trim 1, which brings
-bandwidth_high at ff_cold to 54.88 MHz (model bench at five corners on the working tree over
-4ac171b, doc/failures.md); the run after it is the record. The four planted faults were caught: the
-sequencer's short code settling by the logic bench (77 failed checks), the band ladder's slipped
-zero by the band window at tt (-0.2619 UI), the pump's trim mirror written m=20 by the pump's trim
-row (1.0829 of Icp at ff_cold) and the layout's slipped sign of the hold margin by logic_hold
-(-0.0053 ns). The benches' runtimes sum to 167 CPU-minutes; the checks took 34 minutes and the
-whole of .ci/run 34.7 minutes. The clean-clone CI run of 5b03826 (run H), whose scripts/lib.tcl
-names a run's first cause of failure and also fails a run on a bare Error line, gave every figure
-of run F again, with 194.6 CPU-minutes of bench runtime, 38.8 minutes of checks and 39.5 minutes
-of .ci/run ("test: 812 passed, 0 failed").
-
-The clean-clone CI run of 30f1cfa (run J) had the rebalanced combiner and the line's end stages
-and replica behind bias RCs. Its sign-off ended SIGNOFF FAIL ("test: 820 passed, 1 failed"): 33 of
-36 rows passed, blocks_duty_spacing among them at 0.187-0.326 ps, the four faults were caught
-(the pump's trim mirror now by bandwidth_high_tt), and cold_start read 1 at ss_hot, where the
-model's search took band 10 for 1162 MHz. The RCs were taken out in 2158b8b, after which the
-model bench at ss_hot (`tclsh scripts/model.tcl ss_hot`, 406 s) reads no cold-start failure.
-Figures of run J: static error -1.780 to 1.543 ps, power 0.3898 mW, bandwidth 17.18-55.68 MHz,
-model_tracks 16.94 %, spacing_error 18.499 ps, logic_drc 40; benches and faults summed to
-about 204 CPU-minutes and the sign-off's checks to 43 minutes. 2158b8b has not been through CI.
-
-clk_out's set and reset edges pass through the combiner within 0.3 ps of each other at every
-corner (-0.25 to +0.23 ps at 1.2 GHz in the blocks bench), so clk_out's duty sits at 49.9-51.3 %.
-The phase spacing against a 40 or 60 % reference duty (0.340-1.149 ps, over 0.8 at ff_cold) is
-the line's own tap pattern (doc/failures.md).
-
-Random jitter is an estimate from .noise at the blocks' bias points and their delay
-sensitivities, shaped by the loop with its one-cycle delay and the fitted v2i pole
-(model/jitter_budget.py, doc/jitter.md), not a transient noise run. The area counts the analog
-blocks' devices, resistors and the loop capacitor at stated densities; the routed logic's figures
-come from the flow bench (flow/flow.tcl, doc/flow.md), whose slack is the worst over the kit's
-slow and fast libraries with a 5 % derate at a 300 MHz logic clock. The flow's `make lvs` fails
-as installed, so no LVS is run.
-
-The records below were made outside the sign-off on the same netlist, each by its make target.
-
-| record | figure | run |
-|---|---|---|
-| spacing error under mismatch, with the low band (doc/spacing.md) | 19.121 ps, seed 8; lowest band step under mismatch 1.3119 | `make spacing` on the working tree over fb93efa, 1217 s |
-| wire loads doubled (stretch, <= 30 %, doc/stretch.md) | spacing error moves 0.1 %, static error 6.2 % | `make wires` on the working tree over fb93efa, 1492 s |
-| 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
-| crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
-| band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
-| phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 17.32-57.72 MHz (ss_hot at 600 MHz, ff_hot at 1.2 GHz); 66.53 degrees at ff_cold, 1.2 GHz, band 8 at trim 1 | `make margin` on the stored fits (of 2158b8b), working tree over bc2f114, 8.2 s |
-| v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
-
-The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
-scripts/fit.tcl CORNER model/fit_CORNER.spice` on the netlist of ead9952 (the same circuits as
-run F). The line's fine range is measured by `make fine` and left out of the sign-off's line
-bench, because no row reads it; it has not been rerun on this netlist (doc/history.md keeps its
-last figures).
-
-The plots are drawn by scripts/plots.tcl, their generator, from run F where they show a transistor
-run. Line delay at the preset against the band code at the five corners, with the windows of 600,
-1000 and 1200 MHz: doc/plots/tuning.png (the line bench's logs of run F, `tclsh scripts/plots.tcl
-tuning DIR`). Lock transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png, the
-whole transistor loop of run F's loop bench at tt with the behavioural loop fitted in the same
-run, from the same start (band 8, trim 2, vc 0.28705 V, PFD released at 2 ns). Cold start of the
-behavioural model at tt: doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`, stored
-fit model/fit_tt.spice). Phase noise by source at 4.0 GHz out, tt: doc/plots/phase_noise_tt.png
-(`tclsh scripts/noise.tcl tt` on the working tree over 05741c6, the jitter budget with the loop
-gain and v2i pole of model/fit_tt.spice, beta 0.1859, tv2i 2.92 ns, rj_ps 2.80), an estimate from
-.noise and delay sensitivities, not a transient noise run. doc/history.md keeps the records of
-earlier netlists.
-## 2 The drawable netlist before the combiner
-'s rebalance (run E)
+## 1 The drawable netlist before the combiner's rebalance (run E)
 
 Every device is drawn at 20 nm with its junction areas. The sign-off in the clean-clone CI run
 of 9da1937 (`bash .ci/run`, here "E") measures every row at all five corners; below 0 C each
@@ -162,7 +41,7 @@ left it. The four planted faults are caught. The benches' runtimes sum to 172 CP
 
 The tables further down are run C, on the earlier netlist of 4ac5432.
 
-## 3 The netlist before drawable devices (run C)
+## 2 The netlist before drawable devices (run C)
 
 The datasheet (doc/datasheet.md) gives pins, registers, operating conditions and every result.
 The figures below are of the netlist, sequencer, layout flow and model at commit 4ac5432 at the
@@ -305,7 +184,7 @@ shared half and half; a device of m fingers shares its inner diffusions). script
 rejects any other length and any transistor without its four junction values, in spice/ and
 bench/.
 
-## 4 Release check (run R)
+## 3 Release check (run R)
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on a clean
 clone of 667091a, before the loop bench ran the whole transistor loop at every corner) ended

@@ -376,12 +376,16 @@ reads 2.000 times and -10/8 mV -1 times, which a 5 % comparison rejects. The sam
 expansion itself (instance k at exactly draw k of its parent, a device of m=1 left as it is, a bad
 m failing) and the check's comparison and deck read-back.
 
-## 10. Fifth attempt: 32 columns, adopted
+## 10. Fifth attempt: 32 columns, taken back
 
-The line (s0..s9), its replica (s0r, s1r), the tap buffers and the combiner are written as
+This attempt met the row and was taken back, because the model's cold start at ss_hot then took
+a band one too low at 1160-1164 MHz (doc/failures.md). Its netlist is that of commit a0f5d25 (v2i's
+op-amp at 40 uA in f2e2dc8); the present netlist is one copy, with the figure of section 5.
+
+The line (s0..s9), its replica (s0r, s1r), the tap buffers and the combiner were written as
 K = 32 copies: every device carries 32 times a copy's m and every capacitor of theirs 32 times a
 copy's, the local nets' wire (4.8 fF) and the tap and bias lines (32 fF) included, so that the
-netlist is 32 columns side by side and each column times as one copy did. With the long nets left
+netlist was 32 columns side by side and each column timed as one copy did. With the long nets left
 at 1 fF the tap buffers drove a third of their load and clk_out's shortest half fell to 44.68 % at
 ss_hot (doc/failures.md). The reference buffer drives the lead stage and the replica through
 equal tapers of 24 and 128 fins; tb0r and tb8 carry gates of 31 copies beside the PFD and lockdet
@@ -399,8 +403,8 @@ other seeds of that run were not finished). 32 leaves the worst seed clear of th
 where 25 left 3.78 ps of seed 8 at a 1.17 ps systematic part.
 
 Table 12 gives the spacing bench of the sign-off on the adopted netlist (`signoff sim
-signoff/newbandmultiplier.toml spacing --corner tt` on the working tree over bc2f114, the netlist
-of commit a0f5d25, 1153 s, 55 ngspice runs with 579.7 s of analysis). lockdet's early window edge
+signoff/newbandmultiplier.toml spacing --corner tt` on the working tree over bc2f114 that became
+commit a0f5d25, 1153 s, 55 ngspice runs with 579.7 s of analysis). lockdet's early window edge
 read 38.05 ps. Without mismatch the bench gives 0.525 ps at band 9, vc 0.357912 V. Each deck's
 seed, code, vc and corner were read back from the deck.
 
@@ -417,7 +421,7 @@ seed, code, vc and corner were read back from the deck.
 | 9 | 10 | 0.324564 | -0.128 | 1.703 | 5 | 1.092 |
 | 10 | 9 | 0.358930 | 0.007 | 2.766 | 5 | 1.947 |
 
-spacing_error_ps is 3.345 (seed 3), under the 5 ps limit. Seed 8 lay within the unchecked zone
+spacing_error_ps was 3.345 (seed 3), under the 5 ps limit. Seed 8 lay within the unchecked zone
 of the band search, so both of its bands were measured. Every seed gave its figure. The running
 deck of seed 5 found no operating point with any method of the solver, nor carried from 125 C,
 and took it from its own offsets grown in steps of a quarter (doc/failures.md); the others
