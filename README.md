@@ -158,6 +158,18 @@ gain and v2i pole of model/fit_tt.spice, beta 0.1859, tv2i 2.92 ns, rj_ps 2.80),
 .noise and delay sensitivities, not a transient noise run. doc/history.md keeps the records of
 earlier netlists.
 
+The clean-clone CI run of 49ff239 (run L: `bash .ci/run` with CI=true, an empty HOME and a copy
+of the shared folder beside the clone, 8 cores), on the netlist of run F with 600 and 1200 MHz on
+the model bench's grid, ended SIGNOFF OPEN with "test: 939 passed, 0 failed" in 34.5 minutes: 33 of
+36 rows passed, the three that failed (spacing_error 18.61 ps, blocks_duty_spacing 1.149 ps at
+ff_cold, logic_drc 40) stand on signoff/pending, and the four faults were caught. Its worst figures
+of the other rows: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowest bandwidth
+15.55 MHz (ss_hot, 600 MHz, the new grid point), highest 56.75 MHz, model error 17.88 %, random
+jitter 4.035 ps, cold-start failures 0. The benches summed to 176.1 CPU-minutes and the faults to
+14.0; the checks took 33.6 minutes. The fifth spacing attempt (32 columns, commits a0f5d25 and
+f2e2dc8) gave 3.345 ps over the ten seeds but was taken back, because the model's cold start at
+ss_hot then chose a band one too low (doc/spacing.md section 10, doc/failures.md).
+
 ## Release check
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on a clean
