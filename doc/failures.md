@@ -840,8 +840,9 @@ solver, and on every carry in temperature from 125 C, in 50 C and in 5 C steps (
 Cause: not traced to one device; the deck without offsets converges at once.
 Fix: such a deck takes its operating point from its own offsets grown in steps: the deck with no
 offsets, then with a quarter, a half and three quarters of each, each step's operating point the
-next one's nodesets (scripts/spacinglib.tcl, kept, as it acts only on a deck that has failed).
-Seed 5's deck then converged, the four steps in 10 s.
+next one's nodesets (scripts/spacinglib.tcl in commit a0f5d25). Seed 5's deck then converged, the
+four steps in 10 s. It was taken back with the attempt: on the one-copy netlist every seed's deck
+converges, so the path would run untested.
 
 ## A fast path onto vbn and vbp that moved the band (fifth spacing attempt, ss_cold)
 Seen: with a second diode and a second copy of the line current switched onto each bias pair

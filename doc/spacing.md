@@ -424,6 +424,6 @@ seed, code, vc and corner were read back from the deck.
 spacing_error_ps was 3.345 (seed 3), under the 5 ps limit. Seed 8 lay within the unchecked zone
 of the band search, so both of its bands were measured. Every seed gave its figure. The running
 deck of seed 5 found no operating point with any method of the solver, nor carried from 125 C,
-and took it from its own offsets grown in steps of a quarter (doc/failures.md); the others
-converged at once. The m=N rule of section 1 holds to first order (section 9), and the bench has
+and took it from its own offsets grown in steps of a quarter (doc/failures.md; that path of
+scripts/spacinglib.tcl was taken back with the attempt); the others converged at once. The m=N rule of section 1 holds to first order (section 9), and the bench has
 not been run with the offsets of expanded instances. The low band was not run at 32 copies.
