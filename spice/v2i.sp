@@ -97,11 +97,11 @@ Nnb4   vdd      r4     nb4_m  vss   nmos_slvt  nfin=2  l=20n  m=1024  asej=0.918
 Nnb4s  nb4_m    r4     s4     vss   nmos_slvt  nfin=2  l=20n  m=1024  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- pair references: 0.318-0.707 VDD ----
-Rr4    vdd  r4   {117.3k*rfac}                              $ 1.75 uA in all
-Rr3    r4   r3   {52.5k*rfac}
-Rr2    r3   r2   {46.8k*rfac}
-Rr1    r2   r1   {56.2k*rfac}
-Rr0    r1   vss  {127.3k*rfac}
+Rr4    vdd  r4   {3.666k*rfac}                              $ 56 uA in all: 32 copies of the gates on r1..r4 recover in 1 ns
+Rr3    r4   r3   {1.641k*rfac}
+Rr2    r3   r2   {1.463k*rfac}
+Rr1    r2   r1   {1.756k*rfac}
+Rr0    r1   vss  {3.978k*rfac}
 
 *---- sum and outputs ----
 Npsum  ps       ps     psum_m vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ the pairs at 32 copies: ps as dense as vbn, no slow mirror pole
