@@ -95,7 +95,7 @@ proc nbm::jit::band_deck {dir hdr cells k temp} {
     append d [band_chain]
     append d [stack Nicp icp icp 0 0 nmos_rvt 4]
     append d [sense vbn vbp]
-    append d ".options klu rshunt=1e9 vntol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append d ".options klu rshunt=1e9 abstol=1e-10 vntol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append d "dc temp $from $temp $step vvc 0.10 0.62 0.02\nlet in = -i(vsn)\nwrdata band_$k.txt in\n"
     append d ".endc\n.end\n"
     return [nbm::write [file join $dir jitter_band_$k.sp] $d]
@@ -189,7 +189,8 @@ proc nbm::jit::line_deck {dir hdr cells vdd vstart code} {
     append d "vsp dsp 0 {3*vdd/4}\n[stack Nsp dsp vbp vdd vdd pmos_rvt 4]"
     append d "vspp dspp 0 {3*vdd/4}\n[stack Nspp dspp vbpp vdd vdd pmos_rvt 4]"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
-    append d ".options klu method=trap rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\nop\n"
+    # abstol 0.1 nA as in every line deck: without it the first step fails on vc's branch at ss_hot
+    append d ".options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0\n.control\nop\n"
     append d "let i_n_0 = -i(vsn)\nlet i_n_n = -i(vsnn)\nlet i_p_0 = i(vsp)\nlet i_p_p = i(vspp)\n"
     append d [echo {i_n_0 i_n_n i_p_0 i_p_p}]
     append d "tran 1p $tstop 0 1p\n"
