@@ -110,10 +110,22 @@ Npn    vbn      ps     pn_m   vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f
 Npns   pn_m     ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 Nbn    vbn      vbn    bn_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving nmos of the line
 Nbns   bn_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nnp    vbp      vbn    np_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbn copy into vbp, 1:1
-Nnps   np_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nnp    vbp      vbf    np_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbf copy into vbp, 4:1
+Nnps   np_m     vbf    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 Nbp    vbp      vbp    bp_m   vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving pmos of the line
 Nbps   bp_m     vbp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+*---- fast gate of the pmos rails ----
+* Nnp and Nnpe mirror a quarter-density copy of the line current on vbf, which carries no
+* decoupling, so that after a code step vbp and vbpe settle alongside vbn, not behind it.
+Npf    pcf      vgp    pf_m   vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.918f pdej=34n   $ as Npi, a quarter
+Npfs   pf_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Npfc   vbf      vgp    pfc_m  vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
+Npfcs  pfc_m    vgp    pcf    vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Npnf   vbf      ps     pnf_m  vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ as Npn, a quarter
+Npnfs  pnf_m    ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Nbf    vbf      vbf    bf_m   vss   nmos_rvt   nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbn, a quarter: vbf sits at vbn
+Nbfs   bf_m     vbf    vss    vss   nmos_rvt   nfin=2  l=20n  m=32  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+
 *---- end-stage bias ----
 * s8, s9 and the replica's two stages switch together at every reference edge, and on the line's
 * own bias their kicks bunch where an edge enters the line. They get their own diode pair, fed
@@ -127,8 +139,8 @@ Npne   vbne     ps     pne_m  vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f
 Npnes  pne_m    ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 Nbne   vbne     vbne   bne_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbn
 Nbnes  bne_m    vbne   vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nnpe   vbpe     vbne   npe_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nnp
-Nnpes  npe_m    vbne   vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nnpe   vbpe     vbf    npe_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbf copy into vbpe, 2:1
+Nnpes  npe_m    vbf    vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 Nbpe   vbpe     vbpe   bpe_m  vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbp
 Nbpes  bpe_m    vbpe   vdd    vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 
@@ -166,4 +178,6 @@ Cw20   o2   vss  {0.15f*wfac}
 Cw21   pm   vss  {0.15f*wfac}
 Cw22   qi   vss  {0.15f*wfac}
 Cw23   pce  vss  {0.15f*wfac}
+Cw24   vbf  vss  {0.15f*wfac}
+Cw25   pcf  vss  {0.15f*wfac}
 .ends v2i
