@@ -202,7 +202,8 @@ proc nbm::carry_start {deck} {
 # own temperature in steps of maxstep C or less (5 C unless given), and wrnodev writes its node
 # voltages, which become the deck's nodesets (NAME.cont.sp, .log, .inc beside the deck). A deck whose control block
 # changes parameters (alterparam, then reset) gets a sweep for each such state, and a nodeset
-# that picks its value by the state's parameters. Nodesets are only the first guess: every
+# that picks its value by the state's parameters. From "ramp" the deck's supply rises from 0 V
+# and a transient takes the place of the sweep. Nodesets are only the first guess: every
 # operating point is still solved at the deck's own temperature.
 proc nbm::continuation {deck from {maxstep 5}} {
     set dir [file dirname $deck]
@@ -211,7 +212,7 @@ proc nbm::continuation {deck from {maxstep 5}} {
     set text [nbm::slurp $deck]
     # a deck carried before takes its new nodesets alone, and its sweep none of the old
     regsub -all -line "^\\.include [string map {. \\.} $name]\\.cont\\.inc\n" $text "" text
-    if {$from ne "tt"} {
+    if {$from ni {tt ramp}} {
         set steps [expr {max(1, int(ceil(abs($temp - $from)/double($maxstep))))}]
         set step [expr {($temp - $from)/double($steps)}]
         if {$step == 0} { set step 1 }
@@ -266,6 +267,13 @@ proc nbm::continuation {deck from {maxstep 5}} {
         nbm::write [file join $dir $name.tt.spice] "* $name.tt.spice: the corner's header with the typical models at 25 C\n.include $model\n.temp 25\n$htext"
         set pre [string map [list $line ".include $name.tt.spice"] $pre]
     }
+    # from ramp: the supply rises from 0 V in 2 ns and the deck runs 60 ns from there, as the
+    # silicon starts, with the bias start-up and v2i settled by the end
+    if {$from eq "ramp"} {
+        if {![regsub -line -nocase {^(v\S*\s+vdd\s+0\s+)(dc\s+)?\{vdd\}\s*$} $pre {\1pwl(0 0 2n {vdd})} pre]} {
+            error "continuation: no supply source on vdd in $deck"
+        }
+    }
     set ctl ".control\n"
     for {set i 0} {$i < [llength $states]} {incr i} {
         if {$i > 0} {
@@ -278,6 +286,8 @@ proc nbm::continuation {deck from {maxstep 5}} {
         file delete -force [file join $dir $name.cont$i.ic]
         if {$from eq "tt"} {
             append ctl "op\nwrnodev $name.cont$i.ic\n"
+        } elseif {$from eq "ramp"} {
+            append ctl "tran 10p 60n 0 100p uic\nwrnodev $name.cont$i.ic\n"
         } else {
             append ctl "dc temp $from $temp $step\nwrnodev $name.cont$i.ic\n"
         }
@@ -285,7 +295,7 @@ proc nbm::continuation {deck from {maxstep 5}} {
     append ctl ".endc\n"
     if {![regsub {\n\.end\s*$} $pre "\n$ctl.end\n" pre]} { error "continuation: no .end in $deck" }
     nbm::write [file join $dir $name.cont.sp] "* $name.cont: [string trimleft [lindex [split $text \n] 0] {* }]; its\
-        operating point carried from [expr {$from eq "tt" ? "the typical models at 25 C" : "$from C"}] to $temp C\n$pre"
+        operating point [expr {$from eq "ramp" ? "from a supply ramp at $temp C" : "carried from [expr {$from eq "tt" ? "the typical models at 25 C" : "$from C"}] to $temp C"}]\n$pre"
     catch {exec sh -c "cd '$dir' && ngspice -b '$name.cont.sp' > '$name.cont.log' 2>&1"}
 
     # node voltages of each state that the sweep reached
@@ -331,9 +341,10 @@ proc nbm::continuation {deck from {maxstep 5}} {
 # its nodesets from the typical models at 25 C (tt): at ff_cold a line deck failed at 125 C and
 # -40 C with every method of the solver and converged from them in 11 iterations, while an
 # ss_cold line deck converges from 125 C and not from them. A deck that fails from them as well
-# is carried from 25 C in 5 C steps, last. A typical deck carried in steps over 5 C is carried
+# is carried from 25 C in 5 C steps. A typical deck carried in steps over 5 C is carried
 # again in 5 C steps (a mismatch deck of the spacing bench failed at the 75 C point of a 50 C
-# step).
+# step). A deck that fails every carry starts from a supply ramp, last. A deck that started from
+# a ramp (the pump tables below 0 C, scripts/fit.tcl) takes the carries after it.
 proc nbm::retry_from {deck text} {
     if {![regexp {could not be simulated|source stepping failed} $text] || ![file exists $deck]
         || [catch {nbm::deck_temp $deck} temp]} { return "" }
@@ -341,14 +352,21 @@ proc nbm::retry_from {deck text} {
     set cont [file rootname $deck].cont.sp
     if {![file exists $cont]} { return "" }
     set ctext [nbm::slurp $cont]
+    set first [lindex [split $ctext \n] 0]
+    # a deck that started from a ramp takes the carries in temperature next; one that came to
+    # the ramp after them is not carried again
+    if {[regexp {from a supply ramp} $first]} {
+        if {[nbm::typical $deck] || [file exists [file rootname $deck].tt.spice]} { return "" }
+        return [list [expr {$temp < 75 ? 125 : 25}] 55]
+    }
     if {![nbm::typical $deck]} {
         if {![file exists [file rootname $deck].tt.spice]} { return [list tt 0] }
-        if {[regexp {carried from the typical models} [lindex [split $ctext \n] 0]]} { return [list 25 5] }
-        return ""
+        if {[regexp {carried from the typical models} $first]} { return [list 25 5] }
+        return [list ramp 0]
     }
     if {![regexp -line {^dc temp (\S+) (\S+) (\S+)$} $ctext -> from - step]} { return "" }
     if {abs($step) > 5.0 + 1e-9} { return [list $from 5] }
-    return ""
+    return [list ramp 0]
 }
 
 # Whether a deck runs with the typical models at 25 C.

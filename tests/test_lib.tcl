@@ -74,7 +74,18 @@ check "the typical carry reads a header with the typical models at 25 C" [expr {
 check "the typical carry gives nodesets" [regexp -line {^\.nodeset v\(out\)=} [nbm::slurp [file join $dir hot.cont.inc]]]
 check "a deck carried from the typical models is carried from 25 C in 5 C steps" [expr {[nbm::retry_from $hot "could not be simulated"] eq "25 5"}]
 nbm::continuation $hot 25 5
-check "a deck carried from the typical models and from 25 C is not carried again" [expr {[nbm::retry_from $hot "could not be simulated"] eq ""}]
+check "a deck carried from the typical models and from 25 C starts from a supply ramp" [expr {[nbm::retry_from $hot "could not be simulated"] eq "ramp 0"}]
+nbm::continuation $hot ramp
+set rampsp [nbm::slurp [file join $dir hot.cont.sp]]
+check "the ramp raises the supply from 0 V" [regexp -line {^vdd\s+vdd\s+0\s+pwl\(0 0 2n \{vdd\}\)$} $rampsp] $rampsp
+check "the ramp runs a transient from zero, not a sweep" [expr {[regexp -line {^tran 10p 60n 0 100p uic$} $rampsp] && ![regexp -line {^dc temp} $rampsp]}] $rampsp
+check "the ramp gives nodesets" [regexp -line {^\.nodeset v\(out\)=} [nbm::slurp [file join $dir hot.cont.inc]]]
+check "a deck that came to the supply ramp after every carry is not carried again" [expr {[nbm::retry_from $hot "could not be simulated"] eq ""}]
+set early [nbm::write [file join $dir early.sp] [string map {"* inv:" "* early:"} $text]]
+nbm::continuation $early ramp
+check "a cold deck started from a supply ramp is carried from 125 C next" [expr {[nbm::retry_from $early "could not be simulated"] eq "125 55"}]
+set novdd [nbm::write [file join $dir novdd.sp] [regsub -line {^vdd .*$} [nbm::slurp $hot] "vsup vdd 0 0.665"]]
+check "a ramp needs a supply source on vdd" [catch {nbm::continuation $novdd ramp}]
 check "an ss_cold deck is not typical" [expr {![nbm::typical $hot]}]
 nbm::continuation $hot 125
 check "a deck carried twice takes one set of nodesets" [expr {[regexp -all -line {^\.include hot\.cont\.inc$} [nbm::slurp $hot]] == 1}]
@@ -90,7 +101,7 @@ check "a typical deck at 25 C is typical" [nbm::typical $warm]
 nbm::continuation $warm 125 55
 check "a typical deck carried in steps of 55 C is carried again in steps of 5 C" [expr {[nbm::retry_from $warm "could not be simulated"] eq "125 5"}]
 nbm::continuation $warm 125 5
-check "a typical deck carried in 5 C steps is not carried again" [expr {[nbm::retry_from $warm "could not be simulated"] eq ""}]
+check "a typical deck carried in 5 C steps starts from a supply ramp" [expr {[nbm::retry_from $warm "could not be simulated"] eq "ramp 0"}]
 regsub -all -line {^\.include fresh\.cont\.inc\n} [nbm::slurp $warm] "" wtext
 nbm::write $warm $wtext
 nbm::write [file join $dir warm header.spice] ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 74\n.param vdd=0.7\n"
