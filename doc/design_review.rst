@@ -346,27 +346,27 @@ one case), low (cost or bookkeeping).
    * - V24
      - v2i does not settle within the search's 12 T at ss_hot (vbp 26.4-29.8 ns at the lowest band in use), and 32 copies leave C/gm as it is
      - medium
-     - v2i drives the 32-copy diodes straight from its output stage, with no second mirror; two fast paths tried, neither adopted (drain-switched second diodes moved the search's delay by 4.7-14 % at ss_cold; a 40 uA op-amp with gate-switched copies settled in 14.9 ns at ss_hot but lost the operating point at ss_cold and ff_cold)
-     - v2i unit bench rewritten for 32 copies (working tree over ce79e30); blocks bench at ss_cold
-     - open: vx settles in 29-33 ns at ss_hot, the fitted pole reads 4.0-6.0 ns (v2i_settling on pending)
+     - in the sixth attempt (taken back): v2i drives the 32-copy diodes from its output stage, the fine pairs, tails and sum diode on ps at the same density, the pair ladder at 56 uA, and vbp and vbpe mirrored from vbf, a quarter-density copy without decoupling (half the decoupling settled faster but cut bandwidth_low to 14.05 MHz)
+     - v2i unit bench of commit 55268bd at five corners, the code steps of the search's paths
+     - on that netlist: within 19.9 ns (600 MHz paths) and 8.7 ns (1200 MHz path) at ss_hot against waits of 20 and 10 ns; taken back with it (cold operating points, doc/failures.md); open
    * - V25
-     - The spacing margin at 25 copies rested on three seeds, with 1:25 mirrors
+     - The spacing margin at 25 copies rested on three seeds, with 1:25 mirrors; one seed's deck found no operating point
      - high
-     - the line, replica, tap buffers and combiner at 32 copies, as 32 columns with their own wire; ten seeds on that netlist
-     - the spacing bench (ten seeds), signoff sim at tt on the netlist of a0f5d25
-     - 3.345 ps (seed 3), every seed with a figure; the attempt taken back for cold_start at ss_hot (doc/spacing.md section 10); open
+     - the line, replica, tap buffers and combiner at 32 copies, as 32 columns with their own wire; seed 5's deck takes its operating point from its offsets grown in steps, which lands where a supply ramp from 0 V does (one operating point; the solver misses it where refbuf's splitters flip at 88 mV of supply)
+     - the spacing bench (ten seeds) in the sign-off run on commit 2ab0781; a ramp start of seed 5's deck
+     - 3.259 ps (seed 3), every seed with a figure, the ramp's state within 0.86 mV and 0.011 ps of the grown one; taken back with the sixth attempt (doc/spacing.md section 11); open
    * - V26
      - s8, s9 and the replica's stages kick the shared vbn and vbp where an edge enters the line (duty spacing 1.149 ps at ff_cold)
      - medium
      - the end stages and the replica on their own diode pair (vbne, vbpe) at the same current density, decoupled to their rails, no series resistor
-     - blocks bench at five corners; model bench cold starts at ss_hot
-     - blocks_duty_spacing 0.204-0.469 ps at five corners on the netlist of a0f5d25, taken back with it; open on the present netlist
+     - blocks bench at five corners and the model bench's cold starts at ss_hot, in one sign-off run on commit 2ab0781 (model at ss_hot on a working tree with the same v2i)
+     - blocks_duty_spacing 0.458 ps at most and cold_start 0 at ss_hot; taken back with the sixth attempt; open on the present netlist
    * - V27
      - Tap-buffer copies see unequal loads when only the combiner scales; the spacing bench loads tb0r and tb8 with ideal caps
      - medium
      - tb0r and tb8 carry gates of 31 copies beside the PFD and lockdet; every tap net carries 32 copies' wire; the benches load tb0r and tb8 with the PFD's and lockdet's gates
      - loop bench at five corners (static error)
-     - on the netlist of a0f5d25: 2.404, 0.459, 1.440 and 2.101 ps at tt, ss_hot, ss_cold and ff_hot (ff_cold not finished); taken back with it; open
+     - sixth attempt: 2.598, 0.623 and 2.337 ps at tt, ss_hot and ff_hot, ss_cold and ff_cold no figure (their fit's pump decks found no operating point); fifth attempt: 2.404, 0.459, 1.440 and 2.101 ps at tt, ss_hot, ss_cold and ff_hot; both taken back; open
    * - V28
      - A one-seed check of the m=N rule compared two unrelated samples
      - low

@@ -270,10 +270,6 @@ proc nbm::pump_tables {dir hdr cells code} {
             set name pump_t${t}_$way
             set deck [nbm::fit_deck $dir pump $hdr $cells [dict create code $code trim $t upon $upon] $name]
             nbm::write $deck [string map [list pump.dat $name.dat] [nbm::slurp $deck]]
-            # Below 0 C the band chain's operating point failed every carry in temperature with
-            # v2i's fine current at 32 copies, so the deck starts from a supply ramp, as the
-            # pump's unit bench does.
-            if {[nbm::deck_temp $deck] < 0} { nbm::continuation $deck ramp }
             lappend runs [nbm::fit_start $deck]
         }
     }

@@ -168,7 +168,10 @@ of the other rows: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowe
 jitter 4.035 ps, cold-start failures 0. The benches summed to 176.1 CPU-minutes and the faults to
 14.0; the checks took 33.6 minutes. The fifth spacing attempt (32 columns, commits a0f5d25 and
 f2e2dc8) gave 3.345 ps over the ten seeds but was taken back, because the model's cold start at
-ss_hot then chose a band one too low (doc/spacing.md section 10, doc/failures.md).
+ss_hot then chose a band one too low (doc/spacing.md section 10, doc/failures.md). The sixth
+(commits c5416b2 to c952dbf, with a faster band chain) gave 3.259 ps and met cold_start at ss_hot,
+and was taken back because the fit's pump decks found no operating point at ss_cold and ff_cold
+and the benches would have summed to about 242 CPU-minutes (doc/spacing.md section 11).
 
 ## Release check
 

@@ -834,15 +834,28 @@ three (line and blocks benches at five corners, loop bench at ss_hot and ff_hot,
 tree over bc2f114). These settings belong to the attempt (commit a0f5d25) and were taken back
 with it.
 
-## A mismatch deck without an operating point at 32 copies (fifth spacing attempt, seed 5)
+## A mismatch deck without an operating point at 32 copies (seed 5)
 Seen: the running deck of seed 5 failed its operating point at tt with every method of the
-solver, and on every carry in temperature from 125 C, in 50 C and in 5 C steps (NaN at 65 C).
-Cause: not traced to one device; the deck without offsets converges at once.
+solver and on every carry in temperature from 125 C (the carry stops at 60 C), while the deck
+without offsets converges at once (fifth and sixth spacing attempts).
+Cause: the deck has one operating point, and the solver does not reach it. A supply ramped from
+0 V in 3 ns with every logic input on the supply (30 ns of transient from zero), and dc sweeps of
+the supply up and down, end in the state the grown offsets below reach. Every driven or latched
+node agrees (v2i's vgp 0.3906 against 0.3903 V), while 62 leakage-held nodes (refbuf's search
+retiming, the disabled slices, the dummy flops) still drift at 30 ns. Newton from the ramp's end
+lands within 0.86 mV of the run's first point, and the running deck from there matches its edges
+within 0.011 ps. Source stepping stops at 88 mV of supply, where refbuf's
+cross-coupled splitters (lin, linb) and the 32-copy line behind them flip within 0.25 mV of
+supply once ck1 overtakes ck, at 78 mV with seed 5's offsets against 63 mV without. Zeroing the
+4.06 mV offset of refbuf's Ni2n alone lets it through. The carry from 125 C fails on the
+combiner's dummy flops, whose undriven qb nodes fall through their inverters' threshold on the
+way down. The combiner's output keeper (xb, clk) has two dc states with the taps static; the
+ramp, the sweeps and the grown path all take the same one.
 Fix: such a deck takes its operating point from its own offsets grown in steps: the deck with no
 offsets, then with a quarter, a half and three quarters of each, each step's operating point the
-next one's nodesets (scripts/spacinglib.tcl in commit a0f5d25). Seed 5's deck then converged, the
-four steps in 10 s. It was taken back with the attempt: on the one-copy netlist every seed's deck
-converges, so the path would run untested.
+next one's nodesets (scripts/spacinglib.tcl of the 32-copy attempts). Seed 5's deck then
+converges, the four steps in 10 s (runs in a copy of seed 5's decks on the netlist of c5416b2).
+The one-copy netlist needs no such path, so it is not in the present scripts.
 
 ## A fast path onto vbn and vbp that moved the band (fifth spacing attempt, ss_cold)
 Seen: with a second diode and a second copy of the line current switched onto each bias pair
@@ -899,3 +912,70 @@ What the next attempt needs: the pair current's node ps driven at the 32-copy di
 (the fine current's tails and pairs scaled with their gate load on vc kept in the loop's gain, or
 a buffered copy onto the diodes), and a model that fits the code step's pole apart from the vc
 step's.
+
+## A slow tail on the fine current at 32 copies (sixth spacing attempt)
+Seen: with the fine current's tails, pairs and sum diode at the 32-copy density (ps as dense as
+vbn), the fitted v2i pole at ss_hot read 8.68 ns, longer than the fifth attempt's 4.0-6.0 ns. After
+a 100 mV step of vc, ps moved 14 mV within 1 ns and then crept a further 12 mV over 30 ns, with vbn
+and vbp (whole-dll pole deck of the model bench at ss_hot, code 7, nodes saved).
+Cause: the pairs' reference ladder r1..r4 (400 kohm) now carried the gates of 32 times as many
+reference devices. The step of the common sources coupled through their gate capacitance into r1
+(-62 mV), which recovered with the ladder's time constant of some 20 ns.
+Fix: the ladder at 56 uA, its resistors divided by 32 (ratios kept). r1 recovers within 2 ns, ps
+within 4 ns, and the fitted pole at ss_hot is 3.72 ns, as with one copy (3.72 ns in the stored fit
+of ead9952); the model's cold start at ss_hot then picks band 11 for 1160 and 1200 MHz (commit
+d48bf46, taken back with the attempt, the last note of this file).
+
+## The jitter line deck at ss_hot: time step too small on vc's branch (sixth spacing attempt)
+Seen: the jitter budget's line deck stopped at its first time point at ss_hot ("Timestep too
+small", trouble with vvc#branch), with method trap or gear and with or without gmin stepping.
+Cause: vc now drives 8192 pair gates, and at the default abstol of 1 pA Newton does not
+converge on their summed gate current in vc's source.
+Fix: abstol 0.1 nA in the jitter line and band decks, as in every other deck of the line. The
+line deck then runs in 14 s (commit 1068667, taken back with the attempt).
+
+## Half the bias decoupling: the lowest bandwidth under its limit (sixth spacing attempt, ss_hot)
+Seen: with vbn and vbp decoupled by 150 fF a copy instead of 300 fF (4.8 pF each, 2.4 pF on the
+end pair), the fitted v2i pole at ss_hot fell from 3.72 to 1.88 ns and bandwidth_low read 14.05 MHz
+at 611 MHz (limit 15; model bench at ss_hot on a working tree over d48bf46). The code steps then
+settled within 15.9 ns and blocks_duty_spacing read 0.525 and 0.535 ps at ff_cold and ff_hot.
+Cause: at the lowest references the loop's first-order bandwidth is 10.8-12.3 MHz, and the
+step-response bandwidth above it comes from the peaking of the v2i pole. A shorter pole lowers it.
+Fix: the decoupling stays at 300 fF a copy. vbp and vbpe are mirrored from vbf, a quarter-density
+copy of the line current without decoupling, so that they settle alongside vbn rather than behind
+it. The fitted pole at ss_hot is then 2.56 ns and bandwidth_low 16.24 MHz (model bench at ss_hot,
+commit 2ab0781, taken back with the attempt).
+
+## Operating points of the 32-copy band chain below 0 C (sixth spacing attempt)
+Seen: in the sign-off run of 2ab0781 (the 32-copy netlist with ps at the line's density, the
+56 uA pair ladder and vbf) the pump tables of the fit failed at ss_cold and ff_cold ("Timestep
+too small", trouble with vhi, at the sweep's first point), so the loop, model and pump benches
+gave no figure at either cold corner; the other 24 of 36 rows, tt and the hot corners passed.
+Cause: not traced to one node. Each 32-copy version of v2i tried (ps at the line's density, with
+and without vbf, with either pair ladder) failed some of the 64 pump decks of those two corners
+within 60 s of the retry ladder, while the one-copy v2i converges at both (run L). The fifth
+attempt's v2i failed the one deck tried from scratch and converged on the carry from 125 C. A
+failing deck failed the same way in three runs.
+Fix: none adopted. Tried on copies of the decks: a supply ramp from 0 V (2 ns, then 60 ns of
+transient from zero) as the deck's start, which converged 8 of 11 decks at once, and with the
+carries after it 4 of 4 in 2-107 s; the solver without KLU, which converged all 11 decks it ran,
+in 2-108 s; a 1 Mohm keeper on ps and sweeps started at 0.10 or 0.65 V (one deck, from scratch,
+failed); the pair ladder at 1/8 and 1/16 of its one-copy resistance (two decks converged, the
+next stalled). At 16 decks a bench and corner, the slow ones put 10 minutes or more on each cold
+fit. The ramp start and a ramp rung at the end of the retry ladder are in commit c952dbf, taken
+back with the attempt.
+
+## The sixth spacing attempt taken back: cold corners and the CPU budget
+Seen: the 32-copy netlist of commit 2ab0781 met spacing_error (3.259 ps over ten seeds),
+blocks_duty_spacing (0.458 ps at most, five corners), power (5.67 mW), the band and blocks rows and
+the tt and hot loop and model rows in one sign-off run (doc/spacing.md section 11), but gave no
+figure at ss_cold and ff_cold (the note above). Its loop bench took 2153, 1132 and 994 s at tt,
+ss_hot and ff_hot, and at tt the first 36-cycle run was rerun with 57 cycles, because the model,
+whose settling sets the first length, settled in 19 cycles where the transistors took 35. The
+benches that ran summed to 10023 s; with the fifth attempt's cold loop runs (1152 and 2171 s)
+and the cold model and pump runs taken as the hot ones, the sum would be about 242 CPU-minutes,
+over the 240 of the sign-off. The run's checks took 43.6 minutes of the 45, without the cold
+loop runs.
+Fix: the netlist, benches and scripts are those of 277a5ba (one copy) again. What the next
+attempt needs: operating points of the 32-copy band chain below 0 C, and a loop bench whose first
+run is long enough for the transistors (or the CPU a cold corner costs found elsewhere).

@@ -427,3 +427,46 @@ deck of seed 5 found no operating point with any method of the solver, nor carri
 and took it from its own offsets grown in steps of a quarter (doc/failures.md; that path of
 scripts/spacinglib.tcl was taken back with the attempt); the others converged at once. The m=N rule of section 1 holds to first order (section 9), and the bench has
 not been run with the offsets of expanded instances. The low band was not run at 32 copies.
+
+## 11. Sixth attempt: 32 columns with a faster band chain, taken back
+
+This attempt took the netlist of section 10 again and moved the slow pole out of v2i. The fine
+pairs, their tails, the tail reference and the sum diode on ps were written at the 32-copy
+density of vbn (ps mirrored 1:1 into the diodes instead of 1:48), the pairs' reference ladder at
+56 uA (its resistors over 32), and vbp and vbpe mirrored from vbf, a quarter-density copy of the
+line current without decoupling, so that they settle alongside vbn (commits c5416b2 to 2ab0781).
+It met the row and was taken back, because the 32-copy band chain found no operating point in
+some of the fit's pump decks at ss_cold and ff_cold, so the loop, model and pump benches gave no
+figure there, and the benches would sum to about 242 CPU-minutes (doc/failures.md, the last two
+notes). The present netlist is one copy, with the figure of section 5.
+
+Table 13 gives the spacing bench of the sign-off run on commit 2ab0781 (`signoff run
+signoff/newbandmultiplier.toml` on main, 1382 s, 770.4 s of ngspice analysis). lockdet's early
+window edge read 38.05 ps. Without mismatch the bench gives 0.421 ps at band 9, vc 0.358782 V.
+Each deck's seed, code, vc and corner were read back from the deck. The margins are L - (T - tau)
+of the searched code and of the code below it.
+
+| seed | search code | margin, code below (ps) | margin, code (ps) | band kept | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10 | 24.43 | -107.18 | 10 | 0.313966 | -0.176 | 2.426 | 2 | 5.095 |
+| 2 | 10 | 9.44 | -118.55 | 10 | 0.305706 | 0.572 | 1.347 | 6 | 2.488 |
+| 3 | 9 | 152.38 | -4.13 | 9 | 0.365831 | 0.070 | 3.259 | 3 | 2.214 |
+| 4 | 9 | 40.98 | -87.06 | 9 | 0.325005 | 0.118 | 2.336 | 2 | 2.166 |
+| 5 | 9 | 118.63 | -28.43 | 9 | 0.354096 | -0.084 | 2.091 | 5 | 1.929 |
+| 6 | 9 | 157.43 | -0.42 | 10 | 0.303758 | 0.232 | 1.709 | 6 | 3.407 |
+| 7 | 9 | 133.27 | -16.72 | 9 | 0.359567 | -0.153 | 2.863 | 7 | 3.458 |
+| 8 | 10 | 11.61 | -114.69 | 10 | 0.309824 | 0.169 | 2.541 | 7 | 2.982 |
+| 9 | 10 | 8.29 | -120.14 | 10 | 0.306503 | -0.053 | 1.749 | 5 | 1.180 |
+| 10 | 9 | 99.07 | -43.51 | 9 | 0.347332 | 0.199 | 2.660 | 5 | 1.836 |
+
+spacing_error_ps was 3.259 (seed 3), under the 5 ps limit. Seed 6 lay within the unchecked zone
+of the band search, so both of its bands were measured and the worse kept. Seed 5's running deck
+again found no operating point by itself and took it from its offsets grown in steps; a supply
+ramp from 0 V reaches the same state (doc/failures.md). In the same run blocks_duty_spacing read
+0.458 ps at most over the five corners (ss_cold), blocks_clk_half 45.26 % at ss_hot, power
+5.67 mW at tt, and the loop settled from the 90 degree lag in 36 cycles at tt. The model bench at
+ss_hot on the same netlist (signoff sim on a working tree over 1068667 with vbf) gave cold_start 0,
+lock_time 247.2 cycles and bandwidth_low 16.24 MHz with a fitted v2i pole of 2.56 ns. The v2i unit
+bench of that netlist settled every code step of the search's paths to 1 % within 19.9 ns (600 MHz
+paths) and 8.7 ns (1200 MHz path) at ss_hot, against waits of 20 and 10 ns (doc/design_review.rst,
+V24). The group breakdown of section 8 was not rerun on this netlist.
