@@ -950,12 +950,17 @@ commit 2ab0781, taken back with the attempt).
 Seen: in the sign-off run of 2ab0781 (the 32-copy netlist with ps at the line's density, the
 56 uA pair ladder and vbf) the pump tables of the fit failed at ss_cold and ff_cold ("Timestep
 too small", trouble with vhi, at the sweep's first point), so the loop, model and pump benches
-gave no figure at either cold corner; the other 24 of 36 rows, tt and the hot corners passed.
-Cause: not traced to one node. Each 32-copy version of v2i tried (ps at the line's density, with
-and without vbf, with either pair ladder) failed some of the 64 pump decks of those two corners
-within 60 s of the retry ladder, while the one-copy v2i converges at both (run L). The fifth
-attempt's v2i failed the one deck tried from scratch and converged on the carry from 125 C. A
-failing deck failed the same way in three runs.
+gave no figure at either cold corner. 24 of the 36 rows passed; the others were those benches'
+rows and logic_drc.
+Cause: the form of the fine pairs, not the circuit. Each 32-copy version of v2i tried (ps at the
+line's density, with and without vbf, with either pair ladder) failed some of the 64 pump decks of
+those two corners within 60 s of the retry ladder, while the one-copy v2i converges at both (run
+L), and a failing deck failed the same way in three runs. On one such deck (ss_cold, trim 2, up)
+the carry from 125 C still failed with the sum diode, or the tails and their reference, at their
+one-copy sizes, and passed in 1 s with the pair devices Nna and Nnb at m=32 instead of m=1024.
+Written as nfin=64 m=32, the same fins at the same current density, the pairs let all 64 decks
+converge on that first carry (copies of the sign-off run's decks of 2ab0781, junction areas left
+at the two-fin values).
 Fix: none adopted. Tried on copies of the decks: a supply ramp from 0 V (2 ns, then 60 ns of
 transient from zero) as the deck's start, which converged 8 of 11 decks at once, and with the
 carries after it 4 of 4 in 2-107 s; the solver without KLU, which converged all 11 decks it ran,
@@ -963,7 +968,8 @@ in 2-108 s; a 1 Mohm keeper on ps and sweeps started at 0.10 or 0.65 V (one deck
 failed); the pair ladder at 1/8 and 1/16 of its one-copy resistance (two decks converged, the
 next stalled). At 16 decks a bench and corner, the slow ones put 10 minutes or more on each cold
 fit. The ramp start and a ramp rung at the end of the retry ladder are in commit c952dbf, taken
-back with the attempt.
+back with the attempt. The next attempt writes the large devices of the band chain with more fins
+and a smaller m (with the kit's junction areas for their fins) and reruns the cold corners.
 
 ## The sixth spacing attempt taken back: cold corners and the CPU budget
 Seen: the 32-copy netlist of commit 2ab0781 met spacing_error (3.259 ps over ten seeds),

@@ -438,7 +438,8 @@ line current without decoupling, so that they settle alongside vbn (commits c541
 It met the row and was taken back, because the 32-copy band chain found no operating point in
 some of the fit's pump decks at ss_cold and ff_cold, so the loop, model and pump benches gave no
 figure there, and the benches would sum to about 242 CPU-minutes (doc/failures.md, the last two
-notes). The present netlist is one copy, with the figure of section 5.
+notes). The operating points fail on the form of the fine pairs (m=1024): written as nfin=64
+m=32 they converge in every one of those decks, which the next attempt takes up. The present netlist is one copy, with the figure of section 5.
 
 Table 13 gives the spacing bench of the sign-off run on commit 2ab0781 (`signoff run
 signoff/newbandmultiplier.toml` on main, 1382 s, 770.4 s of ngspice analysis). lockdet's early
