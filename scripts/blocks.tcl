@@ -17,7 +17,7 @@ namespace eval blocks {
     # A ramp of 1.6 T/8 behind 5 kohm gives the 10-90 % rise of about 1.35 T/8 that a tap
     # of the locked line shows at 1.2 GHz, tt.
     variable tap_ramp 1.6
-    variable tap_r 156.25
+    variable tap_r 5k
     # full reference cycles ahead of the timed edge
     variable history 1
     # reruns at a shorter maximum step
@@ -40,7 +40,7 @@ proc blocks::control {tran data vectors done} {
 # Give chgtol 1e-18 to every deck that takes steps above 1 ps. Without it such runs stop on
 # "Timestep too small" at a node fed through a resistor or at the bias core's ibn, with trap
 # and gear alike. It holds the steps short near each edge only.
-proc blocks::long_step_options {} { return ".options klu method=trap rshunt=1e9 vntol=1e-4 gminsteps=0 chgtol=1e-18\n" }
+proc blocks::long_step_options {} { return ".options klu method=trap rshunt=1e9 chgtol=1e-18\n" }
 
 # run, rerun at `step` on "Timestep too small"
 proc blocks::finish {handle expect {step 1p}} {
@@ -60,9 +60,8 @@ proc blocks::finish {handle expect {step 1p}} {
 # ---- line and band chain at 1.2 GHz ----
 # Reference driver, refbuf (run mode, or fed from the search pattern), and the line with its
 # replica, tap buffers and band chain (dcore), vc from an ideal source. Loads as in spice/dll.sp:
-# every combiner tap carries the combiner's 32 copies as 16 fF of gates, tb0r and tb8 the PFD
-# and lockdet inputs, every tap 32 copies' wire; ckr the clock inputs of div4 and refmon; icp the
-# pump's input diode.
+# every tap buffer output carries 0.85 fF of gates (a pulse generator or PFD input and a flop
+# clock) and 1 fF of wire; ckr the clock inputs of div4 and refmon; icp the pump's input diode.
 proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options {}} {search 0}} {
     set d [blocks::head "$name: line and band chain, reference driver to tap buffers" $hdr $cells \
         [list [file join $::root spice dline.sp] [file join $::root spice dll.sp] [file join $::root bench refdrv.sp]]]
@@ -77,9 +76,9 @@ proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options 
     append d "xrefbuf ref pat run stb ckr ckrb lin linb vdd 0 refbuf\n"
     append d "xcore lin linb ckr ckrb c0 c1 c2 c3 vc icp tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 vdd 0 dcore\n"
     append d "* next stages\n"
-    foreach n {tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7} { append d "cg_$n $n 0 {16f*cfac}\n" }
-    append d [nbm::pfd_inputs 0]
-    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n 0 {32f*wfac}\n" }
+    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} {
+        append d "cg_$n $n 0 {0.85f*cfac}\ncw_$n $n 0 {1f*wfac}\n"
+    }
     append d "Nckp ckl ckr vdd vdd pmos_rvt nfin=6 l=20n asej=4.05f psej=212n adej=4.05f pdej=212n\n"
     append d "Nckn ckl ckr 0 0 nmos_rvt nfin=9 l=20n asej=6.075f psej=293n adej=6.075f pdej=293n\n"
     append d "Nicp icp icp icp_m 0 nmos_rvt nfin=2 l=20n m=4 asej=0.918f psej=34n adej=1.026f pdej=51.5n\n"
@@ -88,7 +87,7 @@ proc blocks::line_deck {dir name hdr cells code vc source tran vectors {options 
     append d "cw_vc vc 0 {1f*wfac}\ncw_icp icp 0 {1f*wfac}\n"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
     append d "* rshunt and abstol as in every deck of the line (scripts/lib.tcl)\n"
-    append d ".options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0$options\n"
+    append d ".options klu method=trap rshunt=1e9 abstol=1e-10$options\n"
     append d [blocks::control $tran $name.txt $vectors $name]
     return [nbm::write [file join $dir $name.sp] $d]
 }
@@ -152,8 +151,8 @@ proc blocks::line_finish {h vh} {
 }
 
 # ---- combiner and output buffer ----
-# Taps tb0..tb7 from ideal-timed ramps T/8 apart (50 % duty) through 156 ohm (5 kohm a copy)
-# into the 32 copies' tap capacitance and a real tap buffer, each with 32 copies' wire. rq clears the mode and enable
+# Taps tb0..tb7 from ideal-timed ramps T/8 apart (50 % duty) through 5 kohm into the tap node's
+# capacitance and a real tap buffer, each with its 1 fF of wire. rq clears the mode and enable
 # flops until 0.3 T; en is on, so the output starts at cycle 1 in x4. m4 falls at 2.55 T and the
 # mode flop takes it at tb0 of cycle 3 (x2). clk_out drives 20 fF (the serializer's input).
 # Each slice's first set pulse after the enable comes 2-4 ps early (the slice has sat idle), so
@@ -170,8 +169,8 @@ proc blocks::comb_deck {dir hdr cells fmhz} {
     for {set k 0} {$k < 8} {incr k} {
         set delay [expr {$t0 + $k*$period/8.0}]
         append d [format "vs%d s%d 0 pulse(0 {vdd} %.6e %.6e %.6e %.6e {period})\n" $k $k $delay $ramp $ramp [expr {$period/2.0 - $ramp}]]
-        append d "rs$k s$k a$k $tap_r\nca$k a$k 0 {80f*cfac}\ncwa$k a$k 0 {4.8f*wfac}\n"
-        append d "xtb$k a$k tb$k vdd 0 tapbuf\ncw_tb$k tb$k 0 {32f*wfac}\n"
+        append d "rs$k s$k a$k $tap_r\nca$k a$k 0 {2.5f*cfac}\ncwa$k a$k 0 {0.15f*wfac}\n"
+        append d "xtb$k a$k tb$k vdd 0 tapbuf\ncw_tb$k tb$k 0 {1f*wfac}\n"
     }
     set release [expr {0.3*$period}]
     set switch [expr {$t0 + 2.55*$period}]

@@ -50,8 +50,8 @@ proc nbm::jit::band_chain {} {
     append d "rhi1 vdd vhi {[dict get $p rhi1]*rfac}\nrhi2 vhi 0 {[dict get $p rhi2]*rfac}\n"
     append d "xedac c0 c1 c2 c3 vhi vk vdd 0 edac\n"
     append d "xbias ibn vdd 0 bias\n"
-    append d "xv2i vk vc ibn vbn vbp vbne vbpe icp vdd 0 v2i\n"
-    foreach n {vbn vbp vbne vbpe vk ibn icp vc} { append d "cw_$n $n 0 {1f*wfac}\n" }
+    append d "xv2i vk vc ibn vbn vbp icp vdd 0 v2i\n"
+    foreach n {vbn vbp vk ibn icp vc} { append d "cw_$n $n 0 {1f*wfac}\n" }
     append d "cw_vhi vhi 0 {0.15f*wfac}\n"
     return $d
 }
@@ -85,18 +85,15 @@ proc nbm::jit::echo {names {suffix ""}} {
 # converge alone, so every vc point is reached by a sweep of the temperature from 25 C to the
 # corner's (the inner sweep) and only the corner's rows are kept.
 proc nbm::jit::band_deck {dir hdr cells k temp} {
-    # at 75 C and above each point is solved at the corner's temperature alone: at 32 copies the
-    # inner sweep up from 25 C failed on the way at ss_hot, where 125 C converges at once
-    set from [expr {$temp >= 75 ? $temp : 25}]
-    set steps [expr {max(1, int(ceil(abs($temp - $from)/5.0)))}]
-    set step [expr {$temp == $from ? 1 : ($temp - $from)/double($steps)}]
+    set steps [expr {max(1, int(ceil(abs($temp - 25)/5.0)))}]
+    set step [expr {$temp == 25 ? 1 : ($temp - 25)/double($steps)}]
     set d [head "jitter_band_$k: line current against vc at code $k" $hdr $cells]
     append d ".param code=$k vcv=0.10\n"
     append d [band_chain]
     append d [stack Nicp icp icp 0 0 nmos_rvt 4]
     append d [sense vbn vbp]
-    append d ".options klu rshunt=1e9 abstol=1e-10 vntol=1e-4\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append d "dc temp $from $temp $step vvc 0.10 0.62 0.02\nlet in = -i(vsn)\nwrdata band_$k.txt in\n"
+    append d ".options rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append d "dc temp 25 $temp $step vvc 0.10 0.62 0.02\nlet in = -i(vsn)\nwrdata band_$k.txt in\n"
     append d ".endc\n.end\n"
     return [nbm::write [file join $dir jitter_band_$k.sp] $d]
 }
@@ -157,13 +154,13 @@ proc nbm::jit::short_line {tag rn rp} {
     for {set k 0} {$k <= 4} {incr k} {
         append d "xs${k}_$tag [join $prev] $rn $rp t${k}_$tag u${k}_$tag vdd 0 dstage\n"
         foreach n [list t${k}_$tag u${k}_$tag] {
-            set cl [expr {$k < 4 && [string index $n 0] eq "t" ? "32f" : "4.8f"}]
-            append d "xb_$n $n b_$n vdd 0 tapbuf\ncw_$n $n 0 {4.8f*wfac}\n"
-            append d "cg_$n b_$n 0 {16f*cfac}\ncl_$n b_$n 0 {$cl*wfac}\n"
+            set cl [expr {$k < 4 && [string index $n 0] eq "t" ? "1f" : "0.15f"}]
+            append d "xb_$n $n b_$n vdd 0 tapbuf\ncw_$n $n 0 {0.15f*wfac}\n"
+            append d "cg_$n b_$n 0 {0.85f*cfac}\ncl_$n b_$n 0 {$cl*wfac}\n"
         }
         set prev [list t${k}_$tag u${k}_$tag]
     }
-    append d "cdn_$tag $rn 0 {9.6p*cfac}\ncdp_$tag $rp vdd {9.6p*cfac}\n"
+    append d "cdn_$tag $rn 0 {300f*cfac}\ncdp_$tag $rp vdd {300f*cfac}\n"
     return $d
 }
 
@@ -189,8 +186,7 @@ proc nbm::jit::line_deck {dir hdr cells vdd vstart code} {
     append d "vsp dsp 0 {3*vdd/4}\n[stack Nsp dsp vbp vdd vdd pmos_rvt 4]"
     append d "vspp dspp 0 {3*vdd/4}\n[stack Nspp dspp vbpp vdd vdd pmos_rvt 4]"
     append d ".nodeset v(xdrv.s2)={vdd} v(xrefbuf.ck1)={vdd} v(xrefbuf.ck)=0\n"
-    # abstol 0.1 nA as in every line deck: without it the first step fails on vc's branch at ss_hot
-    append d ".options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0\n.control\nop\n"
+    append d ".options method=trap rshunt=1e9\n.control\nop\n"
     append d "let i_n_0 = -i(vsn)\nlet i_n_n = -i(vsnn)\nlet i_p_0 = i(vsp)\nlet i_p_p = i(vspp)\n"
     append d [echo {i_n_0 i_n_n i_p_0 i_p_p}]
     append d "tran 1p $tstop 0 1p\n"
@@ -223,12 +219,12 @@ proc nbm::jit::pfd_deck {dir hdr cells vdd iline vc fref} {
     append d "vrst rst 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)\n"
     append d "xp tb0r tb8 rst up upb dn dnb vdd 0 pfd\n"
     foreach n {up upb dn dnb rst} { append d "cw_$n $n 0 {0.15f*wfac}\n" }
-    foreach n {tb0r tb8} { append d "cw_$n $n 0 {32f*wfac}\ncg_$n $n 0 {16f*cfac}\n" }
+    foreach n {tb0r tb8} { append d "cw_$n $n 0 {1f*wfac}\n" }
     append d "iicp 0 icp $iline\nvt0 trim0 0 0\nvt1 trim1 0 0\nvt2 trim2 0 {vdd}\nvpre preset 0 0\n"
     append d "vst vstart 0 $vc\nvvc vc 0 $vc\n"
     append d "xc up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump\n"
     append d ".nodeset v(xdra.s2)={vdd} v(xdrb.s2)={vdd}\n"
-    append d ".options klu method=trap rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\n"
+    append d ".options method=trap rshunt=1e9\n.control\n"
     append d "tran 1p [expr {0.6e-9 + 1.5*$T}] 0 1p\n"
     set half [expr {$vdd/2}]
     append d "meas tran t_on trig v(up) val=$half rise=1 targ v(up) val=$half fall=1\n"
@@ -249,9 +245,9 @@ proc nbm::jit::noise_deck {dir hdr cells code vc} {
     append d ".param code=$code vcv=$vc\n"
     append d [band_chain]
     append d "vin lin 0 dc 0 ac 1\nvinb linb 0 {vdd}\n"
-    append d "xline lin linb vbn vbp vbne vbpe t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 dline\n"
+    append d "xline lin linb vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd 0 dline\n"
     for {set k 0} {$k <= 8} {incr k} {
-        append d "xtb$k t$k tb$k vdd 0 tapbuf\ncg_$k tb$k 0 {16f*cfac}\ncw_$k tb$k 0 {32f*wfac}\n"
+        append d "xtb$k t$k tb$k vdd 0 tapbuf\ncg_$k tb$k 0 {0.85f*cfac}\ncw_$k tb$k 0 {1f*wfac}\n"
     }
     append d "vup up 0 {upon*vdd}\nvupb upb 0 {vdd-upon*vdd}\nvdn dn 0 {dnon*vdd}\nvdnb dnb 0 {vdd-dnon*vdd}\n"
     append d ".param upon=1 dnon=1\n"
@@ -268,7 +264,7 @@ proc nbm::jit::noise_deck {dir hdr cells code vc} {
     append d "Nivn vinv vinv 0 0 nmos_rvt nfin=2 l=20n asej=1.35f psej=104n adej=1.35f pdej=104n\n"
     append d "Nivp vinv vinv vdd vdd pmos_rvt nfin=2 l=20n asej=1.35f psej=104n adej=1.35f pdej=104n\n"
     append d "cinv vinv 0 {1f*cfac}\n"
-    append d ".options rshunt=1e9 vntol=1e-4 gminsteps=0\n.control\nset wr_singlescale\n"
+    append d ".options rshunt=1e9\n.control\nset wr_singlescale\n"
     append d "alterparam upon=1\nalterparam dnon=0\nreset\nop\nlet icp_up = i(vvc)\n"
     append d [echo icp_up]
     append d "alterparam upon=0\nalterparam dnon=1\nreset\nop\nlet icp_dn = -i(vvc)\n"

@@ -177,46 +177,35 @@ proc nbm::start {deck} {
     set log [file join $dir [file rootname [file tail $deck]].log]
     # a rerun of the same deck must not find the last run's exit status
     file delete -force $log.rc
-    set from [nbm::carry_start $deck]
-    if {$from ne ""} { nbm::continuation $deck $from 55 }
+    # below 0 C a transistor deck's operating point is carried down from 25 C (nbm::continuation),
+    # unless the deck sweeps the temperature itself
+    if {![nbm::continued $deck] && ![catch {nbm::deck_temp $deck} temp] && $temp < 0 && [nbm::has_devices $deck]
+        && ![regexp -line {^\s*dc\s+temp\M} [nbm::slurp $deck]]} {
+        nbm::continuation $deck 25
+    }
     set pid [exec sh -c "cd '$dir' && ngspice -b '[file tail $deck]' > '$log' 2>&1; echo \$? > '$log.rc'" &]
     lappend running $log
     return [list $pid $log]
 }
 
-# The temperature from which a deck's operating point is carried before it runs, or "" for
-# none: 125 C for a transistor deck below 0 C that neither sweeps the temperature itself nor has
-# been carried. With the line and combiner at 32 copies the operating point at -40 C, or at 25 C
-# with the slow models, fails with every method of the solver, while at 125 C it converges in
-# a few hundred iterations and a sweep in steps of up to 55 C carries it down in a second. At 5 C
-# a step a combiner deck's sweep took 75 s against 2 s.
-proc nbm::carry_start {deck} {
-    if {[nbm::continued $deck] || [catch {nbm::deck_temp $deck} temp] || $temp >= 0} { return "" }
-    if {![nbm::has_devices $deck] || [regexp -line {^\s*dc\s+temp\M} [nbm::slurp $deck]]} { return "" }
-    return 125
-}
-
 # Operating points by continuation in temperature. With every junction area given, gmin and
 # source stepping fail on the whole dll at -40 C, and on some mismatch draws at 25 C. A dc sweep
 # of the temperature from a start where the operating point converges carries it to the deck's
-# own temperature in steps of maxstep C or less (5 C unless given), and wrnodev writes its node
-# voltages, which become the deck's nodesets (NAME.cont.sp, .log, .inc beside the deck). A deck whose control block
+# own temperature in steps of 5 C or less, and wrnodev writes its node voltages, which become
+# the deck's nodesets (NAME.cont.sp, .log, .inc beside the deck). A deck whose control block
 # changes parameters (alterparam, then reset) gets a sweep for each such state, and a nodeset
-# that picks its value by the state's parameters. From "ramp" the deck's supply rises from 0 V
-# and a transient takes the place of the sweep. Nodesets are only the first guess: every
+# that picks its value by the state's parameters. Nodesets are only the first guess: every
 # operating point is still solved at the deck's own temperature.
-proc nbm::continuation {deck from {maxstep 5}} {
+proc nbm::continuation {deck from} {
     set dir [file dirname $deck]
     set name [file rootname [file tail $deck]]
     set temp [nbm::deck_temp $deck]
     set text [nbm::slurp $deck]
     # a deck carried before takes its new nodesets alone, and its sweep none of the old
     regsub -all -line "^\\.include [string map {. \\.} $name]\\.cont\\.inc\n" $text "" text
-    if {$from ni {tt ramp}} {
-        set steps [expr {max(1, int(ceil(abs($temp - $from)/double($maxstep))))}]
-        set step [expr {($temp - $from)/double($steps)}]
-        if {$step == 0} { set step 1 }
-    }
+    set steps [expr {max(1, int(ceil(abs($temp - $from)/5.0)))}]
+    set step [expr {($temp - $from)/double($steps)}]
+    if {$step == 0} { set step 1 }
 
     # states: the deck's own, then the parameters in force at each reset
     set states [list {}]
@@ -252,28 +241,6 @@ proc nbm::continuation {deck from {maxstep 5}} {
         }
         set pre [string replace $pre {*}$span [string trimright $sources \n]]
     }
-    # from tt: the deck's operating point solved with the typical models at 25 C
-    if {$from eq "tt"} {
-        if {![regexp -line {^\.include\s+(\S*header\S*)$} $pre line hpath]} { error "continuation: no header in $deck" }
-        if {[file pathtype $hpath] eq "relative"} { set hpath [file join $dir $hpath] }
-        set htext ""
-        set model ""
-        foreach hline [split [nbm::include_text $hpath 3] \n] {
-            if {[regexp {(\S*7nm_)(TT|SS|FF)(\.pm)} $hline -> a - b]} { set model "$a\TT$b"; continue }
-            if {[regexp -nocase {^\s*\.(include|temp)\M} $hline]} { continue }
-            append htext $hline \n
-        }
-        if {$model eq ""} { error "continuation: no model file in the header of $deck" }
-        nbm::write [file join $dir $name.tt.spice] "* $name.tt.spice: the corner's header with the typical models at 25 C\n.include $model\n.temp 25\n$htext"
-        set pre [string map [list $line ".include $name.tt.spice"] $pre]
-    }
-    # from ramp: the supply rises from 0 V in 2 ns and the deck runs 60 ns from there, as the
-    # silicon starts, with the bias start-up and v2i settled by the end
-    if {$from eq "ramp"} {
-        if {![regsub -line -nocase {^(v\S*\s+vdd\s+0\s+)(dc\s+)?\{vdd\}\s*$} $pre {\1pwl(0 0 2n {vdd})} pre]} {
-            error "continuation: no supply source on vdd in $deck"
-        }
-    }
     set ctl ".control\n"
     for {set i 0} {$i < [llength $states]} {incr i} {
         if {$i > 0} {
@@ -284,18 +251,12 @@ proc nbm::continuation {deck from {maxstep 5}} {
             append ctl "reset\n"
         }
         file delete -force [file join $dir $name.cont$i.ic]
-        if {$from eq "tt"} {
-            append ctl "op\nwrnodev $name.cont$i.ic\n"
-        } elseif {$from eq "ramp"} {
-            append ctl "tran 10p 60n 0 100p uic\nwrnodev $name.cont$i.ic\n"
-        } else {
-            append ctl "dc temp $from $temp $step\nwrnodev $name.cont$i.ic\n"
-        }
+        append ctl "dc temp $from $temp $step\nwrnodev $name.cont$i.ic\n"
     }
     append ctl ".endc\n"
     if {![regsub {\n\.end\s*$} $pre "\n$ctl.end\n" pre]} { error "continuation: no .end in $deck" }
     nbm::write [file join $dir $name.cont.sp] "* $name.cont: [string trimleft [lindex [split $text \n] 0] {* }]; its\
-        operating point [expr {$from eq "ramp" ? "from a supply ramp at $temp C" : "carried from [expr {$from eq "tt" ? "the typical models at 25 C" : "$from C"}] to $temp C"}]\n$pre"
+        operating point carried from $from C to $temp C\n$pre"
     catch {exec sh -c "cd '$dir' && ngspice -b '$name.cont.sp' > '$name.cont.log' 2>&1"}
 
     # node voltages of each state that the sweep reached
@@ -335,57 +296,17 @@ proc nbm::continuation {deck from {maxstep 5}} {
     nbm::write $deck $text
 }
 
-# Where to carry a deck's failed operating point from, as {from maxstep}, or "" for none. A
-# deck not yet carried is carried from 125 C below 75 C and from 25 C above it, in steps of up to
-# 55 C. A deck carried in temperature at a corner other than the typical one at 25 C then takes
-# its nodesets from the typical models at 25 C (tt): at ff_cold a line deck failed at 125 C and
-# -40 C with every method of the solver and converged from them in 11 iterations, while an
-# ss_cold line deck converges from 125 C and not from them. A deck that fails from them as well
-# is carried from 25 C in 5 C steps. A typical deck carried in steps over 5 C is carried
-# again in 5 C steps (a mismatch deck of the spacing bench failed at the 75 C point of a 50 C
-# step). A deck that fails every carry starts from a supply ramp, last. A deck that started from
-# a ramp (the pump tables below 0 C, scripts/fit.tcl) takes the carries after it.
+# The temperature to carry a deck's failed operating point from, or "" for none: 125 C below
+# 75 C and 25 C above it for a deck not yet carried, and 125 C for a cold deck whose carry
+# from 25 C failed (at ss_cold some line decks fail at 25 C itself and converge from 125 C).
 proc nbm::retry_from {deck text} {
     if {![regexp {could not be simulated|source stepping failed} $text] || ![file exists $deck]
         || [catch {nbm::deck_temp $deck} temp]} { return "" }
-    if {![nbm::continued $deck]} { return [list [expr {$temp < 75 ? 125 : 25}] 55] }
+    if {![nbm::continued $deck]} { return [expr {$temp < 75 ? 125 : 25}] }
     set cont [file rootname $deck].cont.sp
-    if {![file exists $cont]} { return "" }
-    set ctext [nbm::slurp $cont]
-    set first [lindex [split $ctext \n] 0]
-    # a deck that started from a ramp takes the carries in temperature next; one that came to
-    # the ramp after them is not carried again
-    if {[regexp {from a supply ramp} $first]} {
-        if {[nbm::typical $deck] || [file exists [file rootname $deck].tt.spice]} { return "" }
-        return [list [expr {$temp < 75 ? 125 : 25}] 55]
-    }
-    if {![nbm::typical $deck]} {
-        if {![file exists [file rootname $deck].tt.spice]} { return [list tt 0] }
-        if {[regexp {carried from the typical models} $first]} { return [list 25 5] }
-        return [list ramp 0]
-    }
-    if {![regexp -line {^dc temp (\S+) (\S+) (\S+)$} $ctext -> from - step]} { return "" }
-    if {abs($step) > 5.0 + 1e-9} { return [list $from 5] }
-    return [list ramp 0]
-}
-
-# Whether a deck runs with the typical models at 25 C.
-proc nbm::typical {deck} {
-    if {[catch {nbm::deck_temp $deck} temp] || abs($temp - 25) > 1e-9} { return 0 }
-    foreach {- inc} [regexp -all -inline -line {^\.include\s+(\S*header\S*)$} [nbm::slurp $deck]] {
-        if {[file pathtype $inc] eq "relative"} { set inc [file join [file dirname $deck] $inc] }
-        if {[regexp {7nm_TT\.pm} [nbm::include_text $inc 3]]} { return 1 }
-    }
-    return 0
-}
-
-# Takes gminsteps=0 off a deck's .options line; returns whether it was there.
-proc nbm::gmin_back {deck} {
-    if {![file exists $deck]} { return 0 }
-    set text [nbm::slurp $deck]
-    if {![regsub -line {^(\.options\s.*)\s+gminsteps=0(\M.*)$} $text {\1\2} text]} { return 0 }
-    nbm::write $deck $text
-    return 1
+    if {$temp < 75 && [file exists $cont]
+        && [regexp {carried from 25 C} [lindex [split [nbm::slurp $cont] \n] 0]]} { return 125 }
+    return ""
 }
 
 # Whether a deck takes its nodesets from a continuation.
@@ -436,24 +357,14 @@ proc nbm::finish {handle {expect {}}} {
     set deck [file rootname $log].sp
     # An operating point that failed is run once more, carried from another temperature; the
     # log of the first try is kept beside it.
-    # An operating point that failed under source stepping alone is run once more with gmin
-    # stepping first, as the solver does by default.
-    if {[regexp {could not be simulated|source stepping failed} $text] && [nbm::gmin_back $deck]} {
-        file rename -force $log [expr {[file exists $log.first] ? "$log.second" : "$log.first"}]
-        file delete -force $log.rc
-        variable running
-        set running [lsearch -all -inline -not -exact $running $log]
-        return [nbm::finish [nbm::start $deck] $expect]
-    }
-    set retry [nbm::retry_from $deck $text]
-    if {$retry ne ""} {
-        lassign $retry from maxstep
+    set from [nbm::retry_from $deck $text]
+    if {$from ne ""} {
         file rename -force $log [expr {[file exists $log.first] ? "$log.second" : "$log.first"}]
         file delete -force $log.rc
         # the first try has ended: drop it from the runs that nbm::start waits for
         variable running
         set running [lsearch -all -inline -not -exact $running $log]
-        nbm::continuation $deck $from $maxstep
+        nbm::continuation $deck $from
         return [nbm::finish [nbm::start $deck] $expect]
     }
     set rc [string trim [nbm::slurp $log.rc]]
@@ -644,26 +555,15 @@ proc nbm::dll_deck {dir name hdr cells args} {
     # The reference is low at t = 0: its first inverter's output is high (the operating point
     # failed on these two nodes at ff_cold and ss_hot without the hint; doc/failures.md).
     append d ".nodeset v(xdrv.s2)={vdd} v(xdll.xrefbuf.ck1)={vdd} v(xdll.xrefbuf.ck)=0\n"
-    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error). abstol 0.1 nA: under reltol of the 10-50 uA\n* branch currents, a third fewer iterations on the line decks. KLU: with junction areas at\n* ss_cold the default solver's gmin stepping fails where KLU's converges. vntol 100 uV, gminsteps\n* 0: with the line and combiner at 32 copies gmin stepping fails after some 3000 iterations and\n* source stepping at 1 uV too, while source stepping at 100 uV converges in 200-400 (reltol\n* alone allows 350 uV at mid-supply)\n.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0\n*CONTROL*\n.end\n"
+    append d "* rshunt: 1 nS from every node to ground, which the operating point of the OSDI models needs\n* with minimum inverters at the rails (0.35 nA at mid-supply: below any figure here; on the\n* loop capacitor it is 6 fs of static error). abstol 0.1 nA: under reltol of the 10-50 uA\n* branch currents, a third fewer iterations on the line decks. KLU: with junction areas at\n* ss_cold the default solver's gmin stepping fails where KLU's converges\n.options klu method=trap rshunt=1e9 abstol=1e-10\n*CONTROL*\n.end\n"
     return [nbm::write [file join $dir $name.sp] $d]
-}
-
-# The PFD's and lockdet's gates on tb0r and tb8 (0.25 fF each over a full swing), as inverters
-# of 3 fins whose outputs see only their own drains.
-proc nbm::pfd_inputs {vss} {
-    set d ""
-    foreach n {tb0r tb8} {
-        append d "Ng_$n ${n}_g $n $vss $vss nmos_rvt nfin=3 l=20n asej=2.025f psej=131n adej=2.025f pdej=131n\n"
-        append d "Ng_${n}p ${n}_g $n vdd vdd pmos_rvt nfin=3 l=20n asej=2.025f psej=131n adej=2.025f pdej=131n\n"
-    }
-    return $d
 }
 
 # The line and band chain alone, for figures of the line (D against code and vc): reference
 # buffer, line with its replica and tap buffers, band selection, and the pump (idle, or holding
-# the preset) with the loop capacitor. Each combiner tap carries the combiner's 32 copies as
-# 16 fF of gates, tb0r and tb8 the PFD and lockdet inputs, and every tap 32 copies' wire. Wired as
-# in spice/dll.sp and instantiated as xdll, so that probes read v(xdll.tb8) in both decks.
+# the preset) with the loop capacitor. Each tap buffer output carries the gates of its next stage
+# as 0.85 fF (the load the line's dummy tap buffers carry) and 1 fF of wire. Wired as in
+# spice/dll.sp and instantiated as xdll, so that probes read v(xdll.tb8) in both decks.
 proc nbm::core_top {} {
     set d "*---- line and band chain ----\n"
     append d ".subckt linechain ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat vc vdd vss\n"
@@ -672,9 +572,9 @@ proc nbm::core_top {} {
     append d "rst1 vdd vstart {rst1*rfac}\nrst2 vstart vss {rst2*rfac}\n"
     append d "xcp vss vdd vss vdd trim0 trim1 trim2 icp preset vstart vc vdd vss cpump\n"
     append d "cloop vc vss {cloop*cfac}\n"
-    foreach n {tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7} { append d "cg_$n $n vss {16f*cfac}\n" }
-    append d [nbm::pfd_inputs vss]
-    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n vss {32f*$nbm::tapwire}\n" }
+    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} {
+        append d "cg_$n $n vss {0.85f*cfac}\ncw_$n $n vss {1f*$nbm::tapwire}\n"
+    }
     foreach n {ckr ckrb lin linb stb vstart} { append d "cw_$n $n vss {0.15f*$nbm::netwire}\n" }
     append d "cw_vc vc vss {1f*$nbm::netwire}\ncw_icp icp vss {1f*$nbm::netwire}\n"
     append d ".ends linechain\n"
@@ -684,7 +584,7 @@ proc nbm::core_top {} {
 
 # The line and band chain with the combiner, the output buffer and the serializer's 20 fF, as
 # in spice/dll.sp, for the spacing of clk_out. tb0r and tb8 carry the gates of the PFD and lock
-# detector and 32 copies' wire; rst carries its wire. The pump idles (it holds the
+# detector as 0.85 fF and 1 fF of wire; rst carries its wire. The pump idles (it holds the
 # preset, and its input diode is icp's load).
 proc nbm::comb_top {} {
     set d "*---- line and band chain, combiner, output buffer ----\n"
@@ -696,8 +596,8 @@ proc nbm::comb_top {} {
     append d "cloop vc vss {cloop*cfac}\n"
     append d "xcomb tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 m4 en rq clk rst vdd vss combiner\n"
     append d "xob clk clk_out vdd vss outbuf\n"
-    append d [nbm::pfd_inputs vss]
-    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n vss {32f*$nbm::tapwire}\n" }
+    foreach n {tb0r tb8} { append d "cg_$n $n vss {0.85f*cfac}\n" }
+    foreach n {tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8} { append d "cw_$n $n vss {1f*$nbm::tapwire}\n" }
     foreach n {ckr ckrb lin linb stb vstart rst clk} { append d "cw_$n $n vss {0.15f*$nbm::netwire}\n" }
     append d "cw_vc vc vss {1f*$nbm::netwire}\ncw_icp icp vss {1f*$nbm::netwire}\n"
     append d ".ends combchain\n"

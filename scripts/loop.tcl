@@ -75,10 +75,10 @@ puts "model_settle_cycles = $model_settle"
 puts [format "model_final_error_ps = %.3f" [expr {$model_final*1e12}]]
 
 # ---- whole transistor loop from the lag ----
-# Sized from twice the model's settling (the 32-copy line settles up to twice as slowly from
-# the lag), with the final window and a margin to spare; run again, longer, until the
-# transistors settle with the window to spare and the error no longer drifts across it.
-set cycles [expr {min(300, max(36, 2*$model_settle + $window + 5))}]
+# Sized from the model's settling with the final window and a margin to spare; run again,
+# longer, until the transistors settle with the window to spare and the error no longer
+# drifts across it.
+set cycles [expr {min(300, max(36, $model_settle + $window + 5))}]
 while 1 {
     nbm::step "whole transistor loop from a 90 degree lag, band $code, $cycles cycles"
     nbm::loop_run $dir $hdr $cells loop_lag $T $code $trim $vc0 $cycles

@@ -11,7 +11,7 @@ if {[llength $argv]} { set root [file normalize [lindex $argv 0]] }
 
 set outputs {
     refbuf {stb ckr ckrb lin linb}  dstage {out outb}  tapbuf {out}  pfd {up upb dn dnb}
-    cpump {vc}  edac {vk}  v2i {vbn vbp vbne vbpe icp}  combiner {clk rst}  lockdet {early late srch}
+    cpump {vc}  edac {vk}  v2i {vbn vbp icp}  combiner {clk rst}  lockdet {early late srch}
     div4 {q}  outbuf {out}  refmon {ref_lost}  bias {ibn ibp}
     dline {t0 t1 t2 t3 t4 t5 t6 t7 t8}
     dcore {icp tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8}

@@ -193,13 +193,6 @@ proc spacing::finish_flat {handle} {
     lassign $handle flat keys h started
     set failed [catch {nbm::finish $h $keys} values]
     spacing::count [lindex $h 1] $started
-    if {$failed && [regexp {initial timepoint|Transient op failed|could not be simulated} [nbm::slurp [lindex $h 1]]]} {
-        spacing::offsets_carried $flat
-        set started [clock milliseconds]
-        set h [nbm::start $flat]
-        set failed [catch {nbm::finish $h $keys} values]
-        spacing::count [lindex $h 1] $started
-    }
     if {$failed} {
         if {![regexp {Timestep too small} $values]} { error $values }
         incr reruns
@@ -212,46 +205,6 @@ proc spacing::finish_flat {handle} {
         spacing::count [lindex $h 1] $started
     }
     return $values
-}
-
-# A mismatch deck whose operating point fails with every carry in temperature takes it from its
-# own offsets grown in steps (0, 1/4, 1/2, 3/4 of each), each step's operating point the next one's
-# nodesets: at 32 copies seed 5's deck failed at 25 C and on every carry from 125 C.
-proc spacing::offsets_carried {flat} {
-    set dir [file dirname $flat]
-    set name [file rootname [file tail $flat]]
-    set text [nbm::slurp $flat]
-    regsub -all -line "^\\.include \\S+\\.(cont|grow\\S*)\\.inc\n" $text "" text
-    regsub {\n\.control\n.*?\n\.endc\n} $text "\n" pre
-    set inc ""
-    foreach scale {0 0.25 0.5 0.75} {
-        set tag [string map {. p} $scale]
-        set ic [file join $dir $name.grow$tag.ic]
-        file delete -force $ic
-        set lines {}
-        foreach line [split $pre \n] {
-            if {[regexp {^(.*\sdelvtrand=)(\S+)(.*)$} $line -> a v b]} {
-                set line "$a[format %.6e [expr {$v*$scale}]]$b"
-            }
-            lappend lines $line
-        }
-        set deck [join $lines \n]
-        if {$inc ne ""} { regsub {\n\.end\s*$} $deck "\n.include $inc\n.end\n" deck }
-        regsub {\n\.end\s*$} $deck "\n.control\nop\nwrnodev $name.grow$tag.ic\necho grow_done = 1\n.endc\n.end\n" deck
-        set step [nbm::write [file join $dir $name.grow$tag.sp] $deck]
-        if {[catch {nbm::run $step {grow_done}} err] || ![file exists $ic]} {
-            error "$flat: no operating point with its offsets grown to $scale: $err"
-        }
-        set nodesets "* $name.grow$tag.inc: nodesets from $name.grow$tag.sp, written by scripts/spacinglib.tcl\n"
-        foreach {- node v} [regexp -all -inline -line {^\.ic v\((\S+)\) = (\S+)$} [nbm::slurp $ic]] {
-            if {![string is double -strict $v] || [string match -nocase *nan* $v]} { error "$ic: node $node at '$v'" }
-            append nodesets ".nodeset v($node)=$v\n"
-        }
-        set inc $name.grow$tag.inc
-        nbm::write [file join $dir $inc] $nodesets
-    }
-    if {![regsub {\n\.control\n} $text "\n.include $inc\n.control\n" text]} { error "$flat: no .control block" }
-    nbm::write $flat $text
 }
 
 proc spacing::run_flat {flat keys} { return [spacing::finish_flat [spacing::start_flat $flat $keys]] }

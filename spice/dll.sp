@@ -2,9 +2,6 @@
 *==============================================================================
 * Include spice/dline.sp first. The leaf blocks come from the cells netlist.
 * Local nets carry {0.15f*wfac} of wire and nets that run the length of the line {1f*wfac}.
-* The line, its replica, the tap buffers and the combiner are 32 copies, as 32 columns side by
-* side, so a net of theirs carries 32 copies' wire: {4.8f*wfac} a local net, {32f*wfac} a tap or
-* bias line. v2i, the pump and the rest are one copy.
 * vc is a port, as the analog test pin of the loop.
 
 *---- design values ----
@@ -17,20 +14,19 @@
 .subckt dcore lin linb ckr ckrb c0 c1 c2 c3 vc icp tb0r tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8
 + vdd vss
 *---- line ----
-xline lin linb vbn vbp vbne vbpe t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss dline
+xline lin linb vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vss dline
 
 *---- replica lead stage s0r and its load s1r ----
-* on the end pair, with s8 and s9
-xs0r  ckr  ckrb  vbne vbpe r0  r0b  vdd  vss  dstage
-xs1r  r0   r0b   vbne vbpe r1  r1b  vdd  vss  dstage
+xs0r  ckr  ckrb  vbn  vbp  r0  r0b  vdd  vss  dstage
+xs1r  r0   r0b   vbn  vbp  r1  r1b  vdd  vss  dstage
 
 *---- tap buffers ----
 xtbr   r0   tb0r  vdd  vss  tapbuf
-* dummy on r0b, as on the line's u0, loaded like every combiner tap
+* dummy on r0b, as on the line's u0, loaded like tb0r by the PFD and lockdet inputs
 xtbrd  r0b  dr0b  vdd  vss  tapbuf
-Ng_dr0b dr0b_l   dr0b   vss    vss   nmos_rvt   nfin=6  l=20n  m=32  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 0.50 fF a copy
-Ng_dr0bp dr0b_l   dr0b   vdd    vdd   pmos_rvt   nfin=6  l=20n  m=32  asej=4.05f psej=212n adej=4.05f pdej=212n
-cw_dr0b  dr0b  vss  {4.8f*wfac}
+Ng_dr0b dr0b_l   dr0b   vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ 0.25 fF of gates
+Ng_dr0bp dr0b_l   dr0b   vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
+cw_dr0b  dr0b  vss  {0.15f*wfac}
 xtb0  t0  tb0  vdd  vss  tapbuf
 xtb1  t1  tb1  vdd  vss  tapbuf
 xtb2  t2  tb2  vdd  vss  tapbuf
@@ -41,43 +37,32 @@ xtb6  t6  tb6  vdd  vss  tapbuf
 xtb7  t7  tb7  vdd  vss  tapbuf
 xtb8  t8  tb8  vdd  vss  tapbuf
 
-*---- tb0r and tb8 loads ----
-* Every tap buffer copy must see the load of a combiner tap (0.50 fF and its wire), or tb0 falls
-* behind tb0r by the difference. tb0r and tb8 drive one PFD and lockdet input each (0.25 fF in
-* all), so each gets gates of 31 copies beside it.
-Ng_tbr  tbr_l    tb0r   vss    vss   nmos_rvt   nfin=6  l=20n  m=31  asej=4.05f psej=212n adej=4.05f pdej=212n   $ 31 x 0.50 fF
-Ng_tbrp tbr_l    tb0r   vdd    vdd   pmos_rvt   nfin=6  l=20n  m=31  asej=4.05f psej=212n adej=4.05f pdej=212n
-Ng_tb8  tb8_l    tb8    vss    vss   nmos_rvt   nfin=6  l=20n  m=31  asej=4.05f psej=212n adej=4.05f pdej=212n   $ as Ng_tbr
-Ng_tb8p tb8_l    tb8    vdd    vdd   pmos_rvt   nfin=6  l=20n  m=31  asej=4.05f psej=212n adej=4.05f pdej=212n
-
 *---- band selection ----
 rhi1     vdd   vhi  {rhi1*rfac}
 rhi2     vhi   vss  {rhi2*rfac}
 xedac c0 c1 c2 c3 vhi vk vdd vss edac
 xbias ibn vdd vss bias
-xv2i vk vc ibn vbn vbp vbne vbpe icp vdd vss v2i
+xv2i vk vc ibn vbn vbp icp vdd vss v2i
 
 *---- wire load ----
-cw_vbn   vbn   vss  {32f*wfac}
-cw_vbp   vbp   vss  {32f*wfac}
-cw_vbne  vbne  vss  {32f*wfac}
-cw_vbpe  vbpe  vss  {32f*wfac}
+cw_vbn   vbn   vss  {1f*wfac}
+cw_vbp   vbp   vss  {1f*wfac}
 cw_vk    vk    vss  {1f*wfac}
 cw_ibn   ibn   vss  {1f*wfac}
 cw_vhi   vhi   vss  {0.15f*wfac}
-cw_r0    r0    vss  {4.8f*wfac}
-cw_r0b   r0b   vss  {4.8f*wfac}
-cw_r1    r1    vss  {4.8f*wfac}
-cw_r1b   r1b   vss  {4.8f*wfac}
-cw_t0    t0    vss  {4.8f*wfac}
-cw_t1    t1    vss  {4.8f*wfac}
-cw_t2    t2    vss  {4.8f*wfac}
-cw_t3    t3    vss  {4.8f*wfac}
-cw_t4    t4    vss  {4.8f*wfac}
-cw_t5    t5    vss  {4.8f*wfac}
-cw_t6    t6    vss  {4.8f*wfac}
-cw_t7    t7    vss  {4.8f*wfac}
-cw_t8    t8    vss  {4.8f*wfac}
+cw_r0    r0    vss  {0.15f*wfac}
+cw_r0b   r0b   vss  {0.15f*wfac}
+cw_r1    r1    vss  {0.15f*wfac}
+cw_r1b   r1b   vss  {0.15f*wfac}
+cw_t0    t0    vss  {0.15f*wfac}
+cw_t1    t1    vss  {0.15f*wfac}
+cw_t2    t2    vss  {0.15f*wfac}
+cw_t3    t3    vss  {0.15f*wfac}
+cw_t4    t4    vss  {0.15f*wfac}
+cw_t5    t5    vss  {0.15f*wfac}
+cw_t6    t6    vss  {0.15f*wfac}
+cw_t7    t7    vss  {0.15f*wfac}
+cw_t8    t8    vss  {0.15f*wfac}
 .ends dcore
 
 .subckt dll ref c0 c1 c2 c3 trim0 trim1 trim2 preset run pat rq m4 en rst_n
@@ -122,26 +107,26 @@ Ng_clk_lgcp clk_lgc_l clk_lgc vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f 
 *---- wire load ----
 cw_vc vc vss {1f*wfac}
 cw_icp icp vss {1f*wfac}
-cw_tbr tb0r vss {32f*wfac}
-cw_tb0 tb0 vss {32f*wfac}
-cw_tb1 tb1 vss {32f*wfac}
-cw_tb2 tb2 vss {32f*wfac}
-cw_tb3 tb3 vss {32f*wfac}
-cw_tb4 tb4 vss {32f*wfac}
-cw_tb5 tb5 vss {32f*wfac}
-cw_tb6 tb6 vss {32f*wfac}
-cw_tb7 tb7 vss {32f*wfac}
-cw_tb8 tb8 vss {32f*wfac}
+cw_tbr tb0r vss {1f*wfac}
+cw_tb0 tb0 vss {1f*wfac}
+cw_tb1 tb1 vss {1f*wfac}
+cw_tb2 tb2 vss {1f*wfac}
+cw_tb3 tb3 vss {1f*wfac}
+cw_tb4 tb4 vss {1f*wfac}
+cw_tb5 tb5 vss {1f*wfac}
+cw_tb6 tb6 vss {1f*wfac}
+cw_tb7 tb7 vss {1f*wfac}
+cw_tb8 tb8 vss {1f*wfac}
 cw_early early vss {1f*wfac}
 cw_late late vss {1f*wfac}
 cw_srch srch vss {1f*wfac}
 cw_lost ref_lost vss {1f*wfac}
 cw_clk_lgc clk_lgc vss {1f*wfac}
 * local nets
-cw_ckr ckr vss {4.8f*wfac}
-cw_ckrb ckrb vss {4.8f*wfac}
-cw_lin lin vss {4.8f*wfac}
-cw_linb linb vss {4.8f*wfac}
+cw_ckr ckr vss {0.15f*wfac}
+cw_ckrb ckrb vss {0.15f*wfac}
+cw_lin lin vss {0.15f*wfac}
+cw_linb linb vss {0.15f*wfac}
 cw_stb stb vss {0.15f*wfac}
 cw_vst vstart vss {0.15f*wfac}
 cw_rst rst vss {0.15f*wfac}

@@ -84,56 +84,28 @@ Nlp1   lp       z      vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=1
 Nlp2   lp       z      vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
 Nlq1   lq       vdd    z      vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ pass gate: one inverter delay
 Nlq2   lq       vss    z      vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
-Nlo1   lin0     lp     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 4 fins: drives the taper
-Nlo2   lin0     lp     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlo3   linb0    lq     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlo4   linb0    lq     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlk1   linb0    lin0   vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ cross-coupled: aligns the crossing
-Nlk2   linb0    lin0   vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nlk3   lin0     linb0  vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nlk4   lin0     linb0  vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nlo1   lin      lp     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 4 fins: about 4x the s0 input
+Nlo2   lin      lp     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
+Nlo3   linb     lq     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
+Nlo4   linb     lq     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
+Nlk1   linb     lin    vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n   $ cross-coupled: aligns the crossing
+Nlk2   linb     lin    vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nlk3   lin      linb   vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nlk4   lin      linb   vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 
 *---- ckr and ckrb splitter, the twin ----
 Nrp1   rp       zr     vdd    vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n   $ as Nlp1..Nlk4
 Nrp2   rp       zr     vss    vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
 Nrq1   rq       vdd    zr     vss   nmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
 Nrq2   rq       vss    zr     vdd   pmos_rvt   nfin=3  l=20n  asej=2.025f psej=131n adej=2.025f pdej=131n
-Nro1   ckr0     rp     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ as Nlo1..4
-Nro2   ckr0     rp     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nro3   ckrb0    rq     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nro4   ckrb0    rq     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nrk1   ckrb0    ckr0   vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nrk2   ckrb0    ckr0   vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nrk3   ckr0     ckrb0  vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nrk4   ckr0     ckrb0  vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
-
-*---- taper into the line's copies ----
-* lin, linb, ckr and ckrb each pass two more inverters, 24 and then 128 fins, so that the lead
-* stage and its replica see the edges of one 4-fin driver a copy. The four tapers are alike.
-Nla5   la       lin0   vdd    vdd   pmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 24 fins, x5
-Nla6   la       lin0   vss    vss   nmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlb5   lb       linb0  vdd    vdd   pmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n   $ as Nla5
-Nlb6   lb       linb0  vss    vss   nmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlo5   lin      la     vdd    vdd   pmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n   $ 128 fins: 4 fins a line copy
-Nlo6   lin      la     vss    vss   nmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlo7   linb     lb     vdd    vdd   pmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n   $ as Nlo5
-Nlo8   linb     lb     vss    vss   nmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nlk5   linb     lin    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n   $ cross-coupled, a copy's 2 fins
-Nlk6   linb     lin    vss    vss   nmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nlk7   lin      linb   vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nlk8   lin      linb   vss    vss   nmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nra5   ca       ckr0   vdd    vdd   pmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n   $ as Nla5..Nlk8
-Nra6   ca       ckr0   vss    vss   nmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nrb5   cb       ckrb0  vdd    vdd   pmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nrb6   cb       ckrb0  vss    vss   nmos_rvt   nfin=4  l=20n  m=6  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nro5   ckr      ca     vdd    vdd   pmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nro6   ckr      ca     vss    vss   nmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nro7   ckrb     cb     vdd    vdd   pmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nro8   ckrb     cb     vss    vss   nmos_rvt   nfin=4  l=20n  m=32  asej=2.7f psej=158n adej=2.7f pdej=158n
-Nrk5   ckrb     ckr    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nrk6   ckrb     ckr    vss    vss   nmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nrk7   ckr      ckrb   vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
-Nrk8   ckr      ckrb   vss    vss   nmos_rvt   nfin=2  l=20n  m=32  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nro1   ckr      rp     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n   $ as Nlo1..4
+Nro2   ckr      rp     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
+Nro3   ckrb     rq     vdd    vdd   pmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
+Nro4   ckrb     rq     vss    vss   nmos_rvt   nfin=4  l=20n  asej=2.7f psej=158n adej=2.7f pdej=158n
+Nrk1   ckrb     ckr    vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nrk2   ckrb     ckr    vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nrk3   ckr      ckrb   vdd    vdd   pmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
+Nrk4   ckr      ckrb   vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=1.35f pdej=104n
 
 *---- lin load twin ----
 Nld1   ldm      lin    vdd    vdd   pmos_rvt   nfin=6  l=20n  asej=4.05f psej=212n adej=4.05f pdej=212n   $ div4 and refmon clock inputs
@@ -178,12 +150,4 @@ Cw35  lq    vss   {0.15f*wfac}
 Cw36  rp    vss   {0.15f*wfac}
 Cw37  rq    vss   {0.15f*wfac}
 Cw38  ldm   vss   {0.15f*wfac}
-Cw39  lin0  vss   {0.15f*wfac}
-Cw40  linb0 vss   {0.15f*wfac}
-Cw41  ckr0  vss   {0.15f*wfac}
-Cw42  ckrb0 vss   {0.15f*wfac}
-Cw43  la    vss   {0.15f*wfac}
-Cw44  lb    vss   {0.15f*wfac}
-Cw45  ca    vss   {0.15f*wfac}
-Cw46  cb    vss   {0.15f*wfac}
 .ends

@@ -5,7 +5,7 @@
 * band. Their reference spacing and tail weights set kappa, not kT/q.
 * Only Rvi here and the vhi fraction in dll.sp set the current (Ic(8) = 7.7 uA at
 * vhi = 0.25 V, tt).
-.subckt v2i vk vc ibn vbn vbp vbne vbpe icp vdd vss
+.subckt v2i vk vc ibn vbn vbp icp vdd vss
 
 *---- op-amp: bias and input pair ----
 * The op-amp is a current-mirror OTA whose output vgp is the gate of Npx and of every Ic copy.
@@ -13,38 +13,36 @@
 * 0.1 V of drain room at vk = 16 mV and 125 C.
 * Offset budget: each pair device is m=64 (1.25 mV sigma at 10 mV a device), two in series a side,
 * so the pair's offset is 1.25 mV sigma and 3.8 mV at 3 sigma. The systematic |vx - vk| must stay
-* below that at every code and corner. With the self-cascoded Npm and Npo it is 2.8 mV at most
-* (code 15 at ff_hot and ss_hot).
-* The loop's bandwidth goes as the pair's gm times vk/(n kT/q), lowest at code 0, over vgp's
-* load of every 32-copy gate, so the tail is 40 uA and the mirrors 8 times as wide.
-Nntb   ptd      ibn    ntb_m  vss   nmos_rvt   nfin=2  l=20n  m=8  asej=0.918f psej=34n adej=0.972f pdej=42.75n   $ ibn mirror 1:8, 40 uA tail: the op-amp gm sets settling at the low codes
-Nntbs  ntb_m    ibn    vss    vss   nmos_rvt   nfin=2  l=20n  m=8  asej=0.972f psej=42.75n adej=0.918f pdej=34n   $ its source-side gate
-Nptd   ptd      ptd    ptd_m  vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n   $ tail mirror, 5 uA a device as before
-Nptds  ptd_m    ptd    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
-Nptl   tl       ptd    ptl_m  vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n   $ tail, 40 uA
-Nptls  ptl_m    ptd    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+* below that at every code and corner. It is 2.3 mV at most (ff, 125 C, 0.665 V) with the
+* self-cascoded Npm and Npo.
+Nntb   ptd      ibn    ntb_m  vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ ibn mirror 1:1, 5 uA tail
+Nntbs  ntb_m    ibn    vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ its source-side gate
+Nptd   ptd      ptd    ptd_m  vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ tail mirror, saturated at 0.1 V
+Nptds  ptd_m    ptd    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nptl   tl       ptd    ptl_m  vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ tail
+Nptls  ptl_m    ptd    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 Nin1   o1       vk     in1_m  vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n   $ m=64 for offset; rvt: largest Vsg
 Nin1s  in1_m    vk     tl     vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
 Nin2   o2       vx     in2_m  vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n   $ as Nin1
 Nin2s  in2_m    vx     tl     vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
-Nld1   o1       o1     ld1_m  vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.9188f pdej=34.14n   $ slvt: drain room at 16 mV vk; 8x with the tail: offset as at 5 uA
-Nld1s  ld1_m    o1     vss    vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.9188f psej=34.14n adej=0.918f pdej=34n   $ its source-side gate
-Nld2   o2       o2     ld2_m  vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.9188f pdej=34.14n   $ as Nld1
-Nld2s  ld2_m    o2     vss    vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.9188f psej=34.14n adej=0.918f pdej=34n   $ its source-side gate
+Nld1   o1       o1     ld1_m  vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n   $ slvt: drain room at 16 mV vk
+Nld1s  ld1_m    o1     vss    vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
+Nld2   o2       o2     ld2_m  vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n   $ as Nld1
+Nld2s  ld2_m    o2     vss    vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- op-amp: current-mirror output ----
-Nk1    pm       o1     k1_m   vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.9188f pdej=34.14n   $ copy of the vk side
-Nk1s   k1_m     o1     vss    vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.9188f psej=34.14n adej=0.918f pdej=34n   $ its source-side gate
-Nk2    vgp      o2     k2_m   vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.9188f pdej=34.14n   $ copy of the vx side
-Nk2s   k2_m     o2     vss    vss   nmos_slvt  nfin=2  l=20n  m=512  asej=0.9188f psej=34.14n adej=0.918f pdej=34n   $ its source-side gate
-Npm    pmc      pm     pm_m   vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ pm at mid-band vgp: error centred; 8x with the tail
-Npms   pm_m     pm     vdd    vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.9197f psej=34.27n adej=0.918f pdej=34n   $ its source-side gate
-Npmc   pm       pm     pmc_m  vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.9197f pdej=34.27n   $ slvt over rvt: self cascode
-Npmcs  pmc_m    pm     pmc    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Npo    poc      pm     po_m   vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ as Npm
-Npos   po_m     pm     vdd    vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.9197f psej=34.27n adej=0.918f pdej=34n   $ its source-side gate
-Npoc   vgp      pm     poc_m  vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.9197f pdej=34.27n   $ its cascode
-Npocs  poc_m    pm     poc    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Nk1    pm       o1     k1_m   vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n   $ copy of the vk side
+Nk1s   k1_m     o1     vss    vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
+Nk2    vgp      o2     k2_m   vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=0.9247f pdej=35.09n   $ copy of the vx side
+Nk2s   k2_m     o2     vss    vss   nmos_slvt  nfin=2  l=20n  m=64  asej=0.9247f psej=35.09n adej=0.918f pdej=34n   $ its source-side gate
+Npm    pmc      pm     pm_m   vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.918f pdej=34n   $ pm at mid-band vgp: error centred
+Npms   pm_m     pm     vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Npmc   pm       pm     pmc_m  vdd   pmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n   $ slvt over rvt: self cascode
+Npmcs  pmc_m    pm     pmc    vdd   pmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Npo    poc      pm     po_m   vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.918f pdej=34n   $ as Npm
+Npos   po_m     pm     vdd    vdd   pmos_rvt   nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Npoc   vgp      pm     poc_m  vdd   pmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n   $ its cascode
+Npocs  poc_m    pm     poc    vdd   pmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- output stage and Ic = vk/Rvi ----
 * Npx and each copy of Ic are an rvt device under an slvt device on the same gate, a cascode
@@ -55,103 +53,71 @@ Npxs   px_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.945f 
 Npxc   vx       vgp    pxc_m  vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
 Npxcs  pxc_m    vgp    px     vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
 Rvi    vx   vss  {9.1k*rfac}                                $ Ic = vk/Rvi
-Cc     vgp  vz   {40f*cfac}                                $ Miller: damps the high codes
-Rz     vz   vx   {20k*rfac}                                $ above 1/gm of Npx at code 0: no right-half-plane zero
-Cg     vgp  vdd  {600f*cfac}                               $ with the copies' gates, the dominant pole at every code
-Npc    pb       vgp    pc_m   vdd   pmos_rvt   nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.918f pdej=34n   $ copy 1: tail reference, 32 copies of Ic
-Npcs   pc_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npcc   vn       vgp    pcc_m  vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
-Npccs  pcc_m    vgp    pb     vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Npi    pc       vgp    pi_m   vdd   pmos_rvt   nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.918f pdej=34n   $ copy 2: the 1 of 1 + g
-Npis   pi_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npic   vbn      vgp    pic_m  vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
-Npics  pic_m    vgp    pc     vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Nnd    vn       vn     nd_m   vss   nmos_rvt   nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ tail reference at the tails' density: vn settles with vgp
-Nnds   nd_m     vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Cc     vgp  vz   {100f*cfac}                               $ Miller, across Npx
+Rz     vz   vx   {10k*rfac}                                $ cancels its right-half-plane zero
+Npc    pb       vgp    pc_m   vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ copy 1: tail reference
+Npcs   pc_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Npcc   vn       vgp    pcc_m  vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
+Npccs  pcc_m    vgp    pb     vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Npi    pc       vgp    pi_m   vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ copy 2: the 1 of 1 + g
+Npis   pi_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Npic   vbn      vgp    pic_m  vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
+Npics  pic_m    vgp    pc     vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
+Nnd    vn       vn     nd_m   vss   nmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ tail reference, saturates at 0.1 V
+Nnds   nd_m     vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- fine current: four pairs ----
 * Tail weights 8, 6, 8 and 14 of 16 keep kappa within +-15 % over g = 0.4-1.5 at -40 to 125 C.
-Nnt1   s1       vn     nt1_m  vss   nmos_rvt   nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.972f pdej=42.75n   $ weight 8/16
-Nnt1s  nt1_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=256  asej=0.972f psej=42.75n adej=0.918f pdej=34n   $ its source-side gate
-Nnt2   s2       vn     nt2_m  vss   nmos_rvt   nfin=2  l=20n  m=192  asej=0.918f psej=34n adej=0.99f pdej=45.67n   $ weight 6/16
-Nnt2s  nt2_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=192  asej=0.99f psej=45.67n adej=0.918f pdej=34n   $ its source-side gate
-Nnt3   s3       vn     nt3_m  vss   nmos_rvt   nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.972f pdej=42.75n   $ weight 8/16
-Nnt3s  nt3_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=256  asej=0.972f psej=42.75n adej=0.918f pdej=34n   $ its source-side gate
-Nnt4   s4       vn     nt4_m  vss   nmos_rvt   nfin=2  l=20n  m=448  asej=0.918f psej=34n adej=0.9489f pdej=39n   $ weight 14/16
-Nnt4s  nt4_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=448  asej=0.9489f psej=39n adej=0.918f pdej=34n   $ its source-side gate
-Nna1   ps       vc     na1_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n   $ slvt on tails of 32 copies: weak inversion; 64 fins x 32, since as 2 fins x 1024 no cold operating point is found
-Nna1s  na1_m    vc     s1     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nnb1   vdd      r1     nb1_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n   $ reference side to vdd
-Nnb1s  nb1_m    r1     s1     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nna2   ps       vc     na2_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n
-Nna2s  na2_m    vc     s2     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nnb2   vdd      r2     nb2_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n
-Nnb2s  nb2_m    r2     s2     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nna3   ps       vc     na3_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n
-Nna3s  na3_m    vc     s3     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nnb3   vdd      r3     nb3_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n
-Nnb3s  nb3_m    r3     s3     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nna4   ps       vc     na4_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n
-Nna4s  na4_m    vc     s4     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
-Nnb4   vdd      r4     nb4_m  vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.376f psej=34n adej=29.808f pdej=88.5n
-Nnb4s  nb4_m    r4     s4     vss   nmos_slvt  nfin=64 l=20n  m=32  asej=29.808f psej=88.5n adej=29.376f pdej=34n   $ its source-side gate
+Nnt1   s1       vn     nt1_m  vss   nmos_rvt   nfin=2  l=20n  m=8  asej=0.918f psej=34n adej=0.972f pdej=42.75n   $ weight 8/16
+Nnt1s  nt1_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=8  asej=0.972f psej=42.75n adej=0.918f pdej=34n   $ its source-side gate
+Nnt2   s2       vn     nt2_m  vss   nmos_rvt   nfin=2  l=20n  m=6  asej=0.918f psej=34n adej=0.99f pdej=45.67n   $ weight 6/16
+Nnt2s  nt2_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=6  asej=0.99f psej=45.67n adej=0.918f pdej=34n   $ its source-side gate
+Nnt3   s3       vn     nt3_m  vss   nmos_rvt   nfin=2  l=20n  m=8  asej=0.918f psej=34n adej=0.972f pdej=42.75n   $ weight 8/16
+Nnt3s  nt3_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=8  asej=0.972f psej=42.75n adej=0.918f pdej=34n   $ its source-side gate
+Nnt4   s4       vn     nt4_m  vss   nmos_rvt   nfin=2  l=20n  m=14  asej=0.918f psej=34n adej=0.9489f pdej=39n   $ weight 14/16
+Nnt4s  nt4_m    vn     vss    vss   nmos_rvt   nfin=2  l=20n  m=14  asej=0.9489f psej=39n adej=0.918f pdej=34n   $ its source-side gate
+Nna1   ps       vc     na1_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n   $ slvt m=32: weak inversion
+Nna1s  na1_m    vc     s1     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nnb1   vdd      r1     nb1_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n   $ reference side to vdd
+Nnb1s  nb1_m    r1     s1     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nna2   ps       vc     na2_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n
+Nna2s  na2_m    vc     s2     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nnb2   vdd      r2     nb2_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n
+Nnb2s  nb2_m    r2     s2     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nna3   ps       vc     na3_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n
+Nna3s  na3_m    vc     s3     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nnb3   vdd      r3     nb3_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n
+Nnb3s  nb3_m    r3     s3     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nna4   ps       vc     na4_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n
+Nna4s  na4_m    vc     s4     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
+Nnb4   vdd      r4     nb4_m  vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=0.9315f pdej=36.19n
+Nnb4s  nb4_m    r4     s4     vss   nmos_slvt  nfin=2  l=20n  m=32  asej=0.9315f psej=36.19n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- pair references: 0.318-0.707 VDD ----
-Rr4    vdd  r4   {3.666k*rfac}                              $ 56 uA in all: 32 copies of the gates on r1..r4 recover in 1 ns
-Rr3    r4   r3   {1.641k*rfac}
-Rr2    r3   r2   {1.463k*rfac}
-Rr1    r2   r1   {1.756k*rfac}
-Rr0    r1   vss  {3.978k*rfac}
+Rr4    vdd  r4   {117.3k*rfac}                              $ 1.75 uA in all
+Rr3    r4   r3   {52.5k*rfac}
+Rr2    r3   r2   {46.8k*rfac}
+Rr1    r2   r1   {56.2k*rfac}
+Rr0    r1   vss  {127.3k*rfac}
 
 *---- sum and outputs ----
-Npsum  ps       ps     psum_m vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ the pairs at 32 copies: ps as dense as vbn, no slow mirror pole
-Npsums psum_m   ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npn    vbn      ps     pn_m   vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ pair current into vbn, 1:1
-Npns   pn_m     ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=512  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Nbn    vbn      vbn    bn_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving nmos of the line
-Nbns   bn_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nnp    vbp      vbf    np_m   vss   nmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbf copy into vbp, 4:1
-Nnps   np_m     vbf    vss    vss   nmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nbp    vbp      vbp    bp_m   vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving pmos of the line
-Nbps   bp_m     vbp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-*---- fast gate of the pmos rails ----
-* Nnp and Nnpe mirror a quarter-density copy of the line current on vbf, which carries no
-* decoupling, so that after a code step vbp and vbpe settle alongside vbn, not behind it.
-Npf    pcf      vgp    pf_m   vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.918f pdej=34n   $ as Npi, a quarter
-Npfs   pf_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=128  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npfc   vbf      vgp    pfc_m  vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
-Npfcs  pfc_m    vgp    pcf    vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Npnf   vbf      ps     pnf_m  vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ as Npn, a quarter
-Npnfs  pnf_m    ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=128  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Nbf    vbf      vbf    bf_m   vss   nmos_rvt   nfin=2  l=20n  m=32  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbn, a quarter: vbf sits at vbn
-Nbfs   bf_m     vbf    vss    vss   nmos_rvt   nfin=2  l=20n  m=32  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-
-*---- end-stage bias ----
-* s8, s9 and the replica's two stages switch together at every reference edge, and on the line's
-* own bias their kicks bunch where an edge enters the line. They get their own diode pair, fed
-* by the same output stage at the same current density (half the copies, for four stages of
-* the twelve), so that no pole lies between the code and either pair.
-Npie   pce      vgp    pie_m  vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ as Npi, half the copies
-Npies  pie_m    vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=256  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Npiec  vbne     vgp    piec_m vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
-Npiecs piec_m   vgp    pce    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Npne   vbne     ps     pne_m  vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ as Npn
-Npnes  pne_m    ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=256  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
-Nbne   vbne     vbne   bne_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbn
-Nbnes  bne_m    vbne   vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nnpe   vbpe     vbf    npe_m  vss   nmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbf copy into vbpe, 2:1
-Nnpes  npe_m    vbf    vss    vss   nmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-Nbpe   vbpe     vbpe   bpe_m  vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as Nbp
-Nbpes  bpe_m    vbpe   vdd    vdd   pmos_rvt   nfin=2  l=20n  m=64  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
-
-
+Npsum  ps       ps     psum_m vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ slvt: room for the pair drains
+Npsums psum_m   ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Npn    vbn      ps     pn_m   vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ pair current into vbn, 1:1
+Npns   pn_m     ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
+Nbn    vbn      vbn    bn_m   vss   nmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving nmos of the line
+Nbns   bn_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nnp    vbp      vbn    np_m   vss   nmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ vbn copy into vbp, 1:1
+Nnps   np_m     vbn    vss    vss   nmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
+Nbp    vbp      vbp    bp_m   vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ as a starving pmos of the line
+Nbps   bp_m     vbp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=1.026f psej=51.5n adej=0.918f pdej=34n   $ its source-side gate
 * The pump's copy repeats Npi and Npn into icp. The pump's input diode is the twin of Nbn, so
 * each copy sees its twin's drain voltage at every code.
 Nqi    qi       vgp    qi_m   vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ Ic into the pump, as Npi
 Nqis   qi_m     vgp    vdd    vdd   pmos_rvt   nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 Nqic   icp      vgp    qic_m  vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ its cascode
 Nqics  qic_m    vgp    qi     vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.918f pdej=34n   $ its source-side gate
-Nqn    icp      ps     qn_m   vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ pair current, 1:32 as Nqi is of Npi
+Nqn    icp      ps     qn_m   vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.918f psej=34n adej=0.945f pdej=38.38n   $ pair current, as Npn
 Nqns   qn_m     ps     vdd    vdd   pmos_slvt  nfin=2  l=20n  m=16  asej=0.945f psej=38.38n adej=0.918f pdej=34n   $ its source-side gate
 
 *---- wire load ----
@@ -177,7 +143,4 @@ Cw19   pc   vss  {0.15f*wfac}
 Cw20   o2   vss  {0.15f*wfac}
 Cw21   pm   vss  {0.15f*wfac}
 Cw22   qi   vss  {0.15f*wfac}
-Cw23   pce  vss  {0.15f*wfac}
-Cw24   vbf  vss  {0.15f*wfac}
-Cw25   pcf  vss  {0.15f*wfac}
 .ends v2i

@@ -49,7 +49,7 @@ check "a nodeset that picks its state" [regexp -line {^\.nodeset v\(out\)=\{abs\
 check "a nodeset alike in both states is a number" [regexp -line {^\.nodeset v\(vdd\)=0.665$} $inc] $inc
 check "the deck takes the nodesets" [nbm::continued $deck]
 check "a clean run is not carried again" [expr {[nbm::retry_from $deck "Total analysis time"] eq ""}]
-check "a failed point carried in 5 C steps at ss_cold takes the typical models' nodesets" [expr {[nbm::retry_from $deck "Warning: source stepping failed"] eq "tt 0"}]
+check "a failed point carried from 25 C is carried again from 125 C" [expr {[nbm::retry_from $deck "Warning: source stepping failed"] eq "125"}]
 if {[catch {nbm::run $deck {out_low_in out_high_in}} vals]} {
     check "the continued deck runs" 0 $vals
 } else {
@@ -61,65 +61,11 @@ if {[catch {nbm::run $deck {out_low_in out_high_in}} vals]} {
 set hot [nbm::write [file join $dir hot.sp] [string map {"* inv:" "* hot:"} [nbm::slurp [file join $dir inv.sp]]]]
 regsub -all -line {^\.include inv\.cont\.inc\n} [nbm::slurp $hot] "" text
 nbm::write $hot $text
-check "a cold deck not yet carried is carried from 125 C in steps of 55 C" [expr {[nbm::retry_from $hot "could not be simulated"] eq "125 55"}]
-nbm::continuation $hot 125 55
-check "a cold deck carried in steps of 55 C takes the typical models' nodesets" [expr {[nbm::retry_from $hot "could not be simulated"] eq "tt 0"}]
+check "a cold deck not yet carried is carried from 125 C" [expr {[nbm::retry_from $hot "could not be simulated"] eq "125"}]
 nbm::continuation $hot 125
-check "a cold deck carried from 125 C in 5 C steps takes the typical models' nodesets" [expr {[nbm::retry_from $hot "could not be simulated"] eq "tt 0"}]
-nbm::continuation $hot tt
-set ttsp [nbm::slurp [file join $dir hot.cont.sp]]
-set tthdr [nbm::slurp [file join $dir hot.tt.spice]]
-check "the typical carry solves an operating point" [expr {[regexp -line {^op$} $ttsp] && ![regexp -line {^dc temp} $ttsp]}] $ttsp
-check "the typical carry reads a header with the typical models at 25 C" [expr {[regexp -line {^\.include hot\.tt\.spice$} $ttsp] && [regexp {7nm_TT\.pm} $tthdr] && ![regexp {7nm_SS} $tthdr] && [regexp -line {^\.temp 25$} $tthdr] && ![regexp -line {^\.temp -40} $tthdr] && [regexp -line {^\.param vdd=0.665$} $tthdr]}] $tthdr
-check "the typical carry gives nodesets" [regexp -line {^\.nodeset v\(out\)=} [nbm::slurp [file join $dir hot.cont.inc]]]
-check "a deck carried from the typical models is carried from 25 C in 5 C steps" [expr {[nbm::retry_from $hot "could not be simulated"] eq "25 5"}]
-nbm::continuation $hot 25 5
-check "a deck carried from the typical models and from 25 C starts from a supply ramp" [expr {[nbm::retry_from $hot "could not be simulated"] eq "ramp 0"}]
-nbm::continuation $hot ramp
-set rampsp [nbm::slurp [file join $dir hot.cont.sp]]
-check "the ramp raises the supply from 0 V" [regexp -line {^vdd\s+vdd\s+0\s+pwl\(0 0 2n \{vdd\}\)$} $rampsp] $rampsp
-check "the ramp runs a transient from zero, not a sweep" [expr {[regexp -line {^tran 10p 60n 0 100p uic$} $rampsp] && ![regexp -line {^dc temp} $rampsp]}] $rampsp
-check "the ramp gives nodesets" [regexp -line {^\.nodeset v\(out\)=} [nbm::slurp [file join $dir hot.cont.inc]]]
-check "a deck that came to the supply ramp after every carry is not carried again" [expr {[nbm::retry_from $hot "could not be simulated"] eq ""}]
-set early [nbm::write [file join $dir early.sp] [string map {"* inv:" "* early:"} $text]]
-nbm::continuation $early ramp
-check "a cold deck started from a supply ramp is carried from 125 C next" [expr {[nbm::retry_from $early "could not be simulated"] eq "125 55"}]
-set novdd [nbm::write [file join $dir novdd.sp] [regsub -line {^vdd .*$} [nbm::slurp $hot] "vsup vdd 0 0.665"]]
-check "a ramp needs a supply source on vdd" [catch {nbm::continuation $novdd ramp}]
-check "an ss_cold deck is not typical" [expr {![nbm::typical $hot]}]
+check "a cold deck carried from 125 C is not carried again" [expr {[nbm::retry_from $hot "could not be simulated"] eq ""}]
 nbm::continuation $hot 125
 check "a deck carried twice takes one set of nodesets" [expr {[regexp -all -line {^\.include hot\.cont\.inc$} [nbm::slurp $hot]] == 1}]
-
-# ---- which decks are carried before they run ----
-set fresh [nbm::write [file join $dir fresh.sp] [string map {"* inv:" "* fresh:"} $text]]
-check "a cold transistor deck is carried from 125 C at its start" [expr {[nbm::carry_start $fresh] eq "125"}]
-file mkdir [file join $dir warm]
-nbm::write [file join $dir warm header.spice] ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
-set warm [nbm::write [file join $dir warm fresh.sp] $text]
-check "a deck at 25 C is not carried at its start" [expr {[nbm::carry_start $warm] eq ""}]
-check "a typical deck at 25 C is typical" [nbm::typical $warm]
-nbm::continuation $warm 125 55
-check "a typical deck carried in steps of 55 C is carried again in steps of 5 C" [expr {[nbm::retry_from $warm "could not be simulated"] eq "125 5"}]
-nbm::continuation $warm 125 5
-check "a typical deck carried in 5 C steps starts from a supply ramp" [expr {[nbm::retry_from $warm "could not be simulated"] eq "ramp 0"}]
-regsub -all -line {^\.include fresh\.cont\.inc\n} [nbm::slurp $warm] "" wtext
-nbm::write $warm $wtext
-nbm::write [file join $dir warm header.spice] ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp 74\n.param vdd=0.7\n"
-check "a deck at 74 C is not carried" [expr {[nbm::carry_start $warm] eq ""}]
-nbm::write [file join $dir warm header.spice] ".include $::env(PDK_ROOT)/asap7/models/ngspice/7nm_TT.pm\n.temp -1\n.param vdd=0.7\n"
-check "a deck at -1 C is carried from 125 C" [expr {[nbm::carry_start $warm] eq "125"}]
-check "a deck already carried is not carried again at its start" [expr {[nbm::carry_start $hot] eq ""}]
-set own [nbm::write [file join $dir own.sp] [string map {"tran 1p 5p" "dc temp 125 -40 -5"} $text]]
-check "a deck that sweeps the temperature itself is not carried" [expr {[nbm::carry_start $own] eq ""}]
-set nodev [nbm::write [file join $dir nodev.sp] "* nodev: resistors only\n.include header.spice\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"]
-check "a deck without transistors is not carried" [expr {[nbm::carry_start $nodev] eq ""}]
-nbm::continuation $fresh 125 55
-check "a start carry steps at most 55 C" [regexp -line {^dc temp 125 -40 -55\.0$} [nbm::slurp [file join $dir fresh.cont.sp]]]
-
-# ---- gmin stepping given back to a failed deck ----
-set gm [nbm::write [file join $dir gm.sp] "* gm: options\n.include header.spice\n.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0\n.end\n"]
-check "gminsteps=0 is taken off once" [expr {[nbm::gmin_back $gm] && [regexp -line {^\.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4$} [nbm::slurp $gm]]}] [nbm::slurp $gm]
-check "a deck without gminsteps=0 is left as it is" [expr {![nbm::gmin_back $gm]}]
 
 # ---- a sweep that fails leaves no nodesets ----
 set bad [nbm::write [file join $dir bad.sp] "* bad: a model the kit does not have\n.include header.spice\nvdd vdd 0 {vdd}\nNn vdd vdd 0 0 nmos_nokit nfin=2 l=20n\n.control\nop\n.endc\n.end\n"]

@@ -79,7 +79,7 @@ foreach group [dict keys $groups] {
     check "group $group: decks pointed at the copies" [expr {$nbm::spice eq [file join $folder spice]}]
 }
 check "groups: every wire capacitor in exactly one group" [expr {$total == $all}] "$total of $all"
-check "group taps: ten tap nets" [expr {[llength [regexp -all -inline -line {^cw_tb\S* \S+ vss \{32f\*wfacg\}$} [nbm::slurp [file join $scratch group_taps spice dll.sp]]]] == 10}]
+check "group taps: ten tap nets" [expr {[llength [regexp -all -inline -line {^cw_tb\S* \S+ vss \{1f\*wfacg\}$} [nbm::slurp [file join $scratch group_taps spice dll.sp]]]] == 10}]
 set nbm::tapwire wfac
 group_netlists [file join $scratch group_taps] taps
 check "group taps sets the line decks' tap parameter" [expr {$nbm::tapwire eq "wfacg" && $nbm::netwire eq "wfac"}]

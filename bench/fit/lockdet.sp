@@ -18,19 +18,19 @@ xd8    s8  r8  vdd 0 refdrv
 xtbr   rr  tb0r vdd 0 tapbuf
 xtb8   r8  tb8  vdd 0 tapbuf
 
-*---- detector and its loads: the dummies of 31 copies and wire ----
+*---- detector and its loads ----
 * the strobe is tied low: the search sampler only recirculates
 xld    tb0r tb8 0 early late srch vdd 0 lockdet
-cg_r   tb0r   0    {16f*cfac}
-cw_r   tb0r   0    {32f*wfac}
-cg_8   tb8    0    {16f*cfac}
-cw_8   tb8    0    {32f*wfac}
+cg_r   tb0r   0    {0.85f*cfac}
+cw_r   tb0r   0    {1f*wfac}
+cg_8   tb8    0    {0.85f*cfac}
+cw_8   tb8    0    {1f*wfac}
 ce     early  0    {0.15f*wfac}
 cl     late   0    {0.15f*wfac}
 cs     srch   0    {0.15f*wfac}
 
 .nodeset v(xdr.s2)={vdd} v(xd8.s2)={vdd}
-.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames

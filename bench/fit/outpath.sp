@@ -45,18 +45,18 @@ xob    clk clk_out vdd 0 outbuf
 cser   clk_out 0   20f
 cw_clk clk    0    {0.15f*wfac}
 cw_rst rst    0    {0.15f*wfac}
-cw_0   tb0    0    {32f*wfac}
-cw_1   tb1    0    {32f*wfac}
-cw_2   tb2    0    {32f*wfac}
-cw_3   tb3    0    {32f*wfac}
-cw_4   tb4    0    {32f*wfac}
-cw_5   tb5    0    {32f*wfac}
-cw_6   tb6    0    {32f*wfac}
-cw_7   tb7    0    {32f*wfac}
+cw_0   tb0    0    {1f*wfac}
+cw_1   tb1    0    {1f*wfac}
+cw_2   tb2    0    {1f*wfac}
+cw_3   tb3    0    {1f*wfac}
+cw_4   tb4    0    {1f*wfac}
+cw_5   tb5    0    {1f*wfac}
+cw_6   tb6    0    {1f*wfac}
+cw_7   tb7    0    {1f*wfac}
 
 .nodeset v(xd0.s2)={vdd} v(xd1.s2)={vdd} v(xd2.s2)={vdd} v(xd3.s2)={vdd}
 .nodeset v(xd4.s2)={vdd} v(xd5.s2)={vdd} v(xd6.s2)={vdd} v(xd7.s2)={vdd}
-.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 tran 1p 3.5n 0 2p
 let vh = v(half)[0]

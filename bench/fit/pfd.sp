@@ -37,32 +37,30 @@ rst1   vdd    vstart  {rst1*rfac}
 rst2   vstart 0       {rst2*rfac}
 xedac  c0 c1 c2 c3 vhi vk vdd 0 edac
 xbias  ibn vdd 0 bias
-xv2i   vk vc ibn vbn vbp vbne vbpe icp vdd 0 v2i
+xv2i   vk vc ibn vbn vbp icp vdd 0 v2i
 xcp    up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump
 * 10 ohm of source resistance helps the solver
 vvc    vcs    0    {vlock}
 rvc    vcs    vc   10
 
-*---- loads: the other 31 copies' dummies and wire on the taps ----
-cg_r   tb0r   0    {16f*cfac}
-cw_r   tb0r   0    {32f*wfac}
-cg_8   tb8    0    {16f*cfac}
-cw_8   tb8    0    {32f*wfac}
+*---- loads: lockdet's input gate and wire on the taps ----
+cg_r   tb0r   0    {0.85f*cfac}
+cw_r   tb0r   0    {1f*wfac}
+cg_8   tb8    0    {0.85f*cfac}
+cw_8   tb8    0    {1f*wfac}
 cw_up  up     0    {0.15f*wfac}
 cw_upb upb    0    {0.15f*wfac}
 cw_dn  dn     0    {0.15f*wfac}
 cw_dnb dnb    0    {0.15f*wfac}
 cw_vbn vbn    0    {1f*wfac}
 cw_vbp vbp    0    {1f*wfac}
-cw_vbne vbne  0    {1f*wfac}
-cw_vbpe vbpe  0    {1f*wfac}
 cw_vk  vk     0    {1f*wfac}
 cw_ibn ibn    0    {1f*wfac}
 cw_icp icp    0    {1f*wfac}
 cw_vhi vhi    0    {0.15f*wfac}
 
 .nodeset v(xdr.s2)={vdd} v(xdf.s2)={vdd}
-.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 * third cycle after release: its pulses and the charge of the cycle
 foreach d 0 20p

@@ -31,7 +31,7 @@ rst1   vdd    vstart  {rst1*rfac}
 rst2   vstart 0       {rst2*rfac}
 xedac  c0 c1 c2 c3 vhi vk vdd 0 edac
 xbias  ibn vdd 0 bias
-xv2i   vk vc ibn vbn vbp vbne vbpe icp vdd 0 v2i
+xv2i   vk vc ibn vbn vbp icp vdd 0 v2i
 
 *---- pump ----
 xcp    up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump
@@ -39,14 +39,12 @@ xcp    up upb dn dnb trim0 trim1 trim2 icp preset vstart vc vdd 0 cpump
 *---- wire loads ----
 cw_vbn vbn    0    {1f*wfac}
 cw_vbp vbp    0    {1f*wfac}
-cw_vbne vbne  0    {1f*wfac}
-cw_vbpe vbpe  0    {1f*wfac}
 cw_vk  vk     0    {1f*wfac}
 cw_ibn ibn    0    {1f*wfac}
 cw_icp icp    0    {1f*wfac}
 cw_vhi vhi    0    {0.15f*wfac}
 
-.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 set wr_singlescale
 set wr_vecnames

@@ -26,7 +26,7 @@ cw_stb stb    0    {0.15f*wfac}
 cw_l   lost   0    {0.15f*wfac}
 
 .nodeset v(xdrv.s2)={vdd} v(xrb.ck1)={vdd} v(xrb.ck)=0
-.options klu method=trap rshunt=1e9 abstol=1e-10 vntol=1e-4 gminsteps=0
+.options klu method=trap rshunt=1e9 abstol=1e-10
 .control
 tran 1p 14n 0 5p
 let vh = v(half)[0]

@@ -30,37 +30,29 @@ Logic levels are 0 and vdd.
 - edac (c0 c1 c2 c3 vhi vk vdd vss): vhi is a resistor fraction of VDD made in spice/dll.sp
   (about 0.25 V at 0.7 V). Ladder R1 x15, R2, shunts R3 = R2(1+R2/R1), R1 = R2/5:
   V[k] = vhi 1.2^(k-15). 16:1 selection by c3..c0 onto vk (a high-impedance load: the op-amp).
-- v2i (vk vc ibn vbn vbp vbne vbpe icp vdd vss): a one-stage op-amp forces vk on Rvi: Ic = vk/Rvi.
+- v2i (vk vc ibn vbn vbp icp vdd vss): a one-stage op-amp forces vk on Rvi: Ic = vk/Rvi.
   The line current is Iline = Ic (1 + g(vc)), g from 0 to about 1.6, set by a differential pair
   steering a copy of about 1.6 Ic with vc against a resistor fraction of VDD, so that g is about
   1.1 at vc = vstart = 0.56 VDD (vstart is made in dll.sp by an ideal divider) and kappa =
   -(1/D) dD/dvc is 2.5-3.4 /V over the lock span of vc, which lies within 0.30-0.41 V at every
   corner (line bench).
   Outputs:
-  - vbn: gate and drain of a diode-connected nmos made as 32 of the line's starving nmos (a stack
-    of two nmos_rvt nfin=2 l=20n gates at m=128) carrying 32 Iline; vbp likewise a pmos diode of
-    32 starving pmos. Each starving device of s0..s7 then carries Iline a copy (1:1 mirror). vbn
-    and vbp each load the starving gates of eight stages of 32 copies, 9.6 pF of decoupling and
-    32 fF of wire.
-  - vbne, vbpe: the same at half the copies (16 Iline), for s8, s9 and the replica's two stages,
-    with 4.8 pF of decoupling, so that their kicks at each reference edge stay off vbn and vbp.
-  - icp: a pmos mirror output sourcing Iicp = Iline (one copy) into the pump's icp pin (an nmos
-    diode).
+  - vbn: gate and drain of a diode-connected nmos made exactly as one of the line's starving
+    nmos (nmos_rvt nfin=2 l=42n m=4) carrying Iline; vbp likewise a diode-connected pmos
+    (pmos_rvt nfin=2 l=42n m=4) carrying Iline. Each starving device of the line then carries
+    Iline (1:1 mirror). vbn and vbp each load about 40 starving gates plus 1 fF of wire.
+  - icp: a pmos mirror output sourcing Iicp = Iline into the pump's icp pin (an nmos diode).
   - ibn: bias input (from bias), gate voltage of an nmos_rvt nfin=2 l=42n mirror carrying 5 uA.
   Target at tt: Ic(k) = 4.0 uA x 1.2^(k-8) (so Iline at the preset about 8.7 uA at code 8).
-  The search waits 12 reference periods after each code. At ss_hot a code step settles the
-  lowest band in use to 1 % in 16-30 ns, longer than 12 periods at 600 MHz (signoff/pending).
-- dstage (in inb vbn vbp out outb vdd vss): differential current-starved stage of 32 copies; out
-  rises when in rises (taps in phase with lin's rising edge). Each starving position is a stack of
-  two nmos_rvt/pmos_rvt nfin=2 l=20n gates at m=128 on vbn/vbp; each output carries an ideal C of
-  2-3x a copy's device and wire load, 32 times over.
+  v2i settles from a code step within 10 reference periods at 1.2 GHz (8.3 ns).
+- dstage (in inb vbn vbp out outb vdd vss): differential current-starved stage; out rises when
+  in rises (taps in phase with lin's rising edge). Each starving device is nmos_rvt/pmos_rvt
+  nfin=2 l=42n m=4 on vbn/vbp; each output carries an ideal C of 2-3x its device and wire load.
   Stage delay T/8 = 104-208 ps at lock (600-1200 MHz).
-- dline (lin linb vbn vbp vbne vbpe t0 .. t8 vdd vss): s0 lead, s1..s8, s9 dummy, s8 and s9 on
-  vbne/vbpe; tk = out of stage k;
+- dline (lin linb vbn vbp t0 .. t8 vdd vss): s0 lead, s1..s8, s9 dummy; tk = out of stage k;
   t0..t8 each drive one tap buffer (in dll.sp); the complementary outputs carry an equal dummy load.
-- tapbuf (in out vdd vss): squaring inverter pair of 32 copies; every tap buffer drives 32
-  combiner slices and flop clocks (real or dummy), or the PFD or lockdet input beside gates of 31
-  copies, and 32 copies' wire.
+- tapbuf (in out vdd vss): squaring inverter pair; every tap buffer drives one pulse generator or
+  PFD input plus one flop clock (real or dummy).
 
 ## The loop
 - pfd (ref fb rst up upb dn dnb vdd vss): TSPC three-state; ref = tb0r, fb = tb8; rst = 1 holds
