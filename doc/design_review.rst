@@ -4,7 +4,7 @@ Design review table
 Every case found by the reviews of the plan, of the first transistor loop, of the sequencer and
 model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7), of the
 sequencer, model and corners (V1-V15), of the drawable netlist (V16-V23), of the matching by
-copies (V24-V29) and of the logic's layout (L1, L2), with its severity, what answers it, and the
+copies (V24-V29), of the 32-copy loop (K1, K2) and of the logic's layout (L1, L2), with its severity, what answers it, and the
 test or run that covers it. Results name their run; the runs are listed in README (section
 Results). Severity: high (a binding row or lock fails), medium (a row at risk at one corner or in
 one case), low (cost or bookkeeping).
@@ -348,25 +348,25 @@ one case), low (cost or bookkeeping).
      - medium
      - in the sixth attempt (taken back): v2i drives the 32-copy diodes from its output stage, the fine pairs, tails and sum diode on ps at the same density, the pair ladder at 56 uA, and vbp and vbpe mirrored from vbf, a quarter-density copy without decoupling (half the decoupling settled faster but cut bandwidth_low to 14.05 MHz)
      - v2i unit bench of commit 55268bd at five corners, the code steps of the search's paths
-     - on that netlist: within 19.9 ns (600 MHz paths) and 8.7 ns (1200 MHz path) at ss_hot against waits of 20 and 10 ns; taken back with it (cold operating points, doc/failures.md); open
+     - on that netlist: within 19.9 ns (600 MHz paths) and 8.7 ns (1200 MHz path) at ss_hot against waits of 20 and 10 ns; taken back with it (cold operating points, doc/failures.md), and with the seventh attempt (K1, K2), which kept that band chain; open
    * - V25
      - The spacing margin at 25 copies rested on three seeds, with 1:25 mirrors; one seed's deck found no operating point
      - high
      - the line, replica, tap buffers and combiner at 32 copies, as 32 columns with their own wire; seed 5's deck takes its operating point from its offsets grown in steps, which lands where a supply ramp from 0 V does (one operating point; the solver misses it where refbuf's splitters flip at 88 mV of supply)
      - the spacing bench (ten seeds) in the sign-off run on commit 2ab0781; a ramp start of seed 5's deck
-     - 3.259 ps (seed 3), every seed with a figure, the ramp's state within 0.86 mV and 0.011 ps of the grown one; taken back with the sixth attempt (doc/spacing.md section 11); open
+     - 3.259 ps (seed 3), every seed with a figure, the ramp's state within 0.86 mV and 0.011 ps of the grown one; taken back with the sixth attempt (doc/spacing.md section 11); seventh attempt (fine pairs as 32 gates of 64 fins): 3.236 ps (seed 3), every seed's deck at its first run, taken back (doc/spacing.md section 12); open
    * - V26
      - s8, s9 and the replica's stages kick the shared vbn and vbp where an edge enters the line (duty spacing 1.149 ps at ff_cold)
      - medium
      - the end stages and the replica on their own diode pair (vbne, vbpe) at the same current density, decoupled to their rails, no series resistor
      - blocks bench at five corners and the model bench's cold starts at ss_hot, in one sign-off run on commit 2ab0781 (model at ss_hot on a working tree with the same v2i)
-     - blocks_duty_spacing 0.458 ps at most and cold_start 0 at ss_hot; taken back with the sixth attempt; open on the present netlist
+     - blocks_duty_spacing 0.458 ps at most and cold_start 0 at ss_hot; taken back with the sixth attempt; seventh attempt: 0.183-0.446 ps at five corners and cold_start 0 at five corners in one sign-off run (working tree of be64151), taken back; open on the present netlist
    * - V27
      - Tap-buffer copies see unequal loads when only the combiner scales; the spacing bench loads tb0r and tb8 with ideal caps
      - medium
      - tb0r and tb8 carry gates of 31 copies beside the PFD and lockdet; every tap net carries 32 copies' wire; the benches load tb0r and tb8 with the PFD's and lockdet's gates
      - loop bench at five corners (static error)
-     - sixth attempt: 2.598, 0.623 and 2.337 ps at tt, ss_hot and ff_hot, ss_cold and ff_cold no figure (their fit's pump decks found no operating point); fifth attempt: 2.404, 0.459, 1.440 and 2.101 ps at tt, ss_hot, ss_cold and ff_hot; both taken back; open
+     - seventh attempt: 2.807, 0.721, 0.886, 2.199 and 4.045 ps at tt, ss_hot, ss_cold, ff_hot and ff_cold (tb0 - tb0r -0.31 to 0.55 ps; K2); sixth attempt: 2.598, 0.623 and 2.337 ps at tt, ss_hot and ff_hot, ss_cold and ff_cold no figure; fifth attempt: 2.404, 0.459, 1.440 and 2.101 ps at tt, ss_hot, ss_cold and ff_hot; all taken back; open
    * - V28
      - A one-seed check of the m=N rule compared two unrelated samples
      - low
@@ -379,6 +379,18 @@ one case), low (cost or bookkeeping).
      - kappa at each reference's lock point; 600 and 1200 MHz on the model bench's grid
      - ``make margin``; model bench at ss_hot; tests in tests/test_jitter.py and tests/test_model.tcl
      - within -7.0 to +6.3 % of the model bench on the stored fits, 11 % at 600 MHz where the bench's search took the band below (doc/jitter.md section 6)
+   * - K1
+     - At 32 copies v2i's fine pairs hold 8192 gate fins on vc, about 207 fF beside the 700 fF loop capacitor, which the model, make margin and the jitter budget leave out
+     - high
+     - none adopted: the attempt is taken back; tried on a copy, Cloop at 500 fF so that vc carries about 700 fF; the next attempt measures vc's capacitance in the fit and carries it in the model
+     - sign-off run on the working tree of be64151 (loop bench, model_tracks); a 0.1 V step of vc at tt (charge); the loop from the lag at tt with Cloop 500 fF
+     - model_tracks 21.74-30.20 % at five corners (limit 20); 907 fF in all on vc; 11.96 % over 22 cycles with Cloop 500 fF; open
+   * - K2
+     - At ff_cold the 32-copy loop settles slowly: the loop bench read its static error while it still drifted 0.52 ps over the window
+     - medium
+     - none adopted: the slow mode is not traced to a node (vc's leakage 2.4 nA, tb0 - tb0r 0.55 ps, the line's response to a vc step one pole at tt)
+     - sign-off run on the working tree of be64151; two 30-cycle runs from the lock vc at ff_cold, Cloop 500 fF and a 1 pF capacitor on icp
+     - static error 4.045 ps (limit 4); tb8 - tb0r falling from 4.6 to 1.7-3.1 ps in the short runs as vc crept up 0.6 mV; open
    * - L1
      - The locked DRC figure read the router's count and hid the kit deck's markers on the routed logic
      - medium

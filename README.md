@@ -171,7 +171,11 @@ f2e2dc8) gave 3.345 ps over the ten seeds but was taken back, because the model'
 ss_hot then chose a band one too low (doc/spacing.md section 10, doc/failures.md). The sixth
 (commits c5416b2 to c952dbf, with a faster band chain) gave 3.259 ps and met cold_start at ss_hot,
 and was taken back because the fit's pump decks found no operating point at ss_cold and ff_cold
-and the benches would have summed to about 242 CPU-minutes (doc/spacing.md section 11).
+and the benches would have summed to about 242 CPU-minutes (doc/spacing.md section 11). The
+seventh (commits f0de6d9 and be64151, with the fine pairs as 32 gates of 64 fins) found every
+operating point and gave 3.236 ps at 187.6 CPU-minutes of benches, and was taken back because
+model_tracks read 21.74-30.20 % with the pairs' gates on vc, which the model leaves out, and the
+static error 4.045 ps at ff_cold (doc/spacing.md section 12, doc/failures.md).
 
 ## Release check
 

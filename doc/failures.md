@@ -968,8 +968,12 @@ in 2-108 s; a 1 Mohm keeper on ps and sweeps started at 0.10 or 0.65 V (one deck
 failed); the pair ladder at 1/8 and 1/16 of its one-copy resistance (two decks converged, the
 next stalled). At 16 decks a bench and corner, the slow ones put 10 minutes or more on each cold
 fit. The ramp start and a ramp rung at the end of the retry ladder are in commit c952dbf, taken
-back with the attempt. The next attempt writes the large devices of the band chain with more fins
-and a smaller m (with the kit's junction areas for their fins) and reruns the cold corners.
+back with the attempt. In the seventh attempt (commit f0de6d9) Nna1-4 and Nnb1-4 are 32 gates of
+64 fins each, with junction areas for 64 fins (1728 nm of active, 17 nm of shared diffusion a
+side, one 25 nm end in a row of 32): the pump bench then ran at ss_cold in 16 s and at ff_cold in
+13 s with no deck retried, seed 5's spacing deck found its operating point at the first run, and
+the sign-off run's cold fits retried four decks a corner at most, each converging on the ladder.
+That attempt was taken back for the loop (the note below).
 
 ## The sixth spacing attempt taken back: cold corners and the CPU budget
 Seen: the 32-copy netlist of commit 2ab0781 met spacing_error (3.259 ps over ten seeds),
@@ -985,3 +989,35 @@ loop runs.
 Fix: the netlist, benches and scripts are those of 277a5ba (one copy) again. What the next
 attempt needs: operating points of the 32-copy band chain below 0 C, and a loop bench whose first
 run is long enough for the transistors (or the CPU a cold corner costs found elsewhere).
+
+## The seventh spacing attempt taken back: vc's capacitance and a slow settling at ff_cold
+Seen: the sign-off run on the working tree of be64151 (the sixth attempt's netlist with the fine
+pairs as 32 gates of 64 fins, the loop bench's first run at twice the model's settling, fits of
+that netlist) ended SIGNOFF FAIL with 33 of 38 items: spacing_error 3.236 ps and
+blocks_duty_spacing 0.183-0.446 ps were met, and the benches summed to 187.6 CPU-minutes with
+the checks at 29.4 minutes and the faults at 6.5; model_tracks read 21.74 (tt), 25.87 (ss_hot),
+21.97 (ss_cold), 29.71 (ff_hot) and 30.20 % (ff_cold) against 20, and static_error 4.045 ps at
+ff_cold against 4 (2.807 ps at tt). From the 90 degree lag the transistors' vc rose 6.5 mV in the
+first cycle where the model's rose 10.1 mV, and they settled in 31-35 cycles against the model's
+18-31.
+Cause: vc carries the fine pairs' gates. At 32 copies Nna1-4 hold 8192 gate fins on vc; a 0.1 V
+step of vc at tt draws 90.7 fC, 907 fF in all beside the 700 fF loop capacitor, while the model
+and make margin take Cloop alone, so the transistor loop's gain is about 0.77 of the model's (at
+one copy the pairs hold 256 fins). The line's response to the step is one pole (2.14 ns fitted;
+within 0.3 % of the final delay 10.7 ns after the step over 40 ns at tt), and vc's leakage with
+up and down off is 2.4 nA at tt and ff_cold, most of it the solver's 1 nS shunt, so neither
+explains the rest. At ff_cold the run ended still drifting (-0.522 ps over the last 12 cycles,
+under the bench's 1 ps), and its tb8 - tb0r was 4.595 ps against the fit's 1.308 ps of phase
+detector and pump offset, tb0 - tb0r 0.550 ps. Two 30-cycle runs started at the lock vc (0.3454
+V) from the lag run's other node voltages saw vc creep up 0.6 mV over 20 cycles and tb8 - tb0r
+fall from 4.6 ps to 1.7-2.1 ps (Cloop 500 fF) and 3.0-3.1 ps (a 1 pF capacitor on the pump's
+icp); a slow mode of the 32-copy chain below 0 C, not traced to a node.
+Fix: the netlist, benches, scripts and fits are those of 2475b61 (one copy) again (commit
+69784f2). Tried on a copy at tt: Cloop at 500 fF, so that vc carries about 700 fF with the pairs,
+brought the first 22 cycles of the transistor loop from the lag within 11.96 % of the model, in
+the loop bench's measure (28.9 ps at edge 7, the model with Cloop alone). What the next attempt needs: vc's capacitance beside Cloop
+measured in the fit (the charge of the pole deck's vc step) and carried by the model, make
+margin and the jitter budget, Cloop sized so that vc carries 700 fF, and the slow mode at ff_cold
+found, or the loop bench's window long enough that the static error is read settled. The make
+ripple run of the seventh attempt's netlist gave 12.693 ps peak to peak (1795 s), against 11.455
+ps on the present one.

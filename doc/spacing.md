@@ -438,8 +438,8 @@ line current without decoupling, so that they settle alongside vbn (commits c541
 It met the row and was taken back, because the 32-copy band chain found no operating point in
 some of the fit's pump decks at ss_cold and ff_cold, so the loop, model and pump benches gave no
 figure there, and the benches would sum to about 242 CPU-minutes (doc/failures.md, the last two
-notes). The operating points fail on the form of the fine pairs (m=1024): written as nfin=64
-m=32 they converge in every one of those decks, which the next attempt takes up. The present netlist is one copy, with the figure of section 5.
+notes). The operating points failed on the form of the fine pairs (m=1024); section 12 takes
+them as 32 gates of 64 fins. The present netlist is one copy, with the figure of section 5.
 
 Table 13 gives the spacing bench of the sign-off run on commit 2ab0781 (`signoff run
 signoff/newbandmultiplier.toml` on main, 1382 s, 770.4 s of ngspice analysis). lockdet's early
@@ -471,3 +471,43 @@ lock_time 247.2 cycles and bandwidth_low 16.24 MHz with a fitted v2i pole of 2.5
 bench of that netlist settled every code step of the search's paths to 1 % within 19.9 ns (600 MHz
 paths) and 8.7 ns (1200 MHz path) at ss_hot, against waits of 20 and 10 ns (doc/design_review.rst,
 V24). The group breakdown of section 8 was not rerun on this netlist.
+
+## 12. Seventh attempt: the fine pairs as wide gates, taken back
+
+This attempt took the netlist of section 11 again with v2i's fine pairs Nna1-4 and Nnb1-4 written
+as 32 gates of 64 fins each instead of 1024 gates of two (the same fins, junction areas for 64
+fins), and the loop bench's first run sized at twice the model's settling (commit f0de6d9, fits of
+that netlist in be64151). Every operating point was found: the pump decks at ss_cold and ff_cold
+at the first try, seed 5's spacing deck at its first run. It met this row and was taken back,
+because the model leaves out the fine pairs' gates on vc, about 207 fF beside the 700 fF loop
+capacitor, so that model_tracks read 21.74-30.20 % at the five corners, and the loop bench read
+4.045 ps of static error at ff_cold (doc/failures.md, the last note). The present netlist is one
+copy, with the figure of section 5.
+
+Table 14 gives the spacing bench of the sign-off run on the working tree of be64151 (`signoff run
+signoff/newbandmultiplier.toml -j 7`, 817 s, 546.7 s of ngspice analysis in 54 runs). lockdet's
+early window edge read 38.05 ps. Without mismatch the bench gives 0.450 ps at band 9, vc
+0.358781 V. Each deck's seed, code, vc and corner were read back from the deck; every seed's
+deck ran once.
+
+| seed | search code | margin, code below (ps) | margin, code (ps) | band kept | vc (V) | residual (ps) | spacing (ps) | worst edge | tap spacing (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 10 | 32.40 | -101.01 | 10 | 0.314677 | 0.427 | 2.370 | 2 | 5.102 |
+| 2 | 10 | 8.71 | -119.27 | 10 | 0.303286 | 1.010 | 1.311 | 6 | 2.486 |
+| 3 | 9 | 147.11 | -8.31 | 9 | 0.364551 | 0.323 | 3.236 | 3 | 2.223 |
+| 4 | 9 | 38.02 | -89.20 | 9 | 0.323659 | 0.347 | 2.336 | 2 | 2.176 |
+| 5 | 9 | 113.70 | -32.42 | 9 | 0.353243 | 0.249 | 2.128 | 5 | 1.927 |
+| 6 | 10 | 1.67 | -124.79 | 10 | 0.302479 | 1.051 | 1.774 | 6 | 3.414 |
+| 7 | 9 | 134.33 | -15.86 | 9 | 0.359159 | -0.103 | 2.863 | 7 | 3.465 |
+| 8 | 10 | 13.12 | -113.58 | 10 | 0.307817 | 0.892 | 2.550 | 7 | 3.024 |
+| 9 | 10 | 8.62 | -119.78 | 10 | 0.307623 | -0.189 | 1.742 | 5 | 1.179 |
+| 10 | 9 | 97.48 | -44.61 | 9 | 0.345580 | 0.355 | 2.663 | 5 | 1.828 |
+
+spacing_error_ps was 3.236 (seed 3), under the 5 ps limit. Seed 6 lay within the unchecked zone
+of the band search (1.67 ps below T - tau at code 9), so both of its bands were measured (1.672
+ps at code 9, 1.774 ps at code 10) and the worse kept. In the same run blocks_duty_spacing read
+0.183-0.446 ps at the five corners, blocks_clk_half 45.26 % at ss_hot, power 5.6726 mW at tt,
+cold_start 0 and bandwidth_low 15.85 MHz (ss_cold) in the model, and the area estimate 6746.8 um2
+(stretch row, 2500 um2). The benches summed to 187.6 CPU-minutes: the loop bench took 677-1512 s
+a corner, its first run 53-79 cycles long and never rerun, the transistors settling in 31-35
+cycles.
