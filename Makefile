@@ -15,7 +15,8 @@
 #   make fine    line bench with the fine range at the five corners
 #   make crossings  each block's shortest bench at the range crossings
 #   make mcheck  m=N offset rule against expanded instances, 32 copies, tt
-.PHONY: quick sim modelslips noise margin test replay plots ripple spacing wires blocks fine crossings mcheck clean
+#   make bandseeds  band window and steps under the ten mismatch seeds, ss_hot
+.PHONY: quick sim modelslips noise margin test replay plots ripple spacing wires blocks fine crossings mcheck bandseeds clean
 
 quick:
 	tclsh scripts/quick.tcl
@@ -71,3 +72,6 @@ mcheck:
 
 clean:
 	tclsh scripts/clean.tcl
+
+bandseeds:
+	tclsh scripts/bandseeds.tcl

@@ -373,9 +373,10 @@ proc nbm::fit_lockwindow {dir hdr cells vh} {
 # ---- the fit ----
 # Measures the corner's transistor blocks through the header and cells that nbm::setup wrote
 # (under signoff, signoff's own netlist), writes dir/fit.spice and returns its values as a dict.
-# bands all: the band run times codes 4-15 (codes 0-3 extended); bands search: only the four codes
-# that the binary search at 1.0 GHz tries, which hold the searched band and the code below it,
-# for benches whose model holds one code (the others are filled in ln D between them).
+# bands all: the band run times codes 3-15 (codes 0-2 extended; code 3 serves 600 MHz at ff_hot);
+# bands search: only the four codes that the binary search at 1.0 GHz tries, which hold the
+# searched band and the code below it, for benches whose model holds one code (the others are
+# filled in ln D between them).
 # A core deck at code k and period T whose vc steps from vst to v1 between two edges; returns
 # {deck ts}, ts the time of the step.
 proc nbm::fit_pole_deck {dir name hdr cells T k z d0 vst v1 periods} {
@@ -415,7 +416,7 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
     set vh [expr {$vdd/2.0}]
     set vst [nbm::vstart $vdd]
     set T 1e-9
-    set codes {15 14 13 12 11 10 9 8 7 6 5 4}
+    set codes {15 14 13 12 11 10 9 8 7 6 5 4 3}
     if {$bands ni {all search}} { error "fit: bands '$bands', not all or search" }
 
     # ---- band run (core deck) beside the lockdet, refmon and output decks ----
@@ -448,12 +449,12 @@ proc nbm::fit {dir hdr cells corner {bands all}} {
             }
         }
         # half-line delays, doubled; the full line at the band's code corrects them below
-        for {set k 4} {$k < 16} {incr k} { set dh($k) [expr {2.0*$m(h,$k)}] }
-        set rho [expr {pow($dh(4)/$dh(8), 0.25)}]
-        for {set k 0} {$k < 4} {incr k} { set dh($k) [expr {$dh(4)*pow($rho, 4 - $k)}] }
+        for {set k 3} {$k < 16} {incr k} { set dh($k) [expr {2.0*$m(h,$k)}] }
+        set rho [expr {pow($dh(3)/$dh(7), 0.25)}]
+        for {set k 0} {$k < 3} {incr k} { set dh($k) [expr {$dh(3)*pow($rho, 3 - $k)}] }
         set dlist {}
         for {set k 0} {$k < 16} {incr k} { lappend dlist $dh($k) }
-        set dnote "Line delays are tb0 to tb4 at the preset for codes 4-15, doubled and scaled by the full\n* line at code KB (ratio CORR). Codes 0-3 are extended with the mean step of codes 4-8\n* ([format %.4f $rho])."
+        set dnote "Line delays are tb0 to tb4 at the preset for codes 3-15, doubled and scaled by the full\n* line at code KB (ratio CORR). Codes 0-2 are extended with the mean step of codes 3-7\n* ([format %.4f $rho])."
     } else {
         # the search's trials at 1.0 GHz, each on its own one-edge deck
         lassign [nbm::band_search $T $twe [list apply {{dir hdr cells vh vdd k} {

@@ -11,10 +11,11 @@
 * The op-amp is a current-mirror OTA whose output vgp is the gate of Npx and of every Ic copy.
 * vgp sits a pmos Vsg below VDD, so no Vgs is stacked under the pair, and the pair keeps about
 * 0.1 V of drain room at vk = 16 mV and 125 C.
-* Offset budget: each pair device is m=64 (1.25 mV sigma at 10 mV a device), two in series a side,
-* so the pair's offset is 1.25 mV sigma and 3.8 mV at 3 sigma. The systematic |vx - vk| must stay
-* below that at every code and corner. It is 2.3 mV at most (ff, 125 C, 0.665 V) with the
-* self-cascoded Npm and Npo.
+* Offset: the pair, its loads and both mirrors run in weak inversion, so each refers to the input
+* one to one: 1.25 mV sigma for the pair, the loads and the nmos mirror (m=64 stacks, 10 mV a
+* device) and about 1.8 mV for the pmos mirror (m=32), about 2.8 mV in all, 8.4 mV at 3 sigma.
+* The systematic |vx - vk| is 2.3 mV at most (ff, 125 C, 0.665 V) with the self-cascoded Npm
+* and Npo.
 Nntb   ptd      ibn    ntb_m  vss   nmos_rvt   nfin=2  l=20n  asej=0.918f psej=34n adej=1.35f pdej=104n   $ ibn mirror 1:1, 5 uA tail
 Nntbs  ntb_m    ibn    vss    vss   nmos_rvt   nfin=2  l=20n  asej=1.35f psej=104n adej=0.918f pdej=34n   $ its source-side gate
 Nptd   ptd      ptd    ptd_m  vdd   pmos_rvt   nfin=2  l=20n  m=4  asej=0.918f psej=34n adej=1.026f pdej=51.5n   $ tail mirror, saturated at 0.1 V

@@ -92,7 +92,7 @@ Table 3 lists the parameters.
 | dout_fall | s | tb1 to clk_out falling |
 | vclo, vchi | V | pump compliance: up and down currents match within 4 % |
 
-The model bench times the line at codes 4-15 and extends codes 0-3 with their mean step. The
+The model bench times the line at codes 3-15 (code 3 serves 600 MHz at ff_hot) and extends codes 0-2 with their mean step. The
 loop and compare benches, whose model holds one code, time only the four codes that the binary
 search tries at 1.0 GHz (they hold the searched band and the code below it) and fill the others
 in ln D, linear in the code; the fit file's header says which.
