@@ -316,9 +316,9 @@ one case), low (cost or bookkeeping).
    * - V19
      - v2i's op-amp offset is about 2.8 mV sigma (every device in weak inversion), not the 1.25 mV stated
      - medium
-     - not yet: band steps and window under the ten mismatch seeds at the corner of the lowest taps
-     - a make target of the line bench under mismatch
-     - open
+     - none needed: the band window and steps under the ten mismatch seeds at ss_hot hold; v2i.sp states about 2.8 mV
+     - ``make bandseeds`` (line bench's preset decks under seeds 1-10 at ss_hot) on the working tree of 15fdf19
+     - met: window margin 0.0845-0.0997 UI, band steps 1.1433-1.2183 (doc/spacing.md section 13)
    * - V20
      - Documents claim figures their runs do not give (review.md's settling, pfd.sp's overlap, the fits' headers, bias.sp's start-up bias)
      - low
@@ -334,9 +334,9 @@ one case), low (cost or bookkeeping).
    * - V22
      - The static error grows at the low references (3.43 ps at ff_cold, 600 MHz), and at ff_hot the 600 MHz band is below the fitted codes
      - medium
-     - not yet: the cause at the low bands mended; the fit reaching every code in use
-     - loop bench at 600 MHz at ff_hot and ff_cold
-     - open
+     - the fit times codes 3-15, so that ff_hot's 600 MHz band is measured; the cause at the low bands not yet traced
+     - loop bench at 600 MHz at ff_hot and ff_cold (``tclsh scripts/loop.tcl CORNER -mhz 600``, stored fits of 15fdf19)
+     - static error 2.606 ps (ff_hot, band 3) and 2.769 ps (ff_cold, band 4) against 4 ps; model 13.85 and 19.43 %; open (low_reference_loop on pending)
    * - V23
      - A 2x reference step that refmon does not see locks the line at two periods
      - high

@@ -135,13 +135,14 @@ The records below were made outside the sign-off on the same netlist, each by it
 | 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
 | crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
 | band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
-| phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 17.32-57.72 MHz (ss_hot at 600 MHz, ff_hot at 1.2 GHz); 66.53 degrees at ff_cold, 1.2 GHz, band 8 at trim 1 | `make margin` on the stored fits (of 2158b8b), working tree over bc2f114, 8.2 s |
+| phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 16.96-57.73 MHz (ss_cold at 600 MHz, ff_hot at 1.2 GHz) | `make margin` on the stored fits of 15fdf19, 5.8 s |
+| band window and steps under the ten mismatch seeds at ss_hot (doc/spacing.md section 13) | window margin 0.0845 UI at least, band steps 1.1433-1.2183 | `make bandseeds` on the working tree of 15fdf19, 696 s |
 | m=N offset rule against N expanded instances, 32 copies (doc/spacing.md section 9) | first-order shifts agree within 1.8 %; the whole shift of a starving stack's delay does not (0.889 against 0.093 ps), from a second-order term common to every copy; the check exits 1 | `make mcheck` on the working tree over bc2f114, 70 s |
 | v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
 
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
-scripts/fit.tcl CORNER model/fit_CORNER.spice` on the netlist of ead9952 (the same circuits as
-run F). The line's fine range is measured by `make fine` and left out of the sign-off's line
+scripts/fit.tcl CORNER model/fit_CORNER.spice` at commit 15fdf19 (the circuits of run F; the
+line timed at codes 3-15). The line's fine range is measured by `make fine` and left out of the sign-off's line
 bench, because no row reads it; it has not been rerun on this netlist (doc/history.md keeps its
 last figures).
 
@@ -176,6 +177,16 @@ seventh (commits f0de6d9 and be64151, with the fine pairs as 32 gates of 64 fins
 operating point and gave 3.236 ps at 187.6 CPU-minutes of benches, and was taken back because
 model_tracks read 21.74-30.20 % with the pairs' gates on vc, which the model leaves out, and the
 static error 4.045 ps at ff_cold (doc/spacing.md section 12, doc/failures.md).
+
+The clean-clone CI run of b7cbcd9 (run M: `bash .ci/run` with CI=true, an empty HOME and a copy of
+the shared folder beside the clone, 8 cores), on the netlist of run F with the fit timing codes
+3-15, ended SIGNOFF OPEN with "test: 939 passed, 0 failed" in 28.1 minutes: 33 of 36 rows passed,
+the three that failed (spacing_error 18.61 ps, blocks_duty_spacing 1.149 ps at ff_cold,
+logic_drc 40) stand on signoff/pending, and the four faults were caught. Its worst figures of
+the other rows equal run L's: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowest
+bandwidth 15.55 MHz, highest 56.75 MHz, model error 17.88 %, random jitter 4.035 ps, cold-start
+failures 0. The benches summed to 136.0 CPU-minutes and the faults to 12.7; the checks took 27.5
+minutes.
 
 ## Release check
 
@@ -216,7 +227,8 @@ blocks bench at the four corners beside tt outside signoff. `tclsh scripts/logic
 sequencer's bench, `tclsh scripts/model.tcl CORNER` the model bench (`-fit model/fit_CORNER.spice`
 to skip the block measurements), `make modelslips` the loop bench's model comparison on make sim's
 run with the pump charge of the model slipped (none, half, double), `make mcheck` the m=N offset
-rule against expanded instances (doc/spacing.md), `tclsh flow/flow.tcl` the
+rule against expanded instances (doc/spacing.md), `make bandseeds` the band window and steps
+under the ten mismatch seeds at ss_hot (doc/spacing.md), `tclsh flow/flow.tcl` the
 sequencer's layout flow (doc/flow.md), and `tclsh scripts/unit.tcl bench/unit/BLOCK.sp CORNER` one
 block's unit deck. `signoff sim signoff/newbandmultiplier.toml BENCH --corner tt` runs one
 sign-off bench at one corner.

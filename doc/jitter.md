@@ -137,9 +137,10 @@ outside the fit's span vclo-vchi (the pump's compliance edges), is an error, not
 are the linearised loop's figures; the signed-off bandwidths are the model bench's, from a phase
 step.
 
-Table 4 gives them from `make margin` (`tclsh scripts/margin.tcl`) on the stored fits of the
-working tree over bc2f114 (model/fit_CORNER.spice, written on the netlist of 2158b8b by
-scripts/fit.tcl), 61 references a corner; 8.2 s. Each figure is the lowest or highest over the
+Table 4 gives them from `make margin` (`tclsh scripts/margin.tcl`) on the stored fits of commit
+15fdf19 (model/fit_CORNER.spice, written by scripts/fit.tcl with the line timed at codes 3-15),
+61 references a corner; 5.8 s. Against the fits of 2158b8b, whose codes 0-3 were extended, only
+ff_hot moved (its 600 MHz band is code 3), by 0.02 degrees and 0.01 MHz. Each figure is the lowest or highest over the
 corner's references, with the reference, band and trim where it lies and, for the bandwidths,
 the margin there.
 
@@ -148,15 +149,15 @@ the margin there.
 | tt | 55.97 | 1200, 9, 2 | 23.76 | 620, 6, 1 (69.10) | 53.61 | 1200, 9, 2 (55.97) |
 | ss_hot | 57.18 | 1130, 10, 2 | 17.32 | 600, 7, 1 (71.36) | 36.32 | 1130, 10, 2 (57.18) |
 | ss_cold | 61.17 | 1060, 10, 2 | 16.96 | 600, 7, 1 (73.44) | 38.34 | 1060, 10, 2 (61.17) |
-| ff_hot | 56.03 | 920, 5, 2 | 35.62 | 600, 3, 2 (60.45) | 57.72 | 1200, 7, 1 (58.44) |
+| ff_hot | 56.01 | 920, 5, 2 | 35.63 | 600, 3, 2 (60.44) | 57.73 | 1200, 7, 1 (58.46) |
 | ff_cold | 65.01 | 810, 5, 2 | 34.24 | 600, 4, 2 (68.62) | 57.33 | 1180, 7, 1 (65.19) |
 
 The lowest margin over all five is 55.97 degrees, at tt, 1200 MHz (band 9, trim 2). Every lock
-point of the grid lies below vst, so kappa follows the sign of kap2: 1.005-1.039 times kap1 at
+point of the grid lies below vst, so kappa follows the sign of kap2 (on the fits of 2158b8b): 1.005-1.039 times kap1 at
 tt, 1.026-1.135 at ss_hot, 1.016-1.084 at ss_cold and 1.003-1.017 at ff_hot, where kap2 is
 negative, and 0.966-0.996 at ff_cold, where it is positive (0.686 per V^2). It is highest at the
 slow end of a band: ss_hot, 600 MHz, band 7, vlock 0.2962 V, kappa 2.862 per V against kap1
-2.521. Taken at kap1, as before, the same fits gave a lowest margin of 56.10 degrees (ff_hot,
+2.521. Taken at kap1, as before, the fits of 2158b8b gave a lowest margin of 56.10 degrees (ff_hot,
 920 MHz) and a lowest bandwidth of 14.73 MHz (ss_hot, 600 MHz), under the 15 MHz limit. Within a
 band the margin falls as the reference rises, since the pole then spans more periods, and it is
 lowest at the high end of a band that takes trim 2. At ff_cold, 1.2 GHz (band 8, trim 1) the

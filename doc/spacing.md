@@ -511,3 +511,37 @@ cold_start 0 and bandwidth_low 15.85 MHz (ss_cold) in the model, and the area es
 (stretch row, 2500 um2). The benches summed to 187.6 CPU-minutes: the loop bench took 677-1512 s
 a corner, its first run 53-79 cycles long and never rerun, the transistors settling in 31-35
 cycles.
+
+## 13. The band window under mismatch
+
+v2i's op-amp runs its pair, loads and both mirrors in weak inversion, so each mirror's offset
+refers to the input one to one: about 2.8 mV sigma in all with 10 mV a device, not the 1.25 mV
+of the pair alone. That offset moves every band's current alike and leaves the steps between
+bands to the edac ladder, but the edac, bias and line devices take their own offsets. `make
+bandseeds` (scripts/bandseeds.tcl) runs the line bench's sixteen preset decks, codes 0-15, with
+every transistor's offset of the spacing bench (seeds 1-10, 10 mV sigma, a device written m=N the
+mean of its N draws) at ss_hot, the corner of the lowest band steps, and reads the band window
+and steps as the line bench does (tau 35 ps). Each flat deck's seed, code, preset vc and corner
+were read back from it; offsets were on 675 of 675 devices.
+
+Table 15 gives the run on the working tree of 15fdf19 (the present one-copy netlist; 696 s, two
+decks at a time). The margin is the band window's (0 or more: every reference from 600 to 1200
+MHz has a band at 0.67-1.0 periods), at its worst reference.
+
+| seed | window margin (UI) | worst reference (MHz) | bands in use | lowest step | highest step |
+|---|---|---|---|---|---|
+| 1 | 0.0845 | 645 | 8-12 | 1.1628 | 1.2183 |
+| 2 | 0.0956 | 665 | 6-11 | 1.1513 | 1.1903 |
+| 3 | 0.0926 | 625 | 7-11 | 1.1605 | 1.1959 |
+| 4 | 0.0966 | 690 | 5-10 | 1.1433 | 1.1942 |
+| 5 | 0.0949 | 625 | 6-10 | 1.1538 | 1.1880 |
+| 6 | 0.0881 | 635 | 7-11 | 1.1582 | 1.2051 |
+| 7 | 0.0997 | 670 | 5-10 | 1.1448 | 1.1766 |
+| 8 | 0.0934 | 655 | 7-11 | 1.1531 | 1.1889 |
+| 9 | 0.0886 | 680 | 8-11 | 1.1758 | 1.2056 |
+| 10 | 0.0952 | 665 | 6-11 | 1.1511 | 1.1973 |
+
+Every seed holds the window (0.0845 UI at least, against 0.0956 without mismatch in run F) and no
+step comes near 1.4 (1.1433-1.2183), so the op-amp is left as it is. The lowest step, seed 4's
+1.1433, lies under run F's 1.1511 without mismatch; the band_step_low row (1.14) is read without
+mismatch.
