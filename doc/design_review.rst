@@ -336,7 +336,7 @@ one case), low (cost or bookkeeping).
      - medium
      - the fit times codes 3-15, so that ff_hot's 600 MHz band is measured; the cause at the low bands not yet traced
      - loop bench at 600 MHz at ff_hot and ff_cold (``tclsh scripts/loop.tcl CORNER -mhz 600``, stored fits of 15fdf19)
-     - static error 2.606 ps (ff_hot, band 3) and 2.769 ps (ff_cold, band 4) against 4 ps; model 13.85 and 19.43 %; open (low_reference_loop on pending)
+     - static error 2.606 ps (ff_hot, band 3) and 2.769 ps (ff_cold, band 4) against 4 ps; model 13.85 and 19.43 %; the phase detector and pump deck gives -0.13 fC a cycle at zero error at code 7, trim 4 and code 4, trim 2 alike (a fixed charge, 2.44 against 5.5 ps of offset), more than the whole loop shows; open (low_reference_loop on pending)
    * - V23
      - A 2x reference step that refmon does not see locks the line at two periods
      - high
