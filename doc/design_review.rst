@@ -328,9 +328,9 @@ one case), low (cost or bookkeeping).
    * - V21
      - The model has no reference-duty input: at ss_cold, 60 % duty, it misses the transistors' first error by 23.8 %
      - medium
-     - not yet: find the 28.5 ps (line memory, refbuf, replica path), reduce it or fit it
-     - loop bench comparison at 40 and 60 % duty at one corner
-     - open
+     - found: the line's memory of the falling edge, strong only while the line is slow; not yet reduced or fitted
+     - fixed-vc decks at ss_cold, band 10, 1.0 GHz, 40, 50 and 60 % duty, vc at the lag and at lock; loop bench comparison at 40 and 60 % duty not rerun
+     - tb8 30.5 ps earlier at 60 % than at 50 % with vc at the lag (D about 1.27 T), 2.1 ps at lock; tb0r and tb0 within 2.6 ps; open (model_duty on pending)
    * - V22
      - The static error grows at the low references (3.43 ps at ff_cold, 600 MHz), and at ff_hot the 600 MHz band is below the fitted codes
      - medium
