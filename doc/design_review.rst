@@ -24,7 +24,7 @@ one case), low (cost or bookkeeping).
      - high
      - refbuf strobe one period after the pattern; lockdet samples once and holds srch
      - ``make replay`` (search replayed on the transistor dll); model bench cold starts check D/T at lock
-     - see doc/replay.md and the model bench's coldstart_failures
+     - ``make replay`` at five corners on the working tree of f735004: every decision agrees with the settled line, every band at D/T 0.79-0.92 (doc/replay.md); the model bench's coldstart_failures 0 in run M
    * - F2
      - Lock window eaten by flop setup; early clock could not exist
      - high
@@ -264,7 +264,7 @@ one case), low (cost or bookkeeping).
      - low
      - every record in README, the datasheet, doc/ and pending rerun on the present netlist and named by its run; records of earlier netlists moved to doc/history.md or marked with their commit
      - make wires, make spacing, make ripple, make crossings, make replay (tt), make margin and the v2i unit bench on fb93efa's netlist; the five fits regenerated on ead9952; the sign-off in the clean-clone CI run of 9545dfd
-     - fixed: wires 0.1 % and 6.2 % (met), spacing 19.121 ps, ripple 11.455 ps, crossings and replay recorded; make fine and the other corners' replays not rerun (pending search_replay_corners)
+     - fixed: wires 0.1 % and 6.2 % (met), spacing 19.121 ps, ripple 11.455 ps, crossings and replay recorded; make fine not rerun; the other corners' replays run on the working tree of f735004 (doc/replay.md)
    * - V11
      - v2i's op-amp leaves saturation at 125 C: vx 24 % under vk at ss_hot, code 8
      - high

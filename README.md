@@ -134,7 +134,7 @@ The records below were made outside the sign-off on the same netlist, each by it
 | wire loads doubled (stretch, <= 30 %, doc/stretch.md) | spacing error moves 0.1 %, static error 6.2 % | `make wires` on the working tree over fb93efa, 1492 s |
 | 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
 | crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
-| band search replayed on the transistors at tt (doc/replay.md) | bands 6, 8 and 9 at 600, 1000 and 1200 MHz, no disagreement with the settled line | `make replay` (`tclsh scripts/replay.tcl tt`) on the working tree over fb93efa, 1132 s |
+| band search replayed on the transistors at five corners (doc/replay.md) | bands at 600, 1000 and 1200 MHz: 6, 8, 9 (tt), 7, 10, 11 (ss_hot), 7, 10, 12 (ss_cold), 3, 6, 7 (ff_hot), 4, 7, 8 (ff_cold); no disagreement with the settled line; the fits' rule gives 5 at tt, 600 MHz and 11 at ss_cold, 1200 MHz | `make replay` (`tclsh scripts/replay.tcl`) on the working tree of f735004, 66 minutes |
 | phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 16.96-57.73 MHz (ss_cold at 600 MHz, ff_hot at 1.2 GHz) | `make margin` on the stored fits of 15fdf19, 5.8 s |
 | band window and steps under the ten mismatch seeds at ss_hot (doc/spacing.md section 13) | window margin 0.0845 UI at least, band steps 1.1433-1.2183 | `make bandseeds` on the working tree of 15fdf19, 696 s |
 | m=N offset rule against N expanded instances, 32 copies (doc/spacing.md section 9) | first-order shifts agree within 1.8 %; the whole shift of a starving stack's delay does not (0.889 against 0.093 ps), from a second-order term common to every copy; the check exits 1 | `make mcheck` on the working tree over bc2f114, 70 s |
