@@ -24,7 +24,7 @@ one case), low (cost or bookkeeping).
      - high
      - refbuf strobe one period after the pattern; lockdet samples once and holds srch
      - ``make replay`` (search replayed on the transistor dll); model bench cold starts check D/T at lock
-     - ``make replay`` at five corners on the working tree of f735004: every decision agrees with the settled line, every band at D/T 0.79-0.92 (doc/replay.md); the model bench's coldstart_failures 0 in run M
+     - ``make replay`` at five corners on the working tree of f735004: every decision agrees with the settled line, every band at D/T 0.786-0.916 (doc/replay.md); the model bench's coldstart_failures 0 in run M
    * - F2
      - Lock window eaten by flop setup; early clock could not exist
      - high
