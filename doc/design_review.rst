@@ -3,11 +3,11 @@ Design review table
 
 Every case found by the reviews of the plan, of the first transistor loop, of the sequencer and
 model work (S1), of the blocks bench and crossings (B1, B2), of the corners work (S2-S7), of the
-sequencer, model and corners (V1-V15), of the drawable netlist (V16-V23), of the matching by
-copies (V24-V29), of the 32-copy loop (K1, K2) and of the logic's layout (L1, L2), with its severity, what answers it, and the
-test or run that covers it. Results name their run; the runs are listed in README (section
-Results). Severity: high (a binding row or lock fails), medium (a row at risk at one corner or in
-one case), low (cost or bookkeeping).
+sequencer, model and corners (V1-V15), of the drawable netlist (V16-V23), of the matching by copies
+(V24-V29), of the 32-copy loop (K1, K2), of the logic's layout (L1, L2) and of the documents (D1),
+with its severity, what answers it, and the test or run that covers it. Results name their run; the
+runs are listed in README (section Results) and doc/history.md. Severity: high (a binding row or
+lock fails), medium (a row at risk at one corner or in one case), low (cost or bookkeeping).
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +403,9 @@ one case), low (cost or bookkeeping).
      - ref_lost a 3 ns clock, asynchronous to clk; its reset path into sequence_sync a false path; the clock nets named for the clock tree
      - flow bench check_setup counts
      - 0 unclocked, 0 unconstrained; setup 1.9648 ns, hold 0.0220 ns
+   * - D1
+     - Documents told code 8 trim 2 and run F's figures; static_error lacked a lower limit
+     - low
+     - Table 3, Table 7.1 and README from run N; -4 ps minimum locked
+     - run N
+     - static error -0.266 to 2.143 ps; bandwidth 15.55-56.75 MHz

@@ -46,72 +46,62 @@ half and half). scripts/netcheck.tcl rejects any other length and any transistor
 four junction values, in spice/ and bench/.
 
 The table gives every row at the five corners of the locked limits file from one run, the
-clean-clone CI run of commit 9545dfd (`bash .ci/run` with CI=true, an empty HOME and a copy of
+clean-clone CI run of commit 79e074f (`bash .ci/run` with CI=true, an empty HOME and a copy of
 the shared folder beside the clone, 8 cores; it runs `make test`, whose sign-off run is `signoff
-run signoff/newbandmultiplier.toml -j 7`), here run F. Each figure comes from the transistors (T)
+run signoff/newbandmultiplier.toml -j 7`), here run N. Its netlist, sequencer RTL (code 8 at
+trim 1) and stored fits are those of this release. Each figure comes from the transistors (T)
 or from the behavioural model fitted to the corner's transistor blocks in the same bench run (M).
 Below 0 C each deck's operating point is carried from 25 C by a dc sweep of the temperature. At
 every corner the loop bench finds the band by the fit's search, fits the blocks and runs the whole
 transistor loop at 1.0 GHz, x4, from a 90 degree lag until it settles; the fitted behavioural
 loop runs from the same start beside it, and model_tracks is the worst difference of the two
-error sequences up to settling, in % of the initial error. Figures in bold miss their limit.
+error sequences up to settling, in % of the initial error. The static phase error is tb8 against
+the next tb0, the line's own error; the phase detector compares tb8 with tb0r, which leads tb0 by
+0.49-1.23 ps at the preset in the stored fits. Figures in bold miss their limit.
 
 | row (limit) | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
 |---|---|---|---|---|---|---|
 | band_window (>= 0 UI) | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 | T |
 | band_step_low, _high (1.14-1.26) | 1.1984 / 1.2138 | 1.1511 / 1.1948 | 1.1755 / 1.2023 | 1.1956 / 1.2024 | 1.2113 / 1.2153 | T |
 | pump_trim (<= 0.0625) | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 | T |
-| band and trim at 1.0 GHz | 8, 2 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
-| loop_settles, lock_typical (<= 300 cycles) | 27 | 36 | 31 | 26 | 24 | T |
-| static_error (within 4 ps) | 0.756 | -0.309 | -0.243 | 2.143 | 2.681 | T |
-| ref_spur (<= -30 dBc) | -42.45 | -47.89 | -43.73 | -38.10 | -37.11 | T |
-| power (<= 12 mW, tt) | 0.4044 | 0.3764 | 0.3570 | 0.4796 | 0.4381 | T |
-| model_tracks (<= 20 %) | 11.92 | 13.37 | 11.12 | 16.23 | 17.89 | T and M |
+| band and trim at 1.0 GHz | 8, 1 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
+| loop_settles, lock_typical (<= 300 cycles) | 29 | 36 | 31 | 26 | 22 | T |
+| static_error (-4 to 4 ps): static phase error, tb8 against the next tb0 (ps) | 1.404 | -0.266 | -0.185 | 2.143 | 1.781 | T |
+| ref_spur (<= -30 dBc) | -40.98 | -47.31 | -47.24 | -38.04 | -38.54 | T |
+| power (<= 12 mW, tt) | 0.3898 | 0.3772 | 0.3572 | 0.4811 | 0.4393 | T |
+| model_tracks (<= 20 %) | 10.76 | 13.35 | 11.07 | 16.01 | 17.88 | T and M |
 | lock_time (<= 300 cycles) | 243.1 | 243.1 | 239.1 | 239.0 | 239.0 | M |
 | cold_start (0) | 0 | 0 | 0 | 0 | 0 | M |
-| bandwidth_low (>= 15 MHz) | 21.94 | 17.96 | 16.33 | 33.80 | 31.16 | M |
-| bandwidth_high (<= 60 MHz) | 51.03 | 36.43 | 36.24 | 56.56 | **65.64** | M |
+| bandwidth_low (>= 15 MHz) | 22.06 | 15.55 | 16.18 | 34.54 | 30.68 | M |
+| bandwidth_high (<= 60 MHz) | 53.69 | 36.11 | 37.96 | 56.75 | 55.41 | M |
 | mode_switch (0) | 0 | 0 | 0 | 0 | 0 | M |
-| random_jitter (<= 5 ps rms, an estimate) | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 | M |
-| spacing_error (<= 5 ps, tt) | **19.121** |  |  |  |  | T |
-| blocks_comb_period (<= 0.5 %) | 0.1155 | 0.1385 | 0.1854 | 0.0808 | 0.0625 | T |
-| blocks_comb_duty_low, _high (45-55 %) | 49.63 / 50.35 | 50.12 / 51.09 | 48.89 / 50.15 | 49.63 / 50.27 | 49.41 / 50.00 | T |
-| blocks_comb_pulse_short, _long (20-60 ps) | 37.97 / 38.53 | 54.68 / 55.41 | 46.33 / 47.00 | 32.13 / 32.71 | 27.14 / 27.61 | T |
-| blocks_clk_half (>= 45 %) | 48.52 | 47.57 | 46.75 | 48.89 | 48.96 | T |
-| blocks_duty_spacing (<= 0.8 ps) | **0.809** | 0.441 | **1.430** | **1.114** | **1.451** | T |
+| random_jitter (<= 5 ps rms, an estimate) | 2.763 | 2.016 | 1.779 | 4.035 | 2.783 | M |
+| spacing_error (<= 5 ps, tt) | **18.61** |  |  |  |  | T |
+| blocks_comb_period (<= 0.5 %) | 0.0946 | 0.1070 | 0.1100 | 0.0973 | 0.1039 | T |
+| blocks_comb_duty_low, _high (45-55 %) | 50.13 / 50.65 | 50.20 / 51.25 | 49.95 / 50.77 | 49.92 / 50.45 | 49.92 / 50.26 | T |
+| blocks_comb_pulse_short, _long (20-60 ps) | 38.00 / 38.54 | 54.68 / 55.41 | 46.36 / 46.98 | 32.15 / 32.72 | 27.17 / 27.61 | T |
+| blocks_clk_half (>= 45 %) | 47.67 | 45.94 | 46.64 | 47.91 | 48.53 | T |
+| blocks_duty_spacing (<= 0.8 ps) | 0.725 | 0.538 | 0.340 | 0.797 | **1.149** | T |
 | blocks_div4 (1) | 1 | 1 | 1 | 1 | 1 | T |
 | blocks_refmon_fire (3-6 ns) | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 | T |
 | blocks_refmon_false, _cover (0, 1) | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | T |
 | blocks_bias_start (<= 16.7 ns) | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 | T |
 | blocks_bias_ok (1) | 1 | 1 | 1 | 1 | 1 | T |
-| area (stretch, <= 2500 um2, an estimate) | 594.7 | 594.7 | 594.7 | 594.7 | 594.7 | M |
+| area (stretch, <= 2500 um2, an estimate) | 594.9 | 594.9 | 594.9 | 594.9 | 594.9 | M |
 | logic_bench (0) | 0 | | | | | RTL |
-| logic_setup, logic_hold (>= 0 ns, slow and fast libraries) | 1.9249, 0.0225 | | | | | L |
-| logic_drc (0) | **37** | | | | | L |
+| logic_setup, logic_hold (>= 0 ns, slow and fast libraries) | 1.9459, 0.0244 | | | | | L |
+| logic_drc (0) | **40** | | | | | L |
 
-Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the four
-that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing) stood on
-signoff/pending with their reasons and attempts. Since run F code 8 takes trim 1, which brings
-bandwidth_high at ff_cold to 54.88 MHz (model bench at five corners on the working tree over
-4ac171b, doc/failures.md); the run after it is the record. The four planted faults were caught: the
+Run N ended SIGNOFF OPEN with "test: 939 passed, 0 failed": 33 of the 36 rows passed, and the three
+that failed (spacing_error, blocks_duty_spacing at ff_cold and logic_drc) stand on signoff/pending
+with their reasons and attempts. The lowest bandwidth lies at the 600 MHz end (ss_hot, band 7) and
+the highest at the 1200 MHz end (ff_hot, band 7). The four planted faults were caught: the
 sequencer's short code settling by the logic bench (77 failed checks), the band ladder's slipped
-zero by the band window at tt (-0.2619 UI), the pump's trim mirror written m=20 by the pump's trim
-row (1.0829 of Icp at ff_cold) and the layout's slipped sign of the hold margin by logic_hold
-(-0.0053 ns). The benches' runtimes sum to 167 CPU-minutes; the checks took 34 minutes and the
-whole of .ci/run 34.7 minutes. The clean-clone CI run of 5b03826 (run H), whose scripts/lib.tcl
-names a run's first cause of failure and also fails a run on a bare Error line, gave every figure
-of run F again, with 194.6 CPU-minutes of bench runtime, 38.8 minutes of checks and 39.5 minutes
-of .ci/run ("test: 812 passed, 0 failed").
-
-The clean-clone CI run of 30f1cfa (run J) had the rebalanced combiner and the line's end stages
-and replica behind bias RCs. Its sign-off ended SIGNOFF FAIL ("test: 820 passed, 1 failed"): 33 of
-36 rows passed, blocks_duty_spacing among them at 0.187-0.326 ps, the four faults were caught
-(the pump's trim mirror now by bandwidth_high_tt), and cold_start read 1 at ss_hot, where the
-model's search took band 10 for 1162 MHz. The RCs were taken out in 2158b8b, after which the
-model bench at ss_hot (`tclsh scripts/model.tcl ss_hot`, 406 s) reads no cold-start failure.
-Figures of run J: static error -1.780 to 1.543 ps, power 0.3898 mW, bandwidth 17.18-55.68 MHz,
-model_tracks 16.94 %, spacing_error 18.499 ps, logic_drc 40; benches and faults summed to
-about 204 CPU-minutes and the sign-off's checks to 43 minutes. 2158b8b has not been through CI.
+zero by the band window at tt (-0.2619 UI), the pump's trim mirror written m=20 by the bandwidth at
+tt (85.77 MHz) and the layout's slipped sign of the hold margin by logic_hold (-0.0064 ns). Its
+cost is given under Cost of the benches. Three spacing attempts at 32 columns met the spacing row
+over the ten seeds (3.345, 3.259 and 3.236 ps) and were taken back for other rows (doc/spacing.md
+sections 10 to 12, doc/failures.md). doc/history.md keeps the runs before run N (F, H, J, L and M).
 
 clk_out's set and reset edges pass through the combiner within 0.3 ps of each other at every
 corner (-0.25 to +0.23 ps at 1.2 GHz in the blocks bench), so clk_out's duty sits at 49.9-51.3 %.
@@ -132,7 +122,7 @@ The records below were made outside the sign-off on the same netlist, each by it
 |---|---|---|
 | spacing error under mismatch, with the low band (doc/spacing.md) | 19.121 ps, seed 8; lowest band step under mismatch 1.3119 | `make spacing` on the working tree over fb93efa, 1217 s |
 | wire loads doubled (stretch, <= 30 %, doc/stretch.md) | spacing error moves 0.1 %, static error 6.2 % | `make wires` on the working tree over fb93efa, 1492 s |
-| 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **11.455 ps** peak to peak | `make ripple` on the working tree over fb93efa, 2350 s |
+| 10 mV of 10 MHz supply ripple (stretch, <= 2 ps, doc/stretch.md) | **12.466 ps** peak to peak, band 8 at trim 1 | `make ripple` on the working tree over 80b80b4, 1547 s |
 | crossings of the ranges (doc/crossings.md) | every block works; duty spacing, refmon's time-out and the PFD's reset pulse miss their budgets at some crossings | `make crossings` on the working tree over fb93efa, 762 s |
 | band search replayed on the transistors at five corners (doc/replay.md) | bands at 600, 1000 and 1200 MHz: 6, 8, 9 (tt), 7, 10, 11 (ss_hot), 7, 10, 12 (ss_cold), 3, 6, 7 (ff_hot), 4, 7, 8 (ff_cold); no disagreement with the settled line; the fits' rule gives 5 at tt, 600 MHz and 11 at ss_cold, 1200 MHz | `make replay` (`tclsh scripts/replay.tcl`) on the working tree of f735004, 66 minutes |
 | phase margin of the sampled loop with the v2i pole, the line's gain at each lock point (doc/jitter.md) | at least 55.97 degrees over 600-1200 MHz at five corners (tt, 1.2 GHz, band 9 at trim 2); -3 dB bandwidth 16.96-57.73 MHz (ss_cold at 600 MHz, ff_hot at 1.2 GHz) | `make margin` on the stored fits of 15fdf19, 5.8 s |
@@ -141,65 +131,36 @@ The records below were made outside the sign-off on the same netlist, each by it
 | v2i unit bench with the line's load | vx within 0.78-2.08 mV of vk (offset budget 3.8 mV), Ic steps 1.184-1.201, Icp/Iline 1.0000-1.0001 | `tclsh scripts/unit.tcl bench/unit/v2i.sp CORNER` at five corners, the deck of ead9952 |
 
 The five fits shipped for the chip team are model/fit_CORNER.spice, written by `tclsh
-scripts/fit.tcl CORNER model/fit_CORNER.spice` at commit 15fdf19 (the circuits of run F; the
-line timed at codes 3-15). The line's fine range is measured by `make fine` and left out of the sign-off's line
-bench, because no row reads it; it has not been rerun on this netlist (doc/history.md keeps its
-last figures).
+scripts/fit.tcl CORNER model/fit_CORNER.spice` at commit 15fdf19 (the circuits of run N; the line
+timed at codes 3-15). The line's fine range is measured by `make fine` and left out of the
+sign-off's line bench, because no row reads it; it has not been rerun on this netlist
+(doc/history.md keeps its last figures).
 
-The plots are drawn by scripts/plots.tcl, their generator, from run F where they show a transistor
+The plots are drawn by scripts/plots.tcl, their generator, from run N where they show a transistor
 run. Line delay at the preset against the band code at the five corners, with the windows of 600,
-1000 and 1200 MHz: doc/plots/tuning.png (the line bench's logs of run F, `tclsh scripts/plots.tcl
-tuning DIR`). Lock transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png, the
-whole transistor loop of run F's loop bench at tt with the behavioural loop fitted in the same
-run, from the same start (band 8, trim 2, vc 0.28705 V, PFD released at 2 ns). Cold start of the
-behavioural model at tt: doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`, stored
-fit model/fit_tt.spice). Phase noise by source at 4.0 GHz out, tt: doc/plots/phase_noise_tt.png
-(`tclsh scripts/noise.tcl tt` on the working tree over 05741c6, the jitter budget with the loop
-gain and v2i pole of model/fit_tt.spice, beta 0.1859, tv2i 2.92 ns, rj_ps 2.80), an estimate from
-.noise and delay sensitivities, not a transient noise run. doc/history.md keeps the records of
-earlier netlists.
-
-The clean-clone CI run of 49ff239 (run L: `bash .ci/run` with CI=true, an empty HOME and a copy
-of the shared folder beside the clone, 8 cores), on the netlist of run F with 600 and 1200 MHz on
-the model bench's grid, ended SIGNOFF OPEN with "test: 939 passed, 0 failed" in 34.5 minutes: 33 of
-36 rows passed, the three that failed (spacing_error 18.61 ps, blocks_duty_spacing 1.149 ps at
-ff_cold, logic_drc 40) stand on signoff/pending, and the four faults were caught. Its worst figures
-of the other rows: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowest bandwidth
-15.55 MHz (ss_hot, 600 MHz, the new grid point), highest 56.75 MHz, model error 17.88 %, random
-jitter 4.035 ps, cold-start failures 0. The benches summed to 176.1 CPU-minutes and the faults to
-14.0; the checks took 33.6 minutes. The fifth spacing attempt (32 columns, commits a0f5d25 and
-f2e2dc8) gave 3.345 ps over the ten seeds but was taken back, because the model's cold start at
-ss_hot then chose a band one too low (doc/spacing.md section 10, doc/failures.md). The sixth
-(commits c5416b2 to c952dbf, with a faster band chain) gave 3.259 ps and met cold_start at ss_hot,
-and was taken back because the fit's pump decks found no operating point at ss_cold and ff_cold
-and the benches would have summed to about 242 CPU-minutes (doc/spacing.md section 11). The
-seventh (commits f0de6d9 and be64151, with the fine pairs as 32 gates of 64 fins) found every
-operating point and gave 3.236 ps at 187.6 CPU-minutes of benches, and was taken back because
-model_tracks read 21.74-30.20 % with the pairs' gates on vc, which the model leaves out, and the
-static error 4.045 ps at ff_cold (doc/spacing.md section 12, doc/failures.md).
-
-The clean-clone CI run of b7cbcd9 (run M: `bash .ci/run` with CI=true, an empty HOME and a copy of
-the shared folder beside the clone, 8 cores), on the netlist of run F with the fit timing codes
-3-15, ended SIGNOFF OPEN with "test: 939 passed, 0 failed" in 28.1 minutes: 33 of 36 rows passed,
-the three that failed (spacing_error 18.61 ps, blocks_duty_spacing 1.149 ps at ff_cold,
-logic_drc 40) stand on signoff/pending, and the four faults were caught. Its worst figures of
-the other rows equal run L's: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowest
-bandwidth 15.55 MHz, highest 56.75 MHz, model error 17.88 %, random jitter 4.035 ps, cold-start
-failures 0. The benches summed to 136.0 CPU-minutes and the faults to 12.7; the checks took 27.5
-minutes.
+1000 and 1200 MHz: doc/plots/tuning.png (the line bench's logs of run N, `tclsh scripts/plots.tcl
+tuning DIR`). Lock transient at tt from a 90 degree lag: doc/plots/lock_transient_tt.png, the whole
+transistor loop of run N's loop bench at tt with the behavioural loop fitted in the same run, from
+the same start (band 8, trim 1, vc 0.28705 V, PFD released at 2 ns). Cold start of the behavioural
+model at tt: doc/plots/coldstart_tt.png (`tclsh scripts/plots.tcl coldstart`, stored fit
+model/fit_tt.spice and the shipped RTL: band 8, trim 1, lock at reference cycle 238.5). Phase noise
+by source at 4.0 GHz out, tt: doc/plots/phase_noise_tt.png (`tclsh scripts/noise.tcl tt` on the
+working tree over 05741c6, the jitter budget with the loop gain and v2i pole of model/fit_tt.spice,
+beta 0.1859, tv2i 2.92 ns, rj_ps 2.80), an estimate from .noise and delay sensitivities, not a
+transient noise run. doc/history.md keeps the records of earlier netlists.
 
 ## Release check
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on a clean
 clone of 667091a, on an earlier netlist) ended SIGNOFF FAIL: no release can be cut. It has not
-been run since. In run F four rows fail, all on the pending list, and none carries a locked
+been run since. In run N three rows fail, all on the pending list, and none carries a locked
 out_of_reach record, which a row needs to stand at a release.
 
-| row | figure in run F | limit | why it stands |
+| row | figure in run N | limit | why it stands |
 |---|---|---|---|
-| spacing_error | 19.121 ps at tt | <= 5 ps | five recorded attempts, none adopted: 14.15 ps on an older netlist; 3.78 ps over three seeds at 25 copies; 3.345 ps over all ten seeds with the line, replica, tap buffers and combiner as 32 columns (spacing bench on the netlist of a0f5d25), taken back because the model's cold start at ss_hot then chose a band one too low (doc/spacing.md section 10) |
-| logic_drc | 37 | 0 | three recorded attempts; 24 of the markers lie in the kit's own cells and via masters |
-| blocks_duty_spacing | 1.451 ps at ff_cold (0.809 at tt, 1.430 at ss_cold, 1.114 at ff_hot); 1.149 ps at ff_cold with the rebalanced combiner (blocks bench, working tree over 80b80b4) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; bias RCs on its end stages and replica met it (run J) but were taken out for cold_start at ss_hot |
+| spacing_error | 18.61 ps at tt | <= 5 ps | seven recorded attempts, none adopted: 14.15 ps on an older netlist; 3.78 ps over three seeds at 25 copies; 3.345, 3.259 and 3.236 ps over all ten seeds with the line, replica, tap buffers and combiner as 32 columns, taken back for cold_start at ss_hot, for cold operating points and for model_tracks (doc/spacing.md sections 10 to 12) |
+| logic_drc | 40 | 0 | three recorded attempts; 23 of the markers lie inside the kit's own cells and via masters |
+| blocks_duty_spacing | 1.149 ps at ff_cold (0.725 at tt, 0.538 at ss_hot, 0.340 at ss_cold, 0.797 at ff_hot) | <= 0.8 ps | the line's own tap pattern at 40 and 60 % duty; bias RCs on its end stages and replica met it (run J) but were taken out for cold_start at ss_hot |
 
 ## Commands
 
@@ -247,39 +208,44 @@ the rest.
 
 ## Cost of the benches
 
-Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time,
-the line, model and spacing benches two at a time in places, and make test runs seven benches side
-by side (`signoff run ... -j 7`) on the eight cores. Run F gives the table below; a run of
-`make ripple` shared the machine for its first minute. signoff runs the spacing bench at tt only,
-where its row is. The loop bench at tt ran its whole transistor loop twice: the first run's error
-drifted 1.010 ps over its last 12 cycles, past the 1 ps the settling test allows, and the rerun
-over 66 cycles settled with 0.022 ps.
+Each bench prints its wall time (runtime_s). Under signoff a bench runs one ngspice at a time, the
+line, model and spacing benches two at a time in places, and make test runs seven benches side by
+side (`signoff run ... -j 7`) on the eight cores. Run N gives the table below. signoff runs the
+spacing bench at tt only, where its row is. The loop bench at ff_cold ran its whole transistor loop
+twice: the first run settled at cycle 22 but drifted 2.071 ps over its last 12 cycles, past the 1
+ps the settling test allows, and the rerun over 54 cycles settled with 0.004 ps of drift.
 
 | bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
 |---|---|---|---|---|---|---|
-| line | 142 s | 123 s | 160 s | 107 s | 143 s | 11.2 min |
-| loop | 1775 s | 1003 s | 471 s | 832 s | 859 s | 82.3 min |
-| model | 460 s | 472 s | 461 s | 422 s | 423 s | 37.3 min |
-| pump | 16 s | 17 s | 18 s | 8 s | 15 s | 1.2 min |
-| spacing | 693 s | | | | | 11.6 min |
-| blocks | 133 s | 109 s | 166 s | 118 s | 137 s | 11.0 min |
-| logic | 1.0 s | | | | | 0.0 min |
-| flow | 241 s | | | | | 4.0 min |
-| faults: pump (cpump_trim_mirror) | 20 s | 13 s | 21 s | 8 s | 21 s | 1.4 min |
-| faults: line (edac_ladder_typo) | 174 s | | | | | 2.9 min |
-| faults: logic (logic_settle_short) | 1.2 s | | | | | 0.0 min |
-| faults: flow (flow_hold_margin_sign) | 258 s | | | | | 4.3 min |
+| line | 292 s | 256 s | 331 s | 196 s | 277 s | 22.5 min |
+| loop | 1407 s | 1518 s | 1393 s | 1230 s | 1324 s | 114.5 min |
+| model | 694 s | 671 s | 658 s | 595 s | 600 s | 53.6 min |
+| pump | 20 s | 21 s | 23 s | 14 s | 22 s | 1.7 min |
+| spacing | 1036 s | | | | | 17.3 min |
+| blocks | 228.1 s | 174.8 s | 270.2 s | 166.9 s | 198.5 s | 17.3 min |
+| logic | 2.1 s | | | | | 0.0 min |
+| flow | 324.8 s | | | | | 5.4 min |
+| faults: model (cpump_trim_mirror) | 668 s | | | | | 11.1 min |
+| faults: line (edac_ladder_typo) | 267 s | | | | | 4.5 min |
+| faults: logic (logic_settle_short) | 2.2 s | | | | | 0.0 min |
+| faults: flow (flow_hold_margin_sign) | 332 s | | | | | 5.5 min |
 
-The benches and faults summed to 167 CPU-minutes, within the budget of 240. The sign-off's
-checks took 1775 s for the rows, then 260 s for the four faults, which signoff runs after the
-benches: 34 minutes, within the 45 of the budget; the whole of .ci/run took 34.7 minutes.
+The benches summed to 232.4 CPU-minutes and the faults to 21.2, 253.6 in all, over the budget of
+240; the sign-off's checks took 2087 s for the rows, then 670 s for the four faults, which signoff
+runs after the benches: 46.0 minutes, over the 45 of the budget; the whole of .ci/run took 47.2
+minutes. The netlist, RTL and fits are those of run M (the clean-clone CI run of b7cbcd9), whose
+benches summed to 136.0 CPU-minutes and faults to 12.7, with 27.5 minutes of checks. On the machine
+of run N every bench ran longer side by side: the line bench at tt took 292 s in the sign-off and
+162 s alone on the same machine afterwards (`signoff sim signoff/newbandmultiplier.toml line
+--corner tt` in the clone of run N), against 142 s in the sign-off of the clean-clone CI run of
+9545dfd (run F, doc/history.md). The budget stands on signoff/pending (signoff_cost).
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The
 whole-dll decks run at a 4 ps maximum step (at 2 ps the phase errors from the lag moved by at
 most 0.27 ps), the model bench's runs with the sequencer at 8 ps (2 ps for the mode switch and the
 band edges), the spacing bench's running decks at 3 ps. The line's fine range (`make fine`, five
-corners), the wire-load bench (`make wires`, 1492 s) and the ripple run (`make ripple`, 2350 s)
+corners), the wire-load bench (`make wires`, 1492 s) and the ripple run (`make ripple`, 1547 s)
 run outside the sign-off as make targets; `make spacing` runs the spacing bench with the low band
 (codes 0 and 1 of every seed), and `make blocks` repeats the blocks bench at the four corners
 beside tt outside signoff.

@@ -139,117 +139,122 @@ count of 32 out-of-window samples restarts the search. A cold start enters the f
 
 Figure 6.1 shows a cold start of the behavioural model at 1.0 GHz, tt, with the sequencer in
 Icarus, on the stored fit model/fit_tt.spice (`make quick`, drawn by `tclsh scripts/plots.tcl
-coldstart`, fits of ead9952). Lock is declared at reference cycle 238.5 in band 8, trim 2.
+coldstart`, fits of 15fdf19). Lock is declared at reference cycle 238.5 in band 8, trim 1.
 
 ![cold start](plots/coldstart_tt.png)
 
 Figure 6.2 shows the line delay at the preset against the band code at the five corners, with
-the windows of 600, 1000 and 1200 MHz (the line bench at each corner in run F, the clean-clone CI
-run of 9545dfd).
+the windows of 600, 1000 and 1200 MHz (the line bench at each corner in run N, section 7).
 
 ![tuning curves](plots/tuning.png)
 
 Figure 6.3 shows the lock transient at tt from a 90 degree lag at the searched band: the whole
-transistor loop of the loop bench at tt in run F and the behavioural model fitted in the same run,
-from the same start (band 8, trim 2, vc 0.28705 V).
+transistor loop of the loop bench at tt in run N and the behavioural model fitted in the same run,
+from the same start (band 8, trim 1, vc 0.28705 V).
 
 ![lock transient](plots/lock_transient_tt.png)
 
 ## 7 Performance
 
 Table 7.1 gives the figures of the locked rows at the five corners, all from one run: the
-clean-clone CI run of commit 9545dfd (`bash .ci/run`, empty HOME, eight cores, whose sign-off run
-is `signoff run signoff/newbandmultiplier.toml -j 7`), here run F. Every device is drawn at 20 nm
-with its junction areas. At every corner the loop figures come from the whole transistor loop
-started at its searched band with a 90 degree lag and run until it settles. The model's error is
-the worst difference between that run and the fitted behavioural loop from the same start, up to
-settling, in % of the initial error. Figures in bold miss their limit.
+clean-clone CI run of commit 79e074f (`bash .ci/run`, empty HOME, eight cores, whose sign-off run
+is `signoff run signoff/newbandmultiplier.toml -j 7`), here run N, on the netlist, sequencer RTL
+and stored fits of this release. Every device is drawn at 20 nm with its junction areas. At every
+corner the loop figures come from the whole transistor loop started at its searched band with a 90
+degree lag and run until it settles. The model's error is the worst difference between that run and
+the fitted behavioural loop from the same start, up to settling, in % of the initial error. The
+static phase error is tb8 against the next tb0, the line's own error; the phase detector compares
+tb8 with tb0r, which leads tb0 by 0.49-1.23 ps at the preset in the stored fits. Figures in bold
+miss their limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
 | band window margin (UI) | >= 0 | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 | T |
 | adjacent band steps, smallest / largest | 1.14-1.26 | 1.1984 / 1.2138 | 1.1511 / 1.1948 | 1.1755 / 1.2023 | 1.1956 / 1.2024 | 1.2113 / 1.2153 | T |
 | pump trim error (of Icp at trim 4) | <= 0.0625 | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 | T |
-| band at 1.0 GHz, trim |  | 8, 2 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
-| settling from 90 degrees (cycles) | <= 300 | 27 | 36 | 31 | 26 | 24 | T |
-| static phase error (ps) | within 4 | 0.756 | -0.309 | -0.243 | 2.143 | 2.681 | T |
-| reference spur at 4.0 GHz (dBc) | <= -30 | -42.45 | -47.89 | -43.73 | -38.10 | -37.11 | T |
-| power at 4.0 GHz (mW) | <= 12 at tt | 0.4044 | 0.3764 | 0.3570 | 0.4796 | 0.4381 | T |
-| model error against the transistors (%) | <= 20 | 11.92 | 13.37 | 11.12 | 16.23 | 17.89 | T and M |
+| band at 1.0 GHz, trim |  | 8, 1 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
+| settling from 90 degrees (cycles) | <= 300 | 29 | 36 | 31 | 26 | 22 | T |
+| static phase error, tb8 against the next tb0 (ps) | -4 to 4 | 1.404 | -0.266 | -0.185 | 2.143 | 1.781 | T |
+| reference spur at 4.0 GHz (dBc) | <= -30 | -40.98 | -47.31 | -47.24 | -38.04 | -38.54 | T |
+| power at 4.0 GHz (mW) | <= 12 at tt | 0.3898 | 0.3772 | 0.3572 | 0.4811 | 0.4393 | T |
+| model error against the transistors (%) | <= 20 | 10.76 | 13.35 | 11.07 | 16.01 | 17.88 | T and M |
 | cold start to lock (cycles) | <= 300 | 243.1 | 243.1 | 239.1 | 239.0 | 239.0 | M |
 | cold-start failures | 0 | 0 | 0 | 0 | 0 | 0 | M |
-| lowest bandwidth after trim (MHz) | >= 15 | 21.94 | 17.96 | 16.33 | 33.80 | 31.16 | M |
-| highest bandwidth after trim (MHz) | <= 60 | 51.03 | 36.43 | 36.24 | 56.56 | **65.64** | M |
+| lowest bandwidth after trim (MHz) | >= 15 | 22.06 | 15.55 | 16.18 | 34.54 | 30.68 | M |
+| highest bandwidth after trim (MHz) | <= 60 | 53.69 | 36.11 | 37.96 | 56.75 | 55.41 | M |
 | mode switch: unlocks, wrong clk_out rise counts, short halves | 0 | 0 | 0 | 0 | 0 | 0 | M |
-| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 | M |
-| spacing error under mismatch, 1.2 GHz (ps, worst of ten seeds) | <= 5 | **19.121** |  |  |  |  | T |
+| random jitter at 4.0 GHz, 10 kHz-100 MHz (ps rms, estimate) | <= 5 | 2.763 | 2.016 | 1.779 | 4.035 | 2.783 | M |
+| spacing error under mismatch, 1.2 GHz (ps, worst of ten seeds) | <= 5 | **18.61** |  |  |  |  | T |
 | logic bench failures | 0 | 0 | | | | | RTL |
 
-The spacing error and the highest bandwidth miss their rows (section 12). Random jitter is an
+The spacing error misses its row (section 12). The lowest bandwidth lies at the 600 MHz end
+(ss_hot, band 7) and the highest at the 1200 MHz end (ff_hot, band 7). Random jitter is an
 estimate from .noise at the blocks' bias points and their delay sensitivities, shaped by the loop
 with its one-cycle delay and the fitted v2i pole, not a transient noise run. Figure 7.1 shows its
 spectrum by source at tt (`tclsh scripts/noise.tcl tt` on the working tree over 05741c6). The
 noise of the line's bias rails from v2i and bias is 95-98 % of the variance (doc/jitter.md). The
-sampled loop's phase margin with the v2i pole, from the stored fits, is at least 56.1 degrees
-over 600-1200 MHz at every corner (`make margin`, doc/jitter.md).
+sampled loop's phase margin with the v2i pole, from the stored fits, is at least 55.97 degrees
+over 600-1200 MHz at every corner (`make margin` on the stored fits of 15fdf19, doc/jitter.md).
 
 ![phase noise by source](plots/phase_noise_tt.png)
 
-Table 7.2 gives the blocks bench at the five corners, from the same run. On that netlist clk_out's
-set and reset edges passed through the combiner within 2 ps of each other at every corner; the
-present combiner holds them within 0.3 ps (blocks bench, working tree over 80b80b4).
+Table 7.2 gives the blocks bench at the five corners, from the same run. clk_out's set and reset
+edges pass through the combiner within 0.3 ps of each other at every corner (blocks bench,
+working tree over 80b80b4).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | source |
 |---|---|---|---|---|---|---|---|
-| clk_out period error (%) | <= 0.5 | 0.1155 | 0.1385 | 0.1854 | 0.0808 | 0.0625 | T |
-| clk_out duty, lowest / highest (%) | 45-55 | 49.63 / 50.35 | 50.12 / 51.09 | 48.89 / 50.15 | 49.63 / 50.27 | 49.41 / 50.00 | T |
-| combiner pulse, shortest / longest (ps) | 20-60 | 37.97 / 38.53 | 54.68 / 55.41 | 46.33 / 47.00 | 32.13 / 32.71 | 27.14 / 27.61 | T |
-| shortest clk_out half period over enable and mode switch (%) | >= 45 | 48.52 | 47.57 | 46.75 | 48.89 | 48.96 | T |
-| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | **0.809** | 0.441 | **1.430** | **1.114** | **1.451** | T |
+| clk_out period error (%) | <= 0.5 | 0.0946 | 0.1070 | 0.1100 | 0.0973 | 0.1039 | T |
+| clk_out duty, lowest / highest (%) | 45-55 | 50.13 / 50.65 | 50.20 / 51.25 | 49.95 / 50.77 | 49.92 / 50.45 | 49.92 / 50.26 | T |
+| combiner pulse, shortest / longest (ps) | 20-60 | 38.00 / 38.54 | 54.68 / 55.41 | 46.36 / 46.98 | 32.15 / 32.72 | 27.17 / 27.61 | T |
+| shortest clk_out half period over enable and mode switch (%) | >= 45 | 47.67 | 45.94 | 46.64 | 47.91 | 48.53 | T |
+| phase spacing at 40 and 60 % reference duty (ps) | <= 0.8 | 0.725 | 0.538 | 0.340 | 0.797 | **1.149** | T |
 | div4 from four start states, 250-2500 MHz (1 = works) | 1 | 1 | 1 | 1 | 1 | 1 | T |
 | reference monitor time-out (ns) | 3-6 | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 | T |
 | bias start-up (ns) | <= 16.7 | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 | T |
 
 The stretch rows were measured outside the sign-off on the same netlist. With every wire load
 doubled the spacing error moved 0.1 % and the static error 6.2 % (`make wires` on the working tree
-over fb93efa, limit 30 %). Under 10 mV of 10 MHz supply ripple the output edges deviate 11.455 ps
-peak to peak from a 4.0 GHz grid (`make ripple` on the working tree over fb93efa, limit 2 ps),
-because the line's delay rises with its supply (doc/stretch.md).
+over fb93efa, with code 8 at trim 2, limit 30 %). Under 10 mV of 10 MHz supply ripple the output
+edges deviate 12.466 ps peak to peak from a 4.0 GHz grid (`make ripple` on the working tree over
+80b80b4, band 8 at trim 1, limit 2 ps), because the line's delay rises with its supply
+(doc/stretch.md).
 
 ## 8 Power and area
 
-The whole transistor loop draws 0.4044 mW at 4.0 GHz out, tt (loop bench, run F).
+The whole transistor loop draws 0.3898 mW at 4.0 GHz out, tt (loop bench, run N).
 
 Table 8.1 gives the area. The analog blocks are not drawn, so their part and the total are
 estimates.
 
 | part | area (um2) | source |
 |---|---|---|
-| analog blocks and loop capacitor | 594.7 | devices, resistors and Cloop at stated densities (model bench, run F) |
-| sequencer, placed and routed | 279.8 | die of the routed logic, 16.727 x 16.727 um, holding 83.67 um2 of standard cells (flow bench, run F) |
-| total | 874.5 | |
+| analog blocks and loop capacitor | 594.9 | devices, resistors and Cloop at stated densities (model bench, run N) |
+| sequencer, placed and routed | 279.4 | die of the routed logic, 16.715 x 16.715 um, holding 83.15 um2 of standard cells (flow bench, run N) |
+| total | 874.3 | |
 
 ## 9 Logic layout
 
 The sequencer is synthesised, placed and routed by the kit's stock OpenROAD flow for the asap7
 platform (flow/flow.tcl, settings in flow/config.mk, constraints in flow/constraint.sdc), with a
 300 MHz logic clock (the 1200 MHz reference divided by 4), the slow and fast libraries in one
-run and a 5 % derate. Table 9.1 gives its figures from the flow bench of run F.
+run and a 5 % derate. Table 9.1 gives its figures from the flow bench of run N.
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow and fast libraries | 1.9249 ns (slow) | >= 0 |
-| worst hold slack, slow and fast libraries | 0.0225 ns (fast) | >= 0 |
-| fmax from the worst setup slack | 710.2 MHz | 300 MHz needed |
+| worst setup slack, slow and fast libraries | 1.9459 ns (slow) | >= 0 |
+| worst hold slack, slow and fast libraries | 0.0244 ns (fast) | >= 0 |
+| fmax from the worst setup slack | 720.9 MHz | 300 MHz needed |
 | router violations | 0 | |
-| DRC deck markers, routed top cell and inside the kit's cells | 13 and 24 | |
-| DRC figure (router and deck) | **37** | 0 |
-| standard cells, area | 782 cells, 83.67 um2 | |
-| die | 16.727 x 16.727 um | |
+| DRC deck markers, routed top cell and inside the kit's cells | 17 and 23 | |
+| DRC figure (router and deck) | **40** | 0 |
+| standard cells, area | 782 cells, 83.15 um2 | |
+| die | 16.715 x 16.715 um | |
 
-The 24 markers inside cells lie in the kit's own cells and via masters, and the deck finds every
-one of them in the same cells alone. The 13 in the routed top cell lie where the router lands
-vias on M1 pins, under rules that the router does not check. Three attempts with the stock
+The 23 markers inside cells lie in the kit's own cells and via masters; on the layout of
+doc/flow.md, section 4, the deck found every in-cell marker again in the same cell alone. The 17
+in the routed top cell fall under rules that the router does not check; on that layout they lay
+where the router lands vias on M1 pins. Three attempts with the stock
 flow's settings did not lower them (doc/flow.md, section 5). The flow's `make lvs` fails as
 installed, so no LVS is run. Figure 9.1 shows the routed logic without fill cells and supply
 nets (flow/plot.tcl).
@@ -281,12 +286,12 @@ doc/model.md describes the model and its fit.
 
 `make test` runs the measurement tests, the netlist check and the sign-off run (`signoff run
 signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every check that failed stands on the pending list, signoff/pending. The clean-clone CI
-run of 9545dfd (run F) ended SIGNOFF OPEN with "test: 806 passed, 0 failed", in 167 CPU-minutes of
-bench and fault runtime and 34 minutes of checks, and caught the four planted faults. The
-clean-clone CI run of 5b03826 (run H) gave the same figures, in 194.6 CPU-minutes and 38.8 minutes
-of checks, with "test: 812 passed, 0 failed". The release check is given in section 13.
-doc/history.md keeps the runs of earlier netlists.
+means that every check that failed stands on the pending list, signoff/pending. Run N (section 7)
+ended SIGNOFF OPEN with "test: 939 passed, 0 failed" and caught the four planted faults. Its
+benches and faults took 232.4 and 21.2 CPU-minutes (253.6 in all) and its checks 46.0 minutes,
+over the sign-off's budgets of 240 CPU-minutes and 45 minutes on that machine (README, section
+Cost of the benches; signoff/pending, signoff_cost). The release check is given in section 13.
+doc/history.md keeps the earlier runs.
 
 ## 12 Unmet rows
 
@@ -295,11 +300,10 @@ attempts are on signoff/pending and in doc/failures.md.
 
 | row | limit | best figure | run |
 |---|---|---|---|
-| spacing error, mismatch, 1.2 GHz | <= 5 ps | 3.345 ps with the line, replica, tap buffers and combiner as 32 columns (taken back: the model's cold start at ss_hot chose a band one too low); 19.121 ps on this netlist | spacing bench on the netlist of a0f5d25; spacing bench, run F |
-| bandwidth after trim, highest | <= 60 MHz | 65.64 MHz at ff_cold, 1200 MHz | model bench, run F |
-| phase spacing at 40 and 60 % duty | <= 0.8 ps | 0.809-1.451 ps at tt, ss_cold, ff_hot, ff_cold | blocks bench, run F |
-| DRC figure of the routed logic | 0 | 37 (24 inside the kit's own cells) | flow bench, run F |
-| supply ripple (stretch) | <= 2 ps pp | 10.82 ps on an older netlist; 11.455 ps on this one | make ripple on 5455eef; make ripple over fb93efa |
+| spacing error, mismatch, 1.2 GHz | <= 5 ps | 3.236 ps with the line, replica, tap buffers and combiner as 32 columns (taken back: model error 21.74-30.20 %, static error 4.045 ps at ff_cold); 18.61 ps on this netlist | sign-off run on the working tree of be64151; spacing bench, run N |
+| phase spacing at 40 and 60 % duty | <= 0.8 ps | 1.149 ps at ff_cold | blocks bench, run N |
+| DRC figure of the routed logic | 0 | 40 (23 inside the kit's own cells) | flow bench, run N |
+| supply ripple (stretch) | <= 2 ps pp | 10.82 ps on an older netlist; 12.466 ps on this one (band 8, trim 1) | make ripple on 5455eef; make ripple over 80b80b4 |
 
 Every device is drawn at the kit's one gate length, 20 nm, with long devices as stacks of two,
 and carries source and drain junction areas and perimeters from the kit's diffusion geometry
@@ -309,8 +313,8 @@ and carries source and drain junction areas and perimeters from the kit's diffus
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on commit
 667091a, on an earlier netlist) ended SIGNOFF FAIL, so this is not a release. It has not been run
-since. In run F the sign-off passed the lock of the limits file, caught the four planted faults (a
+since. In run N the sign-off passed the lock of the limits file, caught the four planted faults (a
 slip each in the sequencer, the band ladder, the pump's trim mirror and the layout's hold margin)
-and passed 32 of the 36 rows of its spec check. The four that failed are the rows of Table 12.1
+and passed 33 of the 36 rows of its spec check. The three that failed are the rows of Table 12.1
 other than the stretch row, all on the pending list. None of them carries a locked out_of_reach
 record, which a row needs to stand at a release.

@@ -1,9 +1,133 @@
 # Earlier runs
 
-The figures below are of netlists before the present one, kept as the record of how the design
-got here. README gives the present netlist's run.
+The figures below are of the runs before the present one, kept as the record of how the design
+got here; runs L and M had the present netlist and RTL, the others earlier ones. README gives the
+present run, run N.
 
-## 1 The drawable netlist before the combiner's rebalance (run E)
+## 1 Runs F to M
+
+Run F had the combiner whose set and reset edges passed within 2 ps of each other (the present one
+holds them within 0.3 ps) and code 8 at trim 2 in the sequencer's trim table. The table gives every
+row at the five corners of the locked limits file from the clean-clone CI run of commit 9545dfd
+(`bash .ci/run` with CI=true, an empty HOME and a copy of the shared folder beside the clone, 8
+cores; it runs `make test`, whose sign-off run is `signoff run signoff/newbandmultiplier.toml -j
+7`), here run F. Each figure comes from the transistors (T) or from the behavioural model fitted to
+the corner's transistor blocks in the same bench run (M). Below 0 C each deck's operating point is
+carried from 25 C by a dc sweep of the temperature. At every corner the loop bench finds the band
+by the fit's search, fits the blocks and runs the whole transistor loop at 1.0 GHz, x4, from a 90
+degree lag until it settles; the fitted behavioural loop runs from the same start beside it, and
+model_tracks is the worst difference of the two error sequences up to settling, in % of the initial
+error. Figures in bold miss their limit.
+
+| row (limit) | tt | ss_hot | ss_cold | ff_hot | ff_cold | from |
+|---|---|---|---|---|---|---|
+| band_window (>= 0 UI) | 0.0881 | 0.0956 | 0.0916 | 0.0894 | 0.0848 | T |
+| band_step_low, _high (1.14-1.26) | 1.1984 / 1.2138 | 1.1511 / 1.1948 | 1.1755 / 1.2023 | 1.1956 / 1.2024 | 1.2113 / 1.2153 | T |
+| pump_trim (<= 0.0625) | 0.0052 | 0.0072 | 0.0047 | 0.0065 | 0.0046 | T |
+| band and trim at 1.0 GHz | 8, 2 | 10, 2 | 10, 2 | 6, 1 | 7, 1 | T |
+| loop_settles, lock_typical (<= 300 cycles) | 27 | 36 | 31 | 26 | 24 | T |
+| static_error (within 4 ps) | 0.756 | -0.309 | -0.243 | 2.143 | 2.681 | T |
+| ref_spur (<= -30 dBc) | -42.45 | -47.89 | -43.73 | -38.10 | -37.11 | T |
+| power (<= 12 mW, tt) | 0.4044 | 0.3764 | 0.3570 | 0.4796 | 0.4381 | T |
+| model_tracks (<= 20 %) | 11.92 | 13.37 | 11.12 | 16.23 | 17.89 | T and M |
+| lock_time (<= 300 cycles) | 243.1 | 243.1 | 239.1 | 239.0 | 239.0 | M |
+| cold_start (0) | 0 | 0 | 0 | 0 | 0 | M |
+| bandwidth_low (>= 15 MHz) | 21.94 | 17.96 | 16.33 | 33.80 | 31.16 | M |
+| bandwidth_high (<= 60 MHz) | 51.03 | 36.43 | 36.24 | 56.56 | **65.64** | M |
+| mode_switch (0) | 0 | 0 | 0 | 0 | 0 | M |
+| random_jitter (<= 5 ps rms, an estimate) | 2.803 | 2.016 | 1.779 | 4.035 | 2.783 | M |
+| spacing_error (<= 5 ps, tt) | **19.121** |  |  |  |  | T |
+| blocks_comb_period (<= 0.5 %) | 0.1155 | 0.1385 | 0.1854 | 0.0808 | 0.0625 | T |
+| blocks_comb_duty_low, _high (45-55 %) | 49.63 / 50.35 | 50.12 / 51.09 | 48.89 / 50.15 | 49.63 / 50.27 | 49.41 / 50.00 | T |
+| blocks_comb_pulse_short, _long (20-60 ps) | 37.97 / 38.53 | 54.68 / 55.41 | 46.33 / 47.00 | 32.13 / 32.71 | 27.14 / 27.61 | T |
+| blocks_clk_half (>= 45 %) | 48.52 | 47.57 | 46.75 | 48.89 | 48.96 | T |
+| blocks_duty_spacing (<= 0.8 ps) | **0.809** | 0.441 | **1.430** | **1.114** | **1.451** | T |
+| blocks_div4 (1) | 1 | 1 | 1 | 1 | 1 | T |
+| blocks_refmon_fire (3-6 ns) | 4.313 | 5.062 | 5.379 | 3.498 | 3.668 | T |
+| blocks_refmon_false, _cover (0, 1) | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | T |
+| blocks_bias_start (<= 16.7 ns) | 0.811 | 0.532 | 6.689 | 0.141 | 1.227 | T |
+| blocks_bias_ok (1) | 1 | 1 | 1 | 1 | 1 | T |
+| area (stretch, <= 2500 um2, an estimate) | 594.7 | 594.7 | 594.7 | 594.7 | 594.7 | M |
+| logic_bench (0) | 0 | | | | | RTL |
+| logic_setup, logic_hold (>= 0 ns, slow and fast libraries) | 1.9249, 0.0225 | | | | | L |
+| logic_drc (0) | **37** | | | | | L |
+
+Run F ended SIGNOFF OPEN with "test: 806 passed, 0 failed": 32 of the 36 rows passed, and the four
+that failed (spacing_error, bandwidth_high at ff_cold, logic_drc and blocks_duty_spacing) stood on
+signoff/pending with their reasons and attempts. After run F code 8 took trim 1, which brought
+bandwidth_high at ff_cold to 54.88 MHz (model bench at five corners on the working tree over
+4ac171b, doc/failures.md). The four planted faults were caught: the sequencer's short code settling
+by the logic bench (77 failed checks), the band ladder's slipped zero by the band window at tt
+(-0.2619 UI), the pump's trim mirror written m=20 by the pump's trim row (1.0829 of Icp at ff_cold)
+and the layout's slipped sign of the hold margin by logic_hold (-0.0053 ns). The benches' runtimes
+sum to 167 CPU-minutes; the checks took 34 minutes and the whole of .ci/run 34.7 minutes. The
+clean-clone CI run of 5b03826 (run H), whose scripts/lib.tcl names a run's first cause of failure
+and also fails a run on a bare Error line, gave every figure of run F again, with 194.6 CPU-minutes
+of bench runtime, 38.8 minutes of checks and 39.5 minutes of .ci/run ("test: 812 passed, 0
+failed").
+
+The clean-clone CI run of 30f1cfa (run J) had the rebalanced combiner and the line's end stages and
+replica behind bias RCs. Its sign-off ended SIGNOFF FAIL ("test: 820 passed, 1 failed"): 33 of 36
+rows passed, blocks_duty_spacing among them at 0.187-0.326 ps, the four faults were caught (the
+pump's trim mirror now by bandwidth_high_tt), and cold_start read 1 at ss_hot, where the model's
+search took band 10 for 1162 MHz. The RCs were taken out in 2158b8b, after which the model bench at
+ss_hot (`tclsh scripts/model.tcl ss_hot`, 406 s) reads no cold-start failure. Figures of run J:
+static error -1.780 to 1.543 ps, power 0.3898 mW, bandwidth 17.18-55.68 MHz, model_tracks 16.94 %,
+spacing_error 18.499 ps, logic_drc 40; benches and faults summed to about 204 CPU-minutes and the
+sign-off's checks to 43 minutes. 2158b8b has not been through CI.
+
+The benches' runtimes in run F, with a run of `make ripple` sharing the machine for its first
+minute; the loop bench at tt ran its whole transistor loop twice (the first run drifted 1.010 ps
+over its last 12 cycles, and the rerun over 66 cycles settled with 0.022 ps):
+
+| bench | tt | ss_hot | ss_cold | ff_hot | ff_cold | sum |
+|---|---|---|---|---|---|---|
+| line | 142 s | 123 s | 160 s | 107 s | 143 s | 11.2 min |
+| loop | 1775 s | 1003 s | 471 s | 832 s | 859 s | 82.3 min |
+| model | 460 s | 472 s | 461 s | 422 s | 423 s | 37.3 min |
+| pump | 16 s | 17 s | 18 s | 8 s | 15 s | 1.2 min |
+| spacing | 693 s | | | | | 11.6 min |
+| blocks | 133 s | 109 s | 166 s | 118 s | 137 s | 11.0 min |
+| logic | 1.0 s | | | | | 0.0 min |
+| flow | 241 s | | | | | 4.0 min |
+| faults: pump (cpump_trim_mirror) | 20 s | 13 s | 21 s | 8 s | 21 s | 1.4 min |
+| faults: line (edac_ladder_typo) | 174 s | | | | | 2.9 min |
+| faults: logic (logic_settle_short) | 1.2 s | | | | | 0.0 min |
+| faults: flow (flow_hold_margin_sign) | 258 s | | | | | 4.3 min |
+
+The benches and faults summed to 167 CPU-minutes, within the budget of 240. The sign-off's checks
+took 1775 s for the rows, then 260 s for the four faults, which signoff runs after the benches: 34
+minutes, within the 45 of the budget; the whole of .ci/run took 34.7 minutes.
+
+The clean-clone CI run of 49ff239 (run L: `bash .ci/run` with CI=true, an empty HOME and a copy of
+the shared folder beside the clone, 8 cores), on the present netlist and RTL with 600 and 1200 MHz
+on the model bench's grid, ended SIGNOFF OPEN with "test: 939 passed, 0 failed" in 34.5 minutes: 33
+of 36 rows passed, the three that failed (spacing_error 18.61 ps, blocks_duty_spacing 1.149 ps at
+ff_cold, logic_drc 40) stood on signoff/pending, and the four faults were caught. Its worst figures
+of the other rows: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowest bandwidth 15.55
+MHz (ss_hot, 600 MHz, the new grid point), highest 56.75 MHz, model error 17.88 %, random jitter
+4.035 ps, cold-start failures 0. The benches summed to 176.1 CPU-minutes and the faults to 14.0;
+the checks took 33.6 minutes. The fifth spacing attempt (32 columns, commits a0f5d25 and f2e2dc8)
+gave 3.345 ps over the ten seeds but was taken back, because the model's cold start at ss_hot then
+chose a band one too low (doc/spacing.md section 10, doc/failures.md). The sixth (commits c5416b2
+to c952dbf, with a faster band chain) gave 3.259 ps and met cold_start at ss_hot, and was taken
+back because the fit's pump decks found no operating point at ss_cold and ff_cold and the benches
+would have summed to about 242 CPU-minutes (doc/spacing.md section 11). The seventh (commits
+f0de6d9 and be64151, with the fine pairs as 32 gates of 64 fins) found every operating point and
+gave 3.236 ps at 187.6 CPU-minutes of benches, and was taken back because model_tracks read
+21.74-30.20 % with the pairs' gates on vc, which the model leaves out, and the static error 4.045
+ps at ff_cold (doc/spacing.md section 12, doc/failures.md).
+
+The clean-clone CI run of b7cbcd9 (run M: `bash .ci/run` with CI=true, an empty HOME and a copy of
+the shared folder beside the clone, 8 cores), on the present netlist and RTL with the fit timing
+codes 3-15, ended SIGNOFF OPEN with "test: 939 passed, 0 failed" in 28.1 minutes: 33 of 36 rows
+passed, the three that failed (spacing_error 18.61 ps, blocks_duty_spacing 1.149 ps at ff_cold,
+logic_drc 40) stood on signoff/pending, and the four faults were caught. Its worst figures of the
+other rows equal run L's: static error 2.143 ps, spur -38.04 dBc, power 0.3898 mW, lowest bandwidth
+15.55 MHz, highest 56.75 MHz, model error 17.88 %, random jitter 4.035 ps, cold-start failures 0.
+The benches summed to 136.0 CPU-minutes and the faults to 12.7; the checks took 27.5 minutes.
+
+## 2 The drawable netlist before the combiner's rebalance (run E)
 
 Every device is drawn at 20 nm with its junction areas. The sign-off in the clean-clone CI run
 of 9da1937 (`bash .ci/run`, here "E") measures every row at all five corners; below 0 C each
@@ -41,7 +165,7 @@ left it. The four planted faults are caught. The benches' runtimes sum to 172 CP
 
 The tables further down are run C, on the earlier netlist of 4ac5432.
 
-## 2 The netlist before drawable devices (run C)
+## 3 The netlist before drawable devices (run C)
 
 The datasheet (doc/datasheet.md) gives pins, registers, operating conditions and every result.
 The figures below are of the netlist, sequencer, layout flow and model at commit 4ac5432 at the
@@ -184,7 +308,7 @@ shared half and half; a device of m fingers shares its inner diffusions). script
 rejects any other length and any transistor without its four junction values, in spice/ and
 bench/.
 
-## 3 Release check (run R)
+## 4 Release check (run R)
 
 The last release check (`signoff run signoff/newbandmultiplier.toml --release`, run R on a clean
 clone of 667091a, before the loop bench ran the whole transistor loop at every corner) ended

@@ -177,12 +177,13 @@ The register block outside dll_ctrl holds the registers and their reset values. 
 cycles in RESET for the code to settle, then goes to TRIM.
 
 The trim table (Table 3) is an RTL constant. It holds the closed-loop bandwidth of the
-behavioural model between 15 and 60 MHz at three corners, where trim 4 in every band gave 64 to
-82 MHz at the fast corners.
+behavioural model between 15 and 60 MHz at the five corners (15.55-56.75 MHz over 600-1200 MHz
+in the model bench of run N, the clean-clone CI run of 79e074f given in README, section
+Results), where trim 4 in every band gave 64 to 82 MHz at the fast corners.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| trim | 2 | 2 | 2 | 2 | 2 | 2 | 1 | 1 | 2 | 2 | 2 | 1 | 1 | 1 | 1 | 1 |
+| trim | 2 | 2 | 2 | 2 | 2 | 2 | 1 | 1 | 1 | 2 | 2 | 1 | 1 | 1 | 1 | 1 |
 
 ## Status
 
