@@ -1019,5 +1019,17 @@ the loop bench's measure (28.9 ps at edge 7, the model with Cloop alone). What t
 measured in the fit (the charge of the pole deck's vc step) and carried by the model, make
 margin and the jitter budget, Cloop sized so that vc carries 700 fF, and the slow mode at ff_cold
 found, or the loop bench's window long enough that the static error is read settled. The make
-ripple run of the seventh attempt's netlist gave 12.693 ps peak to peak (1795 s), against 11.455
-ps on the present one.
+ripple run of the seventh attempt's netlist gave 12.693 ps peak to peak (1795 s), against 12.466
+ps on the present one (band 8, trim 1, `make ripple` on the working tree over 80b80b4).
+
+## The sign-off over its budget on a slower machine (run N)
+
+Seen: run N, the clean-clone CI run of 79e074f, ended SIGNOFF OPEN with "test: 939 passed, 0
+failed", but its benches and faults summed to 253.6 CPU-minutes (232.4 and 21.2) against 240 and
+its checks took 46.0 minutes against 45. Run M, on the same netlist, RTL and fits, took 148.7
+CPU-minutes and 27.5 minutes.
+Cause: the machine, not the design: every bench ran longer side by side. The line bench at tt took
+292 s in the sign-off with seven benches beside it and 162 s alone on the same machine afterwards
+(142 s in the sign-off of run F); the loop benches took 1230-1518 s at every corner.
+Fix: none adopted; the decks and benches are unchanged. signoff_cost stands on signoff/pending
+with these figures.
