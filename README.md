@@ -233,12 +233,13 @@ ps the settling test allows, and the rerun over 54 cycles settled with 0.004 ps 
 The benches summed to 232.4 CPU-minutes and the faults to 21.2, 253.6 in all, over the budget of
 240; the sign-off's checks took 2087 s for the rows, then 670 s for the four faults, which signoff
 runs after the benches: 46.0 minutes, over the 45 of the budget; the whole of .ci/run took 47.2
-minutes. The netlist, RTL and fits are those of run M (the clean-clone CI run of b7cbcd9), whose
-benches summed to 136.0 CPU-minutes and faults to 12.7, with 27.5 minutes of checks. On the machine
-of run N every bench ran longer side by side: the line bench at tt took 292 s in the sign-off and
-162 s alone on the same machine afterwards (`signoff sim signoff/newbandmultiplier.toml line
---corner tt` in the clone of run N), against 142 s in the sign-off of the clean-clone CI run of
-9545dfd (run F, doc/history.md). The budget stands on signoff/pending (signoff_cost).
+minutes. On that machine every bench ran longer side by side: the line bench at tt took 292 s in
+the sign-off and 162 s alone afterwards (`signoff sim signoff/newbandmultiplier.toml line --corner
+tt` in the clone of run N), against 142 s in the sign-off of the clean-clone CI run of 9545dfd (run
+F, doc/history.md). The clean-clone CI run of 9c87477 (run P, the same machine later, documents
+changed only) gave every figure of run N again, with benches at 201.8 CPU-minutes and faults at
+17.7, 219.5 in all, and 39.6 minutes of checks (1815 s and 559 s), within both budgets; the whole
+of .ci/run took 40.6 minutes. The margin to 240 CPU-minutes is about 8 % on this machine.
 
 The line bench's decks of the slow bands (codes 0-7) run at an 8 or 16 ps maximum step: their
 edges last hundreds of picoseconds, and against 4 ps their delays moved by at most 1.4 ps. The

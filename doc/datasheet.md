@@ -289,8 +289,9 @@ signoff/newbandmultiplier.toml`). Only a run that ends SIGNOFF PASS is signed of
 means that every check that failed stands on the pending list, signoff/pending. Run N (section 7)
 ended SIGNOFF OPEN with "test: 939 passed, 0 failed" and caught the four planted faults. Its
 benches and faults took 232.4 and 21.2 CPU-minutes (253.6 in all) and its checks 46.0 minutes,
-over the sign-off's budgets of 240 CPU-minutes and 45 minutes on that machine (README, section
-Cost of the benches; signoff/pending, signoff_cost). The release check is given in section 13.
+over the sign-off's budgets of 240 CPU-minutes and 45 minutes; the clean-clone CI run of 9c87477
+on the same machine gave the same figures in 219.5 CPU-minutes and 39.6 minutes of checks, within
+both (README, section Cost of the benches). The release check is given in section 13.
 doc/history.md keeps the earlier runs.
 
 ## 12 Unmet rows

@@ -1031,5 +1031,6 @@ CPU-minutes and 27.5 minutes.
 Cause: the machine, not the design: every bench ran longer side by side. The line bench at tt took
 292 s in the sign-off with seven benches beside it and 162 s alone on the same machine afterwards
 (142 s in the sign-off of run F); the loop benches took 1230-1518 s at every corner.
-Fix: none adopted; the decks and benches are unchanged. signoff_cost stands on signoff/pending
-with these figures.
+Fix: none adopted; the decks and benches are unchanged. The clean-clone CI run of 9c87477 on
+the same machine, documents changed only, gave the same figures in 219.5 CPU-minutes (201.8 and
+17.7) and 39.6 minutes of checks, within both budgets, with about 8 % of margin to 240.
